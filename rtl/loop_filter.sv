@@ -7,8 +7,10 @@ module loop_filter #(
     input  logic                        clk,
     input  logic                        rst_n,
     input  logic                        enable,
-    input  logic [15:0]                 word,
+    input  logic [4:0]                  count,
     input  logic                        sign,
+    input  logic                        hold,
+    input  logic signed [4:0]           offset,
     input  logic                        gear,
     input  logic [7:0]                  kp_mantissa,
     input  logic [4:0]                  kp_shift,
@@ -33,11 +35,8 @@ module loop_filter #(
     logic [4:0]              p_shift, i_shift;
     logic signed [WIDTH-1:0] p_gain, i_gain, total_gain;
     logic signed [WIDTH-1:0] level_step, integral_step;
-    logic [1:0]              pairs [8];
-    logic [2:0]              quads [4];
-    logic [3:0]              octets [2];
-    logic signed [5:0]       count;
-    logic signed [WIDTH-1:0] base;
+    logic signed [6:0]       odd;
+    logic signed [WIDTH-1:0] base, offset_term, level_term;
     logic signed [WIDTH-1:0] integral_sum, integral_next;
     logic signed [WIDTH-1:0] level_sum, level_next, dither_sum;
     logic                    level_low, level_high;
@@ -54,10 +53,12 @@ module loop_filter #(
     assign i_mantissa = gear ? ki_acquire_mantissa : ki_mantissa;
     assign i_shift    = gear ? ki_acquire_shift    : ki_shift;
 
-    // scale the gains to the integrator fraction
-    // A shift above FRACTION truncates the gain itself.
-    assign p_gain     = WIDTH'({p_mantissa, FRACTION'(0)} >> p_shift);
-    assign i_gain     = WIDTH'({i_mantissa, FRACTION'(0)} >> i_shift);
+    // scale the half gains to the integrator fraction
+    // A count k stands for k + 1/2 steps, so the filter multiplies the odd
+    // number 2k + 1 by half of each gain. A shift above FRACTION - 1
+    // truncates the half gain.
+    assign p_gain     = WIDTH'({p_mantissa, FRACTION'(0)} >> (6'(p_shift) + 6'd1));
+    assign i_gain     = WIDTH'({i_mantissa, FRACTION'(0)} >> (6'(i_shift) + 6'd1));
     assign total_gain = p_gain + i_gain;
 
     // sign the steps from the static gains
@@ -66,29 +67,25 @@ module loop_filter #(
     assign level_step    = sign ? total_gain : -total_gain;
     assign integral_step = sign ? i_gain : -i_gain;
 
-    // count the thermometer ones in a tree
-    always_comb begin
-        for (int i = 0; i < 8; i++)
-            pairs[i] = 2'(word[2*i]) + 2'(word[2*i+1]);
-        for (int i = 0; i < 4; i++)
-            quads[i] = 3'(pairs[2*i]) + 3'(pairs[2*i+1]);
-        for (int i = 0; i < 2; i++)
-            octets[i] = 4'(quads[2*i]) + 4'(quads[2*i+1]);
-        count = $signed(6'(octets[0]) + 6'(octets[1]));
-    end
+    // read the count as count + 1/2 steps
+    assign odd = $signed({1'b0, count, 1'b1});
 
     // integrate and clamp to the code range
     // The integrator is clamped, not only the output, so a long saturation
     // cannot wind it up beyond the last code.
     assign base          = WIDTH'(integrator);
-    assign integral_sum  = base + count * integral_step;
+    assign integral_sum  = base + odd * integral_step;
     assign integral_next = integral_sum < 0   ? '0  :
                            integral_sum > TOP ? TOP : integral_sum;
 
     // add both paths and clamp once
     // Both steps carry the error sign, so this equals clamping the integral
     // first and then adding the proportional term.
-    assign level_sum  = base + count * level_step;
+    // During a hold the integrator and level stay, and the output is the
+    // integrator plus a whole-code offset, still dithered.
+    assign offset_term = WIDTH'(offset) <<< FRACTION;
+    assign level_term  = hold ? offset_term : odd * level_step;
+    assign level_sum   = base + level_term;
     assign level_low  = level_sum < 0;
     assign level_high = level_sum > TOP;
     assign level_next = level_low ? '0 : level_high ? TOP : level_sum;
@@ -96,7 +93,7 @@ module loop_filter #(
     // dither the fraction into the fine LSB
     // The residue is added alongside the level sum rather than after it, and
     // the clamp flags choose the result.
-    assign dither_sum   = base + WIDTH'(residue) + count * level_step;
+    assign dither_sum   = base + WIDTH'(residue) + level_term;
     assign fine_next    = level_low  ? 7'd0   :
                           level_high ? 7'd127 : dither_sum[FRACTION+6:FRACTION];
     assign residue_next = level_low || level_high ? residue : dither_sum[FRACTION-1:0];
@@ -114,8 +111,10 @@ module loop_filter #(
             residue    <= '0;
             fine       <= preset;
         end else if (enable) begin
-            integrator <= integral_next[FRACTION+7:0];
-            level      <= level_next[FRACTION+7:0];
+            if (!hold) begin
+                integrator <= integral_next[FRACTION+7:0];
+                level      <= level_next[FRACTION+7:0];
+            end
             residue    <= residue_next;
             fine       <= fine_next;
         end

@@ -1,6 +1,6 @@
 * knitclock top level
 
-.subckt knitclock ref rst_n clk_out addr3 addr2 addr1 addr0 wdata15 wdata14 wdata13 wdata12
+.subckt knitclock ref rst_n clk_out lock addr3 addr2 addr1 addr0 wdata15 wdata14 wdata13 wdata12
 + wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 write
 + rdata15 rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8 rdata7 rdata6 rdata5 rdata4 rdata3
 + rdata2 rdata1 rdata0 vdd vdd_logic vss
@@ -11,9 +11,10 @@ Xref2 vss vdd ref_mid ref_buf BUFx4_ASAP7_75t_L
 
 * loop logic through d_cosim
 Xlogic ref_buf rst_n word15 word14 word13 word12 word11 word10 word9 word8 word7 word6 word5
-+ word4 word3 word2 word1 word0 sign addr3 addr2 addr1 addr0 wdata15 wdata14 wdata13 wdata12
-+ wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 write
-+ band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 restart m4 m3 m2 m1 m0 rdata15
++ word4 word3 word2 word1 word0 sign up dn addr3 addr2 addr1 addr0 wdata15 wdata14 wdata13
++ wdata12 wdata11 wdata10 wdata9 wdata8 wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0
++ write band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 restart m4 m3 m2 m1 m0
++ lock rdata15
 + rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2
 + rdata1 rdata0 vdd_logic vss logic_cosim
 
@@ -45,7 +46,7 @@ Xpfd ref_buf div restart_a up dn vdd vss pfd
 Xtdc up dn restart_a word15 word14 word13 word12 word11 word10 word9 word8 word7 word6 word5
 + word4 word3 word2 word1 word0 sign vdd vss tdc
 
-* the logic's capture flops load the TDC outputs: a DFFHQNx1 D pin (0.59 fF in the kit's
+* the logic's capture flops load the TDC and PFD outputs: a DFFHQNx1 D pin (0.59 fF in the kit's
 * typical Liberty) and about 5 um of route at 0.2 fF/um, which scales with the wire loads
 Cloadword15 word15 vss {0.59f+1f*wire_scale}
 Cloadword14 word14 vss {0.59f+1f*wire_scale}
@@ -64,5 +65,7 @@ Cloadword2 word2 vss {0.59f+1f*wire_scale}
 Cloadword1 word1 vss {0.59f+1f*wire_scale}
 Cloadword0 word0 vss {0.59f+1f*wire_scale}
 Cloadsign sign vss {0.59f+1f*wire_scale}
+Cloadup up vss {0.59f+1f*wire_scale}
+Cloaddn dn vss {0.59f+1f*wire_scale}
 
 .ends knitclock

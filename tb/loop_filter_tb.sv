@@ -16,8 +16,11 @@ module loop_filter_tb;
     // filter under test
     logic              enable = 1'b0;
     logic signed [5:0] error = '0;
-    logic [15:0]       word;
+    logic              zero_sign = 1'b0;
+    logic [4:0]        count;
     logic              sign;
+    logic              hold = 1'b0;
+    logic signed [4:0] offset = '0;
     logic              gear = 1'b0;
     logic [7:0]        kp_mantissa = 8'd158, ki_mantissa = 8'd224;
     logic [4:0]        kp_shift = 5'd10, ki_shift = 5'd17;
@@ -29,12 +32,14 @@ module loop_filter_tb;
     logic [6:0]        fine;
     logic signed [31:0] integrator, level;
 
-    // turn the error into a thermometer word and a sign
-    assign word = 16'((17'd1 << (error < 0 ? -error : error)) - 17'd1);
-    assign sign = error > 0;
+    // turn the error into a count and a sign
+    // A count k reads as k + 1/2 steps, so error 0 reads as -1/2 unless
+    // zero_sign is set.
+    assign count = 5'(error < 0 ? -error : error);
+    assign sign  = error > 0 || (error == 0 && zero_sign);
 
     loop_filter #(.FRACTION(FRACTION)) filter (
-        .clk, .rst_n, .enable, .word, .sign, .gear,
+        .clk, .rst_n, .enable, .count, .sign, .hold, .offset, .gear,
         .kp_mantissa, .kp_shift, .ki_mantissa, .ki_shift,
         .kp_acquire_mantissa, .kp_acquire_shift,
         .ki_acquire_mantissa, .ki_acquire_shift,
@@ -44,6 +49,8 @@ module loop_filter_tb;
     // logic top under test
     logic [15:0] tdc_word = '0;
     logic        tdc_sign = 1'b0;
+    logic        tdc_up = 1'b0;
+    logic        tdc_dn = 1'b0;
     logic [3:0]  addr = '0;
     logic [15:0] wdata = '0;
     logic        write = 1'b0;
@@ -51,11 +58,12 @@ module loop_filter_tb;
     logic [6:0]  top_fine;
     logic        top_restart;
     logic [4:0]  top_m;
+    logic        top_lock;
     logic [15:0] rdata;
 
     knitclock_logic top (
-        .clk, .rst_n, .tdc_word, .tdc_sign, .addr, .wdata, .write,
-        .band(top_band), .fine(top_fine), .restart(top_restart), .m(top_m), .rdata
+        .clk, .rst_n, .tdc_word, .tdc_sign, .tdc_up, .tdc_dn, .addr, .wdata, .write,
+        .band(top_band), .fine(top_fine), .restart(top_restart), .m(top_m), .lock(top_lock), .rdata
     );
 
     // reference model state
@@ -94,10 +102,18 @@ module loop_filter_tb;
     endtask
 
     // exact fixed-point arithmetic
-    function automatic longint scaled(input int value, input int mantissa, input int shift);
+    // The filter multiplies the odd reading 2 count + 1 by half of each gain.
+    function automatic longint scaled(input int halves, input int mantissa, input int shift);
         longint gain;
-        gain = (longint'(mantissa) <<< FRACTION) >>> shift;
-        return value * gain;
+        gain = (longint'(mantissa) <<< FRACTION) >>> (shift + 1);
+        return halves * gain;
+    endfunction
+
+    // detector reading in half steps
+    function automatic int reading(input int value, input bit lead);
+        if (value > 0 || (value == 0 && lead))
+            return 2 * value + 1;
+        return 2 * value - 1;
     endfunction
 
     function automatic longint clamp(input longint value);
@@ -115,15 +131,17 @@ module loop_filter_tb;
         model_fine       = code;
     endtask
 
-    task automatic model_update(input int value, input bit acquire);
+    task automatic model_update(input int value, input bit acquire, input bit lead = 1'b0);
         longint sum;
+        int     halves;
         int     p_mantissa, p_shift, i_mantissa, i_shift;
+        halves     = reading(value, lead);
         p_mantissa = acquire ? kp_acquire_mantissa : kp_mantissa;
         p_shift    = acquire ? kp_acquire_shift    : kp_shift;
         i_mantissa = acquire ? ki_acquire_mantissa : ki_mantissa;
         i_shift    = acquire ? ki_acquire_shift    : ki_shift;
-        model_integrator = clamp(model_integrator + scaled(value, i_mantissa, i_shift));
-        model_level      = clamp(model_integrator + scaled(value, p_mantissa, p_shift));
+        model_integrator = clamp(model_integrator + scaled(halves, i_mantissa, i_shift));
+        model_level      = clamp(model_integrator + scaled(halves, p_mantissa, p_shift));
         sum              = model_residue + (model_level & (ONE - 1));
         model_fine       = int'(model_level >>> FRACTION) + (sum >= ONE ? 1 : 0);
         model_residue    = sum & (ONE - 1);
@@ -131,18 +149,19 @@ module loop_filter_tb;
 
     // clock the filter once and compare it with the model
     task automatic step();
-        bit     load, run, acquire;
+        bit     load, run, acquire, lead;
         int     value;
         load    = preset_load;
         run     = enable;
         acquire = gear;
         value   = error;
+        lead    = zero_sign;
         @(posedge clk);
         #100;
         if (load)
             model_load(preset);
         else if (run)
-            model_update(value, acquire);
+            model_update(value, acquire, lead);
         expect_true(integrator == model_integrator, $sformatf("integrator %0d, model %0d", integrator, model_integrator));
         expect_true(level == model_level, $sformatf("level %0d, model %0d", level, model_level));
         expect_true(fine == model_fine, $sformatf("fine %0d, model %0d", fine, model_fine));
@@ -178,14 +197,19 @@ module loop_filter_tb;
     // present a detector word only around the falling edge
     // The word is removed before the rising edge, so a capture on the wrong
     // edge reads zero and the fine code does not move.
-    task automatic detector_cycle(input logic [15:0] word, input logic sign);
+    task automatic detector_cycle(input logic [15:0] word, input logic sign,
+                                  input logic up = 1'b0, input logic dn = 1'b0);
         #900;
         tdc_word = word;
         tdc_sign = sign;
+        tdc_up   = up;
+        tdc_dn   = dn;
         @(negedge clk);
         #500;
         tdc_word = '0;
         tdc_sign = !sign;
+        tdc_up   = 1'b0;
+        tdc_dn   = 1'b0;
         @(posedge clk);
         #100;
     endtask
@@ -195,7 +219,7 @@ module loop_filter_tb;
     // wider than 32 bits reports unknowns that are not there in Icarus 13.
     function automatic bit top_outputs_known();
         return (^top_band !== 1'bx) && (^top_fine !== 1'bx) && (^top_restart !== 1'bx)
-            && (^top_m !== 1'bx) && (^rdata !== 1'bx);
+            && (^top_m !== 1'bx) && (^top_lock !== 1'bx) && (^rdata !== 1'bx);
     endfunction
 
     function automatic bit filter_outputs_known();
@@ -230,7 +254,7 @@ module loop_filter_tb;
         expect_true(filter_outputs_known(), "filter output unknown in reset");
         repeat (3) tick();
         rst_n = 1'b1;
-        for (int i = 0; i < 16; i++) begin
+        for (int i = 0; i < 8; i++) begin
             tick();
             expect_true(top_outputs_known(), "top output unknown after reset");
             expect_true(filter_outputs_known(), "filter output unknown after reset");
@@ -241,11 +265,20 @@ module loop_filter_tb;
         end_case("");
 
         // Read back every register at its reset value
+        // CONTROL resets to automatic. Writing it to 0 stops the sequencer
+        // before it leaves its start state, as the manual benches do.
         begin_case("register reset values");
+        read_register(0, data);
+        expect_true(data == 16'h0004, $sformatf("CONTROL reads %h, expected 0004", data));
+        read_register(8, data);
+        expect_true(data == 16'h1140, $sformatf("STATUS reads %h in the start state, expected 1140", data));
+        write_register(0, 0);
+        tick();
         begin
-            static int reset_values[12] = '{16'h0000, 16'd16, 16'd8, 16'd64, 16'h0A9E, 16'h11E0,
-                                          16'h099E, 16'h0FE0, 16'h0140, 16'h4000, 16'h0000, 16'h0000};
-            for (int address = 0; address < 12; address++) begin
+            static int reset_values[13] = '{16'h0000, 16'd16, 16'd8, 16'd64, 16'h0A9E, 16'h11E0,
+                                          16'h099E, 16'h0FE0, 16'h0140, 16'h4000, 16'h0000, 16'h0000,
+                                          16'h0000};
+            for (int address = 0; address < 13; address++) begin
                 read_register(address, data);
                 expect_true(data == reset_values[address],
                             $sformatf("register %0d reads %h, expected %h", address, data, reset_values[address]));
@@ -269,13 +302,17 @@ module loop_filter_tb;
         step();
         error = 6'sd5;
         step();
-        expect_true(level == 64 * ONE + 5 * 158 * (ONE >>> 10), "level after +5 is not 64 + 5*158/1024");
+        expect_true(level == 64 * ONE + 11 * 158 * (ONE >>> 11), "level after +5 is not 64 + 5.5*158/1024");
         error = 0;
         step();
-        expect_true(level == 64 * ONE, "level did not return to 64");
+        expect_true(level == 64 * ONE - 158 * (ONE >>> 11), "level after a zero count is not 64 - 0.5*158/1024");
+        zero_sign = 1'b1;
+        step();
+        expect_true(level == 64 * ONE + 158 * (ONE >>> 11), "level after a leading zero count is not 64 + 0.5*158/1024");
+        zero_sign = 1'b0;
         error = -6'sd7;
         step();
-        expect_true(level == 64 * ONE - 7 * 158 * (ONE >>> 10), "level after -7 is not 64 - 7*158/1024");
+        expect_true(level == 64 * ONE - 15 * 158 * (ONE >>> 11), "level after -7 is not 64 - 7.5*158/1024");
         error = 0;
         repeat (4) step();
         expect_true(integrator == 64 * ONE, "integrator moved with Ki = 0");
@@ -286,7 +323,7 @@ module loop_filter_tb;
         error = 6'sd3;
         for (int i = 0; i < 20; i++) begin
             step();
-            expect_true(level == 64 * ONE + 3 * 158 * (ONE >>> 10), "level not constant during step");
+            expect_true(level == 64 * ONE + 7 * 158 * (ONE >>> 11), "level not constant during step");
         end
         error = 0;
         step();
@@ -301,9 +338,13 @@ module loop_filter_tb;
         step();
         error = 0;
         for (int i = 0; i < 10; i++) begin
+            // alternate zero counts of either sign, which cancel in pairs
+            zero_sign = i[0];
             step();
-            expect_true(integrator == 64 * ONE + 5 * 224 * (ONE >>> 17), "integrator not held after impulse");
+            if (i[0])
+                expect_true(integrator == 64 * ONE + 11 * 224 * (ONE >>> 18), "integrator not held after impulse");
         end
+        zero_sign = 1'b0;
         end_case("");
 
         // Ramp the integrator with a step
@@ -312,7 +353,7 @@ module loop_filter_tb;
         error = -6'sd3;
         for (int i = 1; i <= 200; i++) begin
             step();
-            expect_true(integrator == 64 * ONE - i * 3 * 224 * (ONE >>> 17), "integrator ramp not exact");
+            expect_true(integrator == 64 * ONE - i * 7 * 224 * (ONE >>> 18), "integrator ramp not exact");
         end
         error = 0;
         end_case($sformatf("(code %.5f after 200 cycles)", real'(integrator) / real'(ONE)));
@@ -341,7 +382,7 @@ module loop_filter_tb;
         gear  = 1'b1;
         error = 6'sd4;
         step();
-        expect_true(level == 64 * ONE + scaled(4, 224, 15) + scaled(4, 158, 9), "acquisition gains not used");
+        expect_true(level == 64 * ONE + scaled(9, 224, 15) + scaled(9, 158, 9), "acquisition gains not used");
         gear  = 1'b0;
         error = 0;
         step();
@@ -361,10 +402,10 @@ module loop_filter_tb;
                 load_preset(0);
                 error = 6'sd16;
                 step();
-                kp_measured = real'(level - integrator) / real'(ONE) / 16.0;
+                kp_measured = real'(level - integrator) / real'(ONE) / 16.5;
                 start = integrator;
                 repeat (999) step();
-                ki_measured = real'(integrator) / real'(ONE) / 16000.0;
+                ki_measured = real'(integrator) / real'(ONE) / 16500.0;
                 error = 0;
                 expect_true(ki_measured > 0.97 * ki_ideal && ki_measured < 1.03 * ki_ideal,
                             $sformatf("Ki %.6g, ideal %.6g", ki_measured, ki_ideal));
@@ -384,9 +425,12 @@ module loop_filter_tb;
                 begin_case($sformatf("sigma-delta mean at %.6f", fraction));
                 {kp_mantissa, kp_shift} = {8'd0, 5'd0};
                 load_preset(64);
-                {ki_mantissa, ki_shift} = {8'(numerators[f]), 5'(shifts[f])};
-                error = 6'sd1;
+                // a leading zero count reads +1/2, so the shift is one lower
+                {ki_mantissa, ki_shift} = {8'(numerators[f]), 5'(shifts[f] - 1)};
+                error = 0;
+                zero_sign = 1'b1;
                 step();
+                zero_sign = 1'b0;
                 carries = fine - 64;
                 {ki_mantissa, ki_shift} = {8'd0, 5'd0};
                 error = 0;
@@ -476,8 +520,35 @@ module loop_filter_tb;
         enable = 1'b0;
         end_case("");
 
+        // Hold the filter and offset its output, as the calibration does
+        begin_case("hold with offset");
+        {kp_mantissa, kp_shift} = {8'd158, 5'd10};
+        {ki_mantissa, ki_shift} = {8'd224, 5'd17};
+        enable = 1'b1;
+        load_preset(40);
+        hold   = 1'b1;
+        offset = 5'sd3;
+        error  = 6'sd9;
+        repeat (4) tick();
+        expect_true(fine == 7'd43 && integrator == 40 * ONE && level == 40 * ONE,
+                    $sformatf("fine %0d with offset +3 from 40", fine));
+        offset = -5'sd5;
+        tick();
+        expect_true(fine == 7'd35 && integrator == 40 * ONE, $sformatf("fine %0d with offset -5 from 40", fine));
+        load_preset(126);
+        offset = 5'sd3;
+        tick();
+        expect_true(fine == 7'd127, $sformatf("fine %0d with offset +3 from 126", fine));
+        hold   = 1'b0;
+        offset = '0;
+        error  = 0;
+        load_preset(64);
+        enable = 1'b0;
+        end_case("");
+
         // Preset band, fine code and channel, then start tracking
         begin_case("top preset and track");
+        write_register(0, 0);
         write_register(1, 12);
         write_register(2, 5);
         write_register(3, 40);
@@ -529,18 +600,30 @@ module loop_filter_tb;
         write_register(5, {5'd7, 8'd128});
         write_register(4, 0);
         begin
-            static logic [15:0] words[4] = '{16'h0001, 16'h00FF, 16'hFFFF, 16'h8421};
-            static int          counts[4] = '{1, 8, 16, 4};
-            for (int w = 0; w < 4; w++) begin
+            static logic [15:0] words[6] = '{16'h0001, 16'h00FF, 16'hFFFF, 16'h8421, 16'h0000, 16'h0003};
+            static int          counts[6] = '{1, 8, 16, 4, 0, 2};
+            for (int w = 0; w < 6; w++) begin
                 for (int s = 0; s < 2; s++) begin
+                    // each word, then a lagging zero word that reads -1/2
                     start = top.filter.integrator;
                     detector_cycle(words[w], s[0]);
                     detector_cycle(16'h0000, 1'b0);
-                    expected = s ? counts[w] : -counts[w];
-                    expect_true(top.filter.integrator - start == longint'(expected) * ONE,
-                                $sformatf("word %h sign %0d moved %0d", words[w], s,
-                                          (top.filter.integrator - start) / ONE));
+                    expected = (s ? 2 * counts[w] + 1 : -2 * counts[w] - 1) - 1;
+                    expect_true(top.filter.integrator - start == longint'(expected) * (ONE >>> 1),
+                                $sformatf("word %h sign %0d moved %0d half steps", words[w], s,
+                                          (top.filter.integrator - start) / (ONE >>> 1)));
                 end
+            end
+
+            // read a line still high at the capture as saturated, up as slow
+            for (int line = 0; line < 2; line++) begin
+                start = top.filter.integrator;
+                detector_cycle(16'h0003, line == 1, line == 0, line == 1);
+                detector_cycle(16'h0000, 1'b0);
+                expected = (line == 0 ? 33 : -33) - 1;
+                expect_true(top.filter.integrator - start == longint'(expected) * (ONE >>> 1),
+                            $sformatf("%s high moved %0d half steps", line == 0 ? "up" : "dn",
+                                      (top.filter.integrator - start) / (ONE >>> 1)));
             end
         end
         write_register(4, {5'd10, 8'd158});

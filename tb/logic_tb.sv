@@ -1,0 +1,474 @@
+// Closed-loop logic testbench
+`timescale 1ps/1ps
+
+module logic_tb;
+
+    localparam int  PERIOD = 4000;
+    localparam real ALPHA  = 0.10;
+    localparam real ZETA   = 1.5;
+
+    // reference, which can skip edges
+    logic clk = 1'b0;
+    int   skipped_cycles = 0;
+
+    initial begin
+        forever begin
+            #(PERIOD / 2);
+            if (skipped_cycles > 0) begin
+                skipped_cycles--;
+                #(PERIOD / 2);
+            end else begin
+                clk = 1'b1;
+                #(PERIOD / 2);
+                clk = 1'b0;
+            end
+        end
+    end
+
+    // logic and its loop
+    logic        rst_n = 1'b1;
+    logic [15:0] tdc_word;
+    logic        tdc_sign, tdc_up, tdc_dn;
+    logic [3:0]  addr = '0;
+    logic [15:0] wdata = '0;
+    logic        write = 1'b0;
+    logic [3:0]  band;
+    logic [6:0]  fine;
+    logic        restart, lock;
+    logic [4:0]  m;
+    logic [15:0] rdata;
+
+    knitclock_logic top (
+        .clk, .rst_n, .tdc_word, .tdc_sign, .tdc_up, .tdc_dn, .addr, .wdata, .write,
+        .band, .fine, .restart, .m, .lock, .rdata
+    );
+
+    loop_plant plant (
+        .reference(clk), .band, .fine, .restart, .m, .tdc_word, .tdc_sign, .tdc_up, .tdc_dn
+    );
+
+    // case bookkeeping
+    int    passed = 0;
+    int    failed = 0;
+    int    case_errors;
+    string case_name;
+
+    task automatic begin_case(input string name);
+        case_name   = name;
+        case_errors = 0;
+        $display("case %s", name);
+    endtask
+
+    task automatic end_case(input string detail);
+        if (case_errors == 0) begin
+            passed++;
+            $display("PASS %s %s", case_name, detail);
+        end else begin
+            failed++;
+            $display("FAIL %s: %0d failed checks %s", case_name, case_errors, detail);
+        end
+    endtask
+
+    task automatic expect_true(input bit condition, input string what);
+        if (!condition) begin
+            case_errors++;
+            if (case_errors <= 5)
+                $display("  %s: %s at %0.3f us", case_name, what, $realtime / 1.0e6);
+        end
+    endtask
+
+    // count unknown outputs while rst_n is high
+    int unknown_cycles = 0;
+    always @(posedge clk) begin
+        #100;
+        if (rst_n && ((^band === 1'bx) || (^fine === 1'bx) || (^restart === 1'bx)
+                      || (^m === 1'bx) || (^lock === 1'bx) || (^rdata === 1'bx)))
+            unknown_cycles++;
+    end
+
+    // time of entry to each sequencer state since the last reset
+    real entered_us [7];
+    always @(top.state) entered_us[top.state] = $realtime / 1.0e6;
+
+    function automatic string timeline(input real start_us);
+        return $sformatf("search %.2f, pull-in %.2f, calibration %.2f, tracking %.2f us",
+                         entered_us[2] - start_us, entered_us[4] - start_us,
+                         entered_us[5] - start_us, entered_us[6] - start_us);
+    endfunction
+
+    // register port
+    task automatic write_register(input int address, input int data);
+        @(negedge clk);
+        addr  = 4'(address);
+        wdata = 16'(data);
+        write = 1'b1;
+        @(posedge clk);
+        #100;
+        write = 1'b0;
+    endtask
+
+    task automatic read_register(input int address, output int data);
+        @(negedge clk);
+        addr = 4'(address);
+        @(posedge clk);
+        #100;
+        data = rdata;
+    endtask
+
+    function automatic real decode_gain(input int code);
+        return real'(code & 255) / (2.0 ** ((code >> 8) & 31));
+    endfunction
+
+    // reset the logic and the model
+    task automatic reset_all(input int channel, input real scale, input real latency);
+        plant.fine_scale    = scale;
+        plant.latency_ps    = latency;
+        plant.dead          = 1'b0;
+        plant.divider_stuck = 1'b0;
+        skipped_cycles      = 0;
+        #333;
+        rst_n = 1'b0;
+        #1000;
+        rst_n = 1'b1;
+
+        // write the channel once the reset synchroniser has released the registers
+        repeat (2) @(posedge clk);
+        if (channel != 16)
+            write_register(1, channel);
+    endtask
+
+    // wait for lock within a number of cycles, from now
+    task automatic wait_lock(input int limit, output int cycles);
+        cycles = 0;
+        while (!lock && cycles < limit) begin
+            @(posedge clk);
+            cycles++;
+        end
+    endtask
+
+    // largest detector phase error over the next comparisons
+    task automatic worst_error(input int words, output real worst);
+        worst = 0.0;
+        repeat (words) begin
+            @(posedge clk);
+            #1000;
+            if (plant.last_error_ps > worst)
+                worst = plant.last_error_ps;
+            if (-plant.last_error_ps > worst)
+                worst = -plant.last_error_ps;
+        end
+    endtask
+
+    // read the calibration result and compare it with the model
+    task automatic check_calibration(output real k_true, output real k_read, output real ki_ratio,
+                                     output bit cal_failed);
+        int  data;
+        real ki_ideal;
+        k_true = plant.gain_k(band, fine);
+        read_register(12, data);
+        k_read = real'(data) / 256.0;
+        read_register(5, data);
+        ki_ideal = ALPHA * (ALPHA / k_true) / (4.0 * ZETA * ZETA);
+        ki_ratio = decode_gain(data) / ki_ideal;
+        read_register(8, data);
+        cal_failed = data[9];
+    endtask
+
+    // cold start and lock at one channel, checking phase and frequency
+    real start_us;
+
+    task automatic cold_start(input int channel, input real scale, input real latency,
+                              output real lock_us, output real worst);
+        int  cycles;
+        real start_ps;
+        reset_all(channel, scale, latency);
+        start_ps = $realtime;
+        start_us = start_ps / 1.0e6;
+        wait_lock(1250, cycles);
+        lock_us = ($realtime - start_ps) / 1.0e6;
+        expect_true(lock, $sformatf("no lock within 5 us at M = %0d", channel));
+        expect_true(lock_us <= 5.0, $sformatf("lock after %.2f us", lock_us));
+        worst_error(32, worst);
+        expect_true(worst < 20.0, $sformatf("phase error %.1f ps after lock", worst));
+        expect_true(m == 5'(channel), $sformatf("m %0d, channel %0d", m, channel));
+        expect_true(lock, "lock dropped after it asserted");
+    endtask
+
+    bit trace = 1'b0;
+
+    // cases
+    initial begin : run
+        real lock_us, worst, k_true, k_read, ki_ratio;
+        bit  cal_failed;
+        int  data, cycles, drops;
+        string detail;
+
+        // Cold start and lock at three channels
+        begin
+            static int  channels[3]  = '{10, 13, 16};
+            static real latencies[3] = '{0.0, 125.0, 250.0};
+            foreach (channels[c]) begin
+                begin_case($sformatf("cold start at M = %0d", channels[c]));
+                cold_start(channels[c], 1.0, latencies[c], lock_us, worst);
+                check_calibration(k_true, k_read, ki_ratio, cal_failed);
+                expect_true(!cal_failed, "calibration failed");
+                end_case($sformatf("(lock %.2f us, phase %.1f ps, band %0d fine %0d, K %.3f read %.3f, latency %.0f ps; %s)",
+                                   lock_us, worst, band, fine, k_true, k_read, latencies[c], timeline(start_us)));
+            end
+        end
+
+        // Cold start at both ends of the fine gain window
+        // A K read just outside the window is refused and the reset gains are
+        // kept, so the check is that the verdict agrees with the K read.
+        begin
+            static real gains[2]    = '{0.25, 1.6};
+            static int  channels[2] = '{10, 16};
+            static int  bands[2]    = '{5, 10};
+            foreach (gains[g]) begin
+                begin_case($sformatf("cold start with K = %.2f", gains[g]));
+                cold_start(channels[g], plant.scale_for_k(bands[g], 0.5e9 * channels[g], gains[g]),
+                           100.0, lock_us, worst);
+                check_calibration(k_true, k_read, ki_ratio, cal_failed);
+                read_register(5, data);
+                if (cal_failed) begin
+                    detail = "refused";
+                    expect_true(k_read < 0.25 || k_read > 1.6, $sformatf("K %.3f refused inside the window", k_read));
+                    expect_true(data == 16'h11E0, $sformatf("KI %h after a refused calibration", data));
+                end else begin
+                    detail = "accepted";
+                    expect_true(k_read > 0.94 * k_true && k_read < 1.06 * k_true,
+                                $sformatf("K %.3f, model %.3f", k_read, k_true));
+                end
+                end_case($sformatf("(lock %.2f us, phase %.1f ps, K %.3f read %.3f, calibration %s)",
+                                   lock_us, worst, k_true, k_read, detail));
+            end
+        end
+
+        // Cold start where the first band found cannot reach the target
+        // With K = 0.25 from a narrow fine span, 6.5 GHz lies near the top of
+        // band 8 only, so the fine search ends at an edge and moves one band.
+        begin_case("cold start with the target at the edge of a band");
+        cold_start(13, plant.scale_for_k(8, 6.5e9, 0.25), 100.0, lock_us, worst);
+        check_calibration(k_true, k_read, ki_ratio, cal_failed);
+        end_case($sformatf("(lock %.2f us, phase %.1f ps, band %0d fine %0d, K %.3f read %.3f)",
+                           lock_us, worst, band, fine, k_true, k_read));
+
+        // Calibrate from starting errors of -3 to +3 steps
+        begin_case("calibrated K from starting errors -3 to +3 steps");
+        detail = "(K error";
+        for (int e = -2; e <= 2; e++) begin
+            reset_all(13, 1.0, 100.0);
+            cycles = 0;
+            while (top.state != 4'd5 && cycles < 1500) begin
+                @(posedge clk);
+                cycles++;
+            end
+            plant.shift_divider(1.5 * e * 6.8);
+            wait_lock(1250, cycles);
+            expect_true(lock, $sformatf("no lock with a %.1f step start", 1.5 * e));
+            check_calibration(k_true, k_read, ki_ratio, cal_failed);
+            expect_true(!cal_failed, $sformatf("calibration failed from %.1f steps", 1.5 * e));
+            expect_true(k_read > 0.94 * k_true && k_read < 1.06 * k_true,
+                        $sformatf("K %.3f, model %.3f from %.1f steps", k_read, k_true, 1.5 * e));
+            detail = {detail, $sformatf(" %+.1f%%", 100.0 * (k_read / k_true - 1.0))};
+        end
+        end_case({detail, ")"});
+
+        // Set Ki within 3 % of alpha^2 / (4 zeta^2 K) at three fine gains
+        // Ki is checked against the calibrated K, which tests the gain
+        // arithmetic and its rounding, and the calibrated K against the model.
+        // The top gain sits just inside the window, because a K read above 1.6
+        // is refused by design. The filter bench checks Ki at 1.6 itself.
+        begin
+            static real gains[3] = '{0.4, 0.8, 1.55};
+            foreach (gains[g]) begin
+                begin_case($sformatf("Ki at K = %.2f", gains[g]));
+                cold_start(13, plant.scale_for_k(8, 6.5e9, gains[g]), 100.0, lock_us, worst);
+                check_calibration(k_true, k_read, ki_ratio, cal_failed);
+                expect_true(!cal_failed, "calibration failed");
+                ki_ratio = ki_ratio * k_read / k_true;
+                expect_true(ki_ratio > 0.97 && ki_ratio < 1.03, $sformatf("Ki %.4f of ideal", ki_ratio));
+                expect_true(k_read > 0.94 * k_true && k_read < 1.06 * k_true,
+                            $sformatf("K %.3f, model %.3f", k_read, k_true));
+                end_case($sformatf("(K %.3f read %.3f, Ki %.4f of alpha^2 / (4 zeta^2 K read))",
+                                   k_true, k_read, ki_ratio));
+            end
+        end
+
+        // Keep lock through six saturated words and a 70 ps phase step
+        begin_case("six saturated cycles keep lock");
+        cold_start(16, 1.0, 100.0, lock_us, worst);
+        trace = $test$plusargs("trace");
+        drops = 0;
+        fork
+            begin
+                @(posedge clk);
+                #1;
+                force tdc_word = 16'hFFFF;
+                force tdc_sign = 1'b1;
+                repeat (6) @(posedge clk);
+                #1;
+                if (trace) $display("released");
+                release tdc_word;
+                release tdc_sign;
+                repeat (100) @(posedge clk);
+                plant.shift_divider(70.0);
+                repeat (200) @(posedge clk);
+            end
+            begin
+                repeat (307) begin
+                    @(posedge clk);
+                    #200;
+                    if (trace) $display("%0t state %0d lock %b fine %0d count %0d sign %b up %b dn %b err %.1f int %.4f", $time, top.state, lock, fine, top.count, top.error_sign, top.up_captured, top.dn_captured, plant.last_error_ps, real'(top.integrator)/2.0**24);
+                    drops += !lock || top.state != 4'd6;
+                end
+            end
+        join
+        expect_true(drops == 0, $sformatf("lock low or sequence left tracking in %0d cycles", drops));
+        worst_error(16, worst);
+        end_case($sformatf("(phase %.1f ps after the step)", worst));
+
+        // Stop the divider clock while locked
+        begin_case("stopped divider drops lock and restarts");
+        cold_start(16, 1.0, 100.0, lock_us, worst);
+        plant.divider_stuck = 1'b1;
+        cycles = 0;
+        while (lock && cycles < 40) begin
+            @(posedge clk);
+            cycles++;
+        end
+        expect_true(!lock, "lock held with the divider stopped");
+        expect_true(cycles <= 20, $sformatf("lock dropped after %0d cycles", cycles));
+        repeat (2) @(posedge clk);
+        #100;
+        expect_true(top.state == 4'd1 && restart, $sformatf("sequence not restarted, state %0d", top.state));
+        plant.divider_stuck = 1'b0;
+        wait_lock(1250, data);
+        expect_true(lock, "no relock after the divider resumed");
+        end_case($sformatf("(lock dropped %0d cycles after the stop, relock %.2f us)", cycles, data * 0.004));
+
+        // Change the channel while locked
+        begin_case("channel write while locked");
+        cold_start(16, 1.0, 100.0, lock_us, worst);
+        write_register(1, 12);
+        repeat (3) @(posedge clk);
+        #100;
+        expect_true(!lock, "lock held after a channel write");
+        wait_lock(1250, cycles);
+        expect_true(lock, "no relock at M = 12");
+        expect_true(m == 5'd12, $sformatf("m %0d after the write", m));
+        worst_error(32, worst);
+        expect_true(worst < 20.0, $sformatf("phase error %.1f ps at M = 12", worst));
+        end_case($sformatf("(relock %.2f us, phase %.1f ps)", cycles * 0.004, worst));
+
+        // Refuse an illegal channel and gain
+        begin_case("illegal writes refused");
+        write_register(1, 17);
+        read_register(8, data);
+        expect_true(data[10] && m == 5'd12 && lock, $sformatf("channel 17: status %h, m %0d", data, m));
+        write_register(1, 12);
+        read_register(8, data);
+        expect_true(!data[10], "refused bit not cleared by a legal write");
+        write_register(4, 16'h0A10);
+        read_register(8, data);
+        expect_true(data[10], "gain with a 4-bit mantissa accepted");
+        read_register(4, data);
+        expect_true(data != 16'h0A10, "refused gain written");
+        end_case("");
+
+        // Stop the reference for three cycles
+        begin_case("reference stopped for three cycles");
+        cold_start(13, 1.0, 100.0, lock_us, worst);
+        skipped_cycles = 3;
+        @(posedge clk);
+
+        // let a loss of lock happen before waiting for lock
+        drops = 0;
+        repeat (40) begin
+            @(posedge clk);
+            #200;
+            drops += !lock;
+        end
+        wait_lock(1250, cycles);
+        expect_true(lock, "no lock after the reference resumed");
+        worst_error(32, worst);
+        expect_true(worst < 20.0, $sformatf("phase error %.1f ps", worst));
+        if (drops > 0)
+            detail = $sformatf("lock dropped and the sequence restarted, locked %.2f us after it resumed",
+                               (cycles + 41) * 0.004);
+        else
+            detail = "lock held throughout";
+        end_case($sformatf("(%s, phase %.1f ps)", detail, worst));
+
+        // Reset in the middle of calibration
+        begin_case("reset during calibration");
+        reset_all(16, 1.0, 100.0);
+        cycles = 0;
+        while (top.state != 4'd5 && cycles < 1500) begin
+            @(posedge clk);
+            cycles++;
+        end
+        repeat (30) @(posedge clk);
+        expect_true(top.state == 4'd5, $sformatf("state %0d, not calibrating", top.state));
+        #1234;
+        rst_n = 1'b0;
+        #10;
+        expect_true((^band !== 1'bx) && (^fine !== 1'bx) && (^restart !== 1'bx) && (^m !== 1'bx)
+                    && (^lock !== 1'bx) && (^rdata !== 1'bx), "unknown output in reset");
+        expect_true(restart && !lock && band == 4'd8 && fine == 7'd64 && m == 5'd16,
+                    $sformatf("reset outputs band %0d fine %0d restart %b lock %b", band, fine, restart, lock));
+        #1000;
+        rst_n = 1'b1;
+        repeat (2) @(posedge clk);
+        read_register(4, data);
+        expect_true(data == 16'h0A9E, $sformatf("KP %h after reset", data));
+        read_register(8, data);
+        expect_true(data[15:12] == 4'd1, $sformatf("state %0d after reset", data[15:12]));
+        wait_lock(1250, cycles);
+        expect_true(lock, "no lock after the reset");
+        end_case($sformatf("(relock %.2f us)", cycles * 0.004));
+
+        // Dead oscillator, where calibration cannot succeed
+        begin_case("dead oscillator");
+        reset_all(16, 1.0, 100.0);
+        plant.dead = 1'b1;
+        cycles = 0;
+        while (top.state != 4'd6 && cycles < 2500) begin
+            @(posedge clk);
+            cycles++;
+        end
+        expect_true(top.state == 4'd6, $sformatf("sequence stuck in state %0d", top.state));
+        read_register(8, data);
+        expect_true(data[9], "calibration failed bit not set");
+        expect_true(!data[7], "lock with a dead oscillator");
+        read_register(4, data);
+        expect_true(data == 16'h0A9E, $sformatf("KP %h, not the reset gain", data));
+        read_register(5, data);
+        expect_true(data == 16'h11E0, $sformatf("KI %h, not the reset gain", data));
+        drops = 0;
+        repeat (200) begin
+            @(posedge clk);
+            drops += top.state == 4'd1;
+        end
+        expect_true(drops > 0, "sequence did not restart from tracking");
+        end_case($sformatf("(tracking after %.2f us, then restarted)", cycles * 0.004));
+        plant.dead = 1'b0;
+
+        // Check that no output was unknown in any closed-loop run
+        begin_case("no unknown output while running");
+        expect_true(unknown_cycles == 0, $sformatf("%0d cycles with an unknown output", unknown_cycles));
+        end_case("");
+
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+    // stop a hung run
+    initial begin
+        #(64'd400_000_000);
+        $display("FAIL timeout");
+        $display("%0d passed, %0d failed", passed, failed + 1);
+        $finish;
+    end
+
+endmodule
