@@ -45,19 +45,15 @@ build/logic/knitclock_logic.vvp: $(LOGIC_SOURCES)
 	mkdir -p build/logic
 	iverilog -g2012 -s knitclock_logic -o $@ $(LOGIC_SOURCES)
 
-# compile the behavioural blocks
-MODEL_IMAGES := build/model/loop_model_full.vvp build/model/loop_model_tdc.vvp
+# compile the loop model
+model: build/model/oscillator.osdi build/model/model_top.vvp
 
-model: build/model/dco.osdi $(MODEL_IMAGES)
-
-build/model/dco.osdi: model/dco.va
+build/model/oscillator.osdi: model/oscillator.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-build/model/loop_model_full.vvp: model/loop_model.v model/divider_model.v model/tdc_model.v $(LOGIC_SOURCES)
+# behavioural oscillator edges, divider and detector around the logic
+build/model/model_top.vvp: model/model_top.v model/model_oscillator.v model/model_divider.v model/model_detector.v \
+		$(LOGIC_SOURCES)
 	mkdir -p build/model
-	iverilog -g2012 -DMODEL_DIVIDER -DMODEL_TDC -s loop_model -o $@ $^
-
-build/model/loop_model_tdc.vvp: model/loop_model.v model/divider_model.v model/tdc_model.v $(LOGIC_SOURCES)
-	mkdir -p build/model
-	iverilog -g2012 -DMODEL_TDC -s loop_model -o $@ $^
+	iverilog -g2012 -s model_top -o $@ $^
