@@ -287,8 +287,9 @@ frozen, and the fine code is the integrator plus a whole-code offset, still dith
 #. It waits until the error has stayed within ±3 steps for 16 cycles (at most 256
    cycles).
 #. It ramps the code up by one LSB until the phase has moved 6 steps, then down by one
-   LSB until it has moved 6 steps back. From the two times it chooses the ramp step D,
-   so that an 8-cycle ramp moves the phase about 10 steps.
+   LSB until it has moved 6 steps back. From the mean of the two rates, which cancels a
+   steady frequency error, it chooses the ramp step D so that an 8-cycle ramp moves the
+   phase about 12 steps.
 #. It closes the loop until four words in a row read within ±1 step (at most 64 cycles).
 #. It ramps up by D for 8 cycles and down by D for 8 cycles, and takes the difference
    of the half sums of the 16 words. A pair that holds a saturated word is dropped and
@@ -527,10 +528,11 @@ runs the same testbenches, the bench's log reading and the planted logic fault.
        refused writes, a reference that stops for three cycles, a reset during
        calibration and a dead oscillator
    * - tb/logic_sweep_tb.sv
-     - 129 cold starts in the same loop: TDC steps of 5.3, 6.8 and 9.0 ps at every
-       channel with divider latencies of 0 to 250 ps, and fine gains of 0.25 to 1.6 at
-       M = 10, 13 and 16, each held to lock within 5 µs, 20 ps of phase and K within
-       ±6 %
+     - 141 cold starts in the same loop: TDC steps of 5.3, 6.8 and 9.0 ps at every
+       channel with divider latencies of 0 to 250 ps, fine gains of 0.25 to 1.6 at
+       M = 10, 13 and 16, and a 5.4 ps step with K = 0.73 at M = 10, 13 and 16, where
+       every pair kept must ramp by 2 LSB or more. Each start is held to lock within
+       5 µs, 20 ps of phase and K within ±6 %
    * - tb/reset_tb.sv
      - random inputs through 20 asynchronous resets, counting every output with an
        unknown bit
@@ -541,6 +543,6 @@ apart with a fine span of 1.5 spacings), a 6.8 ps TDC step with ±16 steps, and 
 divider latency of 0 to 250 ps. Its phase detector leaves up high and holds its last
 word when the divider edge never comes, as the transistor detector does. All results
 are from this model, not from transistors. In the run of ``python3 benches/logic.py``
-on this version (55 cases, no failure), every cold start of the sweep locked within
+on this version (56 cases, no failure), every cold start of the sweep locked within
 3.42 µs and most within 2.8 µs, the phase error after lock stayed within 6.2 ps, and
-every accepted calibration was within 5.3 % of the model's K.
+every accepted calibration was within 4.2 % of the model's K.

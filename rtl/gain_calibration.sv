@@ -49,8 +49,12 @@ module gain_calibration #(
     logic signed [6:0]  error, reference;
     logic signed [15:0] pair_sum, total;
     logic               pair_saturated, reverse;
-    logic [6:0]         probe_cycles;
+    logic [5:0]         up_cycles, down_cycles;
     logic               probe_down;
+    logic [6:0]         up_span, down_span;
+    logic [7:0]         span_sum;
+    logic [15:0]        sizing_target;
+    logic [2:0]         ramp_step;
     logic [27:0]        reciprocal_dividend, k_dividend, divisor_steps, divisor_total;
     logic [27:0]        reciprocal, k_quotient;
     logic               divide_start, reciprocal_busy, k_busy;
@@ -74,6 +78,28 @@ module gain_calibration #(
         end
         return {5'(base + 7 - top), rounded[7:0]};
     endfunction
+
+    // size each ramp to about 12 steps: D = 1.5 / K
+    // Each way of the probe ends on the first word 6 steps from its start,
+    // after about 5.5 steps of phase and half a cycle late, so a way of n
+    // cycles moves 5.5 / (n - 1/2) steps a cycle. The mean of the two rates
+    // cancels a steady frequency error, which the sum of the two times
+    // does not. With A = 2 n up - 1 and B = 2 n down - 1, K is
+    // 5.5 (A + B) / (A B), and D rounds 3 A B / (11 (A + B)).
+    // Near 1.5 steps a cycle the truncation of successive words alternates
+    // and averages out, where near 1 step a cycle it repeats and can bias a
+    // whole pair.
+    assign up_span       = {up_cycles, 1'b0} - 7'd1;
+    assign down_span     = {down_cycles, 1'b0} - 7'd1;
+    assign span_sum      = 8'(up_span) + 8'(down_span);
+    assign sizing_target = 16'(6 * up_span * down_span) + 16'(11 * span_sum);
+
+    always_comb begin
+        ramp_step = 3'd1;
+        for (int k = 2; k <= 7; k++)
+            if (16'(22 * k) * 16'(span_sum) <= sizing_target)
+                ramp_step = 3'(k);
+    end
 
     // divide for 1/K and for K, over the sum of D of the kept pairs
     assign divisor_steps       = 28'(step_sum);
@@ -105,7 +131,8 @@ module gain_calibration #(
             total          <= '0;
             pair_saturated <= 1'b0;
             reverse        <= 1'b0;
-            probe_cycles   <= '0;
+            up_cycles      <= '0;
+            down_cycles    <= '0;
             probe_down     <= 1'b0;
             hold           <= 1'b0;
             offset         <= '0;
@@ -142,7 +169,8 @@ module gain_calibration #(
                     busy         <= 1'b1;
                     step_size    <= 3'd1;
                     reverse      <= 1'b0;
-                    probe_cycles <= '0;
+                    up_cycles    <= '0;
+                    down_cycles  <= '0;
                     probe_down   <= 1'b0;
                     cycles       <= '0;
                     usable       <= '0;
@@ -165,40 +193,36 @@ module gain_calibration #(
                 end
 
                 // ramp one LSB up, then down, and time six steps of phase each way
-                // The word at cycle i + 2 shows i cycles of the ramp. Timing
-                // both ways cancels most of a steady frequency error.
+                // The word at cycle i + 2 shows i cycles of the ramp.
                 PROBE: if (valid) begin
                     if (cycles == 9'd2)
                         reference <= error;
                     if (cycles > 9'd2 && (saturated || cycles == 9'd34
                                           || (probe_down ? 8'(error) - 8'(reference)
                                                          : 8'(reference) - 8'(error)) >= 8'sd12)) begin
-                        probe_cycles <= probe_cycles + 7'(cycles - 9'd2);
-                        cycles       <= 9'd1;
+                        cycles <= 9'd1;
                         if (!probe_down) begin
+                            up_cycles  <= 6'(cycles - 9'd2);
                             offset     <= -5'sd1;
                             probe_down <= 1'b1;
                         end else begin
-                            hold       <= 1'b0;
-                            offset     <= '0;
-                            cycles     <= '0;
-                            window_run <= '0;
-                            step       <= CLOSE;
+                            down_cycles <= 6'(cycles - 9'd2);
+                            hold        <= 1'b0;
+                            offset      <= '0;
+                            cycles      <= '0;
+                            window_run  <= '0;
+                            step        <= CLOSE;
                         end
                     end
                 end
 
                 // close the loop until the error is back within +-1 step
                 CLOSE: begin
-                    if (probe_cycles != 7'd0) begin
-                        // size each ramp to about 10 steps: D = 1.25 / K
-                        // The probe reads about four words late in all, so
-                        // 1 / K = (n up + n down - 4) / 12, and D rounds
-                        // (n up + n down - 4) / 9.6.
-                        step_size    <= probe_cycles < 7'd14 ? 3'd1 :
-                                        probe_cycles > 7'd66 ? 3'd7 :
-                                        3'((10'(probe_cycles - 7'd4) * 10'd5 + 10'd24) / 10'd48);
-                        probe_cycles <= '0;
+                    // take D from the probe once
+                    if (down_cycles != 6'd0) begin
+                        step_size   <= ramp_step;
+                        up_cycles   <= '0;
+                        down_cycles <= '0;
                     end
                     if (valid)
                         window_run <= count == 5'd0 && !saturated ? window_run + 4'd1 : 4'd0;

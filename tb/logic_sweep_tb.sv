@@ -36,6 +36,17 @@ module logic_sweep_tb;
     real worst_lock_us, worst_phase_ps, worst_k_error;
     int  bad_runs, runs;
 
+    // least ramp step of the pairs kept, and the least a group accepts (0 for any)
+    // Step 4 of the calibration is its ramp, named by number because the
+    // enumeration is local to the module.
+    int least_kept_step = 0;
+    int least_step_allowed = 0;
+    always @(posedge clk)
+        if (top.calibration.step == 4 && top.calibration.valid && top.calibration.cycles == 9'd19
+            && !top.calibration.pair_saturated
+            && (least_kept_step == 0 || int'(top.calibration.step_size) < least_kept_step))
+            least_kept_step = int'(top.calibration.step_size);
+
     task automatic register_access(input int address, input int data, input bit write_it, output int read);
         @(negedge clk);
         addr  = 4'(address);
@@ -53,6 +64,7 @@ module logic_sweep_tb;
         real start_ps, lock_us, phase_ps, k_true, k_read, k_error;
         bit  bad, refused;
         plant.latency_ps = latency;
+        least_kept_step = 0;
         #333;
         rst_n = 1'b0;
         #1000;
@@ -86,7 +98,8 @@ module logic_sweep_tb;
         refused = data[9];
         k_error = k_read / k_true - 1.0;
         bad = !lock || lock_us > 5.0 || phase_ps >= 20.0
-           || (refused ? k_read >= 0.25 && k_read <= 1.6 : k_error < -0.06 || k_error > 0.06);
+           || (refused ? k_read >= 0.25 && k_read <= 1.6 : k_error < -0.06 || k_error > 0.06)
+           || least_kept_step < least_step_allowed;
 
         runs++;
         bad_runs += bad;
@@ -97,8 +110,8 @@ module logic_sweep_tb;
         if (!refused && (k_error > worst_k_error || -k_error > worst_k_error))
             worst_k_error = k_error < 0.0 ? -k_error : k_error;
         if (bad)
-            $display("  M %0d, latency %.0f ps: lock %b after %.2f us, phase %.1f ps, band %0d fine %0d, K %.3f read %.3f%s",
-                     channel, latency, lock, lock_us, phase_ps, band, fine, k_true, k_read,
+            $display("  M %0d, latency %.0f ps: lock %b after %.2f us, phase %.1f ps, band %0d fine %0d, K %.3f read %.3f, least D %0d%s",
+                     channel, latency, lock, lock_us, phase_ps, band, fine, k_true, k_read, least_kept_step,
                      refused ? " (refused)" : "");
     endtask
 
@@ -153,6 +166,21 @@ module logic_sweep_tb;
             end
             end_group($sformatf("fine gain %.2f, M 10, 13 and 16, latency 0 to 250 ps", gains[g]));
         end
+
+        // Calibrate at the smallest TDC step with the largest K of the corners
+        // Every pair kept must ramp by at least 2 LSB, because a ramp of 1 LSB
+        // moves only 6 steps and doubles the error of K.
+        $display("case calibration at TDC step 5.4 ps and K 0.73");
+        begin_group();
+        plant.step_ps = 5.4;
+        least_step_allowed = 2;
+        foreach (channels[c]) begin
+            plant.fine_scale = plant.scale_for_k(bands[c], 0.5e9 * channels[c], 0.734);
+            foreach (latencies[l])
+                cold_start(channels[c], latencies[l]);
+        end
+        least_step_allowed = 0;
+        end_group("calibration at TDC step 5.4 ps and K 0.73, M 10, 13 and 16, latency 0 to 250 ps, ramps of 2 LSB or more");
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
