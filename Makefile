@@ -19,7 +19,7 @@ test: logic-vvp
 	$(PYTHON) -m pytest -q tests
 
 # run the closed transistor loop at one corner and plot it
-lock: netlists logic-vvp
+lock: netlists model logic-vvp
 	$(PYTHON) benches/lock.py --corner $(CORNER)
 	$(PYTHON) -m knitclock.plots lock build/run/$(CORNER)/lock_all/cycles.csv doc/lock_transient.png \
 	    --title "make lock: closed transistor loop at $(CORNER), 8.0 GHz, 60 ps step"
@@ -28,7 +28,7 @@ lock: netlists logic-vvp
 check: netlists model logic-vvp test
 	signoff run signoff/knitclock.toml; status=$$?; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
-	echo "== bench CPU time"; grep -H "^cpu_s" build/signoff/knitclock/spec/*/*/command.log || true; \
+	echo "== bench CPU time"; $(PYTHON) -m knitclock.cpu_time build/signoff/knitclock || status=1; \
 	exit $$status
 
 clean:

@@ -5,13 +5,11 @@ V {}
 S {}
 E {}
 T {cml_to_cmos} 0 -160 0 0 0.4 0.4 {}
-T {bias is not used, the coupled inverters set their own operating point} 100 -110 0 0 0.15 0.15 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} -200 40 0 0 {name=p2 lab=inn}
 C {opin.sym} -160 80 0 0 {name=p3 lab=out}
-C {ipin.sym} -200 120 0 0 {name=p4 lab=bias}
-C {iopin.sym} -180 160 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -180 200 0 0 {name=p6 lab=vss}
+C {iopin.sym} -180 120 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -180 160 0 0 {name=p5 lab=vss}
 C {capa.sym} 100 100 0 0 {name=C1 m=1 value="\{20f*cap_scale\}"}
 C {lab_pin.sym} 100 70 0 1 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 100 130 0 1 {name=l2 sig_type=std_logic lab=gate_p}

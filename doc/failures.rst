@@ -93,6 +93,60 @@ Serial error path
    ones-count tree, precomputed signed gain steps and one clamped sum replaced it, with a
    bit-identical result.
 
+Calibration that read K 10 to 13 % low
+   A probe that ramped one way only took the drift left by the frozen integrator as part of
+   K and chose a ramp step of one LSB. The ramps then filled about 4 steps, and the TDC's
+   truncation biased every pair the same way. The probe now ramps up and then down, and
+   every other pair ramps down first.
+
+Saturated calibration pairs in a row
+   After one pair saturated, the loop did not come back within one step before its time-out,
+   and the next pairs saturated too. The ramp step now falls after a saturated pair, and K
+   is divided by the sum of the steps of the pairs kept.
+
+Ramp step sized with the latency taken twice
+   The ramp step was sized from (up cycles + down cycles - 4) / 12, which took the probe's
+   word latency off a count that already excluded it. At ff (5.4 ps TDC step, K near 0.73)
+   the step came out as one LSB, each ramp moved about 6 steps, and the dithered fine code
+   and the word truncation read K 9.5 % low in the loop model at 5.0 GHz. The step now
+   rounds 1.5 / K from the mean of the two probe rates, which also cancels a steady
+   frequency error, and the model's calibrated K stays within 3.7 % at tt, ss and ff.
+
+Slope rule that dropped lock after a phase step
+   After a 70 ps step the integrator settles slowly, so the error stayed on one side, inside
+   three steps, for more than 64 cycles, and the slope rule dropped lock. The rule now counts
+   only words outside the three-step window.
+
+Band search with a narrow fine span
+   With K = 0.25 made by a narrow fine span, the fifth band trial at fine 106 was no longer
+   halfway between bands, the fine search ended at code 0 and the loop never locked. A fine
+   result within 6 codes of either end now moves one band and searches the fine code again.
+
+Coincident edges in the logic bench's detector model
+   A reference edge and a divider edge in the same femtosecond left both detector lines high
+   with no reset in the testbench model. Its state is now updated with blocking assignments,
+   so coincident edges pair up and reset. This was a testbench fault, not a design fault.
+
+Loop model
+----------
+
+Oscillator edges from XSPICE d_osc
+   With d_osc making the clk_out edges, one whole cycle was lost one to three times in an
+   11 us run whenever a code moved. The loop read each loss as a 250 ps phase step, which
+   showed as 4.7 dB of peaking at 8.0 GHz. The edges are now made in Icarus from the same
+   frequency law, and every run compares their phase cycle by cycle with the Verilog-A
+   oscillator's integrated phase and fails above 0.01 cycles.
+
+Frequency law that fell back to band 0
+   The Icarus law function tested its arguments for unknown bits and then overwrote them, so
+   it sometimes returned the band 0, fine 0 frequency for known codes. The phase comparison
+   with the Verilog-A oscillator caught it at ss, 4 cycles slow. The function now works on
+   local copies and has a unit test.
+
+Reference made inside Icarus
+   A reference generated in the Icarus image made every code change arrive in the past for
+   d_cosim, which cut the analog step each time. The reference is now an XSPICE d_source.
+
 Benches and simulator settings
 ------------------------------
 

@@ -14,7 +14,7 @@ Xstage2 ring2p ring2n ring1n ring1p cs2 tail vdd vss ring_stage
 
 * doubled clock from the common-source nodes
 Xdoubler cs1 cs2 doubledp doubledn bias vdd vss doubler_amp
-Xconverter doubledp doubledn cmos bias vdd vss cml_to_cmos
+Xconverter doubledp doubledn cmos vdd vss cml_to_cmos
 Xbuffer cmos clk_out vdd vss output_buffer
 
 .ends dco

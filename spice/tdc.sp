@@ -3,24 +3,10 @@
 .subckt tdc up dn reset word15 word14 word13 word12 word11 word10 word9 word8 word7 word6
 + word5 word4 word3 word2 word1 word0 sign vdd vss
 
-* start falls on the earlier edge
-* A buffer and an inverter pair match the start path to the stop path, so that the count is
-* zero below one step of offset.
-Xstart vss vdd up dn start_early NOR2x1_ASAP7_75t_L
-Xstartbuf vss vdd start_early start_late BUFx2_ASAP7_75t_L
-
-* two-fin pair, the fine part of that match
-* With the 0.15 fF wire load on its nets a one-fin pair ran 8 ps slow, and the count stayed
-* zero out to 12.5 ps of offset; two fins give zero only within one step (2.5 ps at tt, ss
-* and ff, one at 7.5 ps) in the block bench.
-Nstartp1 start_mid start_late vdd vdd pmos_lvt l=20n nfin=2
-Nstartn1 start_mid start_late vss vss nmos_lvt l=20n nfin=2
-Nstartp2 start start_mid vdd vdd pmos_lvt l=20n nfin=2
-Nstartn2 start start_mid vss vss nmos_lvt l=20n nfin=2
-
-* stop rises on the later edge
-Xstop vss vdd up dn stop_early AND2x2_ASAP7_75t_L
-Xstopbuf vss vdd stop_early stop BUFx4_ASAP7_75t_L
+* start falls on the earlier edge, stop rises on the later edge
+* The start path's buffer, inverter pair and gate load match it to the stop path, so that
+* the count is zero only within one step of zero offset at every corner.
+Xgates up dn start stop vdd vss tdc_start_stop
 
 * delay line
 Xstage1 start line1 stop reset word0 vdd vss tdc_stage
@@ -47,24 +33,9 @@ Nendp vdd line16 vdd vdd pmos_lvt l=20n nfin=5
 Nendn vss line16 vss vss nmos_lvt l=20n nfin=5
 
 * sign, dn not yet high at the up edge
-* The up edge passes two small inverters, which cancel the delay of dn inside the sampler stage.
-* Three fins each put the sign threshold between -2.5 and +2.5 ps of offset at tt, ss and ff
-* with the wire load on up_mid and up_late; two fins put it above +2.5 ps at tt.
-Nsignp1 up_mid up vdd vdd pmos_lvt l=20n nfin=3
-Nsignn1 up_mid up vss vss nmos_lvt l=20n nfin=3
-Nsignp2 up_late up_mid vdd vdd pmos_lvt l=20n nfin=3
-Nsignn2 up_late up_mid vss vss nmos_lvt l=20n nfin=3
+* The up edge passes two inverters, which cancel the delay of dn inside the sampler stage, and
+* a gate load on the delayed dn moves the sign flip to within 2.5 ps of zero offset.
+Xsigndelay up sign_data up_late vdd vss tdc_sign_delay
 Xsign dn sign_data up_late reset sign vdd vss tdc_stage
-
-* wire load on the nets of this level's own devices, 0.15 fF a net as in the leaves
-Cwire_start_early start_early vss {0.15f*wire_scale}
-Cwire_start_late start_late vss {0.15f*wire_scale}
-Cwire_start_mid start_mid vss {0.15f*wire_scale}
-Cwire_start start vss {0.15f*wire_scale}
-Cwire_stop_early stop_early vss {0.15f*wire_scale}
-Cwire_stop stop vss {0.15f*wire_scale}
-Cwire_up_mid up_mid vss {0.15f*wire_scale}
-Cwire_up_late up_late vss {0.15f*wire_scale}
-Cwire_sign_data sign_data vss {0.15f*wire_scale}
 
 .ends tdc

@@ -4,6 +4,8 @@ import re
 import tomllib
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT_NAME = re.compile(r"\b([A-Za-z0-9]+_ASAP7_75t_L)\b")
 
@@ -23,20 +25,22 @@ def kit_cells(paths):
     return names
 
 
-def test_lock_bench_names_every_leaf():
+@pytest.mark.parametrize("name", ["lock", "model"])
+def test_loop_benches_name_every_leaf(name):
     leaves = {path.stem for path in (ROOT / "cells").glob("*.sch")}
     assert leaves, "no leaf schematics found"
-    missing = leaves - set(bench("lock")["cell"])
-    assert not missing, f"lock bench cell list lacks {sorted(missing)}"
+    missing = leaves - set(bench(name)["cell"])
+    assert not missing, f"{name} bench cell list lacks {sorted(missing)}"
 
 
-def test_lock_bench_names_every_kit_cell_of_the_loop():
+@pytest.mark.parametrize("name", ["lock", "model"])
+def test_loop_benches_name_every_kit_cell_of_the_loop(name):
     # the sign-off netlist brings a kit cell only when the bench names it
     paths = list((ROOT / "cells").glob("*.sch")) + list((ROOT / "spice").glob("*.sp"))
     used = kit_cells(paths)
     assert used, "no kit cells found in the design files"
-    missing = used - set(bench("lock")["cell"])
-    assert not missing, f"lock bench cell list lacks {sorted(missing)}"
+    missing = used - set(bench(name)["cell"])
+    assert not missing, f"{name} bench cell list lacks {sorted(missing)}"
 
 
 def test_oscillator_bench_names_the_kit_cells_it_uses():

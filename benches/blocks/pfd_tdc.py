@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from knitclock import deck  # noqa: E402
 
 DECK = ROOT / "benches" / "blocks" / "pfd_tdc.sp"
-CELLS = ["pfd", "tdc_stage"]
+CELLS = ["pfd", "tdc_stage", "tdc_start_stop", "tdc_sign_delay"]
 KIT = ["DFFASRHQNx1_ASAP7_75t_L", "AND2x2_ASAP7_75t_L", "NOR2xp33_ASAP7_75t_L",
        "HB1xp67_ASAP7_75t_L", "NOR2x1_ASAP7_75t_L", "BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L",
        "INVx1_ASAP7_75t_L"]
@@ -21,12 +21,13 @@ WORD = [f"v(word{k})" for k in range(16)]
 # Timing of the deck
 PERIOD = 4e-9
 FIRST_EDGE = 1e-9
-FIRST_OFFSET = -152.5e-12
+# The sweep reaches 202.5 ps each way, past 17 steps of the slowest corner's TDC.
+FIRST_OFFSET = -202.5e-12
 OFFSET_STEP = 5e-12
-SWEEP_CYCLES = 62
-RESET_ON = FIRST_EDGE + 63 * PERIOD + 80e-12
-RESET_OFF = FIRST_EDGE + 65 * PERIOD + 1e-9
-AFTER_RESET = (66, 67)
+SWEEP_CYCLES = 82
+RESET_ON = FIRST_EDGE + 83 * PERIOD + 80e-12
+RESET_OFF = FIRST_EDGE + 85 * PERIOD + 1e-9
+AFTER_RESET = (86, 87)
 
 # Limits the loop relies on
 STEP_MIN, STEP_MAX = 5e-12, 8e-12
@@ -119,6 +120,9 @@ def figures(vectors, cycles, vdd):
     result["monotonic_ok"] = bool(np.all(np.diff(signed) >= 0))
     result["sign_ok"] = bool(np.all(sign[offset > 0] == 1) and np.all(sign[offset < 0] == 0))
     small = np.argsort(np.abs(offset))[:2]
+    zero = np.abs(offset[count == 0])
+    result["zero_within_ps"] = zero.max() * 1e12 if len(zero) else float("nan")
+    result["zero_at_zero"] = bool(np.any(count[small] == 0))
     result["sign_small"] = ", ".join(f"{offset[i] * 1e12:+.1f} ps -> {int(sign[i])}" for i in small)
     result["thermometer_ok"] = all(c["thermometer"] for c in cycles)
 
@@ -184,6 +188,8 @@ def report(result, corner):
     row("monotonic", str(result["monotonic_ok"]), result["monotonic_ok"])
     row("thermometer", str(result["thermometer_ok"]), result["thermometer_ok"])
     row("sign", str(result["sign_ok"]), result["sign_ok"])
+    row("count zero near zero", str(result["zero_at_zero"]), result["zero_at_zero"])
+    row("count zero out to", f"{result['zero_within_ps']:.1f}", result["zero_within_ps"] < step, "ps")
     row("sign near zero", result["sign_small"])
     row("settle after later edge", f"{result['settle_ps']:.0f}", result["settle_ps"] <= SETTLE_MAX * 1e12, "ps")
     row("reset pulse, least", f"{result['reset_pulse_ps']:.1f}", None, "ps")
@@ -201,16 +207,21 @@ def report(result, corner):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", default=None, help="run folder")
     args = parser.parse_args(argv)
     params = deck.corner_params(args.corner)
-    if "SIGNOFF_DIR" in os.environ:
+    if args.out:
+        folder = Path(args.out)
+    elif "SIGNOFF_DIR" in os.environ:
         folder = deck.workdir("pfd_tdc")
     else:
         folder = ROOT / "build" / "run" / args.corner / "pfd_tdc"
 
     # run the sweep
     print(f"pfd_tdc: running {SWEEP_CYCLES} offsets and a restart at {args.corner}", flush=True)
-    text = deck.assemble(DECK.read_text(), CELLS, KIT, args.corner)
+    # Name the TDC level by its full path, so that the deck runs from any folder
+    body = DECK.read_text().replace("../../../../spice/tdc.sp", str(ROOT / "spice" / "tdc.sp"))
+    text = deck.assemble(body, CELLS, KIT, args.corner)
     try:
         _, cpu = deck.run(text, folder, "pfd_tdc")
     except deck.SimulationError as error:

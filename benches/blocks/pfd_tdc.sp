@@ -1,8 +1,8 @@
 pfd and tdc over a swept phase offset
 
 * The divider period is one step longer than the reference, so every cycle adds 5 ps of offset.
-.param period=4n offset_step=5p first_offset=-152.5p first_edge=1n
-.param reset_on={first_edge+63*period+80p} reset_off={first_edge+65*period+1n}
+.param period=4n offset_step=5p first_offset=-202.5p first_edge=1n
+.param reset_on={first_edge+83*period+80p} reset_off={first_edge+85*period+1n}
 
 * supplies, the detector on its own
 Vdetector vdd_detector 0 {vdd}
@@ -65,12 +65,12 @@ Croutesign sign 0 {1f*wire_scale}
 .include ../../../../spice/tdc.sp
 
 .options method=trap noopiter abstol=1e-10
-* keep only the written vectors; all nodes over 273 ns take gigabytes
+* keep only the written vectors; all nodes over 353 ns take gigabytes
 .save v(ref) v(div) v(reset) v(up) v(dn) v(sign) v(word15) v(word14) v(word13)
 + v(word12) v(word11) v(word10) v(word9) v(word8) v(word7) v(word6) v(word5) v(word4) v(word3)
 + v(word2) v(word1) v(word0) i(Vdetector)
 * Start from all nodes at zero, because the sampler stacks have no operating point at ff.
-.tran 1p 273n uic
+.tran 1p 353n uic
 
 .control
 set filetype=binary

@@ -1,0 +1,204 @@
+"""Block fit tests"""
+
+import numpy as np
+import pytest
+
+from knitclock import fits
+
+PS = 1e-12
+NS = 1e-9
+VDD = 0.7
+
+
+def ideal_tdc(offset, step=7 * PS, centre=1.5 * PS, slope_sign=1):
+    """Count and sign of an ideal TDC whose zero window is centred at centre."""
+    distance = offset - centre
+    count = min(int(abs(distance) // step), 16)
+    sign = int(distance > 0) if slope_sign > 0 else int(distance < 0)
+    return count, sign
+
+
+def sweep(step=7 * PS, centre=1.5 * PS, slope_sign=1):
+    offsets = np.array(fits.TDC_OFFSETS_PS) * PS
+    readings = [ideal_tdc(x, step, centre, slope_sign) for x in offsets]
+    counts = [c for c, _ in readings]
+    signs = [s for _, s in readings]
+    return offsets, counts, signs, [40 * PS] * len(offsets)
+
+
+def test_fit_finds_step_centre_and_sign():
+    result = fits.tdc_fit(*sweep(step=7 * PS, centre=1.5 * PS))
+    assert result["tdc_step_s"] == pytest.approx(7 * PS, rel=0.03)
+    assert result["tdc_zero_offset_s"] == pytest.approx(1.5 * PS, abs=0.8 * PS)
+    assert result["tdc_slope_sign"] == 1
+    assert result["tdc_range_steps"] == 16
+    assert result["tdc_settle_s"] == pytest.approx(40 * PS)
+
+
+def test_fit_tells_a_step_from_its_double():
+    result = fits.tdc_fit(*sweep(step=5 * PS, centre=-2 * PS))
+    assert result["tdc_step_s"] == pytest.approx(5 * PS, rel=0.03)
+    assert result["tdc_zero_offset_s"] == pytest.approx(-2 * PS, abs=0.8 * PS)
+    result = fits.tdc_fit(*sweep(step=9 * PS, centre=2.5 * PS))
+    assert result["tdc_step_s"] == pytest.approx(9 * PS, rel=0.03)
+    assert result["tdc_zero_offset_s"] == pytest.approx(2.5 * PS, abs=0.8 * PS)
+
+
+def test_fit_reads_a_swapped_sign():
+    result = fits.tdc_fit(*sweep(slope_sign=-1))
+    assert result["tdc_slope_sign"] == -1
+    assert result["tdc_step_s"] == pytest.approx(7 * PS, rel=0.03)
+
+
+def test_fit_refuses_a_stuck_sign():
+    offsets, counts, _, settles = sweep()
+    with pytest.raises(fits.FitError):
+        fits.tdc_fit(offsets, counts, [1] * len(counts), settles)
+
+
+def test_fit_refuses_a_sweep_short_of_saturation():
+    offsets, counts, signs, settles = sweep(step=9 * PS)
+    keep = np.abs(offsets) < 120 * PS
+    with pytest.raises(fits.FitError):
+        fits.tdc_fit(offsets[keep], np.array(counts)[keep], np.array(signs)[keep], np.array(settles)[keep])
+
+
+def test_fit_refuses_missing_and_garbled_input():
+    offsets, counts, signs, settles = sweep()
+    with pytest.raises(fits.FitError):
+        fits.tdc_fit(offsets[:-1], counts, signs, settles)
+    with pytest.raises(fits.FitError):
+        fits.tdc_fit([], [], [], [])
+    garbled = list(counts)
+    garbled[3] = 17
+    with pytest.raises(fits.FitError):
+        fits.tdc_fit(offsets, garbled, signs, settles)
+
+
+def square(times, rises, width, edge=10 * PS):
+    """A clock whose rising midpoint crossings are at rises, each high for width."""
+    corners = [(times[0], 0.0)]
+    for rise in rises:
+        corners += [(rise - edge / 2, 0.0), (rise + edge / 2, VDD),
+                    (rise + width - edge / 2, VDD), (rise + width + edge / 2, 0.0)]
+    corners.append((times[-1], 0.0))
+    t, v = zip(*corners)
+    return np.interp(times, t, v)
+
+
+def synthetic_detector(offsets, step=7 * PS, settle=60 * PS, slope_sign=1):
+    """Waveforms of the TDC deck for an ideal detector."""
+    period = 2 * NS
+    first = 2 * NS
+    times = np.arange(0, first + (len(offsets) + 0.75) * period, 1 * PS)
+    refs = first + period * np.arange(len(offsets))
+    divs = refs + np.asarray(offsets)
+    ref = square(times, refs, period / 2)
+    div = square(times, divs, period / 2)
+    words = [np.zeros_like(times) for _ in range(16)]
+    sign = np.zeros_like(times)
+    for r, d, x in zip(refs, divs, offsets):
+        count, bit = ideal_tdc(x, step, 0.0, slope_sign)
+        begin, end = max(r, d) + settle, r + period - 0.3 * NS
+        inside = (times >= begin) & (times < end)
+        for k in range(count):
+            words[k][inside] = VDD
+        if bit:
+            sign[inside] = VDD
+    return times, ref, div, words, sign, period
+
+
+def test_cycles_read_counts_signs_and_settling():
+    offsets = [-100 * PS, -20 * PS, 3 * PS, 30 * PS, 150 * PS]
+    times, ref, div, words, sign, period = synthetic_detector(offsets)
+    cycles = fits.tdc_cycles(times, ref, div, words, sign, VDD, period)
+    assert [c["count"] for c in cycles] == [14, 2, 0, 4, 16]
+    assert [c["sign"] for c in cycles] == [0, 0, 1, 1, 1]
+    assert [c["offset"] / PS for c in cycles] == pytest.approx([o / PS for o in offsets], abs=0.1)
+    assert max(c["settle"] for c in cycles) == pytest.approx(60 * PS, abs=2 * PS)
+
+
+def test_cycles_refuse_a_bubble_and_a_missing_word():
+    offsets = [30 * PS, 60 * PS]
+    times, ref, div, words, sign, period = synthetic_detector(offsets)
+    with pytest.raises(fits.FitError):
+        fits.tdc_cycles(times, ref, div, words[:15], sign, VDD, period)
+    words[1] = np.zeros_like(times)
+    with pytest.raises(fits.FitError):
+        fits.tdc_cycles(times, ref, div, words, sign, VDD, period)
+
+
+def test_cycles_refuse_a_missing_divider_edge():
+    offsets = [30 * PS, 60 * PS, 90 * PS]
+    times, ref, _, words, sign, period = synthetic_detector(offsets)
+    div = square(times, [2 * NS + 30 * PS, 6 * NS + 90 * PS], period / 2)
+    with pytest.raises(fits.FitError):
+        fits.tdc_cycles(times, ref, div, words, sign, VDD, period)
+
+
+def test_release_figures():
+    period = 1 / 8.02e9
+    release = 3.04 * NS
+    latency = 110 * PS
+    clocks = 2.9 * NS + period * np.arange(60)
+    first = release + 32 * period + latency
+    refs = np.array([3.0, 7.0, 8.0]) * NS
+    result = fits.release_figures(release, refs, [1 * NS, first, first + 32 * period], clocks, 32)
+    assert result["divider_latency_s"] == pytest.approx(latency, abs=0.5 * PS)
+    assert result["restart_offset_raw_s"] == pytest.approx(first - 7 * NS, abs=0.1 * PS)
+    # at exactly 8.0 GHz the offset is the release delay and the latency
+    assert result["restart_offset_s"] == pytest.approx(40 * PS + latency, abs=0.5 * PS)
+    # the divider edge follows the 32nd output edge after the release
+    following = clocks[clocks > release][31]
+    assert result["edge_delay_s"] == pytest.approx(first - following, abs=0.1 * PS)
+    assert result["edge_wait_s"] == pytest.approx(clocks[clocks > release][0] - release, abs=0.1 * PS)
+
+
+def test_release_figures_refuse_a_missing_edge():
+    clocks = 2.9 * NS + 125 * PS * np.arange(60)
+    with pytest.raises(fits.FitError):
+        fits.release_figures(3.04 * NS, [3 * NS, 7 * NS], [1 * NS], clocks, 32)
+    with pytest.raises(fits.FitError):
+        fits.release_figures(3.04 * NS, [3 * NS], [7.1 * NS], clocks, 32)
+
+
+def test_counts_find_a_dropped_edge():
+    clocks = 100 * PS * np.arange(200)
+    div = clocks[[5, 37, 69, 101]]
+    assert fits.divider_counts(div, clocks, 0, 1e-6) == [32, 32, 32]
+    dropped = np.delete(clocks, 50)
+    assert fits.divider_counts(div, dropped, 0, 1e-6) == [32, 31, 32]
+    assert fits.divider_counts(div, clocks, 0, 5 * NS) == [32]
+
+
+def test_rail_to_rail():
+    times = np.arange(0, 5 * NS, 1 * PS)
+    full = square(times, 0.5 * NS + 250 * PS * np.arange(18), 125 * PS)
+    assert fits.rail_to_rail(times, full, VDD, 0.4 * NS, 5 * NS)
+    assert not fits.rail_to_rail(times, 0.35 + 0.8 * (full - 0.35), VDD, 0.4 * NS, 5 * NS)
+
+
+def test_nearest_code():
+    low = [5e9 * 1.08 ** b for b in range(16)]
+    high = [f * 1.12 for f in low]
+    band, fine = fits.nearest_code(low, high)
+    assert low[band] <= 8e9 <= high[band]
+    assert fine == round(127 * (8e9 - low[band]) / (high[band] - low[band]))
+    with pytest.raises(fits.FitError):
+        fits.nearest_code([1e9] * 16, [2e9] * 16)
+
+
+def test_code_figures_need_a_full_swing_at_twice_the_ring_rate():
+    times = np.arange(0, 3 * NS, 0.5 * PS)
+    rate = 8e9
+    clk = square(times, 0.1 * NS + np.arange(0, 3 * NS, 1 / rate), 0.5 / rate)
+    ring = np.sin(2 * np.pi * rate / 2 * times)
+    hz, counted = fits.code_figures(times, clk, ring, VDD, 1 * NS, 3 * NS)
+    assert hz == pytest.approx(rate, rel=1e-3)
+    assert counted
+    _, counted = fits.code_figures(times, clk, np.sin(2 * np.pi * rate * times), VDD, 1 * NS, 3 * NS)
+    assert not counted
+    _, counted = fits.code_figures(times, 0.2 + 0.4 * clk, ring, VDD, 1 * NS, 3 * NS)
+    assert not counted
+    with pytest.raises(fits.FitError):
+        fits.code_figures(times, clk, np.ones_like(times), VDD, 1 * NS, 3 * NS)
