@@ -2,8 +2,8 @@
 """Lock bench"""
 
 import argparse
+import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -12,86 +12,101 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from knitclock import deck, loop, measure  # noqa: E402
 
-CYCLES_AFTER_RELEASE = 45
-# open runs that may be spent finding the fine code whose LSB holds 8.0 GHz
+# Comparisons after the release in the whole transistor loop. A 5 MHz loop is within 20 ps
+# after 10 to 13 cycles, so the last 16 of 28 are settled.
+CLOSED_CYCLES = 28
+# Comparisons of the transistor run started in lock, where the two-run form stands in
+IN_LOCK_CYCLES = 10
+# Comparisons of the two-run form's settling run. It settles more slowly than the whole
+# transistor loop (at ff it read 26.8 ps at comparison 10, where the ten-cycle transistor run
+# read 15.2 ps), and after 28 comparisons the first of the last 16 was still 20.2 ps on its
+# slope, so it runs four more.
+SETTLING_CYCLES = 32
+# The open run ends this long after the reference edge that follows the release, which leaves
+# room for the first divider edge within the 0.25 ns restart window.
+OPEN_MARGIN = 0.75e-9
+# The loop needs a higher fine code than the band table for the same output, by 1.37, 1.75 and
+# 0.99 LSB at tt, ss and ff in the open runs of the lock bench at 8.0 GHz (33.10 for 31.73,
+# 69.20 for 67.45 and 30.64 for 29.65). A first try that misses costs a whole open run.
+IN_LOOP_OFFSET = {"tt": 1.37, "ss": 1.75, "ff": 0.99}
+# open runs that may be spent finding the fine code whose LSB holds the target
 ATTEMPTS = 3
-STAGES = {
-    # transistor blocks: (top, DCO, divider, Icarus image)
-    "none": ("knitclock_model", "dco_model", None, "loop_model_full.vvp"),
-    "dco": ("knitclock_model", "dco", None, "loop_model_full.vvp"),
-    "dco,divider": ("knitclock_model", "dco", "divider", "loop_model_tdc.vvp"),
-    "all": ("knitclock", "dco", "divider", None),
-}
-INCLUDES = {
-    "none": ["dco.sp"],
-    "dco": ["dco.sp"],
-    "dco,divider": ["dco.sp", "divider.sp"],
-    "all": loop.UPPER,
-}
-SAVED = ["ref_buf", "restart_a", "enable_a"] + loop.bus("fine", 7)
+# Corners whose whole transistor loop passes 30 minutes of CPU take the two-run form
+TWO_RUN_CORNERS = ("ss", "ff")
+SAVED = ["ref_buf", "restart_a", "enable_a", "div", "up", "dn",
+         "xdco.ring1p", "xdco.ring1n", "xdco.cs1", "xdco.cs2"] + loop.bus("fine", 7)
+FINE_NODES = [f"xip.{name}" for name in loop.bus("fine", 7)]
+KIT_AT_BOUNDARY = {"BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L"}
 
 
-def stage_parts(transistors, low, high):
-    """Top name, extra netlist text and divider node of one bring-up stage."""
-    top, dco_block, divider_block, image = STAGES[transistors]
-    if top == "knitclock":
-        return top, "", "xip.div", ["div", "up", "dn", "xdco.ring1p", "xdco.ring1n", "xdco.cs1", "xdco.cs2"]
-    f_base = low / loop.BAND_RATIO ** 8
-    extra = loop.dco_model(f_base, loop.BAND_RATIO, high / low - 1) + \
-        loop.model_top(dco_block, divider_block, image)
-    div_node = "xip.div" if divider_block else "xip.div_model"
-    return top, extra, div_node, [div_node.split(".", 1)[1]]
+def cpu_used():
+    """CPU seconds of this process and every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def main():
-    parser = argparse.ArgumentParser(description="closed loop at 8.0 GHz from preset codes with a phase step")
-    parser.add_argument("--corner", default=None)
-    parser.add_argument("--transistors", default="all", choices=sorted(STAGES),
-                        help="blocks on transistors; the rest are behavioural (bring-up)")
-    parser.add_argument("--max-step", type=float, default=None,
-                        help="largest time step, s; the loop decks' own by default")
-    parser.add_argument("--preset", default=None,
-                        help="band,fine,low_hz,high_hz from an earlier search, to skip it in bring-up")
-    args = parser.parse_args()
-    if args.corner:
-        deck.select_corner(args.corner)
-    started = time.process_time()
-    params = deck.corner_params()
-    vdd = params["vdd"]
-    print(f"lock bench at {params['name']}: vdd {vdd} V, {params['temp']} C, "
-          f"transistors: {args.transistors}", flush=True)
+class Ledger:
+    """CPU seconds of each part of the bench."""
 
-    cells = {"none": loop.DCO_LEAVES, "dco": loop.DCO_LEAVES,
-             "dco,divider": loop.DCO_LEAVES + loop.DIVIDER_LEAVES, "all": loop.LEAVES}[args.transistors]
-    includes = INCLUDES[args.transistors]
-    kit = sorted(set(loop.kit_cells_used([loop.SPICE / name for name in includes]
-                                         + [deck.NETLISTS / f"{cell}.sp" for cell in cells]))
-                 | {"BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L"})
-    cpu = 0.0
-    tag = args.transistors.replace(",", "_")
+    def __init__(self):
+        self.started = cpu_used()
+        self.mark = self.started
+        self.parts = []
 
-    # find the preset codes at this corner
-    if args.preset:
-        band, fine, low, high = (float(x) for x in args.preset.split(","))
-        band, fine = int(band), int(fine)
-    else:
-        band, fine, low, high = loop.find_preset(vdd, cells, kit, tag=tag + "_")
-    print(f"preset: band {band}, fine {fine}, band spans {low:.4e} to {high:.4e} Hz", flush=True)
-    top, extra, div_node, more = stage_parts(args.transistors, low, high)
-    kick = STAGES[args.transistors][1] == "dco"
-    saved = SAVED + more
+    def close(self, name):
+        now = cpu_used()
+        self.parts.append((name, now - self.mark))
+        print(f"{name}: {now - self.mark:.1f} s of CPU", flush=True)
+        self.mark = now
 
-    # in-loop frequency at two codes and the first error of the open loop
-    # The loop runs 0.5 to 0.9 LSB faster than the DCO alone, where the divider neither loads
-    # clk_out nor shares the supply, so the first try is one code below the DCO's own.
-    whole = int(np.clip(fine - 1, 0, 126))
+    def total(self):
+        """CPU seconds of the whole bench process and its simulations."""
+        return cpu_used()
+
+
+def imported(name):
+    """A module of the model side, or a failure that names it."""
+    try:
+        return __import__(f"knitclock.{name}", fromlist=[name])
+    except ImportError as error:
+        raise deck.SimulationError(f"knitclock/{name}.py cannot be imported ({error})") from error
+
+
+def model_gains(result):
+    """KP and KI words that the model's calibration chose, from a cold start's result."""
+    try:
+        kp, ki = result["kp"], result["ki"]
+    except (KeyError, TypeError) as error:
+        raise deck.SimulationError(f"the model's cold start gave no chosen gains ({error})") from error
+    if kp is None or ki is None:
+        raise deck.SimulationError("the model's cold start never read KP and KI back")
+    if result.get("calibration_failed"):
+        print("model cold start: calibration failed, so KP and KI are the logic's defaults", flush=True)
+    return loop.gain_word(kp), loop.gain_word(ki)
+
+
+def whole_loop_parts():
+    """Leaf cells and kit cells of the whole transistor loop."""
+    upper = [loop.SPICE / name for name in loop.UPPER]
+    cells = loop.leaves_called(upper)
+    kit = set(loop.kit_cells_used(upper + [deck.NETLISTS / f"{cell}.sp" for cell in cells]))
+    return cells, sorted(kit | KIT_AT_BOUNDARY)
+
+
+def open_run(band, fine, m, kp, ki, vdd, cells, kit, offset):
+    """In-loop preset that holds the target, the release, and the first error of the open loop.
+
+    The first try is the table's code moved by the in-loop offset, and each further try takes
+    the whole part of the preset that the last one found.
+    """
+    target = loop.target_hz(m)
+    whole = int(np.clip(np.floor(fine + offset), 0, 126))
     for attempt in range(ATTEMPTS):
-        writes = loop.open_writes(band, whole)
-        text = loop.loop_deck(top, writes, vdd, loop.write_time(len(writes) - 1) + 3 * loop.REF_PERIOD,
-                              saved=saved, extra=extra, includes=includes, ring_kick=kick,
-                              max_step=args.max_step)
-        raw, used = loop.run_loop(deck.assemble(text, cells, kit), f"lock_open_{tag}")
-        cpu += used
+        writes = loop.open_writes(band, whole, m, kp, ki)
+        stop = loop.write_time(len(writes) - 1) + loop.REF_PERIOD + OPEN_MARGIN
+        text = loop.loop_deck("knitclock", writes, vdd, stop, saved=SAVED)
+        raw, _ = loop.run_loop(deck.assemble(text, cells, kit), f"lock_open_{attempt}")
         t, clock = raw["time"], raw["v(clk_out)"]
         release = loop.release_time(raw, vdd)
         high_from = loop.write_time(loop.HIGH_CODE_WRITE) + 1e-9
@@ -104,59 +119,160 @@ def main():
         if not above > below:
             raise deck.SimulationError(f"fine code {whole + 1} is not faster than {whole}: "
                                        f"{above / 1e9:.5f} against {below / 1e9:.5f} GHz")
-        preset = whole + (loop.TARGET_HZ - below) / (above - below)
-        print(f"in loop: fine {whole} gives {below / 1e9:.5f} GHz, {whole + 1} gives {above / 1e9:.5f} GHz; "
-              f"preset {preset:.4f}", flush=True)
+        preset = whole + (target - below) / (above - below)
+        print(f"open run {attempt}: fine {whole} gives {below / 1e9:.5f} GHz, {whole + 1} gives "
+              f"{above / 1e9:.5f} GHz in the loop; preset {preset:.4f}", flush=True)
         at_end = (whole == 0 and preset < 0) or (whole == 126 and preset >= 127)
         if whole <= preset < whole + 1 or at_end:
             break
         whole = int(np.clip(np.floor(preset), 0, 126))
     else:
-        raise deck.SimulationError(f"no fine code brackets 8.0 GHz in the loop after {ATTEMPTS} runs")
+        raise deck.SimulationError(f"no fine code brackets {target / 1e9:.2f} GHz in the loop "
+                                   f"after {ATTEMPTS} open runs")
     preset = float(np.clip(preset, whole, whole + 0.99998))
-    latency, periods = loop.first_error(raw, vdd, release, div_node)
-    shift = latency - loop.STEP
-    print(f"open loop at fine {whole}: release at {release * 1e9:.3f} ns, first error "
-          f"{latency * 1e12:.1f} ps after {periods} output periods; "
-          f"reference moved by {shift * 1e12:.1f} ps after release", flush=True)
+    latency, periods = loop.first_error(raw, vdd, release, "xip.div")
+    print(f"open run at fine {whole}: release at {release * 1e9:.3f} ns, first error "
+          f"{latency * 1e12:.1f} ps after {periods} output periods", flush=True)
+    return preset, release, latency
 
-    # close the loop with the phase step
-    closed = loop.preset_writes(band, preset)
-    stop = release + (CYCLES_AFTER_RELEASE + 1) * loop.REF_PERIOD
-    text = loop.loop_deck(top, closed, vdd, stop, shift=shift, shift_after=release,
-                          saved=saved, extra=extra, includes=includes, ring_kick=kick,
-                          max_step=args.max_step)
-    raw, used = loop.run_loop(deck.assemble(text, cells, kit), f"lock_{tag}")
-    cpu += used
+
+def closed_run(band, preset, m, kp, ki, step, release, latency, periods, vdd, cells, kit, name):
+    """The whole transistor loop from the preset, with the reference moved to give the step.
+
+    The run ends the given count of reference periods after the release.
+    """
+    shift = latency - step
+    writes = loop.preset_writes(band, preset, m, kp, ki)
+    stop = release + periods * loop.REF_PERIOD
+    text = loop.loop_deck("knitclock", writes, vdd, stop, shift=shift, shift_after=release, saved=SAVED)
+    raw, _ = loop.run_loop(deck.assemble(text, cells, kit), name)
     seen = loop.release_time(raw, vdd)
     if abs(seen - release) > 0.5e-9:
         raise deck.SimulationError(f"closed run released at {seen * 1e9:.3f} ns, "
                                    f"not at the open run's {release * 1e9:.3f} ns")
-    release = seen
-    series, figures = loop.measure_lock(raw, vdd, release, div_node,
-                                        [f"xip.{name}" for name in loop.bus("fine", 7)])
-    table = deck.workdir(f"lock_{tag}") / "cycles.csv"
+    print(f"{name}: reference moved by {shift * 1e12:.1f} ps after the release at {seen * 1e9:.3f} ns",
+          flush=True)
+    return raw, seen
+
+
+def write_cycles(name, series, model_ps=None):
+    """Per-cycle record of a run, with the model's errors beside it where there are some."""
+    table = deck.workdir(name) / "cycles.csv"
     with open(table, "w") as handle:
-        handle.write("# cycle, divider edge time ns, detector phase error ps, fine code\n")
+        handle.write("# cycle, divider edge time ns, detector phase error ps, fine code, model error ps\n")
         for k, (when, error, fine_code) in enumerate(zip(series["time_ns"], series["error_ps"], series["fine"])):
-            handle.write(f"{k}, {when:.4f}, {error:.2f}, {fine_code}\n")
+            model = f"{model_ps[k]:.2f}" if model_ps is not None and k < len(model_ps) else "nan"
+            handle.write(f"{k}, {when:.4f}, {error:.2f}, {fine_code}, {model}\n")
     print(f"per-cycle record in {table}", flush=True)
 
-    # show where the doubled clock comes from
-    if "v(xip.xdco.ring1p)" in raw:
-        figures.update(loop.doubling(raw, vdd, release))
+
+def report(figures, sources, ledger):
+    """Print every figure, one a line, with the run that made it above it."""
+    figures["cpu_s"] = ledger.total()
+    sources["cpu_s"] = "the whole bench: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in ledger.parts)
+    for name, value in figures.items():
+        print(f"  ({name}: {sources[name]})")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def lock_bench(corner, m, step, two_run):
+    ledger = Ledger()
+    params = deck.corner_params()
+    vdd = params["vdd"]
+    target = loop.target_hz(m)
+    form = "two-run form" if two_run else "whole transistor loop"
+    print(f"lock bench at {params['name']}: vdd {vdd} V, {params['temp']} C, channel M {m} "
+          f"({target / 1e9:.1f} GHz), step {step * 1e12:.1f} ps, {form}", flush=True)
+    fits_module = imported("fits")
+    model = imported("model")
+
+    # fit the blocks at this corner
+    fits = fits_module.measure_blocks(params)
+    print(f"fits: TDC step {fits['tdc_step_s'] * 1e12:.2f} ps, slope sign {fits['tdc_slope_sign']}, "
+          f"restart offset {fits['restart_offset_s'] * 1e12:.1f} ps", flush=True)
+    ledger.close("block fits on transistors")
+
+    # take the gains that the model's calibration chooses
+    start = model.cold_start(fits, m, 0.0)
+    kp, ki = model_gains(start)
+    print(f"model cold start at channel M {m}: calibrated K {start.get('calibrated_k', float('nan')):.4f}, "
+          f"true K {start.get('true_k', float('nan')):.4f}, KP {kp:#06x}, KI {ki:#06x}", flush=True)
+    ledger.close("model cold start")
+
+    # find the in-loop preset on transistors
+    band, table_fine = loop.preset_from_table(fits["band_low_hz"], fits["band_high_hz"], target)
+    print(f"band table: band {band}, fine {table_fine:.3f} for {target / 1e9:.1f} GHz", flush=True)
+    cells, kit = whole_loop_parts()
+    offset = IN_LOOP_OFFSET.get(corner, np.mean(list(IN_LOOP_OFFSET.values())))
+    preset, release, latency = open_run(band, table_fine, m, kp, ki, vdd, cells, kit, offset)
+    ledger.close("open run on transistors")
+
+    # run the loop on transistors from the preset
+    cycles = IN_LOCK_CYCLES if two_run else CLOSED_CYCLES
+    name = "lock_in_lock" if two_run else "lock_all"
+    # The ten-cycle run gets half a period more, so its spur record holds the 40 ns that resolve
+    # the reference offset.
+    periods = cycles + (1.5 if two_run else 1.0)
+    raw, release = closed_run(band, preset, m, kp, ki, step, release, latency, periods, vdd, cells, kit, name)
+    settle = 0 if two_run else 12
+    series, measured = loop.measure_lock(raw, vdd, release, "xip.div", FINE_NODES, m=m, least=cycles,
+                                         settle_cycles=settle)
+    doubled = loop.doubling(raw, vdd, release, settle_cycles=settle + 1)
+    ledger.close("closed run on transistors")
+
+    # phase step in the model from its own preset
+    model_ps = np.asarray(model.phase_step(fits, band, table_fine, kp, ki, series["error_ps"][0] * 1e-12,
+                                           cycles, m=m), dtype=float) * 1e12
+    agreement = loop.agreement_pct(series["error_ps"], model_ps, series["error_ps"][0], cycles)
+    write_cycles(name, series, model_ps)
+    ledger.close("model phase step")
+
+    # take the step and the settled error from the settling run in the two-run form
+    settling_ps = None
+    if two_run:
+        settling = model.settling_run(fits, band, table_fine, kp, ki, step, SETTLING_CYCLES, m=m)
+        settling_ps = np.asarray(settling, dtype=float) * 1e12
+        print("settling run: " + " ".join(f"{value:.1f}" for value in settling_ps) + " ps", flush=True)
+        ledger.close("settling run, behavioural oscillator and dividers with transistor PFD and TDC")
+    figures, sources = loop.lock_figures(measured, name, settle, agreement, settling_ps)
+    sources["agreement_pct"] += f", first {cycles} comparisons"
+    for key, value in doubled.items():
+        figures[key] = value
+        sources[key] = f"the {name} run, whole transistor loop, from {settle + 1} reference cycles after the release"
 
     # count the devices of the loop
-    netlist = deck.netlist_text(cells, kit) + "".join((loop.SPICE / name).read_text() for name in includes)
-    figures["devices"] = loop.count_devices(netlist + extra, top)
-    figures["cpu_s"] = cpu + (time.process_time() - started)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+    netlist = deck.netlist_text(cells, kit) + "".join((loop.SPICE / part).read_text() for part in loop.UPPER)
+    figures["devices"] = loop.count_devices(netlist, "knitclock")
+    sources["devices"] = "whole transistor loop netlist"
+    report(figures, sources, ledger)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="closed loop from preset codes with a phase step")
+    parser.add_argument("--mode", choices=["lock", "model"], default="lock",
+                        help="model runs the model bench alone")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--m", type=int, default=loop.M, help="channel M, 10 to 16")
+    parser.add_argument("--step", type=float, default=loop.STEP * 1e12, help="phase step, ps, either sign")
+    parser.add_argument("--form", choices=["auto", "whole", "two-run"], default="auto",
+                        help="whole transistor loop or two-run form; auto picks by corner")
+    args = parser.parse_args()
+    if args.corner:
+        deck.select_corner(args.corner)
+    if args.mode == "model":
+        return imported("model").bench_main()
+    loop.target_hz(args.m)
+    if not abs(args.step) >= 1.0:
+        raise ValueError(f"step of {args.step} ps is too small to measure")
+    corner = deck.corner_name()
+    two_run = args.form == "two-run" or (args.form == "auto" and corner in TWO_RUN_CORNERS)
+    lock_bench(corner, args.m, args.step * 1e-12, two_run)
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
-    except (deck.SimulationError, ValueError, OSError, KeyError) as error:
+        sys.exit(main())
+    except (RuntimeError, ValueError, OSError, KeyError) as error:
         print(f"lock bench failed: {error}", flush=True)
         sys.exit(1)

@@ -17,9 +17,10 @@ TARGET_HZ = 8.0e9
 REF_PERIOD = loop.REF_PERIOD
 M_LOCK = 16
 TOP_BAND, TOP_FINE = 15, 127
-# M 16 is the lock channel and M 11 the divider bench's speed case; both close the Johnson
-# counter through an even tap, which passes one more inverter than an odd tap.
-TOP_RATIOS = (16, 11)
+# M 11 is the divider bench's speed case: its Johnson counter is the shortest that closes
+# through an even tap, which passes one more inverter than an odd tap. M 16 runs at 8.0 GHz in
+# every lock run, so it is left out here to save CPU.
+TOP_RATIOS = (11,)
 TDC_STEPS = 16
 KEYS = ("corner", "band_low_hz", "band_high_hz", "tdc_step_s", "tdc_slope_sign", "tdc_zero_offset_s",
         "tdc_settle_s", "tdc_range_steps", "divider_latency_s", "restart_offset_s", "top_count_ok",
@@ -30,10 +31,13 @@ DIVIDER_KIT = ["BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L"]
 
 # Offsets of the TDC deck (divider edge less reference edge), in ps. The spacing of 16.3 ps
 # is incommensurate with any step from 5 to 9 ps, so the sweep meets many phases of the
-# count's staircase. The points at 2.5 and 8 ps place the sign flip and the zero window, and
-# those at 190 ps pass 17 steps of the slowest corner.
-TDC_OFFSETS_PS = ([-190.0] + [round(-22.5 - 16.3 * k, 1) for k in range(8, -1, -1)]
-                  + [-8.0, -2.5, 2.5, 8.0] + [round(20.0 + 16.3 * k, 1) for k in range(9)] + [190.0])
+# count's staircase. Past the third point only every second point of that grid is run, to
+# save CPU, which still leaves four unsaturated points a side at the fastest corner. The
+# points at 2.5 and 8 ps place the sign flip and the zero window, and those at 190 ps pass
+# 17 steps of the slowest corner.
+GRID = (0, 1, 2, 4, 6, 8)
+TDC_OFFSETS_PS = ([-190.0] + [round(-22.5 - 16.3 * k, 1) for k in reversed(GRID)]
+                  + [-8.0, -2.5, 2.5, 8.0] + [round(20.0 + 16.3 * k, 1) for k in GRID] + [190.0])
 # A reference period of 1 ns still reads the word 0.3 ns after the later edge at 190 ps.
 TDC_PERIOD = 1e-9
 TDC_FIRST = 1.5e-9

@@ -13,16 +13,16 @@ REF_PERIOD = 4e-9
 REF_EDGE = 30e-12
 REF_SOURCE_OHMS = 200
 
-DCO_LEAVES = ["ring_stage", "tail_dac", "bias_generator", "doubler_amp", "cml_to_cmos", "output_buffer"]
-DIVIDER_LEAVES = ["tspc_divide2", "tspc_flop_reset", "tspc_flop_set", "tspc_tap_flop", "tap_decode",
-                  "divider_inverter"]
-DETECTOR_LEAVES = ["pfd", "tdc_stage"]
-LEAVES = DCO_LEAVES + DIVIDER_LEAVES + DETECTOR_LEAVES
 UPPER = ["dco.sp", "divider.sp", "tdc.sp", "logic_cosim.sp", "knitclock.sp"]
 
 # register addresses
 CONTROL, CHANNEL, BAND, FINE, KP, KI, FRACTION = 0, 1, 2, 3, 4, 5, 11
 TRACK = 1
+# The reset synchroniser lets the registers go on the second rising reference edge after the
+# rst_n pulse (8 ns), so the first write is taken on the third (12 ns).
+FIRST_WRITE_CYCLE = 2
+CHANNELS = range(10, 17)
+GAIN_MASK = 0x1FFF
 
 
 def kit_cells_used(paths):
@@ -31,6 +31,22 @@ def kit_cells_used(paths):
     for path in paths:
         names.update(re.findall(r"\b([A-Za-z0-9]+_ASAP7_75t_L)\b", Path(path).read_text()))
     return sorted(names)
+
+
+def leaves_called(paths):
+    """Leaf cells that hand-written upper levels call: neither kit cells nor defined among them."""
+    defined, called = set(), set()
+    for path in paths:
+        text = re.sub(r"\n\+", " ", Path(path).read_text())
+        for line in text.splitlines():
+            words = line.split()
+            if not words:
+                continue
+            if words[0].lower() == ".subckt":
+                defined.add(words[1])
+            elif words[0][0] in "Xx":
+                called.add([word for word in words[1:] if "=" not in word][-1])
+    return sorted(name for name in called - defined if not name.endswith("_ASAP7_75t_L"))
 
 
 def pwl(points):
@@ -52,7 +68,7 @@ def reference_points(cycles, vdd, shift=0.0, shift_after=None):
     return points
 
 
-def register_sources(writes, vdd, first_cycle=1):
+def register_sources(writes, vdd, first_cycle=FIRST_WRITE_CYCLE):
     """PWL sources for addr, wdata and write; one write a reference cycle.
 
     Each write is set up at a falling reference edge and taken by the next rising edge.
@@ -148,63 +164,7 @@ def bus(name, width):
     return [f"{name}{i}" for i in range(width - 1, -1, -1)]
 
 
-def dco_model(f_base, band_ratio, fine_span):
-    """The behavioural DCO with the ports of dco."""
-    ports = " ".join(bus("band", 4) + bus("fine", 7))
-    return "\n".join([
-        f".subckt dco_model {ports} enable clk_out vdd vss",
-        f"Ndco {ports} clk_out vdd vss dco_law",
-        f".model dco_law dco_behavioural f_base={f_base:.6e} band_ratio={band_ratio:.6f} "
-        f"fine_span={fine_span:.6f}",
-        ".ends dco_model",
-    ]) + "\n"
-
-
-def model_top(dco_block, divider_block, vvp):
-    """A top with the ports of knitclock whose digital side holds behavioural blocks.
-
-    dco_block is "dco" or "dco_model"; divider_block is "divider" (transistors) or None, in
-    which case the divider is the Verilog one inside the same Icarus image.
-    """
-    inputs = (["ref_buf", "rst_n", "clk_out", "div"] + bus("word", 16) + ["sign"] + bus("addr", 4)
-              + bus("wdata", 16) + ["write"])
-    outputs = (bus("band", 4) + bus("fine", 7) + ["restart"] + bus("m", 5) + ["div_model"]
-               + bus("word_model", 16) + ["sign_model"])
-    ports = ("ref rst_n clk_out " + " ".join(bus("addr", 4) + bus("wdata", 16) + ["write"]
-                                             + bus("rdata", 16)) + " vdd vdd_logic vss")
-    lines = [f".subckt knitclock_model {ports}",
-             "Xref1 vss vdd ref ref_mid BUFx2_ASAP7_75t_L",
-             "Xref2 vss vdd ref_mid ref_buf BUFx4_ASAP7_75t_L"]
-    # tie the detector inputs that the image ignores
-    for name in bus("word", 16) + ["sign"]:
-        lines.append(f"R{name} {name} vss 1k")
-    if divider_block is None:
-        lines.append("Rdiv div vss 1k")
-    for name in bus("rdata", 16):
-        lines.append(f"R{name} {name} vss 1k")
-    sensed = " ".join(f"%vd({name} vss)" for name in inputs)
-    digital_in = " ".join(f"d_{name}" for name in inputs)
-    digital_out = " ".join(f"d_{name}" for name in outputs)
-    lines += [f"Ainputs [{sensed}] [{digital_in}] model_input",
-              ".model model_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-              f"Aloop [{digital_in}] [{digital_out}] loop_image",
-              f'.model loop_image d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p',
-              f"Aoutputs [{digital_out}] [{' '.join(outputs)}] model_output",
-              ".model model_output dac_bridge out_low=0 out_high={vdd} t_rise=5p t_fall=5p"]
-    for name in bus("band", 4) + bus("fine", 7) + bus("m", 5) + ["restart"]:
-        lines.append(f"Xbuf{name} vss vdd {name} {name}_a BUFx2_ASAP7_75t_L")
-    lines.append("Xbufenable vss vdd rst_n enable_a BUFx2_ASAP7_75t_L")
-    codes = " ".join(f"{name}_a" for name in bus("band", 4) + bus("fine", 7))
-    lines.append(f"Xdco {codes} enable_a clk_out vdd vss {dco_block}")
-    if divider_block is not None:
-        ratio = " ".join(f"{name}_a" for name in bus("m", 5))
-        lines.append(f"Xdivider clk_out {ratio} restart_a div vdd vss {divider_block}")
-    lines.append(".ends knitclock_model")
-    return "\n".join(lines) + "\n"
-
-
-# closed-loop run at 8.0 GHz
-TARGET_HZ = 8.0e9
+# closed-loop run, 8.0 GHz by default
 M = 16
 N = 2 * M
 STEP = 60e-12
@@ -215,7 +175,6 @@ LOAD = "20f"
 # the in-loop frequency moves by 0.09 fine LSB from its 1 ps value, and every run of one bench
 # uses the same step, so the preset and the closed run agree.
 MAX_STEP = 2e-12
-BAND_RATIO = 1.082
 # start the ring off its balanced point
 RING_KICK = ".ic v({prefix}ring1p)={{vdd}} v({prefix}ring1n)={{0.6*vdd}}"
 
@@ -229,86 +188,81 @@ def supply_lines():
     ])
 
 
-def oscillator_deck(band, fine, vdd, stop):
-    """The DCO alone behind the supply network, at fixed codes."""
-    names = bus("band", 4) + bus("fine", 7)
-    bits = [(band >> i) & 1 for i in range(3, -1, -1)] + [(fine >> i) & 1 for i in range(6, -1, -1)]
-    lines = ["oscillator at one code", f".include {SPICE / 'dco.sp'}", supply_lines()]
-    for name, bit in zip(names, bits):
-        lines.append(f"V{name} {name}_in 0 {bit * vdd}")
-        lines.append(f"Xbuf{name} 0 vdd {name}_in {name} BUFx2_ASAP7_75t_L")
-    lines.append(f"Venable enable_in 0 {vdd}")
-    lines.append("Xbufenable 0 vdd enable_in enable BUFx2_ASAP7_75t_L")
-    lines.append(f"Xdco {' '.join(names)} enable clk_out vdd 0 dco")
-    lines.append(f"Cload clk_out 0 {{{LOAD}*cap_scale}}")
-    lines.append(RING_KICK.format(prefix="xdco."))
-    lines.append(deck.OPTIONS)
-    lines.append(".save v(clk_out)")
-    lines.append(f".tran 1p {stop:.3e} uic")
-    lines.append(".control\nset filetype=binary\nrun\nwrite dco.raw v(clk_out)\n.endc\n.end")
-    return "\n".join(lines) + "\n"
+def target_hz(m):
+    """Output frequency of channel m."""
+    if m not in CHANNELS:
+        raise ValueError(f"channel M = {m} is outside 10 to 16")
+    return 2 * m / REF_PERIOD
 
 
-def dco_frequency(band, fine, vdd, cells, kit, tag=""):
-    """Output frequency of the transistor DCO at one code, rail to rail or an error."""
-    text = deck.assemble(oscillator_deck(band, fine, vdd, 4e-9), cells, kit)
-    folder = deck.workdir(f"{tag}preset_b{band}_f{fine}")
-    deck.run(text, folder, "dco")
-    raw = deck.read_raw(folder / "dco.raw")
-    low, high = measure.swing(raw["time"], raw["v(clk_out)"], skip=2e-9)
-    if low > 0.1 * vdd or high < 0.9 * vdd:
-        raise deck.SimulationError(f"clk_out at band {band} fine {fine} swings {low:.3f} to {high:.3f} V")
-    return measure.frequency(raw["time"], raw["v(clk_out)"], vdd / 2, skip=2e-9)
+def preset_from_table(low_hz, high_hz, target):
+    """Band and fine code that give the target on a measured band table.
 
-
-def find_preset(vdd, cells, kit, first_band=8, tag=""):
-    """Band and fine code nearest 8.0 GHz, from the transistor DCO alone at this corner."""
-    band = first_band
-    for _ in range(4):
-        low = dco_frequency(band, 0, vdd, cells, kit, tag)
-        high = dco_frequency(band, 127, vdd, cells, kit, tag)
-        print(f"preset search: band {band} spans {low / 1e9:.3f} to {high / 1e9:.3f} GHz", flush=True)
-        if low <= TARGET_HZ <= high:
-            fine = int(round(127 * (TARGET_HZ - low) / (high - low)))
-            return band, fine, low, high
-        ratio = np.log(TARGET_HZ / np.sqrt(low * high)) / np.log(BAND_RATIO)
-        step = int(np.clip(np.round(ratio), -8, 8)) or (1 if TARGET_HZ > high else -1)
-        band = int(np.clip(band + step, 0, 15))
-    raise deck.SimulationError("no band holds 8.0 GHz at this corner")
-
-
-def open_writes(band, fine):
-    """Register writes of the open run: in-loop frequency and restart latency.
-
-    The dividers are held while the fine code is fine + 1 and then fine; the last write starts
-    tracking with zero gains, so the code stays at fine and the first divider edge after the
-    release gives the first error of the open loop.
+    Every band is taken as linear in the fine code between its two measured ends. The band
+    whose target code lies nearest mid-range is chosen, so the preset keeps room for the
+    in-loop offset of the code on either side.
     """
-    return [(BAND, band), (FINE, fine + 1), (KP, 0), (FINE, fine), (KI, 0), (CONTROL, TRACK)]
+    low = np.asarray(low_hz, dtype=float)
+    high = np.asarray(high_hz, dtype=float)
+    if low.shape != (16,) or high.shape != (16,):
+        raise ValueError(f"band table needs 16 entries at each end, has {low.size} and {high.size}")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high)) and np.all(high > low) and np.all(low > 0)):
+        raise ValueError("band table holds a band whose fine-127 end is not above its fine-0 end")
+    fine = 127 * (target - low) / (high - low)
+    inside = np.nonzero((fine >= 0) & (fine <= 127))[0]
+    if inside.size == 0:
+        raise ValueError(f"no band of the table holds {target / 1e9:.3f} GHz")
+    band = int(inside[np.argmin(np.abs(fine[inside] - 63.5))])
+    return band, float(fine[band])
 
 
-def preset_writes(band, fine):
-    """Register writes of the closed run, preset to fine with its fraction.
+def gain_word(value):
+    """A 13-bit {shift, mantissa} gain word, checked."""
+    if isinstance(value, bool) or int(value) != value or not 0 <= value <= GAIN_MASK:
+        raise ValueError(f"gain word {value!r} is not a 13-bit value")
+    return int(value)
 
-    They are the open run's writes at the whole part of fine with its two gain writes swapped:
-    the fraction goes to the integrator's fraction register, where before tracking it does not
-    reach the code, and a channel write keeps the count. So the band and fine-code writes fall
-    in the same cycles, the oscillator has the same history and phase at the release, and the
-    first error differs from the open run's only by the reference shift. The tracking gains
-    are the register block's reset values.
+
+def preset_writes(band, fine, m, kp, ki):
+    """Register writes of a closed run preset to fine, with its fraction, at channel m.
+
+    CONTROL = 0 goes first, because it stops the sequencer that runs out of reset. The fine
+    code is written one LSB up and then at its whole part, so the open run can measure the
+    output at both codes before the release. Before tracking the fraction does not reach the
+    code, and the channel reaches the divider while restart holds it. The last write starts
+    tracking and releases the dividers.
     """
+    if not 0 <= band <= 15:
+        raise ValueError(f"band {band} is outside 0 to 15")
+    if not 0 <= fine < 127:
+        raise ValueError(f"fine preset {fine} is outside 0 to 127")
+    if m not in CHANNELS:
+        raise ValueError(f"channel M = {m} is outside 10 to 16")
     whole = int(np.floor(fine))
     fraction = min(int(round((fine - whole) * 65536)), 65535)
-    swap = {KP: (FRACTION, fraction), KI: (CHANNEL, M)}
-    return [swap.get(address, (address, value)) for address, value in open_writes(band, whole)]
+    return [(CONTROL, 0), (BAND, band), (FINE, whole + 1), (KP, gain_word(kp)), (FINE, whole),
+            (KI, gain_word(ki)), (FRACTION, fraction), (CHANNEL, m), (CONTROL, TRACK)]
 
 
-# indices of the open run's writes by which each fine code has reached the oscillator
-HIGH_CODE_WRITE = 1
-LOW_CODE_WRITE = 3
+def open_writes(band, fine, m, kp, ki):
+    """Register writes of the open run: in-loop frequency at fine + 1 and fine, and the first error.
+
+    They are the closed run's writes with a zero fraction, so the band and fine-code writes and
+    the release fall in the same cycles, the oscillator has the same history and phase at the
+    release, and the first error differs from the closed run's only by the reference shift.
+    The open run ends at the first comparison, before the gains act.
+    """
+    if int(fine) != fine:
+        raise ValueError(f"the open run takes a whole fine code, not {fine}")
+    return preset_writes(band, int(fine), m, kp, ki)
 
 
-def write_time(index, first_cycle=1):
+# indices of the writes by which each fine code has reached the oscillator
+HIGH_CODE_WRITE = 2
+LOW_CODE_WRITE = 4
+
+
+def write_time(index, first_cycle=FIRST_WRITE_CYCLE):
     """Rising edge by which write number index has reached the codes.
 
     The register takes the write on one rising edge and the codes follow on the next.
@@ -316,11 +270,36 @@ def write_time(index, first_cycle=1):
     return (first_cycle + index + 2) * REF_PERIOD
 
 
+def top_ports(top, text):
+    """Port names of one subcircuit in a netlist text."""
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == top.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise ValueError(f"no subcircuit {top}")
+
+
+def instance_ports(ports):
+    """Bench nets of the top's ports: every port by its own name, the rails on the bench's."""
+    known = {"ref", "rst_n", "clk_out", "lock", "write", "vdd", "vdd_logic"}
+    known.update(bus("addr", 4) + bus("wdata", 16) + bus("rdata", 16))
+    nets = []
+    for port in ports:
+        if port.lower() == "vss":
+            nets.append("0")
+        elif port.lower() in known:
+            nets.append(port.lower())
+        else:
+            raise ValueError(f"top port {port} has no bench net")
+    return nets
+
+
 def loop_deck(top, writes, vdd, stop, shift=0.0, shift_after=None, saved=(), extra="",
               includes=UPPER, ring_kick=True, max_step=None):
     """A closed loop behind the supply network, preset and started through the register port."""
     cycles = int(stop / REF_PERIOD) + 2
-    ports = " ".join(bus("addr", 4) + bus("wdata", 16) + ["write"] + bus("rdata", 16))
+    netlist = extra + "".join((SPICE / name).read_text() for name in includes)
+    ports = " ".join(instance_ports(top_ports(top, netlist)))
     lines = [f"knitclock loop, {top}"]
     for name in includes:
         lines.append(f".include {SPICE / name}")
@@ -328,11 +307,11 @@ def loop_deck(top, writes, vdd, stop, shift=0.0, shift_after=None, saved=(), ext
     lines.append(supply_lines())
     lines.append("Vlogic vdd_logic 0 {vdd}")
     lines.append(f"Vref ref_source 0 {pwl(reference_points(cycles, vdd, shift, shift_after))}")
-    lines.append(f"Rref ref_source ref {REF_SOURCE_OHMS}")
+    lines.append(f"Rref ref_source ref {{{REF_SOURCE_OHMS}*res_scale}}")
     # pulse rst_n so the logic sees a falling edge; a level held from time zero resets nothing
     lines.append(f"Vrst rst_n 0 pwl(0 {vdd} 0.2n {vdd} 0.23n 0 1n 0 1.03n {vdd})")
     lines.append(register_sources(writes, vdd))
-    lines.append(f"Xip ref rst_n clk_out {ports} vdd vdd_logic 0 {top}")
+    lines.append(f"Xip {ports} {top}")
     lines.append(f"Cload clk_out 0 {{{LOAD}*cap_scale}}")
     if ring_kick:
         lines.append(RING_KICK.format(prefix="xip.xdco."))
@@ -370,23 +349,29 @@ def first_error(raw, vdd, release, div_node):
     return div_edges[0] - ref_edges[0], periods
 
 
-def measure_lock(raw, vdd, release, div_node, fine_nodes):
-    """Lock figures of one closed-loop run."""
+def measure_lock(raw, vdd, release, div_node, fine_nodes, m=M, least=24, settle_cycles=12):
+    """Lock figures of one closed-loop run.
+
+    The spur and the supply power are taken from settle_cycles reference periods after the
+    first comparison to the end of the run, and the error over the last 16 comparisons.
+    """
     t = raw["time"]
     ref_edges = edges(raw, "xip.ref_buf", vdd, skip=release + 0.5 * REF_PERIOD)
     div_edges = edges(raw, div_node, vdd, skip=release)
+    if len(ref_edges) == 0 or len(div_edges) == 0:
+        raise deck.SimulationError("no reference or divider edge after release")
     ref_edges = ref_edges[ref_edges < t[-1] - 0.5 * REF_PERIOD]
     div_edges = div_edges[div_edges < ref_edges[-1] + 0.5 * REF_PERIOD]
     errors = measure.phase_errors(ref_edges, div_edges)
     for k, error in enumerate(errors):
         print(f"cycle {k:2d}: detector phase error {error * 1e12:7.1f} ps", flush=True)
-    if len(errors) < 24:
-        raise deck.SimulationError(f"only {len(errors)} comparisons after release")
+    if len(errors) < least:
+        raise deck.SimulationError(f"only {len(errors)} comparisons after release, {least} needed")
 
     # count output periods in each divider period
     out_edges = edges(raw, "clk_out", vdd, skip=release)
     counts = [int(np.sum((out_edges >= a) & (out_edges < b))) for a, b in zip(div_edges[:-1], div_edges[1:])]
-    count_ok = int(len(counts) > 0 and all(c == N for c in counts))
+    count_ok = int(len(counts) > 0 and all(c == 2 * m for c in counts))
     if not count_ok:
         print(f"output periods per divider period: {counts}", flush=True)
 
@@ -397,8 +382,8 @@ def measure_lock(raw, vdd, release, div_node, fine_nodes):
     sign_ok = int(np.sign(moved) == np.sign(errors[0]) and abs(errors[4]) < abs(errors[0]))
 
     # spur and supply power over the settled part
-    settled = div_edges[0] + 12 * REF_PERIOD
-    spur = measure.sideband_dbc(t, raw["v(clk_out)"], TARGET_HZ, 1 / REF_PERIOD, skip=settled)
+    settled = div_edges[0] + settle_cycles * REF_PERIOD
+    spur = measure.sideband_dbc(t, raw["v(clk_out)"], 2 * m / REF_PERIOD, 1 / REF_PERIOD, skip=settled)
     window = t >= settled
     current = -np.trapezoid(raw["i(vsupply)"][window], t[window]) / (t[window][-1] - t[window][0])
     codes = [code(raw, fine_nodes, vdd, edge + 0.75 * REF_PERIOD) for edge in div_edges[:len(errors)]]
@@ -414,10 +399,69 @@ def measure_lock(raw, vdd, release, div_node, fine_nodes):
     }
 
 
-def doubling(raw, vdd, release):
-    """Ring, common-source and output rates of the settled loop."""
+def agreement_pct(transistor_ps, model_ps, step_ps, cycles):
+    """Largest difference of two per-cycle error records over their first cycles, in % of the step.
+
+    Both records start at the first comparison after the step and are compared cycle by cycle.
+    A record shorter than cycles, a value that is not finite or a zero step raises ValueError.
+    """
+    first = np.asarray(transistor_ps, dtype=float)
+    second = np.asarray(model_ps, dtype=float)
+    if first.ndim != 1 or second.ndim != 1:
+        raise ValueError("error records must be one-dimensional")
+    if cycles < 1 or first.size < cycles or second.size < cycles:
+        raise ValueError(f"need {cycles} cycles in both records, have {first.size} and {second.size}")
+    first, second = first[:cycles], second[:cycles]
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise ValueError("an error record holds a value that is not finite")
+    if not (np.isfinite(step_ps) and abs(step_ps) > 0):
+        raise ValueError(f"step {step_ps} ps is not a usable size")
+    return float(np.max(np.abs(first - second)) / abs(step_ps) * 100)
+
+
+def lock_figures(measured, run, settle_cycles, agreement, settling_ps=None):
+    """Figures of the lock bench and the run that made each, as two dicts by figure name.
+
+    measured holds the figures of measure_lock on the transistor run named run. Where
+    settling_ps is given (the two-run form), the step and the settled error come from that
+    record of the settling run's errors in ps, and the transistor run gives the rest.
+    """
+    transistors = f"the {run} run, whole transistor loop"
+    window = (f"{transistors}, from {settle_cycles} reference cycles after the first comparison "
+              f"to the end of the run")
+    figures, sources = {}, {}
+    if settling_ps is None:
+        figures["step_ps"] = measured["step_ps"]
+        sources["step_ps"] = transistors
+        figures["error_ps"] = measured["error_ps"]
+        sources["error_ps"] = transistors + ", worst of the last 16 comparisons"
+    else:
+        settled = np.asarray(settling_ps, dtype=float)
+        if settled.ndim != 1 or settled.size < 24 or not np.all(np.isfinite(settled)):
+            raise ValueError(f"the settling run's record of {settled.size} errors is not a settled run")
+        settling = ("the settling run, behavioural oscillator and dividers fitted at this corner "
+                    "with the PFD and TDC on transistors, errors at the PFD inputs")
+        figures["step_ps"] = float(abs(settled[0]))
+        sources["step_ps"] = settling
+        figures["error_ps"] = measure.worst_abs(settled[-16:])
+        sources["error_ps"] = settling + f", worst of the last 16 of {settled.size} comparisons"
+    for name in ("count_ok", "sign_ok"):
+        figures[name] = measured[name]
+        sources[name] = transistors
+    figures["agreement_pct"] = float(agreement)
+    sources["agreement_pct"] = f"{transistors}, against the model's phase step, cycle by cycle"
+    for name in ("spur_dbc", "analog_power_mw"):
+        figures[name] = measured[name]
+        sources[name] = window
+    figures["fine_move_lsb"] = measured["fine_move_lsb"]
+    sources["fine_move_lsb"] = transistors
+    return figures, sources
+
+
+def doubling(raw, vdd, release, settle_cycles=12):
+    """Ring, common-source and output rates of the loop from settle_cycles after the release."""
     t = raw["time"]
-    settled = release + 12 * REF_PERIOD
+    settled = release + settle_cycles * REF_PERIOD
     ring = raw["v(xip.xdco.ring1p)"] - raw["v(xip.xdco.ring1n)"]
     common = raw["v(xip.xdco.cs1)"] - raw["v(xip.xdco.cs2)"]
     window = t >= settled

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from knitclock import deck, fits as block_fits
+from knitclock import deck, fits as block_fits, measure
 
 ROOT = deck.ROOT
 SPICE = ROOT / "spice"
@@ -45,6 +45,13 @@ TONE_AMPLITUDE = 30e-12
 TONE_SETTLE = 1
 TONE_MEASURE = 3
 TONE_START = 4.5e-6
+
+# transistor detector: reference source edge and resistance as on the lock bench, and the
+# edge times and length of the path timing deck
+REFERENCE_EDGE = 30e-12
+REFERENCE_OHMS = 200
+PATH_EDGES = (1e-9, 1.2e-9)
+PATH_STOP = 1.6e-9
 
 FIT_KEYS = ("band_low_hz", "band_high_hz", "tdc_step_s", "tdc_slope_sign", "tdc_zero_offset_s",
             "tdc_settle_s", "tdc_range_steps", "divider_latency_s", "restart_offset_s", "top_count_ok")
@@ -248,19 +255,23 @@ def logic_lines(detector_inputs):
 def transistor_detector_lines():
     """The PFD and TDC on transistors, driven by real edges from the model's reference and divider.
 
-    Reference and divider pass the same two kit buffers, as the reference does on the chip, so
-    the model's edge times differ from those at the PFD inputs by the same delay.
+    The reference reaches the PFD as on the chip, with 30 ps edges behind 200 ohm and through the
+    top's two kit buffers. The divider edge passes the output stage of divider_m (two
+    divider_inverter leaves). Matched paths on both inputs gave the PFD two identical edges at
+    zero error, a symmetry the chip does not have, and its reset then hung.
     """
     lines = [
         "Vsupply vdd 0 {vdd}",
-        "Aedges [ref_out div_out restart_out] [ref_a div_a restart_d] edge_level",
+        "Areference [ref_out] [ref_source] reference_level",
+        ".model reference_level dac_bridge out_low=0 out_high={vdd} out_undef=0 "
+        f"t_rise={REFERENCE_EDGE:.0e} t_fall={REFERENCE_EDGE:.0e}",
+        f"Rref ref_source ref_a {{{REFERENCE_OHMS}*res_scale}}",
+        "Aedges [div_out restart_out] [div_a restart_d] edge_level",
         ".model edge_level dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=10e-12 t_fall=10e-12",
-        "Xref1 0 vdd ref_a ref_mid BUFx2_ASAP7_75t_L",
-        "Xref2 0 vdd ref_mid ref_buf BUFx4_ASAP7_75t_L",
-        "Xdiv1 0 vdd div_a div_mid BUFx2_ASAP7_75t_L",
-        "Xdiv2 0 vdd div_mid div_buf BUFx4_ASAP7_75t_L",
+    ]
+    lines += path_lines()
+    lines += [
         "Xrestart 0 vdd restart_d restart_a BUFx2_ASAP7_75t_L",
-        "Xpfd ref_buf div_buf restart_a up dn vdd 0 pfd",
         f"Xtdc up dn restart_a {' '.join(bus('word', 16))} sign vdd 0 tdc",
     ]
     # the logic's capture flops load the TDC outputs as in the top level
@@ -274,10 +285,69 @@ def transistor_detector_lines():
     return lines
 
 
+def path_lines():
+    """Reference and divider paths from ref_a and div_a to the PFD inputs, and the PFD."""
+    return [
+        "Xref1 0 vdd ref_a ref_mid BUFx2_ASAP7_75t_L",
+        "Xref2 0 vdd ref_mid ref_buf BUFx4_ASAP7_75t_L",
+        "Xdiv1 div_a div_mid vdd 0 divider_inverter",
+        "Xdiv2 div_mid div_buf vdd 0 divider_inverter",
+        "Xpfd ref_buf div_buf restart_a up dn vdd 0 pfd",
+    ]
+
+
+def path_offset_text(stop=PATH_STOP):
+    """A deck that times both paths to the PFD inputs, with edges 0.2 ns apart and the PFD released.
+
+    Edges start ramping at the same instants relative to their events as in the model deck, so
+    the difference of the two delays is the PFD-input error less the model's edge error. The TDC
+    is left out, because it loads only the PFD outputs.
+    """
+    first, second = PATH_EDGES
+    lines = [
+        "knitclock detector paths",
+        f".include {SPICE / 'tdc.sp'}",
+        "Vsupply vdd 0 {vdd}",
+        f"Vref ref_source 0 pwl(0 0 {first:.4e} 0 {first + REFERENCE_EDGE:.4e} {{vdd}})",
+        f"Rref ref_source ref_a {{{REFERENCE_OHMS}*res_scale}}",
+        f"Vdiv div_a 0 pwl(0 0 {second:.4e} 0 {second + 10e-12:.4e} {{vdd}})",
+        "Vrestart restart_a 0 0",
+    ]
+    lines += path_lines()
+    lines += [
+        deck.OPTIONS,
+        ".save v(ref_buf) v(div_buf)",
+        f".tran 1p {stop:.4e} 0 1p uic",
+        ".control",
+        "set filetype=binary",
+        "run",
+        "write paths.raw v(ref_buf) v(div_buf)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def path_offset(name, vdd, corner=None):
+    """Divider path delay less reference path delay to the PFD inputs, in seconds."""
+    leaves, kit = detector_cells()
+    folder = deck.workdir(f"model_{name}")
+    deck.run(deck.assemble(path_offset_text(), leaves, kit, corner), folder, "paths")
+    raw = deck.read_raw(folder / "paths.raw")
+    first, second = PATH_EDGES
+    reference = measure.crossings(raw["time"], raw["v(ref_buf)"], vdd / 2, "rise")
+    divider = measure.crossings(raw["time"], raw["v(div_buf)"], vdd / 2, "rise")
+    reference, divider = reference[reference > first], divider[divider > second]
+    if reference.size != 1 or divider.size != 1:
+        raise ModelError(f"{name}: {reference.size} reference and {divider.size} divider edges "
+                         f"at the PFD inputs, not one each")
+    return float((divider[0] - second) - (reference[0] - first))
+
+
 def detector_cells():
     """Leaf cells and kit cells of the transistor PFD and TDC."""
     text = (SPICE / "tdc.sp").read_text()
-    leaves = ["pfd"]
+    leaves = ["pfd", "divider_inverter"]
     for match in re.finditer(r"^X\S+\s.*?(\S+)\s*$", text, re.MULTILINE):
         name = match.group(1)
         if (deck.NETLISTS / f"{name}.sp").exists() and name not in leaves:
@@ -305,15 +375,16 @@ def deck_text(fits, stop, transistor_detector=False, max_step=None):
             lines.append(f"Atie{name} {name} tie_low")
         lines.append(".model tie_low d_pulldown")
     step = max_step or (2e-12 if transistor_detector else 1e-9)
+    vectors = "v(phase) v(ref_buf) v(div_buf)" if transistor_detector else "v(phase)"
     lines += [
         deck.OPTIONS if transistor_detector else ".options method=trap",
-        ".save v(phase)",
+        f".save {vectors}",
         f".tran 10p {stop:.6e} 0 {step:.3e} uic",
         ".control",
         f"pre_osdi {OSDI}",
         "set filetype=binary",
         "run",
-        "write phase.raw v(phase)",
+        f"write phase.raw {vectors}",
         ".endc",
         ".end",
     ]
@@ -559,7 +630,7 @@ def describe(result):
             else f"no lock in {result['lock_time_s'] * 1e6:.3f} us")
     kp = "none" if result["kp"] is None else f"{result['kp']:#06x} ({gain_value(result['kp']):.4f})"
     ki = "none" if result["ki"] is None else f"{result['ki']:#06x} ({gain_value(result['ki']):.6f})"
-    return (f"M = {result['m']}, reference phase {result['reference_phase_s'] * 1e9:.2f} ns: {lock}, "
+    return (f"cold start at M {result['m']}, reference phase {result['reference_phase_s'] * 1e9:.2f} ns: {lock}, "
             f"band {result['band']}, fine {result['fine']}, calibrated K {result['calibrated_k']:.4f}, "
             f"true K {result['true_k']:.4f}, KP {kp}, KI {ki}, "
             f"calibration {'failed' if result['calibration_failed'] else 'passed'}, "
@@ -638,27 +709,76 @@ def preset_run(fits, band, fine, kp, ki, step_s, cycles, m, transistor_detector,
 
     A first run with the reference on its grid gives the first error; the second moves every
     reference edge after the release so that the first comparison sees step_s. Nothing before
-    the release depends on the detector, so the first run is always behavioural.
+    the release depends on the detector, so the first run is always behavioural. With the
+    transistor detector the errors are taken at the PFD inputs, as on the whole transistor loop.
     """
     operations = manual_operations(band, fine, kp, ki, m)
     release_cycle = operations[-1][0] + 1
-    total = release_cycle + cycles + 3
+    # end one period after the last comparison, which leaves its capture half a period inside
+    total = release_cycle + cycles + 1
     stop = FIRST_EDGE + total * REF_PERIOD
     first = None
     for attempt, transistors in enumerate((False, transistor_detector)):
-        shift = 0.0 if first is None else first - step_s
+        offset = 0.0
+        if transistors:
+            offset = path_offset(f"{name}_paths", deck.corner_params(corner)["vdd"], corner)
+            print(f"{name}: divider path less reference path to the PFD inputs {offset * 1e12:.2f} ps",
+                  flush=True)
+        shift = 0.0 if first is None else first + offset - step_s
         reference = reference_edges(total + 2, shift=shift, shift_from=release_cycle + 1)
-        log, cpu = run_model(fits, f"{name}_{attempt}", reference, operations, stop,
+        run_name = f"{name}_{attempt}"
+        log, cpu = run_model(fits, run_name, reference, operations, stop,
                              transistor_detector=transistors, max_step=max_step, corner=corner)
         released = release_edge(log)
-        errors = cycle_errors(log["ref"], log["div"])[released + 1:released + 1 + cycles]
+        chosen = slice(released + 1, released + 1 + cycles)
+        errors = cycle_errors(log["ref"], log["div"])[chosen]
+        if transistors:
+            model_errors = errors
+            raw = deck.read_raw(deck.workdir(f"model_{run_name}") / "phase.raw")
+            errors = input_errors(raw, log["ref"], deck.corner_params(corner)["vdd"])[chosen]
         if errors.size < cycles or not np.all(np.isfinite(errors)):
             raise ModelError(f"{name}: {np.sum(np.isfinite(errors))} of {cycles} comparisons after release")
-        first = errors[0]
+        if not transistors:
+            first = errors[0]
         detector = "transistor" if transistors else "behavioural"
         print(f"{name} run {attempt} ({detector} detector): reference moved {shift * 1e12:.1f} ps after "
-              f"cycle {released}, first error {first * 1e12:.1f} ps, CPU {cpu:.1f} s", flush=True)
+              f"cycle {released}, first error {errors[0] * 1e12:.1f} ps, CPU {cpu:.1f} s", flush=True)
+        if transistors:
+            apart = (errors - model_errors) * 1e12
+            print(f"{name}: PFD-input errors less model edge errors {np.min(apart):.2f} to "
+                  f"{np.max(apart):.2f} ps", flush=True)
+            stuck = stuck_captures(log, released + 1, released + 1 + cycles)
+            print(f"{name}: comparisons with up or dn still high at capture: "
+                  f"{', '.join(str(c - released - 1) for c in stuck) or 'none'}", flush=True)
     return errors
+
+
+def input_errors(raw, model_ref, vdd):
+    """Divider less reference edge at the PFD inputs, one for each model reference edge.
+
+    Each model edge takes the buffered reference edge that follows it within 0.5 ns; NaN where none.
+    """
+    for key in ("v(ref_buf)", "v(div_buf)"):
+        if key not in raw:
+            raise ModelError(f"{key} was not saved")
+    reference = measure.crossings(raw["time"], raw["v(ref_buf)"], vdd / 2, "rise")
+    divider = measure.crossings(raw["time"], raw["v(div_buf)"], vdd / 2, "rise")
+    matched = np.full(len(model_ref), np.nan)
+    if reference.size:
+        later = np.clip(np.searchsorted(reference, model_ref), 0, reference.size - 1)
+        delay = reference[later] - model_ref
+        inside = (delay >= 0) & (delay < 0.5e-9)
+        matched[inside] = reference[later][inside]
+    errors = np.full(len(model_ref), np.nan)
+    found = np.isfinite(matched)
+    if np.any(found):
+        errors[found] = cycle_errors(matched[found], divider)
+    return errors
+
+
+def stuck_captures(log, first, last):
+    """Reference cycles from first to last (not included) whose capture saw up or dn high."""
+    return [c["cycle"] for c in log["captures"] if first <= c["cycle"] < last and (c["up"] or c["dn"])]
 
 
 def phase_step(fits, band, fine, kp, ki, step_s, cycles, m=16):
@@ -716,9 +836,9 @@ def bench_main():
             result = bandwidth(fits, m)
             print("bandwidth run (model): " + describe(result), flush=True)
             for f, g in zip(result["tone_hz"], result["gain"]):
-                print(f"  M = {m}: {f / 1e6:6.2f} MHz |H| {20 * np.log10(abs(g)):6.2f} dB, "
+                print(f"  at M {m}: {f / 1e6:6.2f} MHz |H| {20 * np.log10(abs(g)):6.2f} dB, "
                       f"phase {np.degrees(np.angle(g)):7.1f} deg", flush=True)
-            print(f"  M = {m}: bandwidth {result['bandwidth_hz'] / 1e6:.3f} MHz, peaking "
+            print(f"  at M {m}: bandwidth {result['bandwidth_hz'] / 1e6:.3f} MHz, peaking "
                   f"{result['peaking_db']:.3f} dB, lock flag low in {result['lock_lost_cycles']} tone cycles",
                   flush=True)
             corners.append(result["bandwidth_hz"])
