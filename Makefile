@@ -20,7 +20,7 @@ test: logic-vvp
 
 # run the closed transistor loop at one corner and plot it
 lock: netlists model logic-vvp
-	$(PYTHON) benches/lock.py --corner $(CORNER)
+	$(PYTHON) benches/lock.py --corner $(CORNER) --form whole
 	$(PYTHON) -m knitclock.plots lock build/run/$(CORNER)/lock_all/cycles.csv doc/lock_transient.png \
 	    --title "make lock: closed transistor loop at $(CORNER), 8.0 GHz, 60 ps step"
 

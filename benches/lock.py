@@ -107,21 +107,8 @@ def open_run(band, fine, m, kp, ki, vdd, cells, kit, offset):
         stop = loop.write_time(len(writes) - 1) + loop.REF_PERIOD + OPEN_MARGIN
         text = loop.loop_deck("knitclock", writes, vdd, stop, saved=SAVED)
         raw, _ = loop.run_loop(deck.assemble(text, cells, kit), f"lock_open_{attempt}")
-        t, clock = raw["time"], raw["v(clk_out)"]
         release = loop.release_time(raw, vdd)
-        high_from = loop.write_time(loop.HIGH_CODE_WRITE) + 1e-9
-        low_from = loop.write_time(loop.LOW_CODE_WRITE) + 1e-9
-        if not release > low_from + 2e-9:
-            raise deck.SimulationError(f"release at {release * 1e9:.3f} ns leaves no time at fine {whole}")
-        early = t < low_from - 1e-9
-        above = measure.frequency(t[early], clock[early], vdd / 2, skip=high_from)
-        below = measure.frequency(t[t < release], clock[t < release], vdd / 2, skip=low_from)
-        if not above > below:
-            raise deck.SimulationError(f"fine code {whole + 1} is not faster than {whole}: "
-                                       f"{above / 1e9:.5f} against {below / 1e9:.5f} GHz")
-        preset = whole + (target - below) / (above - below)
-        print(f"open run {attempt}: fine {whole} gives {below / 1e9:.5f} GHz, {whole + 1} gives "
-              f"{above / 1e9:.5f} GHz in the loop; preset {preset:.4f}", flush=True)
+        preset = in_loop_code(raw, release, whole, target, vdd, f"open run {attempt}")
         at_end = (whole == 0 and preset < 0) or (whole == 126 and preset >= 127)
         if whole <= preset < whole + 1 or at_end:
             break
@@ -134,6 +121,47 @@ def open_run(band, fine, m, kp, ki, vdd, cells, kit, offset):
     print(f"open run at fine {whole}: release at {release * 1e9:.3f} ns, first error "
           f"{latency * 1e12:.1f} ps after {periods} output periods", flush=True)
     return preset, release, latency
+
+
+def in_loop_code(raw, release, whole, target, vdd, name):
+    """Fine code, with its fraction, that holds the target in the loop.
+
+    The output is read before the release at whole + 1 and at whole, the two codes that the
+    preset writes hold in turn.
+    """
+    t, clock = raw["time"], raw["v(clk_out)"]
+    high_from = loop.write_time(loop.HIGH_CODE_WRITE) + 1e-9
+    low_from = loop.write_time(loop.LOW_CODE_WRITE) + 1e-9
+    if not release > low_from + 2e-9:
+        raise deck.SimulationError(f"release at {release * 1e9:.3f} ns leaves no time at fine {whole}")
+    early = t < low_from - 1e-9
+    above = measure.frequency(t[early], clock[early], vdd / 2, skip=high_from)
+    below = measure.frequency(t[t < release], clock[t < release], vdd / 2, skip=low_from)
+    if not above > below:
+        raise deck.SimulationError(f"fine code {whole + 1} is not faster than {whole}: "
+                                   f"{above / 1e9:.5f} against {below / 1e9:.5f} GHz")
+    code = whole + (target - below) / (above - below)
+    print(f"{name}: fine {whole} gives {below / 1e9:.5f} GHz, {whole + 1} gives "
+          f"{above / 1e9:.5f} GHz in the loop; {target / 1e9:.2f} GHz at {code:.4f}", flush=True)
+    return code
+
+
+def in_lock_run(band, fine, m, kp, ki, periods, vdd, cells, kit, name):
+    """The whole transistor loop preset near lock, with no open run before it.
+
+    The preset is the band table's code moved by the in-loop offset. The run's own output
+    before the release gives the code that truly holds the target, and its first comparison
+    is the phase step of the run, so the model can start from the same frequency and phase.
+    """
+    writes = loop.preset_writes(band, fine, m, kp, ki)
+    stop = loop.write_time(len(writes) - 1) + 0.1e-9 + periods * loop.REF_PERIOD
+    text = loop.loop_deck("knitclock", writes, vdd, stop, saved=SAVED)
+    raw, _ = loop.run_loop(deck.assemble(text, cells, kit), name)
+    release = loop.release_time(raw, vdd)
+    code = in_loop_code(raw, release, int(np.floor(fine)), loop.target_hz(m), vdd, name)
+    print(f"{name}: preset {fine:.4f} against {code:.4f} in the loop, released at {release * 1e9:.3f} ns "
+          f"with no reference shift", flush=True)
+    return raw, release, code
 
 
 def closed_run(band, preset, m, kp, ki, step, release, latency, periods, vdd, cells, kit, name):
@@ -204,24 +232,33 @@ def lock_bench(corner, m, step, two_run):
     print(f"band table: band {band}, fine {table_fine:.3f} for {target / 1e9:.1f} GHz", flush=True)
     cells, kit = whole_loop_parts()
     offset = IN_LOOP_OFFSET.get(corner, np.mean(list(IN_LOOP_OFFSET.values())))
-    preset, release, latency = open_run(band, table_fine, m, kp, ki, vdd, cells, kit, offset)
-    ledger.close("open run on transistors")
-
-    # run the loop on transistors from the preset
     cycles = IN_LOCK_CYCLES if two_run else CLOSED_CYCLES
     name = "lock_in_lock" if two_run else "lock_all"
-    # The ten-cycle run gets half a period more, so its spur record holds the 40 ns that resolve
-    # the reference offset.
-    periods = cycles + (1.5 if two_run else 1.0)
-    raw, release = closed_run(band, preset, m, kp, ki, step, release, latency, periods, vdd, cells, kit, name)
+    model_fine = table_fine
+    if two_run:
+        # Run ten cycles near lock in one transistor run. The run takes its phase step from
+        # the oscillator's phase at the release, and the model starts from the same step and
+        # the same fraction of an LSB off lock; the 60 ps step is the settling run's. The
+        # ten-cycle run gets half a period more, so its spur record holds the 40 ns that
+        # resolve the reference offset.
+        preset = float(np.clip(table_fine + offset, 0, 126.99998))
+        raw, release, code = in_lock_run(band, preset, m, kp, ki, cycles + 1.5, vdd, cells, kit, name)
+        model_fine = table_fine + (preset - code)
+    else:
+        preset, release, latency = open_run(band, table_fine, m, kp, ki, vdd, cells, kit, offset)
+        ledger.close("open run on transistors")
+
+        # run the loop on transistors from the preset
+        raw, release = closed_run(band, preset, m, kp, ki, step, release, latency, cycles + 1.0,
+                                  vdd, cells, kit, name)
     settle = 0 if two_run else 12
     series, measured = loop.measure_lock(raw, vdd, release, "xip.div", FINE_NODES, m=m, least=cycles,
                                          settle_cycles=settle)
     doubled = loop.doubling(raw, vdd, release, settle_cycles=settle + 1)
-    ledger.close("closed run on transistors")
+    ledger.close("ten-cycle run on transistors" if two_run else "closed run on transistors")
 
-    # phase step in the model from its own preset
-    model_ps = np.asarray(model.phase_step(fits, band, table_fine, kp, ki, series["error_ps"][0] * 1e-12,
+    # phase step in the model from the same frequency and first error
+    model_ps = np.asarray(model.phase_step(fits, band, model_fine, kp, ki, series["error_ps"][0] * 1e-12,
                                            cycles, m=m), dtype=float) * 1e12
     agreement = loop.agreement_pct(series["error_ps"], model_ps, series["error_ps"][0], cycles)
     write_cycles(name, series, model_ps)

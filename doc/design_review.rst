@@ -5,13 +5,14 @@ knitclock multiplies a 250 MHz reference by N = 2M to give 5.0 to 8.0 GHz from a
 two-stage ring whose tail nodes are subtracted to double its rate. Before any
 circuit was drawn, the architecture plan was worked through by hand and with
 small numerical models for ordinary operation, for limits, errors and mode
-changes, and for the budgets. Eight findings came out of it. Each changed the
-plan, and none eased a limit.
+changes, and for the budgets. Eight findings came out of it (DR-1 to DR-8).
+A second reading of the plan, again with no simulation, brought five more
+(DR-9 to DR-13), and the review of the first loop that locked on transistors
+brought DR-14 to DR-18. Each changed the plan, and none eased a limit.
 
-This page lists the findings as DR-1 to DR-8. For each one you can see the case
-that failed, how serious it was, what was changed, and which test or run shows
-that the change holds. A finding is closed only when its run has passed at
-every corner it names.
+For each finding you can see the case that failed, how serious it was, what
+was changed, and which test or run shows that the change holds. A finding is
+closed only when its run has passed at every corner it names.
 
 Findings
 --------
@@ -137,6 +138,116 @@ Findings
        tt, ss and ff in ``.ci/run`` on a clean clone with the stock build:
        each corner is past 30 minutes, so the two-run form is due at ss and
        ff. It needs the model bench's fits and comes with it.
+
+   * - DR-9
+     - From band 8 reading slow the band search tries band 12, near 9.5 to
+       10.9 GHz, and band 15 at fine 127 reaches 11.75 GHz at tt and 13.0 GHz
+       at ff. A converter or TSPC divider that drops edges there makes the
+       clock look slow and sends the search higher still.
+     - Serious
+     - cml_to_cmos, tspc_divide2 and divider_m must count every code the
+       search can try, up to band 15 at fine 127 at every corner.
+     - The block fits of the model bench count clk_out periods in each
+       divider period at band 15, fine 127 and M = 11, and the project's own
+       row top_code_count holds that count at every corner.
+     - Run at tt, ss and ff: every divider period held 22 periods at 11.72,
+       12.15 and 12.96 GHz, so the search needs no confining.
+   * - DR-10
+     - With no divider edge the TDC samplers keep their last small word, so
+       neither the saturation count nor the slope rule fires, and lock stays
+       asserted with no output clock.
+     - Serious
+     - The logic captures `up` and `dn` with the word on the falling
+       reference edge. Either still high means a comparison without an edge,
+       which counts as saturated, with the sign of the line that is high.
+     - Logic bench case that stops the divider clock while locked, with a
+       detector model that holds its last word as the transistor TDC does.
+     - Run in the logic bench: lock dropped 18 cycles after the stop and the
+       sequence restarted.
+   * - DR-11
+     - The plan did not say where the first divider edge falls after
+       restart. An offset of 3.8 ns reads a 2 % slow oscillator as fast.
+     - Serious
+     - restart is released on a rising reference edge, so the first divider
+       edge falls within 0.25 ns of the next reference edge. The offset is
+       measured on transistors and used in the model.
+     - The block fits measure the offset at 8.0 GHz at every corner, and the
+       project's own row restart_offset holds it within ±250 ps. The model's
+       cold starts use it.
+     - Run at tt, ss and ff: 59.4, 2.6 and 43.6 ps. It moves by up to one
+       output period (125 ps) with the oscillator's phase at the release,
+       which stays inside 0.25 ns.
+   * - DR-12
+     - With the filter output frozen, a one-step error drifts 0.13 steps a
+       cycle, and over 200 cycles the ramps clip and K reads low.
+     - Serious
+     - Between ramp pairs the loop closes until the error is back within
+       ±1 step, and a pair that saturates is dropped.
+     - Logic bench calibration from starting errors of -3 to +3 steps.
+     - Run in the logic bench: K within 3.1 %. The model's cold starts at
+       tt, ss and ff, M = 10, 13 and 16 and 16 reference phases calibrated K
+       within 3.7 % of the true K.
+   * - DR-13
+     - A binary fine DAC with one-fin units can step backwards under
+       mismatch, and the step at lock is the loop's local gain.
+     - Serious
+     - Unary upper bits, one switch a current cell, and every major step
+       within 0.5 to 1.5 LSB at 3 sigma.
+     - The mismatch bench's step at every major transition.
+     - Not built yet. The fine DAC is still binary, and the item stands in
+       signoff/pending.
+   * - DR-14
+     - The loop filter multiplied the TDC count by the gain, so inside the
+       first step nothing acted and the tt lock run ended drifting to
+       -10 ps.
+     - Moderate
+     - Every word is read as sign × (count + ½) steps in the RTL, in the
+       logic bench's detector model and in the ngspice model. Bandwidth is
+       measured with 30 ps tones of reference phase.
+     - Logic bench, model bench bandwidth rows, lock bench at tt.
+     - Run: the model bench gave 5.03 to 5.44 MHz and at most 0.63 dB of
+       peaking at tt, ss and ff, and the whole transistor loop at tt settled
+       to 14.2 ps over its last 16 cycles with no standing drift.
+   * - DR-15
+     - The lock run cost 33 to 37 minutes of CPU a corner on the ngspice
+       that CI runs, and the plan's benches summed past 180 minutes.
+     - Moderate
+     - The whole transistor loop stays at tt, ss and ff take the two-run
+       form, and CI prints the sum of bench CPU.
+     - The CPU lines of the CI log and their sum.
+     - See the README for the CPU of the sign-off run. The tt whole loop
+       (open run and 28 closed cycles) costs about 43 minutes, past the
+       plan's 30.
+   * - DR-16
+     - The TDC level added 0.15 fF by hand to nets that were also leaf
+       ports, and cml_to_cmos had an unused bias port.
+     - Minor
+     - The start, stop and sign gates became the leaves tdc_start_stop and
+       tdc_sign_delay, so the build adds each net's load, and cml_to_cmos
+       lost its bias port.
+     - TDC block bench and the fits at tt, ss and ff.
+     - Run: the count is zero within 2.5 ps and the sign flips between
+       +0.5 and +2.5 ps at tt, ss and ff. The build still adds one load a
+       leaf on a net that is a port of several leaves (`up`, `dn`).
+   * - DR-17
+     - One LSB moves the phase about 3.7 ps a cycle, so a fine search
+       decided on words 21 to 24 cannot reach ±3 LSB inside the 0.25 ns
+       restart window.
+     - Moderate
+     - The fine search's result is ±5 LSB, and the acquisition gear and its
+       time are sized for that error plus the window.
+     - Model cold starts with the reference phase swept.
+     - Run: the worst of eight reference phases locked in 2.05 to 2.39 µs
+       at 5.0 GHz and 2.14 to 2.36 µs at 8.0 GHz over tt, ss and ff.
+   * - DR-18
+     - A fine DAC bit of the wrong weight is absorbed by the model's fit and
+       by the calibration, so it moves no model row.
+     - Moderate
+     - The planted model-row fault swaps the TDC's sign, and the fit records
+       a signed slope.
+     - The fault's own sign-off run (tdc_sign_swap).
+     - Run outside the sign-off at tt: the fit read slope sign -1 and the
+       model's 8.0 GHz cold start did not lock in its 6.5 µs.
 
 Measurements behind the runs
 ----------------------------

@@ -80,6 +80,21 @@ Start and sign paths
    between 4 and 11 ps. A buffer on the sign sampler's clock put its threshold at +10 ps, and
    a two-fin inverter pair moved it within 2.5 ps of zero.
 
+Start, stop and sign gates moved into leaves
+   With the gates in leaves, the build's port loads put the sign flip at tt between +2.5 and
+   +4.0 ps. Larger sign-delay inverters did not move it, because they load `up` as much as
+   they speed up the delayed copy. A 4-fin gate load on the delayed `dn` (`sign_data`) puts
+   the flip between +0.5 and +2.5 ps at tt, ss and ff. The same port loads slowed `up` and
+   `dn`, so at ss the NOR fired well ahead of the AND and the count read 1 from -17.5 to
+   +17.5 ps. A 1-fin gate load on `start_mid` restores a zero count within 2.5 ps at every
+   corner (2 fins gave zero out to -8 ps at tt, more than one step).
+
+Offset grid of the TDC fit
+   A 10 to 15 ps offset grid lines up with the TDC step and biased the zero-window centre by
+   up to half a step. The fit now sweeps a 16.3 ps grid and fits the whole staircase by least
+   squares, which finds the centre within 1.4 ps and the step within 3.3 % on synthetic
+   sweeps.
+
 Kit-cell symbol of type subcircuit
    xschem wrote an empty subcircuit for the kit cell into the leaf netlist, which would have
    hidden the kit's own. Every kit symbol is now of type primitive.
@@ -252,3 +267,39 @@ Frequency windows one cycle early
    The in-loop frequency was measured from the cycle in which the register took the write,
    but the codes follow one cycle later, so the window mixed two codes and the higher code
    read slower. The windows now start one cycle after the codes change.
+
+Two-run form of the lock bench
+------------------------------
+
+Settling run that hung the phase detector at zero error
+   The first settling deck fed the model's reference and divider edges to the transistor PFD
+   through identical bridges and identical kit buffers. Once the loop settled the PFD saw two
+   identical edges, and its reset loop held `up` and `dn` near 0.3 V for over 2 ns at ss and
+   ff, so the capture read a saturated word and the fine code jumped 2 to 5 LSB. The divider
+   edge now passes the output stage of divider_m, as on the chip, the reference keeps its
+   30 ps source behind 200 Ohm and the two kit buffers, and the errors are read at the PFD
+   inputs. A sweep of -2 to +2 ps in 0.1 ps steps then never held `up` or `dn`.
+
+Settling run at a 5 ps largest step
+   At ff it stopped with a time step too small just after the release, and at ss its first
+   word read one step low, which moved the errors by up to 3.6 ps. It stays at 2 ps.
+
+Settling run of 28 comparisons
+   The settling run settles more slowly than the whole transistor loop (26.8 ps at the tenth
+   comparison at ff, where the transistor run read 15.2 ps), and after 28 comparisons the
+   first of the last 16 was still 20.2 ps on its slope. It now runs 32.
+
+Open runs that missed the bracket
+   The first open run's guess came from the band table of the oscillator alone, which the
+   loop runs 1.0 to 1.8 LSB below, so at ss and ff a second open run of about 590 s was spent.
+   The guess now adds the in-loop offset seen in those runs.
+
+CPU of the two-run form
+   Each transistor run replays the 48 ns of register writes before the release, so an open
+   run and a ten-cycle run at ss and ff cost about as much as the whole loop at tt, and the
+   lock bench took 53 to 63 minutes of CPU a corner. At ss and ff the ten-cycle run now needs
+   no open run: it is preset from the band table and the in-loop offset, reads the code that
+   truly holds 8.0 GHz from its own output before the release, and the model starts from the
+   same fraction of an LSB and the same first error. The block fits sweep 18 TDC offsets in
+   place of 25 and count the top code at M = 11 alone.
+
