@@ -52,7 +52,12 @@ Findings
        0.8). The calibration still accepts 0.25 to 1.6.
      - Model bench, printing calibrated against true K at ss 8.0 GHz and ff
        5.0 GHz. Logic bench cases at K = 0.25 and K = 1.6.
-     - Not yet run
+     - Run in the sign-off run: the model bench logs the calibrated and
+       true K side by side for each of its 19 cold starts a corner, and
+       calibrated K lies within -3.7 to +1.8 % of the true K at tt, -1.1 to
+       +1.1 % at ss and -3.1 to +1.5 % at ff. The logic bench's cold starts
+       at K = 0.25 and 1.6 pass, and a K read above 1.6 is refused by
+       design.
    * - DR-3
      - Calibrating with the proportional path still active measured 0.59 to
        0.77 of K, which set the loop bandwidth at 6.1 to 8.1 MHz against a
@@ -65,7 +70,9 @@ Findings
        after the error has stayed within ±3 steps for 16 cycles.
      - Logic bench case that checks the calibrated K within ±6 %. Bandwidth
        rows of the model bench at every corner.
-     - Not yet run
+     - Run: the logic bench reads K within 3.1 % from starting errors of -3
+       to +3 steps, and the model bench's bandwidth is 5.17 to 5.49 MHz at
+       tt, ss and ff in the sign-off run.
    * - DR-4
      - Ki of 0.0007 to 0.002 lies below one LSB of an 8-bit fraction. Rounded
        to zero the loop becomes type I, and rounded up it gives ζ near 1 and
@@ -76,7 +83,8 @@ Findings
      - Logic bench case that checks Ki within 3 % at K = 0.4, 0.8 and 1.6.
        Peaking row of the model bench.
      - Ki case run in the logic testbench (``make test``) and passing. The
-       peaking row is not yet run.
+       model bench's peaking is 0.43 to 0.65 dB at tt, ss and ff in the
+       sign-off run.
    * - DR-5
      - Without a reset the PFD could pair a reference edge with the wrong
        divider edge after ``restart`` and read a fast DCO as slow. The first
@@ -91,7 +99,10 @@ Findings
      - Model bench cold starts at 5.0 and 8.0 GHz at every corner, with the
        target on decision boundaries and the restart phase swept across one
        output period. The worst case is reported.
-     - Not yet run
+     - Run in the sign-off run: the worst of eight reference phases locked
+       in 2.06 to 2.39 µs at 5.0 GHz and 2.13 to 2.38 µs at 8.0 GHz over tt,
+       ss and ff. A target placed on a search decision boundary is not yet
+       swept.
    * - DR-6
      - With 16 fins on the input pair alone, the mean plus three sigma of the
        adjacent-period difference was 6 to 10 ps against 5 ps, and the loads
@@ -117,8 +128,9 @@ Findings
      - The TDC step measured 6.80, 9.04 and 5.26 ps at tt, ss and ff
        (``benches/blocks/pfd_tdc.py`` on the design build of ngspice), so ss
        is above the 8 ps the plan allows. The lock bench at ff settles to
-       9.7 ps after the 60 ps step (CI's stock build). The logic case is not
-       yet run.
+       9.7 ps after the 60 ps step (CI's stock build). The logic bench's
+       case with six saturated cycles keeps lock, and its planted fault (a
+       four-cycle rule) is caught by it.
    * - DR-8
      - With sixteen kit flip-flops as TDC samplers the loop held about 850
        devices at about 7.5 ms a time point. A 180 ns run at a 1 ps step
@@ -205,9 +217,9 @@ Findings
        logic bench's detector model and in the ngspice model. Bandwidth is
        measured with 30 ps tones of reference phase.
      - Logic bench, model bench bandwidth rows, lock bench at tt.
-     - Run: the model bench gave 5.03 to 5.44 MHz and at most 0.63 dB of
-       peaking at tt, ss and ff, and the whole transistor loop at tt settled
-       to 14.2 ps over its last 16 cycles with no standing drift.
+     - Run in the sign-off run: the model bench gave 5.17 to 5.49 MHz and at
+       most 0.65 dB of peaking at tt, ss and ff, and the whole transistor
+       loop at tt settled with no standing drift (see the README).
    * - DR-15
      - The lock run cost 33 to 37 minutes of CPU a corner on the ngspice
        that CI runs, and the plan's benches summed past 180 minutes.
@@ -215,9 +227,11 @@ Findings
      - The whole transistor loop stays at tt, ss and ff take the two-run
        form, and CI prints the sum of bench CPU.
      - The CPU lines of the CI log and their sum.
-     - See the README for the CPU of the sign-off run. The tt whole loop
-       (open run and 28 closed cycles) costs about 43 minutes, past the
-       plan's 30.
+     - Run, and still open. In the sign-off run of d4ad649 the benches
+       summed to 10,834 s (180.6 minutes), 0.6 minutes over the budget, and
+       the tt whole loop (open run and 28 closed cycles) took 2,526 s, past
+       the plan's 30 minutes. The lock bench took 3,071, 2,304 and 2,352 s at
+       tt, ss and ff.
    * - DR-16
      - The TDC level added 0.15 fF by hand to nets that were also leaf
        ports, and cml_to_cmos had an unused bias port.
@@ -237,8 +251,9 @@ Findings
      - The fine search's result is ±5 LSB, and the acquisition gear and its
        time are sized for that error plus the window.
      - Model cold starts with the reference phase swept.
-     - Run: the worst of eight reference phases locked in 2.05 to 2.39 µs
-       at 5.0 GHz and 2.14 to 2.36 µs at 8.0 GHz over tt, ss and ff.
+     - Run in the sign-off run: the worst of eight reference phases locked
+       in 2.06 to 2.39 µs at 5.0 GHz and 2.13 to 2.38 µs at 8.0 GHz over tt,
+       ss and ff.
    * - DR-18
      - A fine DAC bit of the wrong weight is absorbed by the model's fit and
        by the calibration, so it moves no model row.

@@ -14,82 +14,122 @@ type-II digital loop on the DCO's fine code.
 
 ```
  ref 250 MHz -> ref buffer -+-> pfd --up/dn--> tdc (16 stages, sign) --word--> logic
-                            |    ^                                             (PI filter,
-                            |    | div 250 MHz                                  sigma-delta,
-                            |  divider (TSPC /2, then /M) <- restart            registers)
-                            |    ^ clk_out 5-8 GHz                                |band |fine
-                            |  output_buffer <- cml_to_cmos <- doubler_amp <- cs1, cs2
-                            |                                                  ^     |
-                            +-> logic clock                  ring_stage x2 <- tail_dac
+                            |    ^    |                                        (PI filter, sigma-delta,
+                            |    |    +------------ up, dn ------------------>  sequencer, band and
+                            |    | div 250 MHz                                  fine search, gain
+                            |  divider (TSPC /2, then /M) <- restart            calibration, lock
+                            |    ^ clk_out 5-8 GHz                              detector, registers)
+                            |  output_buffer <- cml_to_cmos <- doubler_amp <- cs1, cs2   |band |fine
+                            |                                                  ^          |     | lock
+                            +-> logic clock                  ring_stage x2 <- tail_dac <--+-----+
                                 bias_generator -> tail_dac, doubler_amp
 ```
 
+## How the loop starts
+
+After reset the logic starts the synthesizer by itself. It waits for the bias and the ring,
+searches the band in five trials (binary over the four band bits, then one between the two
+nearest bands) and the fine code in five more, each decided on its last four TDC words, pulls
+the loop in with the acquisition gains, measures the fine-code gain K with the filter output
+frozen and sets the tracking gains from it, and then tracks until the lock detector asserts
+`lock`. Every TDC word is read as sign × (count + ½) steps, and a comparison whose `up` or `dn`
+line is still high at the capture counts as saturated, so a stopped divider drops lock and
+restarts the sequence. doc/registers.rst describes the registers, the states and the status
+bits, and how you stop the sequencer and drive the codes by hand.
+
 ## Results
 
-The table gives every row of the specification that a bench measures so far, at the three
-sign-off corners. Every figure comes from the sign-off run of `.ci/run` on a clean clone with an
-empty HOME and the stock ngspice 45 build that CI runs (`python3 benches/oscillator.py` and
-`python3 benches/lock.py` at each corner, both on transistors, through `signoff run
-signoff/knitclock.toml`). That run ended SIGNOFF OPEN: these nine rows met, and every other row
-listed in signoff/pending.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of d4ad649
+with an empty HOME, on the ngspice 45 build that CI runs (`signoff run
+signoff/knitclock.toml`). That run ended SIGNOFF OPEN, with every failing item listed in signoff/pending. "Transistors" means the schematic netlists
+of every analog block with 0.15 fF of wire load on every net, the kit's LVT standard cells with
+their parasitics at the digital boundaries, and the logic's RTL through ngspice's d_cosim.
+"Model" means the ngspice loop model (model/README.md), whose block figures come from transistor
+runs at the same corner inside the same bench. No figure is from an extracted layout, because
+nothing analog is drawn.
 
-| Row (limit) | tt | ss | ff | Bench |
+| Row (limit) | tt | ss | ff | Bench, source |
 |---|---|---|---|---|
-| Lowest output, band 0 at fine 0 (at most 5.0 GHz) | 3.18 GHz | 4.01 GHz | 3.33 GHz | oscillator |
-| Highest output, band 15 at fine 127 (at least 8.0 GHz) | 11.75 GHz | 12.21 GHz | 13.00 GHz | oscillator |
-| Least overlap of adjacent bands (at least 25 %) | 31.8 % | 28.8 % | 31.9 % | oscillator |
-| Detector phase error at the start (at least 50 ps) | 60.0 ps | 60.0 ps | 60.0 ps | lock |
-| Worst detector phase error over the last 16 cycles (at most 20 ps) | 10.3 ps | 9.4 ps | 9.7 ps | lock |
-| Every divider period holds N = 32 output periods | yes | yes | yes | lock |
-| The first corrections reduce the error | yes | yes | yes | lock |
-| Reference spur at 8.0 GHz (at most -35 dBc) | -56.9 dBc | -52.6 dBc | -61.9 dBc | lock |
-| Analog supply power, locked at 8.0 GHz (no limit alone) | 2.74 mW | 2.51 mW | 2.78 mW | lock |
-| Ring frequency in lock | 4.001 GHz | 4.001 GHz | 4.001 GHz | lock |
-| cs1 - cs2, frequency and peak-to-peak swing | 8.002 GHz, 373 mV | 8.003 GHz, 232 mV | 8.001 GHz, 447 mV | lock |
-| clk_out and divider output in lock | 8.002 GHz, 250.06 MHz | 8.003 GHz, 250.08 MHz | 8.001 GHz, 250.03 MHz | lock |
+| Lowest output, band 0 at fine 0 (at most 5.0 GHz) | 3.18 GHz | 4.01 GHz | 3.33 GHz | oscillator, transistors |
+| Highest output, band 15 at fine 127 (at least 8.0 GHz) | 11.75 GHz | 12.21 GHz | 13.00 GHz | oscillator, transistors |
+| Least overlap of adjacent bands (at least 25 %) | 31.8 % | 28.8 % | 31.9 % | oscillator, transistors |
+| Lock time from cold start to 5.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.35 µs | 2.39 µs | 2.06 µs | model |
+| Lock time from cold start to 8.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.37 µs | 2.38 µs | 2.13 µs | model |
+| Least bandwidth at 5.0, 6.5 and 8.0 GHz, 30 ps tones (at least 3.75 MHz) | 5.17 MHz | 5.17 MHz | 5.20 MHz | model |
+| Greatest bandwidth at 5.0, 6.5 and 8.0 GHz (at most 6.25 MHz) | 5.44 MHz | 5.23 MHz | 5.49 MHz | model |
+| Greatest peaking (at most 1 dB) | 0.60 dB | 0.43 dB | 0.65 dB | model |
+| Top code counted by converter and dividers, band 15 fine 127, M = 11 (1 = yes) | 1 | 1 | 1 | model bench's block fits, transistors |
+| First divider edge after restart less the next reference edge, 8.0 GHz (within ±250 ps) | 59.4 ps | 2.6 ps | 43.6 ps | model bench's block fits, transistors |
+| TDC step | 7.25 ps | 9.19 ps | 5.40 ps | model bench's block fits, transistors |
+| Detector phase error at the start (at least 50 ps) | 59.8 ps | 60.1 ps | 60.1 ps | lock: tt whole transistor loop, ss and ff settling run |
+| Worst detector phase error over the last 16 cycles (at most 20 ps) | 14.9 ps | 8.8 ps | 10.8 ps | lock: tt whole transistor loop, ss and ff settling run |
+| Every divider period holds N = 32 output periods (1 = yes) | 1 | 1 | 1 | lock: tt whole loop, ss and ff ten-cycle run, transistors |
+| The first corrections reduce the error (1 = yes) | 1 | 1 | 1 | lock: tt whole loop, ss and ff ten-cycle run, transistors |
+| Model against transistors, largest error difference over the step (at most 20 %) | 7.0 % | 4.3 % | 6.7 % | lock: model against the tt whole loop (28 cycles), ss and ff ten-cycle run |
+| Reference spur at 8.0 GHz (at most -35 dBc) | -55.9 dBc | -63.4 dBc | -55.3 dBc | lock, transistors: tt settled cycles 12 to 27, ss and ff the ten cycles |
+| Analog supply power, 8.0 GHz (no limit alone) | 2.74 mW | 2.52 mW | 2.78 mW | lock, transistors |
+| clk_out frequency after the release | 8.002 GHz | 8.010 GHz | 8.009 GHz | lock, transistors |
+| Logic bench: failures, cases, unknown outputs after reset | 0, 56, 0 | | | logic (Icarus, SystemVerilog loop model at tt figures) |
 
-The lock bench runs the whole loop of 757 devices at a 2 ps largest step. In that sign-off run
-it took 2,106, 1,983 and 2,232 s of CPU time at tt, ss and ff, and the oscillator bench 261 to
-268 s at a 1 ps step; `.ci/run` took 2,281 s on 8 cores. The bench first finds the band and a fine
-code from the DCO alone (band 11, 9 and 10 at tt, ss and ff). One open run in the loop then
-measures the output at two adjacent fine codes with the dividers held, and the first detector
-error after it releases them with zero gains. The closed run makes the open run's band and
-fine-code writes in the same cycles, so the oscillator reaches the release with the same
-phase. It presets the integrator with the fraction that gives 8.0 GHz in the loop, moves the
-reference so that the first comparison sees a 60 ps error, and runs 45 reference cycles.
+Bench CPU time in that run, on the ngspice that CI runs:
+
+| Bench and corner | CPU |
+|---|---|
+| faults/logic_lock_four_cycles/run/spec/logic/tt | 6 s |
+| faults/tdc_sign_swap/run/spec/model/tt | 465 s |
+| spec/lock/ff | 2,352 s |
+| spec/lock/ss | 2,304 s |
+| spec/lock/tt | 3,071 s |
+| spec/logic/tt | 6 s |
+| spec/model/ff | 566 s |
+| spec/model/ss | 556 s |
+| spec/model/tt | 563 s |
+| spec/oscillator/ff | 328 s |
+| spec/oscillator/ss | 312 s |
+| spec/oscillator/tt | 305 s |
+| sum | 10,834 s (181 minutes) |
+
+The sum is 0.6 minutes over the 180 minutes that keep a two-core machine inside CI's two
+hours, so it stands in signoff/pending. The run took 3,565 s of wall time on eight cores. Most
+of the lock bench's time is the 48 ns of register writes before the release, which every
+transistor run replays so that the oscillator reaches the release with the same phase.
+
+At tt the lock bench runs the whole transistor loop at 8.0 GHz. An open run measures the
+output in the loop at the preset's fine code and one above, and the first error with the
+dividers released. The closed run makes the same writes in the same cycles with the gains
+that the model's calibration chose at tt, presets the integrator with the fraction that gives
+8.0 GHz, moves the reference so the first comparison sees a 60 ps error, and runs 28
+comparisons. At ss and ff the specification's two-run form serves. The settling run has the
+behavioural oscillator and dividers fitted at that corner, with the PFD and TDC on transistors
+and the divider edge through divider_m's own output stage, and runs 32 comparisons after a
+60 ps step. It gives the step and the settled error. The ten-cycle run is the whole transistor
+loop preset near lock from the band table and the in-loop offset, with no reference shift, so
+its first error is the one the oscillator's phase at the release gives. It gives the count,
+the sign and the spur, and the model, started from the same first error and the same fraction
+of an LSB off lock, gives the agreement.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The plot is drawn by `knitclock.plots`, as `make lock` does, from the tt lock run of that sign-off
-run. The error falls by about 3.5 ps a cycle while the proportional path holds the fine code
-one LSB up. Near zero the TDC reads no steps inside its first step (about 6.8 ps at tt), so the
-error then moves in steps of one fine-code dither until a step is read, and it drifts to
--10 ps by the end, where the small integral gain has not yet taken over the preset's residual
-frequency offset.
+The plot is drawn by `knitclock.plots` from the tt lock run of the sign-off run above (its
+per-cycle table, lock_all/cycles.csv), with the
+model's phase step beside it.
 
-These rows are not measured yet and stand in signoff/pending: the adjacent-period difference
-(mismatch bench), lock time, bandwidth, peaking and jitter (model bench), the model's agreement
-with the transistors, the total power (it needs the routed logic's power), and the logic bench
-and the OpenROAD flow of the logic.
+These rows are not met yet and stand in signoff/pending: the adjacent-period difference
+(mismatch bench), the jitter estimate (noise budget), the total power (it needs the routed
+logic's power) and the OpenROAD flow of the logic. The fine DAC's unary upper bits and two of
+the four planted faults are not built yet either.
 
-Known departures from the first-cut plan, all measured on the benches named above:
+Known departures from the plan, all measured on the benches named above:
 
-| Item | Plan | First cut |
+| Item | Plan | Now |
 |---|---|---|
-| Ring and tail DAC power at 8.0 GHz, tt | about 10 mW | 2.2 mW (`benches/blocks/ring_power.sp`) |
-| Ring differential swing | near 0.35 V | 0.28 V |
-| TDC step over corners | 5 to 8 ps | 5.3 to 9.0 ps on transistors (6.80, 9.04 and 5.26 ps at tt, ss and ff, `python3 benches/blocks/pfd_tdc.py --corner C` on the design build of ngspice) |
-| Whole-loop lock run a corner | under 30 minutes, else the two-run form | 33 to 37 minutes of CPU on transistors in the sign-off run above; the two-run form needs the model bench's fits and is not built |
+| Ring and tail DAC power at 8.0 GHz, tt | about 10 mW | 2.2 mW (`benches/blocks/ring_power.sp`, first cut) |
+| Ring differential swing | near 0.35 V | 0.28 V (first cut) |
+| TDC step over corners | 5 to 8 ps | 7.25, 9.19, 5.40 ps at tt, ss and ff in the sign-off run's block fits |
+| Whole transistor loop at tt | under 30 minutes of CPU | 42 (577 s open run and 1,949 s closed run) minutes for the open run and the 28-cycle closed run |
 | TDC stage | one delay inverter | two inverters, so every sampler sees the same edge direction |
-| Loop devices | about 550 | 757 |
-
-Every figure names its run. CI runs the stock ngspice 45 build; runs marked "design build"
-used the faster build of the design sessions. `.ci/run` on a clean clone of the final commit
-with the design build gave the same lock and oscillator figures to the printed digit, in 424 s
-against 2,281 s with the stock build on the commit before, whose decks are the same. "Transistors" means the schematic netlists of every analog
-block with 0.15 fF of wire load on every net, the kit's LVT standard cells with their
-parasitics at the digital boundaries, and the logic's RTL through ngspice's d_cosim. No
-figure here is from an extracted layout, because nothing analog is drawn.
+| Loop devices | about 550 | 761 |
+| Model oscillator | Verilog-A phase, XSPICE events | the Verilog-A oscillator integrates the phase, and Icarus makes the clk_out edges from the same law, because d_osc lost whole cycles; every run checks the two against each other |
 
 ## Using it
 
@@ -97,12 +137,14 @@ You need the tools named under Requirements. Two commands cover normal use:
 
 | Command | What it does |
 |---|---|
-| `make lock` | netlists the schematics, builds the logic and the behavioural blocks, runs the closed transistor loop at typical and writes `doc/lock_transient.png` |
-| `make check` | the unit tests, then `signoff run signoff/knitclock.toml` over every bench and corner |
+| `make lock` | netlists the schematics, builds the logic and the model, runs the lock bench with the whole transistor loop at one corner (CORNER=tt) and writes `doc/lock_transient.png` |
+| `make check` | the unit tests, then `signoff run signoff/knitclock.toml` over every bench and corner, the pending list and each bench's CPU time with their sum |
 
 `make test` runs the unit tests alone. A single bench runs at one corner with
-`python3 benches/oscillator.py --corner ss` or `python3 benches/lock.py --corner ff`, and
-`signoff sim signoff/knitclock.toml lock --corner tt` runs it as the sign-off does.
+`python3 benches/oscillator.py --corner ss`, `python3 benches/lock.py --mode model --corner ff`
+(the model bench), `python3 benches/lock.py --corner ff` (the lock bench, which also takes
+`--m 10` to `16`, `--step` in ps and `--form whole` or `two-run`) or `python3 benches/logic.py`,
+and `signoff sim signoff/knitclock.toml lock --corner tt` runs one as the sign-off does.
 
 ## Sign-off
 
@@ -111,6 +153,14 @@ signoff/knitclock.toml, which includes the locked limits of the specification. I
 is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is listed in signoff/pending with its reason. That list also holds every
 row, cell and planted fault of the specification that is not built yet, and CI prints it.
+
+The configuration adds three rows of the project's own: top_code_count (cml_to_cmos and both
+dividers count band 15 at fine 127), restart_offset (the first divider edge after restart
+within 0.25 ns of the next reference edge) and lock_time_high_typical, a typical-only copy of
+the 8.0 GHz lock-time row on which the planted TDC sign fault is judged, so that the fault
+reruns the model bench once. Two planted faults run in every sign-off: a lock detector that
+drops lock after 4 saturated cycles (caught by the logic bench) and a swapped TDC sign (caught
+by the model's lock time).
 
 ## Requirements
 
@@ -125,10 +175,11 @@ ngspice 45 with OSDI and d_cosim (Icarus), xschem, Icarus Verilog, OpenVAF, GNU 
 | cells/ | xschem leaf schematics and the project's own symbols |
 | spice/ | hand-written upper levels: dco, divider, tdc, logic wrapper, knitclock |
 | rtl/ | SystemVerilog of knitclock_logic |
-| model/ | behavioural DCO (Verilog-A), divider and detector (Verilog) |
-| knitclock/ | Python: netlisting, deck assembly, measurement, loop decks |
-| benches/ | the sign-off benches, and block benches under benches/blocks |
+| model/ | the loop model: Verilog-A oscillator, and the Icarus top with the oscillator edges, divider and detector |
+| knitclock/ | Python: netlisting, deck assembly, measurement, block fits, loop and model decks |
+| benches/ | the sign-off benches (oscillator, lock and model, logic), and block benches under benches/blocks |
 | tb/ | SystemVerilog testbenches of the logic |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests |
+| tests/ | unit tests, tests/cases and the planted faults in tests/faults |
 | doc/ | design review, failures, register map, plots |
+
