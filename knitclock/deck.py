@@ -182,10 +182,6 @@ def run(deck_text, folder, name="deck"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     init = f"set num_threads=1\nosdi {OSDI}\n"
-    if "dco_behavioural" in deck_text:
-        if not (MODEL / "dco.osdi").exists():
-            raise SimulationError("build/model/dco.osdi is not built: run make model")
-        init += f"osdi {MODEL / 'dco.osdi'}\n"
     (folder / ".spiceinit").write_text(init)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
