@@ -10,10 +10,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from knitclock import deck, measure  # noqa: E402
+from knitclock import deck, loop, measure  # noqa: E402
 
 CELLS = ["ring_stage", "tail_dac", "bias_generator", "doubler_amp", "cml_to_cmos", "output_buffer"]
-KIT = ["BUFx2_ASAP7_75t_L"]
+CODE_BUFFER = "BUFx2_ASAP7_75t_L"
 BANDS = range(16)
 FINE_CODES = (0, 127)
 SEGMENT = 3.0e-9
@@ -22,8 +22,22 @@ EDGE = 30e-12
 LOW_LIMIT_GHZ = 5.0
 HIGH_LIMIT_GHZ = 8.0
 NAMES = [f"band{i}" for i in range(3, -1, -1)] + [f"fine{i}" for i in range(6, -1, -1)]
-SAVED = ["v(clk_out)", "v(xdco.ring1p)", "v(xdco.ring1n)", "i(vsupply)"]
+SAVED = ["v(clk_out)", "v(xdco.ring1p)", "v(xdco.ring1n)", "i(vsupply)",
+         "v(xdco.cs1)", "v(xdco.cs2)", "v(xdco.doubledp)", "v(xdco.doubledn)", "v(xdco.cmos)"]
 CODES = [(band, fine) for band in BANDS for fine in FINE_CODES]
+
+
+def kit_cells():
+    """The code buffer and every kit cell that the leaves call."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return [CODE_BUFFER]
+    paths = []
+    for cell in CELLS:
+        path = deck.NETLISTS / f"{cell}.sp"
+        if not path.exists():
+            raise deck.SimulationError(f"{path} is missing: run make netlists")
+        paths.append(path)
+    return sorted({CODE_BUFFER} | set(loop.kit_cells_used(paths)))
 
 
 def bits(band, fine):
@@ -50,7 +64,7 @@ def deck_body(vdd):
     for index, name in enumerate(NAMES):
         lines.append(f"V{name} {name}_in 0 pwl({code_source(index, vdd)})")
     for name in NAMES + ["enable"]:
-        lines.append(f"Xbuffer_{name} 0 vdd {name}_in {name} BUFx2_ASAP7_75t_L")
+        lines.append(f"Xbuffer_{name} 0 vdd {name}_in {name} {CODE_BUFFER}")
     lines.append(f"Xdco {' '.join(NAMES)} enable clk_out vdd 0 dco")
 
     # Load clk_out with 20 fF and the divider clock input
@@ -101,6 +115,66 @@ def measure_code(t, clk, ring, current, step, vdd):
     return result, counted
 
 
+def ripple_mv(t, cs, ring_ghz):
+    """Peak to peak of the component of cs at twice the ring rate, over whole ring periods."""
+    cycles = int(np.floor((t[-1] - t[0]) * ring_ghz * 1e9))
+    if cycles < 2:
+        raise ValueError("fewer than two ring periods in the window")
+    grid = np.linspace(t[0], t[0] + cycles / (ring_ghz * 1e9), 64 * cycles, endpoint=False)
+    samples = np.interp(grid, t, cs)
+    angle = 2.0 * np.pi * 2.0 * ring_ghz * 1e9 * (grid - grid[0])
+    amplitude = 2.0 * np.hypot(np.sum(samples * np.cos(angle)), np.sum(samples * np.sin(angle))) / grid.size
+    return 2.0 * amplitude * 1e3
+
+
+def duty_pct(t, v, level):
+    """Share of each whole period spent above level, averaged from the first rise to the last."""
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    if rises.size < 2:
+        raise ValueError(f"{rises.size} rising crossings of {level}, at least 2 needed")
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    if falls.size != rises.size - 1:
+        raise ValueError(f"{falls.size} falls between {rises.size} rises")
+    return 100.0 * float(np.sum(falls - rises[:-1])) / (rises[-1] - rises[0])
+
+
+def measure_doubler(t, signals, ring_ghz, step, vdd):
+    """Ripple of cs1, doubler swing and duty cycles of converter and output in one segment."""
+    begin, end = step * SEGMENT + SETTLE, (step + 1) * SEGMENT
+    window = (t >= begin) & (t <= end)
+    t = t[window]
+    cs1, doubledp, doubledn, cmos, clk = (signal[window] for signal in signals)
+    result = {"ripple_mv": None, "swing_mv": None, "converter_pct": None, "clk_pct": None}
+    differential = doubledp - doubledn
+    result["swing_mv"] = float(np.max(differential) - np.min(differential)) * 1e3
+    if ring_ghz:
+        result["ripple_mv"] = ripple_mv(t, cs1, ring_ghz)
+    for key, signal in (("converter_pct", cmos), ("clk_pct", clk)):
+        try:
+            result[key] = duty_pct(t, signal, vdd / 2)
+        except ValueError:
+            pass
+    return result
+
+
+def doubler_figures(doubler):
+    """Least ripple and swing, and the duty cycles furthest from 50 %, over the measured codes."""
+    lines = []
+    for key, name in (("ripple_mv", "cs_ripple_min_mv"), ("swing_mv", "doubler_swing_min_mv")):
+        values = [r[key] for r in doubler.values() if r[key] is not None]
+        lines.append(f"{name} = {min(values):.2f}" if values else f"no code gives {name}")
+    for key, name in (("converter_pct", "converter_duty"), ("clk_pct", "clk_duty")):
+        values = [r[key] for r in doubler.values() if r[key] is not None]
+        if not values:
+            lines.append(f"no code gives {name}_pct")
+            continue
+        worst = max(values, key=lambda value: abs(value - 50.0))
+        lines.append(f"{name}_worst_pct = {abs(worst - 50.0):.2f}")
+        lines.append(f"{name}_pct = {worst:.2f}")
+    return lines
+
+
 def figures(results, counted):
     """Range and overlap over the bands that count."""
     bands = [b for b in BANDS if all(counted[(b, f)] for f in FINE_CODES)]
@@ -133,7 +207,7 @@ def main(argv=None):
         folder = deck.workdir("oscillator")
     else:
         folder = deck.ROOT / "build" / "run" / corner / "oscillator"
-    text = deck.assemble(deck_body(vdd), CELLS, KIT, corner)
+    text = deck.assemble(deck_body(vdd), CELLS, kit_cells(), corner)
     try:
         _, cpu = deck.run(text, folder, "oscillator")
     except deck.SimulationError as error:
@@ -142,13 +216,14 @@ def main(argv=None):
 
     # Measure each code in its own segment
     try:
-        t, (clk, ringp, ringn, current) = deck.read_wrdata(folder / "oscillator.txt", len(SAVED))
+        t, (clk, ringp, ringn, current, cs1, cs2, doubledp, doubledn, cmos) = deck.read_wrdata(folder / "oscillator.txt", len(SAVED))
     except deck.SimulationError as error:
         print(f"cannot read the waveforms: {error}", flush=True)
         return 1
     t, keep = np.unique(t, return_index=True)
     clk, ring, current = clk[keep], ringp[keep] - ringn[keep], current[keep]
-    results, counted = {}, {}
+    doubler_signals = [cs1[keep], doubledp[keep], doubledn[keep], cmos[keep], clk]
+    results, counted, doubler = {}, {}, {}
     for step, (band, fine) in enumerate(CODES):
         try:
             results[(band, fine)], counted[(band, fine)] = measure_code(t, clk, ring, current, step, vdd)
@@ -163,6 +238,13 @@ def main(argv=None):
               f"drift {drift_text}, swing {r['low_v']:.3f} to {r['high_v']:.3f} V, "
               f"{r['power_mw']:.2f} mW, {'counted' if counted[(band, fine)] else 'not counted'}", flush=True)
 
+        # Measure the doubler path of the same code
+        d = doubler[(band, fine)] = measure_doubler(t, doubler_signals, r["ring_ghz"], step, vdd)
+        texts = [("none" if d[key] is None else f"{d[key]:.{digits}f}")
+                 for key, digits in (("ripple_mv", 1), ("swing_mv", 1), ("converter_pct", 2), ("clk_pct", 2))]
+        print(f"band {band:2d} fine {fine:3d}: cs1 ripple {texts[0]} mV, doubler swing {texts[1]} mV, "
+              f"converter duty {texts[2]} %, clk_out duty {texts[3]} %", flush=True)
+
     # Report fine gain of each counted band
     for band in BANDS:
         if counted[(band, 0)] and counted[(band, 127)]:
@@ -171,6 +253,8 @@ def main(argv=None):
 
     # Print the figures
     result = figures(results, counted)
+    for line in doubler_figures(doubler):
+        print(line, flush=True)
     print(f"cpu_s = {cpu:.1f}")
     if result is None:
         print("no band swings rail to rail, so no figure can be given", flush=True)

@@ -120,7 +120,7 @@ def band_table(params, folder):
     bench = oscillator_bench()
     bench.SEGMENT, bench.SETTLE = BAND_SEGMENT, BAND_SETTLE
     vdd = params["vdd"]
-    text = assemble(bench.deck_body(vdd), bench.CELLS, bench.KIT, params)
+    text = assemble(bench.deck_body(vdd), bench.CELLS, bench.kit_cells(), params)
     _, cpu = deck.run(text, folder, "oscillator")
     return band_figures(Path(folder) / "oscillator.txt", bench, vdd) + (cpu,)
 
