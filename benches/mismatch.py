@@ -36,9 +36,8 @@ LEAST_PERIODS = 20
 MAX_STEP = 1e-12
 FREQUENCY_TOLERANCE = 0.01
 
-# Settling check between the two halves of the window. A slow drift of the period adds only
-# its change from one period to the next to the figure, so 0.5 % over half a window is allowed.
-PERIOD_SHIFT = 5e-3
+# Settling check between the two halves of the window
+PERIOD_SHIFT = 2e-3
 FIGURE_SHIFT = 0.25e-12
 
 # Fine DAC transitions whose steps are measured, and the codes the DC run visits

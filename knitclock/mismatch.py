@@ -213,8 +213,12 @@ def settled(edges, period_tolerance, figure_tolerance):
     Returns the flag and both halves' figures, so that a run that was still moving is seen.
     """
     edges = np.asarray(edges, dtype=float)
-    half = edges.size // 2
-    first, second = adjacent_periods(edges[:half + 1], least=4), adjacent_periods(edges[half:], least=4)
+
+    # Split at a whole pair of periods, so that alternate periods weigh the same in each half
+    pairs = (edges.size - 1) // 2
+    half = pairs // 2
+    first = adjacent_periods(edges[:2 * half + 1], least=4)
+    second = adjacent_periods(edges[2 * half:2 * pairs + 1], least=4)
     period_shift = abs(first["mean_period"] - second["mean_period"]) / second["mean_period"]
     figure_shift = abs(first["figure"] - second["figure"])
     ok = period_shift <= period_tolerance and figure_shift <= figure_tolerance

@@ -77,6 +77,11 @@ def test_garbled_edges_fail():
         mismatch.adjacent_periods([])
 
 
+@pytest.mark.parametrize("count", [21, 22, 23])
+def test_large_alternation_is_settled_at_any_period_count(count):
+    assert mismatch.settled(alternating_edges(150 * PS, 8 * PS, count), 2e-3, 0.1 * PS)[0]
+
+
 def test_settled_window_passes_and_drifting_one_fails():
     edges = alternating_edges(125 * PS, 2 * PS, 24)
     assert mismatch.settled(edges, 2e-3, 0.1 * PS)[0]
