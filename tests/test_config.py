@@ -47,3 +47,12 @@ def test_oscillator_bench_names_the_kit_cells_it_uses():
     used = kit_cells([ROOT / "benches" / "oscillator.py", ROOT / "spice" / "dco.sp"])
     missing = used - set(bench("oscillator")["cell"])
     assert not missing, f"oscillator bench cell list lacks {sorted(missing)}"
+
+
+def test_mismatch_bench_names_every_leaf_it_varies():
+    text = (ROOT / "benches" / "mismatch.py").read_text()
+    found = re.search(r"^CELLS = \[(.*?)\]", text, re.MULTILINE)
+    assert found, "benches/mismatch.py has no CELLS list"
+    cells = set(re.findall(r'"(\w+)"', found.group(1)))
+    missing = cells - set(bench("mismatch")["cell"])
+    assert not missing, f"mismatch bench cell list lacks {sorted(missing)}"
