@@ -19,8 +19,16 @@ UPPER = ["dco.sp", "divider.sp", "tdc.sp", "logic_cosim.sp", "knitclock.sp"]
 CONTROL, CHANNEL, BAND, FINE, KP, KI, FRACTION = 0, 1, 2, 3, 4, 5, 11
 TRACK = 1
 # The reset synchroniser lets the registers go on the second rising reference edge after the
-# rst_n pulse (8 ns), so the first write is taken on the third (12 ns).
+# rst_n pulse, so the first write is taken on the third.
 FIRST_WRITE_CYCLE = 2
+# Reference period while the registers take the preset. The logic takes one write a cycle and
+# nothing before the release depends on the reference rate, so the writes run at twice the
+# rate, which shortens the transistor time before the release by 22 ns. The cycle that ends
+# at the release and every cycle after it last REF_PERIOD.
+PRESET_PERIOD = 2e-9
+WRITE_COUNT = 9
+# the edge that takes the last write, the last edge at PRESET_PERIOD
+FAST_EDGES = FIRST_WRITE_CYCLE + WRITE_COUNT
 CHANNELS = range(10, 17)
 GAIN_MASK = 0x1FFF
 
@@ -55,20 +63,48 @@ def pwl(points):
     return f"pwl({body})"
 
 
-def reference_points(cycles, vdd, shift=0.0, shift_after=None):
-    """Rising edges every reference period; edges after shift_after move by shift."""
+def edge_time(k, fast_edges=FAST_EDGES):
+    """Rising reference edge k, edge 0 at time zero: PRESET_PERIOD apart up to edge
+    fast_edges and REF_PERIOD apart after it."""
+    if k <= fast_edges:
+        return k * PRESET_PERIOD
+    return fast_edges * PRESET_PERIOD + (k - fast_edges) * REF_PERIOD
+
+
+def cycle_period(k, fast_edges=FAST_EDGES):
+    """Length of the reference cycle that starts at edge k."""
+    return PRESET_PERIOD if k < fast_edges else REF_PERIOD
+
+
+def edges_before(stop, fast_edges=FAST_EDGES):
+    """Count of rising reference edges up to one period past stop."""
+    k = 0
+    while edge_time(k + 1, fast_edges) <= stop + REF_PERIOD:
+        k += 1
+    return k
+
+
+def reference_points(cycles, vdd, shift=0.0, shift_after=None, fast_edges=FAST_EDGES):
+    """Rising edges of the preset and then every reference period, with half-period highs;
+    edges after shift_after move by shift."""
     points = [(0.0, 0.0)]
     for k in range(1, cycles + 1):
-        start = k * REF_PERIOD
+        start = edge_time(k, fast_edges)
+        half = cycle_period(k, fast_edges) / 2
         if shift_after is not None and start > shift_after:
             start += shift
         for t, v in ((start, 0.0), (start + REF_EDGE, vdd),
-                     (start + REF_PERIOD / 2, vdd), (start + REF_PERIOD / 2 + REF_EDGE, 0.0)):
+                     (start + half, vdd), (start + half + REF_EDGE, 0.0)):
             points.append((t, v))
     return points
 
 
-def register_sources(writes, vdd, first_cycle=FIRST_WRITE_CYCLE):
+def falling_edge(k, fast_edges=FAST_EDGES):
+    """Falling reference edge of the cycle that starts at rising edge k."""
+    return edge_time(k, fast_edges) + cycle_period(k, fast_edges) / 2
+
+
+def register_sources(writes, vdd, first_cycle=FIRST_WRITE_CYCLE, fast_edges=FAST_EDGES):
     """PWL sources for addr, wdata and write; one write a reference cycle.
 
     Each write is set up at a falling reference edge and taken by the next rising edge.
@@ -78,13 +114,13 @@ def register_sources(writes, vdd, first_cycle=FIRST_WRITE_CYCLE):
     bits.update({f"wdata{i}": [] for i in range(16)})
     bits["write"] = []
     for index, (address, value) in enumerate(writes):
-        start = (first_cycle + index) * REF_PERIOD + REF_PERIOD / 2
+        start = falling_edge(first_cycle + index, fast_edges)
         for i in range(4):
             bits[f"addr{i}"].append((start, (address >> i) & 1))
         for i in range(16):
             bits[f"wdata{i}"].append((start, (value >> i) & 1))
         bits["write"].append((start, 1))
-    end = (first_cycle + len(writes)) * REF_PERIOD + REF_PERIOD / 2
+    end = falling_edge(first_cycle + len(writes), fast_edges)
     bits["write"].append((end, 0))
     lines = []
     for name, steps in bits.items():
@@ -227,10 +263,10 @@ def preset_writes(band, fine, m, kp, ki):
     """Register writes of a closed run preset to fine, with its fraction, at channel m.
 
     CONTROL = 0 goes first, because it stops the sequencer that runs out of reset. The fine
-    code is written one LSB up and then at its whole part, so the open run can measure the
-    output at both codes before the release. Before tracking the fraction does not reach the
-    code, and the channel reaches the divider while restart holds it. The last write starts
-    tracking and releases the dividers.
+    code is written one LSB up and then, three writes later, at its whole part, so the open
+    run can measure the output at both codes before the release. Before tracking the
+    fraction does not reach the code, and the channel reaches the divider while restart
+    holds it. The last write starts tracking and releases the dividers.
     """
     if not 0 <= band <= 15:
         raise ValueError(f"band {band} is outside 0 to 15")
@@ -240,8 +276,11 @@ def preset_writes(band, fine, m, kp, ki):
         raise ValueError(f"channel M = {m} is outside 10 to 16")
     whole = int(np.floor(fine))
     fraction = min(int(round((fine - whole) * 65536)), 65535)
-    return [(CONTROL, 0), (BAND, band), (FINE, whole + 1), (KP, gain_word(kp)), (FINE, whole),
-            (KI, gain_word(ki)), (FRACTION, fraction), (CHANNEL, m), (CONTROL, TRACK)]
+    writes = [(CONTROL, 0), (BAND, band), (FINE, whole + 1), (KP, gain_word(kp)), (KI, gain_word(ki)),
+              (FINE, whole), (FRACTION, fraction), (CHANNEL, m), (CONTROL, TRACK)]
+    if len(writes) != WRITE_COUNT:
+        raise ValueError(f"{len(writes)} preset writes, the reference schedule has {WRITE_COUNT}")
+    return writes
 
 
 def open_writes(band, fine, m, kp, ki):
@@ -259,15 +298,15 @@ def open_writes(band, fine, m, kp, ki):
 
 # indices of the writes by which each fine code has reached the oscillator
 HIGH_CODE_WRITE = 2
-LOW_CODE_WRITE = 4
+LOW_CODE_WRITE = 5
 
 
-def write_time(index, first_cycle=FIRST_WRITE_CYCLE):
+def write_time(index, first_cycle=FIRST_WRITE_CYCLE, fast_edges=FAST_EDGES):
     """Rising edge by which write number index has reached the codes.
 
     The register takes the write on one rising edge and the codes follow on the next.
     """
-    return (first_cycle + index + 2) * REF_PERIOD
+    return edge_time(first_cycle + index + 2, fast_edges)
 
 
 def top_ports(top, text):
@@ -297,7 +336,7 @@ def instance_ports(ports):
 def loop_deck(top, writes, vdd, stop, shift=0.0, shift_after=None, saved=(), extra="",
               includes=UPPER, ring_kick=True, max_step=None):
     """A closed loop behind the supply network, preset and started through the register port."""
-    cycles = int(stop / REF_PERIOD) + 2
+    cycles = edges_before(stop)
     netlist = extra + "".join((SPICE / name).read_text() for name in includes)
     ports = " ".join(instance_ports(top_ports(top, netlist)))
     lines = [f"knitclock loop, {top}"]

@@ -53,7 +53,7 @@ def reference_edges(points):
 
 
 def test_reference_period_edges_and_duty():
-    points = loop.reference_points(6, VDD)
+    points = loop.reference_points(6, VDD, fast_edges=0)
     rises, falls = reference_edges(points)
     expected = PERIOD * np.arange(1, 7) + 15 * PS
     np.testing.assert_allclose(rises, expected, atol=1e-3 * PS)
@@ -61,9 +61,30 @@ def test_reference_period_edges_and_duty():
     assert max(v for _, v in points) == VDD and min(v for _, v in points) == 0.0
 
 
+def test_preset_edges_run_at_the_preset_period_up_to_the_last_write():
+    points = loop.reference_points(loop.FAST_EDGES + 3, VDD)
+    rises, falls = reference_edges(points)
+    fast = loop.PRESET_PERIOD * np.arange(1, loop.FAST_EDGES + 1)
+    slow = fast[-1] + PERIOD * np.arange(1, 4)
+    expected = np.concatenate([fast, slow]) + 15 * PS
+    np.testing.assert_allclose(rises, expected, atol=1e-3 * PS)
+    halves = np.concatenate([np.full(loop.FAST_EDGES - 1, loop.PRESET_PERIOD / 2), np.full(4, PERIOD / 2)])
+    np.testing.assert_allclose(falls, expected + halves, atol=1e-3 * PS)
+    # the preset runs faster than the loop, never slower
+    assert loop.PRESET_PERIOD < PERIOD
+
+
+def test_the_cycle_before_the_release_is_a_whole_reference_period():
+    writes = loop.preset_writes(9, 40.25, 16, KP_WORD, KI_WORD)
+    release = loop.write_time(len(writes) - 1)
+    taken = loop.edge_time(loop.FIRST_WRITE_CYCLE + len(writes))
+    assert release - taken == pytest.approx(PERIOD, abs=1e-6 * PS)
+    assert loop.edge_time(loop.FAST_EDGES + 5) - release == pytest.approx(4 * PERIOD, abs=1e-6 * PS)
+
+
 @pytest.mark.parametrize("shift", [60 * PS, -45 * PS])
 def test_reference_edges_after_shift_after_move_and_none_before(shift):
-    points = loop.reference_points(6, VDD, shift=shift, shift_after=10 * NS)
+    points = loop.reference_points(6, VDD, shift=shift, shift_after=10 * NS, fast_edges=0)
     times = [t for t, _ in points]
     assert all(b > a for a, b in zip(times, times[1:]))
     rises, falls = reference_edges(points)
@@ -84,8 +105,10 @@ def test_each_write_is_set_up_at_a_falling_edge_and_held_past_its_rising_edge(wr
     waves = register_waves(writes, first_cycle)
     assert sorted(waves) == sorted([f"addr{i}" for i in range(4)] + [f"wdata{i}" for i in range(16)] + ["write"])
     for index, (address, value) in enumerate(writes):
-        taken = (first_cycle + index + 1) * PERIOD
-        for moment in (taken - PERIOD / 2 + 31 * PS, taken, taken + 100 * PS, taken + PERIOD / 2 - 1 * PS):
+        taken = loop.edge_time(first_cycle + index + 1)
+        before = loop.cycle_period(first_cycle + index) / 2
+        after = loop.cycle_period(first_cycle + index + 1) / 2
+        for moment in (taken - before + 31 * PS, taken, taken + 100 * PS, taken + after - 1 * PS):
             assert bus_value(waves, "addr", 4, moment) == address
             assert bus_value(waves, "wdata", 16, moment) == value
             assert level(waves["write"], moment) == VDD
@@ -93,11 +116,10 @@ def test_each_write_is_set_up_at_a_falling_edge_and_held_past_its_rising_edge(wr
 
 @pytest.mark.parametrize("writes", [[(0xB, 0x8001), (0x4, 0x0A9E)], [(0x4, 0x0A9E), (0xB, 0x8001)]])
 def test_register_lines_change_only_at_falling_reference_edges(writes):
+    falls = np.array([loop.falling_edge(k) for k in range(40)])
     for times, _ in register_waves(writes).values():
         for t in times[1:]:
-            offset = t % PERIOD
-            assert offset == pytest.approx(PERIOD / 2, abs=1e-3 * PS) or \
-                offset == pytest.approx(PERIOD / 2 + loop.REF_EDGE, abs=1e-3 * PS)
+            assert np.min(np.abs(falls - t)) < 1e-3 * PS or np.min(np.abs(falls + loop.REF_EDGE - t)) < 1e-3 * PS
 
 
 @pytest.mark.parametrize("count", [1, 3])
@@ -105,7 +127,7 @@ def test_register_lines_change_only_at_falling_reference_edges(writes):
 def test_write_is_high_at_exactly_the_write_cycles(count, first_cycle):
     waves = register_waves([(0x3, 40 + k) for k in range(count)], first_cycle)
     high = [k for k in range(0, first_cycle + count + 4)
-            if level(waves["write"], k * PERIOD + 15 * PS) > VDD / 2]
+            if level(waves["write"], loop.edge_time(k) + 15 * PS) > VDD / 2]
     assert high == list(range(first_cycle + 1, first_cycle + count + 1))
     assert waves["write"][1][0] == 0.0 and waves["write"][1][-1] == 0.0
 
@@ -118,7 +140,7 @@ KI_WORD = (17 << 8) | 224
 
 def test_preset_writes_stop_the_sequencer_first_and_write_the_channel():
     assert loop.preset_writes(9, 40.25, 13, KP_WORD, KI_WORD) == [
-        (0x0, 0), (0x2, 9), (0x3, 41), (0x4, KP_WORD), (0x3, 40), (0x5, KI_WORD), (0xB, 16384),
+        (0x0, 0), (0x2, 9), (0x3, 41), (0x4, KP_WORD), (0x5, KI_WORD), (0x3, 40), (0xB, 16384),
         (0x1, 13), (0x0, 1)]
 
 
@@ -198,13 +220,16 @@ def test_open_writes_and_preset_writes_differ_in_the_codes_when_the_whole_part_d
 
 
 def test_write_time_is_one_edge_after_the_write_is_taken():
-    assert loop.write_time(0, first_cycle=1) == pytest.approx(12 * NS, abs=1e-6 * PS)
-    assert loop.write_time(6, first_cycle=1) == pytest.approx(36 * NS, abs=1e-6 * PS)
-    assert loop.write_time(0, first_cycle=3) == pytest.approx(20 * NS, abs=1e-6 * PS)
+    assert loop.write_time(0, first_cycle=1, fast_edges=0) == pytest.approx(12 * NS, abs=1e-6 * PS)
+    assert loop.write_time(6, first_cycle=1, fast_edges=0) == pytest.approx(36 * NS, abs=1e-6 * PS)
+    assert loop.write_time(0, first_cycle=3, fast_edges=0) == pytest.approx(20 * NS, abs=1e-6 * PS)
+    assert loop.write_time(0, first_cycle=1) == pytest.approx(3 * loop.PRESET_PERIOD, abs=1e-6 * PS)
     writes = loop.preset_writes(9, 40.25, 16, KP_WORD, KI_WORD)
     waves = register_waves(writes)
-    last_taken = max(k for k in range(20) if level(waves["write"], k * PERIOD + 15 * PS) > VDD / 2)
-    assert loop.write_time(len(writes) - 1) == pytest.approx((last_taken + 1) * PERIOD, abs=1e-6 * PS)
+    edges = [loop.edge_time(k) for k in range(20)]
+    last_taken = max(k for k in range(20) if level(waves["write"], edges[k] + 15 * PS) > VDD / 2)
+    assert last_taken == loop.FAST_EDGES
+    assert loop.write_time(len(writes) - 1) == pytest.approx(edges[last_taken + 1], abs=1e-6 * PS)
 
 
 # device count
@@ -444,10 +469,14 @@ def test_first_error_fails_without_a_divider_edge_after_release():
 
 def test_no_write_is_taken_before_the_third_rising_reference_edge():
     waves = register_waves(loop.preset_writes(9, 40.25, 16, KP_WORD, KI_WORD))
-    taken = [k for k in range(1, 20) if level(waves["write"], k * PERIOD + 15 * PS) > VDD / 2]
+    edges = [loop.edge_time(k) for k in range(20)]
+    taken = [k for k in range(1, 20) if level(waves["write"], edges[k] + 15 * PS) > VDD / 2]
     assert taken[0] == 3
-    assert bus_value(waves, "addr", 4, 3 * PERIOD) == 0x0
-    assert bus_value(waves, "wdata", 16, 3 * PERIOD) == 0
+    assert taken == list(range(3, 3 + loop.WRITE_COUNT))
+    assert bus_value(waves, "addr", 4, edges[3]) == 0x0
+    assert bus_value(waves, "wdata", 16, edges[3]) == 0
+    # the first edge comes after the rst_n pulse has ended at 1.03 ns
+    assert edges[1] > 1.03 * NS + 0.5 * NS
 
 
 # channel targets
@@ -805,3 +834,18 @@ def test_stuck_captures_are_those_with_up_or_dn_high_inside_the_window():
     captures = [{"cycle": c, "up": int(c == 13), "dn": int(c in (15, 30))} for c in range(12, 32)]
     assert model.stuck_captures({"captures": captures}, 12, 28) == [13, 15]
     assert model.stuck_captures({"captures": captures}, 16, 31) == [30]
+
+
+# frequency windows of the preset
+
+def test_each_preset_code_holds_long_enough_to_measure_before_the_next():
+    writes = loop.preset_writes(9, 40.25, 16, KP_WORD, KI_WORD)
+    high = loop.write_time(loop.HIGH_CODE_WRITE)
+    low = loop.write_time(loop.LOW_CODE_WRITE)
+    release = loop.write_time(len(writes) - 1)
+    assert writes[loop.HIGH_CODE_WRITE] == (0x3, 41) and writes[loop.LOW_CODE_WRITE] == (0x3, 40)
+    # one nanosecond to settle and at least three to count at the high code, five at the low code
+    assert low - high >= 4 * NS
+    assert release - low >= 6 * NS
+    # the band reaches the oscillator before either fine code
+    assert loop.write_time(1) < high and writes[1][0] == 0x2
