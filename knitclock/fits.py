@@ -41,6 +41,7 @@ TDC_OFFSETS_PS = ([-190.0] + [round(-22.5 - 16.3 * k, 1) for k in reversed(GRID)
 # A reference period of 1 ns still reads the word 0.3 ns after the later edge at 190 ps.
 TDC_PERIOD = 1e-9
 TDC_FIRST = 1.5e-9
+TDC_MAX_STEP = 1.5e-12
 
 # Segments of the band table. On a tt run of the oscillator bench's own 3 ns segments, the
 # frequency from 1 to 2 ns of each segment was within 0.1 % of the bench's (0.01 % near
@@ -127,9 +128,11 @@ def band_table(params, folder):
 
 def band_figures(path, bench, vdd):
     """Band table from the oscillator deck's waveforms."""
-    t, (clk, ringp, ringn, _) = deck.read_wrdata(path, len(bench.SAVED))
+    t, signals = deck.read_wrdata(path, len(bench.SAVED))
+    named = dict(zip(bench.SAVED, signals))
     t, keep = np.unique(t, return_index=True)
-    clk, ring = clk[keep], ringp[keep] - ringn[keep]
+    clk = named["v(clk_out)"][keep]
+    ring = named["v(xdco.ring1p)"][keep] - named["v(xdco.ring1n)"][keep]
     low, high = [None] * 16, [None] * 16
     for step, (band, fine) in enumerate(bench.CODES):
         begin = step * bench.SEGMENT + bench.SETTLE
@@ -187,11 +190,13 @@ def tdc_deck(vdd, offsets):
     for name in bus("word", 16) + ["sign"]:
         lines.append(f"Cload{name} {name} 0 {{0.59f+1f*wire_scale}}")
 
-    # Start from zero, because the sampler stacks have no operating point at ff
+    # Start from zero, because the sampler stacks have no operating point at ff. At a 1.5 ps
+    # largest step every count and sign of the sweep at ff was the same as at 1 ps, for 63 %
+    # of the CPU. At 2 ps four counts at ff fell by one and the step read 5 % long.
     saved = "v(ref) v(div) v(sign) " + " ".join(f"v({n})" for n in bus("word", 16))
     lines.append(deck.OPTIONS)
     lines.append(f".save {saved}")
-    lines.append(f".tran 1p {stop:.4e} uic")
+    lines.append(f".tran 1p {stop:.4e} 0 {TDC_MAX_STEP:.3e} uic")
     lines.append(f".control\nset filetype=binary\nrun\nwrite tdc.raw {saved}\n.endc\n.end")
     return "\n".join(lines) + "\n"
 
@@ -425,10 +430,12 @@ def divider_deck(vdd, lock_code, plan):
     lines.append(f"Cpin div 0 {{{DIV_PIN}*cap_scale}}")
     lines.append(loop.RING_KICK.format(prefix="xdco."))
 
+    # Take the loop decks' 2 ps largest step. At tt the restart offset moved by 0.2 ps and the
+    # run took 50 s of CPU in place of 98 s, and it ran through at ff.
     saved = "v(clk_out) v(div) v(restart_a) v(ref_buf)"
     lines.append(deck.OPTIONS)
     lines.append(f".save {saved}")
-    lines.append(f".tran 1p {plan['stop']:.4e} uic")
+    lines.append(f".tran 1p {plan['stop']:.4e} 0 {loop.MAX_STEP:.3e} uic")
     lines.append(f".control\nset filetype=binary\nrun\nwrite divider.raw {saved}\n.endc\n.end")
     return "\n".join(lines) + "\n"
 

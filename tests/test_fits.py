@@ -202,3 +202,24 @@ def test_code_figures_need_a_full_swing_at_twice_the_ring_rate():
     assert not counted
     with pytest.raises(fits.FitError):
         fits.code_figures(times, clk, np.ones_like(times), VDD, 1 * NS, 3 * NS)
+
+
+# largest time steps of the block decks
+
+def largest_step(text):
+    """Fourth value of the deck's .tran line, in seconds."""
+    words = [line for line in text.splitlines() if line.startswith(".tran")][0].split()
+    assert words[-1] == "uic" and len(words) == 6
+    return float(words[4])
+
+
+def test_tdc_deck_steps_at_most_one_and_a_half_picoseconds():
+    text = fits.tdc_deck(VDD, [value * PS for value in fits.TDC_OFFSETS_PS])
+    assert largest_step(text) == pytest.approx(1.5 * PS, rel=1e-6)
+
+
+def test_divider_deck_steps_as_the_loop_decks():
+    plan = fits.divider_plan(11.7e9)
+    text = fits.divider_deck(VDD, (11, 32), plan)
+    assert largest_step(text) == pytest.approx(2 * PS, rel=1e-6)
+    assert largest_step(text) == pytest.approx(fits.loop.MAX_STEP, rel=1e-6)
