@@ -123,15 +123,16 @@ def open_run(band, fine, m, kp, ki, vdd, cells, kit, offset):
     return preset, release, latency
 
 
-def in_loop_code(raw, release, whole, target, vdd, name):
+def in_loop_code(raw, release, whole, target, vdd, name, fast=True):
     """Fine code, with its fraction, that holds the target in the loop.
 
     The output is read before the release at whole + 1 and at whole, the two codes that the
-    preset writes hold in turn.
+    preset writes hold in turn. Without fast the preset ran at the 4 ns reference period.
     """
     t, clock = raw["time"], raw["v(clk_out)"]
-    high_from = loop.write_time(loop.HIGH_CODE_WRITE) + 1e-9
-    low_from = loop.write_time(loop.LOW_CODE_WRITE) + 1e-9
+    edges = loop.FAST_EDGES if fast else 0
+    high_from = loop.write_time(loop.HIGH_CODE_WRITE, fast_edges=edges) + 1e-9
+    low_from = loop.write_time(loop.low_code_write(fast), fast_edges=edges) + 1e-9
     if not release > low_from + 2e-9:
         raise deck.SimulationError(f"release at {release * 1e9:.3f} ns leaves no time at fine {whole}")
     early = t < low_from - 1e-9
@@ -153,12 +154,14 @@ def in_lock_run(band, fine, m, kp, ki, periods, vdd, cells, kit, name):
     before the release gives the code that truly holds the target, and its first comparison
     is the phase step of the run, so the model can start from the same frequency and phase.
     """
-    writes = loop.preset_writes(band, fine, m, kp, ki)
-    stop = loop.write_time(len(writes) - 1) + 0.1e-9 + periods * loop.REF_PERIOD
-    text = loop.loop_deck("knitclock", writes, vdd, stop, saved=SAVED)
+    # Keep the 4 ns preset here. Its phase step is the oscillator's phase at the release, and
+    # with the 2 ns preset it came out at 0.0 ps at ss, which leaves no step to compare.
+    writes = loop.preset_writes(band, fine, m, kp, ki, spaced=False)
+    stop = loop.write_time(len(writes) - 1, fast_edges=0) + 0.1e-9 + periods * loop.REF_PERIOD
+    text = loop.loop_deck("knitclock", writes, vdd, stop, saved=SAVED, fast_edges=0)
     raw, _ = loop.run_loop(deck.assemble(text, cells, kit), name)
     release = loop.release_time(raw, vdd)
-    code = in_loop_code(raw, release, int(np.floor(fine)), loop.target_hz(m), vdd, name)
+    code = in_loop_code(raw, release, int(np.floor(fine)), loop.target_hz(m), vdd, name, fast=False)
     print(f"{name}: preset {fine:.4f} against {code:.4f} in the loop, released at {release * 1e9:.3f} ns "
           f"with no reference shift", flush=True)
     return raw, release, code

@@ -77,9 +77,9 @@ def cycle_period(k, fast_edges=FAST_EDGES):
 
 
 def edges_before(stop, fast_edges=FAST_EDGES):
-    """Count of rising reference edges up to one period past stop."""
+    """Count of rising reference edges up to two periods past stop."""
     k = 0
-    while edge_time(k + 1, fast_edges) <= stop + REF_PERIOD:
+    while edge_time(k + 1, fast_edges) <= stop + 2 * REF_PERIOD:
         k += 1
     return k
 
@@ -259,14 +259,16 @@ def gain_word(value):
     return int(value)
 
 
-def preset_writes(band, fine, m, kp, ki):
+def preset_writes(band, fine, m, kp, ki, spaced=True):
     """Register writes of a closed run preset to fine, with its fraction, at channel m.
 
     CONTROL = 0 goes first, because it stops the sequencer that runs out of reset. The fine
     code is written one LSB up and then, three writes later, at its whole part, so the open
     run can measure the output at both codes before the release. Before tracking the
     fraction does not reach the code, and the channel reaches the divider while restart
-    holds it. The last write starts tracking and releases the dividers.
+    holds it. The last write starts tracking and releases the dividers. Without spaced the
+    fine code is written at its whole part two writes after the LSB above, the order of the
+    4 ns preset.
     """
     if not 0 <= band <= 15:
         raise ValueError(f"band {band} is outside 0 to 15")
@@ -278,6 +280,8 @@ def preset_writes(band, fine, m, kp, ki):
     fraction = min(int(round((fine - whole) * 65536)), 65535)
     writes = [(CONTROL, 0), (BAND, band), (FINE, whole + 1), (KP, gain_word(kp)), (KI, gain_word(ki)),
               (FINE, whole), (FRACTION, fraction), (CHANNEL, m), (CONTROL, TRACK)]
+    if not spaced:
+        writes[4], writes[5] = writes[5], writes[4]
     if len(writes) != WRITE_COUNT:
         raise ValueError(f"{len(writes)} preset writes, the reference schedule has {WRITE_COUNT}")
     return writes
@@ -299,6 +303,11 @@ def open_writes(band, fine, m, kp, ki):
 # indices of the writes by which each fine code has reached the oscillator
 HIGH_CODE_WRITE = 2
 LOW_CODE_WRITE = 5
+
+
+def low_code_write(spaced=True):
+    """Index of the write of the whole fine code."""
+    return LOW_CODE_WRITE if spaced else LOW_CODE_WRITE - 1
 
 
 def write_time(index, first_cycle=FIRST_WRITE_CYCLE, fast_edges=FAST_EDGES):
@@ -334,9 +343,9 @@ def instance_ports(ports):
 
 
 def loop_deck(top, writes, vdd, stop, shift=0.0, shift_after=None, saved=(), extra="",
-              includes=UPPER, ring_kick=True, max_step=None):
+              includes=UPPER, ring_kick=True, max_step=None, fast_edges=FAST_EDGES):
     """A closed loop behind the supply network, preset and started through the register port."""
-    cycles = edges_before(stop)
+    cycles = edges_before(stop, fast_edges)
     netlist = extra + "".join((SPICE / name).read_text() for name in includes)
     ports = " ".join(instance_ports(top_ports(top, netlist)))
     lines = [f"knitclock loop, {top}"]
@@ -345,11 +354,11 @@ def loop_deck(top, writes, vdd, stop, shift=0.0, shift_after=None, saved=(), ext
     lines.append(extra)
     lines.append(supply_lines())
     lines.append("Vlogic vdd_logic 0 {vdd}")
-    lines.append(f"Vref ref_source 0 {pwl(reference_points(cycles, vdd, shift, shift_after))}")
+    lines.append(f"Vref ref_source 0 {pwl(reference_points(cycles, vdd, shift, shift_after, fast_edges))}")
     lines.append(f"Rref ref_source ref {{{REF_SOURCE_OHMS}*res_scale}}")
     # pulse rst_n so the logic sees a falling edge; a level held from time zero resets nothing
     lines.append(f"Vrst rst_n 0 pwl(0 {vdd} 0.2n {vdd} 0.23n 0 1n 0 1.03n {vdd})")
-    lines.append(register_sources(writes, vdd))
+    lines.append(register_sources(writes, vdd, fast_edges=fast_edges))
     lines.append(f"Xip {ports} {top}")
     lines.append(f"Cload clk_out 0 {{{LOAD}*cap_scale}}")
     if ring_kick:
