@@ -16,8 +16,11 @@ CELLS = ["ring_stage", "tail_dac", "bias_generator", "doubler_amp", "cml_to_cmos
 CODE_BUFFER = "BUFx2_ASAP7_75t_L"
 BANDS = range(16)
 FINE_CODES = (0, 127)
-SEGMENT = 3.0e-9
-SETTLE = 1.5e-9
+# Each code holds 2.5 ns and is measured after 1 ns. The band table of the block fits reads
+# within 0.01 % of 3 ns segments near 8 GHz from 1 ns on, and 1.5 ns still holds two periods
+# of the slowest ring (1.59 GHz at tt) for the ripple.
+SEGMENT = 2.5e-9
+SETTLE = 1.0e-9
 EDGE = 30e-12
 LOW_LIMIT_GHZ = 5.0
 HIGH_LIMIT_GHZ = 8.0
