@@ -152,7 +152,10 @@ def measure_doubler(t, signals, ring_ghz, step, vdd):
     differential = doubledp - doubledn
     result["swing_mv"] = float(np.max(differential) - np.min(differential)) * 1e3
     if ring_ghz:
-        result["ripple_mv"] = ripple_mv(t, cs1, ring_ghz)
+        try:
+            result["ripple_mv"] = ripple_mv(t, cs1, ring_ghz)
+        except ValueError:
+            pass
     for key, signal in (("converter_pct", cmos), ("clk_pct", clk)):
         try:
             result[key] = duty_pct(t, signal, vdd / 2)
