@@ -142,8 +142,10 @@ def kit_cell_text(names):
 
 def netlist(cells, kit_cells=()):
     """Leaf cells and kit cells, as signoff gives them or from build/netlists."""
+    # End the netlist with a line break, since signoff's may end without one
     if "SIGNOFF_NETLIST" in os.environ:
-        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        return text if text.endswith("\n") else text + "\n"
     parts = []
     for cell in cells:
         path = NETLISTS / f"{cell}.sp"

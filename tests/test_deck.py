@@ -312,3 +312,12 @@ def test_netlist_text_from_signoff(leaf_netlists, tmp_path, monkeypatch):
     text = deck.netlist_text(["first"])
     assert subcircuit_names(text) == ["second"]
     assert "R9 x y 1" in text
+
+
+def test_signoff_netlist_without_a_final_line_break_keeps_the_next_line_apart(tmp_path, monkeypatch):
+    given = tmp_path / "signoff.sp"
+    given.write_text('.include "/nowhere/last.sp"')
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
+    text = deck.assemble("title\n.include dco.sp\n")
+    print("the line after signoff's netlist starts a line of its own")
+    assert '.include "/nowhere/last.sp"\n.include dco.sp\n' in text
