@@ -57,3 +57,27 @@ build/model/model_top.vvp: model/model_top.v model/model_oscillator.v model/mode
 		$(LOGIC_SOURCES)
 	mkdir -p build/model
 	iverilog -g2012 -s model_top -o $@ $^
+
+# Crossings, doubled wire loads and tuning curves: runs outside the sign-off
+CORES ?= 3
+WIRE ?= 1,2
+WIRE_RUNS := build/sweeps/wire2/spec/oscillator
+
+.PHONY: crossings wire2 tuning-curves
+
+# block benches at the slow-cold, fast-hot-low-supply and passive crossings
+crossings: netlists model logic-vvp
+	$(PYTHON) -m knitclock.sweeps crossings -j $(CORES)
+
+# every corner bench at tt, ss and ff with each wire scale of WIRE
+wire2: netlists model logic-vvp
+	$(PYTHON) -m knitclock.sweeps wire2 --wire $(WIRE) -j $(CORES)
+
+# tuning curves from the oscillator runs of make wire2
+tuning-curves:
+	$(PYTHON) -m knitclock.plots tuning doc/tuning_curves.png \
+	    --run "tt=$(WIRE_RUNS)/tt_wire_scale_1.0/command.log" \
+	    --run "ss=$(WIRE_RUNS)/ss_wire_scale_1.0/command.log" \
+	    --run "ff=$(WIRE_RUNS)/ff_wire_scale_1.0/command.log" \
+	    --run "tt, 2x wire=$(WIRE_RUNS)/tt_wire_scale_2.0/command.log" \
+	    --title "make tuning-curves: oscillator bench, band at fine 0 (solid) and 127 (dashed)"

@@ -1,6 +1,7 @@
 """Plots for the datasheet"""
 
 import argparse
+import re
 from pathlib import Path
 
 import numpy as np
@@ -41,14 +42,80 @@ def lock_transient(table, output, title):
     print(f"wrote {output}")
 
 
+CODE_LINE = re.compile(r"^band +(\d+) fine +(\d+): clk_out (\S+) GHz, .*, (counted|not counted)$", re.MULTILINE)
+
+
+def tuning_codes(text, bands=16, fines=(0, 127)):
+    """clk_out frequency in GHz and the counted flag of every band at each fine code of an oscillator log."""
+    codes = {}
+    for band, fine, ghz, counted in CODE_LINE.findall(text):
+        key = (int(band), int(fine))
+        if key in codes:
+            raise ValueError(f"band {band} fine {fine} is printed twice")
+        value = None if ghz == "none" else float(ghz)
+        if value is not None and not (np.isfinite(value) and value > 0):
+            raise ValueError(f"band {band} fine {fine}: {ghz} GHz is not a frequency")
+        codes[key] = (value, counted == "counted")
+    missing = [(b, f) for b in range(bands) for f in fines if (b, f) not in codes]
+    if missing:
+        raise ValueError(f"{len(missing)} codes missing from the log, the first band {missing[0][0]} "
+                         f"fine {missing[0][1]}")
+    return codes
+
+
+def tuning_curves(runs, output, title):
+    """clk_out against band at fine 0 and 127, one colour a run, with the 5.0 and 8.0 GHz limits."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=90)
+    for index, (label, path) in enumerate(runs):
+        codes = tuning_codes(Path(path).read_text(errors="replace"))
+        colour, marker = f"C{index}", "os^Dv"[index % 5]
+        for fine, style in ((0, "-"), (127, "--")):
+            bands = [b for b in range(16) if codes[(b, fine)][0] is not None]
+            ghz = [codes[(b, fine)][0] for b in bands]
+            axes.plot(bands, ghz, style, color=colour, marker=marker, markersize=4, linewidth=1,
+                      fillstyle="none", label=f"{label}, fine {fine}")
+            dropped = [b for b in bands if not codes[(b, fine)][1]]
+            if dropped:
+                axes.plot(dropped, [codes[(b, fine)][0] for b in dropped], "x", color="k", markersize=6)
+    for limit in (5.0, 8.0):
+        axes.axhline(limit, color="0.5", linewidth=0.8, linestyle=":")
+    axes.set_xlabel("band")
+    axes.set_ylabel("clk_out (GHz)")
+    axes.set_xticks(range(16))
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(True, color="0.9")
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"wrote {output}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["lock"])
-    parser.add_argument("table")
-    parser.add_argument("output")
-    parser.add_argument("--title", default="")
+    kinds = parser.add_subparsers(dest="kind", required=True)
+    lock = kinds.add_parser("lock", help="detector phase error of a lock run")
+    lock.add_argument("table")
+    lock.add_argument("output")
+    lock.add_argument("--title", default="")
+    tuning = kinds.add_parser("tuning", help="tuning curves from oscillator bench logs")
+    tuning.add_argument("output")
+    tuning.add_argument("--run", action="append", required=True, metavar="LABEL=LOG")
+    tuning.add_argument("--title", default="")
     args = parser.parse_args(argv)
-    lock_transient(Path(args.table), Path(args.output), args.title)
+    if args.kind == "lock":
+        lock_transient(Path(args.table), Path(args.output), args.title)
+        return
+    runs = []
+    for entry in args.run:
+        label, _, path = entry.partition("=")
+        if not label or not path:
+            parser.error(f"--run takes LABEL=LOG, not {entry}")
+        runs.append((label, Path(path)))
+    tuning_curves(runs, Path(args.output), args.title)
 
 
 if __name__ == "__main__":
