@@ -29,6 +29,12 @@ CASES = {
     "ss_fast_passives": ("ss", {"res_scale": 0.8, "cap_scale": 0.8}),
 }
 
+PASSIVE_CASES = {"ff_slow_passives": True, "ss_fast_passives": True}
+WITHOUT_PASSIVES = ("divider", "pfd_tdc", "logic_cosim")
+
+# Session CPU seconds of each bench at tt, to start the longest first
+COST = {"pfd_tdc": 1000, "divider": 650, "oscillator": 290, "doubler": 60, "doubler_ring": 60}
+
 ASAP7_CELL = re.compile(r"\b([A-Za-z0-9]+_ASAP7_75t_L)\b")
 RELATIVE_SPICE = re.compile(r"(\.\./)+spice/")
 FIGURE_LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)\s*$", re.MULTILINE)
@@ -171,11 +177,18 @@ def kit_and_leaves(body, cells, upper):
     return cells, sorted(kit)
 
 
+# The doubler benches still give cml_to_cmos the bias port that the cell lost, so the
+# driver drops it from that one instance until the benches follow the cell.
+STALE_CONVERTER = "Xconverter doubledp doubledn cmos bias vdd_converter 0 cml_to_cmos"
+CONVERTER = "Xconverter doubledp doubledn cmos vdd_converter 0 cml_to_cmos"
+
+
 def block_deck(name, corner, overrides):
     """A block bench assembled at a corner with its supply, temperature or scales moved."""
     cells, upper, _ = BENCHES[name]
     body = (BLOCKS / f"{name}.sp").read_text()
     body = RELATIVE_SPICE.sub(str(ROOT / "spice") + "/", body)
+    body = body.replace(STALE_CONVERTER, CONVERTER)
     cells, kit = kit_and_leaves(body, cells, upper)
     return deck.assemble(body, cells, kit, corner, overrides or None)
 
@@ -309,8 +322,20 @@ def adjacent_differences(path):
 
 def crossings(cases, blocks, cores):
     """Every block bench at every case, at most `cores` runs at once."""
-    # Leave out the oscillator at tt, which the wire-load run already holds
-    jobs = [(case, block) for case in cases for block in blocks if (case, block) != ("tt", "oscillator")]
+    # Leave out the oscillator at tt, which the wire-load run already holds, and the passive
+    # crossings of benches with no ideal resistor or capacitor, whose decks equal the named corner's
+    jobs = []
+    for case in cases:
+        for block in blocks:
+            if (case, block) == ("tt", "oscillator"):
+                continue
+            if PASSIVE_CASES.get(case) and block in WITHOUT_PASSIVES:
+                print(f"{case} {block}: left out, the deck holds no res_scale or cap_scale", flush=True)
+                continue
+            jobs.append((case, block))
+
+    # Start the longest runs first
+    jobs.sort(key=lambda job: -COST.get(job[1], 0))
 
     def one(job):
         case, block = job
@@ -337,9 +362,18 @@ def crossings(cases, blocks, cores):
 def write_crossings(results, path):
     """One line a figure, for the document and for a later comparison."""
     path.parent.mkdir(parents=True, exist_ok=True)
+
+    # Keep the rows of earlier runs of other cases and blocks
+    fresh = {(r["case"], r["block"]) for r in results}
+    kept = []
+    if path.exists():
+        with open(path, newline="") as handle:
+            kept = [row for row in csv.DictReader(handle) if (row["case"], row["block"]) not in fresh]
     with open(path, "w", newline="") as handle:
         table = csv.writer(handle)
         table.writerow(["case", "block", "name", "value"])
+        for row in kept:
+            table.writerow([row["case"], row["block"], row["name"], row["value"]])
         for result in results:
             for name, value in result["values"].items():
                 table.writerow([result["case"], result["block"], name, value])

@@ -155,3 +155,33 @@ def test_wire_runs_refuse_an_empty_or_odd_folder(tmp_path):
     (folder / "command.log").write_text("low_ghz = 3\n")
     with pytest.raises(sweeps.SweepError):
         sweeps.wire_runs(tmp_path)
+
+
+def test_crossing_table_keeps_earlier_blocks(tmp_path):
+    path = tmp_path / "crossings.csv"
+    first = [{"case": "tt", "block": "ring", "values": {"ring_ghz": 3.0}, "failures": [], "cpu": 1.0},
+             {"case": "tt", "block": "doubler", "values": {}, "failures": ["run failed"], "cpu": None}]
+    sweeps.write_crossings(first, path)
+    again = [{"case": "tt", "block": "doubler", "values": {"clk_ghz@5e9": 5.0}, "failures": [], "cpu": 2.0}]
+    sweeps.write_crossings(again, path)
+    text = path.read_text()
+    assert "ring_ghz" in text and "clk_ghz@5e9" in text and "run failed" not in text
+
+
+def test_benches_left_out_of_passive_crossings_hold_no_passives():
+    for name in sweeps.WITHOUT_PASSIVES:
+        for case in sweeps.PASSIVE_CASES:
+            corner, overrides = sweeps.CASES[case]
+            if name == "pfd_tdc":
+                continue
+            text = sweeps.block_deck(name, corner, overrides)
+            body = text.split(".param wire_scale", 1)[1]
+            cells, upper, _ = sweeps.BENCHES[name]
+            cells, _ = sweeps.kit_and_leaves(body, cells, upper)
+            body += "".join((sweeps.deck.NETLISTS / f"{c}.sp").read_text() for c in cells)
+            body += "".join((sweeps.ROOT / "spice" / u).read_text() for u in upper)
+            assert "res_scale" not in body and "cap_scale" not in body
+    bench = sweeps.pfd_tdc_module()
+    cells = [(sweeps.deck.NETLISTS / f"{c}.sp").read_text() for c in bench.CELLS]
+    for text in cells + [bench.DECK.read_text(), (sweeps.ROOT / "spice" / "tdc.sp").read_text()]:
+        assert "res_scale" not in text and "cap_scale" not in text
