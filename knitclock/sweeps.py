@@ -8,7 +8,7 @@ import re
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -320,6 +320,24 @@ def adjacent_differences(path):
             "period_difference_fine": fine}
 
 
+def run_job(job):
+    case, block = job
+    folder = OUT / "crossings" / case / block
+    print(f"{case} {block}: start ({CASES[case][0]}, {describe(CASES[case][1])})", flush=True)
+    try:
+        if block == "oscillator":
+            values, failures, cpu = run_oscillator(case, folder)
+        else:
+            values, failures, cpu = run_block(block, case, folder)
+    except (deck.SimulationError, SweepError, OSError, ValueError, KeyError) as error:
+        values, failures, cpu = {}, [f"run failed: {error}"], None
+    verdict = "pass" if not failures else "FAIL"
+    print(f"{case} {block}: {verdict}, CPU {cpu if cpu is None else round(cpu, 1)} s", flush=True)
+    for failure in failures:
+        print(f"{case} {block}:   {failure}", flush=True)
+    return {"case": case, "block": block, "values": values, "failures": failures, "cpu": cpu}
+
+
 def crossings(cases, blocks, cores):
     """Every block bench at every case, at most `cores` runs at once."""
     # Leave out the oscillator at tt, which the wire-load run already holds, and the passive
@@ -337,25 +355,9 @@ def crossings(cases, blocks, cores):
     # Start the longest runs first
     jobs.sort(key=lambda job: -COST.get(job[1], 0))
 
-    def one(job):
-        case, block = job
-        folder = OUT / "crossings" / case / block
-        print(f"{case} {block}: start ({CASES[case][0]}, {describe(CASES[case][1])})", flush=True)
-        try:
-            if block == "oscillator":
-                values, failures, cpu = run_oscillator(case, folder)
-            else:
-                values, failures, cpu = run_block(block, case, folder)
-        except (deck.SimulationError, SweepError, OSError, ValueError, KeyError) as error:
-            values, failures, cpu = {}, [f"run failed: {error}"], None
-        verdict = "pass" if not failures else "FAIL"
-        print(f"{case} {block}: {verdict}, CPU {cpu if cpu is None else round(cpu, 1)} s", flush=True)
-        for failure in failures:
-            print(f"{case} {block}:   {failure}", flush=True)
-        return {"case": case, "block": block, "values": values, "failures": failures, "cpu": cpu}
-
-    with ThreadPoolExecutor(max_workers=cores) as pool:
-        results = list(pool.map(one, jobs))
+    # Run each job in a worker process, so that its CPU time counts its own ngspice alone
+    with ProcessPoolExecutor(max_workers=cores) as pool:
+        results = list(pool.map(run_job, jobs))
     return results
 
 
