@@ -249,7 +249,7 @@ def run_signoff(benches, corners, at, folder, cores):
 
 def row_lines(text):
     """Row verdicts of a signoff sim log: name, status and the rest of the line."""
-    return re.findall(r"^row (\w+), (\w+): (.*)$", text, re.MULTILINE)
+    return re.findall(r"^row (\w+), ([^:]+): (.*)$", text, re.MULTILINE)
 
 
 def run_oscillator(case, folder):
@@ -266,7 +266,7 @@ def run_oscillator(case, folder):
     if not rows:
         failures.append(f"signoff sim judged no row (exit {code})")
     for name, status, rest in rows:
-        if status != "pass":
+        if not status.startswith("met"):
             failures.append(f"row {name} {status}: {rest}")
     if code != 0 and not failures:
         failures.append(f"signoff sim exit {code}")

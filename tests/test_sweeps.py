@@ -185,3 +185,12 @@ def test_benches_left_out_of_passive_crossings_hold_no_passives():
     cells = [(sweeps.deck.NETLISTS / f"{c}.sp").read_text() for c in bench.CELLS]
     for text in cells + [bench.DECK.read_text(), (sweeps.ROOT / "spice" / "tdc.sp").read_text()]:
         assert "res_scale" not in text and "cap_scale" not in text
+
+
+def test_row_lines_pass_only_met_rows():
+    text = ("row range_low, missed on the schematic: 7.56 GHz (at most 5) at ff\n"
+            "row range_high, met on the schematic: 21.3 GHz (at least 8) at ff\n"
+            "row band_overlap, not measured: 1 of 1 runs gave no value\n")
+    rows = sweeps.row_lines(text)
+    assert [name for name, status, _ in rows] == ["range_low", "range_high", "band_overlap"]
+    assert [status.startswith("met") for _, status, _ in rows] == [False, True, False]

@@ -1,0 +1,261 @@
+Crossings
+=========
+
+The three named corners move process, supply, temperature and the passives together.
+The crossings below move them against each other, to find a block that works at the
+named corners only because two spreads cancel. Each block's shortest bench is run once at
+each crossing, outside the sign-off, and judged against the rows that it feeds or, where
+no row applies, against the block's function.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 12 14 14
+
+   * - Crossing
+     - Models
+     - Supply
+     - Temperature
+     - res_scale
+     - cap_scale
+   * - ss_cold
+     - ss
+     - 0.665 V
+     - -40 C
+     - 1.2
+     - 1.2
+   * - ff_hot_low
+     - ff
+     - 0.665 V
+     - 125 C
+     - 0.8
+     - 0.8
+   * - ff_slow_passives
+     - ff
+     - 0.735 V
+     - -40 C
+     - 1.2
+     - 1.2
+   * - ss_fast_passives
+     - ss
+     - 0.665 V
+     - 125 C
+     - 0.8
+     - 0.8
+
+Every net keeps its wire load at ``wire_scale`` 1.
+
+Running the crossings
+---------------------
+
+``make crossings`` runs every case with at most three simulations at once (``CORES``).
+The oscillator bench runs through ``signoff sim ... --at``, as the sign-off would run it
+at that point, and the block benches under ``benches/blocks`` run through the project's
+deck runner with the crossing's supply, temperature and scales in their header. Results
+go to ``build/sweeps/crossings.csv``, one line a figure, with every failure.
+
+The passive crossings leave out the divider, the detector and the logic co-simulation,
+because neither their decks nor their cells hold an ideal resistor or capacitor, so those
+runs would be the named corner's own. The logic co-simulation has no transistor, and its
+run at the other crossings shows only that the deck reads the crossing's header.
+
+Judgement
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Bench
+     - Passes when
+   * - oscillator
+     - range_low, range_high and band_overlap hold, as ``signoff sim`` judges them
+   * - ring
+     - the ring oscillates and cs1 and cs2 differ
+   * - doubler
+     - clk_out swings rail to rail at the stimulus frequency at each of the six points
+       from 3.5 to 12.6 GHz
+   * - doubler_ring
+     - clk_out swings rail to rail at twice the ring rate at each of the four tail
+       currents
+   * - bias_generator
+     - the reference current is there and reaches 90 % within 100 ns of enable
+   * - divider
+     - every check of the bench passes (restart latency, every M at 8.0 GHz, exact
+       periods up to at least 8 GHz of clock)
+   * - pfd_tdc
+     - every check of the bench passes, including a TDC step of 5 to 8 ps
+   * - logic_cosim
+     - every PASS line and no FAIL line
+
+Results
+-------
+
+The crossings were run with ``python3 -m knitclock.sweeps crossings -j 2 --cases
+ss_cold,ff_hot_low,ff_slow_passives,ss_fast_passives`` and the typical block benches with
+``python3 -m knitclock.sweeps crossings -j 1 --cases tt --blocks
+ring,doubler,doubler_ring,bias_generator,logic_cosim``, on the tree of 811685b
+(circuits and benches of 4aeddfd), on 2026-12-22. The oscillator at tt is the wire-load
+run's (low 3.177 GHz, high 11.75 GHz, overlap 31.8 %). The divider and detector were not
+run at tt. The doubler benches still give cml_to_cmos a bias port that the cell no longer
+has, so the driver drops that port from the instance. The oscillator rows below were read
+from each ``signoff sim`` log, because the driver of that run misread the verdict lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 8 62
+
+   * - Bench
+     - Crossing
+     - Result
+     - Figures
+   * - oscillator
+     - ss_cold
+     - fail
+     - low ? GHz, high ? GHz, overlap ? %, ? bands, ripple ? mV, swing ? mV, clk_out duty ? %; signoff sim judged no row (exit 1)
+   * - oscillator
+     - ff_hot_low
+     - fail
+     - low 7.564 GHz, high 21.32 GHz, overlap 31.5 %, 16 bands, ripple 92 mV, swing 223 mV, clk_out duty 54.9 %; signoff sim judged no row (exit 1)
+   * - oscillator
+     - ff_slow_passives
+     - fail
+     - low ? GHz, high ? GHz, overlap ? %, ? bands, ripple ? mV, swing ? mV, clk_out duty ? %; signoff sim judged no row (exit 1)
+   * - oscillator
+     - ss_fast_passives
+     - fail
+     - low 6.901 GHz, high 17.88 GHz, overlap 9.0 %, 15 bands, ripple 102 mV, swing 180 mV, clk_out duty 57.2 %; signoff sim judged no row (exit 1)
+   * - ring
+     - tt
+     - pass
+     - 4.24 GHz, peak 0.290 V, cs1 - cs2 0.379 V pp
+   * - ring
+     - ss_cold
+     - pass
+     - 3.36 GHz, peak 0.334 V, cs1 - cs2 0.469 V pp
+   * - ring
+     - ff_hot_low
+     - pass
+     - 5.74 GHz, peak 0.211 V, cs1 - cs2 0.218 V pp
+   * - ring
+     - ff_slow_passives
+     - pass
+     - 3.55 GHz, peak 0.320 V, cs1 - cs2 0.460 V pp
+   * - ring
+     - ss_fast_passives
+     - pass
+     - 5.42 GHz, peak 0.233 V, cs1 - cs2 0.234 V pp
+   * - doubler
+     - tt
+     - pass
+     - clk_out 3.50 to 12.60 GHz, duty 50.8 to 52.6 %
+   * - doubler
+     - ss_cold
+     - pass
+     - clk_out 3.50 to 12.60 GHz, duty 51.0 to 53.7 %
+   * - doubler
+     - ff_hot_low
+     - pass
+     - clk_out 3.50 to 12.60 GHz, duty 51.0 to 52.5 %
+   * - doubler
+     - ff_slow_passives
+     - pass
+     - clk_out 3.50 to 12.60 GHz, duty 50.4 to 52.1 %
+   * - doubler
+     - ss_fast_passives
+     - pass
+     - clk_out 3.50 to 12.60 GHz, duty 51.2 to 54.0 %
+   * - doubler_ring
+     - tt
+     - pass
+     - clk_out 5.08 to 19.79 GHz, duty 51.6 to 55.3 %
+   * - doubler_ring
+     - ss_cold
+     - pass
+     - clk_out 3.90 to 15.37 GHz, duty 51.9 to 57.4 %
+   * - doubler_ring
+     - ff_hot_low
+     - pass
+     - clk_out 7.38 to 24.20 GHz, duty 51.9 to 56.4 %
+   * - doubler_ring
+     - ff_slow_passives
+     - pass
+     - clk_out 4.11 to 18.31 GHz, duty 51.7 to 54.9 %
+   * - doubler_ring
+     - ss_fast_passives
+     - fail
+     - clk_out 6.91 to 21.21 GHz, duty 52.2 to 61.7 %; point 700u is not rail to rail (0.144 to 0.621 V, 21.21 GHz)
+   * - bias_generator
+     - tt
+     - pass
+     - iref 10 uA, start 0.9 ns, off 42.9 nA
+   * - bias_generator
+     - ss_cold
+     - pass
+     - iref 6 uA, start 1.3 ns, off 1.1 nA
+   * - bias_generator
+     - ff_hot_low
+     - pass
+     - iref 17 uA, start 0.7 ns, off 2540.3 nA
+   * - bias_generator
+     - ff_slow_passives
+     - pass
+     - iref 6 uA, start 1.1 ns, off 2.5 nA
+   * - bias_generator
+     - ss_fast_passives
+     - pass
+     - iref 18 uA, start 0.8 ns, off 1581.7 nA
+   * - divider
+     - ss_cold
+     - pass
+     - 0 of 19 checks failed, exact to 28 GHz of clock
+   * - divider
+     - ff_hot_low
+     - pass
+     - 0 of 19 checks failed, exact to 28 GHz of clock
+   * - pfd_tdc
+     - ss_cold
+     - pass
+     - step 7.60 ps, range 122 ps
+   * - pfd_tdc
+     - ff_hot_low
+     - fail
+     - step 6.86 ps, range 110 ps; count zero near zero; count zero out to
+   * - logic_cosim
+     - tt
+     - pass
+     - 8 PASS, 0 FAIL
+   * - logic_cosim
+     - ss_cold
+     - pass
+     - 8 PASS, 0 FAIL
+   * - logic_cosim
+     - ff_hot_low
+     - pass
+     - 8 PASS, 0 FAIL
+
+The oscillator bench stopped at ss_cold and ff_slow_passives, at band 0 fine 0, where the
+ring ran near 0.87 GHz (1.74 GHz at clk_out at ss_cold) and the window of 1.5 ns held fewer
+than two ring periods. At ff_hot_low range_low was missed (7.56 GHz against at most
+5.0 GHz, high 21.3 GHz), and at ss_fast_passives range_low and band_overlap were missed
+(6.90 GHz and 9.0 %).
+
+Findings
+--------
+
+The oscillator's range follows the bias generator's reference current, which rises with
+temperature and falls with res_scale. The named corners pair ss with 125 C and
+res_scale 1.2, and ff with -40 C and res_scale 0.8, so the two spreads cancel there. The
+reference current measured by the bias_generator bench is 9.9 uA at tt, 6.3 uA at
+ss_cold, 17.2 uA at ff_hot_low, 6.4 uA at ff_slow_passives and 17.8 uA at
+ss_fast_passives. Across the crossings the range moves by about 2.8:1, far beyond the
+3.6:1 span's margin, so no resizing of the bands can hold range_low, range_high and
+band_overlap at every crossing. The reference must be made to track neither temperature
+nor the resistor spread, which is a redesign of bias_generator that was not done.
+
+At ff_hot_low the TDC reads count 1, not 0, from -12.5 to +12.5 ps of offset, so the
+bench's zero checks fail. With every word read as sign × (count + ½) steps this gives a
+jump of three steps across zero.
+
+At ss_fast_passives the doubler chain driven by the ring does not swing rail to rail at
+the 700 uA tail point (0.144 to 0.621 V at 21.2 GHz), a clock above every code that the
+oscillator gives at the named corners.
