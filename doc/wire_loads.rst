@@ -37,8 +37,9 @@ Runs
      - ``python3 -m knitclock.sweeps wire2 --benches model -j 1``
      - 65bfa96 with the band-table fix below, 2026-12-22
    * - lock
-     - not run
-     -
+     - ``signoff sim signoff/knitclock.toml lock --corner tt --at wire_scale=2 -j 1``
+       was started and stopped before it finished, so no lock figure is given
+     - 65bfa96 with the band-table fix below, 2026-12-22
    * - mismatch
      - not run, since the bench is not built yet. ``make wire2`` picks it up from
        the configuration once it is.
@@ -48,7 +49,7 @@ The model and lock benches of 4aeddfd stop at their band table (``too many value
 unpack``), because the oscillator deck now saves nine vectors and the fit reads four.
 The model runs above were made on an export of 65bfa96 in which that one line reads the
 first three vectors and ignores the rest. Those benches and circuits are otherwise those
-of 4aeddfd. The lock bench was not run at either load.
+of 4aeddfd. No lock bench run finished at either load.
 
 Rows
 ----
