@@ -177,18 +177,11 @@ def kit_and_leaves(body, cells, upper):
     return cells, sorted(kit)
 
 
-# The doubler benches still give cml_to_cmos the bias port that the cell lost, so the
-# driver drops it from that one instance until the benches follow the cell.
-STALE_CONVERTER = "Xconverter doubledp doubledn cmos bias vdd_converter 0 cml_to_cmos"
-CONVERTER = "Xconverter doubledp doubledn cmos vdd_converter 0 cml_to_cmos"
-
-
 def block_deck(name, corner, overrides):
     """A block bench assembled at a corner with its supply, temperature or scales moved."""
     cells, upper, _ = BENCHES[name]
     body = (BLOCKS / f"{name}.sp").read_text()
     body = RELATIVE_SPICE.sub(str(ROOT / "spice") + "/", body)
-    body = body.replace(STALE_CONVERTER, CONVERTER)
     cells, kit = kit_and_leaves(body, cells, upper)
     return deck.assemble(body, cells, kit, corner, overrides or None)
 

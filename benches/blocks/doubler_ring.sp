@@ -23,7 +23,7 @@ Xstage2 ring2p ring2n ring1n ring1p cs2 tail vdd_ring 0 ring_stage
 
 * chain under test
 Xdoubler cs1 cs2 doubledp doubledn bias vdd_doubler 0 doubler_amp
-Xconverter doubledp doubledn cmos bias vdd_converter 0 cml_to_cmos
+Xconverter doubledp doubledn cmos vdd_converter 0 cml_to_cmos
 Xbuffer cmos clk_out vdd_buffer 0 output_buffer
 
 * load, 20 fF and the divider clock input
