@@ -36,6 +36,25 @@ Range centred for typical
    The reference diode grew from 143 to 164 fins, which moves the whole range down 13 % and
    brings the ss overlap to 28.8 %.
 
+Binary fine DAC with one-fin units
+   The fine DAC had binary cells of 1 to 64 one-fin PMOS devices in weak inversion (gm/Id
+   about 28 /V). Its 63 to 64 step was 0.52 LSB with no mismatch at all, and the mismatch
+   bench read 3-sigma step bounds of -13.9 and +14.9 LSB at the 8.0 GHz band. The upper
+   three bits are now seven unary cells of 16 LSB, every cell has one switch, each LSB is
+   48 fins, and every copy of the band mirror has its own source resistor, which brings the
+   effective gm/Id near 9 /V.
+
+Coarse gate capacitance on iref
+   Once the coarse units grew for the larger DAC current, their gate capacitance sat on
+   `iref`, and every band or fine step kicked that node for nanoseconds. The oscillator bench
+   read -1.2 to -1.6 % drift in every segment and a negative overlap. A gain stage of 6 and 9
+   now feeds the coarse units from their own stiff diode.
+
+Thermometer decoder of kit cells
+   With kit gates decoding the fine MSBs inside tail_dac, the oscillator bench at ff found no
+   transient operating point ("trouble with node" in a code buffer). The same logic built
+   from two-fin devices of the cell's own starts at every corner.
+
 Doubler output chain
 --------------------
 
@@ -303,3 +322,58 @@ CPU of the two-run form
    same fraction of an LSB and the same first error. The block fits sweep 18 TDC offsets in
    place of 25 and count the top code at M = 11 alone.
 
+
+Mismatch bench
+--------------
+
+Two DCO copies in one deck
+   Two copies with their own offsets in one deck found no transient operating point
+   ("timestep too small"). Every seed now has a deck of its own, spread over the workers.
+
+DAC steps from a slow transient
+   Stepping the code in a transient and reading the current after 0.5 ns still left it
+   moving by 0.4 %, which is too coarse for a step of 0.1 %. The steps now come from
+   operating points per code.
+
+Settling check on an odd count of periods
+   Splitting the window at an odd number of periods put the alternation itself into the
+   difference of the two halves, so settled seeds failed the check. The window is now split
+   on whole pairs of periods.
+
+Code for 8.0 GHz from short scan segments
+   The band scan's segments are short, so band switching had not settled and the first
+   estimate of the 8.0 GHz code was 1.3 % low. The bench now corrects the code from one
+   nominal transient at that code.
+
+Crossings and run time
+----------------------
+
+Named corners that hide the bias spread
+   The bias generator's reference current rises with temperature and falls with the
+   resistors, so at the named corners the two spreads cancel. At the crossings it moved from
+   6.3 to 17.8 uA (9.9 uA at tt), and the oscillator's range moved with it: the lowest output
+   rose to 7.56 GHz at ff, 0.665 V and 125 C. This is not mended yet and stands in
+   signoff/pending. The bias needs a reference that tracks neither temperature nor the
+   resistor spread.
+
+Register writes at the reference rate
+   Every transistor run of the lock bench replayed 48 ns of register writes before the
+   release. At tt the writes before the release now run at a 2 ns reference period, and the
+   release cycle and every later one at 4 ns, which brings the release to 26 ns and cuts the
+   tt lock bench by a quarter. The ten-cycle run of the two-run form keeps the 4 ns writes,
+   because with the faster ones its first error, which is only the oscillator's phase at the
+   release, came out 0.0 ps at ss and the sign could not be read.
+
+Larger time steps in the block fits
+   At a 2 ps step the TDC sweep at ff lost one count at four offsets and read the step 5 %
+   long, so it runs at 1.5 ps, where every count matches a 1 ps run. The band table stopped
+   at ff with "timestep too small" in a kit code buffer at 2 ps and stays at 1 ps.
+
+Oscillator segments of 2 ns
+   A 1 ns window held fewer than two periods of the slowest ring and the ripple measurement
+   stopped the bench. Each code now holds 2.5 ns and is measured from 1 ns, and a window too
+   short for the ripple leaves that figure unmeasured.
+
+Crossing runs in one process
+   The first crossings driver ran its jobs on threads of one process, so each job's CPU
+   time counted the others'. Every job now runs in a process of its own.
