@@ -96,8 +96,10 @@ ss_cold,ff_hot_low,ff_slow_passives,ss_fast_passives`` and the typical block ben
 ring,doubler,doubler_ring,bias_generator,logic_cosim``, on the tree of 811685b
 (circuits and benches of 4aeddfd), on 2026-12-22. The oscillator at tt is the wire-load
 run's (low 3.177 GHz, high 11.75 GHz, overlap 31.8 %). The divider and detector were not
-run at tt. The doubler benches still give cml_to_cmos a bias port that the cell no longer
-has, so the driver drops that port from the instance. The oscillator rows below were read
+run at tt. In that tree the doubler benches still gave cml_to_cmos a bias port that the cell no
+longer has, so the driver dropped that port from the instance; the benches have since been
+corrected. These runs came before the segmented fine DAC, and they were not repeated with
+it. The oscillator rows below were read
 from each ``signoff sim`` log, because the driver of that run misread the verdict lines.
 
 .. list-table::
@@ -259,3 +261,11 @@ jump of three steps across zero.
 At ss_fast_passives the doubler chain driven by the ring does not swing rail to rail at
 the 700 uA tail point (0.144 to 0.621 V at 21.2 GHz), a clock above every code that the
 oscillator gives at the named corners.
+
+At ss_cold and ff_slow_passives the oscillator bench stopped at band 0 fine 0, where the
+ring runs near 0.87 GHz and the segment held fewer than two ring periods for the ripple
+measurement. The bench now leaves that figure unmeasured instead of stopping, but those two
+cases were not run again, so their range and overlap are not known.
+
+None of these cases is mended. Each stands in signoff/pending under a ``crossing/`` key
+with its figures.

@@ -206,8 +206,10 @@ Findings
      - Unary upper bits, one switch a current cell, and every major step
        within 0.5 to 1.5 LSB at 3 sigma.
      - The mismatch bench's step at every major transition.
-     - Not built yet. The fine DAC is still binary, and the item stands in
-       signoff/pending.
+     - Open. The mismatch bench measures the step (-13.9 to +14.9 LSB with the
+       binary DAC). A segmented DAC met 0.55 to 1.42 LSB in that bench but was
+       not landed, because with it the ss lock bench's ten-cycle run missed
+       its sign and agreement rows. The item stands in signoff/pending.
    * - DR-14
      - The loop filter multiplied the TDC count by the gain, so inside the
        first step nothing acted and the tt lock run ended drifting to

@@ -37,12 +37,16 @@ Range centred for typical
    brings the ss overlap to 28.8 %.
 
 Binary fine DAC with one-fin units
-   The fine DAC had binary cells of 1 to 64 one-fin PMOS devices in weak inversion (gm/Id
-   about 28 /V). Its 63 to 64 step was 0.52 LSB with no mismatch at all, and the mismatch
-   bench read 3-sigma step bounds of -13.9 and +14.9 LSB at the 8.0 GHz band. The upper
-   three bits are now seven unary cells of 16 LSB, every cell has one switch, each LSB is
-   48 fins, and every copy of the band mirror has its own source resistor, which brings the
-   effective gm/Id near 9 /V.
+   The fine DAC has binary cells of 1 to 64 one-fin PMOS devices in weak inversion (gm/Id
+   about 28 /V). The mismatch bench reads 3-sigma step bounds of -13.9 and +14.9 LSB at the
+   8.0 GHz band. A segmented fine DAC was built (seven unary cells of 16 LSB, each with one
+   switch, 48 fins per LSB and a source resistor on every copy of the band mirror, which
+   brings the effective gm/Id near 9 /V). It read 0.55 to 1.42 LSB in the mismatch bench,
+   but with it the ss lock bench's ten-cycle run read sign_ok 0 and agreement 25.7 %, so it
+   was taken out again. The loop needed 4.8 LSB more fine code than the band table with it,
+   against 1.4 with the binary DAC, and the typed ss offset left the ten-cycle run 0.33 LSB
+   below lock with only a 13.5 ps first error. That run needs a reference shift of its own
+   before the segmented DAC can land. The next two entries were met while building it.
 
 Coarse gate capacitance on iref
    Once the coarse units grew for the larger DAC current, their gate capacitance sat on

@@ -41,9 +41,10 @@ Runs
        was started and stopped before it finished, so no lock figure is given
      - 65bfa96 with the band-table fix below, 2026-12-22
    * - mismatch
-     - not run, since the bench is not built yet. ``make wire2`` picks it up from
-       the configuration once it is.
-     -
+     - ``signoff sim signoff/knitclock.toml mismatch --corner tt --at wire_scale=2 -j 1``
+       (2x), and an interrupted sign-off run of ``.ci/run`` (1x), both with the segmented
+       fine DAC, which is not in this design
+     - bc59a5a (2x) and 3f4de64 (1x), 2026-12-22
 
 The model and lock benches of 4aeddfd stop at their band table (``too many values to
 unpack``), because the oscillator deck now saves nine vectors and the fit reads four.
@@ -294,8 +295,13 @@ The doubler path is watched most closely, because its input is a small ripple on
 ring's common-source nodes. The oscillator bench measures it at every code, and the table
 gives the least ripple and swing and the duty cycle furthest from 50 % over the 32 codes.
 The adjacent-period difference is the systematic one of clk_out, with no mismatch, taken
-by the driver from each run's waveforms. The mismatch bench, which gives the row's
-figure, is not run.
+by the driver from each run's waveforms. The oscillator and model runs on this page were
+made before the segmented fine DAC, with the binary one.
+
+The mismatch bench, which gives the period-step row, was run at 2x only with a
+segmented fine DAC that is not part of this design (signoff/pending). It read a period
+step of 4.656 ps at 2x against 4.650 ps at 1x with that DAC, so the doubled load leaves the
+row where it was, but the binary fine DAC of this design was not run at 2x.
 
 .. list-table::
    :header-rows: 1

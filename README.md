@@ -114,10 +114,24 @@ The plot is drawn by `knitclock.plots` from the tt lock run of the sign-off run 
 per-cycle table, lock_all/cycles.csv), with the
 model's phase step beside it.
 
-These rows are not met yet and stand in signoff/pending: the adjacent-period difference
-(mismatch bench), the jitter estimate (noise budget), the total power (it needs the routed
-logic's power) and the OpenROAD flow of the logic. The fine DAC's unary upper bits and two of
-the four planted faults are not built yet either.
+The mismatch bench runs the DCO open-loop at tt at the band and fine code that give
+8.0 GHz, which it finds on the nominal circuit, with a threshold offset on every transistor of
+its leaves (sigma 12 mV × sqrt(2/nfin), seeds 1 to 30, one copy of each leaf per instance). It
+gives the adjacent-period difference of clk_out after the output buffer with its 20 fF load,
+and the fine DAC's step at every major transition from operating points per code with the
+ring tails as the load. The code bits are ideal sources at the rails rather than kit buffers,
+and the offsets move each seed's frequency at the fixed code (6.5 to 10.5 GHz), so the
+figure is judged at the nominal 8.0 GHz code rather than at 8.0 GHz in every seed. The DC
+steps are solved at ngspice's default relative tolerance, which is coarse against a 0.1 %
+step, so they are a guide and carry no row yet.
+
+These rows are not met yet and stand in signoff/pending: the jitter estimate (noise budget),
+the total power (it needs the routed logic's power) and the OpenROAD flow of the logic. The
+fine DAC's unary upper bits, the coarse DAC's one switch a cell and the layout fault are not
+built yet, and the crossings (doc/crossings.rst) found the oscillator's range lost at three
+of four crossings, because the bias generator's reference current follows temperature over
+resistance. doc/wire_loads.rst gives every oscillator and model row at one and two times the
+wire load, and doc/tuning_curves.png the tuning curves of those runs.
 
 Known departures from the plan, all measured on the benches named above:
 
@@ -140,10 +154,16 @@ You need the tools named under Requirements. Two commands cover normal use:
 | `make lock` | netlists the schematics, builds the logic and the model, runs the lock bench with the whole transistor loop at one corner (CORNER=tt) and writes `doc/lock_transient.png` |
 | `make check` | the unit tests, then `signoff run signoff/knitclock.toml` over every bench and corner, the pending list and each bench's CPU time with their sum |
 
+Three sweeps run outside the sign-off and are recorded in doc/: `make crossings` (each
+block's shortest bench at the crossings of process, supply, temperature and passives),
+`make wire2` (every corner bench at tt, ss and ff with `wire_scale` at 1 and 2) and
+`make tuning-curves` (the tuning curves from the oscillator runs of `make wire2`).
+
 `make test` runs the unit tests alone. A single bench runs at one corner with
 `python3 benches/oscillator.py --corner ss`, `python3 benches/lock.py --mode model --corner ff`
 (the model bench), `python3 benches/lock.py --corner ff` (the lock bench, which also takes
-`--m 10` to `16`, `--step` in ps and `--form whole` or `two-run`) or `python3 benches/logic.py`,
+`--m 10` to `16`, `--step` in ps and `--form whole` or `two-run`), `python3 benches/mismatch.py`
+(the mismatch bench, at tt, with `--workers` and `--groups`) or `python3 benches/logic.py`,
 and `signoff sim signoff/knitclock.toml lock --corner tt` runs one as the sign-off does.
 
 ## Sign-off
@@ -158,9 +178,10 @@ The configuration adds three rows of the project's own: top_code_count (cml_to_c
 dividers count band 15 at fine 127), restart_offset (the first divider edge after restart
 within 0.25 ns of the next reference edge) and lock_time_high_typical, a typical-only copy of
 the 8.0 GHz lock-time row on which the planted TDC sign fault is judged, so that the fault
-reruns the model bench once. Two planted faults run in every sign-off: a lock detector that
-drops lock after 4 saturated cycles (caught by the logic bench) and a swapped TDC sign (caught
-by the model's lock time).
+reruns the model bench once. Three planted faults run in every sign-off: a lock detector that
+drops lock after 4 saturated cycles (caught by the logic bench), a swapped TDC sign (caught
+by the model's lock time) and a 60 fF probe capacitor left on one ring output (caught by
+the mismatch bench's period step).
 
 ## Requirements
 
@@ -177,7 +198,7 @@ ngspice 45 with OSDI and d_cosim (Icarus), xschem, Icarus Verilog, OpenVAF, GNU 
 | rtl/ | SystemVerilog of knitclock_logic |
 | model/ | the loop model: Verilog-A oscillator, and the Icarus top with the oscillator edges, divider and detector |
 | knitclock/ | Python: netlisting, deck assembly, measurement, block fits, loop and model decks |
-| benches/ | the sign-off benches (oscillator, lock and model, logic), and block benches under benches/blocks |
+| benches/ | the sign-off benches (oscillator, mismatch, lock and model, logic), and block benches under benches/blocks |
 | tb/ | SystemVerilog testbenches of the logic |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, tests/cases and the planted faults in tests/faults |
