@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from knitclock import deck, loop, measure
+from knitclock import deck, fits, loop, measure
 
 ROOT = deck.ROOT
 CONFIG = ROOT / "signoff" / "knitclock.toml"
@@ -276,14 +276,6 @@ def describe(overrides):
     return ", ".join(f"{key} {value:g}" for key, value in overrides.items())
 
 
-def oscillator_module():
-    path = ROOT / "benches" / "oscillator.py"
-    spec = importlib.util.spec_from_file_location("oscillator_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def segment_differences(t, clk, level, segments, length, settle):
     """Adjacent-period difference of clk_out in each code segment, in ps; None where it cannot run."""
     edges = measure.crossings(t, clk, level, "rise")
@@ -299,7 +291,7 @@ def segment_differences(t, clk, level, segments, length, settle):
 
 def adjacent_differences(path):
     """Largest adjacent-period difference of clk_out over the codes of an oscillator run."""
-    bench = oscillator_module()
+    bench = fits.oscillator_bench()
     t, vectors = deck.read_wrdata(path, len(bench.SAVED))
     t, keep = np.unique(t, return_index=True)
     clk = vectors[bench.SAVED.index("v(clk_out)")][keep]
