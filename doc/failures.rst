@@ -378,6 +378,16 @@ Oscillator segments of 2 ns
    stopped the bench. Each code now holds 2.5 ns and is measured from 1 ns, and a window too
    short for the ripple leaves that figure unmeasured.
 
+Band table read by position
+   The block fits unpacked the oscillator deck's saved vectors by position, so when the
+   oscillator bench began to save the doubler's nodes too, the model and lock benches
+   stopped at their band table. The fits now read each vector by name.
+
+Sign-off netlist without a final line break
+   signoff's netlist can end without a line break, so the first line of the mismatch
+   bench's deck was glued to its last include and ngspice stopped on a broken subcircuit.
+   Deck assembly now ends that netlist with a line break.
+
 Crossing runs in one process
    The first crossings driver ran its jobs on threads of one process, so each job's CPU
    time counted the others'. Every job now runs in a process of its own.
