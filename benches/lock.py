@@ -25,10 +25,12 @@ SETTLING_CYCLES = 32
 # The open run ends this long after the reference edge that follows the release, which leaves
 # room for the first divider edge within the 0.25 ns restart window.
 OPEN_MARGIN = 0.75e-9
-# The loop needs a higher fine code than the band table for the same output, by 1.37, 1.75 and
-# 0.99 LSB at tt, ss and ff in the open runs of the lock bench at 8.0 GHz (33.10 for 31.73,
-# 69.20 for 67.45 and 30.64 for 29.65). A first try that misses costs a whole open run.
-IN_LOOP_OFFSET = {"tt": 1.37, "ss": 1.75, "ff": 0.99}
+# The loop needs a higher fine code than the band table for the same output. With the
+# segmented fine DAC the tt open runs at 8.0 GHz put it 4.83 LSB above (76.65 for 71.81). The ss and ff values
+# add the same rise to the 1.75 and 0.99 LSB that the binary DAC needed there. A first try
+# that misses costs a whole open run; the ten-cycle run reads the code that truly holds
+# 8.0 GHz from its own output, so an error there moves only how far from lock it starts.
+IN_LOOP_OFFSET = {"tt": 4.83, "ss": 5.21, "ff": 4.45}
 # open runs that may be spent finding the fine code whose LSB holds the target
 ATTEMPTS = 3
 # Corners whose whole transistor loop passes 30 minutes of CPU take the two-run form
