@@ -15,7 +15,7 @@ from knitclock import deck, loop, measure  # noqa: E402
 # Comparisons after the release in the whole transistor loop. A 5 MHz loop is within 20 ps
 # after 10 to 13 cycles, so the last 16 of 28 are settled.
 CLOSED_CYCLES = 28
-# Comparisons of the transistor run started in lock, where the two-run form stands in
+# Comparisons of the closed transistor run of the two-run form
 IN_LOCK_CYCLES = 10
 # Comparisons of the two-run form's settling run. It settles more slowly than the whole
 # transistor loop (at ff it read 26.8 ps at comparison 10, where the ten-cycle transistor run
@@ -26,11 +26,10 @@ SETTLING_CYCLES = 32
 # room for the first divider edge within the 0.25 ns restart window.
 OPEN_MARGIN = 0.75e-9
 # The loop needs a higher fine code than the band table for the same output. With the
-# segmented fine DAC the tt open runs at 8.0 GHz put it 4.83 LSB above (76.65 for 71.81). The ss and ff values
-# add the same rise to the 1.75 and 0.99 LSB that the binary DAC needed there. A first try
-# that misses costs a whole open run; the ten-cycle run reads the code that truly holds
-# 8.0 GHz from its own output, so an error there moves only how far from lock it starts.
-IN_LOOP_OFFSET = {"tt": 4.83, "ss": 5.21, "ff": 4.45}
+# segmented fine DAC it was 4.83 LSB above at tt (76.65 for 71.81, open runs at 8.0 GHz) and
+# 5.54 at ss (a run preset from the table); the ff value adds the rise that tt saw over the
+# binary DAC to the binary DAC's 0.99 there. A first try that misses costs a whole open run.
+IN_LOOP_OFFSET = {"tt": 4.83, "ss": 5.54, "ff": 4.45}
 # open runs that may be spent finding the fine code whose LSB holds the target
 ATTEMPTS = 3
 # Corners whose whole transistor loop passes 30 minutes of CPU take the two-run form
@@ -125,16 +124,15 @@ def open_run(band, fine, m, kp, ki, vdd, cells, kit, offset):
     return preset, release, latency
 
 
-def in_loop_code(raw, release, whole, target, vdd, name, fast=True):
+def in_loop_code(raw, release, whole, target, vdd, name):
     """Fine code, with its fraction, that holds the target in the loop.
 
     The output is read before the release at whole + 1 and at whole, the two codes that the
-    preset writes hold in turn. Without fast the preset ran at the 4 ns reference period.
+    preset writes hold in turn.
     """
     t, clock = raw["time"], raw["v(clk_out)"]
-    edges = loop.FAST_EDGES if fast else 0
-    high_from = loop.write_time(loop.HIGH_CODE_WRITE, fast_edges=edges) + 1e-9
-    low_from = loop.write_time(loop.low_code_write(fast), fast_edges=edges) + 1e-9
+    high_from = loop.write_time(loop.HIGH_CODE_WRITE) + 1e-9
+    low_from = loop.write_time(loop.LOW_CODE_WRITE) + 1e-9
     if not release > low_from + 2e-9:
         raise deck.SimulationError(f"release at {release * 1e9:.3f} ns leaves no time at fine {whole}")
     early = t < low_from - 1e-9
@@ -147,26 +145,6 @@ def in_loop_code(raw, release, whole, target, vdd, name, fast=True):
     print(f"{name}: fine {whole} gives {below / 1e9:.5f} GHz, {whole + 1} gives "
           f"{above / 1e9:.5f} GHz in the loop; {target / 1e9:.2f} GHz at {code:.4f}", flush=True)
     return code
-
-
-def in_lock_run(band, fine, m, kp, ki, periods, vdd, cells, kit, name):
-    """The whole transistor loop preset near lock, with no open run before it.
-
-    The preset is the band table's code moved by the in-loop offset. The run's own output
-    before the release gives the code that truly holds the target, and its first comparison
-    is the phase step of the run, so the model can start from the same frequency and phase.
-    """
-    # Keep the 4 ns preset here. Its phase step is the oscillator's phase at the release, and
-    # with the 2 ns preset it came out at 0.0 ps at ss, which leaves no step to compare.
-    writes = loop.preset_writes(band, fine, m, kp, ki, spaced=False)
-    stop = loop.write_time(len(writes) - 1, fast_edges=0) + 0.1e-9 + periods * loop.REF_PERIOD
-    text = loop.loop_deck("knitclock", writes, vdd, stop, saved=SAVED, fast_edges=0)
-    raw, _ = loop.run_loop(deck.assemble(text, cells, kit), name)
-    release = loop.release_time(raw, vdd)
-    code = in_loop_code(raw, release, int(np.floor(fine)), loop.target_hz(m), vdd, name, fast=False)
-    print(f"{name}: preset {fine:.4f} against {code:.4f} in the loop, released at {release * 1e9:.3f} ns "
-          f"with no reference shift", flush=True)
-    return raw, release, code
 
 
 def closed_run(band, preset, m, kp, ki, step, release, latency, periods, vdd, cells, kit, name):
@@ -239,23 +217,14 @@ def lock_bench(corner, m, step, two_run):
     offset = IN_LOOP_OFFSET.get(corner, np.mean(list(IN_LOOP_OFFSET.values())))
     cycles = IN_LOCK_CYCLES if two_run else CLOSED_CYCLES
     name = "lock_in_lock" if two_run else "lock_all"
-    model_fine = table_fine
-    if two_run:
-        # Run ten cycles near lock in one transistor run. The run takes its phase step from
-        # the oscillator's phase at the release, and the model starts from the same step and
-        # the same fraction of an LSB off lock; the 60 ps step is the settling run's. The
-        # ten-cycle run gets half a period more, so its spur record holds the 40 ns that
-        # resolve the reference offset.
-        preset = float(np.clip(table_fine + offset, 0, 126.99998))
-        raw, release, code = in_lock_run(band, preset, m, kp, ki, cycles + 1.5, vdd, cells, kit, name)
-        model_fine = table_fine + (preset - code)
-    else:
-        preset, release, latency = open_run(band, table_fine, m, kp, ki, vdd, cells, kit, offset)
-        ledger.close("open run on transistors")
+    preset, release, latency = open_run(band, table_fine, m, kp, ki, vdd, cells, kit, offset)
+    ledger.close("open run on transistors")
 
-        # run the loop on transistors from the preset
-        raw, release = closed_run(band, preset, m, kp, ki, step, release, latency, cycles + 1.0,
-                                  vdd, cells, kit, name)
+    # Run the loop on transistors from the preset. The ten-cycle run of the two-run form gets
+    # half a period more, so its spur record holds the 40 ns that resolve the reference offset.
+    periods = cycles + 1.5 if two_run else cycles + 1.0
+    raw, release = closed_run(band, preset, m, kp, ki, step, release, latency, periods,
+                              vdd, cells, kit, name)
     settle = 0 if two_run else 12
     series, measured = loop.measure_lock(raw, vdd, release, "xip.div", FINE_NODES, m=m, least=cycles,
                                          settle_cycles=settle)
@@ -263,7 +232,7 @@ def lock_bench(corner, m, step, two_run):
     ledger.close("ten-cycle run on transistors" if two_run else "closed run on transistors")
 
     # phase step in the model from the same frequency and first error
-    model_ps = np.asarray(model.phase_step(fits, band, model_fine, kp, ki, series["error_ps"][0] * 1e-12,
+    model_ps = np.asarray(model.phase_step(fits, band, table_fine, kp, ki, series["error_ps"][0] * 1e-12,
                                            cycles, m=m), dtype=float) * 1e12
     agreement = loop.agreement_pct(series["error_ps"], model_ps, series["error_ps"][0], cycles)
     write_cycles(name, series, model_ps)

@@ -259,16 +259,14 @@ def gain_word(value):
     return int(value)
 
 
-def preset_writes(band, fine, m, kp, ki, spaced=True):
+def preset_writes(band, fine, m, kp, ki):
     """Register writes of a closed run preset to fine, with its fraction, at channel m.
 
     CONTROL = 0 goes first, because it stops the sequencer that runs out of reset. The fine
     code is written one LSB up and then, three writes later, at its whole part, so the open
     run can measure the output at both codes before the release. Before tracking the
     fraction does not reach the code, and the channel reaches the divider while restart
-    holds it. The last write starts tracking and releases the dividers. Without spaced the
-    fine code is written at its whole part two writes after the LSB above, the order of the
-    4 ns preset.
+    holds it. The last write starts tracking and releases the dividers.
     """
     if not 0 <= band <= 15:
         raise ValueError(f"band {band} is outside 0 to 15")
@@ -280,8 +278,6 @@ def preset_writes(band, fine, m, kp, ki, spaced=True):
     fraction = min(int(round((fine - whole) * 65536)), 65535)
     writes = [(CONTROL, 0), (BAND, band), (FINE, whole + 1), (KP, gain_word(kp)), (KI, gain_word(ki)),
               (FINE, whole), (FRACTION, fraction), (CHANNEL, m), (CONTROL, TRACK)]
-    if not spaced:
-        writes[4], writes[5] = writes[5], writes[4]
     if len(writes) != WRITE_COUNT:
         raise ValueError(f"{len(writes)} preset writes, the reference schedule has {WRITE_COUNT}")
     return writes
@@ -303,11 +299,6 @@ def open_writes(band, fine, m, kp, ki):
 # indices of the writes by which each fine code has reached the oscillator
 HIGH_CODE_WRITE = 2
 LOW_CODE_WRITE = 5
-
-
-def low_code_write(spaced=True):
-    """Index of the write of the whole fine code."""
-    return LOW_CODE_WRITE if spaced else LOW_CODE_WRITE - 1
 
 
 def write_time(index, first_cycle=FIRST_WRITE_CYCLE, fast_edges=FAST_EDGES):

@@ -849,12 +849,3 @@ def test_each_preset_code_holds_long_enough_to_measure_before_the_next():
     assert release - low >= 6 * NS
     # the band reaches the oscillator before either fine code
     assert loop.write_time(1) < high and writes[1][0] == 0x2
-
-
-def test_preset_writes_without_spacing_keep_the_order_of_the_four_nanosecond_preset():
-    writes = loop.preset_writes(9, 40.25, 13, KP_WORD, KI_WORD, spaced=False)
-    assert writes == [(0x0, 0), (0x2, 9), (0x3, 41), (0x4, KP_WORD), (0x3, 40), (0x5, KI_WORD), (0xB, 16384),
-                      (0x1, 13), (0x0, 1)]
-    assert writes[loop.low_code_write(False)] == (0x3, 40)
-    assert loop.write_time(len(writes) - 1, fast_edges=0) == pytest.approx(48 * NS, abs=1e-6 * PS)
-    assert loop.write_time(len(writes) - 1) < 30 * NS
