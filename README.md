@@ -107,10 +107,9 @@ comparisons. At ss and ff the specification's two-run form serves. The settling 
 behavioural oscillator and dividers fitted at that corner, with the PFD and TDC on transistors
 and the divider edge through divider_m's own output stage, and runs 32 comparisons after a
 60 ps step. It gives the step and the settled error. The ten-cycle run is the whole transistor
-loop preset near lock from the band table and the in-loop offset, with no reference shift, so
-its first error is the one the oscillator's phase at the release gives. It gives the count,
-the sign and the spur, and the model, started from the same first error and the same fraction
-of an LSB off lock, gives the agreement.
+loop made as at tt, from an open run's preset and with the reference moved for the 60 ps step,
+over ten comparisons. It gives the count, the sign and the spur, and the model, started from
+the same first error, gives the agreement.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
