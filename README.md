@@ -93,6 +93,8 @@ Bench CPU time in that run, on the ngspice that CI runs:
 | spec/oscillator/tt | 209 s |
 | sum | 7,821 s (130 minutes) |
 
+<!-- end of the written results -->
+
 The sum is inside the 180 minutes that keep a two-core machine inside CI's two hours. The
 run took 2,320 s of wall time on eight cores. The planted faults were caught: the probe load
 on one ring output read a period step of 8.32 ps, and the swapped TDC sign a lock time of
