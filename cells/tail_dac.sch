@@ -5,6 +5,10 @@ V {}
 S {}
 E {}
 T {tail_dac} 0 -160 0 0 0.4 0.4 {}
+T {Coarse levels: each band bit switches one extra device into its own mirror, so the band current} 300 -280 0 0 0.2 0.2 {}
+T {is the band 0 level times r, r^2, r^4 and r^8 (r = 1.1125) for the bits that are set.} 300 -250 0 0 0.2 0.2 {}
+T {Every mirror device has a source resistor of K / nfin, which lowers its gm/Id, so a threshold offset} 300 -220 0 0 0.2 0.2 {}
+T {moves a band step less. The extra devices are trimmed at tt for the Vds shifts along the chain.} 300 -190 0 0 0.2 0.2 {}
 T {Fine cells have 48 fins an LSB, each with an ideal source resistor of 1.3 Mohm x fin,} 300 -130 0 0 0.2 0.2 {}
 T {which lowers their effective gm/Id from about 28 to 9 /V. The upper three fine bits are unary.} 300 -100 0 0 0.2 0.2 {}
 T {A 40-seed DC Monte Carlo at tt, band 11 gave a largest major-step sigma of 0.12 LSB.} 300 -70 0 0 0.2 0.2 {}
@@ -37,348 +41,150 @@ C {lab_pin.sym} 480 100 0 0 {name=l6 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 520 130 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 100 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {x6 into the gain diode, keeping the coarse gates off iref} 530 140 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 900 100 0 0 {name=Ngaindiode model=pmos_lvt l=40n nfin=256 spiceprefix=}
-C {lab_pin.sym} 920 70 0 1 {name=l9 sig_type=std_logic lab=pgain}
-C {lab_pin.sym} 880 100 0 0 {name=l10 sig_type=std_logic lab=pgain}
-C {lab_pin.sym} 920 130 0 1 {name=l11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 100 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {gain diode} 930 140 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 1300 100 0 0 {name=Ngaincopy model=pmos_lvt l=40n nfin=2304 spiceprefix=}
-C {lab_pin.sym} 1320 70 0 1 {name=l13 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 1280 100 0 0 {name=l14 sig_type=std_logic lab=pgain}
-C {lab_pin.sym} 1320 130 0 1 {name=l15 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1320 100 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {x9 into the coarse diode} 1330 140 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1700 100 0 0 {name=Nbias model=nmos_lvt l=40n nfin=10300 spiceprefix=}
-C {lab_pin.sym} 1720 70 0 1 {name=l17 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 1680 100 0 0 {name=l18 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 1720 130 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1720 100 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {coarse diode: 16 % over 54 x Nref, trimmed for the gain stage at tt} 1730 140 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2100 100 0 0 {name=Nbase model=nmos_lvt l=40n nfin=6912 spiceprefix=}
-C {lab_pin.sym} 2120 70 0 1 {name=l21 sig_type=std_logic lab=pband}
-C {lab_pin.sym} 2080 100 0 0 {name=l22 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 2120 130 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 100 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {band 0 level, 61 nA a fin like Nref} 2130 140 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2500 100 0 0 {name=Nunit1 model=nmos_lvt l=40n nfin=810 spiceprefix=}
-C {lab_pin.sym} 2520 70 0 1 {name=l25 sig_type=std_logic lab=u1}
-C {lab_pin.sym} 2480 100 0 0 {name=l26 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 2520 130 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2520 100 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {unit 1: level 1 less level 0} 2530 140 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2900 100 0 0 {name=Nunit2 model=nmos_lvt l=40n nfin=918 spiceprefix=}
-C {lab_pin.sym} 2920 70 0 1 {name=l29 sig_type=std_logic lab=u2}
-C {lab_pin.sym} 2880 100 0 0 {name=l30 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 2920 130 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2920 100 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {unit 2: level 2 less level 1} 2930 140 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 100 300 0 0 {name=Nunit3 model=nmos_lvt l=40n nfin=972 spiceprefix=}
-C {lab_pin.sym} 120 270 0 1 {name=l33 sig_type=std_logic lab=u3}
-C {lab_pin.sym} 80 300 0 0 {name=l34 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 120 330 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 300 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {unit 3: level 3 less level 2} 130 340 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 500 300 0 0 {name=Nunit4 model=nmos_lvt l=40n nfin=1134 spiceprefix=}
-C {lab_pin.sym} 520 270 0 1 {name=l37 sig_type=std_logic lab=u4}
-C {lab_pin.sym} 480 300 0 0 {name=l38 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 520 330 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 300 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {unit 4: level 4 less level 3} 530 340 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 900 300 0 0 {name=Nunit5 model=nmos_lvt l=40n nfin=1296 spiceprefix=}
-C {lab_pin.sym} 920 270 0 1 {name=l41 sig_type=std_logic lab=u5}
-C {lab_pin.sym} 880 300 0 0 {name=l42 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 920 330 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 300 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {unit 5: level 5 less level 4} 930 340 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1300 300 0 0 {name=Nunit6 model=nmos_lvt l=40n nfin=1404 spiceprefix=}
-C {lab_pin.sym} 1320 270 0 1 {name=l45 sig_type=std_logic lab=u6}
-C {lab_pin.sym} 1280 300 0 0 {name=l46 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 1320 330 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 300 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {unit 6: level 6 less level 5} 1330 340 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1700 300 0 0 {name=Nunit7 model=nmos_lvt l=40n nfin=1566 spiceprefix=}
-C {lab_pin.sym} 1720 270 0 1 {name=l49 sig_type=std_logic lab=u7}
-C {lab_pin.sym} 1680 300 0 0 {name=l50 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 1720 330 0 1 {name=l51 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1720 300 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {unit 7: level 7 less level 6} 1730 340 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2100 300 0 0 {name=Nunit8 model=nmos_lvt l=40n nfin=1728 spiceprefix=}
-C {lab_pin.sym} 2120 270 0 1 {name=l53 sig_type=std_logic lab=c3}
-C {lab_pin.sym} 2080 300 0 0 {name=l54 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 2120 330 0 1 {name=l55 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 300 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {unit 8: level 8 less level 7} 2130 340 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2500 300 0 0 {name=Nunit9 model=nmos_lvt l=40n nfin=1944 spiceprefix=}
-C {lab_pin.sym} 2520 270 0 1 {name=l57 sig_type=std_logic lab=u9}
-C {lab_pin.sym} 2480 300 0 0 {name=l58 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 2520 330 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2520 300 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {unit 9: level 9 less level 8} 2530 340 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2900 300 0 0 {name=Nunit10 model=nmos_lvt l=40n nfin=2214 spiceprefix=}
-C {lab_pin.sym} 2920 270 0 1 {name=l61 sig_type=std_logic lab=u10}
-C {lab_pin.sym} 2880 300 0 0 {name=l62 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 2920 330 0 1 {name=l63 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2920 300 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {unit 10: level 10 less level 9} 2930 340 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 100 500 0 0 {name=Nunit11 model=nmos_lvt l=40n nfin=2430 spiceprefix=}
-C {lab_pin.sym} 120 470 0 1 {name=l65 sig_type=std_logic lab=u11}
-C {lab_pin.sym} 80 500 0 0 {name=l66 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 120 530 0 1 {name=l67 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 500 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {unit 11: level 11 less level 10} 130 540 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 500 500 0 0 {name=Nunit12 model=nmos_lvt l=40n nfin=2754 spiceprefix=}
-C {lab_pin.sym} 520 470 0 1 {name=l69 sig_type=std_logic lab=c32}
-C {lab_pin.sym} 480 500 0 0 {name=l70 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 520 530 0 1 {name=l71 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 500 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {unit 12: level 12 less level 11} 530 540 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 900 500 0 0 {name=Nunit13 model=nmos_lvt l=40n nfin=3024 spiceprefix=}
-C {lab_pin.sym} 920 470 0 1 {name=l73 sig_type=std_logic lab=u13}
-C {lab_pin.sym} 880 500 0 0 {name=l74 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 920 530 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 500 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {unit 13: level 13 less level 12} 930 540 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1300 500 0 0 {name=Nunit14 model=nmos_lvt l=40n nfin=3402 spiceprefix=}
-C {lab_pin.sym} 1320 470 0 1 {name=l77 sig_type=std_logic lab=c321}
-C {lab_pin.sym} 1280 500 0 0 {name=l78 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 1320 530 0 1 {name=l79 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 500 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {unit 14: level 14 less level 13} 1330 540 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1700 500 0 0 {name=Nunit15 model=nmos_lvt l=40n nfin=3834 spiceprefix=}
-C {lab_pin.sym} 1720 470 0 1 {name=l81 sig_type=std_logic lab=u15}
-C {lab_pin.sym} 1680 500 0 0 {name=l82 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 1720 530 0 1 {name=l83 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1720 500 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {unit 15: level 15 less level 14} 1730 540 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2100 500 0 0 {name=Nswitch1 model=nmos_lvt l=20n nfin=216 spiceprefix=}
-C {lab_pin.sym} 2120 470 0 1 {name=l85 sig_type=std_logic lab=pband}
-C {lab_pin.sym} 2080 500 0 0 {name=l86 sig_type=std_logic lab=band3}
-C {lab_pin.sym} 2120 530 0 1 {name=l87 sig_type=std_logic lab=c3}
-C {lab_pin.sym} 2120 500 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 2130 540 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2500 500 0 0 {name=Nswitch2 model=nmos_lvt l=20n nfin=216 spiceprefix=}
-C {lab_pin.sym} 2520 470 0 1 {name=l89 sig_type=std_logic lab=c3}
-C {lab_pin.sym} 2480 500 0 0 {name=l90 sig_type=std_logic lab=band2}
-C {lab_pin.sym} 2520 530 0 1 {name=l91 sig_type=std_logic lab=c32}
-C {lab_pin.sym} 2520 500 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 2530 540 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2900 500 0 0 {name=Nswitch3 model=nmos_lvt l=20n nfin=216 spiceprefix=}
-C {lab_pin.sym} 2920 470 0 1 {name=l93 sig_type=std_logic lab=c32}
-C {lab_pin.sym} 2880 500 0 0 {name=l94 sig_type=std_logic lab=band1}
-C {lab_pin.sym} 2920 530 0 1 {name=l95 sig_type=std_logic lab=c321}
-C {lab_pin.sym} 2920 500 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 2930 540 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 100 700 0 0 {name=Nswitch4 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 120 670 0 1 {name=l97 sig_type=std_logic lab=c321}
-C {lab_pin.sym} 80 700 0 0 {name=l98 sig_type=std_logic lab=band0}
-C {lab_pin.sym} 120 730 0 1 {name=l99 sig_type=std_logic lab=u15}
-C {lab_pin.sym} 120 700 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 130 740 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 500 700 0 0 {name=Nswitch5 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 520 670 0 1 {name=l101 sig_type=std_logic lab=c32}
-C {lab_pin.sym} 480 700 0 0 {name=l102 sig_type=std_logic lab=band1}
-C {lab_pin.sym} 520 730 0 1 {name=l103 sig_type=std_logic lab=u13}
-C {lab_pin.sym} 520 700 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 530 740 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 900 700 0 0 {name=Nswitch6 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 920 670 0 1 {name=l105 sig_type=std_logic lab=c32}
-C {lab_pin.sym} 880 700 0 0 {name=l106 sig_type=std_logic lab=band0}
-C {lab_pin.sym} 920 730 0 1 {name=l107 sig_type=std_logic lab=u13}
-C {lab_pin.sym} 920 700 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 930 740 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1300 700 0 0 {name=Nswitch7 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 1320 670 0 1 {name=l109 sig_type=std_logic lab=c3}
-C {lab_pin.sym} 1280 700 0 0 {name=l110 sig_type=std_logic lab=band2}
-C {lab_pin.sym} 1320 730 0 1 {name=l111 sig_type=std_logic lab=u11}
-C {lab_pin.sym} 1320 700 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 1330 740 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1700 700 0 0 {name=Nswitch8 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 1720 670 0 1 {name=l113 sig_type=std_logic lab=c3}
-C {lab_pin.sym} 1680 700 0 0 {name=l114 sig_type=std_logic lab=band0}
-C {lab_pin.sym} 1720 730 0 1 {name=l115 sig_type=std_logic lab=m11}
-C {lab_pin.sym} 1720 700 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 1730 740 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2100 700 0 0 {name=Nswitch9 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 2120 670 0 1 {name=l117 sig_type=std_logic lab=m11}
-C {lab_pin.sym} 2080 700 0 0 {name=l118 sig_type=std_logic lab=band1}
-C {lab_pin.sym} 2120 730 0 1 {name=l119 sig_type=std_logic lab=u11}
-C {lab_pin.sym} 2120 700 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 2130 740 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2500 700 0 0 {name=Nswitch10 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 2520 670 0 1 {name=l121 sig_type=std_logic lab=c3}
-C {lab_pin.sym} 2480 700 0 0 {name=l122 sig_type=std_logic lab=band2}
-C {lab_pin.sym} 2520 730 0 1 {name=l123 sig_type=std_logic lab=u10}
-C {lab_pin.sym} 2520 700 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 2530 740 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2900 700 0 0 {name=Nswitch11 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 2920 670 0 1 {name=l125 sig_type=std_logic lab=c3}
-C {lab_pin.sym} 2880 700 0 0 {name=l126 sig_type=std_logic lab=band1}
-C {lab_pin.sym} 2920 730 0 1 {name=l127 sig_type=std_logic lab=u10}
-C {lab_pin.sym} 2920 700 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 2930 740 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 100 900 0 0 {name=Nswitch12 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 120 870 0 1 {name=l129 sig_type=std_logic lab=c3}
-C {lab_pin.sym} 80 900 0 0 {name=l130 sig_type=std_logic lab=band2}
-C {lab_pin.sym} 120 930 0 1 {name=l131 sig_type=std_logic lab=u9}
-C {lab_pin.sym} 120 900 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 130 940 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 500 900 0 0 {name=Nswitch13 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 520 870 0 1 {name=l133 sig_type=std_logic lab=c3}
-C {lab_pin.sym} 480 900 0 0 {name=l134 sig_type=std_logic lab=band1}
-C {lab_pin.sym} 520 930 0 1 {name=l135 sig_type=std_logic lab=u9}
-C {lab_pin.sym} 520 900 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 530 940 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 900 900 0 0 {name=Nswitch14 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 920 870 0 1 {name=l137 sig_type=std_logic lab=c3}
-C {lab_pin.sym} 880 900 0 0 {name=l138 sig_type=std_logic lab=band0}
-C {lab_pin.sym} 920 930 0 1 {name=l139 sig_type=std_logic lab=u9}
-C {lab_pin.sym} 920 900 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 930 940 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1300 900 0 0 {name=Nswitch15 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 1320 870 0 1 {name=l141 sig_type=std_logic lab=pband}
-C {lab_pin.sym} 1280 900 0 0 {name=l142 sig_type=std_logic lab=band3}
-C {lab_pin.sym} 1320 930 0 1 {name=l143 sig_type=std_logic lab=u7}
-C {lab_pin.sym} 1320 900 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 1330 940 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1700 900 0 0 {name=Nswitch16 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 1720 870 0 1 {name=l145 sig_type=std_logic lab=pband}
-C {lab_pin.sym} 1680 900 0 0 {name=l146 sig_type=std_logic lab=band0}
-C {lab_pin.sym} 1720 930 0 1 {name=l147 sig_type=std_logic lab=m7b}
-C {lab_pin.sym} 1720 900 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 1730 940 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2100 900 0 0 {name=Nswitch17 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 2120 870 0 1 {name=l149 sig_type=std_logic lab=m7b}
-C {lab_pin.sym} 2080 900 0 0 {name=l150 sig_type=std_logic lab=band1}
-C {lab_pin.sym} 2120 930 0 1 {name=l151 sig_type=std_logic lab=m7a}
-C {lab_pin.sym} 2120 900 0 1 {name=l152 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 2130 940 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2500 900 0 0 {name=Nswitch18 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 2520 870 0 1 {name=l153 sig_type=std_logic lab=m7a}
-C {lab_pin.sym} 2480 900 0 0 {name=l154 sig_type=std_logic lab=band2}
-C {lab_pin.sym} 2520 930 0 1 {name=l155 sig_type=std_logic lab=u7}
-C {lab_pin.sym} 2520 900 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 2530 940 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2900 900 0 0 {name=Nswitch19 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 2920 870 0 1 {name=l157 sig_type=std_logic lab=pband}
-C {lab_pin.sym} 2880 900 0 0 {name=l158 sig_type=std_logic lab=band3}
-C {lab_pin.sym} 2920 930 0 1 {name=l159 sig_type=std_logic lab=u6}
-C {lab_pin.sym} 2920 900 0 1 {name=l160 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 2930 940 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 100 1100 0 0 {name=Nswitch20 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 120 1070 0 1 {name=l161 sig_type=std_logic lab=pband}
-C {lab_pin.sym} 80 1100 0 0 {name=l162 sig_type=std_logic lab=band1}
-C {lab_pin.sym} 120 1130 0 1 {name=l163 sig_type=std_logic lab=m6}
-C {lab_pin.sym} 120 1100 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 130 1140 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 500 1100 0 0 {name=Nswitch21 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 520 1070 0 1 {name=l165 sig_type=std_logic lab=m6}
-C {lab_pin.sym} 480 1100 0 0 {name=l166 sig_type=std_logic lab=band2}
-C {lab_pin.sym} 520 1130 0 1 {name=l167 sig_type=std_logic lab=u6}
-C {lab_pin.sym} 520 1100 0 1 {name=l168 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 530 1140 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 900 1100 0 0 {name=Nswitch22 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 920 1070 0 1 {name=l169 sig_type=std_logic lab=pband}
-C {lab_pin.sym} 880 1100 0 0 {name=l170 sig_type=std_logic lab=band3}
-C {lab_pin.sym} 920 1130 0 1 {name=l171 sig_type=std_logic lab=u5}
-C {lab_pin.sym} 920 1100 0 1 {name=l172 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 930 1140 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1300 1100 0 0 {name=Nswitch23 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 1320 1070 0 1 {name=l173 sig_type=std_logic lab=pband}
-C {lab_pin.sym} 1280 1100 0 0 {name=l174 sig_type=std_logic lab=band1}
-C {lab_pin.sym} 1320 1130 0 1 {name=l175 sig_type=std_logic lab=m5}
-C {lab_pin.sym} 1320 1100 0 1 {name=l176 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 1330 1140 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1700 1100 0 0 {name=Nswitch24 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 1720 1070 0 1 {name=l177 sig_type=std_logic lab=pband}
-C {lab_pin.sym} 1680 1100 0 0 {name=l178 sig_type=std_logic lab=band0}
-C {lab_pin.sym} 1720 1130 0 1 {name=l179 sig_type=std_logic lab=m5}
-C {lab_pin.sym} 1720 1100 0 1 {name=l180 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 1730 1140 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2100 1100 0 0 {name=Nswitch25 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 2120 1070 0 1 {name=l181 sig_type=std_logic lab=m5}
-C {lab_pin.sym} 2080 1100 0 0 {name=l182 sig_type=std_logic lab=band2}
-C {lab_pin.sym} 2120 1130 0 1 {name=l183 sig_type=std_logic lab=u5}
-C {lab_pin.sym} 2120 1100 0 1 {name=l184 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 2130 1140 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2500 1100 0 0 {name=Nswitch26 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 2520 1070 0 1 {name=l185 sig_type=std_logic lab=pband}
-C {lab_pin.sym} 2480 1100 0 0 {name=l186 sig_type=std_logic lab=band3}
-C {lab_pin.sym} 2520 1130 0 1 {name=l187 sig_type=std_logic lab=u4}
-C {lab_pin.sym} 2520 1100 0 1 {name=l188 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 2530 1140 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2900 1100 0 0 {name=Nswitch27 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 2920 1070 0 1 {name=l189 sig_type=std_logic lab=pband}
-C {lab_pin.sym} 2880 1100 0 0 {name=l190 sig_type=std_logic lab=band2}
-C {lab_pin.sym} 2920 1130 0 1 {name=l191 sig_type=std_logic lab=u4}
-C {lab_pin.sym} 2920 1100 0 1 {name=l192 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 2930 1140 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 100 1300 0 0 {name=Nswitch28 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 120 1270 0 1 {name=l193 sig_type=std_logic lab=pband}
-C {lab_pin.sym} 80 1300 0 0 {name=l194 sig_type=std_logic lab=band3}
-C {lab_pin.sym} 120 1330 0 1 {name=l195 sig_type=std_logic lab=u3}
-C {lab_pin.sym} 120 1300 0 1 {name=l196 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 130 1340 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 500 1300 0 0 {name=Nswitch29 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 520 1270 0 1 {name=l197 sig_type=std_logic lab=pband}
-C {lab_pin.sym} 480 1300 0 0 {name=l198 sig_type=std_logic lab=band2}
-C {lab_pin.sym} 520 1330 0 1 {name=l199 sig_type=std_logic lab=u3}
-C {lab_pin.sym} 520 1300 0 1 {name=l200 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 530 1340 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 900 1300 0 0 {name=Nswitch30 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 920 1270 0 1 {name=l201 sig_type=std_logic lab=pband}
-C {lab_pin.sym} 880 1300 0 0 {name=l202 sig_type=std_logic lab=band0}
-C {lab_pin.sym} 920 1330 0 1 {name=l203 sig_type=std_logic lab=m3}
-C {lab_pin.sym} 920 1300 0 1 {name=l204 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 930 1340 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1300 1300 0 0 {name=Nswitch31 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 1320 1270 0 1 {name=l205 sig_type=std_logic lab=m3}
-C {lab_pin.sym} 1280 1300 0 0 {name=l206 sig_type=std_logic lab=band1}
-C {lab_pin.sym} 1320 1330 0 1 {name=l207 sig_type=std_logic lab=u3}
-C {lab_pin.sym} 1320 1300 0 1 {name=l208 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 1330 1340 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1700 1300 0 0 {name=Nswitch32 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 1720 1270 0 1 {name=l209 sig_type=std_logic lab=pband}
-C {lab_pin.sym} 1680 1300 0 0 {name=l210 sig_type=std_logic lab=band3}
-C {lab_pin.sym} 1720 1330 0 1 {name=l211 sig_type=std_logic lab=u2}
-C {lab_pin.sym} 1720 1300 0 1 {name=l212 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 1730 1340 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2100 1300 0 0 {name=Nswitch33 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 2120 1270 0 1 {name=l213 sig_type=std_logic lab=pband}
-C {lab_pin.sym} 2080 1300 0 0 {name=l214 sig_type=std_logic lab=band2}
-C {lab_pin.sym} 2120 1330 0 1 {name=l215 sig_type=std_logic lab=u2}
-C {lab_pin.sym} 2120 1300 0 1 {name=l216 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 2130 1340 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2500 1300 0 0 {name=Nswitch34 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 2520 1270 0 1 {name=l217 sig_type=std_logic lab=pband}
-C {lab_pin.sym} 2480 1300 0 0 {name=l218 sig_type=std_logic lab=band1}
-C {lab_pin.sym} 2520 1330 0 1 {name=l219 sig_type=std_logic lab=u2}
-C {lab_pin.sym} 2520 1300 0 1 {name=l220 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 2530 1340 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2900 1300 0 0 {name=Nswitch35 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 2920 1270 0 1 {name=l221 sig_type=std_logic lab=pband}
-C {lab_pin.sym} 2880 1300 0 0 {name=l222 sig_type=std_logic lab=band3}
-C {lab_pin.sym} 2920 1330 0 1 {name=l223 sig_type=std_logic lab=u1}
-C {lab_pin.sym} 2920 1300 0 1 {name=l224 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 2930 1340 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 100 1500 0 0 {name=Nswitch36 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 120 1470 0 1 {name=l225 sig_type=std_logic lab=pband}
-C {lab_pin.sym} 80 1500 0 0 {name=l226 sig_type=std_logic lab=band2}
-C {lab_pin.sym} 120 1530 0 1 {name=l227 sig_type=std_logic lab=u1}
-C {lab_pin.sym} 120 1500 0 1 {name=l228 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 130 1540 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 500 1500 0 0 {name=Nswitch37 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 520 1470 0 1 {name=l229 sig_type=std_logic lab=pband}
-C {lab_pin.sym} 480 1500 0 0 {name=l230 sig_type=std_logic lab=band1}
-C {lab_pin.sym} 520 1530 0 1 {name=l231 sig_type=std_logic lab=u1}
-C {lab_pin.sym} 520 1500 0 1 {name=l232 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 530 1540 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 900 1500 0 0 {name=Nswitch38 model=nmos_lvt l=20n nfin=108 spiceprefix=}
-C {lab_pin.sym} 920 1470 0 1 {name=l233 sig_type=std_logic lab=pband}
-C {lab_pin.sym} 880 1500 0 0 {name=l234 sig_type=std_logic lab=band0}
-C {lab_pin.sym} 920 1530 0 1 {name=l235 sig_type=std_logic lab=u1}
-C {lab_pin.sym} 920 1500 0 1 {name=l236 sig_type=std_logic lab=vss}
-T {pass switch, wide for the 1.4 mA band current} 930 1540 0 0 0.15 0.15 {}
+C {res.sym} 900 100 0 0 {name=Rgaindiode m=1 value="\{781.3*res_scale\}"}
+C {lab_pin.sym} 900 70 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 900 130 0 1 {name=l10 sig_type=std_logic lab=sgaindiode}
+T {200 kohm x fin, 50 mV at 250 nA a fin} 930 140 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1300 100 0 0 {name=Ngaindiode model=pmos_lvt l=40n nfin=256 spiceprefix=}
+C {lab_pin.sym} 1320 70 0 1 {name=l11 sig_type=std_logic lab=pgain}
+C {lab_pin.sym} 1280 100 0 0 {name=l12 sig_type=std_logic lab=pgain}
+C {lab_pin.sym} 1320 130 0 1 {name=l13 sig_type=std_logic lab=sgaindiode}
+C {lab_pin.sym} 1320 100 0 1 {name=l14 sig_type=std_logic lab=vdd}
+T {gain diode, 250 nA a fin, so a band step settles to 1 % in 1 ns} 1330 140 0 0 0.15 0.15 {}
+C {res.sym} 1700 100 0 0 {name=Rfixed0 m=1 value="\{416.7*res_scale\}"}
+C {lab_pin.sym} 1700 70 0 1 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 130 0 1 {name=l16 sig_type=std_logic lab=sfixed0}
+T {200 kohm x fin} 1730 140 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2100 100 0 0 {name=Nfixed0 model=pmos_lvt l=40n nfin=480 spiceprefix=}
+C {lab_pin.sym} 2120 70 0 1 {name=l17 sig_type=std_logic lab=ncoarse0}
+C {lab_pin.sym} 2080 100 0 0 {name=l18 sig_type=std_logic lab=pgain}
+C {lab_pin.sym} 2120 130 0 1 {name=l19 sig_type=std_logic lab=sfixed0}
+C {lab_pin.sym} 2120 100 0 1 {name=l20 sig_type=std_logic lab=vdd}
+T {band0 mirror, fixed part, x1.875} 2130 140 0 0 0.15 0.15 {}
+C {res.sym} 2500 100 0 0 {name=Rextra0 m=1 value="\{3333*res_scale\}"}
+C {lab_pin.sym} 2500 70 0 1 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2500 130 0 1 {name=l22 sig_type=std_logic lab=sextra0}
+T {200 kohm x fin} 2530 140 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2900 100 0 0 {name=Nextra0 model=pmos_lvt l=40n nfin=60 spiceprefix=}
+C {lab_pin.sym} 2920 70 0 1 {name=l23 sig_type=std_logic lab=x0}
+C {lab_pin.sym} 2880 100 0 0 {name=l24 sig_type=std_logic lab=pgain}
+C {lab_pin.sym} 2920 130 0 1 {name=l25 sig_type=std_logic lab=sextra0}
+C {lab_pin.sym} 2920 100 0 1 {name=l26 sig_type=std_logic lab=vdd}
+T {band0 extra: 1 + 60/480, trimmed at tt to r = 1.1125} 2930 140 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 100 300 0 0 {name=Nswitch0 model=nmos_lvt l=20n nfin=16 spiceprefix=}
+C {lab_pin.sym} 120 270 0 1 {name=l27 sig_type=std_logic lab=x0}
+C {lab_pin.sym} 80 300 0 0 {name=l28 sig_type=std_logic lab=band0}
+C {lab_pin.sym} 120 330 0 1 {name=l29 sig_type=std_logic lab=ncoarse0}
+C {lab_pin.sym} 120 300 0 1 {name=l30 sig_type=std_logic lab=vss}
+T {band0 switch, 20 mV at ss} 130 340 0 0 0.15 0.15 {}
+C {res.sym} 500 300 0 0 {name=Rdiode0 m=1 value="\{416.7*res_scale\}"}
+C {lab_pin.sym} 500 270 0 1 {name=l31 sig_type=std_logic lab=sdiode0}
+C {lab_pin.sym} 500 330 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {200 kohm x fin} 530 340 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 900 300 0 0 {name=Ndiode0 model=nmos_lvt l=40n nfin=480 spiceprefix=}
+C {lab_pin.sym} 920 270 0 1 {name=l33 sig_type=std_logic lab=ncoarse0}
+C {lab_pin.sym} 880 300 0 0 {name=l34 sig_type=std_logic lab=ncoarse0}
+C {lab_pin.sym} 920 330 0 1 {name=l35 sig_type=std_logic lab=sdiode0}
+C {lab_pin.sym} 920 300 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {band1 mirror diode} 930 340 0 0 0.15 0.15 {}
+C {res.sym} 1300 300 0 0 {name=Rfixed1 m=1 value="\{260.4*res_scale\}"}
+C {lab_pin.sym} 1300 270 0 1 {name=l37 sig_type=std_logic lab=sfixed1}
+C {lab_pin.sym} 1300 330 0 1 {name=l38 sig_type=std_logic lab=vss}
+T {200 kohm x fin} 1330 340 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1700 300 0 0 {name=Nfixed1 model=nmos_lvt l=40n nfin=768 spiceprefix=}
+C {lab_pin.sym} 1720 270 0 1 {name=l39 sig_type=std_logic lab=pcoarse1}
+C {lab_pin.sym} 1680 300 0 0 {name=l40 sig_type=std_logic lab=ncoarse0}
+C {lab_pin.sym} 1720 330 0 1 {name=l41 sig_type=std_logic lab=sfixed1}
+C {lab_pin.sym} 1720 300 0 1 {name=l42 sig_type=std_logic lab=vss}
+T {band1 mirror, fixed part, x1.6} 1730 340 0 0 0.15 0.15 {}
+C {res.sym} 2100 300 0 0 {name=Rextra1 m=1 value="\{1010*res_scale\}"}
+C {lab_pin.sym} 2100 270 0 1 {name=l43 sig_type=std_logic lab=sextra1}
+C {lab_pin.sym} 2100 330 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {200 kohm x fin} 2130 340 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2500 300 0 0 {name=Nextra1 model=nmos_lvt l=40n nfin=198 spiceprefix=}
+C {lab_pin.sym} 2520 270 0 1 {name=l45 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 2480 300 0 0 {name=l46 sig_type=std_logic lab=ncoarse0}
+C {lab_pin.sym} 2520 330 0 1 {name=l47 sig_type=std_logic lab=sextra1}
+C {lab_pin.sym} 2520 300 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {band1 extra: 1 + 198/768, trimmed at tt to r^2} 2530 340 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2900 300 0 0 {name=Nswitch1 model=nmos_lvt l=20n nfin=64 spiceprefix=}
+C {lab_pin.sym} 2920 270 0 1 {name=l49 sig_type=std_logic lab=pcoarse1}
+C {lab_pin.sym} 2880 300 0 0 {name=l50 sig_type=std_logic lab=band1}
+C {lab_pin.sym} 2920 330 0 1 {name=l51 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 2920 300 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {band1 switch, 20 mV at ss} 2930 340 0 0 0.15 0.15 {}
+C {res.sym} 100 500 0 0 {name=Rdiode1 m=1 value="\{260.4*res_scale\}"}
+C {lab_pin.sym} 100 470 0 1 {name=l53 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 530 0 1 {name=l54 sig_type=std_logic lab=sdiode1}
+T {200 kohm x fin} 130 540 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 500 500 0 0 {name=Ndiode1 model=pmos_lvt l=40n nfin=768 spiceprefix=}
+C {lab_pin.sym} 520 470 0 1 {name=l55 sig_type=std_logic lab=pcoarse1}
+C {lab_pin.sym} 480 500 0 0 {name=l56 sig_type=std_logic lab=pcoarse1}
+C {lab_pin.sym} 520 530 0 1 {name=l57 sig_type=std_logic lab=sdiode1}
+C {lab_pin.sym} 520 500 0 1 {name=l58 sig_type=std_logic lab=vdd}
+T {band2 mirror diode} 530 540 0 0 0.15 0.15 {}
+C {res.sym} 900 500 0 0 {name=Rfixed2 m=1 value="\{156.3*res_scale\}"}
+C {lab_pin.sym} 900 470 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 900 530 0 1 {name=l60 sig_type=std_logic lab=sfixed2}
+T {200 kohm x fin} 930 540 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1300 500 0 0 {name=Nfixed2 model=pmos_lvt l=40n nfin=1280 spiceprefix=}
+C {lab_pin.sym} 1320 470 0 1 {name=l61 sig_type=std_logic lab=ncoarse2}
+C {lab_pin.sym} 1280 500 0 0 {name=l62 sig_type=std_logic lab=pcoarse1}
+C {lab_pin.sym} 1320 530 0 1 {name=l63 sig_type=std_logic lab=sfixed2}
+C {lab_pin.sym} 1320 500 0 1 {name=l64 sig_type=std_logic lab=vdd}
+T {band2 mirror, fixed part, x1.67} 1330 540 0 0 0.15 0.15 {}
+C {res.sym} 1700 500 0 0 {name=Rextra2 m=1 value="\{279.7*res_scale\}"}
+C {lab_pin.sym} 1700 470 0 1 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 530 0 1 {name=l66 sig_type=std_logic lab=sextra2}
+T {200 kohm x fin} 1730 540 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2100 500 0 0 {name=Nextra2 model=pmos_lvt l=40n nfin=715 spiceprefix=}
+C {lab_pin.sym} 2120 470 0 1 {name=l67 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 2080 500 0 0 {name=l68 sig_type=std_logic lab=pcoarse1}
+C {lab_pin.sym} 2120 530 0 1 {name=l69 sig_type=std_logic lab=sextra2}
+C {lab_pin.sym} 2120 500 0 1 {name=l70 sig_type=std_logic lab=vdd}
+T {band2 extra: 1 + 715/1280, trimmed at tt to r^4} 2130 540 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2500 500 0 0 {name=Nswitch2 model=nmos_lvt l=20n nfin=256 spiceprefix=}
+C {lab_pin.sym} 2520 470 0 1 {name=l71 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 2480 500 0 0 {name=l72 sig_type=std_logic lab=band2}
+C {lab_pin.sym} 2520 530 0 1 {name=l73 sig_type=std_logic lab=ncoarse2}
+C {lab_pin.sym} 2520 500 0 1 {name=l74 sig_type=std_logic lab=vss}
+T {band2 switch, 25 mV at ss} 2530 540 0 0 0.15 0.15 {}
+C {res.sym} 2900 500 0 0 {name=Rdiode2 m=1 value="\{78.12*res_scale\}"}
+C {lab_pin.sym} 2900 470 0 1 {name=l75 sig_type=std_logic lab=sdiode2}
+C {lab_pin.sym} 2900 530 0 1 {name=l76 sig_type=std_logic lab=vss}
+T {100 kohm x fin, as the band3 mirror} 2930 540 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 100 700 0 0 {name=Ndiode2 model=nmos_lvt l=40n nfin=1280 spiceprefix=}
+C {lab_pin.sym} 120 670 0 1 {name=l77 sig_type=std_logic lab=ncoarse2}
+C {lab_pin.sym} 80 700 0 0 {name=l78 sig_type=std_logic lab=ncoarse2}
+C {lab_pin.sym} 120 730 0 1 {name=l79 sig_type=std_logic lab=sdiode2}
+C {lab_pin.sym} 120 700 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {band3 mirror diode} 130 740 0 0 0.15 0.15 {}
+C {res.sym} 500 700 0 0 {name=Rbase m=1 value="\{58.17*res_scale\}"}
+C {lab_pin.sym} 500 670 0 1 {name=l81 sig_type=std_logic lab=sbase}
+C {lab_pin.sym} 500 730 0 1 {name=l82 sig_type=std_logic lab=vss}
+T {100 kohm x fin, less drop for pband headroom at ss} 530 740 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 900 700 0 0 {name=Nbase model=nmos_lvt l=40n nfin=1719 spiceprefix=}
+C {lab_pin.sym} 920 670 0 1 {name=l83 sig_type=std_logic lab=pband}
+C {lab_pin.sym} 880 700 0 0 {name=l84 sig_type=std_logic lab=ncoarse2}
+C {lab_pin.sym} 920 730 0 1 {name=l85 sig_type=std_logic lab=sbase}
+C {lab_pin.sym} 920 700 0 1 {name=l86 sig_type=std_logic lab=vss}
+T {band 0 level, 0.47 mA at tt} 930 740 0 0 0.15 0.15 {}
+C {res.sym} 1300 700 0 0 {name=Rextra3 m=1 value="\{42.37*res_scale\}"}
+C {lab_pin.sym} 1300 670 0 1 {name=l87 sig_type=std_logic lab=sextra3}
+C {lab_pin.sym} 1300 730 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {100 kohm x fin} 1330 740 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1700 700 0 0 {name=Nextra3 model=nmos_lvt l=40n nfin=2360 spiceprefix=}
+C {lab_pin.sym} 1720 670 0 1 {name=l89 sig_type=std_logic lab=x3}
+C {lab_pin.sym} 1680 700 0 0 {name=l90 sig_type=std_logic lab=ncoarse2}
+C {lab_pin.sym} 1720 730 0 1 {name=l91 sig_type=std_logic lab=sextra3}
+C {lab_pin.sym} 1720 700 0 1 {name=l92 sig_type=std_logic lab=vss}
+T {band3 extra: 1 + 2360/1719, trimmed at tt to r^8} 1730 740 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2100 700 0 0 {name=Nswitch3 model=nmos_lvt l=20n nfin=864 spiceprefix=}
+C {lab_pin.sym} 2120 670 0 1 {name=l93 sig_type=std_logic lab=pband}
+C {lab_pin.sym} 2080 700 0 0 {name=l94 sig_type=std_logic lab=band3}
+C {lab_pin.sym} 2120 730 0 1 {name=l95 sig_type=std_logic lab=x3}
+C {lab_pin.sym} 2120 700 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {band3 switch, wide for 1.5 mA, 30 mV at ss} 2130 740 0 0 0.15 0.15 {}
 C {res.sym} 1300 1500 0 0 {name=Rband m=1 value="\{62.26*res_scale\}"}
 C {lab_pin.sym} 1300 1470 0 1 {name=l237 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 1530 0 1 {name=l238 sig_type=std_logic lab=sband}
