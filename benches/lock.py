@@ -25,11 +25,10 @@ SETTLING_CYCLES = 32
 # The open run ends this long after the reference edge that follows the release, which leaves
 # room for the first divider edge within the 0.25 ns restart window.
 OPEN_MARGIN = 0.75e-9
-# The loop needs a higher fine code than the band table for the same output. With the
-# segmented fine DAC it was 4.83 LSB above at tt (76.65 for 71.81, open runs at 8.0 GHz) and
-# 5.54 at ss (a run preset from the table); the ff value adds the rise that tt saw over the
-# binary DAC to the binary DAC's 0.99 there. A first try that misses costs a whole open run.
-IN_LOOP_OFFSET = {"tt": 4.83, "ss": 5.54, "ff": 4.45}
+# The loop needs a higher fine code than the band table for the same output, by 4.76, 5.17
+# and 3.62 LSB at tt, ss and ff in the open runs of the lock bench at 8.0 GHz (80.08 for
+# 75.32, 37.24 for 32.07 and 75.74 for 72.12). A first try that misses costs a whole open run.
+IN_LOOP_OFFSET = {"tt": 4.76, "ss": 5.17, "ff": 3.62}
 # open runs that may be spent finding the fine code whose LSB holds the target
 ATTEMPTS = 3
 # Corners whose whole transistor loop passes 30 minutes of CPU take the two-run form

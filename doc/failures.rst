@@ -37,16 +37,22 @@ Range centred for typical
    brings the ss overlap to 28.8 %.
 
 Binary fine DAC with one-fin units
-   The fine DAC has binary cells of 1 to 64 one-fin PMOS devices in weak inversion (gm/Id
-   about 28 /V). The mismatch bench reads 3-sigma step bounds of -13.9 and +14.9 LSB at the
-   8.0 GHz band. A segmented fine DAC was built (seven unary cells of 16 LSB, each with one
-   switch, 48 fins per LSB and a source resistor on every copy of the band mirror, which
-   brings the effective gm/Id near 9 /V). It read 0.55 to 1.42 LSB in the mismatch bench,
-   but with it the ss lock bench's ten-cycle run read sign_ok 0 and agreement 25.7 %, so it
-   was taken out again. The loop needed 4.8 LSB more fine code than the band table with it,
-   against 1.4 with the binary DAC, and the typed ss offset left the ten-cycle run 0.33 LSB
-   below lock with only a 13.5 ps first error. That run needs a reference shift of its own
-   before the segmented DAC can land. The next two entries were met while building it.
+   The fine DAC had binary cells of 1 to 64 one-fin PMOS devices in weak inversion (gm/Id
+   about 28 /V), and the mismatch bench read 3-sigma step bounds of -13.9 and +14.9 LSB at
+   the 8.0 GHz band. The fine DAC is now segmented: seven unary cells of 16 LSB, each with one
+   switch, four binary cells, 48 fins per LSB and a source resistor on every copy of the band
+   mirror, which brings the effective gm/Id near 9 /V. It read 0.55 to 1.42 LSB in the
+   mismatch bench. The loop needs 4.8 to 5.5 LSB more fine code than the band table with it,
+   against 1.0 to 1.8 with the binary DAC.
+
+Ten-cycle run from the oscillator's phase at the release
+   With the segmented fine DAC the ss lock bench's ten-cycle run read sign_ok 0 and
+   agreement 25.7 %. That run was preset from the band table and the in-loop offset with no
+   reference shift, so its first error was only the oscillator's phase at the release
+   (13.5 ps), and the typed offset left it 0.33 LSB below lock, so the error grew before the
+   loop acted. The ten-cycle run now follows an open run and moves the reference for a 60 ps
+   first error, as the whole loop at tt does. On fae5af4 the ss lock bench then read a first
+   error of 60.0 ps falling to 24.8 ps over ten comparisons, sign_ok 1 and agreement 7.6 %.
 
 Coarse gate capacitance on iref
    Once the coarse units grew for the larger DAC current, their gate capacitance sat on
@@ -58,6 +64,24 @@ Thermometer decoder of kit cells
    With kit gates decoding the fine MSBs inside tail_dac, the oscillator bench at ff found no
    transient operating point ("trouble with node" in a code buffer). The same logic built
    from two-fin devices of the cell's own starts at every corner.
+
+Coarse levels through shared pass switches
+   The coarse DAC summed 15 unit cells through a tree of 38 pass switches that decoded the
+   band bits, so a unit's current crossed two to four switches in series. It is now four
+   cascaded mirrors, one a band bit, each with a fixed device and one extra device switched in
+   by its bit, so the levels are geometric by construction and every cell has one switch. The
+   coarse path went from 59 to 18 transistors.
+
+Cascaded band mirrors without source resistors
+   With the r^8 mirror first and no degeneration, the band3 gain came out at 0.89 of its fin
+   ratio and the 7 to 8 step at 1.06, because the output resistance at l=40n is low (gm/gds
+   70 to 150) and the drain voltages shift along the chain. The r^8 mirror now sinks the band
+   diode last, every mirror device has an ideal source resistor of a fixed value times fins,
+   and the extra devices are trimmed at tt.
+
+Band2 switch of 64 fins
+   At ss band 15 it dropped 166 mV, which put its extra device in triode (gm/gds 3) and made
+   the 7 to 8 step 1.160. At 256 fins it drops 25 mV.
 
 Doubler output chain
 --------------------
@@ -320,10 +344,8 @@ Open runs that missed the bracket
 CPU of the two-run form
    Each transistor run replays the 48 ns of register writes before the release, so an open
    run and a ten-cycle run at ss and ff cost about as much as the whole loop at tt, and the
-   lock bench took 53 to 63 minutes of CPU a corner. At ss and ff the ten-cycle run now needs
-   no open run: it is preset from the band table and the in-loop offset, reads the code that
-   truly holds 8.0 GHz from its own output before the release, and the model starts from the
-   same fraction of an LSB and the same first error. The block fits sweep 18 TDC offsets in
+   lock bench took 53 to 63 minutes of CPU a corner. The writes before the release now run
+   at a 2 ns reference period in every transistor run, the block fits sweep 18 TDC offsets in
    place of 25 and count the top code at M = 11 alone.
 
 
@@ -362,11 +384,9 @@ Named corners that hide the bias spread
 
 Register writes at the reference rate
    Every transistor run of the lock bench replayed 48 ns of register writes before the
-   release. At tt the writes before the release now run at a 2 ns reference period, and the
+   release. The writes before the release now run at a 2 ns reference period, and the
    release cycle and every later one at 4 ns, which brings the release to 26 ns and cuts the
-   tt lock bench by a quarter. The ten-cycle run of the two-run form keeps the 4 ns writes,
-   because with the faster ones its first error, which is only the oscillator's phase at the
-   release, came out 0.0 ps at ss and the sign could not be read.
+   tt lock bench by a quarter.
 
 Larger time steps in the block fits
    At a 2 ps step the TDC sweep at ff lost one count at four offsets and read the step 5 %
