@@ -94,13 +94,17 @@ The crossings were run with ``python3 -m knitclock.sweeps crossings -j 2 --cases
 ss_cold,ff_hot_low,ff_slow_passives,ss_fast_passives`` and the typical block benches with
 ``python3 -m knitclock.sweeps crossings -j 1 --cases tt --blocks
 ring,doubler,doubler_ring,bias_generator,logic_cosim``, on the tree of 811685b
-(circuits and benches of 4aeddfd), on 2026-12-22. The oscillator at tt is the wire-load
-run's (low 3.177 GHz, high 11.75 GHz, overlap 31.8 %). The divider and detector were not
-run at tt. In that tree the doubler benches still gave cml_to_cmos a bias port that the cell no
-longer has, so the driver dropped that port from the instance; the benches have since been
-corrected. These runs came before the segmented fine DAC, and they were not repeated with
-it. The oscillator rows below were read
-from each ``signoff sim`` log, because the driver of that run misread the verdict lines.
+(circuits and benches of 4aeddfd), on 2026-12-22. In that tree the doubler benches still
+gave cml_to_cmos a bias port that the cell no longer has, so the driver dropped that port
+from the instance; the benches have since been corrected. The divider and detector were not
+run at tt.
+
+The oscillator is the only bench that holds the tail DAC, so it alone was run again after
+the segmented fine DAC and the cascaded coarse DAC came in, with ``python3 -m
+knitclock.sweeps crossings --cases ss_cold,ff_hot_low,ff_slow_passives,ss_fast_passives
+--blocks oscillator -j 2`` on the tree of 8f98a3d, on 2026-12-23. Its rows below are from
+that run, and its tt figures are the wire-load run's at 1x (low 3.101 GHz, high 11.34 GHz,
+overlap 34.5 %). The other blocks' rows are from the first run.
 
 .. list-table::
    :header-rows: 1
@@ -113,19 +117,19 @@ from each ``signoff sim`` log, because the driver of that run misread the verdic
    * - oscillator
      - ss_cold
      - fail
-     - low ? GHz, high ? GHz, overlap ? %, ? bands, ripple ? mV, swing ? mV, clk_out duty ? %; signoff sim judged no row (exit 1)
+     - no figure: the bench stopped at its first code with "timestep too small" at the initial time point in the band3 kit buffer; signoff sim judged no row (exit 1)
    * - oscillator
      - ff_hot_low
      - fail
-     - low 7.564 GHz, high 21.32 GHz, overlap 31.5 %, 16 bands, ripple 92 mV, swing 223 mV, clk_out duty 54.9 %; signoff sim judged no row (exit 1)
+     - low 7.370 GHz, high 20.61 GHz, overlap 29.9 %, 16 bands, ripple 91 mV, swing 219 mV, clk_out duty 54.6 %; range_low missed
    * - oscillator
      - ff_slow_passives
      - fail
-     - low ? GHz, high ? GHz, overlap ? %, ? bands, ripple ? mV, swing ? mV, clk_out duty ? %; signoff sim judged no row (exit 1)
+     - low 2.687 GHz, high 7.115 GHz, overlap 34.8 %, 11 bands, ripple 213 mV, swing 685 mV, clk_out duty 51.9 %; range_high missed
    * - oscillator
      - ss_fast_passives
      - fail
-     - low 6.901 GHz, high 17.88 GHz, overlap 9.0 %, 15 bands, ripple 102 mV, swing 180 mV, clk_out duty 57.2 %; signoff sim judged no row (exit 1)
+     - low 6.697 GHz, high 17.57 GHz, overlap 26.1 %, 15 bands, ripple 101 mV, swing 176 mV, clk_out duty 56.7 %; range_low missed
    * - ring
      - tt
      - pass
@@ -235,11 +239,13 @@ from each ``signoff sim`` log, because the driver of that run misread the verdic
      - pass
      - 8 PASS, 0 FAIL
 
-The oscillator bench stopped at ss_cold and ff_slow_passives, at band 0 fine 0, where the
-ring ran near 0.87 GHz (1.74 GHz at clk_out at ss_cold) and the window of 1.5 ns held fewer
-than two ring periods. At ff_hot_low range_low was missed (7.56 GHz against at most
-5.0 GHz, high 21.3 GHz), and at ss_fast_passives range_low and band_overlap were missed
-(6.90 GHz and 9.0 %).
+In the first run the oscillator bench stopped at ss_cold and ff_slow_passives, at band 0
+fine 0, where the ring ran near 0.87 GHz and the window of 1.5 ns held fewer than two ring
+periods. The bench now leaves that figure unmeasured. In the second run ff_slow_passives
+finished and missed range_high (7.11 GHz, with 11 bands counted), and ss_cold stopped at the
+initial time point of its first code in the kit buffer of band3, so its range is not known.
+range_low was missed at ff_hot_low (7.37 GHz) and at ss_fast_passives (6.70 GHz), where the
+overlap held at 26.1 %.
 
 Findings
 --------
@@ -249,9 +255,9 @@ temperature and falls with res_scale. The named corners pair ss with 125 C and
 res_scale 1.2, and ff with -40 C and res_scale 0.8, so the two spreads cancel there. The
 reference current measured by the bias_generator bench is 9.9 uA at tt, 6.3 uA at
 ss_cold, 17.2 uA at ff_hot_low, 6.4 uA at ff_slow_passives and 17.8 uA at
-ss_fast_passives. Across the crossings the range moves by about 2.8:1, far beyond the
-3.6:1 span's margin, so no resizing of the bands can hold range_low, range_high and
-band_overlap at every crossing. The reference must be made to track neither temperature
+ss_fast_passives. Across the crossings the range moves by about 2.7:1 (lowest output
+2.69 to 7.37 GHz), far beyond the 3.6:1 span's margin, so no resizing of the bands can
+hold range_low, range_high and band_overlap at every crossing. The reference must be made to track neither temperature
 nor the resistor spread, which is a redesign of bias_generator that was not done.
 
 At ff_hot_low the TDC reads count 1, not 0, from -12.5 to +12.5 ps of offset, so the
@@ -261,11 +267,6 @@ jump of three steps across zero.
 At ss_fast_passives the doubler chain driven by the ring does not swing rail to rail at
 the 700 uA tail point (0.144 to 0.621 V at 21.2 GHz), a clock above every code that the
 oscillator gives at the named corners.
-
-At ss_cold and ff_slow_passives the oscillator bench stopped at band 0 fine 0, where the
-ring runs near 0.87 GHz and the segment held fewer than two ring periods for the ripple
-measurement. The bench now leaves that figure unmeasured instead of stopping, but those two
-cases were not run again, so their range and overlap are not known.
 
 None of these cases is mended. Each stands in signoff/pending under a ``crossing/`` key
 with its figures.

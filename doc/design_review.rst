@@ -206,10 +206,13 @@ Findings
      - Unary upper bits, one switch a current cell, and every major step
        within 0.5 to 1.5 LSB at 3 sigma.
      - The mismatch bench's step at every major transition.
-     - Open. The mismatch bench measures the step (-13.9 to +14.9 LSB with the
-       binary DAC). A segmented DAC met 0.55 to 1.42 LSB in that bench but was
-       not landed, because with it the ss lock bench's ten-cycle run missed
-       its sign and agreement rows. The item stands in signoff/pending.
+     - Closed. The fine DAC has seven unary cells of 16 LSB and four binary
+       cells, each with one switch, and the coarse DAC four cascaded band
+       mirrors, each cell with one switch. The mismatch bench at the 8.0 GHz
+       band read 0.66 to 1.44 LSB over 30 seeds (``signoff sim`` on 1eb5ecd,
+       the rows dac_step_min and dac_step_max), and the lock bench held every
+       row at tt, ss and ff with it. The lower bands' steps are not measured by
+       a bench (signoff/pending).
    * - DR-14
      - The loop filter multiplied the TDC count by the gain, so inside the
        first step nothing acted and the tt lock run ended drifting to

@@ -411,3 +411,11 @@ Sign-off netlist without a final line break
 Crossing runs in one process
    The first crossings driver ran its jobs on threads of one process, so each job's CPU
    time counted the others'. Every job now runs in a process of its own.
+
+Whole loop at doubled wire load
+   With ``wire_scale`` at 2 the TDC step at tt grew from 7.25 to 9.29 ps, and the whole
+   transistor loop's error after the 60 ps step fell more slowly: 19.9 and 20.6 ps at the
+   first two of the last 16 comparisons, against at most 20. The calibration keeps the
+   bandwidth, but the coarser detector words slow the response. A TDC delay stage whose own
+   load dwarfs the wire estimate is the mend. It is not built, and the case stands in
+   signoff/pending.

@@ -128,15 +128,16 @@ ring tails as the load. The code bits are ideal sources at the rails rather than
 and the offsets move each seed's frequency at the fixed code (6.5 to 10.5 GHz), so the
 figure is judged at the nominal 8.0 GHz code rather than at 8.0 GHz in every seed. The DC
 steps are solved at ngspice's default relative tolerance, which is coarse against a 0.1 %
-step, so they are a guide and carry no row yet.
+step (two runs of the same decks once read one nominal step as 1.00 and 1.17 LSB), and no
+tighter tolerance found an operating point, so the step rows carry that uncertainty.
 
 These rows are not met yet and stand in signoff/pending: the jitter estimate (noise budget),
 the total power (it needs the routed logic's power) and the OpenROAD flow of the logic. The
-fine DAC's unary upper bits, the coarse DAC's one switch a cell and the layout fault are not
-built yet, and the crossings (doc/crossings.rst) found the oscillator's range lost at three
-of four crossings, because the bias generator's reference current follows temperature over
-resistance. doc/wire_loads.rst gives every oscillator and model row at one and two times the
-wire load, and doc/tuning_curves.png the tuning curves of those runs.
+layout fault is not built yet. The crossings (doc/crossings.rst) found the oscillator's range
+lost at every crossing that ran, because the bias generator's reference current follows
+temperature over resistance. doc/wire_loads.rst gives every row at one and two times the
+wire load, where the tt whole loop missed its settled error by 0.6 ps at 2x, and
+doc/tuning_curves.png the tuning curves of the oscillator runs there.
 
 Known departures from the plan, all measured on the benches named above:
 
