@@ -8,7 +8,8 @@ small numerical models for ordinary operation, for limits, errors and mode
 changes, and for the budgets. Eight findings came out of it (DR-1 to DR-8).
 A second reading of the plan, again with no simulation, brought five more
 (DR-9 to DR-13), and the review of the first loop that locked on transistors
-brought DR-14 to DR-18. Each changed the plan, and none eased a limit.
+brought DR-14 to DR-18. Each changed the plan, and none eased a limit. The study
+of doubled wire loads brought DR-19, which is still open.
 
 For each finding you can see the case that failed, how serious it was, what
 was changed, and which test or run shows that the change holds. A finding is
@@ -268,6 +269,19 @@ Findings
      - The fault's own sign-off run (tdc_sign_swap).
      - Run outside the sign-off at tt: the fit read slope sign -1 and the
        model's 8.0 GHz cold start did not lock in its 6.5 µs.
+   * - DR-19
+     - With every wire load doubled, the TDC's count of 1 is first read at
+       18 to 20 ps at tt (8 ps at 1x) and at none up to 24 ps at ss, so
+       errors inside that window read as half a step and the whole
+       transistor loop at tt settles to 20.6 ps against 20.
+     - Moderate
+     - Not built: a start path and sampler whose nodes carry several times
+       the wire estimate in device load, matched again at every corner.
+       Three resizings did not hold the threshold at both loads.
+     - ``benches/blocks/tdc_zero.py`` at tt, ss and ff with ``--wire`` 1
+       and 2, and the lock bench at tt with ``wire_scale`` 2.
+     - Open: run on e6aa285, the case stands in signoff/pending
+       (wire2/lock_typical).
 
 Measurements behind the runs
 ----------------------------

@@ -539,19 +539,60 @@ least cs1 ripple and doubler swing move by under 0.2 mV, the converter's duty cy
 0.5 points and clk_out's 0.8 points (to 54.1 %), and all 16 bands still count. The period
 step moves from 4.471 to 4.479 ps, and the fine DAC's step bounds stay inside 0.5 to 1.5 LSB.
 
-The time-to-digital converter is the block that the wire estimate moves, because its
-delay inverters are loaded mostly by their wire load. Its step grows by 28 to 37 %
-(7.25 to 9.29 ps at tt, 9.19 to 12.56 ps at ss and 5.40 to 7.04 ps at ff), which takes
-tt and ss above the 5 to 8 ps of the loop budget. The calibration absorbs the change in
-gain, so bandwidth and peaking stay inside their rows, but the coarser detector slows the
-whole transistor loop's response to the 60 ps step. At tt the first of the last 16
-comparisons read 19.9 ps and the next 20.6 ps, where the 1x run read 15.9 and 12.7 ps, so
-lock_typical (and lock_corners at tt) misses by 0.6 ps at 2x. The model, with the same
-detector step, gave 17.2 ps there, and the agreement row's margin fell from 13.1 to 2.7
-points. The mend is a TDC delay stage whose own load dwarfs the wire estimate, so that the
-step stays inside 5 to 8 ps at both loads. It is not built, and the case stands in
-signoff/pending. The two-run form at ss and ff holds at 2x (18.0 and 12.7 ps), with the
-least margin at ss.
+The time-to-digital converter is the block that the wire estimate moves. Its fitted step
+grows by 28 to 37 % (7.25 to 9.29 ps at tt, 9.19 to 12.56 ps at ss and 5.40 to 7.04 ps at
+ff), but most of that growth is a zero window that widens, not a slower line. The count-1
+threshold is the start path's delay plus the sampler's setup less the stop path's delay,
+and the start path's 2-fin inverters and the sampler's 1-fin front end are loaded mostly
+by their wire, while the stop buffer drives 85 fins. The table gives the offsets at which
+``python3 benches/blocks/tdc_zero.py --corner C --wire W`` first read each count on e6aa285
+(leading and lagging side, offsets of 0.5 to 24 ps and 60 and 90 ps). From 60 to 90 ps the
+count still rises by three or four at every corner and load, so the line's own stages
+change far less than the zero window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner and load
+     - Count 1 from (ps)
+     - Count 2 from (ps)
+     - Count at 60 and 90 ps
+   * - tt, 1x
+     - 8 and 8
+     - 18 and 18
+     - 8 and 12 (lagging 8 and 13)
+   * - tt, 2x
+     - 20 and 18
+     - above 24
+     - 5 and 9 (lagging 6 and 9)
+   * - ss, 1x
+     - 8 and 8
+     - 24 and 22
+     - 5 and 9 (lagging 6 and 9)
+   * - ss, 2x
+     - above 24
+     - above 24
+     - 3 and 6 (lagging 4 and 6)
+   * - ff, 1x
+     - 6 and 6
+     - 14 and 14
+     - 10 and 16 (lagging 11 and 16)
+   * - ff, 2x
+     - 14 and 14
+     - 22 and 20
+     - 8 and 13 (lagging 8 and 13)
+
+A wide zero window reads every error inside it as half a step, so the loop's gain near
+zero falls. The loop model with a uniform staircase settles the same at any step from 6.0
+to 9.29 ps, but the whole transistor loop at tt and 2x held one fine code from 40.7 to
+22.9 ps and read 19.9 and 20.6 ps at the first two of the last 16 comparisons, where the
+1x run read 15.9 and 12.7 ps, so lock_typical (and lock_corners at tt) misses by 0.6 ps at
+2x. The model gave 17.2 ps there, and the agreement row's margin fell from 13.1 to 2.7
+points. Three resizings of the delay pair, the sampler's front end and the start path
+did not hold the threshold at both loads (Design failures, "TDC zero window at doubled
+wire load"), and the case stands in signoff/pending. The two-run form at ss and
+ff holds at 2x (18.0 and 12.7 ps), with the least margin at ss.
 
 The restart offset at ss moves from 95.6 to 134.4 ps against a 250 ps limit. It moves
 within one output period with the oscillator's phase at the release, so it changes with

@@ -136,7 +136,8 @@ the total power (it needs the routed logic's power) and the OpenROAD flow of the
 layout fault is not built yet. The crossings (doc/crossings.rst) found the oscillator's range
 lost at every crossing that ran, because the bias generator's reference current follows
 temperature over resistance. doc/wire_loads.rst gives every row at one and two times the
-wire load, where the tt whole loop missed its settled error by 0.6 ps at 2x, and
+wire load, where the tt whole loop missed its settled error by 0.6 ps at 2x because the
+TDC's zero window widens with the wire load (`benches/blocks/tdc_zero.py`, DR-19), and
 doc/tuning_curves.png the tuning curves of the oscillator runs there.
 
 Known departures from the plan, all measured on the benches named above:
