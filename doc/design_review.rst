@@ -277,7 +277,7 @@ Findings
      - Moderate
      - Not built: a start path and sampler whose nodes carry several times
        the wire estimate in device load, matched again at every corner.
-       Three resizings did not hold the threshold at both loads.
+       Four resizings did not hold the threshold at both loads.
      - ``benches/blocks/tdc_zero.py`` at tt, ss and ff with ``--wire`` 1
        and 2, and the lock bench at tt with ``wire_scale`` 2.
      - Open: run on e6aa285, the case stands in signoff/pending

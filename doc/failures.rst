@@ -422,23 +422,28 @@ TDC zero window at doubled wire load
    The fitted step of the previous note is not the delay of a stage. The staircase fit
    absorbs a zero window that widens with the wire load: in ``benches/blocks/tdc_zero.py``
    on e6aa285 the count of 1 is first read at 8 ps at tt with ``wire_scale`` at 1 and at 18
-   to 20 ps at 2, and at ss at 2 no count is read up to 24 ps (the tables of
-   doc/wire_loads.rst). A stage of the line itself slows only from 6.5 to 7.9 ps at tt. The
-   loop model with a uniform staircase and every other fit held settles the same at a 6.0,
-   7.25, 8.3 or 9.29 ps step (15.7 ps at the first of the last 16 comparisons). The
-   transistor loop at 2x instead held fine code 81 from 40.7 to 22.9 ps and took 15 more
-   comparisons from 19.9 to 3.3 ps, because a wide zero window reads every error inside it
-   as half a step. The count-1
-   threshold is the start path's delay plus the sampler's setup less the stop path's delay,
-   and the start path's 2-fin inverters and the sampler's 1-fin front end are loaded mostly
-   by wire, while the stop buffer drives 85 fins. Holding the wire of tdc_start_stop at its
-   1x value moved the tt 2x threshold from 20 to 16 ps, holding that of tdc_stage moved it
-   to 14 ps, and holding the PFD's moved nothing. Three resizings were run on copies of
-   e6aa285 with the same deck, and none holds the threshold at both loads. Delay pairs of 6,
-   7 or 8 fins moved the fitted tt 2x step from 9.29 to between 8.7 and 8.9 ps and left
-   the zero window as it was. A 2-fin sampler front end moved the threshold to 12 ps at tt
-   2x and 14 to 16 ps at ss 2x, but at tt and ff 1x the count never fell to zero (a count
-   of 1 at 0.5 ps). Start inverters of 4 fins, alone and with that sampler, left the tt 2x
-   threshold 8 to 10 ps above its 1x value. The mend, a start path and sampler whose nodes
-   carry several times the wire estimate in device load and are matched again at every
-   corner, is not built, and wire2/lock_typical stays in signoff/pending.
+   to 20 ps at 2, and at ss at 2 no count is read up to 24 ps (Doubled wire loads,
+   Findings). A stage of the line itself slows only from 6.5 to 7.9 ps at tt. The loop model
+   with a uniform staircase and every other fit held settles the same at a 6.0, 7.25, 8.3 or
+   9.29 ps step (15.7 ps at the first of the last 16 comparisons). The transistor loop at 2x
+   instead held fine code 81 from 40.7 to 22.9 ps and took 15 more comparisons from 19.9 to
+   3.3 ps, because a wide zero window reads every error inside it as half a step. The
+   count-1 threshold is the start path's delay plus the sampler's setup less the stop path's
+   delay, and the start path's 2-fin inverters and the sampler's 1-fin front end are loaded
+   mostly by wire, while the stop buffer drives 85 fins. Doubling the wire of one group of
+   nets at a time at tt, from a threshold of 8 ps, moved it to 14 ps for the start path's
+   nets, 14 to 16 ps for the sampler's inner nets, 10 to 12 ps for the line's nets and below
+   0.5 ps (a count of 1 at 0.5 ps) for the stop nets, and left it at 6 to 8 ps for the PFD's
+   nets and for up and dn. Four resizings were run on copies of e6aa285 (the delay pairs
+   with the fits' TDC deck, the rest with the deck of tdc_zero.py), and none holds the
+   threshold at both loads. Delay pairs of 6, 7 or 8 fins moved the fitted tt 2x step from
+   9.29 to 8.62 to 8.73 ps (at 8 fins the count fell back below full scale past 17 steps)
+   and left the zero window at tt 2x at ±16 ps. A 2-fin sampler front end moved the
+   threshold to 12 ps at tt 2x and 14 to 16 ps at ss 2x, but at tt and ff 1x the count never
+   fell to zero (a count of 1 at 0.5 ps). Start inverters of 4 fins, alone and with that
+   sampler, left the tt 2x thresholds at least 8 ps above their 1x values. A BUFx2 in place
+   of the stop path's BUFx4, with 1 to 3 fins of gate load on the start path's middle node,
+   moved the threshold to 12 to 14 ps at 1x and 20 to 22 ps at 2x. The mend, a start path
+   and sampler whose nodes carry several times the wire estimate in device load and are
+   matched again at every corner, is not built, and wire2/lock_typical stays in
+   signoff/pending.

@@ -589,10 +589,10 @@ to 9.29 ps, but the whole transistor loop at tt and 2x held one fine code from 4
 22.9 ps and read 19.9 and 20.6 ps at the first two of the last 16 comparisons, where the
 1x run read 15.9 and 12.7 ps, so lock_typical (and lock_corners at tt) misses by 0.6 ps at
 2x. The model gave 17.2 ps there, and the agreement row's margin fell from 13.1 to 2.7
-points. Three resizings of the delay pair, the sampler's front end and the start path
-did not hold the threshold at both loads (Design failures, "TDC zero window at doubled
-wire load"), and the case stands in signoff/pending. The two-run form at ss and
-ff holds at 2x (18.0 and 12.7 ps), with the least margin at ss.
+points. Four resizings of the delay pair, the sampler's front end, the start path and the
+stop buffer did not hold the threshold at both loads (Design failures, "TDC zero window at
+doubled wire load"), and the case stands in signoff/pending. The two-run form at ss and ff
+holds at 2x (18.0 and 12.7 ps), with the least margin at ss.
 
 The restart offset at ss moves from 95.6 to 134.4 ps against a 250 ps limit. It moves
 within one output period with the oscillator's phase at the release, so it changes with
