@@ -2,6 +2,10 @@
 
 PYTHON ?= python3
 CORNER ?= tt
+# At most four sign-off jobs at once. With eight ngspice runs at once on an eight-core
+# machine every run took 1.5 to 2 times the CPU time of the same deck run with fewer
+# beside it, which overstates the bench CPU that a two-core machine spends.
+JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo 4; else echo $$n; fi)
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlists/%.sp,$(SCHEMATICS))
 
@@ -26,7 +30,7 @@ lock: netlists model logic-vvp
 
 # unit tests, then the sign-off over every bench and corner
 check: netlists model logic-vvp test
-	signoff run signoff/knitclock.toml; status=$$?; \
+	signoff run -j $(JOBS) signoff/knitclock.toml; status=$$?; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	echo "== bench CPU time"; $(PYTHON) -m knitclock.cpu_time build/signoff/knitclock || status=1; \
 	exit $$status

@@ -296,9 +296,10 @@ def seed_deck(cells, items, band, fine, vdd, stop, groups=None):
 
 
 def run_deck(text, folder, name):
-    """deck.run, except that a singular-matrix warning during gmin stepping that then
-    completes is not taken as a failure. One seed's divider inverter gave that warning
-    at the operating point and ran normally after it."""
+    """deck.run, except that a singular-matrix warning in the operating-point search that
+    then completes, by gmin or source stepping, is not taken as a failure. One seed's
+    divider inverter gave that warning at the operating point and ran normally after it,
+    and one seed with a probe load on ring1p reached its operating point by source stepping."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         return deck.run(text, folder, name)
@@ -308,8 +309,8 @@ def run_deck(text, folder, name):
             raise
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    print(f"{name}: ngspice CPU {cpu:.1f} s, singular-matrix warning inside gmin stepping, "
-          f"which completed", flush=True)
+    print(f"{name}: ngspice CPU {cpu:.1f} s, singular-matrix warning in the operating-point "
+          f"search, which completed", flush=True)
     return log, cpu
 
 

@@ -261,15 +261,21 @@ def step_bounds(steps_by_seed, transitions):
 
 
 def gmin_warnings_only(log):
-    """Whether every fatal-looking line of a log is a singular-matrix warning inside gmin
-    stepping that then completed, with the analysis run to its end."""
+    """Whether every fatal-looking line of a log is a singular-matrix warning inside the
+    operating-point search that then completed, by gmin stepping or, after gmin stepping
+    failed, by source stepping, with the analysis run to its end."""
     lines = log.splitlines()
     for index, line in enumerate(lines):
         if not deck.FATAL.search(line):
             continue
         if not line.startswith("Warning: singular matrix"):
             return False
-        following = "\n".join(lines[index + 1:index + 4])
-        if "gmin stepping completed" not in following:
+        following = []
+        for later in lines[index + 1:index + 12]:
+            if later.startswith("Doing analysis"):
+                break
+            following.append(later)
+        following = "\n".join(following)
+        if "gmin stepping completed" not in following and "Source stepping completed" not in following:
             return False
     return "No. of Data Rows" in log

@@ -253,6 +253,28 @@ def test_completed_gmin_stepping_warning_is_accepted():
     assert mismatch.gmin_warnings_only(GMIN_LOG)
 
 
+SOURCE_STEPPING_LOG = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check nodes n.xs22.xdco.xconverter.n12#t and vsupply#branch
+
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+No. of Data Rows : 4408
+"""
+
+
+def test_source_stepping_after_failed_gmin_stepping_is_accepted():
+    assert mismatch.gmin_warnings_only(SOURCE_STEPPING_LOG)
+
+
+def test_failed_source_stepping_is_refused():
+    assert not mismatch.gmin_warnings_only(SOURCE_STEPPING_LOG.replace("Source stepping completed",
+                                                                       "Source stepping failed"))
+
+
 def test_failed_gmin_stepping_or_other_error_is_refused():
     assert not mismatch.gmin_warnings_only(GMIN_LOG.replace("Dynamic gmin stepping completed",
                                                             "Dynamic gmin stepping failed"))
