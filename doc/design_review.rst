@@ -210,9 +210,9 @@ Findings
      - Closed. The fine DAC has seven unary cells of 16 LSB and four binary
        cells, each with one switch, and the coarse DAC four cascaded band
        mirrors, each cell with one switch. The mismatch bench at the 8.0 GHz
-       band read 0.66 to 1.44 LSB over 30 seeds (``signoff sim`` on 1eb5ecd,
-       the rows dac_step_min and dac_step_max), and the lock bench held every
-       row at tt, ss and ff with it. The lower bands' steps are not measured by
+       band read 0.66 to 1.44 LSB over 30 seeds (the rows dac_step_min and
+       dac_step_max in the sign-off run of ``.ci/run`` on b030dcb), and the
+       lock bench held every row at tt, ss and ff with it in the same run. The lower bands' steps are not measured by
        a bench (signoff/pending).
    * - DR-14
      - The loop filter multiplied the TDC count by the gain, so inside the

@@ -39,66 +39,72 @@ bits, and how you stop the sequencer and drive the codes by hand.
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of f8f49c5
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of b030dcb
 with an empty HOME, on the ngspice 45 build that CI runs (`signoff run
 signoff/knitclock.toml`). That run ended SIGNOFF OPEN, with every failing item listed in signoff/pending. "Transistors" means the schematic netlists
 of every analog block with 0.15 fF of wire load on every net, the kit's LVT standard cells with
 their parasitics at the digital boundaries, and the logic's RTL through ngspice's d_cosim.
 "Model" means the ngspice loop model (model/README.md), whose block figures come from transistor
 runs at the same corner inside the same bench. No figure is from an extracted layout, because
-nothing analog is drawn.
+nothing analog is drawn. The tables are written by `python3 -m knitclock.results` from that
+run's folder.
 
 | Row (limit) | tt | ss | ff | Bench, source |
 |---|---|---|---|---|
-| Lowest output, band 0 at fine 0 (at most 5.0 GHz) | 3.17 GHz | 4.00 GHz | 3.33 GHz | oscillator, transistors |
-| Highest output, band 15 at fine 127 (at least 8.0 GHz) | 11.75 GHz | 12.21 GHz | 13.00 GHz | oscillator, transistors |
-| Least overlap of adjacent bands (at least 25 %) | 31.9 % | 28.9 % | 32.0 % | oscillator, transistors |
-| Adjacent-period difference at 8.0 GHz, mean plus 3 sigma of 30 seeds (at most 5 ps, stretch 3 ps) | 4.46 ps | | | mismatch, transistors |
-| Fine DAC step at the major transitions, 3-sigma bounds (no row yet) | -13.9 to 14.9 LSB | | | mismatch, transistors, DC operating points |
-| Lock time from cold start to 5.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.34 µs | 2.37 µs | 2.05 µs | model |
-| Lock time from cold start to 8.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.37 µs | 2.36 µs | 2.14 µs | model |
-| Least bandwidth at 5.0, 6.5 and 8.0 GHz, 30 ps tones (at least 3.75 MHz) | 5.15 MHz | 5.22 MHz | 5.32 MHz | model |
-| Greatest bandwidth at 5.0, 6.5 and 8.0 GHz (at most 6.25 MHz) | 5.37 MHz | 5.47 MHz | 5.44 MHz | model |
-| Greatest peaking (at most 1 dB) | 0.57 dB | 0.39 dB | 0.67 dB | model |
+| Lowest output, band 0 at fine 0 (at most 5.0 GHz) | 3.10 GHz | 3.92 GHz | 3.25 GHz | oscillator, transistors |
+| Highest output, band 15 at fine 127 (at least 8.0 GHz) | 11.34 GHz | 11.87 GHz | 12.54 GHz | oscillator, transistors |
+| Least overlap of adjacent bands (at least 25 %) | 34.5 % | 31.3 % | 34.2 % | oscillator, transistors |
+| Adjacent-period difference at 8.0 GHz, mean plus 3 sigma of 30 seeds (at most 5 ps, stretch 3 ps) | 4.47 ps |  |  | mismatch, transistors |
+| Least fine DAC step at the major transitions, mean less 3 sigma (at least 0.5 LSB) | 0.66 LSB |  |  | mismatch, transistors, DC operating points |
+| Greatest fine DAC step at the major transitions, mean plus 3 sigma (at most 1.5 LSB) | 1.44 LSB |  |  | mismatch, transistors, DC operating points |
+| Lock time from cold start to 5.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.23 µs | 2.23 µs | 2.15 µs | model |
+| Lock time from cold start to 8.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.40 µs | 2.39 µs | 2.29 µs | model |
+| Least bandwidth at 5.0, 6.5 and 8.0 GHz, 30 ps tones (at least 3.75 MHz) | 5.17 MHz | 5.16 MHz | 5.24 MHz | model |
+| Greatest bandwidth at 5.0, 6.5 and 8.0 GHz (at most 6.25 MHz) | 5.28 MHz | 5.46 MHz | 5.43 MHz | model |
+| Greatest peaking (at most 1 dB) | 0.56 dB | 0.44 dB | 0.67 dB | model |
 | Top code counted by converter and dividers, band 15 fine 127, M = 11 (1 = yes) | 1 | 1 | 1 | model bench's block fits, transistors |
-| First divider edge after restart less the next reference edge, 8.0 GHz (within ±250 ps) | 59.6 ps | 2.8 ps | 44.0 ps | model bench's block fits, transistors |
+| First divider edge after restart less the next reference edge, 8.0 GHz (within ±250 ps) | 31.3 ps | 95.6 ps | 30.3 ps | model bench's block fits, transistors |
 | TDC step | 7.25 ps | 9.19 ps | 5.40 ps | model bench's block fits, transistors |
-| Detector phase error at the start (at least 50 ps) | 59.9 ps | 60.1 ps | 60.1 ps | lock: tt whole transistor loop, ss and ff settling run |
-| Worst detector phase error over the last 16 cycles (at most 20 ps) | 14.9 ps | 8.8 ps | 10.8 ps | lock: tt whole transistor loop, ss and ff settling run |
+| Detector phase error at the start (at least 50 ps) | 59.9 ps | 60.0 ps | 60.0 ps | lock: tt whole transistor loop, ss and ff settling run |
+| Worst detector phase error over the last 16 cycles (at most 20 ps) | 15.9 ps | 10.0 ps | 10.4 ps | lock: tt whole transistor loop, ss and ff settling run |
 | Every divider period holds N = 32 output periods (1 = yes) | 1 | 1 | 1 | lock: tt whole loop, ss and ff ten-cycle run, transistors |
 | The first corrections reduce the error (1 = yes) | 1 | 1 | 1 | lock: tt whole loop, ss and ff ten-cycle run, transistors |
-| Model against transistors, largest error difference over the step (at most 20 %) | 7.0 % | 4.0 % | 6.7 % | lock: model against the tt whole loop (28 cycles), ss and ff ten-cycle run |
-| Reference spur at 8.0 GHz (at most -35 dBc) | -54.4 dBc | -47.5 dBc | -55.3 dBc | lock, transistors: tt settled cycles 12 to 27, ss and ff the ten cycles |
-| Analog supply power, 8.0 GHz (no limit alone) | 2.74 mW | 2.52 mW | 2.78 mW | lock, transistors |
-| clk_out frequency after the release | 8.002 GHz | 8.010 GHz | 8.009 GHz | lock, transistors |
+| Model against transistors, largest error difference over the step (at most 20 %) | 6.9 % | 5.3 % | 10.6 % | lock: model against the tt whole loop (28 cycles), ss and ff ten-cycle run |
+| Reference spur at 8.0 GHz (at most -35 dBc) | -61.3 dBc | -57.0 dBc | -59.3 dBc | lock, transistors: tt settled cycles 12 to 27, ss and ff the ten cycles |
+| Analog supply power, 8.0 GHz (no limit alone) | 6.35 mW | 6.02 mW | 6.22 mW | lock, transistors |
+| clk_out frequency after the release | 8.002 GHz | 8.007 GHz | 8.007 GHz | lock, transistors |
 | Logic bench: failures, cases, unknown outputs after reset | 0, 56, 0 | | | logic (Icarus, SystemVerilog loop model at tt figures) |
 
 Bench CPU time in that run, on the ngspice that CI runs:
 
 | Bench and corner | CPU |
 |---|---|
-| faults/logic_lock_four_cycles/run/spec/logic/tt | 4 s |
-| faults/ring_probe_load/run/spec/mismatch/tt | 253 s |
-| faults/tdc_sign_swap/run/spec/model/tt | 336 s |
-| spec/lock/ff | 1,730 s |
-| spec/lock/ss | 1,648 s |
-| spec/lock/tt | 1,938 s |
-| spec/logic/tt | 4 s |
-| spec/mismatch/tt | 260 s |
-| spec/model/ff | 339 s |
-| spec/model/ss | 339 s |
-| spec/model/tt | 335 s |
-| spec/oscillator/ff | 210 s |
-| spec/oscillator/ss | 216 s |
-| spec/oscillator/tt | 209 s |
-| sum | 7,821 s (130 minutes) |
+| faults/logic_lock_four_cycles/run/spec/logic/tt | 6 s |
+| faults/ring_probe_load/run/spec/mismatch/tt | 406 s |
+| faults/tdc_sign_swap/run/spec/model/tt | 490 s |
+| spec/lock/ff | 2,543 s |
+| spec/lock/ss | 2,377 s |
+| spec/lock/tt | 2,587 s |
+| spec/logic/tt | 5 s |
+| spec/mismatch/tt | 466 s |
+| spec/model/ff | 449 s |
+| spec/model/ss | 449 s |
+| spec/model/tt | 470 s |
+| spec/oscillator/ff | 354 s |
+| spec/oscillator/ss | 358 s |
+| spec/oscillator/tt | 345 s |
+| sum | 11,304 s (188 minutes) |
 
 <!-- end of the written results -->
 
-The sum is inside the 180 minutes that keep a two-core machine inside CI's two hours. The
-run took 2,320 s of wall time on eight cores. The planted faults were caught: the probe load
-on one ring output read a period step of 8.32 ps, and the swapped TDC sign a lock time of
-6.50 µs at 8.0 GHz.
+The sum, 188 minutes, is over the 180 minutes that keep a two-core machine inside
+CI's two hours, so this run misses CI's CPU budget. On this machine the same deck takes
+more CPU the more runs share the machine (the block fits' TDC deck at tt took 109 s
+outside the sign-off, 131 s in this run and 178 s in a sign-off run with eight jobs at
+once), and the budget stays a miss until a sign-off run reads under 180 minutes.
+The run took 3,858 s of wall time on eight cores, with at most four sign-off jobs at
+once. The planted faults were caught: the probe load on one ring output read a period
+step of 8.36 ps, and the swapped TDC sign a lock time of 6.50 µs at 8.0 GHz.
 
 At tt the lock bench runs the whole transistor loop at 8.0 GHz. An open run measures the
 output in the loop at the preset's fine code and one above, and the first error with the
@@ -147,9 +153,9 @@ Known departures from the plan, all measured on the benches named above:
 | Ring and tail DAC power at 8.0 GHz, tt | about 10 mW | 2.2 mW (`benches/blocks/ring_power.sp`, first cut) |
 | Ring differential swing | near 0.35 V | 0.28 V (first cut) |
 | TDC step over corners | 5 to 8 ps | 7.25, 9.19, 5.40 ps at tt, ss and ff in the sign-off run's block fits |
-| Whole transistor loop at tt | under 30 minutes of CPU | 27 minutes for the open run (271 s) and the 28-cycle closed run (1,351 s), with the register writes before the release at a 2 ns reference period |
+| Whole transistor loop at tt | under 30 minutes of CPU | 36 minutes for the open run (360 s) and the 28-cycle closed run (1,806 s) in the sign-off run, with the register writes before the release at a 2 ns reference period |
 | TDC stage | one delay inverter | two inverters, so every sampler sees the same edge direction |
-| Loop devices | about 550 | 761 |
+| Loop devices | about 550 | 772 |
 | Model oscillator | Verilog-A phase, XSPICE events | the Verilog-A oscillator integrates the phase, and Icarus makes the clk_out edges from the same law, because d_osc lost whole cycles; every run checks the two against each other |
 
 ## Using it
