@@ -421,7 +421,7 @@ Whole loop at doubled wire load
 TDC zero window at doubled wire load
    The fitted step of the previous note is not the delay of a stage. The staircase fit
    absorbs a zero window that widens with the wire load: in ``benches/blocks/tdc_zero.py``
-   on e6aa285 the count of 1 is first read at 8 ps at tt with ``wire_scale`` at 1 and at 18
+   on 75c9cf7 (the circuits of e6aa285) the count of 1 is first read at 8 ps at tt with ``wire_scale`` at 1 and at 18
    to 20 ps at 2, and at ss at 2 no count is read up to 24 ps (Doubled wire loads,
    Findings). A stage of the line itself slows only from 6.5 to 7.9 ps at tt. The loop model
    with a uniform staircase and every other fit held settles the same at a 6.0, 7.25, 8.3 or

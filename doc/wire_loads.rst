@@ -545,7 +545,7 @@ ff), but most of that growth is a zero window that widens, not a slower line. Th
 threshold is the start path's delay plus the sampler's setup less the stop path's delay,
 and the start path's 2-fin inverters and the sampler's 1-fin front end are loaded mostly
 by their wire, while the stop buffer drives 85 fins. The table gives the offsets at which
-``python3 benches/blocks/tdc_zero.py --corner C --wire W`` first read each count on e6aa285
+``python3 benches/blocks/tdc_zero.py --corner C --wire W`` first read each count on 75c9cf7 (the circuits of e6aa285)
 (leading and lagging side, offsets of 0.5 to 24 ps and 60 and 90 ps). From 60 to 90 ps the
 count still rises by three or four at every corner and load, so the line's own stages
 change far less than the zero window.
