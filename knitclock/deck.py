@@ -30,6 +30,13 @@ MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 # the largest step passed 1 ps.
 OPTIONS = ".options method=trap noopiter abstol=1e-10"
 
+# Options of decks that start from initial conditions (uic). ngspice solves with Sparse 1.3
+# unless KLU is asked for. KLU gave the same waveforms to a few parts in a million in the lock
+# bench's open run and the TDC sweep, for 12 % and 29 % less CPU. Decks that solve an operating
+# point keep Sparse, because with KLU the oscillator deck at ff found none (a singular matrix
+# at the initial time point).
+UIC_OPTIONS = OPTIONS + " klu"
+
 # Lines that mean ngspice gave up, even where it exits 0
 FATAL = re.compile(r"(^error|fatal|timestep too small|singular matrix|no such vector"
                    r"|simulation\(s\) aborted|doAnalyses: |could not find a valid|unknown subckt"

@@ -194,7 +194,7 @@ def tdc_deck(vdd, offsets):
     # largest step every count and sign of the sweep at ff was the same as at 1 ps, for 63 %
     # of the CPU. At 2 ps four counts at ff fell by one and the step read 5 % long.
     saved = "v(ref) v(div) v(sign) " + " ".join(f"v({n})" for n in bus("word", 16))
-    lines.append(deck.OPTIONS)
+    lines.append(deck.UIC_OPTIONS)
     lines.append(f".save {saved}")
     lines.append(f".tran 1p {stop:.4e} 0 {TDC_MAX_STEP:.3e} uic")
     lines.append(f".control\nset filetype=binary\nrun\nwrite tdc.raw {saved}\n.endc\n.end")
@@ -433,7 +433,7 @@ def divider_deck(vdd, lock_code, plan):
     # Take the loop decks' 2 ps largest step. At tt the restart offset moved by 0.2 ps and the
     # run took 50 s of CPU in place of 98 s, and it ran through at ff.
     saved = "v(clk_out) v(div) v(restart_a) v(ref_buf)"
-    lines.append(deck.OPTIONS)
+    lines.append(deck.UIC_OPTIONS)
     lines.append(f".save {saved}")
     lines.append(f".tran 1p {plan['stop']:.4e} 0 {loop.MAX_STEP:.3e} uic")
     lines.append(f".control\nset filetype=binary\nrun\nwrite divider.raw {saved}\n.endc\n.end")

@@ -354,7 +354,7 @@ def loop_deck(top, writes, vdd, stop, shift=0.0, shift_after=None, saved=(), ext
     lines.append(f"Cload clk_out 0 {{{LOAD}*cap_scale}}")
     if ring_kick:
         lines.append(RING_KICK.format(prefix="xip.xdco."))
-    lines.append(deck.OPTIONS)
+    lines.append(deck.UIC_OPTIONS)
     vectors = "v(clk_out) " + " ".join(f"v(xip.{name})" for name in saved) + " i(vsupply)"
     lines.append(f".save {vectors}")
     lines.append(f".tran 1p {stop:.4e} 0 {max_step or MAX_STEP:.3e} uic")

@@ -315,7 +315,7 @@ def path_offset_text(stop=PATH_STOP):
     ]
     lines += path_lines()
     lines += [
-        deck.OPTIONS,
+        deck.UIC_OPTIONS,
         ".save v(ref_buf) v(div_buf)",
         f".tran 1p {stop:.4e} 0 1p uic",
         ".control",
@@ -377,7 +377,7 @@ def deck_text(fits, stop, transistor_detector=False, max_step=None):
     step = max_step or (2e-12 if transistor_detector else 1e-9)
     vectors = "v(phase) v(ref_buf) v(div_buf)" if transistor_detector else "v(phase)"
     lines += [
-        deck.OPTIONS if transistor_detector else ".options method=trap",
+        deck.UIC_OPTIONS if transistor_detector else ".options method=trap",
         f".save {vectors}",
         f".tran 10p {stop:.6e} 0 {step:.3e} uic",
         ".control",
