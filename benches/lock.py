@@ -86,6 +86,14 @@ def model_gains(result):
     return loop.gain_word(kp), loop.gain_word(ki)
 
 
+def measured_band(fits, band, what):
+    """Fail unless the fits measured the band's ends, since its gains and law would otherwise come
+    from an estimated band."""
+    if band not in fits["measured_bands"]:
+        raise deck.SimulationError(f"{what} is in band {band}, but the block fits measured the ends of band "
+                                   f"{', '.join(str(b) for b in fits['measured_bands'])} and estimated the rest")
+
+
 def whole_loop_parts():
     """Leaf cells and kit cells of the whole transistor loop."""
     upper = [loop.SPICE / name for name in loop.UPPER]
@@ -196,22 +204,24 @@ def lock_bench(corner, m, step, two_run):
     fits_module = imported("fits")
     model = imported("model")
 
-    # fit the blocks at this corner
-    fits = fits_module.measure_blocks(params)
+    # fit the blocks at this corner, the oscillator only next to the target
+    fits = fits_module.measure_near_blocks(params, target=target)
     print(f"fits: TDC step {fits['tdc_step_s'] * 1e12:.2f} ps, slope sign {fits['tdc_slope_sign']}, "
           f"restart offset {fits['restart_offset_s'] * 1e12:.1f} ps", flush=True)
-    ledger.close("block fits on transistors")
+    ledger.close("block fits near the target band on transistors")
 
     # take the gains that the model's calibration chooses
     start = model.cold_start(fits, m, 0.0)
     kp, ki = model_gains(start)
     print(f"model cold start at channel M {m}: calibrated K {start.get('calibrated_k', float('nan')):.4f}, "
           f"true K {start.get('true_k', float('nan')):.4f}, KP {kp:#06x}, KI {ki:#06x}", flush=True)
+    measured_band(fits, start.get("band"), "the model cold start's last code")
     ledger.close("model cold start")
 
     # find the in-loop preset on transistors
     band, table_fine = loop.preset_from_table(fits["band_low_hz"], fits["band_high_hz"], target)
     print(f"band table: band {band}, fine {table_fine:.3f} for {target / 1e9:.1f} GHz", flush=True)
+    measured_band(fits, band, "the preset")
     cells, kit = whole_loop_parts()
     offset = IN_LOOP_OFFSET.get(corner, np.mean(list(IN_LOOP_OFFSET.values())))
     cycles = IN_LOCK_CYCLES if two_run else CLOSED_CYCLES

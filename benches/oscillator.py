@@ -47,25 +47,25 @@ def bits(band, fine):
     return [(band >> i) & 1 for i in range(3, -1, -1)] + [(fine >> i) & 1 for i in range(6, -1, -1)]
 
 
-def code_source(index, vdd):
+def code_source(index, vdd, codes=CODES, segment=SEGMENT):
     """PWL levels of one code bit over the sequence of codes, with 30 ps edges."""
-    points = [(0.0, bits(*CODES[0])[index] * vdd)]
-    for step in range(1, len(CODES)):
-        before, after = bits(*CODES[step - 1])[index], bits(*CODES[step])[index]
+    points = [(0.0, bits(*codes[0])[index] * vdd)]
+    for step in range(1, len(codes)):
+        before, after = bits(*codes[step - 1])[index], bits(*codes[step])[index]
         if before != after:
-            points += [(step * SEGMENT, before * vdd), (step * SEGMENT + EDGE, after * vdd)]
+            points += [(step * segment, before * vdd), (step * segment + EDGE, after * vdd)]
     return " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
 
 
-def deck_body(vdd):
-    """One transient that steps through every code, so the operating point is solved only once."""
+def deck_body(vdd, codes=CODES, segment=SEGMENT):
+    """One transient that steps through the codes, so the operating point is solved only once."""
     lines = ["oscillator bands and fine codes", f".include {deck.ROOT / 'spice' / 'dco.sp'}", ""]
 
     # Supply, codes and enable, each through a kit buffer
     lines.append("Vsupply vdd 0 {vdd}")
     lines.append("Venable enable_in 0 {vdd}")
     for index, name in enumerate(NAMES):
-        lines.append(f"V{name} {name}_in 0 pwl({code_source(index, vdd)})")
+        lines.append(f"V{name} {name}_in 0 pwl({code_source(index, vdd, codes, segment)})")
     for name in NAMES + ["enable"]:
         lines.append(f"Xbuffer_{name} 0 vdd {name}_in {name} {CODE_BUFFER}")
     lines.append(f"Xdco {' '.join(NAMES)} enable clk_out vdd 0 dco")
@@ -82,7 +82,7 @@ def deck_body(vdd):
     # with a time step too small inside a kit buffer
     lines.append(deck.OPTIONS)
     lines.append(f".save {' '.join(SAVED)}")
-    lines.append(f".tran 1p {len(CODES) * SEGMENT:.4e}")
+    lines.append(f".tran 1p {len(codes) * segment:.4e}")
     lines.append(".control")
     lines.append("run")
     lines.append(f"wrdata oscillator.txt {' '.join(SAVED)}")

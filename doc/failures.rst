@@ -384,9 +384,36 @@ Named corners that hide the bias spread
 
 Register writes at the reference rate
    Every transistor run of the lock bench replayed 48 ns of register writes before the
-   release. The writes before the release now run at a 2 ns reference period, and the
-   release cycle and every later one at 4 ns, which brings the release to 26 ns and cuts the
-   tt lock bench by a quarter.
+   release. The writes before the release first ran at a 2 ns reference period, and the
+   release cycle and every later one at 4 ns, which brought the release to 26 ns and cut the
+   tt lock bench by a quarter. They now run at 1.6 ns (release near 21.7 ns). At 1 ns the
+   first reference edge came within 30 ps of the end of the rst_n pulse, and the open run at
+   ss put the in-loop code 0.03 LSB lower than at 2 ns.
+
+Bench CPU of 188 minutes
+   The sign-off run of b030dcb summed 188 minutes of bench CPU, over the 180 that keep a
+   two-core machine inside CI's two hours. The same decks took about 1.4 times their CPU
+   alone when four sign-off jobs ran at once (the lock bench at ss 1,670 s alone, 2,377 s in
+   that run), and the model and lock benches each ran the whole band table. Three cuts
+   followed. Decks that start from initial conditions solve with KLU, which gave the same
+   waveforms for 12 % less CPU in the loop decks and 29 % less in the TDC sweep. The
+   preset writes run at 1.6 ns. The lock bench's fits scan every band at fine 64 and measure
+   the ends of the band that holds its target alone (with its neighbour where the target lies
+   near their boundary), and time the divider's release without the top-code count, which
+   is the model bench's row.
+
+Band scan of the lock bench's fits
+   A scan that started at band 0 fine 64 found no operating point at ff (gmin and source
+   stepping both failed), and at ss band 0 read 1.8 % low while the ring was still starting.
+   The scan now starts with a segment of its own at band 0 fine 0, the oscillator bench's
+   first code. A measured band entered straight from the start read fine 0 0.05 % low at tt,
+   which moved the preset from fine 75 to 76, so the ends deck enters it from the code that
+   precedes it in the band table.
+
+KLU on a deck that solves an operating point
+   With KLU the oscillator bench at ff found no operating point ("timestep too small" at
+   the initial time point in a code buffer, after a singular matrix). Decks that solve an
+   operating point (the oscillator and mismatch benches) keep Sparse 1.3.
 
 Larger time steps in the block fits
    At a 2 ps step the TDC sweep at ff lost one count at four offsets and read the step 5 %

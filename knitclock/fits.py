@@ -49,6 +49,23 @@ TDC_MAX_STEP = 1.5e-12
 BAND_SEGMENT = 2.0e-9
 BAND_SETTLE = 1.0e-9
 
+# Band scan of the lock bench's fits. At tt, ss and ff it read within 0.5 % of the band table's
+# law at fine 64 for bands 1 to 15 and within 0.2 % for bands 9 to 11 (band 0 up to 0.8 % high),
+# and the bands estimated from it came within 0.7 % of the measured ends (band 0 within 1.2 %).
+SCAN_FINE = 64
+SCAN_SEGMENT = 1.25e-9
+SCAN_SETTLE = 0.5e-9
+# Start the scan from band 0 fine 0, the oscillator bench's first code, in a segment of its own.
+# At ff the operating point at band 0 fine 64 failed, and the ring's start read band 0 1.8 % low
+# at ss when it fell in band 0's window.
+SCAN_START = (0, 0)
+# Measure the neighbour on the target's side too when the target lies more than this share of
+# the way (in log) from the chosen band's fine-64 frequency to the neighbour's. The logic's band
+# search parts two bands at 0.47 to 0.53 of that way, so a third leaves about 1 % in frequency
+# for the scan's error.
+NEIGHBOUR_SHARE = 1 / 3
+UNMEASURED = ("top_count_ok", "top_ghz")
+
 # The PFD's divider input is the clock pin of a DFFASRHQNx1 (0.48 fF in the kit's typical
 # Liberty), which loads div in place of the PFD itself.
 DIV_PIN = "0.48f"
@@ -116,34 +133,66 @@ def code_figures(t, clk, ring, vdd, begin, end):
     return clk_hz, swings and abs(clk_hz / ring_hz - 2.0) < 0.02
 
 
-def band_table(params, folder):
-    """clk_out at fine 0 and 127 of every band, from the oscillator bench's one transient."""
+def oscillator_run(params, folder, codes, segment):
+    """Time, clk_out and differential ring of the oscillator bench's deck stepping through the
+    codes, one segment each, and the CPU seconds of the run."""
     bench = oscillator_bench()
-    bench.SEGMENT, bench.SETTLE = BAND_SEGMENT, BAND_SETTLE
-    vdd = params["vdd"]
-    text = assemble(bench.deck_body(vdd), bench.CELLS, bench.kit_cells(), params)
+    text = assemble(bench.deck_body(params["vdd"], codes, segment), bench.CELLS, bench.kit_cells(), params)
     _, cpu = deck.run(text, folder, "oscillator")
-    return band_figures(Path(folder) / "oscillator.txt", bench, vdd) + (cpu,)
-
-
-def band_figures(path, bench, vdd):
-    """Band table from the oscillator deck's waveforms."""
-    t, signals = deck.read_wrdata(path, len(bench.SAVED))
+    t, signals = deck.read_wrdata(Path(folder) / "oscillator.txt", len(bench.SAVED))
     named = dict(zip(bench.SAVED, signals))
     t, keep = np.unique(t, return_index=True)
-    clk = named["v(clk_out)"][keep]
     ring = named["v(xdco.ring1p)"][keep] - named["v(xdco.ring1n)"][keep]
-    low, high = [None] * 16, [None] * 16
-    for step, (band, fine) in enumerate(bench.CODES):
-        begin = step * bench.SEGMENT + bench.SETTLE
-        hz, counted = code_figures(t, clk, ring, vdd, begin, (step + 1) * bench.SEGMENT)
+    return t, named["v(clk_out)"][keep], ring, cpu
+
+
+def code_table(t, clk, ring, vdd, codes, segment, settle, first=0):
+    """clk_out of every code, {(band, fine): Hz}, each counted as the band table counts it, from
+    segment first on."""
+    rates = {}
+    for step, (band, fine) in enumerate(codes, start=first):
+        hz, counted = code_figures(t, clk, ring, vdd, step * segment + settle, (step + 1) * segment)
         if not counted:
             raise FitError(f"band {band} fine {fine} does not swing rail to rail at twice the ring rate")
-        (low if fine == 0 else high)[band] = hz
+        rates[(band, fine)] = hz
         print(f"fits: band {band:2d} fine {fine:3d} clk_out {hz / 1e9:.4f} GHz", flush=True)
-    if any(value is None for value in low + high):
+    return rates
+
+
+def scan_rate(t, clk, ring, vdd, begin, end):
+    """clk_out of one short window over the whole periods between its crossings of vdd / 2 either
+    way, or an error unless it crosses 10 % and 90 % of vdd as often and the ring crosses zero
+    about once a clk_out period."""
+    window = (t >= begin) & (t <= end)
+    if np.count_nonzero(window) < 2:
+        raise FitError(f"no samples from {begin * 1e9:.2f} to {end * 1e9:.2f} ns")
+    t, clk, ring = t[window], clk[window], ring[window]
+    turns = measure.crossings(t, clk, vdd / 2, "both")
+    if len(turns) < 3:
+        raise FitError(f"clk_out crosses {vdd / 2:.3f} V {len(turns)} times from {begin * 1e9:.2f} ns")
+    whole = (len(turns) - 1) // 2
+    hz = whole / (turns[2 * whole] - turns[0])
+    for level in (0.1 * vdd, 0.9 * vdd):
+        seen = measure.crossings(t, clk, level, "both").size
+        if abs(seen - len(turns)) > 2:
+            raise FitError(f"clk_out crosses {level:.3f} V {seen} times and {vdd / 2:.3f} V {len(turns)} times "
+                           f"from {begin * 1e9:.2f} ns")
+    periods = hz * (end - begin)
+    ring_turns = measure.crossings(t, ring, 0.0, "both").size
+    if abs(ring_turns - periods) > 1.5:
+        raise FitError(f"the ring crosses zero {ring_turns} times from {begin * 1e9:.2f} ns, where clk_out "
+                       f"at twice its rate gives {periods:.1f}")
+    return hz
+
+
+def band_table(params, folder):
+    """clk_out at fine 0 and 127 of every band, from the oscillator bench's one transient."""
+    codes = oscillator_bench().CODES
+    t, clk, ring, cpu = oscillator_run(params, folder, codes, BAND_SEGMENT)
+    rates = code_table(t, clk, ring, params["vdd"], codes, BAND_SEGMENT, BAND_SETTLE)
+    if set(rates) != {(band, fine) for band in range(16) for fine in (0, 127)}:
         raise FitError("the oscillator deck did not give every band at fine 0 and 127")
-    return low, high
+    return [rates[(band, 0)] for band in range(16)], [rates[(band, 127)] for band in range(16)], cpu
 
 
 def nearest_code(low, high, target=TARGET_HZ):
@@ -159,6 +208,59 @@ def nearest_code(low, high, target=TARGET_HZ):
     if best is None:
         raise FitError(f"no band holds {target / 1e9:.2f} GHz")
     return best[0], int(round(best[1]))
+
+
+def checked_scan(scan_hz):
+    """The 16 fine-64 frequencies of a band scan, or an error unless each is a frequency and
+    every band is faster than the one below it."""
+    if len(scan_hz) != 16:
+        raise FitError(f"the band scan has {len(scan_hz)} bands, 16 expected")
+    for band, hz in enumerate(scan_hz):
+        if hz is None or not np.isfinite(hz) or hz <= 0:
+            raise FitError(f"band {band} gives no frequency in the band scan ({hz!r})")
+    scan = np.asarray(scan_hz, dtype=float)
+    slower = np.nonzero(np.diff(scan) <= 0)[0]
+    if slower.size:
+        raise FitError(f"band {slower[0] + 1} is not faster than band {slower[0]} in the band scan")
+    return scan
+
+
+def scan_choice(scan_hz, target=TARGET_HZ):
+    """Band whose fine-64 frequency is nearest target in log, and the bands to measure: that band,
+    with its neighbour on the target's side when the target lies past NEIGHBOUR_SHARE of the way
+    to it."""
+    scan = checked_scan(scan_hz)
+    band = int(np.argmin(np.abs(np.log(scan / target))))
+    side = band + 1 if target > scan[band] else band - 1
+    if not 0 <= side < 16:
+        return band, [band]
+    share = np.log(target / scan[band]) / np.log(scan[side] / scan[band])
+    return band, sorted([band, side]) if share > NEIGHBOUR_SHARE else [band]
+
+
+def estimated_table(scan_hz, measured, reference):
+    """Band table whose measured bands keep their ends and whose other bands take the relative
+    span of the reference band about their scanned fine-64 frequency.
+
+    measured maps each measured band to its (fine 0, fine 127) frequencies. The law is
+    f = low (1 + fine / 127 (high / low - 1)), so a band scanned at f64 gets
+    low = f64 / (1 + 64 / 127 (r - 1)) and high = r low, with r the reference's high / low.
+    """
+    scan = checked_scan(scan_hz)
+    for band, (low, high) in measured.items():
+        if not (0 <= band < 16 and np.isfinite(low) and np.isfinite(high) and 0 < low < high):
+            raise FitError(f"band {band} has measured ends {low!r} and {high!r}, not a rising pair")
+        if not low < scan[band] < high:
+            raise FitError(f"band {band} scans at {scan[band] / 1e9:.4f} GHz at fine {SCAN_FINE}, outside "
+                           f"its measured ends {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
+    if reference not in measured:
+        raise FitError(f"band {reference} gives the span but was not measured")
+    ratio = measured[reference][1] / measured[reference][0]
+    low = scan / (1 + SCAN_FINE / 127 * (ratio - 1))
+    high = ratio * low
+    for band, (f0, f1) in measured.items():
+        low[band], high[band] = f0, f1
+    return [float(value) for value in low], [float(value) for value in high]
 
 
 def tdc_deck(vdd, offsets):
@@ -355,8 +457,9 @@ def kit_cells(cells, upper, extra):
     return sorted(set(extra) | set(loop.kit_cells_used(paths)))
 
 
-def divider_plan(top_hz):
-    """Times of the divider deck: one release at the 8 GHz code, then counts at the top code.
+def divider_plan(top_hz, counted=TOP_RATIOS):
+    """Times of the divider deck: one release at the 8 GHz code, then counts at the top code
+    for each counted ratio (none for the release alone).
 
     Returns the reference edges that capture each restart change and the code and ratio
     schedules. Every top-code segment lasts three of its divider periods and a margin.
@@ -367,7 +470,7 @@ def divider_plan(top_hz):
     requests.append((release - 1e-9, 0))
     hold = release + REF_PERIOD + 1.0e-9
     segments = []
-    for m in TOP_RATIOS:
+    for m in counted:
         requests.append((hold - 0.3e-9, 1))
         edges.append(hold)
         change = hold + 0.1e-9
@@ -379,13 +482,14 @@ def divider_plan(top_hz):
         length = 3.3 * 2 * m / top_hz + 0.2e-9
         segments.append((m, start, start + length))
         hold = start + length
-    return {"release": release, "edges": edges, "requests": requests, "code_change": codes[0],
+    return {"release": release, "edges": edges, "requests": requests, "code_change": codes[0] if codes else None,
             "ratios": ratios, "segments": segments, "stop": hold}
 
 
 def divider_deck(vdd, lock_code, plan):
     """DCO, divider and PFD behind the supply network, restart released on reference edges."""
-    lines = ["dco and divider release and top-code count",
+    title = "dco and divider release and top-code count" if plan["segments"] else "dco and divider release"
+    lines = [title,
              f".include {SPICE / 'dco.sp'}", f".include {SPICE / 'divider.sp'}", loop.supply_lines()]
 
     # Reference through the top's two kit buffers
@@ -414,7 +518,8 @@ def divider_deck(vdd, lock_code, plan):
     names = bus("band", 4) + bus("fine", 7)
     before, after = code_bits(*lock_code), code_bits(TOP_BAND, TOP_FINE)
     for name, first, second in zip(names, before, after):
-        lines.append(f"V{name} {name}_in 0 {steps_pwl([(0.0, first), (plan['code_change'], second)], vdd)}")
+        levels = [(0.0, first)] if plan["code_change"] is None else [(0.0, first), (plan["code_change"], second)]
+        lines.append(f"V{name} {name}_in 0 {steps_pwl(levels, vdd)}")
     ratio_levels = [(0.0, m_bits(M_LOCK))] + [(when, m_bits(m)) for when, m in plan["ratios"]]
     for index, name in enumerate(bus("m", 5)):
         levels = [(when, bits[index]) for when, bits in ratio_levels]
@@ -496,9 +601,10 @@ def rail_to_rail(t, v, vdd, start, stop):
     return abs(low - cycles) <= 1 and abs(high - cycles) <= 1
 
 
-def measure_divider(params, folder, lock_code, top_hz):
+def measure_divider(params, folder, lock_code, top_hz=None):
+    """Release figures at the 8 GHz code, and the top-code count unless top_hz is None."""
     vdd = params["vdd"]
-    plan = divider_plan(top_hz)
+    plan = divider_plan(top_hz) if top_hz is not None else divider_plan(None, counted=())
     cells = loop.leaves_called([SPICE / "dco.sp", SPICE / "divider.sp"])
     kit = kit_cells(cells, ["dco.sp", "divider.sp"], DIVIDER_KIT)
     text = assemble(divider_deck(vdd, lock_code, plan), cells, kit, params)
@@ -525,6 +631,8 @@ def measure_divider(params, folder, lock_code, top_hz):
           f"latency moves within one output period with the release phase", flush=True)
 
     # Count at the top code
+    if not plan["segments"]:
+        return result, cpu
     ok = True
     top = []
     for m, start, stop in plan["segments"]:
@@ -543,6 +651,31 @@ def measure_divider(params, folder, lock_code, top_hz):
     return result, cpu
 
 
+def detector_figures(params, folder):
+    """TDC fit of the detector sweep, and its CPU seconds."""
+    tdc, cpu = measure_tdc(params, folder)
+    print(f"fits: tdc step {tdc['tdc_step_s'] * 1e12:.2f} ps (lines {tdc['step_lead_s'] * 1e12:.2f} leading, "
+          f"{tdc['step_lag_s'] * 1e12:.2f} lagging, staircase misfit {tdc['fit_cost']:.0f} LSB squared), slope sign {tdc['tdc_slope_sign']:+d}, zero window centre "
+          f"{tdc['tdc_zero_offset_s'] * 1e12:+.2f} ps, settle {tdc['tdc_settle_s'] * 1e12:.0f} ps", flush=True)
+    return tdc, cpu
+
+
+def fits_dict(name, low, high, tdc, divider, cpu):
+    """The fits in the order of KEYS."""
+    if abs(divider["restart_offset_s"]) > 0.25e-9:
+        print(f"fits: restart offset {divider['restart_offset_s'] * 1e12:.0f} ps is outside 250 ps", flush=True)
+    fits = {"corner": name, "band_low_hz": low, "band_high_hz": high}
+    fits.update({key: tdc[key] for key in ("tdc_step_s", "tdc_slope_sign", "tdc_zero_offset_s",
+                                           "tdc_settle_s", "tdc_range_steps")})
+    fits.update({key: divider[key] for key in ("divider_latency_s", "restart_offset_s", "top_count_ok",
+                                               "top_ghz")})
+    fits["cpu_s"] = cpu
+    if tuple(fits) != KEYS:
+        raise FitError(f"fits keys {tuple(fits)} differ from {KEYS}")
+    print(f"fits: cpu {cpu:.1f} s", flush=True)
+    return fits
+
+
 def measure_blocks(corner_params, folder=None):
     """Block figures of one corner from the shortest transistor decks."""
     params = dict(corner_params)
@@ -558,27 +691,78 @@ def measure_blocks(corner_params, folder=None):
     print(f"fits: 8.0 GHz code band {lock_code[0]} fine {lock_code[1]}", flush=True)
 
     # Run the detector sweep
-    tdc, used = measure_tdc(params, base / "tdc")
+    tdc, used = detector_figures(params, base / "tdc")
     cpu += used
-    print(f"fits: tdc step {tdc['tdc_step_s'] * 1e12:.2f} ps (lines {tdc['step_lead_s'] * 1e12:.2f} leading, "
-          f"{tdc['step_lag_s'] * 1e12:.2f} lagging, staircase misfit {tdc['fit_cost']:.0f} LSB squared), slope sign {tdc['tdc_slope_sign']:+d}, zero window centre "
-          f"{tdc['tdc_zero_offset_s'] * 1e12:+.2f} ps, settle {tdc['tdc_settle_s'] * 1e12:.0f} ps", flush=True)
 
     # Run the divider release and the top-code count
     divider, used = measure_divider(params, base / "divider", lock_code, high[TOP_BAND])
     cpu += used
-    if abs(divider["restart_offset_s"]) > 0.25e-9:
-        print(f"fits: restart offset {divider['restart_offset_s'] * 1e12:.0f} ps is outside 250 ps", flush=True)
+    return fits_dict(name, low, high, tdc, divider, cpu)
 
-    fits = {"corner": name, "band_low_hz": low, "band_high_hz": high}
-    fits.update({key: tdc[key] for key in ("tdc_step_s", "tdc_slope_sign", "tdc_zero_offset_s",
-                                           "tdc_settle_s", "tdc_range_steps")})
-    fits.update({key: divider[key] for key in ("divider_latency_s", "restart_offset_s", "top_count_ok",
-                                               "top_ghz")})
-    fits["cpu_s"] = cpu
-    if tuple(fits) != KEYS:
-        raise FitError(f"fits keys {tuple(fits)} differ from {KEYS}")
-    print(f"fits: cpu {cpu:.1f} s", flush=True)
+
+def band_scan(params, folder):
+    """clk_out of every band at fine 64 from one transient of short segments, and its CPU seconds."""
+    codes = [(band, SCAN_FINE) for band in range(16)]
+    t, clk, ring, cpu = oscillator_run(params, folder, [SCAN_START] + codes, SCAN_SEGMENT)
+    scan = []
+    for step, (band, fine) in enumerate(codes, start=1):
+        try:
+            hz = scan_rate(t, clk, ring, params["vdd"], step * SCAN_SEGMENT + SCAN_SETTLE, (step + 1) * SCAN_SEGMENT)
+        except FitError as error:
+            raise FitError(f"band {band} gives no frequency in the band scan: {error}") from error
+        scan.append(hz)
+        print(f"fits: scan band {band:2d} fine {fine} clk_out {hz / 1e9:.4f} GHz", flush=True)
+    return scan, cpu
+
+
+def measure_near_blocks(corner_params, folder=None, target=TARGET_HZ):
+    """Block figures of one corner for a loop at target, with the band table measured only next
+    to target and the divider deck's release alone.
+
+    The bands that were not measured are estimated from the band scan, and the top-code count
+    is left out, so the fits list the measured bands and mark top_count_ok and top_ghz as not
+    measured.
+    """
+    params = dict(corner_params)
+    name = params["name"]
+    base = Path(folder) if folder else deck.workdir("fits")
+    print(f"fits: block figures near {target / 1e9:.2f} GHz at {name}, vdd {params['vdd']} V, "
+          f"{params['temp']} C", flush=True)
+    cpu = 0.0
+
+    # Scan every band at fine 64
+    scan, used = band_scan(params, base / "scan")
+    cpu += used
+    band, bands = scan_choice(scan, target)
+    print(f"fits: band {band} is nearest {target / 1e9:.2f} GHz at fine {SCAN_FINE}; measuring the ends "
+          f"of band{'s' if len(bands) > 1 else ''} {', '.join(str(b) for b in bands)}", flush=True)
+
+    # Measure the ends of the chosen bands as the band table does. Enter them from the code that
+    # precedes them there, because a first code that starts the ring read 0.05 % low at tt.
+    codes = [(measured, fine) for measured in bands for fine in (0, 127)]
+    lead = [(bands[0] - 1, 127)] if bands[0] > 0 else []
+    t, clk, ring, used = oscillator_run(params, base / "ends", lead + codes, BAND_SEGMENT)
+    cpu += used
+    rates = code_table(t, clk, ring, params["vdd"], codes, BAND_SEGMENT, BAND_SETTLE, first=len(lead))
+    low, high = estimated_table(scan, {b: (rates[(b, 0)], rates[(b, 127)]) for b in bands}, band)
+    preset = nearest_code(low, high, target)
+    if preset[0] not in bands:
+        raise FitError(f"the table puts {target / 1e9:.2f} GHz in band {preset[0]}, which was not measured")
+    lock_code = nearest_code(low, high)
+    print(f"fits: {target / 1e9:.2f} GHz code band {preset[0]} fine {preset[1]}; 8.0 GHz code band "
+          f"{lock_code[0]} fine {lock_code[1]}", flush=True)
+
+    # Run the detector sweep
+    tdc, used = detector_figures(params, base / "tdc")
+    cpu += used
+
+    # Run the divider release alone. At tt it gave the latency and restart offset of the deck
+    # with the top-code count to 0.1 ps, for 21 s of CPU in place of 48 s.
+    divider, used = measure_divider(params, base / "divider", lock_code)
+    cpu += used
+    divider.update(dict.fromkeys(UNMEASURED))
+    fits = fits_dict(name, low, high, tdc, divider, cpu)
+    fits.update({"measured_bands": bands, "band_scan_hz": scan, "unmeasured": list(UNMEASURED)})
     return fits
 
 
@@ -586,10 +770,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="block figures of one corner on transistors")
     parser.add_argument("--corner", default=None, help="tt, ss or ff (default SIGNOFF_CORNER or tt)")
     parser.add_argument("--out", default=None, help="run folder")
+    parser.add_argument("--near", action="store_true",
+                        help="the lock bench's fits: band table measured next to 8.0 GHz, no top-code count")
     args = parser.parse_args(argv)
     corner = args.corner or deck.corner_name()
     try:
-        fits = measure_blocks(deck.corner_params(corner), args.out)
+        run_fits = measure_near_blocks if args.near else measure_blocks
+        fits = run_fits(deck.corner_params(corner), args.out)
     except (FitError, deck.SimulationError, ValueError) as error:
         print(f"fits: failed at {corner}: {error}", flush=True)
         return 1

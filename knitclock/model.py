@@ -78,7 +78,9 @@ def check_fits(fits):
         raise ValueError("fits give a band whose fine 127 is not above its fine 0")
     if not 1e-12 <= fits["tdc_step_s"] <= 50e-12:
         raise ValueError(f"TDC step {fits['tdc_step_s']!r} s is outside 1 to 50 ps")
-    if fits["top_count_ok"] not in (0, 1):
+    # Take a top count of None only where the fits say that it was not measured
+    unmeasured = fits["top_count_ok"] is None and "top_count_ok" in fits.get("unmeasured", ())
+    if fits["top_count_ok"] not in (0, 1) and not unmeasured:
         raise ValueError(f"top count {fits['top_count_ok']!r} is not 0 or 1")
     if fits["tdc_slope_sign"] not in (1, -1):
         raise ValueError(f"TDC slope sign {fits['tdc_slope_sign']!r} is not +1 or -1")

@@ -223,3 +223,142 @@ def test_divider_deck_steps_as_the_loop_decks():
     text = fits.divider_deck(VDD, (11, 32), plan)
     assert largest_step(text) == pytest.approx(2 * PS, rel=1e-6)
     assert largest_step(text) == pytest.approx(fits.loop.MAX_STEP, rel=1e-6)
+
+
+# band scan and the table estimated from it
+
+def geometric_scan(first=3.3e9, ratio=1.085):
+    return [first * ratio ** band for band in range(16)]
+
+
+def between(scan, band, share):
+    """A frequency share of the way (in log) from band's fine-64 frequency to the next band's."""
+    return scan[band] * (scan[band + 1] / scan[band]) ** share
+
+
+@pytest.mark.parametrize("share, chosen, measured", [
+    (0.1, 11, [11]), (0.45, 11, [11, 12]), (0.55, 12, [11, 12]), (0.9, 12, [12]),
+])
+def test_scan_choice_takes_the_nearest_band(share, chosen, measured):
+    scan = geometric_scan()
+    target = between(scan, 11, share)
+    print(f"target {share:.2f} of the way from band 11 to 12: band {chosen}, measure {measured}")
+    assert fits.scan_choice(scan, target) == (chosen, measured)
+
+
+def test_scan_choice_with_unequal_spacings():
+    scan = geometric_scan()
+    scan[12] = scan[11] * 1.02
+    scan[13:] = [scan[12] * 1.3 ** k for k in range(1, 4)]
+    # nearer band 13 in log, though nearer band 12 in hertz
+    assert fits.scan_choice(scan, scan[12] * 1.145) == (13, [12, 13])
+    assert fits.scan_choice(scan, scan[12] * 1.04) == (12, [12])
+    # nearer band 12 than 11 by a small margin, so both are measured
+    assert fits.scan_choice(scan, scan[11] * 1.011) == (12, [11, 12])
+    # below a fine-64 frequency the neighbour is the band below
+    assert fits.scan_choice(scan, scan[11] * 0.99) == (11, [11])
+    assert fits.scan_choice(scan, scan[11] / 1.035) == (11, [10, 11])
+
+
+def test_scan_choice_at_the_ends_of_the_range():
+    scan = geometric_scan()
+    assert fits.scan_choice(scan, scan[0] * 0.8) == (0, [0])
+    assert fits.scan_choice(scan, scan[15] * 1.2) == (15, [15])
+
+
+@pytest.mark.parametrize("fault", ["none", "nan", "zero", "short", "swapped"])
+def test_scan_choice_refuses_a_missing_or_garbled_scan(fault):
+    scan = geometric_scan()
+    if fault == "none":
+        scan[6] = None
+    elif fault == "nan":
+        scan[6] = float("nan")
+    elif fault == "zero":
+        scan[6] = 0.0
+    elif fault == "short":
+        scan = scan[:15]
+    else:
+        scan[6], scan[7] = scan[7], scan[6]
+    print(f"band scan with a {fault} band")
+    with pytest.raises(fits.FitError):
+        fits.scan_choice(scan)
+    with pytest.raises(fits.FitError):
+        fits.estimated_table(scan, {11: (7.5e9, 8.4e9)}, 11)
+
+
+def test_estimated_table_keeps_measured_ends_and_estimates_the_rest():
+    scan = geometric_scan()
+    low_11, high_11 = 7.45e9, 8.43e9
+    scan[11] = 7.92e9
+    low, high = fits.estimated_table(scan, {11: (low_11, high_11)}, 11)
+    assert (low[11], high[11]) == (low_11, high_11)
+
+    # band 3 at fine 64 by hand: r = 8.43 / 7.45, low = f64 / (1 + 64 / 127 (r - 1))
+    ratio = 8.43 / 7.45
+    expected_low = scan[3] / (1 + 64 / 127 * (ratio - 1))
+    assert low[3] == pytest.approx(expected_low, rel=1e-12)
+    assert high[3] == pytest.approx(expected_low * ratio, rel=1e-12)
+    assert scan[3] / low[3] == pytest.approx(1.0 + 0.50394 * 0.131544, rel=1e-5)
+
+    # every estimated band gives its scan at fine 64 and the measured span
+    for band in range(16):
+        if band != 11:
+            assert low[band] + 64 / 127 * (high[band] - low[band]) == pytest.approx(scan[band], rel=1e-12)
+            assert high[band] / low[band] == pytest.approx(ratio, rel=1e-12)
+
+
+def test_estimated_table_with_two_measured_bands_takes_the_span_of_the_reference():
+    scan = geometric_scan()
+    scan[10], scan[11] = 7.3e9, 7.92e9
+    measured = {10: (6.89e9, 7.75e9), 11: (7.45e9, 8.38e9)}
+    low, high = fits.estimated_table(scan, measured, 10)
+    assert (low[10], high[10], low[11], high[11]) == (6.89e9, 7.75e9, 7.45e9, 8.38e9)
+    assert high[4] / low[4] == pytest.approx(7.75 / 6.89, rel=1e-12)
+    assert fits.nearest_code(low, high, 8.0e9) == (11, round(127 * (8.0 - 7.45) / (8.38 - 7.45)))
+
+
+def test_estimated_table_refuses_ends_that_miss_the_scan():
+    scan = geometric_scan()
+    scan[11] = 7.92e9
+    with pytest.raises(fits.FitError):
+        fits.estimated_table(scan, {11: (8.43e9, 7.45e9)}, 11)
+    with pytest.raises(fits.FitError):
+        fits.estimated_table(scan, {11: (8.0e9, 8.9e9)}, 11)
+    with pytest.raises(fits.FitError):
+        fits.estimated_table(scan, {11: (7.45e9, 8.43e9)}, 12)
+
+
+def test_scan_rate_counts_whole_periods_of_a_short_window():
+    times = np.arange(0, 1.25 * NS, 0.25 * PS)
+    for rate in (3.3e9, 8.0e9):
+        clk = square(times, 0.05 * NS + np.arange(0, 1.25 * NS, 1 / rate), 0.45 / rate)
+        ring = np.sin(2 * np.pi * rate / 2 * times)
+        hz = fits.scan_rate(times, clk, ring, VDD, 0.5 * NS, 1.25 * NS)
+        print(f"scan of {rate / 1e9:.1f} GHz with a 45 % duty: {hz / 1e9:.4f} GHz")
+        assert hz == pytest.approx(rate, rel=2e-3)
+
+
+def test_scan_rate_refuses_a_window_without_a_full_clock():
+    times = np.arange(0, 1.25 * NS, 0.25 * PS)
+    rate = 8.0e9
+    clk = square(times, 0.05 * NS + np.arange(0, 1.25 * NS, 1 / rate), 0.5 / rate)
+    ring = np.sin(2 * np.pi * rate / 2 * times)
+    with pytest.raises(fits.FitError):
+        fits.scan_rate(times, np.zeros_like(times), ring, VDD, 0.5 * NS, 1.25 * NS)
+    with pytest.raises(fits.FitError):
+        fits.scan_rate(times, 0.2 + 0.4 * clk, ring, VDD, 0.5 * NS, 1.25 * NS)
+    with pytest.raises(fits.FitError):
+        fits.scan_rate(times, clk, np.sin(2 * np.pi * rate * times), VDD, 0.5 * NS, 1.25 * NS)
+    with pytest.raises(fits.FitError):
+        fits.scan_rate(times, clk, ring, VDD, 1.3 * NS, 1.5 * NS)
+
+
+def test_release_alone_holds_the_lock_code():
+    plan = fits.divider_plan(None, counted=())
+    assert plan["segments"] == [] and plan["code_change"] is None
+    assert plan["stop"] == pytest.approx(7 * NS)
+    text = fits.divider_deck(VDD, (11, 75), plan)
+    sources = [line for line in text.splitlines() if line.startswith(("Vband", "Vfine", "Vm"))]
+    assert len(sources) == 16
+    assert all(line.count(" ") == 4 for line in sources)
+    assert largest_step(text) == pytest.approx(fits.loop.MAX_STEP, rel=1e-6)

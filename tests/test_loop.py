@@ -738,6 +738,16 @@ def test_model_gains_missing_or_garbled_raise(result):
         bench.model_gains(result)
 
 
+def test_a_band_that_the_fits_estimated_fails_the_lock_bench():
+    bench = lock_bench()
+    fits = {"measured_bands": [10, 11]}
+    bench.measured_band(fits, 11, "the model cold start's last code")
+    bench.measured_band(fits, 10, "the preset")
+    for band in (9, 12, None):
+        with pytest.raises(deck.SimulationError, match="estimated"):
+            bench.measured_band(fits, band, "the preset")
+
+
 # transistor detector of the settling run
 
 def model_module():

@@ -355,3 +355,17 @@ def test_oscillator_edges_follow_the_law_through_code_changes(tmp_path):
     print(f"{edges.size} edges, largest error {np.max(np.abs(edges - expected[:edges.size])) / 1e-15:.2f} fs")
     assert edges.size == expected.size
     assert np.max(np.abs(edges - expected)) <= 1e-15
+
+
+def test_check_fits_takes_an_unmeasured_top_count_only_when_marked(fits):
+    fits["top_count_ok"] = None
+    with pytest.raises(ValueError):
+        model.check_fits(fits)
+    fits["unmeasured"] = ["top_ghz"]
+    with pytest.raises(ValueError):
+        model.check_fits(fits)
+    fits["unmeasured"] = ["top_count_ok", "top_ghz"]
+    assert model.check_fits(fits)["top_count_ok"] is None
+    fits["top_count_ok"] = 2
+    with pytest.raises(ValueError):
+        model.check_fits(fits)
