@@ -9,7 +9,9 @@ changes, and for the budgets. Eight findings came out of it (DR-1 to DR-8).
 A second reading of the plan, again with no simulation, brought five more
 (DR-9 to DR-13), and the review of the first loop that locked on transistors
 brought DR-14 to DR-18. Each changed the plan, and none eased a limit. The study
-of doubled wire loads brought DR-19, which is still open.
+of doubled wire loads brought DR-19, which is still open. The review of the
+self-calibrating loop and of the revised plan brought DR-20 to DR-29, of which
+only DR-29 has work built so far and a row below.
 
 For each finding you can see the case that failed, how serious it was, what
 was changed, and which test or run shows that the change holds. A finding is
@@ -211,8 +213,9 @@ Findings
        cells, each with one switch, and the coarse DAC four cascaded band
        mirrors, each cell with one switch. The mismatch bench at the 8.0 GHz
        band read 0.66 to 1.44 LSB over 30 seeds (the rows dac_step_min and
-       dac_step_max in the sign-off run of ``.ci/run`` on b030dcb), and the
-       lock bench held every row at tt, ss and ff with it in the same run. The lower bands' steps are not measured by
+       dac_step_max in the sign-off runs of ``.ci/run`` on b030dcb and on
+       3549e48), and the lock bench held every row at tt, ss and ff with it
+       in the same runs. The lower bands' steps are not measured by
        a bench (signoff/pending).
    * - DR-14
      - The loop filter multiplied the TDC count by the gain, so inside the
@@ -233,11 +236,11 @@ Findings
      - The whole transistor loop stays at tt, ss and ff take the two-run
        form, and CI prints the sum of bench CPU.
      - The CPU lines of the CI log and their sum.
-     - Run, and still open. In the sign-off run of d4ad649 the benches
-       summed to 10,834 s (180.6 minutes), 0.6 minutes over the budget, and
-       the tt whole loop (open run and 28 closed cycles) took 2,526 s, past
-       the plan's 30 minutes. The lock bench took 3,071, 2,304 and 2,352 s at
-       tt, ss and ff.
+     - Closed. The sign-off runs of d4ad649 and b030dcb summed 180.6 and
+       188 minutes. In the sign-off run of ``.ci/run`` on 3549e48 the
+       benches summed 7,069 s (118 minutes), and the tt whole loop (open run
+       and 28 closed cycles) took 1,287 s, inside the plan's 30 minutes. The
+       lock bench took 1,488, 1,278 and 1,327 s at tt, ss and ff.
    * - DR-16
      - The TDC level added 0.15 fF by hand to nets that were also leaf
        ports, and cml_to_cmos had an unused bias port.
@@ -282,6 +285,21 @@ Findings
        and 2, and the lock bench at tt with ``wire_scale`` 2.
      - Open: run on e6aa285, the case stands in signoff/pending
        (wire2/lock_typical).
+   * - DR-29
+     - The sum of bench CPU was 188 minutes before the crossings bench, the
+       low tones, the kit buffers in the mismatch bench and the scaled-step
+       bandwidths were added.
+     - Serious
+     - Every addition comes with a cut. Built so far: the lock bench's fits
+       take only the bands next to its target, decks that start from
+       initial conditions solve with KLU, the preset writes run at 1.6 ns,
+       and each planted fault is judged on a row of one corner. The other
+       cuts (low tones once a corner, scaled steps at tt,
+       crossing runs outside the sign-off) come with their additions,
+       which are not built.
+     - The sum printed by CI.
+     - Run: 118 minutes in the sign-off run of ``.ci/run`` on 3549e48, with
+       none of the additions built yet.
 
 Measurements behind the runs
 ----------------------------

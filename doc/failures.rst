@@ -400,7 +400,7 @@ Bench CPU of 188 minutes
    preset writes run at 1.6 ns. The lock bench's fits scan every band at fine 64 and measure
    the ends of the band that holds its target alone (with its neighbour where the target lies
    near their boundary), and time the divider's release without the top-code count, which
-   is the model bench's row.
+   is the model bench's row. The sign-off run of 3549e48 then summed 118 minutes.
 
 Band scan of the lock bench's fits
    A scan that started at band 0 fine 64 found no operating point at ff (gmin and source

@@ -39,7 +39,7 @@ bits, and how you stop the sequencer and drive the codes by hand.
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of b030dcb
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of 3549e48
 with an empty HOME, on the ngspice 45 build that CI runs (`signoff run
 signoff/knitclock.toml`). That run ended SIGNOFF OPEN, with every failing item listed in signoff/pending. "Transistors" means the schematic netlists
 of every analog block with 0.15 fF of wire load on every net, the kit's LVT standard cells with
@@ -65,13 +65,13 @@ run's folder.
 | Top code counted by converter and dividers, band 15 fine 127, M = 11 (1 = yes) | 1 | 1 | 1 | model bench's block fits, transistors |
 | First divider edge after restart less the next reference edge, 8.0 GHz (within ±250 ps) | 31.3 ps | 95.6 ps | 30.3 ps | model bench's block fits, transistors |
 | TDC step | 7.25 ps | 9.19 ps | 5.40 ps | model bench's block fits, transistors |
-| Detector phase error at the start (at least 50 ps) | 59.9 ps | 60.0 ps | 60.0 ps | lock: tt whole transistor loop, ss and ff settling run |
-| Worst detector phase error over the last 16 cycles (at most 20 ps) | 15.9 ps | 10.0 ps | 10.4 ps | lock: tt whole transistor loop, ss and ff settling run |
+| Detector phase error at the start (at least 50 ps) | 59.9 ps | 60.1 ps | 60.1 ps | lock: tt whole transistor loop, ss and ff settling run |
+| Worst detector phase error over the last 16 cycles (at most 20 ps) | 15.9 ps | 9.2 ps | 9.4 ps | lock: tt whole transistor loop, ss and ff settling run |
 | Every divider period holds N = 32 output periods (1 = yes) | 1 | 1 | 1 | lock: tt whole loop, ss and ff ten-cycle run, transistors |
 | The first corrections reduce the error (1 = yes) | 1 | 1 | 1 | lock: tt whole loop, ss and ff ten-cycle run, transistors |
-| Model against transistors, largest error difference over the step (at most 20 %) | 6.9 % | 5.3 % | 10.6 % | lock: model against the tt whole loop (28 cycles), ss and ff ten-cycle run |
-| Reference spur at 8.0 GHz (at most -35 dBc) | -61.3 dBc | -57.0 dBc | -59.3 dBc | lock, transistors: tt settled cycles 12 to 27, ss and ff the ten cycles |
-| Analog supply power, 8.0 GHz (no limit alone) | 6.35 mW | 6.02 mW | 6.22 mW | lock, transistors |
+| Model against transistors, largest error difference over the step (at most 20 %) | 5.8 % | 6.0 % | 11.7 % | lock: model against the tt whole loop (28 cycles), ss and ff ten-cycle run |
+| Reference spur at 8.0 GHz (at most -35 dBc) | -60.5 dBc | -57.1 dBc | -59.3 dBc | lock, transistors: tt settled cycles 12 to 27, ss and ff the ten cycles |
+| Analog supply power, 8.0 GHz (no limit alone) | 6.36 mW | 6.02 mW | 6.22 mW | lock, transistors |
 | clk_out frequency after the release | 8.002 GHz | 8.007 GHz | 8.007 GHz | lock, transistors |
 | Logic bench: failures, cases, unknown outputs after reset | 0, 56, 0 | | | logic (Icarus, SystemVerilog loop model at tt figures) |
 
@@ -79,32 +79,34 @@ Bench CPU time in that run, on the ngspice that CI runs:
 
 | Bench and corner | CPU |
 |---|---|
-| faults/logic_lock_four_cycles/run/spec/logic/tt | 6 s |
-| faults/ring_probe_load/run/spec/mismatch/tt | 406 s |
-| faults/tdc_sign_swap/run/spec/model/tt | 490 s |
-| spec/lock/ff | 2,543 s |
-| spec/lock/ss | 2,377 s |
-| spec/lock/tt | 2,587 s |
-| spec/logic/tt | 5 s |
-| spec/mismatch/tt | 466 s |
-| spec/model/ff | 449 s |
-| spec/model/ss | 449 s |
-| spec/model/tt | 470 s |
-| spec/oscillator/ff | 354 s |
-| spec/oscillator/ss | 358 s |
-| spec/oscillator/tt | 345 s |
-| sum | 11,304 s (188 minutes) |
+| faults/logic_lock_four_cycles/run/spec/logic/tt | 5 s |
+| faults/ring_probe_load/run/spec/mismatch/tt | 316 s |
+| faults/tdc_sign_swap/run/spec/model/tt | 330 s |
+| spec/lock/ff | 1,327 s |
+| spec/lock/ss | 1,278 s |
+| spec/lock/tt | 1,488 s |
+| spec/logic/tt | 4 s |
+| spec/mismatch/tt | 403 s |
+| spec/model/ff | 354 s |
+| spec/model/ss | 363 s |
+| spec/model/tt | 351 s |
+| spec/oscillator/ff | 286 s |
+| spec/oscillator/ss | 279 s |
+| spec/oscillator/tt | 285 s |
+| sum | 7,069 s (118 minutes) |
 
 <!-- end of the written results -->
 
-The sum, 188 minutes, is over the 180 minutes that keep a two-core machine inside
-CI's two hours, so this run misses CI's CPU budget. On this machine the same deck takes
-more CPU the more runs share the machine (the block fits' TDC deck at tt took 109 s
-outside the sign-off, 131 s in this run and 178 s in a sign-off run with eight jobs at
-once), and the budget stays a miss until a sign-off run reads under 180 minutes.
-The run took 3,858 s of wall time on eight cores, with at most four sign-off jobs at
-once. The planted faults were caught: the probe load on one ring output read a period
-step of 8.36 ps, and the swapped TDC sign a lock time of 6.50 µs at 8.0 GHz.
+The sum, 118 minutes, is inside the 180 minutes that keep a two-core machine within CI's
+two hours. The sign-off run of b030dcb had summed 188 minutes. Three cuts brought it down:
+decks that start from initial conditions solve with KLU (the same waveforms for 12 to 29 %
+less CPU), the lock bench's register writes before the release run at 1.6 ns, and the lock
+bench fits its blocks only near its target (below). On this machine the same deck takes
+more CPU the more runs share the machine (the lock bench at ss took 1,670 s on the code of b030dcb
+with two other runs beside it, and 2,377 s in that commit's sign-off run), so the sum moves from run to run. The run took 2,322 s of
+wall time on eight cores, with at most four sign-off jobs at once. The planted faults were
+caught: the probe load on one ring output read a period step of 8.36 ps, and the swapped TDC
+sign a lock time of 6.50 µs at 8.0 GHz.
 
 At tt the lock bench runs the whole transistor loop at 8.0 GHz. An open run measures the
 output in the loop at the preset's fine code and one above, and the first error with the
@@ -118,6 +120,15 @@ and the divider edge through divider_m's own output stage, and runs 32 compariso
 loop made as at tt, from an open run's preset and with the reference moved for the 60 ps step,
 over ten comparisons. It gives the count, the sign and the spur, and the model, started from
 the same first error, gives the agreement.
+
+The lock bench fits its blocks only near its target, because the model bench already covers
+the whole table. One transient scans every band at fine 64, a second measures fine 0 and 127
+of the band that holds 8.0 GHz (and of its neighbour where 8.0 GHz lies near their boundary),
+and the divider deck times the release alone. The model's cold start, whose calibration
+chooses the gains, runs on that table with every other band estimated from the scan with the
+measured band's span, and the bench fails if the cold start or the preset ends in an estimated
+band. Every transistor run of the lock bench makes its register writes before the release at a
+1.6 ns reference period.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -153,7 +164,7 @@ Known departures from the plan, all measured on the benches named above:
 | Ring and tail DAC power at 8.0 GHz, tt | about 10 mW | 2.2 mW (`benches/blocks/ring_power.sp`, first cut) |
 | Ring differential swing | near 0.35 V | 0.28 V (first cut) |
 | TDC step over corners | 5 to 8 ps | 7.25, 9.19, 5.40 ps at tt, ss and ff in the sign-off run's block fits |
-| Whole transistor loop at tt | under 30 minutes of CPU | 36 minutes for the open run (360 s) and the 28-cycle closed run (1,806 s) in the sign-off run, with the register writes before the release at a 2 ns reference period |
+| Whole transistor loop at tt | under 30 minutes of CPU | 21 minutes for the open run (207 s) and the 28-cycle closed run (1,080 s) in the sign-off run, with the register writes before the release at a 1.6 ns reference period |
 | TDC stage | one delay inverter | two inverters, so every sampler sees the same edge direction |
 | Loop devices | about 550 | 772 |
 | Model oscillator | Verilog-A phase, XSPICE events | the Verilog-A oscillator integrates the phase, and Icarus makes the clk_out edges from the same law, because d_osc lost whole cycles; every run checks the two against each other |
