@@ -127,8 +127,9 @@ of the band that holds 8.0 GHz (and of its neighbour where 8.0 GHz lies near the
 and the divider deck times the release alone. The model's cold start, whose calibration
 chooses the gains, runs on that table with every other band estimated from the scan with the
 measured band's span, and the bench fails if the cold start or the preset ends in an estimated
-band. Every transistor run of the lock bench makes its register writes before the release at a
-1.6 ns reference period.
+band. The open, closed and ten-cycle runs make their register writes before the release at a
+1.6 ns reference period; the settling run, whose oscillator and dividers are behavioural, keeps
+the 4 ns period throughout.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
