@@ -25,8 +25,8 @@ FIRST_WRITE_CYCLE = 2
 # nothing before the release depends on the reference rate, so the writes run at 1.6 ns, which
 # shortens the transistor time before the release by 26.4 ns against REF_PERIOD. At ss the open
 # run put 8.0 GHz at fine 37.2414 with 2 ns, 37.2380 with 1.6 ns, 37.2377 with 1.5 ns and 37.2115
-# with 1 ns. 1.6 ns keeps the first edge more than half a nanosecond after the end of the rst_n pulse. The cycle
-# that ends at the release and every cycle after it last REF_PERIOD.
+# with 1 ns. 1.6 ns keeps the first edge more than half a nanosecond after the end of the rst_n
+# pulse. The cycle that ends at the release and every cycle after it last REF_PERIOD.
 PRESET_PERIOD = 1.6e-9
 WRITE_COUNT = 9
 # the edge that takes the last write, the last edge at PRESET_PERIOD
