@@ -33,6 +33,8 @@ IN_LOOP_OFFSET = {"tt": 4.76, "ss": 5.17, "ff": 3.62}
 ATTEMPTS = 3
 # Corners whose whole transistor loop passes 30 minutes of CPU take the two-run form
 TWO_RUN_CORNERS = ("ss", "ff")
+# The power row is set at typical, and the routed logic power is timed at typical libraries
+POWER_CORNERS = ("tt",)
 SAVED = ["ref_buf", "restart_a", "enable_a", "div", "up", "dn",
          "xdco.ring1p", "xdco.ring1n", "xdco.cs1", "xdco.cs2"] + loop.bus("fine", 7)
 FINE_NODES = [f"xip.{name}" for name in loop.bus("fine", 7)]
@@ -204,6 +206,15 @@ def lock_bench(corner, m, step, two_run):
     fits_module = imported("fits")
     model = imported("model")
 
+    # read the routed logic power before the long runs
+    logic = None
+    if corner in POWER_CORNERS:
+        power_module = imported("logic_power")
+        power_module.check_fresh()
+        logic = power_module.read()
+        print(f"routed logic power: {logic['logic_power_mw']:.3f} mW at a toggle rate of {logic['activity']:g}, "
+              f"from {logic['report']}", flush=True)
+
     # fit the blocks at this corner, the oscillator only next to the target
     fits = fits_module.measure_near_blocks(params, target=target)
     print(f"fits: TDC step {fits['tdc_step_s'] * 1e12:.2f} ps, slope sign {fits['tdc_slope_sign']}, "
@@ -259,6 +270,17 @@ def lock_bench(corner, m, step, two_run):
     for key, value in doubled.items():
         figures[key] = value
         sources[key] = f"the {name} run, whole transistor loop, from {settle + 1} reference cycles after the release"
+
+    # add the routed logic to the locked run's analog supply power
+    if logic is not None:
+        figures["logic_power_mw"] = logic["logic_power_mw"]
+        sources["logic_power_mw"] = (f"routed logic at typical, toggle rate {logic['activity']:g}, "
+                                     f"{logic['report']} (make flow)")
+        figures["power_mw"] = power_module.total(figures["analog_power_mw"], logic)
+        sources["power_mw"] = (f"analog_power_mw {figures['analog_power_mw']:.3f} mW of the locked run on "
+                               f"transistors plus logic_power_mw {logic['logic_power_mw']:.3f} mW of the routed logic")
+    else:
+        print(f"power_mw not given at {corner}: the power row is set at typical", flush=True)
 
     # count the devices of the loop
     netlist = deck.netlist_text(cells, kit) + "".join((loop.SPICE / part).read_text() for part in loop.UPPER)

@@ -285,6 +285,96 @@ Findings
        and 2, and the lock bench at tt with ``wire_scale`` 2.
      - Open: run on e6aa285, the case stands in signoff/pending
        (wire2/lock_typical).
+   * - DR-20
+     - The reference is ΔVgs/R, so the range holds only where temperature and
+       resistance cancel. At ff with 0.665 V, 125 °C and passives at 0.8,
+       band 0 at fine 0 runs at 7.37 GHz, and at ff with 0.735 V, -40 °C
+       and passives at 1.2, band 15 at fine 127 reaches 7.12 GHz.
+     - Serious
+     - Not built: a reference flat over temperature, and the ring's stage
+       capacitance from devices or a range setting tried before the band
+       bits.
+     - ``make crossings`` (oscillator bench at the four crossings). A
+       crossings bench with range rows of the project's own is not built.
+     - Open: run on 8f98a3d, the cases stand in signoff/pending
+       (crossing/oscillator_range, crossing/doubler_ring_ss_fast_passives).
+   * - DR-21
+     - The tail current's sigma is near 17 % by DC sensitivities at tt, so
+       one code runs from 6.5 to 10.5 GHz over 30 seeds of the mismatch
+       bench, and at 3 sigma band 15 at fine 127 falls near 6.7 GHz.
+     - Serious
+     - Not built: bias mirrors sized for a tail-current sigma of at most
+       3 %.
+     - Mismatch bench, which prints the output spread of its 30 seeds. The
+       tail-current sigma and range rows are not built.
+     - Open: the spread is printed in every sign-off run, and no row
+       judges it yet.
+   * - DR-22
+     - A true K of 0.25 read as 0.246 and 1.598 read as 1.680 are refused,
+       and the reset gains then run the loop at about 18.5 MHz or at
+       2.1 MHz with 1.45 dB.
+     - Moderate
+     - Not built: a read up to 6 % outside the window clamped to its edge.
+     - Logic bench cases at K = 0.25 and 1.6, which still accept a refusal
+       whose read lies outside the window.
+     - Open.
+   * - DR-23
+     - A three-cycle reference gap with the divider edge 10 ps late drops
+       lock and reruns the whole sequence, which relocks 2.6 µs later. From
+       the edge of the restart window the calibrated loop at ff saturates
+       for 18 cycles.
+     - Moderate
+     - Not built: a warm relock with the acquisition gear that fails on a
+       time-out of about 300 cycles or a fine code at a rail.
+     - Logic bench case of the three-cycle gap, which accepts either
+       outcome.
+     - Open.
+   * - DR-24
+     - At lock the sigma-delta dithers across one DAC step, which sets the
+       local loop gain. A step of 0.5 LSB gives 2.9 to 3.1 MHz and one of
+       1.5 LSB gives 7.2 to 7.7 MHz by a z-domain estimate.
+     - Serious
+     - Not built: major steps within 0.75 to 1.1 LSB at 3 sigma, or a
+       modulator that spreads the fine code, with the bandwidth run at the
+       smallest and largest 3 sigma step.
+     - Mismatch bench rows dac_step_min and dac_step_max, which still hold
+       the wider window of 0.5 to 1.5 LSB.
+     - Open: the lower bands' steps stand in signoff/pending
+       (cell/tail_dac_low_band_steps).
+   * - DR-25
+     - A target beyond the bands ends the search at band 15 fine 127 or
+       band 0 fine 0, calibration fails, and the sequence restarts every
+       3.55 µs with no status saying why.
+     - Minor
+     - Not built: a status bit and a logic-bench case on each side.
+     - None yet.
+     - Open.
+   * - DR-26
+     - ``lock`` is asserted within three TDC steps, which is 27.6 ps at
+       ss, and a count of at most 1 can still mean more than 20 ps.
+     - Moderate
+     - Not built: ``lock`` asserted only within 20 ps at every corner and
+       load, judged against the true phase at the PFD inputs.
+     - None yet.
+     - Open.
+   * - DR-27
+     - The lowest model tone is 1.0 MHz while the response peaks at 0.7 to
+       0.9 MHz, so 0.96 dB reads as 0.87 dB, and the model adds a mean
+       62.5 ps to the divider's measured delay.
+     - Minor
+     - Not built: tones down to 0.5 MHz with one settle of at least 300
+       cycles, and the measured delay.
+     - Model bench bandwidth and peaking rows, with tones from 1.0 MHz.
+     - Open.
+   * - DR-28
+     - The period step is judged at one code, which runs from 6.5 to
+       10.5 GHz over the seeds, with the code bits from ideal sources at
+       the rails.
+     - Moderate
+     - Not built: each seed at its own code for 8.0 GHz, with the code bits
+       through kit buffers or their measured output resistance.
+     - Mismatch bench (period_step at tt).
+     - Open.
    * - DR-29
      - The sum of bench CPU was 188 minutes before the crossings bench, the
        low tones, the kit buffers in the mismatch bench and the scaled-step
