@@ -85,3 +85,17 @@ tuning-curves:
 	    --run "ff=$(WIRE_RUNS)/ff_wire_scale_1.0/command.log" \
 	    --run "tt, 2x wire=$(WIRE_RUNS)/tt_wire_scale_2.0/command.log" \
 	    --title "make tuning-curves: oscillator bench, band at fine 0 (solid) and 127 (dashed)"
+
+# Power by block and the analog area estimate, written into the datasheet: runs outside the sign-off
+LOCKED ?= build/signoff/knitclock
+
+.PHONY: power-split area
+
+# every block on its own supply at tt at the 8.0 GHz code, beside the locked run of LOCKED if there is one
+power-split: netlists
+	$(PYTHON) -m knitclock.power_split --datasheet doc/datasheet.rst \
+	    $(if $(wildcard $(LOCKED)/spec/lock/tt/command.log),--locked $(LOCKED))
+
+# analog area from device counts
+area: netlists
+	$(PYTHON) -m knitclock.area --datasheet doc/datasheet.rst

@@ -1,0 +1,377 @@
+knitclock datasheet
+===================
+
+knitclock is an all-digital frequency synthesizer IP that clocks a high-speed transceiver.
+It multiplies a 250 MHz reference by N = 2M, with M from 10 to 16, and so gives 5.0 to
+8.0 GHz in 500 MHz channels. It is designed on the ASAP7 LVT FinFETs at 0.7 V ±5 % for
+-40 to 125 °C. The design is pre-layout: every analog block is a schematic with an
+estimated wire load, and no figure in this datasheet comes from an extracted layout.
+
+The oscillator is a two-stage differential ring that runs at half the output rate. A
+resistor-loaded amplifier (doubler_amp) subtracts the ring's two common-source nodes, which
+carry twice the ring frequency 180° apart, so clk_out runs at twice the ring rate.
+cml_to_cmos and output_buffer bring it to the rails. A TSPC divide-by-2 and a TSPC
+divide-by-M return clk_out to the reference rate, and a phase-frequency detector (pfd) with a
+16-stage time-to-digital converter (tdc) measures the phase error. The loop logic closes a
+type-II digital loop on the fine code of the tail DAC, and a start-up sequencer finds the
+band and the fine code, calibrates the loop gain and reports lock by itself.
+
+.. list-table:: Summary
+   :header-rows: 1
+   :widths: 36 64
+
+   * - Parameter
+     - Value
+   * - Output frequency
+     - 5.0 to 8.0 GHz, 2M × 250 MHz, M = 10 to 16
+   * - Reference
+     - 250 MHz, also the logic clock
+   * - Oscillator
+     - 16 coarse bands, 7-bit fine code, two-stage ring at half the output rate
+   * - Loop
+     - type-II digital loop, 5 MHz bandwidth, gain calibrated at every start
+   * - Supplies
+     - vdd (analog blocks and kit buffers) and vdd_logic, 0.7 V ±5 %
+   * - Temperature
+     - -40 to 125 °C
+   * - Kit and state
+     - ASAP7 LVT, schematic level with 0.15 fF of wire load on every net, logic from RTL
+
+Ports
+-----
+
+The top level (spice/knitclock.sp) has the ports below. The logic (knitclock_logic) sits
+inside it and drives the band, fine, ratio and restart lines of the analog blocks through
+one kit buffer each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 10 64
+
+   * - Port
+     - Width
+     - Direction
+     - Function
+   * - ref
+     - 1
+     - in
+     - 250 MHz reference. Two kit buffers (BUFx2, BUFx4) drive the detector and the logic clock.
+   * - rst_n
+     - 1
+     - in
+     - reset, asserted low. It also disables the bias generator, so the oscillator stops while
+       reset is asserted.
+   * - clk_out
+     - 1
+     - out
+     - 5.0 to 8.0 GHz output from output_buffer, specified into 20 fF
+   * - lock
+     - 1
+     - out
+     - asserted while the loop is locked
+   * - addr
+     - 4
+     - in
+     - register address
+   * - wdata
+     - 16
+     - in
+     - register write data
+   * - write
+     - 1
+     - in
+     - write strobe, taken on the rising reference edge
+   * - rdata
+     - 16
+     - out
+     - register read data, valid one reference cycle after addr
+   * - vdd
+     - 1
+     - supply
+     - analog blocks and the kit buffers at their boundary
+   * - vdd_logic
+     - 1
+     - supply
+     - loop logic
+   * - vss
+     - 1
+     - ground
+     - common ground
+
+Registers
+---------
+
+The register port runs on the buffered reference. The table summarises the map. The
+document "Loop logic and registers" gives every field, the reset values, the gain format and
+the write rules in its sections "Register map" and "Gains and number formats".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 12 60
+
+   * - Address
+     - Name
+     - Access
+     - Use
+   * - 0x0
+     - CONTROL
+     - read/write
+     - AUTOMATIC (set by reset) runs the start-up sequencer. With AUTOMATIC clear, TRACK
+       and ACQUIRE run the filter by hand.
+   * - 0x1
+     - CHANNEL
+     - read/write
+     - divider ratio M, 10 to 16 (reset 16, 8.0 GHz)
+   * - 0x2, 0x3, 0xB
+     - BAND, FINE, FRACTION
+     - read/write
+     - presets of the band, the fine code and its fraction, for manual operation
+   * - 0x4 to 0x7
+     - KP, KI, KP_ACQUIRE, KI_ACQUIRE
+     - read/write
+     - tracking and acquisition gains, a mantissa and a shift each
+   * - 0x8
+     - STATUS
+     - read only
+     - fine code, LOCK, RESTART, CALIBRATION_FAILED, WRITE_REFUSED and the sequencer state
+   * - 0x9, 0xA
+     - INTEGRATOR_HIGH, INTEGRATOR_LOW
+     - read only
+     - the loop filter's integrator, code and fraction
+   * - 0xC
+     - CAL_K
+     - read only
+     - the loop gain K measured by the last calibration
+
+Normal operation
+----------------
+
+Cold start
+~~~~~~~~~~
+
+Apply both supplies and the reference, then hold rst_n low for at least one reference
+cycle and release it. The sequencer runs the whole start with no register write. Its state
+can be read in STATUS bits 15:12.
+
+#. START. The dividers are held for 25 reference cycles (0.1 µs) while the bias generator
+   and the ring start.
+#. BAND. Five trials at fine code 64 find the band. Each trial restarts the dividers and
+   is decided on the sum of its last four detector words.
+#. FINE. Five trials in that band bring the fine code to within about ±5 LSB of the
+   channel. A result near either end of the band moves the search one band and repeats it.
+#. PULL_IN. The filter runs with the acquisition gains until the error has stayed within
+   ±3 TDC steps for 16 cycles.
+#. CALIBRATE. With the filter output frozen, the logic ramps the fine code up and down,
+   measures K in TDC steps per reference cycle per fine LSB, sets KP and KI from it and
+   writes K to CAL_K.
+#. TRACK. The filter runs with the tracking gains. Lock is asserted after 32 words in a
+   row within ±3 steps.
+
+Lock time from cold start, bandwidth and peaking are given in the results table. Every
+wait in the sequence is bounded by a count, so the sequence never hangs.
+
+Changing channel
+~~~~~~~~~~~~~~~~
+
+Write M to CHANNEL. A legal write restarts the sequence at START, so the loop runs the whole
+cold start again at the new channel and lock drops until it is found. A write outside 10 to
+16 is refused and changes nothing.
+
+.. list-table:: Channels
+   :header-rows: 1
+   :widths: 20 20 20
+
+   * - M
+     - N
+     - clk_out
+   * - 10
+     - 20
+     - 5.0 GHz
+   * - 11
+     - 22
+     - 5.5 GHz
+   * - 12
+     - 24
+     - 6.0 GHz
+   * - 13
+     - 26
+     - 6.5 GHz
+   * - 14
+     - 28
+     - 7.0 GHz
+   * - 15
+     - 30
+     - 7.5 GHz
+   * - 16
+     - 32
+     - 8.0 GHz
+
+What you can read back
+~~~~~~~~~~~~~~~~~~~~~~
+
+Set addr and read rdata one reference cycle later. STATUS gives the fine code at the DAC,
+LOCK, RESTART, the two error bits and the state. CAL_K gives the loop gain of the last
+calibration, with 8 fraction bits, and INTEGRATOR_HIGH and INTEGRATOR_LOW give the filter's
+integrator, whose integer part is the mean fine code. KP and KI read back the gains that the
+calibration wrote.
+
+Special cases
+-------------
+
+Calibration failure
+~~~~~~~~~~~~~~~~~~~
+
+If the calibration keeps no usable ramp pair, or measures K outside 0.25 to 1.6, it writes
+the reset gains to KP and KI and sets CALIBRATION_FAILED (STATUS bit 9). The loop then
+tracks with the reset gains, which give the specified bandwidth only for K near 0.65. A
+dead oscillator makes every calibration fail, and the sequence then runs again and again
+with the bit set.
+
+Loss of lock
+~~~~~~~~~~~~
+
+Lock drops after 16 saturated or stale detector words in a row, or after 64 words in a row
+outside ±3 steps with one sign. A stopped divider reads as saturated words, so it also drops
+lock. When lock drops, or when tracking has run 1024 cycles without lock, the sequence
+restarts at START. A phase step of 60 to 80 ps saturates a few cycles and does not drop
+lock.
+
+Manual mode
+~~~~~~~~~~~
+
+Write CONTROL = 0 to stop the sequencer. The codes then follow BAND and FINE, and restart
+is asserted until TRACK is set. The write order and its timing are given in the section
+"Manual operation from a deck" of "Loop logic and registers". Write CONTROL with AUTOMATIC
+set to start the sequencer again.
+
+Refused writes
+~~~~~~~~~~~~~~
+
+A CHANNEL write outside 10 to 16 or an illegal gain is refused and sets WRITE_REFUSED
+(STATUS bit 10). The next accepted write to CHANNEL or a gain register clears it.
+
+What is not built
+~~~~~~~~~~~~~~~~~
+
+Nothing analog is drawn, so there is no layout, extracted netlist or GDS of the analog
+blocks, and every wire load is the 0.15 fF estimate. The random jitter is a model estimate,
+because ngspice has no periodic noise analysis and its devices are silent in a transient
+run. The oscillator range holds at the three named corners but not at every crossing of
+process, supply, temperature and resistor spread, because the bias generator's reference
+current follows temperature over resistance (document "Crossings", section "Findings").
+The settled error of the whole transistor loop at tt exceeds its limit when every wire load
+is doubled (document "Doubled wire loads", section "Findings"). The open items table below
+lists every item that the sign-off run left open, with its reason.
+
+Results
+-------
+
+Every row of the specification and every row of the project's own is given below, at the
+corners at which its bench runs. The source of each figure is one of these:
+
+- schematic transistors: the schematic netlists of the analog blocks with their wire loads,
+  the kit's standard cells with their parasitics at the digital boundaries, and the logic's
+  RTL in ngspice through d_cosim.
+- model: the ngspice loop model, whose oscillator, detector and divider figures are fitted on
+  schematic transistors at the same corner inside the same bench. The jitter is an estimate
+  from simulated sensitivities and device noise.
+- routed logic: the logic after the OpenROAD flow, timed at its own slow and fast corners.
+
+.. list-table:: Corners
+   :header-rows: 1
+   :widths: 12 14 14 16 22
+
+   * - Corner
+     - Models
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 0.700 V
+     - 25 °C
+     - nominal
+   * - ss
+     - slow
+     - 0.665 V
+     - 125 °C
+     - +20 %
+   * - ff
+     - fast
+     - 0.735 V
+     - -40 °C
+     - -20 %
+
+.. results: written by python3 -m knitclock.datasheet
+
+This part is written from the folder of a sign-off run with ``python3 -m knitclock.datasheet
+build/signoff/knitclock --commit SHA``. No sign-off run has been written into this commit yet.
+
+.. end of the written results
+
+Power by block
+--------------
+
+The locked run at tt gives only the total supply power of the analog blocks. The power by
+block comes from a separate deck at tt (``make power-split``). It places the same leaf
+subcircuits and loads as the top level, each block on its own supply, with the reference
+and the code bits through the same kit buffers. The deck runs open loop at the code that
+the lock bench's block fits choose for 8.0 GHz, releases the dividers on a reference edge,
+and moves the later reference edges so that the detector compares edges a few ps apart, as
+in lock. The logic is not in the deck. Its power comes from the routed flow and is given in
+the results above.
+
+.. power by block: written by python3 -m knitclock.power_split
+
+.. end of the power by block
+
+The blocks sum to nearly the locked run's analog supply power at tt. The two differ because
+the locked run draws its supply through 0.5 Ω with on-chip decoupling, its fine code dithers
+about the mean, and its detector sees the loop's own small errors, while this deck holds one
+code on ideal supplies. The ring and tail DAC take most of the power, and the dividers, the
+detector and the buffers take little, so the sum falls well inside the plan's budget.
+
+Area
+----
+
+Nothing analog is drawn, so the analog area is an estimate from device counts. Every
+transistor is taken as its fins at the kit's 27 nm fin pitch by its gates at the 54 nm
+contacted gate pitch, with a gate longer than the kit's 20 nm taken as that many gates in
+series (ASAP7 design rule manual, rules FIN.S.1, GATE.S.1 and GATE.W.1). The sum is
+multiplied by 3 as an allowance for diffusion breaks, dummy gates, contacts, local wiring,
+wells and guard rings. The ideal resistors are taken as strips of 500 Ω a square, 0.1 µm
+wide at a 0.2 µm pitch, and the ideal capacitors as metal fringe capacitors of 2 fF/µm².
+The kit's standard cells are counted at their size in the kit's LEF. The wire load
+capacitors and the logic's capture loads stand for wiring and are left out. The logic's
+area is the routed flow's and is given in the results above.
+
+.. analog area: written by python3 -m knitclock.area
+
+.. end of the analog area
+
+The tail DAC dominates the estimate, because its segmented fine DAC and cascaded coarse DAC
+are sized for matching.
+
+Plots
+-----
+
+.. figure:: tuning_curves.png
+
+   Tuning curves of every band at fine codes 0 and 127 at tt, ss and ff, and at tt with
+   doubled wire loads, drawn by ``make tuning-curves`` from the oscillator runs of ``make
+   wire2`` (document "Doubled wire loads", section "Runs").
+
+.. figure:: lock_transient.png
+
+   Detector phase error of the whole transistor loop at tt after a 60 ps step at 8.0 GHz,
+   with the model's step beside it, drawn by ``knitclock.plots`` from the per-cycle table of
+   the tt lock run of the sign-off run that its title names.
+
+.. figure:: phase_noise.png
+
+   Phase noise and the integrated jitter budget at ss, 8.0 GHz, from the model bench. It is
+   an estimate from simulated sensitivities and device noise.
+
+.. figure:: routed_logic.png
+
+   The loop logic after the OpenROAD flow, from the flow bench.
