@@ -347,6 +347,153 @@ area is the routed flow's and is given in the results above.
 
 .. analog area: written by python3 -m knitclock.area
 
+This table is written by ``python3 -m knitclock.area`` (from build/netlists and spice/ of commit ba1c117). Every figure in it is an estimate from device counts, not a layout figure.
+
+.. list-table:: Analog area estimate by subcircuit
+   :header-rows: 1
+   :widths: 26 10 10 10 14 14 16
+
+   * - Subcircuit
+     - Copies
+     - Devices
+     - Fins
+     - Transistors, drawn
+     - Resistors and capacitors
+     - Estimate
+   * - tail_dac
+     - 1
+     - 110
+     - 77,856
+     - 224.61 µm²
+     - 55.40 µm²
+     - 729.2 µm²
+   * - ring_stage
+     - 2
+     - 16
+     - 11,264
+     - 32.85 µm²
+     - 80.00 µm²
+     - 178.5 µm²
+   * - cml_to_cmos
+     - 1
+     - 20
+     - 42
+     - 0.06 µm²
+     - 24.20 µm²
+     - 24.4 µm²
+   * - bias_generator
+     - 1
+     - 13
+     - 366
+     - 1.05 µm²
+     - 20.48 µm²
+     - 23.6 µm²
+   * - tdc_stage
+     - 17
+     - 238
+     - 544
+     - 0.79 µm²
+     - 0.00 µm²
+     - 2.4 µm²
+   * - knitclock
+     - 1
+     - 20
+     - 0
+     - 0.00 µm²
+     - 0.00 µm²
+     - 1.5 µm²
+   * - doubler_amp
+     - 1
+     - 7
+     - 180
+     - 0.26 µm²
+     - 0.26 µm²
+     - 1.0 µm²
+   * - pfd
+     - 1
+     - 6
+     - 0
+     - 0.00 µm²
+     - 0.00 µm²
+     - 1.0 µm²
+   * - tdc_start_stop
+     - 1
+     - 10
+     - 10
+     - 0.01 µm²
+     - 0.00 µm²
+     - 0.4 µm²
+   * - tspc_flop_reset
+     - 4
+     - 40
+     - 80
+     - 0.12 µm²
+     - 0.00 µm²
+     - 0.3 µm²
+   * - output_buffer
+     - 1
+     - 4
+     - 70
+     - 0.10 µm²
+     - 0.00 µm²
+     - 0.3 µm²
+   * - tspc_flop_set
+     - 3
+     - 33
+     - 66
+     - 0.10 µm²
+     - 0.00 µm²
+     - 0.3 µm²
+   * - tspc_tap_flop
+     - 1
+     - 24
+     - 48
+     - 0.07 µm²
+     - 0.00 µm²
+     - 0.2 µm²
+   * - tspc_divide2
+     - 1
+     - 14
+     - 36
+     - 0.05 µm²
+     - 0.00 µm²
+     - 0.2 µm²
+   * - tap_decode
+     - 1
+     - 26
+     - 26
+     - 0.04 µm²
+     - 0.00 µm²
+     - 0.1 µm²
+   * - divider_inverter
+     - 5
+     - 10
+     - 20
+     - 0.03 µm²
+     - 0.00 µm²
+     - 0.1 µm²
+   * - tdc_sign_delay
+     - 1
+     - 6
+     - 20
+     - 0.03 µm²
+     - 0.00 µm²
+     - 0.1 µm²
+   * - tdc
+     - 1
+     - 2
+     - 10
+     - 0.01 µm²
+     - 0.00 µm²
+     - 0.0 µm²
+   * - analog, in all
+     -
+     - 599
+     - 90,638
+     - 260.2 µm²
+     - 180.3 µm²
+     - 964 µm²
+
 .. end of the analog area
 
 The tail DAC dominates the estimate, because its segmented fine DAC and cascaded coarse DAC

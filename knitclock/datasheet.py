@@ -22,15 +22,22 @@ UNITS = {"us": "µs", "um2": "µm²"}
 SOURCES = {
     "oscillator": "schematic transistors",
     "mismatch": "schematic transistors, 30 mismatch seeds",
-    "model": "model, block figures fitted on schematic transistors",
-    "lock": "schematic transistors",
+    "model": "model",
+    "lock": "schematic transistors, tt whole loop, ss and ff ten-cycle run",
     "logic": "logic RTL in Icarus",
     "flow": "routed logic",
 }
 # sources of single figures where they differ from their bench's
+SETTLING = ("schematic transistors at tt, whole loop; at ss and ff the settling run, behavioural "
+            "oscillator and dividers with the detector on transistors")
 FIGURE_SOURCES = {
-    "lock.power_mw": "schematic transistors plus routed logic",
+    "model.top_count_ok": "schematic transistors, the model bench's block fits",
+    "model.restart_offset_ps": "schematic transistors, the model bench's block fits",
     "model.jitter_ps": "model estimate",
+    "lock.step_ps": SETTLING,
+    "lock.error_ps": SETTLING,
+    "lock.agreement_pct": "model against schematic transistors",
+    "lock.power_mw": "schematic transistors plus routed logic",
 }
 FIGURE_FORMS = {
     "lock.power_mw": "{:.2f}",
@@ -133,12 +140,7 @@ def margin(row, value):
 
 def source(row):
     figure = row["figure"]
-    bench, name = figure.split(".", 1)
-    if figure in FIGURE_SOURCES:
-        return FIGURE_SOURCES[figure]
-    detail = next((r[5] for r in results.ROWS if r[1] == bench and r[2] == name), None)
-    base = SOURCES.get(bench, bench)
-    return f"{base} ({detail})" if detail and detail not in base else base
+    return FIGURE_SOURCES.get(figure, SOURCES.get(figure.split(".", 1)[0], "bench of the project"))
 
 
 def not_run_reason(row, bench_ran, items, notes, pending):

@@ -40,13 +40,18 @@ STOP = WINDOW_START + WINDOW_PERIODS * REF_PERIOD + 0.1e-9
 
 
 def reference_points(vdd):
-    """PWL points of the reference: rising edges on a 4 ns grid, moved by SHIFT after the release."""
+    """PWL points of the reference: rising edges on a 4 ns grid, moved by SHIFT after the release.
+
+    Each edge starts on the grid and lasts EDGE, as a pulse source's edges do. With edges
+    centred on the grid the run stopped with a time step too small in divider_m's first flop
+    at the corner of a falling edge.
+    """
     points = [(0.0, 0.0)]
     for k in range(REFERENCE_EDGES):
         rise = FIRST_EDGE + k * REF_PERIOD
         rise += SHIFT if rise > RELEASE else 0.0
         fall = rise + REF_PERIOD / 2
-        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
     return points
 
 # supply source, block, plan group; the plan's budget in mW by group at 8.0 GHz, typical

@@ -54,7 +54,7 @@ def test_each_corner_gets_its_own_figure_and_the_least_margin(run):
     assert cells[4] == "at most 5 GHz"
     assert cells[5] == "+1.08 GHz (ss)"
     assert cells[6] == "met"
-    assert cells[7] == "schematic transistors (oscillator, transistors)"
+    assert cells[7] == "schematic transistors"
     assert cells[8] == "spec/oscillator/{tt,ss,ff}"
 
 
@@ -177,3 +177,14 @@ def test_the_command_fails_on_a_missing_folder_and_leaves_the_sheet(tmp_path):
     assert datasheet.main([str(tmp_path / "none"), "--commit", "abc1234", "--datasheet", str(sheet),
                            "--config", str(CONFIG), "--pending", str(PENDING)]) == 1
     assert "old" in sheet.read_text()
+
+
+@pytest.mark.parametrize("figure, expected", [
+    ("oscillator.low_ghz", "schematic transistors"),
+    ("model.lock_high_us", "model"),
+    ("model.jitter_ps", "model estimate"),
+    ("flow.setup_slack_slow_ns", "routed logic"),
+    ("lock.power_mw", "schematic transistors plus routed logic"),
+])
+def test_each_figure_names_its_source(figure, expected):
+    assert datasheet.source({"figure": figure}) == expected
