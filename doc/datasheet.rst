@@ -325,11 +325,14 @@ the results above.
 
 .. end of the power by block
 
-The blocks sum to nearly the locked run's analog supply power at tt. The two differ because
-the locked run draws its supply through 0.5 Ω with on-chip decoupling, its fine code dithers
-about the mean, and its detector sees the loop's own small errors, while this deck holds one
-code on ideal supplies. The ring and tail DAC take most of the power, and the dividers, the
-detector and the buffers take little, so the sum falls well inside the plan's budget.
+In the sign-off run of 3549e48 the locked run at tt read 6.36 mW of analog supply power
+(``lock.analog_power_mw``), and the blocks above sum to within 0.1 % of it. The two runs
+differ in ways that nearly cancel. The locked run draws its supply through 0.5 Ω with
+on-chip decoupling, holds a fine code about 5 LSB higher for the same output (the in-loop
+offset that the lock bench records), dithers that code, and averages over its settled
+cycles, while this deck holds one code on ideal supplies for two reference periods. The
+ring and tail DAC take over 90 % of the power, and the sum lies far inside the plan's
+budget.
 
 Area
 ----

@@ -70,6 +70,7 @@ SUPPLIES = [
 ]
 BUDGET_MW = {"ring and tail DAC": 10.0, "doubler_amp": 1.5, "cml_to_cmos and output_buffer": 2.5,
              "dividers": 1.5, "pfd and tdc": 0.5, "bias_generator": 0.3}
+LOGIC_BUDGET_MW = 4.0
 
 
 def average(time, values, begin, end):
@@ -245,13 +246,17 @@ def table(blocks, locked_mw, code, clk_hz, errors, cpu, made):
         else:
             cell = f"{budget:.1f} mW" if budget is not None else "not budgeted"
             shown.add(group)
-        lines += [f"   * - {block}", f"     - {group}", f"     - {microwatts(blocks[source])}", f"     - {cell}"]
-    lines += ["   * - sum", "     -", f"     - {total:.2f} mW", f"     - {sum(BUDGET_MW.values()):.1f} mW"]
+        lines += [f"   * - {block}", f"     - {group}", f"     - {microwatts(blocks[source])}",
+                  f"     - {cell}" if cell else "     -"]
+    budget = sum(BUDGET_MW.values())
+    lines += ["   * - sum", "     -", f"     - {total:.2f} mW",
+              f"     - {budget:.1f} mW ({budget + LOGIC_BUDGET_MW:.1f} mW with the logic)"]
     lines.append("")
+    compared = " and ".join(f"{e * 1e12:.0f}" for e in errors)
     lines.append(f"The code was band {code[0]} fine {code[1]}, which gave {clk_hz / 1e9:.3f} GHz at clk_out. "
                  f"Power is the mean over two reference periods ({WINDOW_PERIODS * REF_PERIOD * 1e9:.0f} ns), "
-                 f"in which the detector compared edges {', '.join(f'{e * 1e12:.0f}' for e in errors)} ps apart.")
-    lines.append(f"The run took {cpu:.0f} s of CPU on one ngspice thread ({processor()}).")
+                 f"in which the detector compared edges {compared} ps apart.")
+    lines.append(f"The command took {cpu:.0f} s of CPU, with one thread for each ngspice run ({processor()}).")
     if locked_mw is not None:
         lines.append(f"The locked run's analog supply power at tt is {locked_mw:.2f} mW, so the blocks sum to "
                      f"{total - locked_mw:+.2f} mW ({(total / locked_mw - 1) * 100:+.1f} %) from it.")
@@ -279,7 +284,7 @@ def main(argv=None):
     params = deck.corner_params("tt")
     vdd = params["vdd"]
     folder = Path(args.out or ROOT / "build" / "run" / "tt" / "power_split")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     try:
         made = f"commit {commit()}"
 
@@ -310,8 +315,8 @@ def main(argv=None):
     except (deck.SimulationError, fits.FitError, ValueError, OSError) as error:
         print(f"power split: {error}", flush=True)
         return 1
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    after = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    cpu = sum((a.ru_utime - b.ru_utime) + (a.ru_stime - b.ru_stime) for a, b in zip(after, before))
 
     # report
     groups, total = grouped(blocks)
