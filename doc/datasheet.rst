@@ -4,7 +4,7 @@ knitclock datasheet
 knitclock is an all-digital frequency synthesizer IP that clocks a high-speed transceiver.
 It multiplies a 250 MHz reference by N = 2M, with M from 10 to 16, and so gives 5.0 to
 8.0 GHz in 500 MHz channels. It is designed on the ASAP7 LVT FinFETs at 0.7 V ±5 % for
--40 to 125 °C. The design is pre-layout: every analog block is a schematic with an
+-40 to 125 °C. The design is pre-layout. Every analog block is a schematic with an
 estimated wire load, and no figure in this datasheet comes from an extracted layout.
 
 The oscillator is a two-stage differential ring that runs at half the output rate. A
@@ -276,6 +276,8 @@ corners at which its bench runs. The source of each figure is one of these:
   schematic transistors at the same corner inside the same bench. The jitter is an estimate
   from simulated sensitivities and device noise.
 - routed logic: the logic after the OpenROAD flow, timed at its own slow and fast corners.
+- logic RTL: the logic bench, which closes its loops around its own SystemVerilog model of
+  the oscillator, dividers and detector in Icarus, with no transistor corner.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -323,10 +325,72 @@ the results above.
 
 .. power by block: written by python3 -m knitclock.power_split
 
+These figures are written by ``python3 -m knitclock.power_split`` (commit d42b8e8).
+
+.. list-table:: Supply power by block at tt, 8.0 GHz code, schematic transistors
+   :header-rows: 1
+   :widths: 40 30 15 15
+
+   * - Block
+     - Group
+     - Power
+     - Group budget
+   * - tail_dac and both ring_stage
+     - ring and tail DAC
+     - 5,773 µW
+     - 10.0 mW
+   * - doubler_amp
+     - doubler_amp
+     - 340 µW
+     - 1.5 mW
+   * - cml_to_cmos
+     - cml_to_cmos and output_buffer
+     - 27.7 µW
+     - 2.5 mW
+   * - output_buffer into 20 fF
+     - cml_to_cmos and output_buffer
+     - 102 µW
+     -
+   * - tspc_divide2
+     - dividers
+     - 13.7 µW
+     - 1.5 mW
+   * - divider_m at M = 16
+     - dividers
+     - 9.9 µW
+     -
+   * - pfd
+     - pfd and tdc
+     - 3.9 µW
+     - 0.5 mW
+   * - tdc
+     - pfd and tdc
+     - 8.5 µW
+     -
+   * - bias_generator
+     - bias_generator
+     - 84.6 µW
+     - 0.3 mW
+   * - reference buffer (BUFx2, BUFx4)
+     - kit buffers at the boundary
+     - 0.94 µW
+     - not budgeted
+   * - code, restart and enable buffers (18 BUFx2)
+     - kit buffers at the boundary
+     - 0.02 µW
+     -
+   * - sum
+     -
+     - 6.36 mW
+     - 16.3 mW (20.3 mW with the logic)
+
+The code was band 11 fine 75, which gave 8.003 GHz at clk_out. Power is the mean over two reference periods (8 ns), in which the detector compared edges 4 and 3 ps apart.
+The command took 259 s of CPU, with one thread for each ngspice run (AMD EPYC).
+
 .. end of the power by block
 
 In the sign-off run of 3549e48 the locked run at tt read 6.36 mW of analog supply power
-(``lock.analog_power_mw``), and the blocks above sum to within 0.1 % of it. The two runs
+(``lock.analog_power_mw``), and the blocks above sum to within 0.2 % of it. The two runs
 differ in ways that nearly cancel. The locked run draws its supply through 0.5 Ω with
 on-chip decoupling, holds a fine code about 5 LSB higher for the same output (the in-loop
 offset that the lock bench records), dithers that code, and averages over its settled

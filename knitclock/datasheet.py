@@ -51,6 +51,24 @@ FIGURE_FORMS = {
 }
 
 
+# words for the rows that carry no about text
+LABELS = {
+    "period_step_stretch": "stretch goal of period_step",
+    "jitter_stretch": "stretch goal of jitter",
+    "logic_failures": "failed checks of the logic bench",
+    "logic_cases": "cases of the logic bench",
+    "logic_reset": "unknown logic outputs after reset",
+    "flow_period": "clock period of the routed logic",
+    "flow_derate": "timing derate of the routed logic",
+    "setup_slow": "setup slack at the flow's slow corner",
+    "hold_slow": "hold slack at the flow's slow corner",
+    "setup_fast": "setup slack at the flow's fast corner",
+    "hold_fast": "hold slack at the flow's fast corner",
+    "route_violations": "routing violations",
+    "logic_area": "area of the routed logic",
+}
+
+
 class DatasheetError(ValueError):
     pass
 
@@ -165,7 +183,7 @@ def row_figures(folder, row, items, notes, pending):
     bench, name = row["figure"].split(".", 1)
     corners = row.get("corners", list(CORNERS))
     unit = unit_text(row)
-    cells, worst, reasons = [], None, []
+    cells, worst, missing = [], None, {}
     for corner in CORNERS:
         if corner not in corners:
             cells.append("not run")
@@ -174,7 +192,8 @@ def row_figures(folder, row, items, notes, pending):
         found = results.figures(folder, bench, corner)
         if name not in found:
             cells.append("not run" if not log.is_file() else "not printed")
-            reasons.append(f"{corner}: {not_run_reason(row, log.is_file(), items, notes, pending)}")
+            reason = not_run_reason(row, log.is_file(), items, notes, pending)
+            missing.setdefault(reason, []).append(corner)
             continue
         try:
             value = float(found[name])
@@ -186,6 +205,7 @@ def row_figures(folder, row, items, notes, pending):
         distance = margin(row, value)
         if distance is not None and (worst is None or distance < worst[0]):
             worst = (distance, corner)
+    reasons = [f"{', '.join(found)}: {reason}" for reason, found in missing.items()]
     skipped = [c for c in CORNERS if c not in corners]
     if skipped:
         reasons.insert(0, f"{', '.join(skipped)}: {row.get('reason', 'the row names fewer corners')}")
@@ -235,7 +255,7 @@ def results_table(folder, rows, items, notes, pending, stretch):
             distance = f"{number_text(row['figure'], worst[0])}{' ' + unit if unit else ''} ({worst[1]})"
             if not distance.startswith("-"):
                 distance = "+" + distance
-        text = row.get("about", row["name"].replace("_", " "))
+        text = row.get("about", LABELS.get(row["name"], row["name"].replace("_", " ")))
         lines.append([f"{row['name']}: {text}", *cells, limit_text(row), distance,
                       "" if stretch else status(row, items, pending), source(row), runs(row)])
         reasons += [f"{row['name']}, {reason}" for reason in missing]
