@@ -49,8 +49,6 @@ FIGURE_FORMS = {
     "flow.logic_area_um2": "{:.0f}",
     "flow.logic_power_mw": "{:.2f}",
 }
-
-
 # words for the rows that carry no about text
 LABELS = {
     "period_step_stretch": "stretch goal of period_step",
