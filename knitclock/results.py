@@ -57,7 +57,25 @@ ROWS = [
     ("Analog supply power, 8.0 GHz (no limit alone)", "lock", "analog_power_mw", "{:.2f}", " mW",
      "lock, transistors"),
     ("clk_out frequency after the release", "lock", "clk_out_ghz", "{:.3f}", " GHz", "lock, transistors"),
+    ("Routed logic power at typical, stated toggle rate", "lock", "logic_power_mw", "{:.3f}", " mW",
+     "routed logic (make flow), read by the lock bench"),
+    ("Power at 8.0 GHz, analog plus routed logic (at most 32 mW)", "lock", "power_mw", "{:.2f}", " mW",
+     "lock, transistors, plus routed logic"),
+    ("Integrated random jitter at 8.0 GHz, 10 kHz to 100 MHz (at most 5 ps, stretch 4 ps)", "model",
+     "jitter_ps", "{:.2f}", " ps", "model estimate (impulse sensitivity and .noise), not a simulation of noise"),
+    ("Flow clock period (at most 4.0 ns)", "flow", "period_ns", "{:.2f}", " ns", "routed logic"),
+    ("Flow derate (at least 5 %)", "flow", "derate_pct", "{:.1f}", " %", "routed logic"),
+    ("Setup slack, slow corner (at least 0)", "flow", "setup_slack_slow_ns", "{:.3f}", " ns", "routed logic"),
+    ("Hold slack, slow corner (at least 0)", "flow", "hold_slack_slow_ns", "{:.3f}", " ns", "routed logic"),
+    ("Setup slack, fast corner (at least 0)", "flow", "setup_slack_fast_ns", "{:.3f}", " ns", "routed logic"),
+    ("Hold slack, fast corner (at least 0)", "flow", "hold_slack_fast_ns", "{:.3f}", " ns", "routed logic"),
+    ("Routing violations and unrouted nets (none)", "flow", "violations", "{:.0f}", "", "routed logic"),
+    ("Logic standard-cell area", "flow", "logic_area_um2", "{:.0f}", " µm²", "routed logic"),
 ]
+
+# rows whose bench or figure is given at some corners only
+ROW_CORNERS = {"mismatch": ("tt",), "logic": ("tt",), "flow": ("tt",), "jitter_ps": ("ss",),
+               "power_mw": ("tt",), "logic_power_mw": ("tt",)}
 
 
 def figures(folder, bench, corner):
@@ -87,7 +105,7 @@ def table(folder):
     """Markdown rows of every figure at every corner that its bench runs."""
     lines = ["| Row (limit) | tt | ss | ff | Bench, source |", "|---|---|---|---|---|"]
     for text, bench, name, form, unit, source in ROWS:
-        corners = ["tt"] if bench in ("mismatch", "logic") else list(CORNERS)
+        corners = ROW_CORNERS.get(name, ROW_CORNERS.get(bench, CORNERS))
         cells = [cell(figures(folder, bench, corner), name, form, unit) if corner in corners else ""
                  for corner in CORNERS]
         lines.append(f"| {text} | " + " | ".join(cells) + f" | {source} |")

@@ -80,3 +80,17 @@ def test_the_section_is_replaced_up_to_the_marker(run, tmp_path):
     assert results.main([str(run), "--commit", "abc1234", "--readme", str(readme)]) == 0
     text = readme.read_text()
     assert "stale figures" not in text and "abc1234" in text and text.endswith(f"{results.END}\n\nkept\n")
+
+
+def test_rows_of_one_corner_stay_blank_elsewhere(run):
+    print("writing the jitter row at ss and the power row at tt alone")
+    write_log(run, "model", "ss", "jitter_ps = 3.2\ncpu_s = 300\n")
+    write_log(run, "model", "tt", "lock_low_us = 2.2\ncpu_s = 300\n")
+    write_log(run, "lock", "tt", "power_mw = 7.61\nlogic_power_mw = 1.25\ncpu_s = 1500\n")
+    rows = results.table(run)
+    jitter = next(row for row in rows if row.startswith("| Integrated random jitter"))
+    assert "|  | 3.20 ps |  |" in jitter
+    power = next(row for row in rows if row.startswith("| Power at 8.0 GHz"))
+    assert "| 7.61 mW |  |  |" in power
+    flow = next(row for row in rows if row.startswith("| Setup slack, slow"))
+    assert "| not given |  |  |" in flow
