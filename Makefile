@@ -29,7 +29,7 @@ lock: netlists model logic-vvp
 	    --title "make lock: closed transistor loop at $(CORNER), 8.0 GHz, 60 ps step"
 
 # unit tests, then the sign-off over every bench and corner
-check: netlists model logic-vvp test
+check: netlists model logic-vvp test flow
 	signoff run -j $(JOBS) signoff/knitclock.toml; status=$$?; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	echo "== bench CPU time"; $(PYTHON) -m knitclock.cpu_time build/signoff/knitclock || status=1; \
@@ -48,6 +48,22 @@ logic-vvp: build/logic/knitclock_logic.vvp
 build/logic/knitclock_logic.vvp: $(LOGIC_SOURCES)
 	mkdir -p build/logic
 	iverilog -g2012 -s knitclock_logic -o $@ $(LOGIC_SOURCES)
+
+# route the logic on ASAP7 with the stock OpenROAD flow
+# The flow reruns whole when the RTL or a flow file changes, and writes the routed logic
+# power that the lock bench reads.
+FLOW_SOURCES := flow/config.mk flow/knitclock_logic.sdc flow/post_cts.tcl flow/run_flow.sh
+
+.PHONY: flow routed-picture
+
+flow: build/flow/logic_power.txt
+
+build/flow/logic_power.txt: $(LOGIC_SOURCES) $(FLOW_SOURCES)
+	flow/run_flow.sh
+
+# draw the routed logic
+routed-picture: build/flow/logic_power.txt
+	$(PYTHON) -m knitclock.routed_picture build/flow doc/routed_logic.png
 
 # compile the loop model
 model: build/model/oscillator.osdi build/model/model_top.vvp

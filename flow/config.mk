@@ -1,0 +1,47 @@
+# knitclock_logic on ASAP7
+# Paths count from build/flow, where run_flow.sh starts the flow.
+PROJECT = ../..
+
+export DESIGN_NAME     = knitclock_logic
+export DESIGN_NICKNAME = knitclock_logic
+export PLATFORM        = asap7
+export ASAP7_USE_VT    = LVT
+
+# read the SystemVerilog sources
+export VERILOG_FILES      = $(sort $(wildcard $(PROJECT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(PROJECT)/flow/knitclock_logic.sdc
+
+# Map for the half period that the words get from the falling-edge capture to the loop
+# filter's registers. The adders are left to Yosys' own parallel-prefix mapping, because the
+# platform's full-adder map gave ripple chains that missed that half period by 0.3 ns at
+# the slow corner.
+export ABC_CLOCK_PERIOD_IN_PS = 2000
+export ADDER_MAP_FILE =
+
+# synthesise at the slow corner, repair at both
+export CORNER         = WC
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+export HOLD_SLACK_MARGIN = 20
+
+# floorplan
+export CORE_UTILIZATION = 45
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN      = 1
+export PLACE_DENSITY    = 0.60
+
+# Repair setup and hold once the tree is built, after the SDC is read again with the
+# clock_tree_built flag set, so that the register-port budgets count from the mean
+# clock arrival at the registers.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(PROJECT)/flow/post_cts.tcl
+export KNITCLOCK_SDC          = $(SDC_FILE)
+
+# Skip the incremental repair after global routing, which has left the detailed router
+# stopping with DRT-9419 after a far-missed clock on this machine. The repair after the
+# clock tree covers both corners.
+export SKIP_INCREMENTAL_REPAIR = 1
+
+export OR_SEED = 7

@@ -1,0 +1,52 @@
+# knitclock_logic constraints
+# Times in ps and loads in fF, the units of the ASAP7 libraries.
+
+# define the logic clock (the buffered reference)
+set period 4000
+create_clock -name clk -period $period [get_ports clk]
+
+# derate every cell and net by 5 %
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# drive every input from a kit buffer
+set inputs [all_inputs]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y $inputs
+
+# count register-port budgets from the mean clock arrival once the tree is built
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    source /opt/signoff/sdc.tcl
+    set outside [at_mean_arrival clk]
+} else {
+    set outside [list -clock clk]
+}
+
+# The detector word settles within 300 ps of the reference edge that launches it and is taken
+# on the falling edge, half a period later. Its budget counts from the reference at the
+# detector, which is ahead of this block's clock tree, so it stays on the clock port.
+set detector [get_ports {tdc_word[*] tdc_sign tdc_up tdc_dn}]
+set_input_delay -clock clk -max 300 $detector
+set_input_delay -clock clk -min 0 $detector
+
+# time the register port as a neighbour on the same reference
+set register_port [get_ports {addr[*] wdata[*] write}]
+set_input_delay {*}$outside -max 1600 $register_port
+set_input_delay {*}$outside -min 0 $register_port
+
+# Reset is asserted at any time and released through the two-stage synchroniser, so its
+# recovery check is bounded by a delay of its own and its removal check is dropped.
+set_input_delay -clock clk 0 [get_ports rst_n]
+set_max_delay -ignore_clock_latency 1000 -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]
+
+# leave the DAC codes half a period before the next edge
+set dac [get_ports {band[*] fine[*]}]
+set_output_delay {*}$outside -max 2000 $dac
+set_output_delay {*}$outside -min 0 $dac
+set_load 2 $dac
+
+# time the channel, restart, lock and read data as neighbours on the same reference
+set synchronous [get_ports {m[*] restart lock rdata[*]}]
+set_output_delay {*}$outside -max 1600 $synchronous
+set_output_delay {*}$outside -min 0 $synchronous
+set_load 4 $synchronous

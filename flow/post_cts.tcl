@@ -1,0 +1,5 @@
+# Timing repair after the clock tree
+set ::clock_tree_built 1
+source $::env(KNITCLOCK_SDC)
+repair_timing_helper
+detailed_placement

@@ -184,11 +184,18 @@ block's shortest bench at the crossings of process, supply, temperature and pass
 `make wire2` (every corner bench at tt, ss and ff with `wire_scale` at 1 and 2) and
 `make tuning-curves` (the tuning curves from the oscillator runs of `make wire2`).
 
+`make check` first routes the logic with `make flow`, which runs the stock OpenROAD flow
+(ORFS under `$FLOW_HOME`, by default /opt/orfs/flow) on knitclock_logic for ASAP7 LVT through
+`flow/run_flow.sh`, with 3 cores (`NUM_CORES`). It reruns only when the RTL or a file under
+flow/ changes, and leaves its reports, the routed logic power and the flow's CPU time in
+build/flow. `make routed-picture` then draws doc/routed_logic.png from the routed GDS.
+
 `make test` runs the unit tests alone. A single bench runs at one corner with
 `python3 benches/oscillator.py --corner ss`, `python3 benches/lock.py --mode model --corner ff`
 (the model bench), `python3 benches/lock.py --corner ff` (the lock bench, which also takes
 `--m 10` to `16`, `--step` in ps and `--form whole` or `two-run`), `python3 benches/mismatch.py`
-(the mismatch bench, at tt, with `--workers` and `--groups`) or `python3 benches/logic.py`,
+(the mismatch bench, at tt, with `--workers` and `--groups`), `python3 benches/logic.py` or
+`python3 benches/flow.py` (which runs `make flow` when the flow is out of date),
 and `signoff sim signoff/knitclock.toml lock --corner tt` runs one as the sign-off does.
 
 ## Sign-off
@@ -203,15 +210,23 @@ The configuration adds three rows of the project's own: top_code_count (cml_to_c
 dividers count band 15 at fine 127), restart_offset (the first divider edge after restart
 within 0.25 ns of the next reference edge) and lock_time_high_typical, a typical-only copy of
 the 8.0 GHz lock-time row on which the planted TDC sign fault is judged, so that the fault
-reruns the model bench once. Three planted faults run in every sign-off: a lock detector that
+reruns the model bench once. Four planted faults run in every sign-off: a lock detector that
 drops lock after 4 saturated cycles (caught by the logic bench), a swapped TDC sign (caught
-by the model's lock time) and a 60 fF probe capacitor left on one ring output (caught by
-the mismatch bench's period step).
+by the model's lock time), a 60 fF probe capacitor left on one ring output (caught by
+the mismatch bench's period step) and a 5 % derate set on cell delays alone in the logic's
+SDC (caught by the flow bench's derate row, which reads the derates that the flow wrote).
+
+The flow bench reads the routed logic's reports at one corner a session: setup and hold
+slack at the slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 25 C) libraries with the 5 %
+derate, the detailed router's violations with any unrouted net, the cell area, and the power
+at the typical libraries with a toggle rate of 0.2 a cycle on every net but the clock's.
+It prints the CPU time of the `make flow` run that made those reports with its own.
 
 ## Requirements
 
 ngspice 45 with OSDI and d_cosim (Icarus), xschem, Icarus Verilog, OpenVAF, GNU make, Python
-3.11 with numpy, matplotlib and pytest, the ASAP7 kit under `$PDK_ROOT`, and `signoff`.
+3.11 with numpy, matplotlib and pytest, the ASAP7 kit under `$PDK_ROOT`, OpenROAD, Yosys with
+its built-in read_slang, KLayout, the OpenROAD flow scripts under `$FLOW_HOME`, and `signoff`.
 `.ci/run` installs the Python packages and checks for the rest.
 
 ## Tree
@@ -223,7 +238,8 @@ ngspice 45 with OSDI and d_cosim (Icarus), xschem, Icarus Verilog, OpenVAF, GNU 
 | rtl/ | SystemVerilog of knitclock_logic |
 | model/ | the loop model: Verilog-A oscillator, and the Icarus top with the oscillator edges, divider and detector |
 | knitclock/ | Python: netlisting, deck assembly, measurement, block fits, loop and model decks |
-| benches/ | the sign-off benches (oscillator, mismatch, lock and model, logic), and block benches under benches/blocks |
+| benches/ | the sign-off benches (oscillator, mismatch, lock and model, logic, flow), and block benches under benches/blocks |
+| flow/ | the logic's ORFS configuration, its SDC (ps and fF) and the flow script |
 | tb/ | SystemVerilog testbenches of the logic |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, tests/cases and the planted faults in tests/faults |
