@@ -244,7 +244,7 @@ def main():
         total = own
     else:
         print(f"CPU of the make flow run that made the reports ({flow_run}): {flow_cpu_s:.1f} s, "
-              f"added to this bench's own {own:.1f} s")
+              f"added to this bench's own {own:.2f} s")
         total = flow_cpu_s + own
     print(f"cpu_s = {total:.2f}", flush=True)
     return 0

@@ -189,6 +189,33 @@ Coincident edges in the logic bench's detector model
    with no reset in the testbench model. Its state is now updated with blocking assignments,
    so coincident edges pair up and reset. This was a testbench fault, not a design fault.
 
+Logic flow
+----------
+
+Adders from the platform's full-adder map
+   The first flow run mapped the loop filter's sums to ripple chains of FAx1 and HAxp5
+   cells. From the falling-edge capture of the detector word to the integrator registers the
+   slow corner then missed the 2 ns half period by 0.26 to 0.30 ns, and the repair after the
+   clock tree ran for minutes at a worst slack near -264 ps without progress, so the run was
+   stopped. The flow now leaves the adders to Yosys' own parallel-prefix mapping
+   (ADDER_MAP_FILE empty) and gives ABC a 2000 ps target. The routed logic then met setup
+   at the slow corner with 40 ps to spare.
+
+No clock period for ABC
+   The flow takes ABC's delay target from the SDC only where the period is a literal number
+   after -period or a variable named clk_period. With `-period $period` it wrote an empty
+   clock_period.txt, and ABC mapped with no target. ABC_CLOCK_PERIOD_IN_PS now sets it.
+
+CPU time of the routed flow
+   One run of the flow takes 37 minutes of CPU with 3 cores (2,225 s with make flow on
+   7c973aa), against the 8 minutes that the plan gives the flow, and 28 of them are the
+   detailed router's. Its first pass leaves about 3,000 violations, mostly
+   end-of-line keep-outs on M2, and three more passes clear them. A core utilisation of 30 %
+   in place of 45 % still left 2,751 violations after the first pass, which took 10.2
+   minutes of CPU against 8.4. Area mapping in ABC gave more cells (12,387 against 12,111),
+   and OMP_WAIT_POLICY=PASSIVE changed nothing, so neither was kept. The flow and its planted
+   fault each take one such run.
+
 Loop model
 ----------
 

@@ -9,18 +9,29 @@ import tempfile
 from pathlib import Path
 
 GDS = "results/asap7/knitclock_logic/base/6_final.gds"
-LAYER_PROPERTIES = "platforms/asap7/KLayout/asap7.lyp"
 RUN_LINE = re.compile(r"^run = (.+)$", re.MULTILINE)
 AREA_LINE = re.compile(r"^logic_area_um2 (\S+)$", re.MULTILINE)
+
+# metal layers drawn, as GDS layer/datatype and colour
+METALS = [("M2", "20/0", "#9fb8d8"), ("M3", "30/0", "#e0a0a0"), ("M4", "40/0", "#3a9a4a"),
+          ("M5", "50/0", "#d08c00"), ("M6", "60/0", "#7040b0"), ("M7", "70/0", "#008080")]
 
 # KLayout script, run under the Python that has the klayout module
 RENDER = """
 import sys
 import klayout.lay as lay
-gds, properties, output, pixels = sys.argv[1], sys.argv[2], sys.argv[3], int(sys.argv[4])
+gds, output, pixels = sys.argv[1], sys.argv[2], int(sys.argv[3])
+metals = [item.split(":") for item in sys.argv[4:]]
 view = lay.LayoutView()
-view.load_layout(gds, True)
-view.load_layer_props(properties)
+view.load_layout(gds, False)
+view.clear_layers()
+for source, colour in metals:
+    node = lay.LayerPropertiesNode()
+    node.source = source + "@1"
+    node.fill_color = int(colour[1:], 16)
+    node.frame_color = int(colour[1:], 16)
+    node.dither_pattern = 0
+    view.insert_layer(view.end_layers(), node)
 view.max_hier()
 view.zoom_fit()
 view.set_config("background-color", "#ffffff")
@@ -48,7 +59,7 @@ def logic_area(folder):
     return float(areas[0])
 
 
-def render(folder, output, pixels=900):
+def render(folder, output, pixels=640):
     """Render the routed GDS with KLayout, then add a caption naming the run."""
     import matplotlib
     matplotlib.use("Agg")
@@ -59,7 +70,6 @@ def render(folder, output, pixels=900):
     gds = folder / GDS
     if not gds.is_file():
         raise FileNotFoundError(f"no routed GDS {gds}")
-    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
     python = os.environ.get("PYTHON_EXE", "python3")
     run = run_name(folder)
     area = logic_area(folder)
@@ -68,15 +78,18 @@ def render(folder, output, pixels=900):
     with tempfile.TemporaryDirectory() as scratch:
         raw = Path(scratch) / "layout.png"
         print(f"rendering {gds}", flush=True)
-        subprocess.run([python, "-c", RENDER, str(gds), str(flow_home / LAYER_PROPERTIES), str(raw), str(pixels)],
-                       check=True)
+        subprocess.run([python, "-c", RENDER, str(gds), str(raw), str(pixels)]
+                       + [f"{source}:{colour}" for name, source, colour in METALS], check=True)
         picture = image.imread(raw)
 
-    # add the caption and save a small PNG
-    figure, axes = plt.subplots(figsize=(5.0, 5.4), dpi=100)
+    # add the caption, a key of the metals and save a small PNG
+    from matplotlib.patches import Patch
+    figure, axes = plt.subplots(figsize=(4.6, 5.0), dpi=100)
     axes.imshow(picture)
     axes.set_axis_off()
-    axes.set_title(f"knitclock_logic routed on ASAP7 LVT, {area:.0f} um2 of cells\n{run}", fontsize=8)
+    axes.legend(handles=[Patch(color=colour, label=name) for name, source, colour in METALS],
+                loc="upper center", bbox_to_anchor=(0.5, 0.0), ncol=len(METALS), fontsize=7, frameon=False)
+    axes.set_title(f"knitclock_logic routed on ASAP7 LVT, {area:.0f} um2 of cells, metals only\n{run}", fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
     print(f"wrote {output} ({Path(output).stat().st_size // 1024} kB)", flush=True)

@@ -149,14 +149,32 @@ steps are solved at ngspice's default relative tolerance, which is coarse agains
 step (two runs of the same decks once read one nominal step as 1.00 and 1.17 LSB), and no
 tighter tolerance found an operating point, so the step rows carry that uncertainty.
 
-These rows are not met yet and stand in signoff/pending: the jitter estimate (noise budget),
-the total power (it needs the routed logic's power) and the OpenROAD flow of the logic. The
-layout fault is not built yet. The crossings (doc/crossings.rst) found the oscillator's range
+These rows are not met yet and stand in signoff/pending: the jitter estimate (noise budget)
+and the total power (the lock bench does not yet add the routed logic's power). The crossings (doc/crossings.rst) found the oscillator's range
 lost at every crossing that ran, because the bias generator's reference current follows
 temperature over resistance. doc/wire_loads.rst gives every row at one and two times the
 wire load, where the tt whole loop missed its settled error by 0.6 ps at 2x because the
 TDC's zero window widens with the wire load (`benches/blocks/tdc_zero.py`, DR-19), and
 doc/tuning_curves.png the tuning curves of the oscillator runs there.
+
+The logic was routed by `make flow` on 7c973aa (the stock OpenROAD flow on ASAP7 LVT), and
+`python3 benches/flow.py` read these figures from that run's reports. Every slack is timed
+on the routed design with one corner's libraries loaded and the 5 % derate applied.
+
+| Flow row (limit) | Figure |
+|---|---|
+| Clock period (at most 4.0 ns) | 4.0 ns |
+| Least derate, early and late, on cells and nets (at least 5 %) | 5 % |
+| Setup and hold slack at the slow corner (at least 0) | 39.7 ps, 40.7 ps |
+| Setup and hold slack at the fast corner (at least 0) | 951 ps, 22.6 ps |
+| Routing violations and unrouted nets (0) | 0 |
+| Standard-cell area | 1,453 µm² (11,682 cells) |
+| Logic power at typical, 250 MHz clock, toggle rate 0.2 | 1.05 mW |
+| CPU time of the flow, 3 cores | 2,225 s |
+
+The setup slack at the slow corner is set by the half period from the falling-edge capture
+of the detector word to the loop filter's registers. doc/routed_logic.png shows the routed
+metals of that run (`make routed-picture`).
 
 Known departures from the plan, all measured on the benches named above:
 
@@ -168,6 +186,7 @@ Known departures from the plan, all measured on the benches named above:
 | Whole transistor loop at tt | under 30 minutes of CPU | 21 minutes for the open run (207 s) and the 28-cycle closed run (1,080 s) in the sign-off run, with the register writes before the release at a 1.6 ns reference period |
 | TDC stage | one delay inverter | two inverters, so every sampler sees the same edge direction |
 | Loop devices | about 550 | 772 |
+| CPU time of the logic's flow | 8 minutes | 37 minutes (2,225 s on 7c973aa), 28 of them in the detailed router |
 | Model oscillator | Verilog-A phase, XSPICE events | the Verilog-A oscillator integrates the phase, and Icarus makes the clk_out edges from the same law, because d_osc lost whole cycles; every run checks the two against each other |
 
 ## Using it
