@@ -212,8 +212,9 @@ CPU time of the routed flow
    detailed router's. Its first pass leaves about 3,000 violations, mostly
    end-of-line keep-outs on M2, and three more passes clear them. A core utilisation of 30 %
    in place of 45 % still left 2,751 violations after the first pass, which took 10.2
-   minutes of CPU against 8.4. Area mapping in ABC gave more cells (12,387 against 12,111),
-   and OMP_WAIT_POLICY=PASSIVE changed nothing, so neither was kept. The flow and its planted
+   minutes of CPU against 8.4. The router on one thread took 8.2 minutes of CPU for the same
+   first pass. Area mapping in ABC gave more cells (12,387 against 12,111), and
+   OMP_WAIT_POLICY=PASSIVE changed nothing, so none of these was kept. The flow and its planted
    fault each take one such run.
 
 Loop model
