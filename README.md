@@ -149,14 +149,32 @@ steps are solved at ngspice's default relative tolerance, which is coarse agains
 step (two runs of the same decks once read one nominal step as 1.00 and 1.17 LSB), and no
 tighter tolerance found an operating point, so the step rows carry that uncertainty.
 
-These rows are not met yet and stand in signoff/pending: the jitter estimate (noise budget),
-the total power (it needs the routed logic's power) and the OpenROAD flow of the logic. The
-layout fault is not built yet. The crossings (doc/crossings.rst) found the oscillator's range
+These rows are not met yet and stand in signoff/pending: the jitter estimate (noise budget)
+and the total power (the lock bench does not yet add the routed logic's power). The crossings (doc/crossings.rst) found the oscillator's range
 lost at every crossing that ran, because the bias generator's reference current follows
 temperature over resistance. doc/wire_loads.rst gives every row at one and two times the
 wire load, where the tt whole loop missed its settled error by 0.6 ps at 2x because the
 TDC's zero window widens with the wire load (`benches/blocks/tdc_zero.py`, DR-19), and
 doc/tuning_curves.png the tuning curves of the oscillator runs there.
+
+The logic was routed by `make flow` on 7c973aa (the stock OpenROAD flow on ASAP7 LVT), and
+`python3 benches/flow.py` read these figures from that run's reports. Every slack is timed
+on the routed design with one corner's libraries loaded and the 5 % derate applied.
+
+| Flow row (limit) | Figure |
+|---|---|
+| Clock period (at most 4.0 ns) | 4.0 ns |
+| Least derate, early and late, on cells and nets (at least 5 %) | 5 % |
+| Setup and hold slack at the slow corner (at least 0) | 39.7 ps, 40.7 ps |
+| Setup and hold slack at the fast corner (at least 0) | 951 ps, 22.6 ps |
+| Routing violations and unrouted nets (0) | 0 |
+| Standard-cell area | 1,453 µm² (11,682 cells) |
+| Logic power at typical, 250 MHz clock, toggle rate 0.2 | 1.05 mW |
+| CPU time of the flow, 3 cores | 2,225 s |
+
+The setup slack at the slow corner is set by the half period from the falling-edge capture
+of the detector word to the loop filter's registers. doc/routed_logic.png shows the routed
+metals of that run (`make routed-picture`).
 
 Known departures from the plan, all measured on the benches named above:
 
@@ -168,6 +186,7 @@ Known departures from the plan, all measured on the benches named above:
 | Whole transistor loop at tt | under 30 minutes of CPU | 21 minutes for the open run (207 s) and the 28-cycle closed run (1,080 s) in the sign-off run, with the register writes before the release at a 1.6 ns reference period |
 | TDC stage | one delay inverter | two inverters, so every sampler sees the same edge direction |
 | Loop devices | about 550 | 772 |
+| CPU time of the logic's flow | 8 minutes | 37 minutes (2,225 s on 7c973aa), 28 of them in the detailed router |
 | Model oscillator | Verilog-A phase, XSPICE events | the Verilog-A oscillator integrates the phase, and Icarus makes the clk_out edges from the same law, because d_osc lost whole cycles; every run checks the two against each other |
 
 ## Using it
@@ -184,11 +203,18 @@ block's shortest bench at the crossings of process, supply, temperature and pass
 `make wire2` (every corner bench at tt, ss and ff with `wire_scale` at 1 and 2) and
 `make tuning-curves` (the tuning curves from the oscillator runs of `make wire2`).
 
+`make check` first routes the logic with `make flow`, which runs the stock OpenROAD flow
+(ORFS under `$FLOW_HOME`, by default /opt/orfs/flow) on knitclock_logic for ASAP7 LVT through
+`flow/run_flow.sh`, with 3 cores (`NUM_CORES`). It reruns only when the RTL or a file under
+flow/ changes, and leaves its reports, the routed logic power and the flow's CPU time in
+build/flow. `make routed-picture` then draws doc/routed_logic.png from the routed GDS.
+
 `make test` runs the unit tests alone. A single bench runs at one corner with
 `python3 benches/oscillator.py --corner ss`, `python3 benches/lock.py --mode model --corner ff`
 (the model bench), `python3 benches/lock.py --corner ff` (the lock bench, which also takes
 `--m 10` to `16`, `--step` in ps and `--form whole` or `two-run`), `python3 benches/mismatch.py`
-(the mismatch bench, at tt, with `--workers` and `--groups`) or `python3 benches/logic.py`,
+(the mismatch bench, at tt, with `--workers` and `--groups`), `python3 benches/logic.py` or
+`python3 benches/flow.py` (which runs `make flow` when the flow is out of date),
 and `signoff sim signoff/knitclock.toml lock --corner tt` runs one as the sign-off does.
 
 ## Sign-off
@@ -203,15 +229,23 @@ The configuration adds three rows of the project's own: top_code_count (cml_to_c
 dividers count band 15 at fine 127), restart_offset (the first divider edge after restart
 within 0.25 ns of the next reference edge) and lock_time_high_typical, a typical-only copy of
 the 8.0 GHz lock-time row on which the planted TDC sign fault is judged, so that the fault
-reruns the model bench once. Three planted faults run in every sign-off: a lock detector that
+reruns the model bench once. Four planted faults run in every sign-off: a lock detector that
 drops lock after 4 saturated cycles (caught by the logic bench), a swapped TDC sign (caught
-by the model's lock time) and a 60 fF probe capacitor left on one ring output (caught by
-the mismatch bench's period step).
+by the model's lock time), a 60 fF probe capacitor left on one ring output (caught by
+the mismatch bench's period step) and a 5 % derate set on cell delays alone in the logic's
+SDC (caught by the flow bench's derate row, which reads the derates that the flow wrote).
+
+The flow bench reads the routed logic's reports at one corner a session: setup and hold
+slack at the slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 25 C) libraries with the 5 %
+derate, the detailed router's violations with any unrouted net, the cell area, and the power
+at the typical libraries with a toggle rate of 0.2 a cycle on every net but the clock's.
+It prints the CPU time of the `make flow` run that made those reports with its own.
 
 ## Requirements
 
 ngspice 45 with OSDI and d_cosim (Icarus), xschem, Icarus Verilog, OpenVAF, GNU make, Python
-3.11 with numpy, matplotlib and pytest, the ASAP7 kit under `$PDK_ROOT`, and `signoff`.
+3.11 with numpy, matplotlib and pytest, the ASAP7 kit under `$PDK_ROOT`, OpenROAD, Yosys with
+its built-in read_slang, KLayout, the OpenROAD flow scripts under `$FLOW_HOME`, and `signoff`.
 `.ci/run` installs the Python packages and checks for the rest.
 
 ## Tree
@@ -223,7 +257,8 @@ ngspice 45 with OSDI and d_cosim (Icarus), xschem, Icarus Verilog, OpenVAF, GNU 
 | rtl/ | SystemVerilog of knitclock_logic |
 | model/ | the loop model: Verilog-A oscillator, and the Icarus top with the oscillator edges, divider and detector |
 | knitclock/ | Python: netlisting, deck assembly, measurement, block fits, loop and model decks |
-| benches/ | the sign-off benches (oscillator, mismatch, lock and model, logic), and block benches under benches/blocks |
+| benches/ | the sign-off benches (oscillator, mismatch, lock and model, logic, flow), and block benches under benches/blocks |
+| flow/ | the logic's ORFS configuration, its SDC (ps and fF) and the flow script |
 | tb/ | SystemVerilog testbenches of the logic |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, tests/cases and the planted faults in tests/faults |
