@@ -803,7 +803,8 @@ def cpu_seconds():
 
 
 def bench_main():
-    """The model bench: fits, cold starts, bandwidth and peaking; figures one a line."""
+    """The model bench: fits, cold starts, bandwidth and peaking, and at ss the noise budget; figures
+    one a line."""
     started = cpu_seconds()
     params = deck.corner_params()
     print(f"model bench at {params['name']}: vdd {params['vdd']} V, {params['temp']} C", flush=True)
@@ -817,7 +818,7 @@ def bench_main():
 
         # cold starts over the reference phase
         phases = [k * REF_PERIOD / PHASES for k in range(PHASES)]
-        lock_figures = {}
+        lock_figures, cold, measured = {}, {}, {}
         for m, label in ((10, "lock_low_us"), (16, "lock_high_us")):
             results = []
             for phase in phases:
@@ -825,6 +826,7 @@ def bench_main():
                 print("cold start (model): " + describe(result), flush=True)
                 results.append(result)
             chosen = worst(results, "lock_time_s")
+            cold[m] = chosen
             lock_figures[label] = chosen["lock_time_s"] * 1e6
             print(f"worst cold start at M = {m}: reference phase {chosen['reference_phase_s'] * 1e9:.2f} ns",
                   flush=True)
@@ -845,9 +847,15 @@ def bench_main():
                   flush=True)
             corners.append(result["bandwidth_hz"])
             peaks.append(result["peaking_db"])
+            measured[m] = result["bandwidth_hz"]
     except (deck.SimulationError, OSError, ValueError) as error:
         print(f"model bench failed: {error}", flush=True)
         return 1
+
+    # noise budget at the slow corner
+    jitter = None
+    if params["name"] == "ss":
+        jitter = noise_budget(fits, params, cold[16], measured[16])
 
     figures = {
         "lock_low_us": lock_figures["lock_low_us"],
@@ -861,10 +869,33 @@ def bench_main():
     }
     print("figures: lock times, bandwidth and peaking from the model; top_count_ok, restart_offset_ps "
           "and tdc_step_ps from the block fits on transistors", flush=True)
+    if jitter is not None:
+        figures["jitter_ps"] = jitter * 1e12
+        print("figures: jitter_ps is a model estimate of random jitter from impulse sensitivity and device "
+              ".noise, not a simulation of noise", flush=True)
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}", flush=True)
     print(f"cpu_s = {cpu_seconds() - started:.1f}", flush=True)
-    return 0
+    return 0 if jitter is None or math.isfinite(jitter) else 1
+
+
+def noise_budget(fits, params, cold, bandwidth_hz):
+    """Integrated jitter of the noise budget at the 8.0 GHz cold start's gains, or NaN where it fails."""
+    from knitclock import noise
+
+    started = cpu_seconds()
+    try:
+        if cold["kp"] is None or cold["ki"] is None:
+            raise ModelError("the 8.0 GHz cold start never read KP and KI back")
+        kp, ki = gain_value(cold["kp"]), gain_value(cold["ki"])
+        print(f"noise budget at the gains of the 8.0 GHz cold start at reference phase "
+              f"{cold['reference_phase_s'] * 1e9:.2f} ns: KP {cold['kp']:#06x}, KI {cold['ki']:#06x}", flush=True)
+        jitter = noise.budget(fits, params, kp, ki, bandwidth_hz, deck.workdir("noise"))["total"]
+    except (deck.SimulationError, OSError, ValueError, KeyError) as error:
+        print(f"noise budget failed: {error}", flush=True)
+        jitter = math.nan
+    print(f"noise budget: {cpu_seconds() - started:.1f} s of CPU", flush=True)
+    return jitter
 
 
 def nan_worst(values, pick):

@@ -42,6 +42,46 @@ def lock_transient(table, output, title):
     print(f"wrote {output}")
 
 
+PHASE_NOISE_LABELS = {
+    "dco_free": "DCO without the loop", "dco_ring": "DCO ring devices", "dac_bias": "tail DAC and bias",
+    "tdc": "TDC quantisation", "sigma_delta": "fine sigma-delta", "reference": "reference (assumed)",
+    "total": "total",
+}
+
+
+def phase_noise(table, output, title):
+    """Phase noise by source against offset from a noise budget's phase_noise.csv."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    lines = [line for line in Path(table).read_text().splitlines() if line and not line.startswith("#")]
+    if len(lines) < 3:
+        raise ValueError(f"{table}: expected a header and at least two offsets")
+    names = lines[0].split(",")
+    if names[0] != "offset_hz" or set(names[1:]) != set(PHASE_NOISE_LABELS):
+        raise ValueError(f"{table}: columns {names} are not offset_hz and the noise budget's sources")
+    data = np.array([[float(word) for word in line.split(",")] for line in lines[1:]])
+    if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise ValueError(f"{table}: a row is short or holds a value that is not a number")
+    offset = data[:, 0]
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=90)
+    for index, name in enumerate(names[1:], start=1):
+        style = {"total": dict(color="k", linewidth=2), "dco_free": dict(color="0.6", linestyle="--")}
+        axes.semilogx(offset, data[:, index], label=PHASE_NOISE_LABELS[name], **style.get(name, {}))
+    axes.set_xlim(offset[0], offset[-1])
+    axes.set_ylim(max(np.min(data[:, 1:]), -180), np.max(data[:, 1:]) + 5)
+    axes.grid(True, which="both", color="0.9")
+    axes.set_xlabel("offset from 8.0 GHz (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"wrote {output}")
+
+
 CODE_LINE = re.compile(r"^band +(\d+) fine +(\d+): clk_out (\S+) GHz, .*, (counted|not counted)$", re.MULTILINE)
 
 
@@ -105,7 +145,14 @@ def main(argv=None):
     tuning.add_argument("output")
     tuning.add_argument("--run", action="append", required=True, metavar="LABEL=LOG")
     tuning.add_argument("--title", default="")
+    noise = kinds.add_parser("noise", help="phase noise by source from a noise budget's phase_noise.csv")
+    noise.add_argument("table")
+    noise.add_argument("output")
+    noise.add_argument("--title", default="")
     args = parser.parse_args(argv)
+    if args.kind == "noise":
+        phase_noise(Path(args.table), Path(args.output), args.title)
+        return
     if args.kind == "lock":
         lock_transient(Path(args.table), Path(args.output), args.title)
         return
