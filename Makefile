@@ -9,7 +9,7 @@ JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo 4; else echo $$n; fi)
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlists/%.sp,$(SCHEMATICS))
 
-.PHONY: all netlists model logic-vvp test lock check clean
+.PHONY: all netlists model logic-vvp test lock noise check clean
 
 all: netlists model logic-vvp
 
@@ -27,6 +27,12 @@ lock: netlists model logic-vvp
 	$(PYTHON) benches/lock.py --corner $(CORNER) --form whole
 	$(PYTHON) -m knitclock.plots lock build/run/$(CORNER)/lock_all/cycles.csv doc/lock_transient.png \
 	    --title "make lock: closed transistor loop at $(CORNER), 8.0 GHz, 60 ps step"
+
+# run the model bench at ss and plot its phase noise by source
+noise: netlists model logic-vvp
+	$(PYTHON) benches/lock.py --mode model --corner ss
+	$(PYTHON) -m knitclock.plots noise build/run/ss/noise/phase_noise.csv doc/phase_noise.png \
+	    --title "make noise on $$(git rev-parse --short HEAD): model bench at ss, 8.0 GHz, model estimate"
 
 # unit tests, then the sign-off over every bench and corner
 check: netlists model logic-vvp test

@@ -474,3 +474,24 @@ TDC zero window at doubled wire load
    and sampler whose nodes carry several times the wire estimate in device load and are
    matched again at every corner, is not built, and wire2/lock_typical stays in
    signoff/pending.
+
+Jitter budget
+-------------
+
+Tail current from an unfiltered mirror chain
+   The noise budget at ss (``python3 benches/lock.py --mode model --corner ss`` on 302d44a)
+   estimated 22.0 ps rms against at most 5 ps, 21.7 ps of it from the tail DAC and the bias
+   generator. The ring tails carry 2.85 mA mirrored about 250 times from the bias generator's
+   11.3 uA reference, and nothing filters that chain below the loop bandwidth. The tail
+   current noise is 838 pA/rtHz from 1 to 100 MHz, a relative 3e-7 per root hertz, which at
+   1.89 GHz per mA is white frequency noise the loop cannot remove above 5 MHz. A copy of the
+   DAC deck with an ideal 11.3 uA reference left 9.5 of the 18.3 nV/rtHz at ``tail``, so the
+   bias generator gives about three quarters of the noise power and the DAC's own mirrors the
+   rest. The ring devices alone give 3.4 ps. A tail current that is quiet above the loop
+   bandwidth is not built, and knitclock:spec:jitter stays in signoff/pending.
+
+Loop transfer on the whole .noise sweep
+   The first budget applied the z-domain loop to every offset of the device sweep, which
+   runs to 1 GHz. At 250 MHz z is 1, the loop filter's integrator divided by zero and the
+   integration refused the result. The budget now keeps the offsets up to 100 MHz, the top
+   of the integration band and below the reference's Nyquist rate.

@@ -316,7 +316,7 @@ def ring_devices():
     return found
 
 
-def noise_deck(devices, biases, vdd):
+def noise_deck(devices, biases):
     """One .noise a device and bias point: the device on DC sources, its drain current read as a voltage.
 
     biases[i][p] is (vd, vg, vs, vb) of device i at point p. Each analysis writes noise_i_p.txt.
@@ -499,7 +499,7 @@ def ring_noise(params, band, fine, folder):
     volts["0"] = np.zeros(BIAS_POINTS)
     devices = ring_devices()
     biases = [list(zip(*(volts[n] for n in device[1:5]))) for device in devices]
-    text = deck.assemble(noise_deck(devices, biases, vdd), (), (), params["name"], block_fits.overrides(params))
+    text = deck.assemble(noise_deck(devices, biases), (), (), params["name"], block_fits.overrides(params))
     _, used = deck.run(text, folder / "devices", "devices")
     cpu += used
 

@@ -2,6 +2,7 @@
 
 import argparse
 import re
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -66,17 +67,17 @@ def phase_noise(table, output, title):
         raise ValueError(f"{table}: a row is short or holds a value that is not a number")
     offset = data[:, 0]
 
-    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=90)
+    figure, axes = plt.subplots(figsize=(6.4, 4.6), dpi=90)
     for index, name in enumerate(names[1:], start=1):
         style = {"total": dict(color="k", linewidth=2), "dco_free": dict(color="0.6", linestyle="--")}
         axes.semilogx(offset, data[:, index], label=PHASE_NOISE_LABELS[name], **style.get(name, {}))
     axes.set_xlim(offset[0], offset[-1])
-    axes.set_ylim(max(np.min(data[:, 1:]), -180), np.max(data[:, 1:]) + 5)
+    axes.set_ylim(max(np.min(data[:, 1:]), -160), np.max(data[:, 1:]) + 5)
     axes.grid(True, which="both", color="0.9")
     axes.set_xlabel("offset from 8.0 GHz (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.set_title(title, fontsize=9)
-    axes.legend(fontsize=7, loc="lower left")
+    axes.set_title(textwrap.fill(title, 80), fontsize=8)
+    axes.legend(fontsize=7, ncol=4, loc="upper center", bbox_to_anchor=(0.5, -0.16))
     figure.tight_layout()
     figure.savefig(output)
     print(f"wrote {output}")
