@@ -406,7 +406,10 @@ def read_point(path):
     path = Path(path)
     if not path.exists():
         raise NoiseError(f"{path} is missing: the operating point was not written")
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise NoiseError(f"{path} is garbled ({error})") from error
     if data.shape != (1, 4) or not np.all(np.isfinite(data)):
         raise NoiseError(f"{path} is not one operating point of v(tail) and i(vsense)")
     return data[0, 1], data[0, 3]

@@ -182,6 +182,9 @@ def test_garbled_operating_point_fails(tmp_path):
         noise.read_point(point)
     with pytest.raises(noise.NoiseError, match="missing"):
         noise.read_point(tmp_path / "absent.txt")
+    point.write_text(" 2.8e-01 2.8e-01 2.8e-01 x\n")
+    with pytest.raises(noise.NoiseError, match="garbled"):
+        noise.read_point(point)
 
 
 # closed loop
