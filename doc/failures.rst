@@ -490,6 +490,27 @@ Tail current from an unfiltered mirror chain
    rest. The ring devices alone give 3.4 ps. A tail current that is quiet above the loop
    bandwidth is not built, and knitclock:spec:jitter stays in signoff/pending.
 
+Wide bias core whose operating point fails at tt and ff
+   The per-device noise of the DAC deck at ss (``.noise`` with one point a summary) put
+   90 % of the tail current noise power in the stages at 11.3 uA: the core mirror diode N4
+   31 %, R1 18 %, Nref 18 %, N5 11 % and N1 to N3 12 %. The gain stage gave 4 %, the code-step
+   filter's R1 2.5 % and the band0 to band2 mirrors, mostly their source resistors, 3 %.
+   Scaling a stage's fins and current by k (its resistors by 1/k) keeps every node voltage
+   and lowers its noise power k times, and a later stage that is scaled no more than the
+   one before it settles as fast as before. The bias core, N5 and Nref by 128, the gain
+   stage by 16, the band0, band1 and band2 mirrors by 8, 4 and 3, and R1 by 1/32 with C1
+   32 times larger (d6c7d18, with N8, N10 and N11 by 128) gave 118 pA/rtHz at ``tail`` and
+   a jitter estimate of 4.72 ps at ss (tail DAC and bias 3.05 ps), with every model row
+   met (``python3 benches/lock.py --mode model --corner ss``). The analog supply current
+   at ss rose from 5.6 to 13.8 mA in the DAC deck, about 5.4 mW. The bias generator's block
+   bench started in 0.4 to 1.6 ns at every crossing, but with N8 at 2 fins the disabled core
+   kept running, so N8 was scaled too. The oscillator bench then found no operating point
+   at tt or ff (gmin and source stepping failed), and the DAC deck alone showed why: its
+   operating point converged or failed by the start-up and disable sizes (N8 by 16, 32, 64
+   or 128), not by the circuit's function, at tt, ff and the cold crossings. The change was
+   reverted (848332a). The mend, a wide bias core whose start-up and disable devices give
+   a well-conditioned operating point at every corner, is not built.
+
 Loop transfer on the whole .noise sweep
    The first budget applied the z-domain loop to every offset of the device sweep, which
    runs to 1 GHz. At 250 MHz z is 1, the loop filter's integrator divided by zero and the
