@@ -29,131 +29,131 @@ C {ipin.sym} -200 440 0 0 {name=p12 lab=iref}
 C {opin.sym} -160 480 0 0 {name=p13 lab=tail}
 C {iopin.sym} -180 520 0 0 {name=p14 lab=vdd}
 C {iopin.sym} -180 560 0 0 {name=p15 lab=vss}
-C {nmos_lvt.sym} 100 100 0 0 {name=Nref model=nmos_lvt l=40n nfin=164 spiceprefix=}
+C {nmos_lvt.sym} 100 100 0 0 {name=Nref model=nmos_lvt l=40n nfin=20992 spiceprefix=}
 C {lab_pin.sym} 120 70 0 1 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 80 100 0 0 {name=l2 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 120 130 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 100 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {reference diode for iref} 130 140 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 500 100 0 0 {name=Ngain model=nmos_lvt l=40n nfin=984 spiceprefix=}
+T {reference diode for iref, 128 x 164 fins with the bias core} 130 140 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 500 100 0 0 {name=Ngain model=nmos_lvt l=40n nfin=15744 spiceprefix=}
 C {lab_pin.sym} 520 70 0 1 {name=l5 sig_type=std_logic lab=pgain}
 C {lab_pin.sym} 480 100 0 0 {name=l6 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 520 130 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 100 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {x6 into the gain diode, keeping the coarse gates off iref} 530 140 0 0 0.15 0.15 {}
-C {res.sym} 900 100 0 0 {name=Rgaindiode m=1 value="\{781.3*res_scale\}"}
+T {x0.75 into the gain diode, keeping the coarse gates off iref} 530 140 0 0 0.15 0.15 {}
+C {res.sym} 900 100 0 0 {name=Rgaindiode m=1 value="\{48.83*res_scale\}"}
 C {lab_pin.sym} 900 70 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 900 130 0 1 {name=l10 sig_type=std_logic lab=sgaindiode}
-T {200 kohm x fin, 50 mV at 250 nA a fin} 930 140 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 1300 100 0 0 {name=Ngaindiode model=pmos_lvt l=40n nfin=256 spiceprefix=}
+T {200 kohm x fin} 930 140 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1300 100 0 0 {name=Ngaindiode model=pmos_lvt l=40n nfin=4096 spiceprefix=}
 C {lab_pin.sym} 1320 70 0 1 {name=l11 sig_type=std_logic lab=pgain}
 C {lab_pin.sym} 1280 100 0 0 {name=l12 sig_type=std_logic lab=pgain}
 C {lab_pin.sym} 1320 130 0 1 {name=l13 sig_type=std_logic lab=sgaindiode}
 C {lab_pin.sym} 1320 100 0 1 {name=l14 sig_type=std_logic lab=vdd}
-T {gain diode, 250 nA a fin, so a band step settles to 1 % in 1 ns} 1330 140 0 0 0.15 0.15 {}
-C {res.sym} 1700 100 0 0 {name=Rfixed0 m=1 value="\{416.7*res_scale\}"}
+T {gain diode, 250 nA a fin, 16x wide for low noise} 1330 140 0 0 0.15 0.15 {}
+C {res.sym} 1700 100 0 0 {name=Rfixed0 m=1 value="\{52.09*res_scale\}"}
 C {lab_pin.sym} 1700 70 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 130 0 1 {name=l16 sig_type=std_logic lab=sfixed0}
 T {200 kohm x fin} 1730 140 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 2100 100 0 0 {name=Nfixed0 model=pmos_lvt l=40n nfin=480 spiceprefix=}
+C {pmos_lvt.sym} 2100 100 0 0 {name=Nfixed0 model=pmos_lvt l=40n nfin=3840 spiceprefix=}
 C {lab_pin.sym} 2120 70 0 1 {name=l17 sig_type=std_logic lab=ncoarse0}
 C {lab_pin.sym} 2080 100 0 0 {name=l18 sig_type=std_logic lab=pgain}
 C {lab_pin.sym} 2120 130 0 1 {name=l19 sig_type=std_logic lab=sfixed0}
 C {lab_pin.sym} 2120 100 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {band0 mirror, fixed part, x1.875} 2130 140 0 0 0.15 0.15 {}
-C {res.sym} 2500 100 0 0 {name=Rextra0 m=1 value="\{3333*res_scale\}"}
+T {band0 mirror, fixed part, x1.875, 8x wide for low noise} 2130 140 0 0 0.15 0.15 {}
+C {res.sym} 2500 100 0 0 {name=Rextra0 m=1 value="\{416.6*res_scale\}"}
 C {lab_pin.sym} 2500 70 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2500 130 0 1 {name=l22 sig_type=std_logic lab=sextra0}
 T {200 kohm x fin} 2530 140 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 2900 100 0 0 {name=Nextra0 model=pmos_lvt l=40n nfin=60 spiceprefix=}
+C {pmos_lvt.sym} 2900 100 0 0 {name=Nextra0 model=pmos_lvt l=40n nfin=480 spiceprefix=}
 C {lab_pin.sym} 2920 70 0 1 {name=l23 sig_type=std_logic lab=x0}
 C {lab_pin.sym} 2880 100 0 0 {name=l24 sig_type=std_logic lab=pgain}
 C {lab_pin.sym} 2920 130 0 1 {name=l25 sig_type=std_logic lab=sextra0}
 C {lab_pin.sym} 2920 100 0 1 {name=l26 sig_type=std_logic lab=vdd}
-T {band0 extra: 1 + 60/480, trimmed at tt to r = 1.1125} 2930 140 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 100 300 0 0 {name=Nswitch0 model=nmos_lvt l=20n nfin=16 spiceprefix=}
+T {band0 extra: 1 + 480/3840, trimmed at tt to r = 1.1125} 2930 140 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 100 300 0 0 {name=Nswitch0 model=nmos_lvt l=20n nfin=128 spiceprefix=}
 C {lab_pin.sym} 120 270 0 1 {name=l27 sig_type=std_logic lab=x0}
 C {lab_pin.sym} 80 300 0 0 {name=l28 sig_type=std_logic lab=band0}
 C {lab_pin.sym} 120 330 0 1 {name=l29 sig_type=std_logic lab=ncoarse0}
 C {lab_pin.sym} 120 300 0 1 {name=l30 sig_type=std_logic lab=vss}
 T {band0 switch, 20 mV at ss} 130 340 0 0 0.15 0.15 {}
-C {res.sym} 500 300 0 0 {name=Rdiode0 m=1 value="\{416.7*res_scale\}"}
+C {res.sym} 500 300 0 0 {name=Rdiode0 m=1 value="\{52.09*res_scale\}"}
 C {lab_pin.sym} 500 270 0 1 {name=l31 sig_type=std_logic lab=sdiode0}
 C {lab_pin.sym} 500 330 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {200 kohm x fin} 530 340 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 900 300 0 0 {name=Ndiode0 model=nmos_lvt l=40n nfin=480 spiceprefix=}
+C {nmos_lvt.sym} 900 300 0 0 {name=Ndiode0 model=nmos_lvt l=40n nfin=3840 spiceprefix=}
 C {lab_pin.sym} 920 270 0 1 {name=l33 sig_type=std_logic lab=ncoarse0}
 C {lab_pin.sym} 880 300 0 0 {name=l34 sig_type=std_logic lab=ncoarse0}
 C {lab_pin.sym} 920 330 0 1 {name=l35 sig_type=std_logic lab=sdiode0}
 C {lab_pin.sym} 920 300 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {band1 mirror diode} 930 340 0 0 0.15 0.15 {}
-C {res.sym} 1300 300 0 0 {name=Rfixed1 m=1 value="\{260.4*res_scale\}"}
+C {res.sym} 1300 300 0 0 {name=Rfixed1 m=1 value="\{65.10*res_scale\}"}
 C {lab_pin.sym} 1300 270 0 1 {name=l37 sig_type=std_logic lab=sfixed1}
 C {lab_pin.sym} 1300 330 0 1 {name=l38 sig_type=std_logic lab=vss}
 T {200 kohm x fin} 1330 340 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 1700 300 0 0 {name=Nfixed1 model=nmos_lvt l=40n nfin=768 spiceprefix=}
+C {nmos_lvt.sym} 1700 300 0 0 {name=Nfixed1 model=nmos_lvt l=40n nfin=3072 spiceprefix=}
 C {lab_pin.sym} 1720 270 0 1 {name=l39 sig_type=std_logic lab=pcoarse1}
 C {lab_pin.sym} 1680 300 0 0 {name=l40 sig_type=std_logic lab=ncoarse0}
 C {lab_pin.sym} 1720 330 0 1 {name=l41 sig_type=std_logic lab=sfixed1}
 C {lab_pin.sym} 1720 300 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {band1 mirror, fixed part, x1.6} 1730 340 0 0 0.15 0.15 {}
-C {res.sym} 2100 300 0 0 {name=Rextra1 m=1 value="\{1010*res_scale\}"}
+T {band1 mirror, fixed part, x1.6, 4x wide for low noise} 1730 340 0 0 0.15 0.15 {}
+C {res.sym} 2100 300 0 0 {name=Rextra1 m=1 value="\{252.5*res_scale\}"}
 C {lab_pin.sym} 2100 270 0 1 {name=l43 sig_type=std_logic lab=sextra1}
 C {lab_pin.sym} 2100 330 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {200 kohm x fin} 2130 340 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2500 300 0 0 {name=Nextra1 model=nmos_lvt l=40n nfin=198 spiceprefix=}
+C {nmos_lvt.sym} 2500 300 0 0 {name=Nextra1 model=nmos_lvt l=40n nfin=792 spiceprefix=}
 C {lab_pin.sym} 2520 270 0 1 {name=l45 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 2480 300 0 0 {name=l46 sig_type=std_logic lab=ncoarse0}
 C {lab_pin.sym} 2520 330 0 1 {name=l47 sig_type=std_logic lab=sextra1}
 C {lab_pin.sym} 2520 300 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {band1 extra: 1 + 198/768, trimmed at tt to r^2} 2530 340 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2900 300 0 0 {name=Nswitch1 model=nmos_lvt l=20n nfin=64 spiceprefix=}
+T {band1 extra: 1 + 792/3072, trimmed at tt to r^2} 2530 340 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2900 300 0 0 {name=Nswitch1 model=nmos_lvt l=20n nfin=256 spiceprefix=}
 C {lab_pin.sym} 2920 270 0 1 {name=l49 sig_type=std_logic lab=pcoarse1}
 C {lab_pin.sym} 2880 300 0 0 {name=l50 sig_type=std_logic lab=band1}
 C {lab_pin.sym} 2920 330 0 1 {name=l51 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 2920 300 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {band1 switch, 20 mV at ss} 2930 340 0 0 0.15 0.15 {}
-C {res.sym} 100 500 0 0 {name=Rdiode1 m=1 value="\{260.4*res_scale\}"}
+C {res.sym} 100 500 0 0 {name=Rdiode1 m=1 value="\{65.10*res_scale\}"}
 C {lab_pin.sym} 100 470 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 530 0 1 {name=l54 sig_type=std_logic lab=sdiode1}
 T {200 kohm x fin} 130 540 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 500 500 0 0 {name=Ndiode1 model=pmos_lvt l=40n nfin=768 spiceprefix=}
+C {pmos_lvt.sym} 500 500 0 0 {name=Ndiode1 model=pmos_lvt l=40n nfin=3072 spiceprefix=}
 C {lab_pin.sym} 520 470 0 1 {name=l55 sig_type=std_logic lab=pcoarse1}
 C {lab_pin.sym} 480 500 0 0 {name=l56 sig_type=std_logic lab=pcoarse1}
 C {lab_pin.sym} 520 530 0 1 {name=l57 sig_type=std_logic lab=sdiode1}
 C {lab_pin.sym} 520 500 0 1 {name=l58 sig_type=std_logic lab=vdd}
 T {band2 mirror diode} 530 540 0 0 0.15 0.15 {}
-C {res.sym} 900 500 0 0 {name=Rfixed2 m=1 value="\{156.3*res_scale\}"}
+C {res.sym} 900 500 0 0 {name=Rfixed2 m=1 value="\{52.10*res_scale\}"}
 C {lab_pin.sym} 900 470 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 900 530 0 1 {name=l60 sig_type=std_logic lab=sfixed2}
 T {200 kohm x fin} 930 540 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 1300 500 0 0 {name=Nfixed2 model=pmos_lvt l=40n nfin=1280 spiceprefix=}
+C {pmos_lvt.sym} 1300 500 0 0 {name=Nfixed2 model=pmos_lvt l=40n nfin=3840 spiceprefix=}
 C {lab_pin.sym} 1320 470 0 1 {name=l61 sig_type=std_logic lab=ncoarse2}
 C {lab_pin.sym} 1280 500 0 0 {name=l62 sig_type=std_logic lab=pcoarse1}
 C {lab_pin.sym} 1320 530 0 1 {name=l63 sig_type=std_logic lab=sfixed2}
 C {lab_pin.sym} 1320 500 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {band2 mirror, fixed part, x1.67} 1330 540 0 0 0.15 0.15 {}
-C {res.sym} 1700 500 0 0 {name=Rextra2 m=1 value="\{279.7*res_scale\}"}
+T {band2 mirror, fixed part, x1.67, 3x wide for low noise} 1330 540 0 0 0.15 0.15 {}
+C {res.sym} 1700 500 0 0 {name=Rextra2 m=1 value="\{93.23*res_scale\}"}
 C {lab_pin.sym} 1700 470 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 530 0 1 {name=l66 sig_type=std_logic lab=sextra2}
 T {200 kohm x fin} 1730 540 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 2100 500 0 0 {name=Nextra2 model=pmos_lvt l=40n nfin=715 spiceprefix=}
+C {pmos_lvt.sym} 2100 500 0 0 {name=Nextra2 model=pmos_lvt l=40n nfin=2145 spiceprefix=}
 C {lab_pin.sym} 2120 470 0 1 {name=l67 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 2080 500 0 0 {name=l68 sig_type=std_logic lab=pcoarse1}
 C {lab_pin.sym} 2120 530 0 1 {name=l69 sig_type=std_logic lab=sextra2}
 C {lab_pin.sym} 2120 500 0 1 {name=l70 sig_type=std_logic lab=vdd}
-T {band2 extra: 1 + 715/1280, trimmed at tt to r^4} 2130 540 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 2500 500 0 0 {name=Nswitch2 model=nmos_lvt l=20n nfin=256 spiceprefix=}
+T {band2 extra: 1 + 2145/3840, trimmed at tt to r^4} 2130 540 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2500 500 0 0 {name=Nswitch2 model=nmos_lvt l=20n nfin=768 spiceprefix=}
 C {lab_pin.sym} 2520 470 0 1 {name=l71 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 2480 500 0 0 {name=l72 sig_type=std_logic lab=band2}
 C {lab_pin.sym} 2520 530 0 1 {name=l73 sig_type=std_logic lab=ncoarse2}
 C {lab_pin.sym} 2520 500 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {band2 switch, 25 mV at ss} 2530 540 0 0 0.15 0.15 {}
-C {res.sym} 2900 500 0 0 {name=Rdiode2 m=1 value="\{78.12*res_scale\}"}
+C {res.sym} 2900 500 0 0 {name=Rdiode2 m=1 value="\{26.04*res_scale\}"}
 C {lab_pin.sym} 2900 470 0 1 {name=l75 sig_type=std_logic lab=sdiode2}
 C {lab_pin.sym} 2900 530 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {100 kohm x fin, as the band3 mirror} 2930 540 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 100 700 0 0 {name=Ndiode2 model=nmos_lvt l=40n nfin=1280 spiceprefix=}
+C {nmos_lvt.sym} 100 700 0 0 {name=Ndiode2 model=nmos_lvt l=40n nfin=3840 spiceprefix=}
 C {lab_pin.sym} 120 670 0 1 {name=l77 sig_type=std_logic lab=ncoarse2}
 C {lab_pin.sym} 80 700 0 0 {name=l78 sig_type=std_logic lab=ncoarse2}
 C {lab_pin.sym} 120 730 0 1 {name=l79 sig_type=std_logic lab=sdiode2}
@@ -627,11 +627,11 @@ C {lab_pin.sym} 80 3500 0 0 {name=l520 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 120 3530 0 1 {name=l521 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 3500 0 1 {name=l522 sig_type=std_logic lab=vss}
 T {tail diode, 1:1 to both ring tails} 130 3540 0 0 0.15 0.15 {}
-C {res.sym} 500 3500 0 0 {name=R1 m=1 value="\{300*res_scale\}"}
+C {res.sym} 500 3500 0 0 {name=R1 m=1 value="\{9.375*res_scale\}"}
 C {lab_pin.sym} 500 3470 0 1 {name=l523 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 500 3530 0 1 {name=l524 sig_type=std_logic lab=tail}
-T {code-step filter} 530 3540 0 0 0.15 0.15 {}
-C {capa.sym} 900 3500 0 0 {name=C1 m=1 value="\{100f*cap_scale\}"}
+T {code-step filter, low R so its own noise stays small} 530 3540 0 0 0.15 0.15 {}
+C {capa.sym} 900 3500 0 0 {name=C1 m=1 value="\{3.2p*cap_scale\}"}
 C {lab_pin.sym} 900 3470 0 1 {name=l525 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 900 3530 0 1 {name=l526 sig_type=std_logic lab=vss}
-T {code-step filter} 930 3540 0 0 0.15 0.15 {}
+T {code-step filter, 32 x 100 fF for the same RC} 930 3540 0 0 0.15 0.15 {}
