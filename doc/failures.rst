@@ -511,6 +511,45 @@ Wide bias core whose operating point fails at tt and ff
    reverted (848332a). The mend, a wide bias core whose start-up and disable devices give
    a well-conditioned operating point at every corner, is not built.
 
+Start-up and disable sizes of the wide bias core
+   The scaled circuit of d6c7d18 was applied again and only N8, N10 and N11 were sized. A
+   short copy of the oscillator deck (its first code, 0.3 ns, in a scratch script not kept)
+   reaches the same initial operating point in 3 s, so a grid of sizes was solved at tt, ss,
+   ff and the crossings. The hot cases (ss, ff at 0.665 V and 125 °C, ss with fast passives)
+   converged at every size tried. The cold ones (tt, ff, ff with slow passives, ss at
+   -40 °C) converged or failed with no trend in N8 from 8 to 256 fins and N10 and N11 from 2
+   to 64, and a neighbour of a converging size (N8 at 120 or 136, N10 and N11 at 3 or 5)
+   often failed. A DC sweep of the enable input from 0 V shows the cause. The core starts
+   with a jump where the enable buffer switches (0.338 V at tt), which the old 16-fin core
+   crossed with gmin stepping and the wide one does not. With an ideal enable source three
+   of five failing cases converged and one converging case failed, so the enable buffer is
+   not the whole cause. A footer device under N1 and R1, raising N9 and lowering R2, and a
+   core left at 16 fins with N5 at 2048 fins did not remove the cold failures either.
+
+   N8 must have 64 fins or more, because at 16 and 32 fins the disabled core kept running at
+   ff at 125 °C (2.9 mA of supply at 32 fins). N8 at 128 fins with N10 and N11 at 4 fins
+   (6cfe4f4) converged at tt, ss, ff, ff at 0.665 V and 125 °C and both passive crossings,
+   and the oscillator bench met its rows at tt, ss and ff. The ss cold crossing still stops
+   at its first code's initial point, as it did before the change. Because neighbouring
+   sizes fail at cold corners, the operating point of this circuit is fragile, so any later
+   change to the bias generator or tail DAC must be checked on the oscillator bench at tt
+   and ff.
+
+   On 6cfe4f4 the results are these. The oscillator bench (``python3 benches/oscillator.py
+   --corner tt``, and ss and ff) gave 3.10, 3.92 and 3.24 GHz at the bottom, 11.32, 11.87
+   and 12.50 GHz at the top and 34.6, 31.2 and 34.2 % overlap at tt, ss and ff, with 224,
+   226 and 223 s of CPU. The model bench at ss (``python3 benches/lock.py --mode model
+   --corner ss``, 459 s of CPU) estimated 4.66 ps of jitter (ring devices 3.35 ps, tail DAC
+   and bias 3.02 ps) and met every model row. The model bench at tt and ff (328 s of CPU
+   each) met every model row as well, with restart offsets of 42.2 and -22.0 ps. The
+   mismatch bench (``python3 benches/mismatch.py --workers 2``, 314 s of CPU) gave a period
+   step of 4.21 ps and fine DAC steps of 0.55 to 1.41 LSB. The bias generator's block bench
+   started the core in 0.68 to 2.45 ns at tt, ss, ff and every crossing, and its disabled
+   supply current, which is leakage of the wide devices, rose from 43 nA to 2.1 uA at tt and
+   from 2.5 to 122 uA at ff with 0.665 V and 125 °C. The supply current at the oscillator
+   deck's first operating point at tt rose from 3.26 to 10.05 mA, about 4.8 mW. The jitter
+   row is met, and knitclock:spec:jitter has left signoff/pending.
+
 Loop transfer on the whole .noise sweep
    The first budget applied the z-domain loop to every offset of the device sweep, which
    runs to 1 GHz. At 250 MHz z is 1, the loop filter's integrator divided by zero and the

@@ -149,8 +149,11 @@ steps are solved at ngspice's default relative tolerance, which is coarse agains
 step (two runs of the same decks once read one nominal step as 1.00 and 1.17 LSB), and no
 tighter tolerance found an operating point, so the step rows carry that uncertainty.
 
-These rows are not met yet and stand in signoff/pending: the jitter estimate (noise budget),
-the total power (it needs the routed logic's power) and the OpenROAD flow of the logic. The
+These rows are not met yet and stand in signoff/pending: the total power (it needs the routed
+logic's power) and the OpenROAD flow of the logic. The jitter estimate was open in the run
+above and is met since the bias generator and the tail DAC's first mirrors were widened
+(4.66 ps at ss in `python3 benches/lock.py --mode model --corner ss` on 6cfe4f4, against at
+most 5 ps), which none of the tables above includes yet. The
 layout fault is not built yet. The crossings (doc/crossings.rst) found the oscillator's range
 lost at every crossing that ran, because the bias generator's reference current follows
 temperature over resistance. doc/wire_loads.rst gives every row at one and two times the
@@ -163,6 +166,7 @@ Known departures from the plan, all measured on the benches named above:
 | Item | Plan | Now |
 |---|---|---|
 | Ring and tail DAC power at 8.0 GHz, tt | about 10 mW | 2.2 mW (`benches/blocks/ring_power.sp`, first cut) |
+| bias_generator power, tt | 0.3 mW | about 2.7 mW (three 1.27 mA branches and the bias branch in its block bench), and with the tail DAC's widened mirrors 4.8 mW more supply in all (10.05 against 3.26 mA at the oscillator deck's first operating point on 6cfe4f4 and a4aedf1) |
 | Ring differential swing | near 0.35 V | 0.28 V (first cut) |
 | TDC step over corners | 5 to 8 ps | 7.25, 9.19, 5.40 ps at tt, ss and ff in the sign-off run's block fits |
 | Whole transistor loop at tt | under 30 minutes of CPU | 21 minutes for the open run (207 s) and the 28-cycle closed run (1,080 s) in the sign-off run, with the register writes before the release at a 1.6 ns reference period |
