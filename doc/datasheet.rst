@@ -325,7 +325,7 @@ the results above.
 
 .. power by block: written by python3 -m knitclock.power_split
 
-These figures are written by ``python3 -m knitclock.power_split`` (commit d42b8e8).
+These figures are written by ``python3 -m knitclock.power_split`` (commit 85d2d71).
 
 .. list-table:: Supply power by block at tt, 8.0 GHz code, schematic transistors
    :header-rows: 1
@@ -337,7 +337,7 @@ These figures are written by ``python3 -m knitclock.power_split`` (commit d42b8e
      - Group budget
    * - tail_dac and both ring_stage
      - ring and tail DAC
-     - 5,773 µW
+     - 8,381 µW
      - 10.0 mW
    * - doubler_amp
      - doubler_amp
@@ -357,7 +357,7 @@ These figures are written by ``python3 -m knitclock.power_split`` (commit d42b8e
      - 1.5 mW
    * - divider_m at M = 16
      - dividers
-     - 9.9 µW
+     - 9.8 µW
      -
    * - pfd
      - pfd and tdc
@@ -365,11 +365,11 @@ These figures are written by ``python3 -m knitclock.power_split`` (commit d42b8e
      - 0.5 mW
    * - tdc
      - pfd and tdc
-     - 8.5 µW
+     - 9.0 µW
      -
    * - bias_generator
      - bias_generator
-     - 84.6 µW
+     - 2,671 µW
      - 0.3 mW
    * - reference buffer (BUFx2, BUFx4)
      - kit buffers at the boundary
@@ -381,11 +381,11 @@ These figures are written by ``python3 -m knitclock.power_split`` (commit d42b8e
      -
    * - sum
      -
-     - 6.36 mW
+     - 11.56 mW
      - 16.3 mW (20.3 mW with the logic)
 
-The code was band 11 fine 75, which gave 8.003 GHz at clk_out. Power is the mean over two reference periods (8 ns), in which the detector compared edges 4 and 3 ps apart.
-The command took 259 s of CPU, with one thread for each ngspice run (AMD EPYC).
+The code was band 11 fine 77, which gave 8.006 GHz at clk_out. Power is the mean over two reference periods (8 ns), in which the detector compared edges -34 and -37 ps apart.
+The command took 209 s of CPU, with one thread for each ngspice run (AMD EPYC).
 
 .. end of the power by block
 
@@ -414,7 +414,7 @@ area is the routed flow's and is given in the results above.
 
 .. analog area: written by python3 -m knitclock.area
 
-This table is written by ``python3 -m knitclock.area`` (from build/netlists and spice/ of commit ba1c117). Every figure in it is an estimate from device counts, not a layout figure.
+This table is written by ``python3 -m knitclock.area`` (from build/netlists and spice/ of commit 85d2d71). Every figure in it is an estimate from device counts, not a layout figure.
 
 .. list-table:: Analog area estimate by subcircuit
    :header-rows: 1
@@ -430,10 +430,17 @@ This table is written by ``python3 -m knitclock.area`` (from build/netlists and 
    * - tail_dac
      - 1
      - 110
-     - 77,856
-     - 224.61 µm²
-     - 55.40 µm²
-     - 729.2 µm²
+     - 136,992
+     - 395.86 µm²
+     - 1,605.16 µm²
+     - 2,792.8 µm²
+   * - bias_generator
+     - 1
+     - 13
+     - 24,880
+     - 72.34 µm²
+     - 20.20 µm²
+     - 237.2 µm²
    * - ring_stage
      - 2
      - 16
@@ -448,13 +455,6 @@ This table is written by ``python3 -m knitclock.area`` (from build/netlists and 
      - 0.06 µm²
      - 24.20 µm²
      - 24.4 µm²
-   * - bias_generator
-     - 1
-     - 13
-     - 366
-     - 1.05 µm²
-     - 20.48 µm²
-     - 23.6 µm²
    * - tdc_stage
      - 17
      - 238
@@ -556,10 +556,10 @@ This table is written by ``python3 -m knitclock.area`` (from build/netlists and 
    * - analog, in all
      -
      - 599
-     - 90,638
-     - 260.2 µm²
-     - 180.3 µm²
-     - 964 µm²
+     - 174,288
+     - 502.7 µm²
+     - 1,729.8 µm²
+     - 3,241 µm²
 
 .. end of the analog area
 
