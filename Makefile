@@ -58,7 +58,7 @@ build/logic/knitclock_logic.vvp: $(LOGIC_SOURCES)
 # route the logic on ASAP7 with the stock OpenROAD flow
 # The flow reruns whole when the RTL or a flow file changes, and writes the routed logic
 # power that the lock bench reads.
-FLOW_SOURCES := flow/config.mk flow/knitclock_logic.sdc flow/post_cts.tcl flow/run_flow.sh
+FLOW_SOURCES := flow/config.mk flow/fastroute.tcl flow/knitclock_logic.sdc flow/post_cts.tcl flow/run_flow.sh
 
 .PHONY: flow routed-picture
 

@@ -217,6 +217,26 @@ CPU time of the routed flow
    OMP_WAIT_POLICY=PASSIVE changed nothing, so none of these was kept. The flow and its planted
    fault each take one such run.
 
+   The trials below ran make flow on 5de7128 with NUM_CORES=2, each with its own settings,
+   and the CPU is the cpu_s that the flow bench printed. Every one met every flow row.
+
+   ===============================================  ========  ===========  =========
+   Settings                                         CPU (s)   First pass   Router
+   ===============================================  ========  ===========  =========
+   PLACE_DENSITY 0.50                               stopped   2,883        stopped
+   Cell padding (2 sites global, 1 detailed)        1,850     2,794        23.5 min
+   Padding, global-route reserve 0.6 M2, 0.5 M3     1,694     2,128        20.5 min
+   Padding, global-route reserve 0.7 M2, 0.6 M3     1,472     2,048        17.2 min
+   ===============================================  ========  ===========  =========
+
+   The PLACE_DENSITY run was stopped in its third router pass, with 309 violations left
+   after the second, because its first two passes took as long as those of the padded run.
+   Padding cut the pin-access step from about 2 minutes of CPU to 12 s. A larger reserve on
+   M2 and M3 moved wiring to M4 and M5 and left fewer end-of-line keep-outs on M2. The flow
+   keeps the last row's settings, which are 34 % below the 2,225 s run, with slow-corner
+   setup and hold slack of 35.4 and 34.4 ps and fast-corner hold slack of 15.6 ps. Note
+   that the baseline used 3 cores, and it was not rerun with 2.
+
 Loop model
 ----------
 

@@ -32,6 +32,14 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 1
 export PLACE_DENSITY    = 0.60
 
+# Pad every cell by two sites in global placement and one in detailed placement, and take
+# more of M2 and M3 from the global router so that more of the wiring goes to M4 and M5. The
+# detailed router's first pass then leaves fewer end-of-line keep-outs on M2, and the
+# passes after it converge faster.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export FASTROUTE_TCL = $(PROJECT)/flow/fastroute.tcl
+
 # Repair setup and hold once the tree is built, after the SDC is read again with the
 # clock_tree_built flag set, so that the register-port budgets count from the mean
 # clock arrival at the registers.
