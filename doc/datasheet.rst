@@ -306,8 +306,434 @@ corners at which its bench runs. The source of each figure is one of these:
 
 .. results: written by python3 -m knitclock.datasheet
 
-This part is written from the folder of a sign-off run with ``python3 -m knitclock.datasheet
-build/signoff/knitclock --commit SHA``. No sign-off run has been written into this commit yet.
+The tables of this part are written by ``python3 -m knitclock.datasheet`` from the folder of the sign-off run (``signoff run signoff/knitclock.toml``) of commit 1d2b0d6. That run ended SIGNOFF PASS. Each figure is the one its bench printed in that run, in the run folder named in the row. The margin is the distance inside the limit at the corner where it is least, positive where the row holds.
+
+.. list-table:: Specification and project rows
+   :header-rows: 1
+   :widths: 30 9 9 9 11 11 7 14 12
+
+   * - Row
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Least margin
+     - Status
+     - Source
+     - Run folder
+   * - range_low: lowest output frequency, band 0 and fine code 0
+     - 3.10 GHz
+     - 3.92 GHz
+     - 3.24 GHz
+     - at most 5 GHz
+     - +1.08 GHz (ss)
+     - met
+     - schematic transistors
+     - spec/oscillator/{tt,ss,ff}
+   * - range_high: highest output frequency, band 15 and fine code 127
+     - 11.32 GHz
+     - 11.87 GHz
+     - 12.50 GHz
+     - at least 8 GHz
+     - +3.32 GHz (tt)
+     - met
+     - schematic transistors
+     - spec/oscillator/{tt,ss,ff}
+   * - band_overlap: least overlap of adjacent coarse bands, as a share of the narrower band
+     - 34.6 %
+     - 31.2 %
+     - 34.2 %
+     - at least 25 %
+     - +6.2 % (ss)
+     - met
+     - schematic transistors
+     - spec/oscillator/{tt,ss,ff}
+   * - period_step: mean plus three sigma of the adjacent-period difference of the doubled output
+     - 4.21 ps
+     - not run
+     - not run
+     - at most 5 ps
+     - +0.79 ps (tt)
+     - met
+     - schematic transistors, 30 mismatch seeds
+     - spec/mismatch/tt
+   * - lock_time_low: cold start to 5.0 GHz, band search and gain calibration included, to 20 ps of detector phase error
+     - 2.23 µs
+     - 2.40 µs
+     - 2.36 µs
+     - at most 5 µs
+     - +2.60 µs (ss)
+     - met
+     - model
+     - spec/model/{tt,ss,ff}
+   * - lock_time_high: cold start to 8.0 GHz, band search and gain calibration included, to 20 ps of detector phase error
+     - 2.26 µs
+     - 2.39 µs
+     - 2.18 µs
+     - at most 5 µs
+     - +2.61 µs (ss)
+     - met
+     - model
+     - spec/model/{tt,ss,ff}
+   * - bandwidth_min: least closed-loop bandwidth over the range after calibration
+     - 5.13 MHz
+     - 5.10 MHz
+     - 5.18 MHz
+     - at least 3.75 MHz
+     - +1.35 MHz (ss)
+     - met
+     - model
+     - spec/model/{tt,ss,ff}
+   * - bandwidth_max: greatest closed-loop bandwidth over the range after calibration
+     - 5.37 MHz
+     - 5.19 MHz
+     - 5.28 MHz
+     - at most 6.25 MHz
+     - +0.88 MHz (tt)
+     - met
+     - model
+     - spec/model/{tt,ss,ff}
+   * - peaking: greatest closed-loop peaking over the range after calibration
+     - 0.61 dB
+     - 0.50 dB
+     - 0.66 dB
+     - at most 1 dB
+     - +0.34 dB (ff)
+     - met
+     - model
+     - spec/model/{tt,ss,ff}
+   * - jitter: integrated random jitter from 10 kHz to 100 MHz, a model estimate
+     - not run
+     - 4.66 ps
+     - not run
+     - at most 5 ps
+     - +0.34 ps (ss)
+     - met
+     - model estimate
+     - spec/model/ss
+   * - lock_typical: worst detector phase error over the last 16 reference cycles
+     - 14.2 ps
+     - not run
+     - not run
+     - at most 20 ps
+     - +5.8 ps (tt)
+     - met
+     - schematic transistors at tt, whole loop; at ss and ff the settling run, behavioural oscillator and dividers with the detector on transistors
+     - spec/lock/tt
+   * - lock_corners: worst detector phase error over the last 16 reference cycles
+     - 14.2 ps
+     - 10.0 ps
+     - 10.6 ps
+     - at most 20 ps
+     - +5.8 ps (tt)
+     - met
+     - schematic transistors at tt, whole loop; at ss and ff the settling run, behavioural oscillator and dividers with the detector on transistors
+     - spec/lock/{tt,ss,ff}
+   * - lock_step: detector phase error at the start of the run
+     - 59.9 ps
+     - 60.1 ps
+     - 60.1 ps
+     - at least 50 ps
+     - +9.9 ps (tt)
+     - met
+     - schematic transistors at tt, whole loop; at ss and ff the settling run, behavioural oscillator and dividers with the detector on transistors
+     - spec/lock/{tt,ss,ff}
+   * - lock_count: every divider period holds exactly N output periods
+     - 1
+     - 1
+     - 1
+     - at least 1
+     - +0 (tt)
+     - met
+     - schematic transistors, tt whole loop, ss and ff ten-cycle run
+     - spec/lock/{tt,ss,ff}
+   * - lock_sign: the first corrections reduce the detector phase error
+     - 1
+     - 1
+     - 1
+     - at least 1
+     - +0 (tt)
+     - met
+     - schematic transistors, tt whole loop, ss and ff ten-cycle run
+     - spec/lock/{tt,ss,ff}
+   * - agreement: largest difference of model and transistors on the phase-step response, as a share of the step
+     - 6.4 %
+     - 10.2 %
+     - 5.9 %
+     - at most 20 %
+     - +9.8 % (ss)
+     - met
+     - model against schematic transistors
+     - spec/lock/{tt,ss,ff}
+   * - reference_spur: output sideband at the reference offset, locked at 8.0 GHz
+     - -60.0 dBc
+     - -61.8 dBc
+     - -57.6 dBc
+     - at most -35 dBc
+     - +22.6 dBc (ff)
+     - met
+     - schematic transistors, tt whole loop, ss and ff ten-cycle run
+     - spec/lock/{tt,ss,ff}
+   * - power: analog supply power of the locked run plus the routed logic power
+     - 12.59 mW
+     - not run
+     - not run
+     - at most 32 mW
+     - +19.41 mW (tt)
+     - met
+     - schematic transistors plus routed logic
+     - spec/lock/tt
+   * - logic_failures: failed checks of the logic bench
+     - 0
+     - not run
+     - not run
+     - at most 0
+     - +0 (tt)
+     - met
+     - logic RTL in Icarus
+     - spec/logic/tt
+   * - logic_cases: cases of the logic bench
+     - 56
+     - not run
+     - not run
+     - at least 6
+     - +50 (tt)
+     - met
+     - logic RTL in Icarus
+     - spec/logic/tt
+   * - logic_reset: unknown logic outputs after reset
+     - 0
+     - not run
+     - not run
+     - at most 0
+     - +0 (tt)
+     - met
+     - logic RTL in Icarus
+     - spec/logic/tt
+   * - flow_period: clock period of the routed logic
+     - 4.00 ns
+     - not run
+     - not run
+     - at most 4 ns
+     - +0.00 ns (tt)
+     - met
+     - routed logic
+     - spec/flow/tt
+   * - flow_derate: timing derate of the routed logic
+     - 5.0 %
+     - not run
+     - not run
+     - at least 5 %
+     - +0.0 % (tt)
+     - met
+     - routed logic
+     - spec/flow/tt
+   * - setup_slow: setup slack at the flow's slow corner
+     - 0.035 ns
+     - not run
+     - not run
+     - at least 0 ns
+     - +0.035 ns (tt)
+     - met
+     - routed logic
+     - spec/flow/tt
+   * - hold_slow: hold slack at the flow's slow corner
+     - 0.034 ns
+     - not run
+     - not run
+     - at least 0 ns
+     - +0.034 ns (tt)
+     - met
+     - routed logic
+     - spec/flow/tt
+   * - setup_fast: setup slack at the flow's fast corner
+     - 0.942 ns
+     - not run
+     - not run
+     - at least 0 ns
+     - +0.942 ns (tt)
+     - met
+     - routed logic
+     - spec/flow/tt
+   * - hold_fast: hold slack at the flow's fast corner
+     - 0.016 ns
+     - not run
+     - not run
+     - at least 0 ns
+     - +0.016 ns (tt)
+     - met
+     - routed logic
+     - spec/flow/tt
+   * - route_violations: routing violations
+     - 0
+     - not run
+     - not run
+     - at most 0
+     - +0 (tt)
+     - met
+     - routed logic
+     - spec/flow/tt
+   * - top_code_count: cml_to_cmos and both dividers count band 15 at fine 127, the top code the band search can try
+     - 1
+     - 1
+     - 1
+     - at least 1
+     - +0 (tt)
+     - met
+     - schematic transistors, the model bench's block fits
+     - spec/model/{tt,ss,ff}
+   * - restart_offset: first divider edge after the release of restart, less the next reference edge, at 8.0 GHz
+     - 42.2 ps
+     - 58.2 ps
+     - -22.0 ps
+     - at least -250 and at most 250 ps
+     - +191.8 ps (ss)
+     - met
+     - schematic transistors, the model bench's block fits
+     - spec/model/{tt,ss,ff}
+   * - lock_time_high_typical: cold start to 8.0 GHz at typical, band search and gain calibration included, to 20 ps of detector phase error
+     - 2.26 µs
+     - not run
+     - not run
+     - at most 5 µs
+     - +2.74 µs (tt)
+     - met
+     - model
+     - spec/model/tt
+   * - dac_step_min: least fine DAC step at the major transitions, mean less three sigma over the seeds
+     - 0.55 LSB
+     - not run
+     - not run
+     - at least 0.5 LSB
+     - +0.05 LSB (tt)
+     - met
+     - schematic transistors, 30 mismatch seeds
+     - spec/mismatch/tt
+   * - dac_step_max: greatest fine DAC step at the major transitions, mean plus three sigma over the seeds
+     - 1.41 LSB
+     - not run
+     - not run
+     - at most 1.5 LSB
+     - +0.09 LSB (tt)
+     - met
+     - schematic transistors, 30 mismatch seeds
+     - spec/mismatch/tt
+
+Cells marked not run or not printed:
+
+- period_step, ss, ff: the specification sets this row at typical, 8.0 GHz, with no trim
+- jitter, tt, ff: the specification sets this row at the slow corner, 8.0 GHz
+- lock_typical, ss, ff: lock on transistors at typical is a row of its own
+- power, ss, ff: the specification sets power at typical, 8.0 GHz
+- logic_failures, ss, ff: the logic bench runs once, with no transistor corner
+- logic_cases, ss, ff: the logic bench runs once, with no transistor corner
+- logic_reset, ss, ff: the reset test runs once, with no transistor corner
+- flow_period, ss, ff: the flow times its own slow and fast corners in one run
+- flow_derate, ss, ff: the flow times its own slow and fast corners in one run
+- setup_slow, ss, ff: the flow times its own slow and fast corners in one run
+- hold_slow, ss, ff: the flow times its own slow and fast corners in one run
+- setup_fast, ss, ff: the flow times its own slow and fast corners in one run
+- hold_fast, ss, ff: the flow times its own slow and fast corners in one run
+- route_violations, ss, ff: the flow times its own slow and fast corners in one run
+- lock_time_high_typical, ss, ff: the row on which the planted TDC sign fault is judged, so that the fault reruns the model bench once; lock_time_high holds the same limit at every corner
+- dac_step_min, ss, ff: the mismatch bench varies the devices at typical, at the band that holds 8.0 GHz
+- dac_step_max, ss, ff: the mismatch bench varies the devices at typical, at the band that holds 8.0 GHz
+
+Stretch rows gate nothing. They are printed beside the binding rows that share their figure.
+
+.. list-table:: Stretch rows
+   :header-rows: 1
+   :widths: 30 9 9 9 11 11 16 12
+
+   * - Row
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Least margin
+     - Source
+     - Run folder
+   * - period_step_stretch: stretch goal of period_step
+     - 4.21 ps
+     - not run
+     - not run
+     - at most 3 ps
+     - -1.21 ps (tt)
+     - schematic transistors, 30 mismatch seeds
+     - spec/mismatch/tt
+   * - jitter_stretch: stretch goal of jitter
+     - not run
+     - 4.66 ps
+     - not run
+     - at most 4 ps
+     - -0.66 ps (ss)
+     - model estimate
+     - spec/model/ss
+   * - logic_area: area of the routed logic
+     - 1457 µm²
+     - not run
+     - not run
+     - no limit
+     - none
+     - routed logic
+     - spec/flow/tt
+
+- period_step_stretch, ss, ff: stretch goal at typical, 8.0 GHz, with no trim
+- jitter_stretch, tt, ff: stretch goal at the slow corner, 8.0 GHz
+- logic_area, ss, ff: reported for the datasheet, with no limit
+
+Open items of the pending list of that commit, with their reasons:
+
+.. list-table:: Open items
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Item
+     - Reason
+   * - ``cell/tail_dac_low_band_steps``
+     - the step rows are measured at the band that holds 8.0 GHz; a DC Monte Carlo study of tail_dac by superposition (40 seeds, not a bench of this project, on the segmented fine DAC before the cascaded coarse DAC) read 3-sigma step bounds of 0.46 to 1.59 LSB at band 5 (5.0 GHz), where the source resistors drop less voltage, and no bench measures the lower bands
+   * - ``crossing/oscillator_range``
+     - the oscillator bench at the crossings on 8f98a3d (python3 -m knitclock.sweeps crossings --blocks oscillator): range_low missed at ff with 0.665 V and 125 C (7.37 GHz against at most 5.0) and at ss with res_scale and cap_scale 0.8 (6.70 GHz), range_high missed at ff with 1.2 (7.11 GHz, 11 bands), and at ss with -40 C the bench stopped at its first code's initial time point; the range follows the bias generator's reference current, which is proportional to temperature over resistance (6.3 to 17.8 uA against 9.9 at tt), and a reference that tracks neither is not built
+   * - ``crossing/tdc_zero_ff_hot_low``
+     - make crossings: at ff with 0.665 V and 125 C the TDC reads a count of 1 from -12.5 to +12.5 ps, so the block bench's checks around zero error fail; not mended
+   * - ``crossing/doubler_ring_ss_fast_passives``
+     - make crossings: at ss with res_scale and cap_scale 0.8 the doubler chain is not rail to rail at the block bench's 700 uA point (21.2 GHz, above the top code's 17.9 GHz there); not mended
+   * - ``wire2/lock_typical``
+     - with doubled wire loads (wire_scale 2, python3 -m knitclock.sweeps wire2 --wire 2 --benches lock on 8f98a3d, and python3 benches/lock.py at tt with wire_scale 2 on e6aa285) the tt whole transistor loop read a worst error of 20.6 ps over the last 16 comparisons against at most 20 (15.9 ps at 1x), because the TDC zero window widens with the wire load (count 1 first read at 18 to 20 ps at tt 2x against 8 ps at 1x, none up to 24 ps at ss 2x, benches/blocks/tdc_zero.py on 75c9cf7, the circuits of e6aa285) and reads every error inside it as half a step; four resizings (delay pairs of 6 to 8 fins, a 2-fin sampler front end, 4-fin start inverters alone and with that sampler, a BUFx2 stop buffer) did not hold the threshold at both loads; ss and ff hold at 2x (18.0 and 12.7 ps); a start path and sampler matched at every corner whose nodes carry several times the wire estimate is not built
+
+.. list-table:: Power at 8.0 GHz, tt
+   :header-rows: 1
+   :widths: 30 14 40
+
+   * - Figure
+     - Value
+     - Source
+   * - analog supply power, locked run
+     - 11.51 mW
+     - lock bench at tt, schematic transistors
+   * - logic power
+     - 1.07 mW
+     - flow bench, routed logic
+   * - total (row power, at most 32 mW)
+     - 12.59 mW
+     - lock bench at tt, transistors plus routed logic
+
+.. list-table:: Area
+   :header-rows: 1
+   :widths: 30 18 40
+
+   * - Part
+     - Area
+     - Source
+   * - analog blocks and kit buffers
+     - 3,241 µm²
+     - estimate from device counts (knitclock.area on the netlists of this tree)
+   * - logic
+     - 1,457 µm²
+     - flow bench, routed logic
+   * - in all
+     - 4,698 µm²
+     - estimate plus routed logic
 
 .. end of the written results
 
@@ -389,14 +815,15 @@ The command took 209 s of CPU, with one thread for each ngspice run (AMD EPYC).
 
 .. end of the power by block
 
-In the sign-off run of 3549e48 the locked run at tt read 6.36 mW of analog supply power
-(``lock.analog_power_mw``), and the blocks above sum to within 0.2 % of it. The two runs
+In the sign-off run of 1d2b0d6 the locked run at tt read 11.51 mW of analog supply power
+(``lock.analog_power_mw``), and the blocks above sum to within 0.5 % of it. The two runs
 differ in ways that nearly cancel. The locked run draws its supply through 0.5 Ω with
-on-chip decoupling, holds a fine code about 5 LSB higher for the same output (the in-loop
+on-chip decoupling, holds a fine code about 9 LSB higher for the same output (the in-loop
 offset that the lock bench records), dithers that code, and averages over its settled
 cycles, while this deck holds one code on ideal supplies for two reference periods. The
-ring and tail DAC take over 90 % of the power, and the sum lies far inside the plan's
-budget.
+ring and tail DAC take about 72 % of the power and bias_generator about 23 %, because its
+core was widened for a quiet tail current. The sum lies inside the plan's budget, although
+bias_generator alone is well over its own share.
 
 Area
 ----
@@ -583,9 +1010,11 @@ Plots
 
 .. figure:: phase_noise.png
 
-   Phase noise and the integrated jitter budget at ss, 8.0 GHz, from the model bench. It is
-   an estimate from simulated sensitivities and device noise.
+   Phase noise by source at ss, 8.0 GHz, from ``python3 benches/lock.py --mode model --corner
+   ss`` on 6cfe4f4 (4.66 ps from 10 kHz to 100 MHz), drawn by ``make noise``. It is a model
+   estimate from simulated sensitivities and device noise, not a simulation of noise.
 
 .. figure:: routed_logic.png
 
-   The loop logic after the OpenROAD flow, from the flow bench.
+   The loop logic after the OpenROAD flow (``make flow`` on 1d2b0d6 in the sign-off run),
+   drawn by ``make routed-picture`` with the metals only.

@@ -10,8 +10,8 @@ A second reading of the plan, again with no simulation, brought five more
 (DR-9 to DR-13), and the review of the first loop that locked on transistors
 brought DR-14 to DR-18. Each changed the plan, and none eased a limit. The study
 of doubled wire loads brought DR-19, which is still open. The review of the
-self-calibrating loop and of the revised plan brought DR-20 to DR-29, of which
-only DR-29 has work built so far and a row below.
+self-calibrating loop and of the revised plan brought DR-20 to DR-29. Each has a
+row below, and only DR-29 has work built so far.
 
 For each finding you can see the case that failed, how serious it was, what
 was changed, and which test or run shows that the change holds. A finding is
@@ -388,8 +388,11 @@ Findings
        crossing runs outside the sign-off) come with their additions,
        which are not built.
      - The sum printed by CI.
-     - Run: 118 minutes in the sign-off run of ``.ci/run`` on 3549e48, with
-       none of the additions built yet.
+     - Open: 203 minutes in the sign-off run of ``.ci/run`` on 1d2b0d6, with
+       the logic's flow (run twice, for its bench and its planted fault)
+       and the jitter budget added. The flow now routes on two threads
+       (1,472 s against 1,883 s in a copy), which no sign-off run has
+       measured yet.
 
 Measurements behind the runs
 ----------------------------

@@ -603,3 +603,14 @@ Loop transfer on the whole .noise sweep
    runs to 1 GHz. At 250 MHz z is 1, the loop filter's integrator divided by zero and the
    integration refused the result. The budget now keeps the offsets up to 100 MHz, the top
    of the integration band and below the reference's Nyquist rate.
+
+Bench CPU sum of 203 minutes
+----------------------------
+
+The sign-off run of ``.ci/run`` on 1d2b0d6 summed 12,163 s of bench CPU, against 180
+minutes. The logic's flow ran twice, once for the flow bench (1,883 s on three threads) and
+once for the planted derate fault (1,612 s), and with four sign-off jobs and the router's
+threads at once every deck took more CPU than it does alone (the model bench at tt 454 s
+against 328 s). The flow now routes on two threads, which took 1,472 s on the same settings
+in a copy. No sign-off run has measured the sum since, so the item stays in signoff/pending
+(ci/bench_cpu_sum).

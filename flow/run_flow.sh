@@ -6,7 +6,9 @@ set -euo pipefail
 # that a copy of the project writes into its own build folder.
 cd "$(dirname "$0")/.."
 : "${FLOW_HOME:=/opt/orfs/flow}"
-: "${NUM_CORES:=3}"
+# Route on two threads, because three took 1,883 s of CPU against 1,472 s for two with the
+# same settings, and the CPU of every flow run counts in the bench sum.
+: "${NUM_CORES:=2}"
 export FLOW_HOME NUM_CORES TMPDIR=/tmp
 orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG=../../flow/config.mk WORK_HOME=.)
 commit=$(git rev-parse --short HEAD 2>/dev/null || echo "a tree without git")

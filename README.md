@@ -39,9 +39,9 @@ bits, and how you stop the sequencer and drive the codes by hand.
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of 3549e48
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of 1d2b0d6
 with an empty HOME, on the ngspice 45 build that CI runs (`signoff run
-signoff/knitclock.toml`). That run ended SIGNOFF OPEN, with every failing item listed in signoff/pending. "Transistors" means the schematic netlists
+signoff/knitclock.toml`). That run ended SIGNOFF PASS. "Transistors" means the schematic netlists
 of every analog block with 0.15 fF of wire load on every net, the kit's LVT standard cells with
 their parasitics at the digital boundaries, and the logic's RTL through ngspice's d_cosim.
 "Model" means the ngspice loop model (model/README.md), whose block figures come from transistor
@@ -51,62 +51,76 @@ run's folder.
 
 | Row (limit) | tt | ss | ff | Bench, source |
 |---|---|---|---|---|
-| Lowest output, band 0 at fine 0 (at most 5.0 GHz) | 3.10 GHz | 3.92 GHz | 3.25 GHz | oscillator, transistors |
-| Highest output, band 15 at fine 127 (at least 8.0 GHz) | 11.34 GHz | 11.87 GHz | 12.54 GHz | oscillator, transistors |
-| Least overlap of adjacent bands (at least 25 %) | 34.5 % | 31.3 % | 34.2 % | oscillator, transistors |
-| Adjacent-period difference at 8.0 GHz, mean plus 3 sigma of 30 seeds (at most 5 ps, stretch 3 ps) | 4.47 ps |  |  | mismatch, transistors |
-| Least fine DAC step at the major transitions, mean less 3 sigma (at least 0.5 LSB) | 0.66 LSB |  |  | mismatch, transistors, DC operating points |
-| Greatest fine DAC step at the major transitions, mean plus 3 sigma (at most 1.5 LSB) | 1.44 LSB |  |  | mismatch, transistors, DC operating points |
-| Lock time from cold start to 5.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.23 µs | 2.23 µs | 2.15 µs | model |
-| Lock time from cold start to 8.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.40 µs | 2.39 µs | 2.29 µs | model |
-| Least bandwidth at 5.0, 6.5 and 8.0 GHz, 30 ps tones (at least 3.75 MHz) | 5.17 MHz | 5.16 MHz | 5.24 MHz | model |
-| Greatest bandwidth at 5.0, 6.5 and 8.0 GHz (at most 6.25 MHz) | 5.28 MHz | 5.46 MHz | 5.43 MHz | model |
-| Greatest peaking (at most 1 dB) | 0.56 dB | 0.44 dB | 0.67 dB | model |
+| Lowest output, band 0 at fine 0 (at most 5.0 GHz) | 3.10 GHz | 3.92 GHz | 3.24 GHz | oscillator, transistors |
+| Highest output, band 15 at fine 127 (at least 8.0 GHz) | 11.32 GHz | 11.87 GHz | 12.50 GHz | oscillator, transistors |
+| Least overlap of adjacent bands (at least 25 %) | 34.6 % | 31.2 % | 34.2 % | oscillator, transistors |
+| Adjacent-period difference at 8.0 GHz, mean plus 3 sigma of 30 seeds (at most 5 ps, stretch 3 ps) | 4.21 ps |  |  | mismatch, transistors |
+| Least fine DAC step at the major transitions, mean less 3 sigma (at least 0.5 LSB) | 0.55 LSB |  |  | mismatch, transistors, DC operating points |
+| Greatest fine DAC step at the major transitions, mean plus 3 sigma (at most 1.5 LSB) | 1.41 LSB |  |  | mismatch, transistors, DC operating points |
+| Lock time from cold start to 5.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.23 µs | 2.40 µs | 2.36 µs | model |
+| Lock time from cold start to 8.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.26 µs | 2.39 µs | 2.18 µs | model |
+| Least bandwidth at 5.0, 6.5 and 8.0 GHz, 30 ps tones (at least 3.75 MHz) | 5.13 MHz | 5.10 MHz | 5.18 MHz | model |
+| Greatest bandwidth at 5.0, 6.5 and 8.0 GHz (at most 6.25 MHz) | 5.37 MHz | 5.19 MHz | 5.28 MHz | model |
+| Greatest peaking (at most 1 dB) | 0.61 dB | 0.50 dB | 0.66 dB | model |
 | Top code counted by converter and dividers, band 15 fine 127, M = 11 (1 = yes) | 1 | 1 | 1 | model bench's block fits, transistors |
-| First divider edge after restart less the next reference edge, 8.0 GHz (within ±250 ps) | 31.3 ps | 95.6 ps | 30.3 ps | model bench's block fits, transistors |
+| First divider edge after restart less the next reference edge, 8.0 GHz (within ±250 ps) | 42.2 ps | 58.2 ps | -22.0 ps | model bench's block fits, transistors |
 | TDC step | 7.25 ps | 9.19 ps | 5.40 ps | model bench's block fits, transistors |
 | Detector phase error at the start (at least 50 ps) | 59.9 ps | 60.1 ps | 60.1 ps | lock: tt whole transistor loop, ss and ff settling run |
-| Worst detector phase error over the last 16 cycles (at most 20 ps) | 15.9 ps | 9.2 ps | 9.4 ps | lock: tt whole transistor loop, ss and ff settling run |
+| Worst detector phase error over the last 16 cycles (at most 20 ps) | 14.2 ps | 10.0 ps | 10.6 ps | lock: tt whole transistor loop, ss and ff settling run |
 | Every divider period holds N = 32 output periods (1 = yes) | 1 | 1 | 1 | lock: tt whole loop, ss and ff ten-cycle run, transistors |
 | The first corrections reduce the error (1 = yes) | 1 | 1 | 1 | lock: tt whole loop, ss and ff ten-cycle run, transistors |
-| Model against transistors, largest error difference over the step (at most 20 %) | 5.8 % | 6.0 % | 11.7 % | lock: model against the tt whole loop (28 cycles), ss and ff ten-cycle run |
-| Reference spur at 8.0 GHz (at most -35 dBc) | -60.5 dBc | -57.1 dBc | -59.3 dBc | lock, transistors: tt settled cycles 12 to 27, ss and ff the ten cycles |
-| Analog supply power, 8.0 GHz (no limit alone) | 6.36 mW | 6.02 mW | 6.22 mW | lock, transistors |
-| clk_out frequency after the release | 8.002 GHz | 8.007 GHz | 8.007 GHz | lock, transistors |
+| Model against transistors, largest error difference over the step (at most 20 %) | 6.4 % | 10.2 % | 5.9 % | lock: model against the tt whole loop (28 cycles), ss and ff ten-cycle run |
+| Reference spur at 8.0 GHz (at most -35 dBc) | -60.0 dBc | -61.8 dBc | -57.6 dBc | lock, transistors: tt settled cycles 12 to 27, ss and ff the ten cycles |
+| Analog supply power, 8.0 GHz (no limit alone) | 11.51 mW | 11.40 mW | 11.42 mW | lock, transistors |
+| clk_out frequency after the release | 8.002 GHz | 8.007 GHz | 8.008 GHz | lock, transistors |
+| Routed logic power at typical, stated toggle rate | 1.073 mW |  |  | routed logic (make flow), read by the lock bench |
+| Power at 8.0 GHz, analog plus routed logic (at most 32 mW) | 12.59 mW |  |  | lock, transistors, plus routed logic |
+| Integrated random jitter at 8.0 GHz, 10 kHz to 100 MHz (at most 5 ps, stretch 4 ps) |  | 4.66 ps |  | model estimate (impulse sensitivity and .noise), not a simulation of noise |
+| Flow clock period (at most 4.0 ns) | 4.00 ns |  |  | routed logic |
+| Flow derate (at least 5 %) | 5.0 % |  |  | routed logic |
+| Setup slack, slow corner (at least 0) | 0.035 ns |  |  | routed logic |
+| Hold slack, slow corner (at least 0) | 0.034 ns |  |  | routed logic |
+| Setup slack, fast corner (at least 0) | 0.942 ns |  |  | routed logic |
+| Hold slack, fast corner (at least 0) | 0.016 ns |  |  | routed logic |
+| Routing violations and unrouted nets (none) | 0 |  |  | routed logic |
+| Logic standard-cell area | 1457 µm² |  |  | routed logic |
 | Logic bench: failures, cases, unknown outputs after reset | 0, 56, 0 | | | logic (Icarus, SystemVerilog loop model at tt figures) |
 
 Bench CPU time in that run, on the ngspice that CI runs:
 
 | Bench and corner | CPU |
 |---|---|
+| faults/flow_derate_cells_only/run/spec/flow/tt | 1,612 s |
 | faults/logic_lock_four_cycles/run/spec/logic/tt | 5 s |
-| faults/ring_probe_load/run/spec/mismatch/tt | 316 s |
-| faults/tdc_sign_swap/run/spec/model/tt | 330 s |
-| spec/lock/ff | 1,327 s |
-| spec/lock/ss | 1,278 s |
-| spec/lock/tt | 1,488 s |
+| faults/ring_probe_load/run/spec/mismatch/tt | 379 s |
+| faults/tdc_sign_swap/run/spec/model/tt | 403 s |
+| spec/flow/tt | 1,883 s |
+| spec/lock/ff | 1,654 s |
+| spec/lock/ss | 1,610 s |
+| spec/lock/tt | 1,816 s |
 | spec/logic/tt | 4 s |
-| spec/mismatch/tt | 403 s |
-| spec/model/ff | 354 s |
-| spec/model/ss | 363 s |
-| spec/model/tt | 351 s |
-| spec/oscillator/ff | 286 s |
-| spec/oscillator/ss | 279 s |
-| spec/oscillator/tt | 285 s |
-| sum | 7,069 s (118 minutes) |
+| spec/mismatch/tt | 420 s |
+| spec/model/ff | 438 s |
+| spec/model/ss | 596 s |
+| spec/model/tt | 454 s |
+| spec/oscillator/ff | 287 s |
+| spec/oscillator/ss | 305 s |
+| spec/oscillator/tt | 297 s |
+| sum | 12,163 s (203 minutes) |
 
 <!-- end of the written results -->
 
-The sum, 118 minutes, is inside the 180 minutes that keep a two-core machine within CI's
-two hours. The sign-off run of b030dcb had summed 188 minutes. Three cuts brought it down:
-decks that start from initial conditions solve with KLU (the same waveforms for 12 to 29 %
-less CPU), the lock bench's register writes before the release run at 1.6 ns, and the lock
-bench fits its blocks only near its target (below). On this machine the same deck takes
-more CPU the more runs share the machine (the lock bench at ss took 1,670 s on the code of b030dcb
-with two other runs beside it, and 2,377 s in that commit's sign-off run), so the sum moves from run to run. The run took 2,322 s of
-wall time on eight cores, with at most four sign-off jobs at once. The planted faults were
-caught: the probe load on one ring output read a period step of 8.36 ps, and the swapped TDC
-sign a lock time of 6.50 µs at 8.0 GHz.
+The sum, 203 minutes, is over the 180 minutes that keep a two-core machine within CI's two
+hours, so that figure of the sign-off is not met. The logic's flow runs twice (the flow bench
+and its planted fault, 1,883 s and 1,612 s), the jitter budget adds about 140 s to the model
+bench at ss, and with four sign-off jobs and the flow's threads at once every deck took more
+CPU than alone (the model bench at tt 454 s against 328 s alone). Since that run the flow
+routes on two threads, which took 1,472 s against 1,883 s with three on the same settings in
+a copy, and has not yet been through a sign-off run. The run ended SIGNOFF PASS and took
+4,002 s of wall time on eight cores. The four planted faults were caught: the probe load on
+one ring output read a period step of 7.05 ps, the swapped TDC sign a lock time of 6.50 µs at
+8.0 GHz, the lock detector that drops lock after four saturated cycles failed the logic
+bench, and the derate on cell delays alone read a least derate of 0 %.
 
 At tt the lock bench runs the whole transistor loop at 8.0 GHz. An open run measures the
 output in the loop at the preset's fine code and one above, and the first error with the
@@ -149,30 +163,60 @@ steps are solved at ngspice's default relative tolerance, which is coarse agains
 step (two runs of the same decks once read one nominal step as 1.00 and 1.17 LSB), and no
 tighter tolerance found an operating point, so the step rows carry that uncertainty.
 
-The jitter estimate and the total power are met since the tables above were written: the
-bias generator and the tail DAC's first mirrors were widened for a quieter tail current
-(4.66 ps at ss in `python3 benches/lock.py --mode model --corner ss` on 6cfe4f4, against at
-most 5 ps), and the lock bench adds the routed logic's power. The crossings (doc/crossings.rst) found the oscillator's range
-lost at every crossing that ran, because the bias generator's reference current follows
-temperature over resistance. doc/wire_loads.rst gives every row at one and two times the
-wire load, where the tt whole loop missed its settled error by 0.6 ps at 2x because the
-TDC's zero window widens with the wire load (`benches/blocks/tdc_zero.py`, DR-19), and
-doc/tuning_curves.png the tuning curves of the oscillator runs there.
+The crossings (doc/crossings.rst) found the oscillator's range lost at every crossing that
+ran, because the bias generator's reference current follows temperature over resistance.
+doc/wire_loads.rst gives every row at one and two times the wire load, where the tt whole
+loop missed its settled error by 0.6 ps at 2x because the TDC's zero window widens with the
+wire load (`benches/blocks/tdc_zero.py`, DR-19), and doc/tuning_curves.png the tuning curves
+of the oscillator runs there. These cases stand in signoff/pending. Both were run on the
+circuits before the bias generator was widened (below) and have not been rerun since.
 
-The logic was routed by `make flow` on 7c973aa (the stock OpenROAD flow on ASAP7 LVT), and
-`python3 benches/flow.py` read these figures from that run's reports. Every slack is timed
-on the routed design with one corner's libraries loaded and the 5 % derate applied.
+### Jitter estimate
+
+At ss the model bench also runs the noise budget (`knitclock/noise.py`), which estimates
+the random jitter at 8.0 GHz from 10 kHz to 100 MHz. It is a model estimate, not a
+simulation of noise, because ngspice has no periodic noise analysis and its devices are
+silent in a transient. Small charge kicks in one transient of the DCO give the ring's
+impulse sensitivity, and `.noise` of each ring device at 16 points of its cycle, and of
+tail_dac with bias_generator, gives the sources. Each source is shaped by the z-domain loop
+at the calibrated gains of the model's 8.0 GHz cold start. TDC quantisation, the fine
+sigma-delta and a reference assumed at -150 dBc/Hz at 250 MHz are added. The estimate leaves
+out supply noise, the doubler, converter, buffer, divider, TDC and logic devices, spurs, and
+the TDC's limit cycle (its quantisation is taken as white).
+
+On the first circuits the estimate was 22.0 ps, of which 21.7 ps came from the tail current,
+mirrored about 250 times from an 11.3 µA reference. The bias generator's core and iref
+mirror and tail_dac's first mirrors were widened with their currents (resistors divided by
+the same factor), so every node voltage and the tuning stayed where they were while their
+share of the noise fell. That costs about 4.8 mW at tt (doc/failures.rst, "Start-up and
+disable sizes of the wide bias core"). doc/phase_noise.png shows the phase noise by source
+from `python3 benches/lock.py --mode model --corner ss` on 6cfe4f4 (4.66 ps in all: ring
+devices 3.35, tail DAC and bias 3.02, sigma-delta 0.92, TDC 0.68, reference 0.08).
+
+![Phase noise by source at ss](doc/phase_noise.png)
+
+The datasheet (doc/datasheet.rst) is the user guide of the IP: its ports and registers, how
+it starts, changes channel and reports lock, its special cases, every row with its figure at
+tt, ss and ff, its margin and its source, the open items, the power by block and the area.
+Its results are written by `python3 -m knitclock.datasheet build/signoff/knitclock --commit
+SHA` from the folder of a sign-off run, its power by block by `make power-split` and its
+analog area estimate by `make area`.
+
+The logic was routed by `make flow` on 1d2b0d6 in the sign-off run above (the stock
+OpenROAD flow on ASAP7 LVT, 3 cores), and the flow bench read these figures from that run's
+reports. Every slack is timed on the routed design with one corner's libraries loaded and the
+5 % derate applied.
 
 | Flow row (limit) | Figure |
 |---|---|
 | Clock period (at most 4.0 ns) | 4.0 ns |
 | Least derate, early and late, on cells and nets (at least 5 %) | 5 % |
-| Setup and hold slack at the slow corner (at least 0) | 39.7 ps, 40.7 ps |
-| Setup and hold slack at the fast corner (at least 0) | 951 ps, 22.6 ps |
+| Setup and hold slack at the slow corner (at least 0) | 35.4 ps, 34.4 ps |
+| Setup and hold slack at the fast corner (at least 0) | 942 ps, 15.6 ps |
 | Routing violations and unrouted nets (0) | 0 |
-| Standard-cell area | 1,453 µm² (11,682 cells) |
-| Logic power at typical, 250 MHz clock, toggle rate 0.2 | 1.05 mW |
-| CPU time of the flow, 3 cores | 2,225 s |
+| Standard-cell area | 1,457 µm² |
+| Logic power at typical, 250 MHz clock, toggle rate 0.2 | 1.07 mW |
+| CPU time of the flow, 3 cores | 1,883 s |
 
 The setup slack at the slow corner is set by the half period from the falling-edge capture
 of the detector word to the loop filter's registers. doc/routed_logic.png shows the routed
@@ -182,14 +226,15 @@ Known departures from the plan, all measured on the benches named above:
 
 | Item | Plan | Now |
 |---|---|---|
-| Ring and tail DAC power at 8.0 GHz, tt | about 10 mW | 2.2 mW (`benches/blocks/ring_power.sp`, first cut) |
+| Ring and tail DAC power at 8.0 GHz, tt | about 10 mW | 8.38 mW (`make power-split` on 85d2d71, doc/datasheet.rst) |
+| Jitter at 8.0 GHz, ss, model estimate | 1.8 ps, 1.2 ps of it from the DCO | 4.66 ps, 3.35 ps from the ring devices and 3.02 ps from the tail current (6cfe4f4), so the 4 ps stretch row is missed |
 | bias_generator power, tt | 0.3 mW | about 2.7 mW (three 1.27 mA branches and the bias branch in its block bench), and with the tail DAC's widened mirrors 4.8 mW more supply in all (10.05 against 3.26 mA at the oscillator deck's first operating point on 6cfe4f4 and a4aedf1) |
 | Ring differential swing | near 0.35 V | 0.28 V (first cut) |
 | TDC step over corners | 5 to 8 ps | 7.25, 9.19, 5.40 ps at tt, ss and ff in the sign-off run's block fits |
-| Whole transistor loop at tt | under 30 minutes of CPU | 21 minutes for the open run (207 s) and the 28-cycle closed run (1,080 s) in the sign-off run, with the register writes before the release at a 1.6 ns reference period |
+| Whole transistor loop at tt | under 30 minutes of CPU | 26 minutes for the open run (241 s) and the 28-cycle closed run (1,301 s) in the sign-off run of 1d2b0d6, with the register writes before the release at a 1.6 ns reference period |
 | TDC stage | one delay inverter | two inverters, so every sampler sees the same edge direction |
 | Loop devices | about 550 | 772 |
-| CPU time of the logic's flow | 8 minutes | 37 minutes (2,225 s on 7c973aa), 28 of them in the detailed router |
+| CPU time of the logic's flow | 8 minutes | 31 minutes (1,883 s with 3 cores in the sign-off run of 1d2b0d6; 1,472 s with 2 cores in a copy with the same settings), most of it in the detailed router, and the planted flow fault runs it once more |
 | Model oscillator | Verilog-A phase, XSPICE events | the Verilog-A oscillator integrates the phase, and Icarus makes the clk_out edges from the same law, because d_osc lost whole cycles; every run checks the two against each other |
 
 ## Using it
@@ -208,7 +253,7 @@ block's shortest bench at the crossings of process, supply, temperature and pass
 
 `make check` first routes the logic with `make flow`, which runs the stock OpenROAD flow
 (ORFS under `$FLOW_HOME`, by default /opt/orfs/flow) on knitclock_logic for ASAP7 LVT through
-`flow/run_flow.sh`, with 3 cores (`NUM_CORES`). It reruns only when the RTL or a file under
+`flow/run_flow.sh`, with 2 cores (`NUM_CORES`). It reruns only when the RTL or a file under
 flow/ changes, and leaves its reports, the routed logic power and the flow's CPU time in
 build/flow. `make routed-picture` then draws doc/routed_logic.png from the routed GDS.
 
@@ -265,5 +310,5 @@ its built-in read_slang, KLayout, the OpenROAD flow scripts under `$FLOW_HOME`, 
 | tb/ | SystemVerilog testbenches of the logic |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, tests/cases and the planted faults in tests/faults |
-| doc/ | design review, failures, register map, plots |
+| doc/ | datasheet, design review, failures, register map, crossings, wire loads, plots |
 
