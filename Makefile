@@ -2,10 +2,11 @@
 
 PYTHON ?= python3
 CORNER ?= tt
-# At most four sign-off jobs at once. With eight ngspice runs at once on an eight-core
-# machine every run took 1.5 to 2 times the CPU time of the same deck run with fewer
-# beside it, which overstates the bench CPU that a two-core machine spends.
-JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo 4; else echo $$n; fi)
+# At most two sign-off jobs at once, as on the two-core machine that the bench CPU budget is
+# set for. With more runs at once on this eight-core machine every run took more CPU than
+# the same deck alone (1.5 to 2 times with eight ngspice runs; the model bench at tt 454 s
+# with four jobs and the flow's three threads beside it, against 328 s alone).
+JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 2 ]; then echo 2; else echo $$n; fi)
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlists/%.sp,$(SCHEMATICS))
 

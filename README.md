@@ -244,7 +244,7 @@ You need the tools named under Requirements. Two commands cover normal use:
 | Command | What it does |
 |---|---|
 | `make lock` | netlists the schematics, builds the logic and the model, runs the lock bench with the whole transistor loop at one corner (CORNER=tt) and writes `doc/lock_transient.png` |
-| `make check` | the unit tests, then `signoff run signoff/knitclock.toml` over every bench and corner (at most four jobs at once, `JOBS`), the pending list and each bench's CPU time with their sum |
+| `make check` | the unit tests, then `signoff run signoff/knitclock.toml` over every bench and corner (at most two jobs at once, `JOBS`), the pending list and each bench's CPU time with their sum |
 
 Three sweeps run outside the sign-off and are recorded in doc/: `make crossings` (each
 block's shortest bench at the crossings of process, supply, temperature and passives),
