@@ -614,3 +614,26 @@ threads at once every deck took more CPU than it does alone (the model bench at 
 against 328 s). The flow now routes on two threads, which took 1,472 s on the same settings
 in a copy. No sign-off run has measured the sum since, so the item stays in signoff/pending
 (ci/bench_cpu_sum).
+
+The fix has four parts. (1) The model bench and the lock bench at one corner measured the
+same block fits twice, and the model bench measured the oscillator's band table that the
+oscillator bench of the same run had just measured on the same deck: about 290 s a corner
+each, seen in single runs at tt and ss. The first bench at a corner now measures the fits
+and leaves them in the run's folder under a lock, keyed by a hash of the corner, the
+netlists, the decks and the fitting code, and the others read them; the oscillator bench
+leaves its band table the same way (``knitclock/fits.py``, ``shared_blocks`` and
+``band_table``). A run of the oscillator bench then the model bench at tt took the model
+bench from 485.6 s to 235.2 s of CPU. The oscillator bench's band segments are 2.5 ns, not
+the model's 2 ns, so the model figures at tt moved a little (lock 2.2305 to 2.2600 us at the
+low end, peaking 0.6113 to 0.6072 dB). (2) ``make check`` runs at most two sign-off jobs
+and the mismatch bench two workers, so that no more decks run at once than a two-core
+machine holds. (3) A loop filter that multiplied the 6-bit odd count by the 8-bit
+mantissa and shifted the product, in place of multiplying by the 40-bit shifted gain, gave
+the same words cycle by cycle in an Icarus run against the filter of e7a0dfb (every count,
+mantissa and shift, then a million random cycles from seed 12345: 1,262,144 cycles, no
+mismatch) and cut the logic from 12,111 to 10,526 cells, but its shifter sat in the
+falling-edge capture path: ``make flow`` missed setup at the slow corner by 25.6 ps, and the
+flow took 2,170.56 s of CPU against 2,080.66 s for the filter it replaced, so it was dropped.
+(4) Trials of a larger routing reserve (80 % on M2 and 70 % on M3, against 70 and 60 %)
+and of that reserve with 38 % utilisation in place of 45 % did not cut the detailed
+router's first pass (2,229 and 1,908 violations against 2,048) and were stopped there.
