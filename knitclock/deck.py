@@ -111,6 +111,17 @@ def header(name=None, overrides=None):
     return "\n".join(lines) + "\n"
 
 
+def joined_lines(text):
+    """Lines of a netlist with continuation lines joined to the line they continue."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
 def kit_cell_text(names):
     """Subcircuits of the named kit cells with their parasitic subcircuits, M lines as N."""
     blocks = {}

@@ -246,21 +246,10 @@ def write_band_share(path, maker, low, high):
     print(f"band table written to {path} for the other benches of this run", flush=True)
 
 
-def joined_lines(text):
-    """Lines of a netlist with continuation lines joined to the line they continue."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
-    return lines
-
-
 def instance_models(text):
     """Names of the subcircuits that the X lines of a deck body call, outside any .subckt."""
     names, depth = [], 0
-    for line in joined_lines(text):
+    for line in deck.joined_lines(text):
         low = line.strip().lower()
         if low.startswith(".subckt"):
             depth += 1
@@ -274,7 +263,7 @@ def instance_models(text):
 def subcircuit_closure(text, names):
     """Text of the named subcircuits and of every one they call, each once, in name order."""
     blocks, current = {}, None
-    for line in joined_lines(text):
+    for line in deck.joined_lines(text):
         low = line.strip().lower()
         if low.startswith(".subckt"):
             current = line.split()[1].lower()

@@ -36,21 +36,10 @@ def draw(seed, path, nfin):
     return float(generator.normal(0.0, sigma_v(nfin)))
 
 
-def joined_lines(text):
-    """Netlist lines with continuation lines joined to the line they continue."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
-    return lines
-
-
 def subcircuits(text):
     """Subcircuits of a netlist by name: ports and body lines, .subckt and .ends left out."""
     found, name = {}, None
-    for line in joined_lines(text):
+    for line in deck.joined_lines(text):
         words = line.split()
         if not words:
             continue
