@@ -306,7 +306,7 @@ corners at which its bench runs. The source of each figure is one of these:
 
 .. results: written by python3 -m knitclock.datasheet
 
-The tables of this part are written by ``python3 -m knitclock.datasheet`` from the folder of the sign-off run (``signoff run signoff/knitclock.toml``) of commit 1d2b0d6. That run ended SIGNOFF PASS. Each figure is the one its bench printed in that run, in the run folder named in the row. The margin is the distance inside the limit at the corner where it is least, positive where the row holds.
+The tables of this part are written by ``python3 -m knitclock.datasheet`` from the folder of the sign-off run (``signoff run signoff/knitclock.toml``) of commit 46a6e07. That run ended SIGNOFF PASS. Each figure is the one its bench printed in that run, in the run folder named in the row. The margin is the distance inside the limit at the corner where it is least, positive where the row holds.
 
 .. list-table:: Specification and project rows
    :header-rows: 1
@@ -358,74 +358,74 @@ The tables of this part are written by ``python3 -m knitclock.datasheet`` from t
      - schematic transistors, 30 mismatch seeds
      - spec/mismatch/tt
    * - lock_time_low: cold start to 5.0 GHz, band search and gain calibration included, to 20 ps of detector phase error
+     - 2.26 µs
      - 2.23 µs
-     - 2.40 µs
      - 2.36 µs
      - at most 5 µs
-     - +2.60 µs (ss)
+     - +2.64 µs (ff)
      - met
      - model
      - spec/model/{tt,ss,ff}
    * - lock_time_high: cold start to 8.0 GHz, band search and gain calibration included, to 20 ps of detector phase error
-     - 2.26 µs
-     - 2.39 µs
-     - 2.18 µs
+     - 2.25 µs
+     - 2.37 µs
+     - 2.19 µs
      - at most 5 µs
-     - +2.61 µs (ss)
+     - +2.63 µs (ss)
      - met
      - model
      - spec/model/{tt,ss,ff}
    * - bandwidth_min: least closed-loop bandwidth over the range after calibration
-     - 5.13 MHz
-     - 5.10 MHz
-     - 5.18 MHz
+     - 5.05 MHz
+     - 5.25 MHz
+     - 5.27 MHz
      - at least 3.75 MHz
-     - +1.35 MHz (ss)
+     - +1.30 MHz (tt)
      - met
      - model
      - spec/model/{tt,ss,ff}
    * - bandwidth_max: greatest closed-loop bandwidth over the range after calibration
-     - 5.37 MHz
-     - 5.19 MHz
-     - 5.28 MHz
+     - 5.26 MHz
+     - 5.58 MHz
+     - 5.45 MHz
      - at most 6.25 MHz
-     - +0.88 MHz (tt)
+     - +0.67 MHz (ss)
      - met
      - model
      - spec/model/{tt,ss,ff}
    * - peaking: greatest closed-loop peaking over the range after calibration
      - 0.61 dB
-     - 0.50 dB
-     - 0.66 dB
+     - 0.44 dB
+     - 0.68 dB
      - at most 1 dB
-     - +0.34 dB (ff)
+     - +0.32 dB (ff)
      - met
      - model
      - spec/model/{tt,ss,ff}
    * - jitter: integrated random jitter from 10 kHz to 100 MHz, a model estimate
      - not run
-     - 4.66 ps
+     - 4.67 ps
      - not run
      - at most 5 ps
-     - +0.34 ps (ss)
+     - +0.33 ps (ss)
      - met
      - model estimate
      - spec/model/ss
    * - lock_typical: worst detector phase error over the last 16 reference cycles
-     - 14.2 ps
+     - 17.5 ps
      - not run
      - not run
      - at most 20 ps
-     - +5.8 ps (tt)
+     - +2.5 ps (tt)
      - met
      - schematic transistors at tt, whole loop; at ss and ff the settling run, behavioural oscillator and dividers with the detector on transistors
      - spec/lock/tt
    * - lock_corners: worst detector phase error over the last 16 reference cycles
-     - 14.2 ps
+     - 17.5 ps
+     - 9.8 ps
      - 10.0 ps
-     - 10.6 ps
      - at most 20 ps
-     - +5.8 ps (tt)
+     - +2.5 ps (tt)
      - met
      - schematic transistors at tt, whole loop; at ss and ff the settling run, behavioural oscillator and dividers with the detector on transistors
      - spec/lock/{tt,ss,ff}
@@ -457,16 +457,16 @@ The tables of this part are written by ``python3 -m knitclock.datasheet`` from t
      - schematic transistors, tt whole loop, ss and ff ten-cycle run
      - spec/lock/{tt,ss,ff}
    * - agreement: largest difference of model and transistors on the phase-step response, as a share of the step
-     - 6.4 %
-     - 10.2 %
-     - 5.9 %
+     - 7.3 %
+     - 7.2 %
+     - 5.8 %
      - at most 20 %
-     - +9.8 % (ss)
+     - +12.7 % (tt)
      - met
      - model against schematic transistors
      - spec/lock/{tt,ss,ff}
    * - reference_spur: output sideband at the reference offset, locked at 8.0 GHz
-     - -60.0 dBc
+     - -67.8 dBc
      - -61.8 dBc
      - -57.6 dBc
      - at most -35 dBc
@@ -592,11 +592,11 @@ The tables of this part are written by ``python3 -m knitclock.datasheet`` from t
      - schematic transistors, the model bench's block fits
      - spec/model/{tt,ss,ff}
    * - lock_time_high_typical: cold start to 8.0 GHz at typical, band search and gain calibration included, to 20 ps of detector phase error
-     - 2.26 µs
+     - 2.25 µs
      - not run
      - not run
      - at most 5 µs
-     - +2.74 µs (tt)
+     - +2.75 µs (tt)
      - met
      - model
      - spec/model/tt
@@ -663,10 +663,10 @@ Stretch rows gate nothing. They are printed beside the binding rows that share t
      - spec/mismatch/tt
    * - jitter_stretch: stretch goal of jitter
      - not run
-     - 4.66 ps
+     - 4.67 ps
      - not run
      - at most 4 ps
-     - -0.66 ps (ss)
+     - -0.67 ps (ss)
      - model estimate
      - spec/model/ss
    * - logic_area: area of the routed logic
@@ -693,13 +693,15 @@ Open items of the pending list of that commit, with their reasons:
    * - ``cell/tail_dac_low_band_steps``
      - the step rows are measured at the band that holds 8.0 GHz; a DC Monte Carlo study of tail_dac by superposition (40 seeds, not a bench of this project, on the segmented fine DAC before the cascaded coarse DAC) read 3-sigma step bounds of 0.46 to 1.59 LSB at band 5 (5.0 GHz), where the source resistors drop less voltage, and no bench measures the lower bands
    * - ``crossing/oscillator_range``
-     - the oscillator bench at the crossings on 8f98a3d (python3 -m knitclock.sweeps crossings --blocks oscillator): range_low missed at ff with 0.665 V and 125 C (7.37 GHz against at most 5.0) and at ss with res_scale and cap_scale 0.8 (6.70 GHz), range_high missed at ff with 1.2 (7.11 GHz, 11 bands), and at ss with -40 C the bench stopped at its first code's initial time point; the range follows the bias generator's reference current, which is proportional to temperature over resistance (6.3 to 17.8 uA against 9.9 at tt), and a reference that tracks neither is not built
+     - the oscillator bench at the crossings on 8f98a3d (python3 -m knitclock.sweeps crossings --blocks oscillator): range_low missed at ff with 0.665 V and 125 C (7.37 GHz against at most 5.0) and at ss with res_scale and cap_scale 0.8 (6.70 GHz), range_high missed at ff with 1.2 (7.11 GHz, 11 bands), and at ss with -40 C the bench stopped at its first code's initial time point; the range follows the bias generator's reference current, which is proportional to temperature over resistance (6.3 to 17.8 uA against 9.9 at tt), and a reference that tracks neither is not built; after bias_generator and tail_dac were widened (6cfe4f4) only the short first-point deck of the oscillator bench was run at the crossings: ff hot-low and both passive crossings converge and ss cold still stops at its first code's initial point; the bias_generator block bench starts the core at all five crossings (0.68 to 2.45 ns); the full oscillator bench at the crossings was not rerun
    * - ``crossing/tdc_zero_ff_hot_low``
      - make crossings: at ff with 0.665 V and 125 C the TDC reads a count of 1 from -12.5 to +12.5 ps, so the block bench's checks around zero error fail; not mended
    * - ``crossing/doubler_ring_ss_fast_passives``
      - make crossings: at ss with res_scale and cap_scale 0.8 the doubler chain is not rail to rail at the block bench's 700 uA point (21.2 GHz, above the top code's 17.9 GHz there); not mended
    * - ``wire2/lock_typical``
      - with doubled wire loads (wire_scale 2, python3 -m knitclock.sweeps wire2 --wire 2 --benches lock on 8f98a3d, and python3 benches/lock.py at tt with wire_scale 2 on e6aa285) the tt whole transistor loop read a worst error of 20.6 ps over the last 16 comparisons against at most 20 (15.9 ps at 1x), because the TDC zero window widens with the wire load (count 1 first read at 18 to 20 ps at tt 2x against 8 ps at 1x, none up to 24 ps at ss 2x, benches/blocks/tdc_zero.py on 75c9cf7, the circuits of e6aa285) and reads every error inside it as half a step; four resizings (delay pairs of 6 to 8 fins, a 2-fin sampler front end, 4-fin start inverters alone and with that sampler, a BUFx2 stop buffer) did not hold the threshold at both loads; ss and ff hold at 2x (18.0 and 12.7 ps); a start path and sampler matched at every corner whose nodes carry several times the wire estimate is not built
+   * - ``ci/bench_cpu_sum``
+     - the sum of bench CPU time was 11,050 s (184.2 minutes) in the sign-off run of .ci/run on 46a6e07 against at most 180 minutes (203 minutes on 1d2b0d6, 188 on b030dcb, 118 on 3549e48 before the flow and the jitter budget were added): the logic's flow runs twice (flow bench 1,595 s and its planted fault 1,817 s), and in that run the lock bench measured its own block fits at each corner (212, 166 and 194 s) because the fits' digest took in the first line of signoff's netlist, which names the bench; the commit after that run leaves comment lines out of the digest, so that the lock bench reads the model bench's fits, which no sign-off run has measured yet
 
 .. list-table:: Power at 8.0 GHz, tt
    :header-rows: 1
@@ -815,7 +817,7 @@ The command took 209 s of CPU, with one thread for each ngspice run (AMD EPYC).
 
 .. end of the power by block
 
-In the sign-off run of 1d2b0d6 the locked run at tt read 11.51 mW of analog supply power
+In the sign-off run of 46a6e07 the locked run at tt read 11.51 mW of analog supply power
 (``lock.analog_power_mw``), and the blocks above sum to within 0.5 % of it. The two runs
 differ in ways that nearly cancel. The locked run draws its supply through 0.5 Ω with
 on-chip decoupling, holds a fine code about 9 LSB higher for the same output (the in-loop
@@ -1016,5 +1018,5 @@ Plots
 
 .. figure:: routed_logic.png
 
-   The loop logic after the OpenROAD flow (``make flow`` on 1d2b0d6 in the sign-off run),
+   The loop logic after the OpenROAD flow (``make flow`` on 46a6e07 in the sign-off run),
    drawn by ``make routed-picture`` with the metals only.

@@ -380,18 +380,21 @@ Findings
        low tones, the kit buffers in the mismatch bench and the scaled-step
        bandwidths were added.
      - Serious
-     - Every addition comes with a cut. Built so far: the lock bench's fits
-       take only the bands next to its target, decks that start from
+     - Every addition comes with a cut. Built so far: decks that start from
        initial conditions solve with KLU, the preset writes run at 1.6 ns,
-       and each planted fault is judged on a row of one corner. The other
+       each planted fault is judged on a row of one corner, the flow routes
+       on two threads, ``make check`` runs two jobs, and the benches of one
+       run share the block fits and the band table (in place of the lock
+       bench's fits of the bands next to its target). The other
        cuts (low tones once a corner, scaled steps at tt,
        crossing runs outside the sign-off) come with their additions,
        which are not built.
      - The sum printed by CI.
-     - Open: 203 minutes in the sign-off run of ``.ci/run`` on 1d2b0d6, with
-       the logic's flow (run twice, for its bench and its planted fault)
-       and the jitter budget added. The flow now routes on two threads
-       (1,472 s against 1,883 s in a copy), which no sign-off run has
+     - Open: 184.2 minutes in the sign-off run of ``.ci/run`` on 46a6e07
+       (203 on 1d2b0d6), with the flow on two threads, two sign-off jobs,
+       and the band table shared by the oscillator and model benches.
+       The lock bench still measured its own block fits there (572 s over
+       three corners), which the next commit mends and no sign-off run has
        measured yet.
 
 Measurements behind the runs

@@ -637,3 +637,12 @@ flow took 2,170.56 s of CPU against 2,080.66 s for the filter it replaced, so it
 (4) Trials of a larger routing reserve (80 % on M2 and 70 % on M3, against 70 and 60 %)
 and of that reserve with 38 % utilisation in place of 45 % did not cut the detailed
 router's first pass (2,229 and 1,908 violations against 2,048) and were stopped there.
+
+The sign-off run of ``.ci/run`` on 46a6e07, with parts (1) and (2), summed 11,050 s (184.2
+minutes), so the item stays open. The flow took 1,595 s and its planted fault 1,817 s. The
+band tables were shared as meant, but the lock bench measured its own block fits at every
+corner (212, 166 and 194 s), because signoff writes each bench its own netlist whose first
+line names the bench, and the fits' digest took in that line. The digest now leaves the
+netlist's comment lines out, and a unit test gives the two benches netlists that differ only
+in that line. With the netlists of that run the model and lock benches at tt now get one
+digest. No sign-off run has measured the sum with that change.

@@ -39,7 +39,7 @@ bits, and how you stop the sequencer and drive the codes by hand.
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of 1d2b0d6
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of 46a6e07
 with an empty HOME, on the ngspice 45 build that CI runs (`signoff run
 signoff/knitclock.toml`). That run ended SIGNOFF PASS. "Transistors" means the schematic netlists
 of every analog block with 0.15 fF of wire load on every net, the kit's LVT standard cells with
@@ -57,25 +57,25 @@ run's folder.
 | Adjacent-period difference at 8.0 GHz, mean plus 3 sigma of 30 seeds (at most 5 ps, stretch 3 ps) | 4.21 ps |  |  | mismatch, transistors |
 | Least fine DAC step at the major transitions, mean less 3 sigma (at least 0.5 LSB) | 0.55 LSB |  |  | mismatch, transistors, DC operating points |
 | Greatest fine DAC step at the major transitions, mean plus 3 sigma (at most 1.5 LSB) | 1.41 LSB |  |  | mismatch, transistors, DC operating points |
-| Lock time from cold start to 5.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.23 µs | 2.40 µs | 2.36 µs | model |
-| Lock time from cold start to 8.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.26 µs | 2.39 µs | 2.18 µs | model |
-| Least bandwidth at 5.0, 6.5 and 8.0 GHz, 30 ps tones (at least 3.75 MHz) | 5.13 MHz | 5.10 MHz | 5.18 MHz | model |
-| Greatest bandwidth at 5.0, 6.5 and 8.0 GHz (at most 6.25 MHz) | 5.37 MHz | 5.19 MHz | 5.28 MHz | model |
-| Greatest peaking (at most 1 dB) | 0.61 dB | 0.50 dB | 0.66 dB | model |
+| Lock time from cold start to 5.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.26 µs | 2.23 µs | 2.36 µs | model |
+| Lock time from cold start to 8.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.25 µs | 2.37 µs | 2.19 µs | model |
+| Least bandwidth at 5.0, 6.5 and 8.0 GHz, 30 ps tones (at least 3.75 MHz) | 5.05 MHz | 5.25 MHz | 5.27 MHz | model |
+| Greatest bandwidth at 5.0, 6.5 and 8.0 GHz (at most 6.25 MHz) | 5.26 MHz | 5.58 MHz | 5.45 MHz | model |
+| Greatest peaking (at most 1 dB) | 0.61 dB | 0.44 dB | 0.68 dB | model |
 | Top code counted by converter and dividers, band 15 fine 127, M = 11 (1 = yes) | 1 | 1 | 1 | model bench's block fits, transistors |
 | First divider edge after restart less the next reference edge, 8.0 GHz (within ±250 ps) | 42.2 ps | 58.2 ps | -22.0 ps | model bench's block fits, transistors |
 | TDC step | 7.25 ps | 9.19 ps | 5.40 ps | model bench's block fits, transistors |
 | Detector phase error at the start (at least 50 ps) | 59.9 ps | 60.1 ps | 60.1 ps | lock: tt whole transistor loop, ss and ff settling run |
-| Worst detector phase error over the last 16 cycles (at most 20 ps) | 14.2 ps | 10.0 ps | 10.6 ps | lock: tt whole transistor loop, ss and ff settling run |
+| Worst detector phase error over the last 16 cycles (at most 20 ps) | 17.5 ps | 9.8 ps | 10.0 ps | lock: tt whole transistor loop, ss and ff settling run |
 | Every divider period holds N = 32 output periods (1 = yes) | 1 | 1 | 1 | lock: tt whole loop, ss and ff ten-cycle run, transistors |
 | The first corrections reduce the error (1 = yes) | 1 | 1 | 1 | lock: tt whole loop, ss and ff ten-cycle run, transistors |
-| Model against transistors, largest error difference over the step (at most 20 %) | 6.4 % | 10.2 % | 5.9 % | lock: model against the tt whole loop (28 cycles), ss and ff ten-cycle run |
-| Reference spur at 8.0 GHz (at most -35 dBc) | -60.0 dBc | -61.8 dBc | -57.6 dBc | lock, transistors: tt settled cycles 12 to 27, ss and ff the ten cycles |
+| Model against transistors, largest error difference over the step (at most 20 %) | 7.3 % | 7.2 % | 5.8 % | lock: model against the tt whole loop (28 cycles), ss and ff ten-cycle run |
+| Reference spur at 8.0 GHz (at most -35 dBc) | -67.8 dBc | -61.8 dBc | -57.6 dBc | lock, transistors: tt settled cycles 12 to 27, ss and ff the ten cycles |
 | Analog supply power, 8.0 GHz (no limit alone) | 11.51 mW | 11.40 mW | 11.42 mW | lock, transistors |
 | clk_out frequency after the release | 8.002 GHz | 8.007 GHz | 8.008 GHz | lock, transistors |
 | Routed logic power at typical, stated toggle rate | 1.073 mW |  |  | routed logic (make flow), read by the lock bench |
 | Power at 8.0 GHz, analog plus routed logic (at most 32 mW) | 12.59 mW |  |  | lock, transistors, plus routed logic |
-| Integrated random jitter at 8.0 GHz, 10 kHz to 100 MHz (at most 5 ps, stretch 4 ps) |  | 4.66 ps |  | model estimate (impulse sensitivity and .noise), not a simulation of noise |
+| Integrated random jitter at 8.0 GHz, 10 kHz to 100 MHz (at most 5 ps, stretch 4 ps) |  | 4.67 ps |  | model estimate (impulse sensitivity and .noise), not a simulation of noise |
 | Flow clock period (at most 4.0 ns) | 4.00 ns |  |  | routed logic |
 | Flow derate (at least 5 %) | 5.0 % |  |  | routed logic |
 | Setup slack, slow corner (at least 0) | 0.035 ns |  |  | routed logic |
@@ -90,34 +90,37 @@ Bench CPU time in that run, on the ngspice that CI runs:
 
 | Bench and corner | CPU |
 |---|---|
-| faults/flow_derate_cells_only/run/spec/flow/tt | 1,612 s |
-| faults/logic_lock_four_cycles/run/spec/logic/tt | 5 s |
-| faults/ring_probe_load/run/spec/mismatch/tt | 379 s |
-| faults/tdc_sign_swap/run/spec/model/tt | 403 s |
-| spec/flow/tt | 1,883 s |
-| spec/lock/ff | 1,654 s |
-| spec/lock/ss | 1,610 s |
-| spec/lock/tt | 1,816 s |
-| spec/logic/tt | 4 s |
-| spec/mismatch/tt | 420 s |
-| spec/model/ff | 438 s |
-| spec/model/ss | 596 s |
-| spec/model/tt | 454 s |
-| spec/oscillator/ff | 287 s |
-| spec/oscillator/ss | 305 s |
-| spec/oscillator/tt | 297 s |
-| sum | 12,163 s (203 minutes) |
+| faults/flow_derate_cells_only/run/spec/flow/tt | 1,817 s |
+| faults/logic_lock_four_cycles/run/spec/logic/tt | 4 s |
+| faults/ring_probe_load/run/spec/mismatch/tt | 395 s |
+| faults/tdc_sign_swap/run/spec/model/tt | 474 s |
+| spec/flow/tt | 1,595 s |
+| spec/lock/ff | 1,591 s |
+| spec/lock/ss | 1,519 s |
+| spec/lock/tt | 1,747 s |
+| spec/logic/tt | 5 s |
+| spec/mismatch/tt | 341 s |
+| spec/model/ff | 202 s |
+| spec/model/ss | 368 s |
+| spec/model/tt | 204 s |
+| spec/oscillator/ff | 248 s |
+| spec/oscillator/ss | 270 s |
+| spec/oscillator/tt | 271 s |
+| sum | 11,050 s (184 minutes) |
 
 <!-- end of the written results -->
 
-The sum, 203 minutes, is over the 180 minutes that keep a two-core machine within CI's two
-hours, so that figure of the sign-off is not met. The logic's flow runs twice (the flow bench
-and its planted fault, 1,883 s and 1,612 s), the jitter budget adds about 140 s to the model
-bench at ss, and with four sign-off jobs and the flow's threads at once every deck took more
-CPU than alone (the model bench at tt 454 s against 328 s alone). Since that run the flow
-routes on two threads, which took 1,472 s against 1,883 s with three on the same settings in
-a copy, and has not yet been through a sign-off run. The run ended SIGNOFF PASS and took
-4,002 s of wall time on eight cores. The four planted faults were caught: the probe load on
+The sum, 184 minutes, is over the 180 minutes that keep a two-core machine within CI's two
+hours, so that figure of the sign-off is not met (ci/bench_cpu_sum in signoff/pending). It was
+203 minutes in the sign-off run of 1d2b0d6. Since then the flow routes on two threads, the
+model and lock benches read the band table that the oscillator bench of the same run
+measured, and `make check` runs at most two sign-off jobs (doc/failures.rst, "Bench CPU sum
+of 203 minutes"). The lock bench was meant to read the model bench's block fits as well, but
+in this run it measured its own at every corner (212, 166 and 194 s), which the commit after
+it mends (below). The logic's flow still runs twice, for the flow bench and its planted fault (1,595 s
+and 1,817 s). Decks ran slower beside each other even with two jobs on this machine's eight
+cores: the lock bench at ss took 1,519 s here against 1,074 s in a run of `python3 benches/lock.py --corner ss` alone, after the oscillator and model benches at ss, on the same circuits and code.
+The run ended SIGNOFF PASS and took 6,241 s of wall time. The four planted faults were caught: the probe load on
 one ring output read a period step of 7.05 ps, the swapped TDC sign a lock time of 6.50 µs at
 8.0 GHz, the lock detector that drops lock after four saturated cycles failed the logic
 bench, and the derate on cell delays alone read a least derate of 0 %.
@@ -135,13 +138,19 @@ loop made as at tt, from an open run's preset and with the reference moved for t
 over ten comparisons. It gives the count, the sign and the spur, and the model, started from
 the same first error, gives the agreement.
 
-The lock bench fits its blocks only near its target, because the model bench already covers
-the whole table. One transient scans every band at fine 64, a second measures fine 0 and 127
-of the band that holds 8.0 GHz (and of its neighbour where 8.0 GHz lies near their boundary),
-and the divider deck times the release alone. The model's cold start, whose calibration
-chooses the gains, runs on that table with every other band estimated from the scan with the
-measured band's span, and the bench fails if the cold start or the preset ends in an estimated
-band. The open, closed and ten-cycle runs make their register writes before the release at a
+The lock bench takes its block fits from the model bench of the same run at the same corner,
+which measures every band at fine 0 and 127, the TDC and the divider release once, and the
+model bench reads that band table from the oscillator bench of the run, which measures it on
+the same deck (`knitclock/fits.py`, `shared_blocks` and `band_table`). Each shared file is
+named by a digest of the corner and of all that its decks read, so a changed netlist, deck or
+fitting code is measured again, and a bench that runs alone measures what it needs itself.
+In the sign-off run of 46a6e07 the lock bench still measured the same fits itself, because the
+digest took in the first line of signoff's netlist, which names the bench. The digest now
+leaves comment lines out, which no sign-off run has measured yet.
+The model's cold start, whose calibration chooses the gains, runs on that table. With these
+fits in place of the near-target fits of the run of 1d2b0d6 the tt whole loop's settled error
+read 17.5 ps against 14.2 ps there, and the ss and ff figures moved by less than a picosecond.
+The open, closed and ten-cycle runs make their register writes before the release at a
 1.6 ns reference period; the settling run, whose oscillator and dividers are behavioural, keeps
 the 4 ns period throughout.
 
@@ -202,8 +211,8 @@ Its results are written by `python3 -m knitclock.datasheet build/signoff/knitclo
 SHA` from the folder of a sign-off run, its power by block by `make power-split` and its
 analog area estimate by `make area`.
 
-The logic was routed by `make flow` on 1d2b0d6 in the sign-off run above (the stock
-OpenROAD flow on ASAP7 LVT, 3 cores), and the flow bench read these figures from that run's
+The logic was routed by `make flow` on 46a6e07 in the sign-off run above (the stock
+OpenROAD flow on ASAP7 LVT, 2 cores), and the flow bench read these figures from that run's
 reports. Every slack is timed on the routed design with one corner's libraries loaded and the
 5 % derate applied.
 
@@ -216,7 +225,7 @@ reports. Every slack is timed on the routed design with one corner's libraries l
 | Routing violations and unrouted nets (0) | 0 |
 | Standard-cell area | 1,457 µm² |
 | Logic power at typical, 250 MHz clock, toggle rate 0.2 | 1.07 mW |
-| CPU time of the flow, 3 cores | 1,883 s |
+| CPU time of the flow, 2 cores | 1,595 s |
 
 The setup slack at the slow corner is set by the half period from the falling-edge capture
 of the detector word to the loop filter's registers. doc/routed_logic.png shows the routed
@@ -231,10 +240,10 @@ Known departures from the plan, all measured on the benches named above:
 | bias_generator power, tt | 0.3 mW | about 2.7 mW (three 1.27 mA branches and the bias branch in its block bench), and with the tail DAC's widened mirrors 4.8 mW more supply in all (10.05 against 3.26 mA at the oscillator deck's first operating point on 6cfe4f4 and a4aedf1) |
 | Ring differential swing | near 0.35 V | 0.28 V (first cut) |
 | TDC step over corners | 5 to 8 ps | 7.25, 9.19, 5.40 ps at tt, ss and ff in the sign-off run's block fits |
-| Whole transistor loop at tt | under 30 minutes of CPU | 26 minutes for the open run (241 s) and the 28-cycle closed run (1,301 s) in the sign-off run of 1d2b0d6, with the register writes before the release at a 1.6 ns reference period |
+| Whole transistor loop at tt | under 30 minutes of CPU | 26 minutes for the open run (242 s) and the 28-cycle closed run (1,292 s) in the sign-off run of 46a6e07, with the register writes before the release at a 1.6 ns reference period |
 | TDC stage | one delay inverter | two inverters, so every sampler sees the same edge direction |
 | Loop devices | about 550 | 772 |
-| CPU time of the logic's flow | 8 minutes | 31 minutes (1,883 s with 3 cores in the sign-off run of 1d2b0d6; 1,472 s with 2 cores in a copy with the same settings), most of it in the detailed router, and the planted flow fault runs it once more |
+| CPU time of the logic's flow | 8 minutes | 27 minutes (1,595 s with 2 cores in the sign-off run of 46a6e07; 1,883 s with 3 cores in that of 1d2b0d6), most of it in the detailed router, and the planted flow fault runs it once more (1,817 s) |
 | Model oscillator | Verilog-A phase, XSPICE events | the Verilog-A oscillator integrates the phase, and Icarus makes the clk_out edges from the same law, because d_osc lost whole cycles; every run checks the two against each other |
 
 ## Using it
