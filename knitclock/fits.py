@@ -811,13 +811,19 @@ def fits_key(params):
     digest.update(json.dumps(params, sort_keys=True).encode())
     digest.update(deck.header(params["name"]).encode())
     sources = [deck.KIT_CELLS] + sorted(SPICE.glob("*.sp")) + sorted((ROOT / "knitclock").glob("*.py"))
-    if "SIGNOFF_NETLIST" in os.environ:
-        sources.append(Path(os.environ["SIGNOFF_NETLIST"]))
-    else:
+    if "SIGNOFF_NETLIST" not in os.environ:
         sources += sorted(deck.NETLISTS.glob("*.sp"))
     for path in sources:
         digest.update(str(path.name).encode())
         digest.update(path.read_bytes())
+
+    # hash signoff's netlist without its comment lines
+    # Its first line names the bench that it was written for, so with it no two benches
+    # of a run would share their fits.
+    if "SIGNOFF_NETLIST" in os.environ:
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        digest.update("".join(line for line in text.splitlines(keepends=True)
+                              if not line.startswith("*")).encode())
     return digest.hexdigest()[:20]
 
 

@@ -364,7 +364,7 @@ def test_release_alone_holds_the_lock_code():
     assert largest_step(text) == pytest.approx(fits.loop.MAX_STEP, rel=1e-6)
 
 
-def shared_setup(tmp_path, monkeypatch, netlist_text="* leaf cells\n"):
+def shared_setup(tmp_path, monkeypatch, netlist_text="* The cells of bench model\nR1 a b 1k\n"):
     """A sign-off style run folder and netlist, and a measure_blocks that counts its calls."""
     run = tmp_path / "run" / "spec"
     netlist = tmp_path / "netlist.sp"
@@ -388,6 +388,12 @@ def test_shared_fits_are_measured_once_a_run(tmp_path, monkeypatch):
     run, _, calls = shared_setup(tmp_path, monkeypatch)
     monkeypatch.setenv("SIGNOFF_DIR", str(run / "model" / "tt"))
     first = fits.shared_blocks(PARAMS, "the model bench at tt")
+
+    # give the lock bench its own netlist, as signoff does, whose first line names it
+    lock_netlist = tmp_path / "lock" / "netlist.sp"
+    lock_netlist.parent.mkdir()
+    lock_netlist.write_text("* The cells of bench lock\nR1 a b 1k\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(lock_netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(run / "lock" / "tt"))
     second = fits.shared_blocks(PARAMS, "the lock bench at tt")
     assert calls == ["tt"]
@@ -402,7 +408,7 @@ def test_shared_fits_follow_the_netlist_and_the_corner(tmp_path, monkeypatch):
     run, netlist, calls = shared_setup(tmp_path, monkeypatch)
     monkeypatch.setenv("SIGNOFF_DIR", str(run / "model" / "tt"))
     fits.shared_blocks(PARAMS, "the model bench at tt")
-    netlist.write_text("* leaf cells with a planted fault\n")
+    netlist.write_text("* The cells of bench model\nR1 a b 2k\n")
     fits.shared_blocks(PARAMS, "the lock bench at tt")
     fits.shared_blocks(dict(PARAMS, temp=27.0), "the lock bench at tt")
     assert calls == ["tt", "tt", "tt"]
