@@ -701,7 +701,7 @@ Open items of the pending list of that commit, with their reasons:
    * - ``wire2/lock_typical``
      - with doubled wire loads (wire_scale 2, python3 -m knitclock.sweeps wire2 --wire 2 --benches lock on 8f98a3d, and python3 benches/lock.py at tt with wire_scale 2 on e6aa285) the tt whole transistor loop read a worst error of 20.6 ps over the last 16 comparisons against at most 20 (15.9 ps at 1x), because the TDC zero window widens with the wire load (count 1 first read at 18 to 20 ps at tt 2x against 8 ps at 1x, none up to 24 ps at ss 2x, benches/blocks/tdc_zero.py on 75c9cf7, the circuits of e6aa285) and reads every error inside it as half a step; four resizings (delay pairs of 6 to 8 fins, a 2-fin sampler front end, 4-fin start inverters alone and with that sampler, a BUFx2 stop buffer) did not hold the threshold at both loads; ss and ff hold at 2x (18.0 and 12.7 ps); a start path and sampler matched at every corner whose nodes carry several times the wire estimate is not built
    * - ``ci/bench_cpu_sum``
-     - the sum of bench CPU time was 11,050 s (184.2 minutes) in the sign-off run of .ci/run on 46a6e07 against at most 180 minutes (203 minutes on 1d2b0d6, 188 on b030dcb, 118 on 3549e48 before the flow and the jitter budget were added): the logic's flow runs twice (flow bench 1,595 s and its planted fault 1,817 s), and in that run the lock bench measured its own block fits at each corner (212, 166 and 194 s) because the fits' digest took in the first line of signoff's netlist, which names the bench; the commit after that run leaves comment lines out of the digest, so that the lock bench reads the model bench's fits, which no sign-off run has measured yet
+     - the sum of bench CPU time was 11,050 s (184.2 minutes) in the sign-off run of .ci/run on 46a6e07 against at most 180 minutes (203 minutes on 1d2b0d6, 188 on b030dcb, 118 on 3549e48 before the flow and the jitter budget were added): the logic's flow runs twice (flow bench 1,595 s and its planted fault 1,817 s), and in that run the lock bench measured its own block fits at each corner (212, 166 and 194 s) because the fits' digest took in the first line of signoff's netlist, which names the bench; the commit after that run leaves comment lines out of the digest, so that the lock bench reads the model bench's fits, measured by signoff run -j 2 --only spec on a clean clone of 606c9e3 (with the routed logic of the 46a6e07 run copied in, same RTL and flow files): spec 33 of 33 passed, the lock bench read the model bench's fits at every corner, spec benches 7,541 s, which with that run's fault benches (2,690 s) would make 10,231 s (170.5 minutes); no whole .ci/run has measured it
 
 .. list-table:: Power at 8.0 GHz, tt
    :header-rows: 1

@@ -394,8 +394,9 @@ Findings
        (203 on 1d2b0d6), with the flow on two threads, two sign-off jobs,
        and the band table shared by the oscillator and model benches.
        The lock bench still measured its own block fits there (572 s over
-       three corners), which the next commit mends and no sign-off run has
-       measured yet.
+       three corners), which 606c9e3 mends: its spec benches took 7,541 s
+       in ``signoff run --only spec``, about 170.5 minutes with the faults
+       of 46a6e07, not yet measured by a whole ``.ci/run``.
 
 Measurements behind the runs
 ----------------------------

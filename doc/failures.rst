@@ -645,4 +645,9 @@ corner (212, 166 and 194 s), because signoff writes each bench its own netlist w
 line names the bench, and the fits' digest took in that line. The digest now leaves the
 netlist's comment lines out, and a unit test gives the two benches netlists that differ only
 in that line. With the netlists of that run the model and lock benches at tt now get one
-digest. No sign-off run has measured the sum with that change.
+digest. A run of ``signoff run -j 2 --only spec`` on a clean clone of 606c9e3, with the
+routed logic of the run of 46a6e07 copied in (the RTL and flow files are the same), passed
+every row, the lock bench read the model bench's fits at every corner, and its benches took
+7,541 s against 8,360 s for the same benches in the run of 46a6e07. With that run's fault
+benches (2,690 s) the sum would be 10,231 s (170.5 minutes), but no whole ``.ci/run`` has
+measured it, so the item stays open.

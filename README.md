@@ -146,7 +146,9 @@ named by a digest of the corner and of all that its decks read, so a changed net
 fitting code is measured again, and a bench that runs alone measures what it needs itself.
 In the sign-off run of 46a6e07 the lock bench still measured the same fits itself, because the
 digest took in the first line of signoff's netlist, which names the bench. The digest now
-leaves comment lines out, which no sign-off run has measured yet.
+leaves comment lines out. A run of `signoff run -j 2 --only spec` on 606c9e3 passed every row
+with the lock bench reading the model bench's fits (spec benches 7,541 s against 8,361 s
+here), but no whole `.ci/run` has measured the sum with it.
 The model's cold start, whose calibration chooses the gains, runs on that table. With these
 fits in place of the near-target fits of the run of 1d2b0d6 the tt whole loop's settled error
 read 17.5 ps against 14.2 ps there, and the ss and ff figures moved by less than a picosecond.
