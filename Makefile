@@ -2,11 +2,8 @@
 
 PYTHON ?= python3
 CORNER ?= tt
-# At most two sign-off jobs at once, as on the two-core machine that the bench CPU budget is
-# set for. With more runs at once on this eight-core machine every run took more CPU than
-# the same deck alone (1.5 to 2 times with eight ngspice runs; the model bench at tt 454 s
-# with four jobs and the flow's three threads beside it, against 328 s alone).
-JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 2 ]; then echo 2; else echo $$n; fi)
+# one sign-off job a core
+JOBS ?= $(shell nproc)
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlists/%.sp,$(SCHEMATICS))
 
@@ -24,7 +21,8 @@ test: logic-vvp
 	$(PYTHON) -m pytest -q tests
 
 # run the closed transistor loop at one corner and plot it
-lock: netlists model logic-vvp
+# The lock bench adds the routed logic's power to the analog supply's, so the flow runs first.
+lock: netlists model logic-vvp flow
 	$(PYTHON) benches/lock.py --corner $(CORNER) --form whole
 	$(PYTHON) -m knitclock.plots lock build/run/$(CORNER)/lock_all/cycles.csv doc/lock_transient.png \
 	    --title "make lock: closed transistor loop at $(CORNER), 8.0 GHz, 60 ps step"
@@ -35,11 +33,13 @@ noise: netlists model logic-vvp
 	$(PYTHON) -m knitclock.plots noise build/run/ss/noise/phase_noise.csv doc/phase_noise.png \
 	    --title "make noise on $$(git rev-parse --short HEAD): model bench at ss, 8.0 GHz, model estimate"
 
-# unit tests, then the sign-off over every bench and corner
+# unit tests, then the sign-off over every bench and corner, timed on the wall clock
 check: netlists model logic-vvp test flow
-	signoff run -j $(JOBS) signoff/knitclock.toml; status=$$?; \
+	start=$$(date +%s); signoff run -j $(JOBS) signoff/knitclock.toml; status=$$?; \
+	wall=$$(( $$(date +%s) - start )); \
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	echo "== bench CPU time"; $(PYTHON) -m knitclock.cpu_time build/signoff/knitclock || status=1; \
+	echo "sign-off wall time: $$wall s ($$(( wall / 60 )) min) with $(JOBS) jobs"; \
 	exit $$status
 
 clean:
@@ -59,7 +59,7 @@ build/logic/knitclock_logic.vvp: $(LOGIC_SOURCES)
 # route the logic on ASAP7 with the stock OpenROAD flow
 # The flow reruns whole when the RTL or a flow file changes, and writes the routed logic
 # power that the lock bench reads.
-FLOW_SOURCES := flow/config.mk flow/fastroute.tcl flow/knitclock_logic.sdc flow/post_cts.tcl flow/run_flow.sh
+FLOW_SOURCES := $(wildcard flow/*)
 
 .PHONY: flow routed-picture
 
