@@ -31,14 +31,16 @@ module loop_filter #(
     localparam int WIDTH = FRACTION + 16;
     localparam logic signed [WIDTH-1:0] TOP = WIDTH'(127) <<< FRACTION;
 
-    logic [7:0]              p_mantissa, i_mantissa;
-    logic [4:0]              p_shift, i_shift;
-    logic signed [WIDTH-1:0] p_gain, i_gain, total_gain;
-    logic signed [WIDTH-1:0] level_step, integral_step;
-    logic signed [6:0]       odd;
-    logic signed [WIDTH-1:0] base, offset_term, level_term;
-    logic signed [WIDTH-1:0] integral_sum, integral_next;
+    logic [7:0]              p_mantissa, i_mantissa, p_kept, i_kept;
+    logic [4:0]              p_shift, i_shift, p_left, i_left;
+    logic [5:0]              odd;
+    logic [13:0]             p_product, i_product;
+    logic [WIDTH-1:0]        p_term, i_term;
+    logic [WIDTH-1:0]        mask, base, base_residue;
+    logic [WIDTH-1:0]        integral_flip, level_flip, dither_flip;
+    logic signed [WIDTH-1:0] offset_term, integral_sum, integral_next;
     logic signed [WIDTH-1:0] level_sum, level_next, dither_sum;
+    logic signed [WIDTH-1:0] level_hold, dither_hold;
     logic                    level_low, level_high;
     logic [6:0]              fine_next;
     logic [FRACTION-1:0]     residue, residue_next;
@@ -53,28 +55,40 @@ module loop_filter #(
     assign i_mantissa = gear ? ki_acquire_mantissa : ki_mantissa;
     assign i_shift    = gear ? ki_acquire_shift    : ki_shift;
 
-    // scale the half gains to the integrator fraction
+    // split each half gain into a mantissa and a left shift
     // A count k stands for k + 1/2 steps, so the filter multiplies the odd
-    // number 2k + 1 by half of each gain. A shift above FRACTION - 1
-    // truncates the half gain.
-    assign p_gain     = WIDTH'({p_mantissa, FRACTION'(0)} >> (6'(p_shift) + 6'd1));
-    assign i_gain     = WIDTH'({i_mantissa, FRACTION'(0)} >> (6'(i_shift) + 6'd1));
-    assign total_gain = p_gain + i_gain;
+    // number 2k + 1 by half of each gain, mantissa x 2^(FRACTION - 1 - shift).
+    // A shift above FRACTION - 1 truncates the half gain, which here drops the
+    // mantissa's low bits before the product, so the result is unchanged.
+    assign p_kept = p_shift > 5'(FRACTION - 1) ? p_mantissa >> (p_shift - 5'(FRACTION - 1)) : p_mantissa;
+    assign i_kept = i_shift > 5'(FRACTION - 1) ? i_mantissa >> (i_shift - 5'(FRACTION - 1)) : i_mantissa;
+    assign p_left = p_shift > 5'(FRACTION - 1) ? 5'd0 : 5'(FRACTION - 1) - p_shift;
+    assign i_left = i_shift > 5'(FRACTION - 1) ? 5'd0 : 5'(FRACTION - 1) - i_shift;
 
-    // sign the steps from the static gains
-    // Only a multiplexer then stands between the captured sign and the adders,
+    // multiply the narrow mantissas, then shift
+    // The shifts and kept mantissas are static, so only a small multiplier and
+    // the shifters' data path stand between the captured count and the adders,
     // which must settle in the half period after the falling-edge capture.
-    assign level_step    = sign ? total_gain : -total_gain;
-    assign integral_step = sign ? i_gain : -i_gain;
+    assign odd       = {count, 1'b1};
+    assign p_product = 14'(odd) * 14'(p_kept);
+    assign i_product = 14'(odd) * 14'(i_kept);
+    assign p_term    = WIDTH'(p_product) << p_left;
+    assign i_term    = WIDTH'(i_product) << i_left;
 
-    // read the count as count + 1/2 steps
-    assign odd = $signed({1'b0, count, 1'b1});
+    // subtract by complementing around the sum
+    // base - x equals ~(~base + x), so a negative step needs no carry-in and
+    // both signs share one adder.
+    assign base          = WIDTH'(integrator);
+    assign base_residue  = base + WIDTH'(residue);
+    assign mask          = {WIDTH{!sign}};
+    assign integral_flip = (base ^ mask) + i_term;
+    assign level_flip    = (base ^ mask) + p_term + i_term;
+    assign dither_flip   = (base_residue ^ mask) + p_term + i_term;
 
     // integrate and clamp to the code range
     // The integrator is clamped, not only the output, so a long saturation
     // cannot wind it up beyond the last code.
-    assign base          = WIDTH'(integrator);
-    assign integral_sum  = base + odd * integral_step;
+    assign integral_sum  = integral_flip ^ mask;
     assign integral_next = integral_sum < 0   ? '0  :
                            integral_sum > TOP ? TOP : integral_sum;
 
@@ -84,16 +98,17 @@ module loop_filter #(
     // During a hold the integrator and level stay, and the output is the
     // integrator plus a whole-code offset, still dithered.
     assign offset_term = WIDTH'(offset) <<< FRACTION;
-    assign level_term  = hold ? offset_term : odd * level_step;
-    assign level_sum   = base + level_term;
-    assign level_low  = level_sum < 0;
-    assign level_high = level_sum > TOP;
-    assign level_next = level_low ? '0 : level_high ? TOP : level_sum;
+    assign level_hold  = base + offset_term;
+    assign dither_hold = base_residue + offset_term;
+    assign level_sum   = hold ? level_hold : level_flip ^ mask;
+    assign dither_sum  = hold ? dither_hold : dither_flip ^ mask;
+    assign level_low   = level_sum < 0;
+    assign level_high  = level_sum > TOP;
+    assign level_next  = level_low ? '0 : level_high ? TOP : level_sum;
 
     // dither the fraction into the fine LSB
     // The residue is added alongside the level sum rather than after it, and
     // the clamp flags choose the result.
-    assign dither_sum   = base + WIDTH'(residue) + level_term;
     assign fine_next    = level_low  ? 7'd0   :
                           level_high ? 7'd127 : dither_sum[FRACTION+6:FRACTION];
     assign residue_next = level_low || level_high ? residue : dither_sum[FRACTION-1:0];

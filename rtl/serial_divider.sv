@@ -21,17 +21,24 @@ module serial_divider #(
     assign trial_remainder = {remainder[WIDTH-2:0], quotient[WIDTH-1]};
     assign difference      = {1'b0, trial_remainder} - {1'b0, divisor};
 
+    // run while busy
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            remainder <= '0;
-            quotient  <= '0;
-            bits_left <= '0;
-            busy      <= 1'b0;
-        end else if (start) begin
+        if (!rst_n)
+            busy <= 1'b0;
+        else if (start)
+            busy <= 1'b1;
+        else if (busy)
+            busy <= bits_left != 1;
+    end
+
+    // shift the quotient in
+    // The data path is loaded by every start and read only after it, so it
+    // needs no reset.
+    always_ff @(posedge clk) begin
+        if (start) begin
             remainder <= '0;
             quotient  <= dividend;
             bits_left <= ($clog2(WIDTH+1))'(WIDTH);
-            busy      <= 1'b1;
         end else if (busy) begin
             if (difference[WIDTH]) begin
                 remainder <= trial_remainder;
@@ -41,7 +48,6 @@ module serial_divider #(
                 quotient  <= {quotient[WIDTH-2:0], 1'b1};
             end
             bits_left <= bits_left - 1'b1;
-            busy      <= bits_left != 1;
         end
     end
 
