@@ -24,7 +24,8 @@ export CORNER         = WC
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
-export HOLD_SLACK_MARGIN = 20
+# The SDC's clock uncertainty carries the hold margin, so the repair adds only 5 ps to it.
+export HOLD_SLACK_MARGIN = 5
 
 # floorplan
 export CORE_UTILIZATION = 45

@@ -60,9 +60,10 @@ module gain_calibration #(
     logic [11:0]        span_sum_eleven;
     logic [12:0]        span_sum_22;
     logic [3:0]         sizing;
-    logic [15:0]        sizing_target, sizing_trial;
+    logic [16:0]        sizing_margin, sizing_operand, sizing_next;
     logic               divide_k, divide_start, divider_busy;
-    logic [27:0]        dividend, divisor, quotient;
+    logic [27:0]        dividend, quotient;
+    logic [15:0]        divisor;
     logic               second;
     logic [10:0]        constant;
     logic [3:0]         bit_index;
@@ -93,11 +94,24 @@ module gain_calibration #(
     assign span_sum_eleven = {1'b0, span_sum, 3'b000} + {3'b000, span_sum, 1'b0} + {4'b0000, span_sum};
     assign span_sum_22     = {span_sum_eleven, 1'b0};
 
+    // step the sizing on one adder
+    always_comb begin
+        if (sizing < 4'd7)
+            sizing_operand = down_span[6 - 3'(sizing)] ? 17'(up_span_six) : 17'd0;
+        else if (sizing == 4'd7)
+            sizing_operand = 17'(span_sum_eleven);
+        else if (sizing == 4'd8)
+            sizing_operand = -17'({span_sum_22, 1'b0});
+        else
+            sizing_operand = -17'(span_sum_22);
+    end
+    assign sizing_next = (sizing < 4'd7 ? {sizing_margin[15:0], 1'b0} : sizing_margin) + sizing_operand;
+
     // divide for K first, then for 1/K, over the sum of D of the kept pairs
     assign dividend = divide_k ? 28'(total) << 2 : 28'(step_sum) << 22;
-    assign divisor  = divide_k ? 28'(step_sum)   : 28'(total);
+    assign divisor  = divide_k ? 16'(step_sum)   : total;
 
-    serial_divider #(.WIDTH(28)) divider (
+    serial_divider #(.WIDTH(28), .DIVISOR_WIDTH(16)) divider (
         .clk, .rst_n, .start(divide_start), .dividend, .divisor, .quotient, .busy(divider_busy)
     );
 
@@ -110,6 +124,10 @@ module gain_calibration #(
                        ? {5'(6'(second ? 36 : 27) + 6'd7 - product_top - 6'd1), 8'd128}
                        : {5'(6'(second ? 36 : 27) + 6'd7 - product_top), rounded[7:0]};
 
+    // Ki is read straight from the encoder, which holds it from the last
+    // encode to the cycle of gain_load, when the register block takes it.
+    assign ki_calibrated = encoded;
+
     // control and results
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -121,7 +139,6 @@ module gain_calibration #(
             failed         <= 1'b0;
             calibrated_k   <= '0;
             kp_calibrated  <= '0;
-            ki_calibrated  <= '0;
             gain_load      <= 1'b0;
             gain_default   <= 1'b0;
             divide_start   <= 1'b0;
@@ -174,7 +191,7 @@ module gain_calibration #(
                 end
 
                 // close the loop until the error is back within +-1 step
-                // The first visit also sizes the ramps, which takes 14 cycles.
+                // The first visit also sizes the ramps, which takes 15 cycles.
                 CLOSE: if ((window_run >= 4'd4 || cycles == 9'(CLOSE_LIMIT)) && down_cycles == 6'd0) begin
                     hold   <= 1'b1;
                     offset <= reverse ? -5'($signed({2'b00, step_size}))
@@ -240,7 +257,6 @@ module gain_calibration #(
                         kp_calibrated <= encoded;
                         step          <= MULTIPLY;
                     end else begin
-                        ki_calibrated <= encoded;
                         gain_load     <= 1'b1;
                         failed        <= 1'b0;
                         busy          <= 1'b0;
@@ -304,7 +320,7 @@ module gain_calibration #(
                         cycles        <= '0;
                         window_run    <= '0;
                         sizing        <= '0;
-                        sizing_target <= '0;
+                        sizing_margin <= '0;
                     end
                 end
             end
@@ -312,23 +328,17 @@ module gain_calibration #(
             CLOSE: begin
                 // size the ramps from the probe once: the product a bit a
                 // cycle, then the rest of the target, then D = 2 to 7 in turn
+                // while the target less 22 D (A + B) stays at or above zero
                 if (down_cycles != 6'd0) begin
-                    sizing <= sizing + 4'd1;
-                    if (sizing < 4'd7) begin
-                        sizing_target <= {sizing_target[14:0], 1'b0}
-                                       + (down_span[6 - 3'(sizing)] ? 16'(up_span_six) : 16'd0);
-                    end else if (sizing == 4'd7) begin
-                        sizing_target <= sizing_target + 16'(span_sum_eleven);
-                        sizing_trial  <= {2'b00, span_sum_22, 1'b0};
-                        step_size     <= 3'd1;
-                    end else begin
-                        if (sizing_trial <= sizing_target)
-                            step_size <= 3'(sizing - 4'd6);
-                        sizing_trial <= sizing_trial + 16'(span_sum_22);
-                        if (sizing == 4'd13) begin
-                            up_cycles   <= '0;
-                            down_cycles <= '0;
-                        end
+                    sizing        <= sizing + 4'd1;
+                    sizing_margin <= sizing < 4'd8 ? {1'b0, sizing_next[15:0]} : sizing_next;
+                    if (sizing >= 4'd9 && !sizing_margin[16])
+                        step_size <= 3'(sizing - 4'd7);
+                    if (sizing == 4'd8)
+                        step_size <= 3'd1;
+                    if (sizing == 4'd14) begin
+                        up_cycles   <= '0;
+                        down_cycles <= '0;
                     end
                 end
                 if (valid)
@@ -389,7 +399,7 @@ module gain_calibration #(
                 shifts  <= shifts + 5'd1;
             end
 
-            ENCODE: begin
+            ENCODE: if (!second) begin
                 second    <= 1'b1;
                 product   <= '0;
                 bit_index <= 4'd10;

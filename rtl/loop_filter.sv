@@ -28,20 +28,29 @@ module loop_filter #(
     output logic signed [FRACTION+7:0]  level
 );
 
-    localparam int WIDTH = FRACTION + 16;
+    // Every code from the integrator up lies below 2^CODE. Each term is cut to
+    // CODE bits with a flag for any bit above, and a flagged term clamps the
+    // sum on the side of its sign, as it would at full width. Sums of the
+    // integrator and two cut terms need WIDTH bits with the sign.
+    localparam int CODE  = FRACTION + 7;
+    localparam int WIDTH = CODE + 3;
     localparam logic signed [WIDTH-1:0] TOP = WIDTH'(127) <<< FRACTION;
 
     logic [7:0]              p_mantissa, i_mantissa, p_kept, i_kept;
     logic [4:0]              p_shift, i_shift, p_left, i_left;
     logic [5:0]              odd;
-    logic [13:0]             p_product, i_product;
-    logic [WIDTH-1:0]        p_term, i_term;
-    logic [WIDTH-1:0]        mask, base, base_residue;
-    logic [WIDTH-1:0]        integral_flip, level_flip, dither_flip;
-    logic signed [WIDTH-1:0] offset_term, integral_sum, integral_next;
-    logic signed [WIDTH-1:0] level_sum, level_next, dither_sum;
-    logic signed [WIDTH-1:0] level_hold, dither_hold;
-    logic                    level_low, level_high;
+    logic [13:0]             p_product, i_product, p_limit, i_limit;
+    logic                    p_big, i_big, level_big;
+    logic [CODE-1:0]         p_term, i_term;
+    logic [WIDTH-1:0]        first_term, second_term;
+    logic [WIDTH-1:0]        mask, base, residue_term, offset_term;
+    logic [WIDTH-1:0]        partial_sum, partial_carry;
+    logic [CODE-1:0]         dither_partial, dither_carry, dither_flip;
+    logic [WIDTH-1:0]        integral_flip, level_flip;
+    logic signed [WIDTH-1:0] integral_sum, integral_next;
+    logic signed [WIDTH-1:0] level_sum, level_next;
+    logic [CODE-1:0]         dither_sum;
+    logic                    negative, level_low, level_high;
     logic [6:0]              fine_next;
     logic [FRACTION-1:0]     residue, residue_next;
     logic signed [FRACTION+7:0] preset_start;
@@ -65,6 +74,10 @@ module loop_filter #(
     assign p_left = p_shift > 5'(FRACTION - 1) ? 5'd0 : 5'(FRACTION - 1) - p_shift;
     assign i_left = i_shift > 5'(FRACTION - 1) ? 5'd0 : 5'(FRACTION - 1) - i_shift;
 
+    // mark the product bits that land at 2^CODE or above
+    assign p_limit = 14'h3fff << (6'(CODE) - 6'(p_left));
+    assign i_limit = 14'h3fff << (6'(CODE) - 6'(i_left));
+
     // multiply the narrow mantissas, then shift
     // The shifts and kept mantissas are static, so only a small multiplier and
     // the shifters' data path stand between the captured count and the adders,
@@ -72,43 +85,55 @@ module loop_filter #(
     assign odd       = {count, 1'b1};
     assign p_product = 14'(odd) * 14'(p_kept);
     assign i_product = 14'(odd) * 14'(i_kept);
-    assign p_term    = WIDTH'(p_product) << p_left;
-    assign i_term    = WIDTH'(i_product) << i_left;
+    assign p_term    = CODE'(p_product) << p_left;
+    assign i_term    = CODE'(i_product) << i_left;
+    assign p_big     = |(p_product & p_limit);
+    assign i_big     = |(i_product & i_limit);
 
     // subtract by complementing around the sum
     // base - x equals ~(~base + x), so a negative step needs no carry-in and
-    // both signs share one adder.
-    assign base          = WIDTH'(integrator);
-    assign base_residue  = base + WIDTH'(residue);
-    assign mask          = {WIDTH{!sign}};
-    assign integral_flip = (base ^ mask) + i_term;
-    assign level_flip    = (base ^ mask) + p_term + i_term;
-    assign dither_flip   = (base_residue ^ mask) + p_term + i_term;
+    // both signs share one adder. During a hold the integrator and level stay,
+    // and the output is the integrator plus a whole-code offset, still
+    // dithered, which takes the place of the proportional term.
+    assign base        = WIDTH'(integrator);
+    assign negative    = !sign && !hold;
+    assign mask        = {WIDTH{negative}};
+    assign offset_term = WIDTH'(offset) << FRACTION;
+    assign first_term  = hold ? offset_term : WIDTH'(p_term);
+    assign second_term = hold ? '0 : WIDTH'(i_term);
+    assign level_big   = !hold && (p_big || i_big);
 
     // integrate and clamp to the code range
     // The integrator is clamped, not only the output, so a long saturation
     // cannot wind it up beyond the last code.
+    assign integral_flip = (base ^ mask) + WIDTH'(i_term);
     assign integral_sum  = integral_flip ^ mask;
-    assign integral_next = integral_sum < 0   ? '0  :
+    assign integral_next = i_big ? (sign ? TOP : '0) :
+                           integral_sum < 0   ? '0  :
                            integral_sum > TOP ? TOP : integral_sum;
 
-    // add both paths and clamp once
+    // add both paths in carry-save form and clamp once
     // Both steps carry the error sign, so this equals clamping the integral
-    // first and then adding the proportional term.
-    // During a hold the integrator and level stay, and the output is the
-    // integrator plus a whole-code offset, still dithered.
-    assign offset_term = WIDTH'(offset) <<< FRACTION;
-    assign level_hold  = base + offset_term;
-    assign dither_hold = base_residue + offset_term;
-    assign level_sum   = hold ? level_hold : level_flip ^ mask;
-    assign dither_sum  = hold ? dither_hold : dither_flip ^ mask;
-    assign level_low   = level_sum < 0;
-    assign level_high  = level_sum > TOP;
-    assign level_next  = level_low ? '0 : level_high ? TOP : level_sum;
+    // first and then adding the proportional term. The dither sum adds the
+    // residue to the same carry-save pair, as base + residue - x equals
+    // ~(~base + x + ~residue + 1), and is used only below 2^CODE.
+    assign partial_sum    = (base ^ mask) ^ first_term ^ second_term;
+    assign partial_carry  = {((base ^ mask) & first_term | (base ^ mask) & second_term
+                              | first_term & second_term), 1'b0};
+    assign residue_term   = WIDTH'(residue) ^ mask;
+    assign dither_partial = CODE'(partial_sum ^ partial_carry ^ residue_term);
+    assign dither_carry   = CODE'({(partial_sum & partial_carry | partial_sum & residue_term
+                                    | partial_carry & residue_term), negative});
+    assign level_flip     = partial_sum + partial_carry;
+    assign dither_flip    = dither_partial + dither_carry;
+    assign level_sum      = level_flip ^ mask;
+    assign dither_sum     = dither_flip ^ CODE'(mask);
+    assign level_low      = level_big ? negative  : level_sum < 0;
+    assign level_high     = level_big ? !negative : level_sum > TOP;
+    assign level_next     = level_low ? '0 : level_high ? TOP : level_sum;
 
     // dither the fraction into the fine LSB
-    // The residue is added alongside the level sum rather than after it, and
-    // the clamp flags choose the result.
+    // The clamp flags of the level sum choose the result.
     assign fine_next    = level_low  ? 7'd0   :
                           level_high ? 7'd127 : dither_sum[FRACTION+6:FRACTION];
     assign residue_next = level_low || level_high ? residue : dither_sum[FRACTION-1:0];
