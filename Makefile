@@ -57,16 +57,18 @@ build/logic/knitclock_logic.vvp: $(LOGIC_SOURCES)
 	iverilog -g2012 -s knitclock_logic -o $@ $(LOGIC_SOURCES)
 
 # route the logic on ASAP7 with the stock OpenROAD flow
-# The flow reruns whole when the RTL or a flow file changes, and writes the routed logic
-# power that the lock bench reads.
+# The flow reruns whole when the RTL or a flow file changes, and from detailed routing when
+# only the detailed router's settings changed. It writes the routed logic power that the
+# lock bench reads.
 FLOW_SOURCES := $(wildcard flow/*)
+FLOW_ROUTE_SOURCES := flow/detail_route.tcl
 
 .PHONY: flow routed-picture
 
 flow: build/flow/logic_power.txt
 
 build/flow/logic_power.txt: $(LOGIC_SOURCES) $(FLOW_SOURCES)
-	flow/run_flow.sh
+	flow/run_flow.sh $(if $(filter-out $(FLOW_ROUTE_SOURCES),$?),,route)
 
 # draw the routed logic
 routed-picture: build/flow/logic_power.txt

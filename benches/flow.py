@@ -20,6 +20,7 @@ ROUTE_VIOLATIONS = re.compile(r"Number of violations = (\d+)\.?\s*$", re.MULTILI
 DRC_ENTRY = re.compile(r"^\s*violation type:", re.MULTILINE)
 UNROUTED = re.compile(r"^unrouted_nets (\d+)$", re.MULTILINE)
 AREA = re.compile(r"^logic_area_um2 (\S+)$", re.MULTILINE)
+CELLS = re.compile(r"^logic_cells (\d+)$", re.MULTILINE)
 FIGURE_LINE = re.compile(r"^(\w+) = (.+)$")
 
 
@@ -155,6 +156,14 @@ def design_check(text, where):
     return int(unrouted[0]), number(area[0], where), total_power_mw(section(text, "power", where), where)
 
 
+def cell_count(text, where):
+    """Standard cells of the routed logic from the check report's area section."""
+    cells = CELLS.findall(section(text, "area", where))
+    if len(cells) != 1:
+        raise BenchError(f"no cell count in {where}")
+    return int(cells[0])
+
+
 def total_power_mw(text, where):
     """Total power in mW from a report_power table (watts)."""
     rows = [line.split() for line in text.splitlines() if line.split()[:1] == ["Total"]]
@@ -217,7 +226,9 @@ def main():
     drc = route_violations(read(folder / ORFS_LOGS / "5_2_route.log"), drc_path.read_text(errors="replace"),
                            log_name)
     check_name = "build/flow/design_check.rpt"
-    unrouted, area, power = design_check(read(folder / "design_check.rpt"), check_name)
+    check = read(folder / "design_check.rpt")
+    unrouted, area, power = design_check(check, check_name)
+    print(f"standard cells in the routed logic: {cell_count(check, check_name)}", flush=True)
     results["violations"] = (drc + unrouted, f"{log_name} ({drc} after detailed routing) and {check_name} "
                              f"({unrouted} unrouted nets)")
     results["logic_area_um2"] = (area, check_name)

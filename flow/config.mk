@@ -41,6 +41,10 @@ export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export FASTROUTE_TCL = $(PROJECT)/flow/fastroute.tcl
 
+# The detailed router's own settings are read by its stage alone, so a change to them
+# reruns the flow from detailed routing (run_flow.sh route).
+export PRE_DETAIL_ROUTE_TCL = $(PROJECT)/flow/detail_route.tcl
+
 # Repair setup and hold once the tree is built, after the SDC is read again with the
 # clock_tree_built flag set, so that the register-port budgets count from the mean
 # clock arrival at the registers.

@@ -15,20 +15,43 @@ commit=$(git rev-parse --short HEAD 2>/dev/null || echo "a tree without git")
 if [ -n "$(git status --porcelain -- rtl flow 2>/dev/null)" ]; then
     commit="$commit with local changes to rtl/ or flow/"
 fi
-run="make flow on $commit, $(date -u '+%Y-%m-%d %H:%M UTC')"
 
-# start from an empty work folder
-mkdir -p build/flow
-cd build/flow
-rm -rf logs objects reports results ./*.rpt ./*.txt ./*.log
-echo "== $run"
-
-# synthesise, place, build the clock tree and route
-echo "== ORFS flow (NUM_CORES=$NUM_CORES)"
-"${orfs[@]}" finish > flow.log 2>&1 || { tail -40 flow.log; echo "the ORFS flow failed, see build/flow/flow.log"; exit 1; }
+# Run the whole flow, or with "route" only its detailed routing and what follows, on the
+# global route that an earlier whole run left in build/flow.
+from=${1:-whole}
+case $from in
+    whole) run="make flow on $commit, $(date -u '+%Y-%m-%d %H:%M UTC')" ;;
+    route) run="make flow from detailed routing on $commit, $(date -u '+%Y-%m-%d %H:%M UTC')" ;;
+    *) echo "usage: flow/run_flow.sh [route]"; exit 2 ;;
+esac
 results=results/asap7/knitclock_logic/base
 reports=reports/asap7/knitclock_logic/base
 logs=logs/asap7/knitclock_logic/base
+mkdir -p build/flow
+cd build/flow
+echo "== $run"
+
+if [ "$from" = whole ]; then
+    # start from an empty work folder
+    rm -rf logs objects reports results ./*.rpt ./*.txt ./*.log
+
+    # synthesise, place, build the clock tree and route
+    echo "== ORFS flow (NUM_CORES=$NUM_CORES)"
+    "${orfs[@]}" finish > flow.log 2>&1 || { tail -40 flow.log; echo "the ORFS flow failed, see build/flow/flow.log"; exit 1; }
+else
+    # keep the global route and remove everything made after it
+    for file in "$results/5_1_grt.odb" "$results/5_1_grt.sdc"; do
+        test -s "$file" || { echo "no $file to route from: run make flow"; exit 1; }
+    done
+    rm -f "$results"/5_2_* "$results"/5_3_* "$results"/5_route.* "$results"/6_* "$results"/maze.log
+    rm -f "$reports"/5_* "$reports"/6_* "$logs"/5_2_* "$logs"/5_3_* "$logs"/6_* ./*.rpt ./*.txt ./*.log
+
+    # Run each step from detailed routing on by its own target, which takes no account of
+    # the earlier results' dates, so a copied work folder is not placed again.
+    echo "== ORFS flow from detailed routing (NUM_CORES=$NUM_CORES)"
+    "${orfs[@]}" do-5_2_route do-5_3_fillcell do-5_route do-5_route.sdc do-finish do-gds \
+        > flow.log 2>&1 || { tail -40 flow.log; echo "the ORFS flow failed, see build/flow/flow.log"; exit 1; }
+fi
 for file in "$results/6_final.odb" "$results/6_final.spef" "$results/6_final.gds" "$logs/5_2_route.log"; do
     test -s "$file" || { echo "the flow left no $file"; exit 1; }
 done

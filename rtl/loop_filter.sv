@@ -46,11 +46,12 @@ module loop_filter #(
     logic [WIDTH-1:0]        mask, base, residue_term, offset_term;
     logic [WIDTH-1:0]        partial_sum, partial_carry;
     logic [CODE-1:0]         dither_partial, dither_carry, dither_flip;
-    logic [WIDTH-1:0]        integral_flip, level_flip;
+    logic [WIDTH-1:0]        integral_flip, level_flip, bound, integral_check, level_check;
+    logic [WIDTH-1:0]        integral_bound_sum, integral_bound_carry, level_bound_sum, level_bound_carry;
     logic signed [WIDTH-1:0] integral_sum, integral_next;
     logic signed [WIDTH-1:0] level_sum, level_next;
     logic [CODE-1:0]         dither_sum;
-    logic                    negative, level_low, level_high;
+    logic                    negative, integral_low, integral_high, level_low, level_high;
     logic [6:0]              fine_next;
     logic [FRACTION-1:0]     residue, residue_next;
     logic signed [FRACTION+7:0] preset_start;
@@ -103,14 +104,26 @@ module loop_filter #(
     assign second_term = hold ? '0 : WIDTH'(i_term);
     assign level_big   = !hold && (p_big || i_big);
 
+    // compare with the top code beside the adders
+    // Each sum is above TOP where its flipped sum plus -(TOP + 1) has no sign,
+    // or below -(TOP + 1) when flipped, so the clamp needs only the carries of
+    // one more sum and not the sum itself.
+    assign bound = negative ? WIDTH'(TOP) + WIDTH'(1) : -(WIDTH'(TOP) + WIDTH'(1));
+
     // integrate and clamp to the code range
     // The integrator is clamped, not only the output, so a long saturation
     // cannot wind it up beyond the last code.
-    assign integral_flip = (base ^ mask) + WIDTH'(i_term);
-    assign integral_sum  = integral_flip ^ mask;
-    assign integral_next = i_big ? (sign ? TOP : '0) :
-                           integral_sum < 0   ? '0  :
-                           integral_sum > TOP ? TOP : integral_sum;
+    assign integral_flip  = (base ^ mask) + WIDTH'(i_term);
+    assign integral_bound_sum   = (base ^ mask) ^ WIDTH'(i_term) ^ bound;
+    assign integral_bound_carry = {((base ^ mask) & WIDTH'(i_term) | (base ^ mask) & bound
+                                    | WIDTH'(i_term) & bound), 1'b0};
+    assign integral_check = integral_bound_sum + integral_bound_carry;
+    assign integral_sum   = integral_flip ^ mask;
+    assign integral_low   = integral_sum[WIDTH-1];
+    assign integral_high  = integral_check[WIDTH-1] == negative;
+    assign integral_next  = i_big         ? (sign ? TOP : '0) :
+                            integral_low  ? '0  :
+                            integral_high ? TOP : integral_sum;
 
     // add both paths in carry-save form and clamp once
     // Both steps carry the error sign, so this equals clamping the integral
@@ -125,11 +138,14 @@ module loop_filter #(
     assign dither_carry   = CODE'({(partial_sum & partial_carry | partial_sum & residue_term
                                     | partial_carry & residue_term), negative});
     assign level_flip     = partial_sum + partial_carry;
+    assign level_bound_sum   = partial_sum ^ partial_carry ^ bound;
+    assign level_bound_carry = {(partial_sum & partial_carry | partial_sum & bound | partial_carry & bound), 1'b0};
+    assign level_check    = level_bound_sum + level_bound_carry;
     assign dither_flip    = dither_partial + dither_carry;
     assign level_sum      = level_flip ^ mask;
     assign dither_sum     = dither_flip ^ CODE'(mask);
-    assign level_low      = level_big ? negative  : level_sum < 0;
-    assign level_high     = level_big ? !negative : level_sum > TOP;
+    assign level_low      = level_big ? negative  : level_sum[WIDTH-1];
+    assign level_high     = level_big ? !negative : level_check[WIDTH-1] == negative;
     assign level_next     = level_low ? '0 : level_high ? TOP : level_sum;
 
     // dither the fraction into the fine LSB

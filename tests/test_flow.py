@@ -1,12 +1,17 @@
 """Flow bench report reading"""
 
 import importlib.util
+import os
+import shutil
+import subprocess
+import time
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "flow"
+CELLS = 11682
 
 
 def load_bench():
@@ -104,6 +109,14 @@ def test_design_check_known_answer():
     assert power == pytest.approx(1.052352)
 
 
+def test_cell_count_from_the_check_report():
+    text = case("design_check.rpt")
+    assert bench.cell_count(text, "check") == CELLS
+    for variant in (text.replace(f"logic_cells {CELLS}", "logic_cells many"), text.replace("== area\n", "")):
+        with pytest.raises(bench.BenchError):
+            bench.cell_count(variant, "check")
+
+
 def test_design_check_fails_on_a_garbled_or_incomplete_report():
     text = case("design_check.rpt")
     bad = [
@@ -144,3 +157,53 @@ def test_routed_picture_names_its_run(tmp_path):
     (tmp_path / "flow_cpu.txt").write_text("cpu_s = 12.5\n")
     with pytest.raises(ValueError):
         routed_picture.run_name(tmp_path)
+
+
+def make_flow_plan(tmp_path, touched):
+    """The command make flow would run after the files in touched change, in a copy of the rules."""
+    for folder in ("rtl", "flow"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
+    built = tmp_path / "build" / "flow" / "logic_power.txt"
+    built.parent.mkdir(parents=True)
+    built.write_text("logic_power_mw = 1.0\n")
+    later = time.time() + 10
+    for name in touched:
+        os.utime(tmp_path / name, (later, later))
+    plan = subprocess.run(["make", "-n", "--no-print-directory", "flow"], cwd=tmp_path, capture_output=True,
+                          text=True)
+    assert plan.returncode == 0, plan.stderr
+    return plan.stdout.split()
+
+
+def test_make_flow_reruns_from_detailed_routing_only_for_the_router_settings(tmp_path):
+    print("planning make flow after each kind of change", flush=True)
+    assert make_flow_plan(tmp_path / "router", ["flow/detail_route.tcl"]) == ["flow/run_flow.sh", "route"]
+    assert make_flow_plan(tmp_path / "rtl", ["rtl/loop_filter.sv"]) == ["flow/run_flow.sh"]
+    assert make_flow_plan(tmp_path / "both", ["flow/detail_route.tcl", "flow/knitclock_logic.sdc"]) == \
+        ["flow/run_flow.sh"]
+    assert "flow/run_flow.sh" not in make_flow_plan(tmp_path / "none", [])
+
+
+def test_router_fault_patch_changes_only_the_last_pass(tmp_path):
+    patch = ROOT / "tests" / "faults" / "flow_router_one_pass.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    shutil.copytree(ROOT / "flow", tmp_path / "flow")
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    text = (tmp_path / "flow" / "detail_route.tcl").read_text()
+    assert "set ::env(DETAILED_ROUTE_END_ITERATION) 1\n" in text
+    assert "set ::env(DETAILED_ROUTE_END_ITERATION) 64" in (ROOT / "flow" / "detail_route.tcl").read_text()
+
+
+def test_sdc_carries_the_uncertainty_duty_range_and_boundary_budgets():
+    text = (ROOT / "flow" / "knitclock_logic.sdc").read_text()
+    assert "set uncertainty 20\n" in text
+    assert "set duty_range [expr {0.05 * $period}]" in text
+    for edges in ("-rise_from [get_clocks clk] -fall_to [get_clocks clk] -setup",
+                  "-fall_from [get_clocks clk] -rise_to [get_clocks clk] -setup"):
+        assert f"set_clock_uncertainty {edges} [expr {{$uncertainty + $duty_range}}]" in text
+    assert "set asynchronous [get_ports {tdc_up tdc_dn}]" in text
+    assert "set_false_path -hold -from $asynchronous" in text
+    assert "set_output_delay -clock clk -max $boundary_setup [get_ports restart]" in text
+    assert "set_input_delay -clock clk -max 300 $detector" in text

@@ -143,7 +143,7 @@ module gain_calibration_equivalence_tb;
     int unsigned cycles_new = 0, cycles_reference = 0;
 
     logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
+    logic        rst_n = 1'b1;
     int unsigned run = 0;
     real         gain, drift;
     int unsigned settle_delay, noise_seed;
@@ -212,7 +212,8 @@ module gain_calibration_equivalence_tb;
             if (k_new !== k_reference || kp_new !== kp_reference || ki_new !== ki_reference
                 || failed_new !== failed_reference || seen_load_new !== seen_load_reference
                 || seen_default_new !== seen_default_reference || episodes_new != episodes_reference
-                || steps_new !== steps_reference) begin
+                || steps_new !== steps_reference
+                || ^{k_new, kp_new, ki_new, failed_new, steps_new} === 1'bx) begin
                 mismatches++;
                 if (mismatches <= 5)
                     $display("mismatch in run %0d (gain %.3f): K %0d/%0d Kp %h/%h Ki %h/%h failed %b/%b episodes %0d/%0d steps %h/%h",

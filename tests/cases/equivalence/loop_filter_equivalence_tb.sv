@@ -11,7 +11,7 @@ module loop_filter_equivalence_tb;
     int unsigned checked = 0;
 
     logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
+    logic        rst_n = 1'b1;
     logic        enable, sign, hold, gear, preset_load;
     logic [4:0]  count;
     logic signed [4:0] offset;
@@ -73,6 +73,7 @@ module loop_filter_equivalence_tb;
         void'($urandom(seed));
         draw_gains();
         draw_inputs();
+        #1 rst_n = 1'b0;
         #1000 rst_n = 1'b1;
 
         // compare the outputs after every rising edge
@@ -80,7 +81,9 @@ module loop_filter_equivalence_tb;
             #2000 clk = 1'b1;
             #100;
             checked++;
-            if (fine !== fine_reference || integrator !== integrator_reference || level !== level_reference) begin
+            // An unknown output counts as a mismatch even where both agree.
+            if (fine !== fine_reference || integrator !== integrator_reference || level !== level_reference
+                || ^{fine, integrator, level} === 1'bx) begin
                 mismatches++;
                 if (mismatches <= 5)
                     $display("mismatch at cycle %0d: fine %0d/%0d integrator %0d/%0d level %0d/%0d",
