@@ -59,9 +59,6 @@ module band_search #(
         if (!rst_n) begin
             step            <= IDLE;
             trial           <= '0;
-            wait_count      <= '0;
-            words           <= '0;
-            fine_step       <= 6'd32;
             retried         <= 1'b0;
             band            <= 4'd8;
             code            <= MIDDLE;
@@ -70,8 +67,6 @@ module band_search #(
             fine_phase      <= 1'b0;
             busy            <= 1'b0;
             done            <= 1'b0;
-            for (int i = 0; i < 4; i++)
-                recent[i] <= '0;
         end else if (abort) begin
             step            <= IDLE;
             load            <= 1'b0;
@@ -95,29 +90,18 @@ module band_search #(
                 SET: begin
                     load            <= 1'b1;
                     restart_request <= 1'b1;
-                    wait_count      <= '0;
                     step            <= HOLD;
                 end
 
-                HOLD: begin
-                    wait_count <= wait_count + 3'd1;
-                    if (wait_count == 3'(HOLD_CYCLES - 1)) begin
-                        load            <= 1'b0;
-                        restart_request <= 1'b0;
-                        words           <= '0;
-                        step            <= WATCH;
-                    end
+                HOLD: if (wait_count == 3'(HOLD_CYCLES - 1)) begin
+                    load            <= 1'b0;
+                    restart_request <= 1'b0;
+                    step            <= WATCH;
                 end
 
                 // watch the words after the release
-                WATCH: if (valid) begin
-                    recent[0] <= error;
-                    for (int i = 1; i < 4; i++)
-                        recent[i] <= recent[i-1];
-                    words <= words + 5'd1;
-                    if (words == 5'(WATCH_WORDS - 1))
-                        step <= DECIDE;
-                end
+                WATCH: if (valid && words == 5'(WATCH_WORDS - 1))
+                    step <= DECIDE;
 
                 DECIDE: begin
                     step  <= SET;
@@ -135,20 +119,16 @@ module band_search #(
                             if (slow && band != 4'd15)
                                 band <= band + 4'd1;
                             code       <= MIDDLE;
-                            fine_step  <= 6'd32;
                             fine_phase <= 1'b1;
                             trial      <= '0;
                         end
                     end else if (trial == 3'd4 && !retried && (edge_low || edge_high)) begin
                         band      <= edge_low ? band - 4'd1 : band + 4'd1;
                         code      <= MIDDLE;
-                        fine_step <= 6'd32;
                         retried   <= 1'b1;
                         trial     <= '0;
                     end else begin
-                        code       <= next_code;
-                        fine_step  <= fine_step >> 1;
-                        wait_count <= '0;
+                        code <= next_code;
                         if (trial == 3'd4)
                             step <= FINAL;
                     end
@@ -158,7 +138,6 @@ module band_search #(
                 FINAL: begin
                     load            <= 1'b1;
                     restart_request <= 1'b1;
-                    wait_count      <= wait_count + 3'd1;
                     if (wait_count == 3'(HOLD_CYCLES)) begin
                         load            <= 1'b0;
                         restart_request <= 1'b0;
@@ -169,6 +148,46 @@ module band_search #(
                 end
 
                 default: step <= IDLE;
+            endcase
+        end
+    end
+
+    // count the waits, keep the last words and halve the fine step
+    // These registers are set before every use, so they need no reset, and an
+    // abort leaves them.
+    always_ff @(posedge clk) begin
+        if (!abort) begin
+            case (step)
+                SET: wait_count <= '0;
+
+                HOLD: begin
+                    wait_count <= wait_count + 3'd1;
+                    if (wait_count == 3'(HOLD_CYCLES - 1))
+                        words <= '0;
+                end
+
+                WATCH: if (valid) begin
+                    recent[0] <= error;
+                    for (int i = 1; i < 4; i++)
+                        recent[i] <= recent[i-1];
+                    words <= words + 5'd1;
+                end
+
+                DECIDE: begin
+                    if (!fine_phase) begin
+                        if (trial >= 3'd4)
+                            fine_step <= 6'd32;
+                    end else if (trial == 3'd4 && !retried && (edge_low || edge_high)) begin
+                        fine_step <= 6'd32;
+                    end else begin
+                        fine_step  <= fine_step >> 1;
+                        wait_count <= '0;
+                    end
+                end
+
+                FINAL: wait_count <= wait_count + 3'd1;
+
+                default: ;
             endcase
         end
     end

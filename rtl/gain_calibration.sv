@@ -138,7 +138,6 @@ module gain_calibration #(
             done           <= 1'b0;
             failed         <= 1'b0;
             calibrated_k   <= '0;
-            kp_calibrated  <= '0;
             gain_load      <= 1'b0;
             gain_default   <= 1'b0;
             divide_start   <= 1'b0;
@@ -254,7 +253,6 @@ module gain_calibration #(
 
                 ENCODE: begin
                     if (!second) begin
-                        kp_calibrated <= encoded;
                         step          <= MULTIPLY;
                     end else begin
                         gain_load     <= 1'b1;
@@ -281,9 +279,10 @@ module gain_calibration #(
         end
     end
 
-    // measure the probe and the ramps
-    // These registers are cleared at the start of every calibration and read
-    // only after it, so they need no reset, and an abort leaves them.
+    // measure the probe and the ramps, then work out the gains
+    // These registers are cleared at the start of every calibration or written
+    // before they are read, so they need no reset. Kp is taken by the register
+    // block only with gain_load.
     always_ff @(posedge clk) begin
         if (valid)
             cycles <= cycles + 9'd1;
@@ -400,9 +399,10 @@ module gain_calibration #(
             end
 
             ENCODE: if (!second) begin
-                second    <= 1'b1;
-                product   <= '0;
-                bit_index <= 4'd10;
+                kp_calibrated <= encoded;
+                second        <= 1'b1;
+                product       <= '0;
+                bit_index     <= 4'd10;
             end
 
             default: ;

@@ -81,3 +81,22 @@ def test_gain_calibration_check_catches_a_wrong_copy(tmp_path, old, new):
                                ["+runs=300", "+seed=1"])
     assert compared == 300
     assert mismatches > 0
+
+
+SEARCH_SOURCES = [CASES / "band_search_equivalence_tb.sv", CASES / "band_search_reference.sv"]
+
+
+def test_band_search_matches_its_reference(tmp_path):
+    compared, mismatches = run("band_search_equivalence_tb", SEARCH_SOURCES + [RTL / "band_search.sv"], tmp_path,
+                               ["+cycles=200000", "+seed=1"])
+    assert compared == 200000
+    assert mismatches == 0
+
+
+def test_band_search_check_catches_a_wrong_copy(tmp_path):
+    wrong = wrong_copy(RTL / "band_search.sv", "fine_step  <= fine_step >> 1;", "fine_step  <= fine_step >> 2;",
+                       tmp_path)
+    compared, mismatches = run("band_search_equivalence_tb", SEARCH_SOURCES + [wrong], tmp_path,
+                               ["+cycles=200000", "+seed=1"])
+    assert compared == 200000
+    assert mismatches > 0
