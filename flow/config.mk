@@ -12,11 +12,12 @@ export VERILOG_FILES      = $(sort $(wildcard $(PROJECT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(PROJECT)/flow/knitclock_logic.sdc
 
-# Map for the half period that the words get from the falling-edge capture to the loop
-# filter's registers. The adders are left to Yosys' own parallel-prefix mapping, because the
-# platform's full-adder map gave ripple chains that missed that half period by 0.3 ns at
-# the slow corner.
-export ABC_CLOCK_PERIOD_IN_PS = 2000
+# Map for the time that the words get from the falling-edge capture to the loop filter's
+# registers: the 1,800 ps of the shortest half period less the uncertainty and the clock
+# tree's skew between the edges. The adders are left to Yosys' own parallel-prefix mapping,
+# because the platform's full-adder map gave ripple chains that missed that half period by
+# 0.3 ns at the slow corner.
+export ABC_CLOCK_PERIOD_IN_PS = 1700
 export ADDER_MAP_FILE =
 
 # synthesise at the slow corner, repair at both
@@ -24,8 +25,9 @@ export CORNER         = WC
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
-# The SDC's clock uncertainty carries the hold margin, so the repair adds only 5 ps to it.
-export HOLD_SLACK_MARGIN = 5
+# The SDC's clock uncertainty carries most of the hold margin, and the repair adds 10 ps to it
+# for what routing takes away (4 ps at the fast corner with 5 ps here).
+export HOLD_SLACK_MARGIN = 10
 
 # floorplan
 export CORE_UTILIZATION = 45

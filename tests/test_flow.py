@@ -192,7 +192,7 @@ def test_router_fault_patch_changes_only_the_last_pass(tmp_path):
     applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     text = (tmp_path / "flow" / "detail_route.tcl").read_text()
-    assert "set ::env(DETAILED_ROUTE_END_ITERATION) 1\n" in text
+    assert "set ::env(DETAILED_ROUTE_END_ITERATION) 0\n" in text
     assert "set ::env(DETAILED_ROUTE_END_ITERATION) 64" in (ROOT / "flow" / "detail_route.tcl").read_text()
 
 
