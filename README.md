@@ -264,10 +264,8 @@ block's shortest bench at the crossings of process, supply, temperature and pass
 
 `make check` first routes the logic with `make flow`, which runs the stock OpenROAD flow
 (ORFS under `$FLOW_HOME`, by default /opt/orfs/flow) on knitclock_logic for ASAP7 LVT through
-`flow/run_flow.sh`, with 2 cores (`NUM_CORES`). It reruns whole when the RTL or a file under
-flow/ changes, and from detailed routing on the global route it left (`flow/run_flow.sh route`)
-when only the detailed router's settings in flow/detail_route.tcl changed. It leaves its
-reports, the routed logic power and the flow's CPU time in
+`flow/run_flow.sh`, with 2 cores (`NUM_CORES`). It reruns only when the RTL or a file under
+flow/ changes, and leaves its reports, the routed logic power and the flow's CPU time in
 build/flow. `make routed-picture` then draws doc/routed_logic.png from the routed GDS.
 
 `make test` runs the unit tests alone. A single bench runs at one corner with
@@ -293,9 +291,8 @@ the 8.0 GHz lock-time row on which the planted TDC sign fault is judged, so that
 reruns the model bench once. Four planted faults run in every sign-off: a lock detector that
 drops lock after 4 saturated cycles (caught by the logic bench), a swapped TDC sign (caught
 by the model's lock time), a 60 fF probe capacitor left on one ring output (caught by
-the mismatch bench's period step) and a detailed router stopped after its first pass
-(caught by the flow bench's violations row, from the router's own log and DRC report). That
-fault reruns the flow from detailed routing only, on the global route of the copied build.
+the mismatch bench's period step) and a 5 % derate set on cell delays alone in the logic's
+SDC (caught by the flow bench's derate row, which reads the derates that the flow wrote).
 
 The flow bench reads the routed logic's reports at one corner a session: setup and hold
 slack at the slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 25 C) libraries with the 5 %
