@@ -28,10 +28,10 @@ module loop_filter #(
     output logic signed [FRACTION+7:0]  level
 );
 
-    // Every code from the integrator up lies below 2^CODE. Each term is cut to
-    // CODE bits with a flag for any bit above, and a flagged term clamps the
-    // sum on the side of its sign, as it would at full width. Sums of the
-    // integrator and two cut terms need WIDTH bits with the sign.
+    // The integrator and every code lie below 2^CODE. Each term is cut to CODE
+    // bits with a flag for any bit above, and a flagged term clamps the sum on
+    // the side of its sign, as it would at full width. Sums of the integrator
+    // and two cut terms need WIDTH bits with the sign.
     localparam int CODE  = FRACTION + 7;
     localparam int WIDTH = CODE + 3;
     localparam logic signed [WIDTH-1:0] TOP = WIDTH'(127) <<< FRACTION;
@@ -105,48 +105,49 @@ module loop_filter #(
     assign level_big   = !hold && (p_big || i_big);
 
     // compare with the top code beside the adders
-    // Each sum is above TOP where its flipped sum plus -(TOP + 1) has no sign,
-    // or below -(TOP + 1) when flipped, so the clamp needs only the carries of
-    // one more sum and not the sum itself.
+    // An unflipped sum is above TOP when it less TOP + 1 has no sign, and a
+    // flipped one when it plus TOP + 1 has a sign, so the clamp needs only the
+    // carries of one more sum and not the sum itself.
     assign bound = negative ? WIDTH'(TOP) + WIDTH'(1) : -(WIDTH'(TOP) + WIDTH'(1));
 
     // integrate and clamp to the code range
     // The integrator is clamped, not only the output, so a long saturation
     // cannot wind it up beyond the last code.
-    assign integral_flip  = (base ^ mask) + WIDTH'(i_term);
+    assign integral_flip        = (base ^ mask) + WIDTH'(i_term);
     assign integral_bound_sum   = (base ^ mask) ^ WIDTH'(i_term) ^ bound;
     assign integral_bound_carry = {((base ^ mask) & WIDTH'(i_term) | (base ^ mask) & bound
                                     | WIDTH'(i_term) & bound), 1'b0};
-    assign integral_check = integral_bound_sum + integral_bound_carry;
-    assign integral_sum   = integral_flip ^ mask;
-    assign integral_low   = integral_sum[WIDTH-1];
-    assign integral_high  = integral_check[WIDTH-1] == negative;
-    assign integral_next  = i_big         ? (sign ? TOP : '0) :
-                            integral_low  ? '0  :
-                            integral_high ? TOP : integral_sum;
+    assign integral_check       = integral_bound_sum + integral_bound_carry;
+    assign integral_sum         = integral_flip ^ mask;
+    assign integral_low         = integral_sum[WIDTH-1];
+    assign integral_high        = integral_check[WIDTH-1] == negative;
+    assign integral_next        = i_big         ? (sign ? TOP : '0) :
+                                  integral_low  ? '0  :
+                                  integral_high ? TOP : integral_sum;
 
     // add both paths in carry-save form and clamp once
     // Both steps carry the error sign, so this equals clamping the integral
     // first and then adding the proportional term. The dither sum adds the
     // residue to the same carry-save pair, as base + residue - x equals
     // ~(~base + x + ~residue + 1), and is used only below 2^CODE.
-    assign partial_sum    = (base ^ mask) ^ first_term ^ second_term;
-    assign partial_carry  = {((base ^ mask) & first_term | (base ^ mask) & second_term
-                              | first_term & second_term), 1'b0};
-    assign residue_term   = WIDTH'(residue) ^ mask;
-    assign dither_partial = CODE'(partial_sum ^ partial_carry ^ residue_term);
-    assign dither_carry   = CODE'({(partial_sum & partial_carry | partial_sum & residue_term
-                                    | partial_carry & residue_term), negative});
-    assign level_flip     = partial_sum + partial_carry;
+    assign partial_sum       = (base ^ mask) ^ first_term ^ second_term;
+    assign partial_carry     = {((base ^ mask) & first_term | (base ^ mask) & second_term
+                                 | first_term & second_term), 1'b0};
+    assign residue_term      = WIDTH'(residue) ^ mask;
+    assign dither_partial    = CODE'(partial_sum ^ partial_carry ^ residue_term);
+    assign dither_carry      = CODE'({(partial_sum & partial_carry | partial_sum & residue_term
+                                       | partial_carry & residue_term), negative});
+    assign level_flip        = partial_sum + partial_carry;
     assign level_bound_sum   = partial_sum ^ partial_carry ^ bound;
-    assign level_bound_carry = {(partial_sum & partial_carry | partial_sum & bound | partial_carry & bound), 1'b0};
-    assign level_check    = level_bound_sum + level_bound_carry;
-    assign dither_flip    = dither_partial + dither_carry;
-    assign level_sum      = level_flip ^ mask;
-    assign dither_sum     = dither_flip ^ CODE'(mask);
-    assign level_low      = level_big ? negative  : level_sum[WIDTH-1];
-    assign level_high     = level_big ? !negative : level_check[WIDTH-1] == negative;
-    assign level_next     = level_low ? '0 : level_high ? TOP : level_sum;
+    assign level_bound_carry = {(partial_sum & partial_carry | partial_sum & bound
+                                 | partial_carry & bound), 1'b0};
+    assign level_check       = level_bound_sum + level_bound_carry;
+    assign dither_flip       = dither_partial + dither_carry;
+    assign level_sum         = level_flip ^ mask;
+    assign dither_sum        = dither_flip ^ CODE'(mask);
+    assign level_low         = level_big ? negative  : level_sum[WIDTH-1];
+    assign level_high        = level_big ? !negative : level_check[WIDTH-1] == negative;
+    assign level_next        = level_low ? '0 : level_high ? TOP : level_sum;
 
     // dither the fraction into the fine LSB
     // The clamp flags of the level sum choose the result.

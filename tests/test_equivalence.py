@@ -52,7 +52,7 @@ def test_loop_filter_matches_its_reference(tmp_path, seed):
 @pytest.mark.parametrize("old, new", [
     ("5'(FRACTION - 1) - p_shift", "5'(FRACTION) - p_shift"),
     ("assign i_big     = |(i_product & i_limit);", "assign i_big     = 1'b0;"),
-    ("residue_term   = WIDTH'(residue) ^ mask", "residue_term   = WIDTH'(residue)"),
+    ("residue_term      = WIDTH'(residue) ^ mask", "residue_term      = WIDTH'(residue)"),
 ])
 def test_loop_filter_check_catches_a_wrong_copy(tmp_path, old, new):
     wrong = wrong_copy(RTL / "loop_filter.sv", old, new, tmp_path)
