@@ -33,13 +33,15 @@ noise: netlists model logic-vvp
 	$(PYTHON) -m knitclock.plots noise build/run/ss/noise/phase_noise.csv doc/phase_noise.png \
 	    --title "make noise on $$(git rev-parse --short HEAD): model bench at ss, 8.0 GHz, model estimate"
 
-# unit tests, then the sign-off over every bench and corner, timed on the wall clock
-check: netlists model logic-vvp test flow
-	start=$$(date +%s); signoff run -j $(JOBS) signoff/knitclock.toml; status=$$?; \
-	wall=$$(( $$(date +%s) - start )); \
+# unit tests, the routed logic, then the sign-off over every bench and corner, each timed on
+# the wall clock
+check:
+	start=$$(date +%s); $(MAKE) netlists model logic-vvp test flow || exit 1; \
+	signoff_start=$$(date +%s); signoff run -j $(JOBS) signoff/knitclock.toml; status=$$?; \
+	end=$$(date +%s); \
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	echo "== bench CPU time"; $(PYTHON) -m knitclock.cpu_time build/signoff/knitclock || status=1; \
-	echo "sign-off wall time: $$wall s ($$(( wall / 60 )) min) with $(JOBS) jobs"; \
+	echo "make check wall time: $$(( end - start )) s ($$(( (end - start) / 60 )) min) on $$(nproc) cores, of which the sign-off $$(( end - signoff_start )) s with $(JOBS) jobs"; \
 	exit $$status
 
 clean:

@@ -55,7 +55,8 @@ one kit buffer each.
    * - ref
      - 1
      - in
-     - 250 MHz reference. Two kit buffers (BUFx2, BUFx4) drive the detector and the logic clock.
+     - 250 MHz reference with a duty cycle of 45 to 55 %. Two kit buffers (BUFx2, BUFx4) drive
+       the detector and the logic clock.
    * - rst_n
      - 1
      - in
