@@ -237,6 +237,53 @@ CPU time of the routed flow
    setup and hold slack of 35.4 and 34.4 ps and fast-corner hold slack of 15.6 ps. Note
    that the baseline used 3 cores, and it was not rerun with 2.
 
+Flow CPU with a smaller logic
+   The logic was cut from 12,111 routed cells to 7,203 (aab7f89 with the detector stage of the
+   boundary branch): the loop filter multiplies the count's odd number by the 8-bit mantissa
+   and shifts after, in place of two multipliers by the 40-bit shifted gains, its sums are 34
+   bits with a flag for a term past the code range, and the hold offset and the dither residue
+   share one carry-save pair. The calibration runs one divider twice and forms Kp and Ki a bit
+   a cycle, and registers that are always written before they are read take no reset (242
+   plain flops, 324 with set or reset, against 646). Icarus equivalence runs against the
+   earlier modules found no difference (tests/test_equivalence.py). The flow still took
+   1,297 s of CPU against the plan's 8 minutes, because detailed routing alone takes 884 to
+   1,034 s and hardly falls with the cell count. Its first pass is about 330 s, and a second
+   whole pass follows. The four trials below each met every flow row with 0 violations.
+
+   =========================  ===============  ========  ==========  =========  =========
+   Trial                      Cells routed     CPU (s)   Setup slow  Hold slow  Hold fast
+   =========================  ===============  ========  ==========  =========  =========
+   69193e9                    8,401            1,721     7.1 ps      49.5 ps    15.9 ps
+   780958a                    7,540            1,686     3.9 ps      24.8 ps    1.0 ps
+   fe9d7bf                    7,454            1,452     1.9 ps      25.4 ps    2.7 ps
+   e3a4e5d with b290783       7,203            1,297     22.2 ps     30.7 ps    5.9 ps
+   =========================  ===============  ========  ==========  =========  =========
+
+   The miss stands in signoff/pending (ci/flow_cpu). Reaching 8 minutes would take a logic of
+   about a third of this size or a faster detailed router, by estimate, not by a run.
+
+Repair after the clock tree under the new constraints
+   With the clock uncertainty and the duty-cycle range the repair after the clock tree took
+   399 s of CPU on 69193e9. It stalled near -2.4 ps on a half-period path for about 200
+   iterations and inserted 215 hold buffers at a 20 ps hold margin. ABC now maps for 1,700 ps,
+   the hold margin is 10 ps over the SDC's uncertainty, and the repair runs on one thread, so
+   it took 54 s on the last trial. A 5 ps margin left the fast-corner hold slack at 1.0 ps,
+   because routing took about 4 ps from it.
+
+Asynchronous detector lines as a false path
+   A false path from tdc_up and tdc_dn left two unconstrained endpoints, which the flow
+   bench's check_setup rejects. The lines keep their input delays, their wire to the capture
+   register is bounded at 500 ps, and their hold is not checked.
+
+Router fault that still routed twice
+   The first planted router fault set the last iteration to 1, which still runs two whole
+   passes, so its rerun cost as much as the flow's own routing. It now stops after iteration
+   0 and reruns from detailed routing in 483 s of CPU (1,539 violations left).
+
+Equivalence benches that compared unknown values
+   The first equivalence benches never reset the units, so unknown outputs compared equal on
+   both sides. They now reset both units and count an unknown output as a mismatch.
+
 Loop model
 ----------
 
