@@ -216,12 +216,11 @@ def lock_bench(corner, m, step, two_run):
         print(f"routed logic power: {logic['logic_power_mw']:.3f} mW at a toggle rate of {logic['activity']:g}, "
               f"from {logic['report']}", flush=True)
 
-    # fit the blocks at this corner, or read the fits that the model bench of this run made
-    fits = fits_module.shared_blocks(params, f"the lock bench at {corner}")
+    # fit the blocks at this corner, the oscillator only next to the target
+    fits = fits_module.measure_near_blocks(params, target=target)
     print(f"fits: TDC step {fits['tdc_step_s'] * 1e12:.2f} ps, slope sign {fits['tdc_slope_sign']}, "
           f"restart offset {fits['restart_offset_s'] * 1e12:.1f} ps", flush=True)
-    ledger.close("block fits on transistors" if fits["shared_from"] is None
-                 else f"block fits read from {fits['shared_from']}")
+    ledger.close("block fits near the target band on transistors")
 
     # take the gains that the model's calibration chooses
     start = model.cold_start(fits, m, 0.0)

@@ -2,7 +2,6 @@
 """Oscillator bench"""
 
 import argparse
-import fcntl
 import os
 import sys
 from pathlib import Path
@@ -199,44 +198,6 @@ def figures(results, counted):
             "overlap": min(overlaps) if overlaps else None}
 
 
-def claim_band_share(corner, vdd):
-    """The shared band table's file and held lock, where no other bench of this run has measured
-    the table or is measuring it; otherwise None, and this bench runs alone.
-
-    The model bench's block fits run this deck with the same codes and segments for their band
-    table, so the table is measured once a run and corner.
-    """
-    from knitclock import fits
-    params = deck.corner_params(corner)
-    path, lock_path = fits.band_share_paths(params, deck_body(vdd), CELLS, kit_cells())
-    lock = open(lock_path, "w")
-    try:
-        fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
-    except BlockingIOError:
-        lock.close()
-        print(f"band table: another bench is measuring it ({lock_path})", flush=True)
-        return None
-    if path.is_file():
-        lock.close()
-        print(f"band table: already in {path}", flush=True)
-        return None
-    return path, lock
-
-
-def give_band_share(share, t, clk, ring, vdd, corner):
-    """Write the band table as the block fits read it, and free the lock; a table that cannot be
-    read is left unwritten, so the fits measure it themselves."""
-    from knitclock import fits
-    path, lock = share
-    try:
-        low, high = fits.table_rates(t, clk, ring, vdd, CODES, SEGMENT)
-        fits.write_band_share(path, f"the oscillator bench at {corner}", low, high)
-    except (fits.FitError, ValueError) as error:
-        print(f"band table not shared: {error}", flush=True)
-    finally:
-        lock.close()
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="DCO range over bands and fine codes")
     parser.add_argument("--corner", default=None, help="tt, ss or ff (default SIGNOFF_CORNER or tt)")
@@ -253,7 +214,6 @@ def main(argv=None):
     else:
         folder = deck.ROOT / "build" / "run" / corner / "oscillator"
     text = deck.assemble(deck_body(vdd), CELLS, kit_cells(), corner)
-    share = claim_band_share(corner, vdd)
     try:
         _, cpu = deck.run(text, folder, "oscillator")
     except deck.SimulationError as error:
@@ -269,8 +229,6 @@ def main(argv=None):
     t, keep = np.unique(t, return_index=True)
     clk, ring, current = clk[keep], ringp[keep] - ringn[keep], current[keep]
     doubler_signals = [cs1[keep], doubledp[keep], doubledn[keep], cmos[keep], clk]
-    if share is not None:
-        give_band_share(share, t, clk, ring, vdd, corner)
     results, counted, doubler = {}, {}, {}
     for step, (band, fine) in enumerate(CODES):
         try:

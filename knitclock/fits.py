@@ -1,8 +1,6 @@
 """Block figures on transistors"""
 
 import argparse
-import fcntl
-import hashlib
 import importlib.util
 import json
 import os
@@ -188,102 +186,14 @@ def scan_rate(t, clk, ring, vdd, begin, end):
 
 
 def band_table(params, folder):
-    """clk_out at fine 0 and 127 of every band, and the CPU seconds spent here.
-
-    The deck is the oscillator bench's own, with its segments, so where the oscillator bench of
-    the same run has already run it at this corner the table is read from the rates it shared
-    (band_share), and where it is running it the fits wait for them.
-    """
-    bench = oscillator_bench()
-    codes, segment = bench.CODES, bench.SEGMENT
-    body = bench.deck_body(params["vdd"], codes, segment)
-    path, lock_path = band_share_paths(params, body, bench.CELLS, bench.kit_cells())
-    with open(lock_path, "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if path.is_file():
-            record = json.loads(path.read_text())
-            print(f"fits: band table read from {path}, measured by {record['maker']} in this run, "
-                  f"whose own CPU counts the run", flush=True)
-            return record["low_hz"], record["high_hz"], 0.0
-        t, clk, ring, cpu = oscillator_run(params, folder, codes, segment)
-        low, high = table_rates(t, clk, ring, params["vdd"], codes, segment)
-        write_band_share(path, "the model bench's block fits", low, high)
-        return low, high, cpu
-
-
-def table_rates(t, clk, ring, vdd, codes, segment):
-    """Lists of clk_out at fine 0 and at fine 127 by band, from the band table's transient."""
-    rates = code_table(t, clk, ring, vdd, codes, segment, BAND_SETTLE)
+    """clk_out at fine 0 and 127 of every band from the oscillator bench's deck, and the CPU
+    seconds of the run."""
+    codes = oscillator_bench().CODES
+    t, clk, ring, cpu = oscillator_run(params, folder, codes, BAND_SEGMENT)
+    rates = code_table(t, clk, ring, params["vdd"], codes, BAND_SEGMENT, BAND_SETTLE)
     if set(rates) != {(band, fine) for band in range(16) for fine in (0, 127)}:
         raise FitError("the oscillator deck did not give every band at fine 0 and 127")
-    return [rates[(band, 0)] for band in range(16)], [rates[(band, 127)] for band in range(16)]
-
-
-def band_share_paths(params, body, cells, kit):
-    """Shared file and lock file of the band table of one corner and deck.
-
-    Their name holds a digest of the corner, its header, the deck body and the text of every
-    subcircuit that the deck calls, all levels down, so that two benches whose netlists hold
-    other cells beside these still share the table, and a changed cell is measured again.
-    """
-    netlist = deck.netlist_text(cells, kit) + (SPICE / "dco.sp").read_text()
-    digest = hashlib.sha256()
-    digest.update(json.dumps(params, sort_keys=True).encode())
-    digest.update(deck.header(params["name"], overrides(params)).encode())
-    digest.update(body.encode())
-    digest.update(subcircuit_closure(netlist, instance_models(body)).encode())
-    folder = share_folder()
-    folder.mkdir(parents=True, exist_ok=True)
-    stem = f"band_table_{params['name']}_{digest.hexdigest()[:20]}"
-    return folder / f"{stem}.json", folder / f"{stem}.lock"
-
-
-def write_band_share(path, maker, low, high):
-    """Write a band table for the other benches of the run, whole or not at all."""
-    written = path.with_suffix(".json.new")
-    written.write_text(json.dumps({"maker": maker, "low_hz": list(low), "high_hz": list(high)}, indent=1))
-    written.replace(path)
-    print(f"band table written to {path} for the other benches of this run", flush=True)
-
-
-def instance_models(text):
-    """Names of the subcircuits that the X lines of a deck body call, outside any .subckt."""
-    names, depth = [], 0
-    for line in deck.joined_lines(text):
-        low = line.strip().lower()
-        if low.startswith(".subckt"):
-            depth += 1
-        elif low.startswith(".ends"):
-            depth -= 1
-        elif depth == 0 and low[:1] == "x":
-            names.append([word for word in line.split() if "=" not in word][-1])
-    return names
-
-
-def subcircuit_closure(text, names):
-    """Text of the named subcircuits and of every one they call, each once, in name order."""
-    blocks, current = {}, None
-    for line in deck.joined_lines(text):
-        low = line.strip().lower()
-        if low.startswith(".subckt"):
-            current = line.split()[1].lower()
-            blocks[current] = [line]
-        elif current is not None:
-            blocks[current].append(line)
-            if low.startswith(".ends"):
-                current = None
-    found, stack = {}, [name.lower() for name in names]
-    while stack:
-        name = stack.pop()
-        if name in found:
-            continue
-        if name not in blocks:
-            raise FitError(f"no subcircuit {name} in the netlist")
-        found[name] = "\n".join(blocks[name])
-        for line in blocks[name][1:]:
-            if line.strip()[:1].lower() == "x":
-                stack.append([word for word in line.split() if "=" not in word][-1].lower())
-    return "\n".join(found[name] for name in sorted(found))
+    return [rates[(band, 0)] for band in range(16)], [rates[(band, 127)] for band in range(16)], cpu
 
 
 def nearest_code(low, high, target=TARGET_HZ):
@@ -789,74 +699,6 @@ def measure_blocks(corner_params, folder=None):
     divider, used = measure_divider(params, base / "divider", lock_code, high[TOP_BAND])
     cpu += used
     return fits_dict(name, low, high, tdc, divider, cpu)
-
-
-def share_folder():
-    """Folder in which the benches of one run share their block fits.
-
-    signoff gives each bench and corner the folder RUN/spec/BENCH/CORNER (a fault's copy
-    RUN/faults/NAME/run/spec/BENCH/CORNER) and empties RUN at every run, so the fits go to
-    RUN/spec/shared_fits and live as long as the run. Outside the sign-off they go to
-    build/run/shared_fits.
-    """
-    if "SIGNOFF_DIR" in os.environ:
-        return Path(os.environ["SIGNOFF_DIR"]).resolve().parent.parent / "shared_fits"
-    return ROOT / "build" / "run" / "shared_fits"
-
-
-def fits_key(params):
-    """Digest of all that the fit decks read: the corner, its header, the netlist of the leaf
-    cells, the kit's cells, the upper decks and the code that writes and reads the decks."""
-    digest = hashlib.sha256()
-    digest.update(json.dumps(params, sort_keys=True).encode())
-    digest.update(deck.header(params["name"]).encode())
-    sources = [deck.KIT_CELLS] + sorted(SPICE.glob("*.sp")) + sorted((ROOT / "knitclock").glob("*.py"))
-    if "SIGNOFF_NETLIST" not in os.environ:
-        sources += sorted(deck.NETLISTS.glob("*.sp"))
-    for path in sources:
-        digest.update(str(path.name).encode())
-        digest.update(path.read_bytes())
-
-    # hash signoff's netlist without its comment lines
-    # Its first line names the bench that it was written for, so with it no two benches
-    # of a run would share their fits.
-    if "SIGNOFF_NETLIST" in os.environ:
-        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        digest.update("".join(line for line in text.splitlines(keepends=True)
-                              if not line.startswith("*")).encode())
-    return digest.hexdigest()[:20]
-
-
-def shared_blocks(corner_params, maker):
-    """The fits of measure_blocks, measured once a run and corner by whichever bench asks first.
-
-    The first bench measures under a file lock and writes the fits with its name; a bench that
-    asks while they are measured waits for the lock, then reads them. The file's name holds a
-    digest of every input of the fit decks, so a changed netlist, corner or code is measured
-    again. Every band is measured, so measured_bands lists all sixteen.
-    """
-    params = dict(corner_params)
-    folder = share_folder()
-    folder.mkdir(parents=True, exist_ok=True)
-    stem = f"{params['name']}_{fits_key(params)}"
-    path = folder / f"{stem}.json"
-    with open(folder / f"{stem}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if path.is_file():
-            record = json.loads(path.read_text())
-            fits = record["fits"]
-            print(f"fits: read from {path}, measured by {record['maker']} in this run, whose own CPU "
-                  f"counts the {fits['cpu_s']:.1f} s they took", flush=True)
-            fits["shared_from"] = record["maker"]
-            return fits
-        fits = measure_blocks(params)
-        fits["measured_bands"] = list(range(16))
-        written = path.with_suffix(".json.new")
-        written.write_text(json.dumps({"maker": maker, "fits": fits}, indent=1))
-        written.replace(path)
-        print(f"fits: written to {path} for the other benches of this run", flush=True)
-        fits["shared_from"] = None
-        return fits
 
 
 def band_scan(params, folder):

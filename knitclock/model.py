@@ -809,7 +809,7 @@ def bench_main():
     params = deck.corner_params()
     print(f"model bench at {params['name']}: vdd {params['vdd']} V, {params['temp']} C", flush=True)
     try:
-        fits = check_fits(block_fits.shared_blocks(params, f"the model bench at {params['name']}"))
+        fits = check_fits(block_fits.measure_blocks(params))
         fits_cpu = cpu_seconds() - started
         print(f"fits: TDC step {fits['tdc_step_s'] * 1e12:.2f} ps, slope sign {fits['tdc_slope_sign']}, "
               f"zero offset {fits['tdc_zero_offset_s'] * 1e12:.2f} ps, divider latency "

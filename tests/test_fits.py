@@ -364,112 +364,47 @@ def test_release_alone_holds_the_lock_code():
     assert largest_step(text) == pytest.approx(fits.loop.MAX_STEP, rel=1e-6)
 
 
-def shared_setup(tmp_path, monkeypatch, netlist_text="* The cells of bench model\nR1 a b 1k\n"):
-    """A sign-off style run folder and netlist, and a measure_blocks that counts its calls."""
-    run = tmp_path / "run" / "spec"
-    netlist = tmp_path / "netlist.sp"
-    netlist.write_text(netlist_text)
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+def test_band_table_runs_the_oscillator_deck_itself(tmp_path, monkeypatch):
+    runs = []
+
+    def fake_run(params, folder, codes, segment):
+        runs.append((folder, list(codes), segment))
+        return "t", "clk", "ring", 40.0
+
+    def fake_table(t, clk, ring, vdd, codes, segment, settle, first=0):
+        return {(band, fine): 1e9 * (1 + band) + 1e6 * fine for band, fine in codes}
+
+    monkeypatch.setattr(fits, "oscillator_run", fake_run)
+    monkeypatch.setattr(fits, "code_table", fake_table)
+    low, high, cpu = fits.band_table(PARAMS, tmp_path / "osc")
+    assert runs == [(tmp_path / "osc", fits.oscillator_bench().CODES, fits.BAND_SEGMENT)]
+    assert low[3] == 4e9 and high[3] == 4e9 + 127e6 and cpu == 40.0
+
+
+def test_block_fits_are_measured_at_every_call(tmp_path, monkeypatch):
     calls = []
 
-    def fake_measure(params, folder=None):
-        calls.append(params["name"])
-        return {"corner": params["name"], "band_low_hz": [1.0] * 16, "band_high_hz": [2.0] * 16,
-                "tdc_step_s": 7e-12, "cpu_s": 12.5}
+    def table(params, folder):
+        calls.append("table")
+        return [1.0e9 + 0.6e9 * b for b in range(16)], [1.5e9 + 0.6e9 * b for b in range(16)], 10.0
 
-    monkeypatch.setattr(fits, "measure_blocks", fake_measure)
-    return run, netlist, calls
+    def detector(params, folder):
+        calls.append("tdc")
+        return {"tdc_step_s": 7e-12, "tdc_slope_sign": 1, "tdc_zero_offset_s": 0.0, "tdc_settle_s": 1e-10,
+                "tdc_range_steps": 16}, 5.0
+
+    def divider(params, folder, lock_code, top_hz=None):
+        calls.append("divider")
+        return {"divider_latency_s": 1e-10, "restart_offset_s": 2e-10, "top_count_ok": 1, "top_ghz": 11.0}, 3.0
+
+    monkeypatch.setattr(fits, "band_table", table)
+    monkeypatch.setattr(fits, "detector_figures", detector)
+    monkeypatch.setattr(fits, "measure_divider", divider)
+    first = fits.measure_blocks(PARAMS, tmp_path / "first")
+    second = fits.measure_blocks(PARAMS, tmp_path / "second")
+    assert calls == ["table", "tdc", "divider"] * 2
+    assert first == second and first["cpu_s"] == 18.0
+    assert sorted(path.name for path in tmp_path.iterdir()) == []
 
 
 PARAMS = {"name": "tt", "process": "tt", "vdd": 0.7, "temp": 25.0}
-
-
-def test_shared_fits_are_measured_once_a_run(tmp_path, monkeypatch):
-    run, _, calls = shared_setup(tmp_path, monkeypatch)
-    monkeypatch.setenv("SIGNOFF_DIR", str(run / "model" / "tt"))
-    first = fits.shared_blocks(PARAMS, "the model bench at tt")
-
-    # give the lock bench its own netlist, as signoff does, whose first line names it
-    lock_netlist = tmp_path / "lock" / "netlist.sp"
-    lock_netlist.parent.mkdir()
-    lock_netlist.write_text("* The cells of bench lock\nR1 a b 1k\n")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(lock_netlist))
-    monkeypatch.setenv("SIGNOFF_DIR", str(run / "lock" / "tt"))
-    second = fits.shared_blocks(PARAMS, "the lock bench at tt")
-    assert calls == ["tt"]
-    assert first["shared_from"] is None
-    assert second["shared_from"] == "the model bench at tt"
-    assert second["measured_bands"] == list(range(16))
-    assert second["band_low_hz"] == first["band_low_hz"]
-    assert (run / "shared_fits").is_dir()
-
-
-def test_shared_fits_follow_the_netlist_and_the_corner(tmp_path, monkeypatch):
-    run, netlist, calls = shared_setup(tmp_path, monkeypatch)
-    monkeypatch.setenv("SIGNOFF_DIR", str(run / "model" / "tt"))
-    fits.shared_blocks(PARAMS, "the model bench at tt")
-    netlist.write_text("* The cells of bench model\nR1 a b 2k\n")
-    fits.shared_blocks(PARAMS, "the lock bench at tt")
-    fits.shared_blocks(dict(PARAMS, temp=27.0), "the lock bench at tt")
-    assert calls == ["tt", "tt", "tt"]
-
-
-def test_shared_fits_are_not_written_when_the_fits_fail(tmp_path, monkeypatch):
-    run, _, _ = shared_setup(tmp_path, monkeypatch)
-    monkeypatch.setenv("SIGNOFF_DIR", str(run / "model" / "tt"))
-
-    def failing(params, folder=None):
-        raise fits.FitError("no frequency")
-
-    monkeypatch.setattr(fits, "measure_blocks", failing)
-    with pytest.raises(fits.FitError):
-        fits.shared_blocks(PARAMS, "the model bench at tt")
-    assert not list((run / "shared_fits").glob("*.json"))
-
-
-NETLIST = """* leaves
-.subckt leaf a b
-Xinner a b
-+ inner w=1
-N1 a b b b nmos_lvt
-.ends
-.subckt inner a b
-R1 a b 1k
-.ends
-.subckt unused a
-R2 a 0 1k
-.ends
-"""
-
-
-def test_closure_follows_calls_through_continuation_lines():
-    body = "title\nXtop n1 n2 LEAF\nV1 n1 0 1\n.subckt local q\nXq q unused\n.ends\n"
-    assert fits.instance_models(body) == ["LEAF"]
-    text = fits.subcircuit_closure(NETLIST, ["LEAF"])
-    assert ".subckt leaf" in text and ".subckt inner" in text
-    assert "unused" not in text
-    # the same cells among other cells give the same text
-    assert fits.subcircuit_closure(NETLIST + ".subckt more x\n.ends\n", ["leaf"]) == text
-
-
-def test_closure_fails_on_a_missing_subcircuit():
-    with pytest.raises(fits.FitError):
-        fits.subcircuit_closure(NETLIST, ["absent"])
-
-
-def test_band_table_is_read_from_the_share(tmp_path, monkeypatch):
-    run = tmp_path / "run" / "spec"
-    monkeypatch.setenv("SIGNOFF_DIR", str(run / "model" / "tt"))
-    monkeypatch.setattr(fits, "band_share_paths",
-                        lambda params, body, cells, kit: (run / "shared_fits" / "t.json",
-                                                          run / "shared_fits" / "t.lock"))
-    (run / "shared_fits").mkdir(parents=True)
-    fits.write_band_share(run / "shared_fits" / "t.json", "the oscillator bench at tt",
-                          [1.0e9] * 16, [1.1e9] * 16)
-
-    def no_run(*args, **kwargs):
-        raise AssertionError("the band table was simulated again")
-
-    monkeypatch.setattr(fits, "oscillator_run", no_run)
-    low, high, cpu = fits.band_table(PARAMS, tmp_path / "osc")
-    assert low == [1.0e9] * 16 and high == [1.1e9] * 16 and cpu == 0.0
