@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from knitclock import deck, fits as block_fits, measure
+from knitclock import deck, fits as block_fits, loop, measure
 
 ROOT = deck.ROOT
 SPICE = ROOT / "spice"
@@ -17,6 +17,9 @@ IMAGE = "model_top.vvp"
 
 REF_PERIOD = 4e-9
 FIRST_EDGE = 4e-9
+# Reference period while a preset run takes its register writes, as in the lock bench's
+# transistor decks. The cycle that ends at the release and every cycle after it last REF_PERIOD.
+PRESET_PERIOD = loop.PRESET_PERIOD
 RESET_RELEASE = 1.03e-9
 FS = 1e-15
 
@@ -169,15 +172,22 @@ def setup_text(fits, transistor_detector=False):
     return "\n".join(lines) + "\n"
 
 
-def reference_edges(cycles, phase=0.0, shift=0.0, shift_from=None, tones=()):
-    """Rising reference edges: a 4 ns grid moved by phase, a step and sinusoidal tones.
+def edge_time(k, fast_edges=0):
+    """Rising reference edge k on the grid: PRESET_PERIOD apart up to edge fast_edges and
+    REF_PERIOD apart after it."""
+    k = np.asarray(k)
+    return FIRST_EDGE + np.minimum(k, fast_edges) * PRESET_PERIOD + np.maximum(k - fast_edges, 0) * REF_PERIOD
 
-    Edge k falls at FIRST_EDGE + k T + phase, plus shift from edge shift_from on, plus
+
+def reference_edges(cycles, phase=0.0, shift=0.0, shift_from=None, tones=(), fast_edges=0):
+    """Rising reference edges: the grid of edge_time moved by phase, a step and sinusoidal tones.
+
+    Edge k falls at edge_time(k, fast_edges) + phase, plus shift from edge shift_from on, plus
     amplitude sin(2 pi (k - first) / period) for each tone (first, count, period, amplitude)
     while first <= k < first + count.
     """
     k = np.arange(cycles)
-    edges = FIRST_EDGE + k * REF_PERIOD + phase
+    edges = edge_time(k, fast_edges) + phase
     if shift_from is not None:
         edges = edges + np.where(k >= shift_from, shift, 0.0)
     for first, count, period, amplitude in tones:
@@ -186,16 +196,24 @@ def reference_edges(cycles, phase=0.0, shift=0.0, shift_from=None, tones=()):
     return edges
 
 
+def high_times(edges):
+    """High time of the reference after each rising edge: half of a preset cycle, else 2 ns."""
+    spacing = np.diff(np.asarray(edges, dtype=float))
+    half = np.where(spacing < 0.75 * REF_PERIOD, spacing / 2, REF_PERIOD / 2)
+    return np.append(half, REF_PERIOD / 2)
+
+
 def reference_source_text(edges):
-    """The d_source file of a reference with the given rising edges and a 2 ns high time."""
+    """The d_source file of a reference with the given rising edges and the high times of
+    high_times."""
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
         raise ValueError("reference edges must be a non-empty finite list")
-    if edges[0] <= RESET_RELEASE or np.any(np.diff(edges) < 0.75 * REF_PERIOD):
-        raise ValueError("reference edges must follow the reset and stay near 4 ns apart")
+    if edges[0] <= RESET_RELEASE or np.any(np.diff(edges) < 0.75 * PRESET_PERIOD):
+        raise ValueError("reference edges must follow the reset and stay near 1.6 or 4 ns apart")
     lines = ["0 0s"]
-    for edge in edges:
-        lines += [f"{edge:.15e} 1s", f"{edge + REF_PERIOD / 2:.15e} 0s"]
+    for edge, high in zip(edges, high_times(edges)):
+        lines += [f"{edge:.15e} 1s", f"{edge + high:.15e} 0s"]
     return "\n".join(lines) + "\n"
 
 
@@ -476,7 +494,8 @@ def phase_difference(log, raw):
     """
     if "v(phase)" not in raw:
         raise ModelError("the oscillator phase was not saved")
-    times = log["ref"][[c["cycle"] for c in log["captures"]]] + REF_PERIOD / 2
+    cycles = [c["cycle"] for c in log["captures"]]
+    times = log["ref"][cycles] + high_times(log["ref"])[cycles]
     inside = times <= raw["time"][-1]
     law = np.interp(times[inside], raw["time"], raw["v(phase)"])
     edges = np.array([c["phase"] for c in log["captures"]])[inside]
@@ -715,10 +734,12 @@ def preset_run(fits, band, fine, kp, ki, step_s, cycles, m, transistor_detector,
     transistor detector the errors are taken at the PFD inputs, as on the whole transistor loop.
     """
     operations = manual_operations(band, fine, kp, ki, m)
-    release_cycle = operations[-1][0] + 1
+    # take the writes at PRESET_PERIOD up to the edge that takes the last one
+    fast_edges = operations[-1][0]
+    release_cycle = fast_edges + 1
     # end one period after the last comparison, which leaves its capture half a period inside
     total = release_cycle + cycles + 1
-    stop = FIRST_EDGE + total * REF_PERIOD
+    stop = float(edge_time(total, fast_edges))
     first = None
     for attempt, transistors in enumerate((False, transistor_detector)):
         offset = 0.0
@@ -727,7 +748,7 @@ def preset_run(fits, band, fine, kp, ki, step_s, cycles, m, transistor_detector,
             print(f"{name}: divider path less reference path to the PFD inputs {offset * 1e12:.2f} ps",
                   flush=True)
         shift = 0.0 if first is None else first + offset - step_s
-        reference = reference_edges(total + 2, shift=shift, shift_from=release_cycle + 1)
+        reference = reference_edges(total + 2, shift=shift, shift_from=release_cycle + 1, fast_edges=fast_edges)
         run_name = f"{name}_{attempt}"
         log, cpu = run_model(fits, run_name, reference, operations, stop,
                              transistor_detector=transistors, max_step=max_step, corner=corner)
