@@ -213,6 +213,35 @@ def test_reference_edges_step_and_tone():
     assert shift[3] == 0 and shift[12] == 0
 
 
+def test_preset_edges_run_fast_up_to_the_last_write():
+    edges = model.reference_edges(16, fast_edges=10)
+    spacing = np.diff(edges)
+    assert edges[0] == pytest.approx(model.FIRST_EDGE)
+    assert spacing[:10] == pytest.approx([model.PRESET_PERIOD] * 10)
+    assert spacing[10:] == pytest.approx([T] * 5)
+    assert model.edge_time(16, 10) == pytest.approx(edges[-1] + T)
+    assert model.high_times(edges) == pytest.approx([model.PRESET_PERIOD / 2] * 10 + [T / 2] * 6)
+
+
+def test_reference_source_holds_half_of_each_preset_cycle():
+    edges = model.reference_edges(14, shift=-50 * PS, shift_from=12, fast_edges=10)
+    lines = model.reference_source_text(edges).splitlines()
+    times = [float(line.split()[0]) for line in lines[1:]]
+    assert times[1] - times[0] == pytest.approx(model.PRESET_PERIOD / 2)
+    assert times[21] - times[20] == pytest.approx(T / 2)
+    assert times[24] - times[22] == pytest.approx(T - 50 * PS)
+    with pytest.raises(ValueError):
+        model.reference_source_text([model.FIRST_EDGE, model.FIRST_EDGE + 1 * NS])
+
+
+def test_phase_difference_samples_each_capture_at_its_falling_edge():
+    ref = model.reference_edges(20, fast_edges=10)
+    captures = [{"cycle": int(k), "phase": 8e9 * (ref[k] + model.high_times(ref)[k])} for k in range(20)]
+    time = np.linspace(0, ref[-1] + T, 2000)
+    raw = {"time": time, "v(phase)": 8e9 * time}
+    assert model.phase_difference({"ref": ref, "captures": captures}, raw) < 1e-6
+
+
 def test_manual_operations_start_with_control_zero_and_end_with_track():
     operations = model.manual_operations(11, 52.75, 0x0A9E, 0x11E0, 13)
     writes = [(address, value) for _, address, value, _ in operations]
