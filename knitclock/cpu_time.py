@@ -45,6 +45,11 @@ def main(argv=None):
     missing = sum(seconds is None for seconds in found.values())
     print(f"sum of bench CPU time: {total:.1f} s ({total / 60:.1f} min) over {len(found) - missing} logs"
           + (f", {missing} logs without a cpu_s line" if missing else ""))
+
+    # Fail where a log gives no figure, because the sum then leaves out a bench's CPU
+    if missing:
+        print(f"bench CPU time: the sum is incomplete, {missing} logs print no cpu_s")
+        return 1
     return 0
 
 

@@ -25,8 +25,9 @@ def test_log_without_figure_is_listed_not_counted(tmp_path, capsys):
     write(tmp_path, "spec/oscillator/tt", "cpu_s = 100\n")
     found = cpu_time.collect(tmp_path)
     assert found["spec/lock/tt"] is None and found["spec/oscillator/tt"] == 100.0
-    cpu_time.main([str(tmp_path)])
-    assert "1 logs without a cpu_s line" in capsys.readouterr().out
+    assert cpu_time.main([str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "sum of bench CPU time: 100.0 s" in out and "1 logs without a cpu_s line" in out
 
 
 def test_missing_folder_or_logs_fail(tmp_path):
