@@ -661,6 +661,12 @@ def detector_figures(params, folder):
     return tdc, cpu
 
 
+def deck_cpu(name, seconds):
+    """Print one deck's CPU seconds and return them."""
+    print(f"fits: {name} deck {seconds:.1f} s of CPU", flush=True)
+    return seconds
+
+
 def fits_dict(name, low, high, tdc, divider, cpu):
     """The fits in the order of KEYS."""
     if abs(divider["restart_offset_s"]) > 0.25e-9:
@@ -687,17 +693,17 @@ def measure_blocks(corner_params, folder=None):
 
     # Run the oscillator band table
     low, high, used = band_table(params, base / "oscillator")
-    cpu += used
+    cpu += deck_cpu("band table", used)
     lock_code = nearest_code(low, high)
     print(f"fits: 8.0 GHz code band {lock_code[0]} fine {lock_code[1]}", flush=True)
 
     # Run the detector sweep
     tdc, used = detector_figures(params, base / "tdc")
-    cpu += used
+    cpu += deck_cpu("TDC sweep", used)
 
     # Run the divider release and the top-code count
     divider, used = measure_divider(params, base / "divider", lock_code, high[TOP_BAND])
-    cpu += used
+    cpu += deck_cpu("divider release and top-code count", used)
     return fits_dict(name, low, high, tdc, divider, cpu)
 
 
@@ -733,7 +739,7 @@ def measure_near_blocks(corner_params, folder=None, target=TARGET_HZ):
 
     # Scan every band at fine 64
     scan, used = band_scan(params, base / "scan")
-    cpu += used
+    cpu += deck_cpu("band scan", used)
     band, bands = scan_choice(scan, target)
     print(f"fits: band {band} is nearest {target / 1e9:.2f} GHz at fine {SCAN_FINE}; measuring the ends "
           f"of band{'s' if len(bands) > 1 else ''} {', '.join(str(b) for b in bands)}", flush=True)
@@ -743,7 +749,7 @@ def measure_near_blocks(corner_params, folder=None, target=TARGET_HZ):
     codes = [(measured, fine) for measured in bands for fine in (0, 127)]
     lead = [(bands[0] - 1, 127)] if bands[0] > 0 else []
     t, clk, ring, used = oscillator_run(params, base / "ends", lead + codes, BAND_SEGMENT)
-    cpu += used
+    cpu += deck_cpu("band ends", used)
     rates = code_table(t, clk, ring, params["vdd"], codes, BAND_SEGMENT, BAND_SETTLE, first=len(lead))
     low, high = estimated_table(scan, {b: (rates[(b, 0)], rates[(b, 127)]) for b in bands}, band)
     preset = nearest_code(low, high, target)
@@ -755,12 +761,12 @@ def measure_near_blocks(corner_params, folder=None, target=TARGET_HZ):
 
     # Run the detector sweep
     tdc, used = detector_figures(params, base / "tdc")
-    cpu += used
+    cpu += deck_cpu("TDC sweep", used)
 
     # Run the divider release alone. At tt it gave the latency and restart offset of the deck
     # with the top-code count to 0.1 ps, for 21 s of CPU in place of 48 s.
     divider, used = measure_divider(params, base / "divider", lock_code)
-    cpu += used
+    cpu += deck_cpu("divider release", used)
     divider.update(dict.fromkeys(UNMEASURED))
     fits = fits_dict(name, low, high, tdc, divider, cpu)
     fits.update({"measured_bands": bands, "band_scan_hz": scan, "unmeasured": list(UNMEASURED)})
