@@ -37,6 +37,9 @@ OPTIONS = ".options method=trap noopiter abstol=1e-10"
 # at the initial time point).
 UIC_OPTIONS = OPTIONS + " klu"
 
+# Files that a deck's control lines write
+OUTPUT = re.compile(r"^\s*(?:write|wrdata)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
 # Lines that mean ngspice gave up, even where it exits 0
 FATAL = re.compile(r"(^error|fatal|timestep too small|singular matrix|no such vector"
                    r"|simulation\(s\) aborted|doAnalyses: |could not find a valid|unknown subckt"
@@ -219,6 +222,11 @@ def run(deck_text, folder, name="deck"):
                 break
         else:
             raise SimulationError(f"{image} is not built: run make logic-vvp model")
+    # Remove the outputs of an earlier run in this folder, so that none is read as this run's
+    outputs = [folder / output for output in OUTPUT.findall(deck_text)]
+    for path in outputs:
+        path.unlink(missing_ok=True)
+
     log = folder / f"{name}.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.time()
@@ -232,6 +240,9 @@ def run(deck_text, folder, name="deck"):
     if result.returncode != 0 or bad:
         reason = bad.group(0) if bad else f"exit {result.returncode}"
         raise SimulationError(f"ngspice failed on {deck} ({reason}); see {log}")
+    missing = [path.name for path in outputs if not path.exists()]
+    if missing:
+        raise SimulationError(f"ngspice wrote no {', '.join(missing)} for {deck}; see {log}")
     print(f"{name}: ngspice CPU {cpu:.1f} s, wall {time.time() - start:.1f} s", flush=True)
     return text, cpu
 

@@ -321,3 +321,31 @@ def test_signoff_netlist_without_a_final_line_break_keeps_the_next_line_apart(tm
     text = deck.assemble("title\n.include dco.sp\n")
     print("the line after signoff's netlist starts a line of its own")
     assert '.include "/nowhere/last.sp"\n.include dco.sp\n' in text
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice on PATH that writes the file named in its first argument's FAKE line, if any."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text("#!/bin/sh\nname=$(sed -n 's/^\\* FAKE //p' \"$2\")\n"
+                      "[ -n \"$name\" ] && echo fresh > \"$name\"\nexit 0\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    return tmp_path / "run"
+
+
+def test_run_removes_an_earlier_run_s_output_and_fails_without_a_new_one(fake_ngspice):
+    fake_ngspice.mkdir()
+    (fake_ngspice / "loop.raw").write_text("stale")
+    with pytest.raises(deck.SimulationError, match="wrote no loop.raw"):
+        deck.run("title\n.control\nrun\nwrite loop.raw v(a)\n.endc\n.end\n", fake_ngspice, "loop")
+    assert not (fake_ngspice / "loop.raw").exists()
+
+
+def test_run_reads_the_output_it_wrote(fake_ngspice):
+    fake_ngspice.mkdir()
+    (fake_ngspice / "scan.txt").write_text("stale")
+    deck.run("title\n* FAKE scan.txt\n.control\nrun\n  wrdata scan.txt v(a)\n.endc\n.end\n", fake_ngspice, "scan")
+    assert (fake_ngspice / "scan.txt").read_text() == "fresh\n"
