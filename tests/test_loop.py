@@ -748,6 +748,36 @@ def test_a_band_that_the_fits_estimated_fails_the_lock_bench():
             bench.measured_band(fits, band, "the preset")
 
 
+def test_lock_bench_measures_its_own_fits_near_the_target(monkeypatch):
+    bench = lock_bench()
+    from knitclock import fits
+    asked = []
+
+    def near(params, folder=None, target=None):
+        asked.append((params["name"], target))
+        raise deck.SimulationError("fits measured here")
+
+    monkeypatch.setattr(fits, "measure_near_blocks", near)
+    monkeypatch.setattr(deck, "_selected", "ss")
+    with pytest.raises(deck.SimulationError, match="fits measured here"):
+        bench.lock_bench("ss", 16, 60e-12, True)
+    assert asked == [("ss", pytest.approx(8.0e9))]
+
+
+def test_model_bench_measures_its_own_block_fits(monkeypatch):
+    from knitclock import fits, model
+    asked = []
+
+    def blocks(params, folder=None):
+        asked.append(params["name"])
+        raise deck.SimulationError("fits measured here")
+
+    monkeypatch.setattr(fits, "measure_blocks", blocks)
+    monkeypatch.setattr(deck, "_selected", "ff")
+    assert model.bench_main() == 1
+    assert asked == ["ff"]
+
+
 # transistor detector of the settling run
 
 def model_module():
