@@ -210,7 +210,8 @@ def reference_source_text(edges):
     if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
         raise ValueError("reference edges must be a non-empty finite list")
     if edges[0] <= RESET_RELEASE or np.any(np.diff(edges) < 0.75 * PRESET_PERIOD):
-        raise ValueError("reference edges must follow the reset and stay near 1.6 or 4 ns apart")
+        raise ValueError(f"reference edges must follow the reset and stay near {PRESET_PERIOD * 1e9:g} or "
+                         f"{REF_PERIOD * 1e9:g} ns apart")
     lines = ["0 0s"]
     for edge, high in zip(edges, high_times(edges)):
         lines += [f"{edge:.15e} 1s", f"{edge + high:.15e} 0s"]
