@@ -231,7 +231,7 @@ def test_reference_source_holds_half_of_each_preset_cycle():
     assert times[21] - times[20] == pytest.approx(T / 2)
     assert times[24] - times[22] == pytest.approx(T - 50 * PS)
     with pytest.raises(ValueError):
-        model.reference_source_text([model.FIRST_EDGE, model.FIRST_EDGE + 1 * NS])
+        model.reference_source_text([model.FIRST_EDGE, model.FIRST_EDGE + 0.5 * model.PRESET_PERIOD])
 
 
 def test_phase_difference_samples_each_capture_at_its_falling_edge():
