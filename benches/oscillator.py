@@ -57,7 +57,17 @@ def code_source(index, vdd, codes=CODES, segment=SEGMENT):
     return " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
 
 
-def deck_body(vdd, codes=CODES, segment=SEGMENT):
+def largest_step(process):
+    """Largest time step of the deck at a process corner.
+
+    The fast corner needs 1 ps: at 2 ps the stock ngspice build stopped there with a time step
+    too small inside a kit buffer. At tt and ss 1.5 ps read every code of the deck within 0.02 %
+    of a 1 ps run, and still gives more than 50 points a cycle of the fastest clk_out there.
+    """
+    return 1e-12 if process == "ff" else 1.5e-12
+
+
+def deck_body(vdd, codes=CODES, segment=SEGMENT, max_step=1e-12):
     """One transient that steps through the codes, so the operating point is solved only once."""
     lines = ["oscillator bands and fine codes", f".include {deck.ROOT / 'spice' / 'dco.sp'}", ""]
 
@@ -78,11 +88,10 @@ def deck_body(vdd, codes=CODES, segment=SEGMENT):
     # Start the ring off balance, since the simulator has no noise to do it
     lines.append(".ic v(xdco.ring1p)={vdd} v(xdco.ring1n)={0.6*vdd}")
 
-    # the decks' common options and a 1 ps step: at 2 ps the stock ngspice build stopped at ff
-    # with a time step too small inside a kit buffer
+    # the decks' common options and the corner's largest step
     lines.append(deck.OPTIONS)
     lines.append(f".save {' '.join(SAVED)}")
-    lines.append(f".tran 1p {len(codes) * segment:.4e}")
+    lines.append(f".tran 1p {len(codes) * segment:.4e} 0 {max_step:.3e}")
     lines.append(".control")
     lines.append("run")
     lines.append(f"wrdata oscillator.txt {' '.join(SAVED)}")
@@ -205,15 +214,17 @@ def main(argv=None):
     corner = args.corner or deck.corner_name()
     if "SIGNOFF_CORNER" in os.environ and corner != deck.corner_name():
         sys.exit(f"--corner {corner} disagrees with SIGNOFF_CORNER")
-    vdd = deck.corner_params(corner)["vdd"]
-    print(f"oscillator bench at {corner}, vdd {vdd} V, {len(CODES)} codes of {SEGMENT * 1e9:.1f} ns", flush=True)
+    params = deck.corner_params(corner)
+    vdd, max_step = params["vdd"], largest_step(params["process"])
+    print(f"oscillator bench at {corner}, vdd {vdd} V, {len(CODES)} codes of {SEGMENT * 1e9:.1f} ns, "
+          f"largest step {max_step * 1e12:.1f} ps", flush=True)
 
     # Run all codes in one ngspice job
     if corner == deck.corner_name():
         folder = deck.workdir("oscillator")
     else:
         folder = deck.ROOT / "build" / "run" / corner / "oscillator"
-    text = deck.assemble(deck_body(vdd), CELLS, kit_cells(), corner)
+    text = deck.assemble(deck_body(vdd, max_step=max_step), CELLS, kit_cells(), corner)
     try:
         _, cpu = deck.run(text, folder, "oscillator")
     except deck.SimulationError as error:

@@ -137,7 +137,8 @@ def oscillator_run(params, folder, codes, segment):
     """Time, clk_out and differential ring of the oscillator bench's deck stepping through the
     codes, one segment each, and the CPU seconds of the run."""
     bench = oscillator_bench()
-    text = assemble(bench.deck_body(params["vdd"], codes, segment), bench.CELLS, bench.kit_cells(), params)
+    body = bench.deck_body(params["vdd"], codes, segment, max_step=bench.largest_step(params["process"]))
+    text = assemble(body, bench.CELLS, bench.kit_cells(), params)
     _, cpu = deck.run(text, folder, "oscillator")
     t, signals = deck.read_wrdata(Path(folder) / "oscillator.txt", len(bench.SAVED))
     named = dict(zip(bench.SAVED, signals))
