@@ -21,10 +21,10 @@ module knitclock_logic (
 
     logic               reset_n;
     logic [15:0]        word_captured;
-    logic               sign_captured, up_captured, dn_captured;
+    logic               sign_captured, up_captured, dn_captured, comparison_open;
     logic [4:0]         count;
     logic               error_sign, saturated;
-    logic               released;
+    logic               restart_boundary, released;
 
     logic               track, acquire, automatic_mode, preset_write, channel_write;
     logic [4:0]         channel;
@@ -59,49 +59,60 @@ module knitclock_logic (
 
     // capture the detector on the falling edge
     // The word settles within 0.3 ns of the later detector edge, so sampling
-    // half a period after the reference edge needs no clock-tree timing.
-    always_ff @(negedge clk or negedge reset_n) begin
-        if (!reset_n) begin
-            word_captured <= 16'd0;
-            sign_captured <= 1'b0;
-            up_captured   <= 1'b0;
-            dn_captured   <= 1'b0;
-        end else begin
-            word_captured <= tdc_word;
-            sign_captured <= tdc_sign;
-            up_captured   <= tdc_up;
-            dn_captured   <= tdc_dn;
-        end
+    // half a period after the reference edge needs no clock-tree timing. Nothing
+    // reads these flops before a release, so they take no reset.
+    always_ff @(negedge clk) begin
+        word_captured <= tdc_word;
+        sign_captured <= tdc_sign;
+        up_captured   <= tdc_up;
+        dn_captured   <= tdc_dn;
+    end
+
+    // register the open-comparison flag
+    // up and dn are asynchronous to the logic, so their captures pass this
+    // stage before any use and reach only the saturation flag, one cycle
+    // after the word they belong to.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            comparison_open <= 1'b0;
+        else
+            comparison_open <= up_captured || dn_captured;
     end
 
     word_decoder decoder (
         .word       (word_captured),
         .sign       (sign_captured),
-        .up         (up_captured),
-        .dn         (dn_captured),
+        .open       (comparison_open),
         .count      (count),
         .error_sign (error_sign),
         .saturated  (saturated)
     );
 
     // hold or release the dividers
-    // The first word after a release is taken before the first comparison, so
-    // every user of the words starts one cycle after the release.
+    // A kit flop on the buffered reference retimes restart at the analog
+    // boundary, so the dividers follow it one cycle late. restart_boundary
+    // mirrors that flop. The first word after a release is taken before the
+    // first comparison, so every user of the words starts one cycle after it.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            restart  <= 1'b1;
-            released <= 1'b0;
+            restart          <= 1'b1;
+            restart_boundary <= 1'b1;
+            released         <= 1'b0;
         end else begin
-            restart  <= automatic_mode ? sequence_restart_request || search_restart_request : !track;
-            released <= !restart && (automatic_mode || track);
+            restart          <= automatic_mode ? sequence_restart_request || search_restart_request : !track;
+            restart_boundary <= restart;
+            released         <= !restart_boundary && (automatic_mode || track);
         end
     end
 
     // pass the channel only while the dividers are held
+    // Both restart and its boundary mirror must be high, so m changes at
+    // least a cycle after the boundary flop holds the dividers and a cycle
+    // before it releases them.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n)
             m <= 5'd16;
-        else if (restart)
+        else if (restart && restart_boundary)
             m <= channel;
     end
 

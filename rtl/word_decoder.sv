@@ -4,8 +4,7 @@
 module word_decoder (
     input  logic [15:0] word,
     input  logic        sign,
-    input  logic        up,
-    input  logic        dn,
+    input  logic        open,
     output logic [4:0]  count,
     output logic        error_sign,
     output logic        saturated
@@ -14,8 +13,6 @@ module word_decoder (
     logic [1:0] pairs [8];
     logic [2:0] quads [4];
     logic [3:0] octets [2];
-    logic [4:0] ones;
-    logic       stale;
 
     // count the thermometer ones in a tree
     always_comb begin
@@ -25,15 +22,17 @@ module word_decoder (
             quads[i] = 3'(pairs[2*i]) + 3'(pairs[2*i+1]);
         for (int i = 0; i < 2; i++)
             octets[i] = 4'(quads[2*i]) + 4'(quads[2*i+1]);
-        ones = 5'(octets[0]) + 5'(octets[1]);
+        count = 5'(octets[0]) + 5'(octets[1]);
     end
 
+    // take the sign as the sampler left it
+    // The sampler reads dn on every up edge, so a divider edge still missing
+    // at the capture already reads slow, and the word then holds the last
+    // closed comparison, which is full unless the divider has just stopped.
+    assign error_sign = sign;
+
     // read a comparison without its second edge as saturated
-    // A line still high at the capture means that edge never came. With up
-    // high the divider edge is missing, so the oscillator reads slow.
-    assign stale      = up || dn;
-    assign count      = stale ? 5'd16 : ones;
-    assign error_sign = up ? 1'b1 : dn ? 1'b0 : sign;
-    assign saturated  = count == 5'd16;
+    // open is the registered up or dn line of the previous capture.
+    assign saturated = count == 5'd16 || open;
 
 endmodule

@@ -86,6 +86,30 @@ module logic_tb;
             unknown_cycles++;
     end
 
+    // count changes of m, and those while the dividers run
+    // A change may fall only on an edge before and after which the retimed
+    // restart holds the dividers.
+    int         m_changes = 0;
+    int         m_running_changes = 0;
+    logic [4:0] m_last = 5'd16;
+    bit         held_last = 1'b1;
+
+    always @(posedge clk) begin
+        #1;
+        if (rst_n && m !== m_last) begin
+            m_changes++;
+            if (!(held_last && plant.held))
+                m_running_changes++;
+        end
+        m_last    = m;
+        held_last = plant.held;
+    end
+
+    always @(posedge rst_n) begin
+        m_last    = m;
+        held_last = plant.held;
+    end
+
     // time of entry to each sequencer state since the last reset
     real entered_us [7];
     always @(top.state) entered_us[top.state] = $realtime / 1.0e6;
@@ -346,6 +370,59 @@ module logic_tb;
         wait_lock(1250, data);
         expect_true(lock, "no relock after the divider resumed");
         end_case($sformatf("(lock dropped %0d cycles after the stop, relock %.2f us)", cycles, data * 0.004));
+
+        // Stop the divider and watch the registered lines drop lock
+        // The word holds the last comparison in lock, so its count stays small
+        // and the saturation comes from the registered up line alone, on the
+        // second edge after the stop.
+        begin_case("registered detector lines drop lock for a stopped divider");
+        cold_start(16, 1.0, 100.0, lock_us, worst);
+        plant.divider_stuck = 1'b1;
+        begin
+            int first_flag, full_words, fast_words;
+            first_flag = 0;
+            full_words = 0;
+            fast_words = 0;
+            cycles     = 0;
+            while (lock && cycles < 40) begin
+                @(posedge clk);
+                #100;
+                cycles++;
+                if (top.saturated && first_flag == 0)
+                    first_flag = cycles;
+                full_words += top.count == 5'd16;
+                fast_words += cycles >= 2 && !top.error_sign;
+            end
+            expect_true(!lock, "lock held with the divider stopped");
+            expect_true(first_flag == 2, $sformatf("saturation flagged on edge %0d after the stop", first_flag));
+            expect_true(full_words == 0, $sformatf("%0d full words from a stopped divider", full_words));
+            expect_true(fast_words == 0, $sformatf("%0d words read fast with the divider stopped", fast_words));
+            expect_true(cycles <= 20, $sformatf("lock dropped after %0d cycles", cycles));
+            end_case($sformatf("(saturation flagged on edge %0d, count held at %0d, lock dropped after %0d cycles)",
+                               first_flag, top.count, cycles));
+        end
+        plant.divider_stuck = 1'b0;
+
+        // Change the channel and check that m moves only under restart
+        begin_case("channel change loads m only while the dividers are held");
+        cold_start(16, 1.0, 100.0, lock_us, worst);
+        drops = m_changes;
+        write_register(1, 12);
+        cycles = 0;
+        while (m != 5'd12 && cycles < 40) begin
+            @(posedge clk);
+            cycles++;
+        end
+        #100;
+        expect_true(m == 5'd12, $sformatf("m %0d after the write", m));
+        expect_true(restart && top.restart_boundary && plant.held, "m changed outside the held cycles");
+        expect_true(m_changes - drops == 1, $sformatf("m changed %0d times", m_changes - drops));
+        expect_true(m_running_changes == 0,
+                    $sformatf("%0d changes of m while the dividers ran, in every run so far", m_running_changes));
+        wait_lock(1250, data);
+        expect_true(lock, "no relock at M = 12");
+        end_case($sformatf("(m loaded %0d edges after the write; %0d changes of m in every run so far, %0d while the dividers ran)",
+                           cycles, m_changes, m_running_changes));
 
         // Change the channel while locked
         begin_case("channel write while locked");

@@ -565,7 +565,13 @@ module loop_filter_tb;
         @(posedge clk);
         #1;
         expect_true(!top_restart, "restart not released on the next rising edge");
+        expect_true(top.restart_boundary, "boundary mirror released with restart");
         #99;
+
+        // skip the word of the cycle in which the boundary flop still holds the dividers
+        detector_cycle(16'h00FF, 1'b1);
+        expect_true(!top.restart_boundary, "boundary mirror not released a cycle after restart");
+        expect_true(top_fine == 7'd40, "fine moved on the word before the boundary release");
         detector_cycle(16'h00FF, 1'b1);
         expect_true(top_fine == 7'd40, "fine moved on the first word after release");
         for (int i = 0; i < 12; i++) begin
@@ -615,12 +621,18 @@ module loop_filter_tb;
                 end
             end
 
-            // read a line still high at the capture as saturated, up as slow
+            // flag a line still high at the capture as saturated one cycle later
+            // The filter takes the word and sign alone, as the sampler leaves them
+            // (up high reads slow, dn high fast).
             for (int line = 0; line < 2; line++) begin
                 start = top.filter.integrator;
-                detector_cycle(16'h0003, line == 1, line == 0, line == 1);
+                detector_cycle(16'h0003, line == 0, line == 0, line == 1);
+                expect_true(top.saturated && top.count == 5'd2,
+                            $sformatf("%s high: saturated %b count %0d in the next cycle",
+                                      line == 0 ? "up" : "dn", top.saturated, top.count));
                 detector_cycle(16'h0000, 1'b0);
-                expected = (line == 0 ? 33 : -33) - 1;
+                expect_true(!top.saturated, "saturated held after the line fell");
+                expected = (line == 0 ? 5 : -5) - 1;
                 expect_true(top.filter.integrator - start == longint'(expected) * (ONE >>> 1),
                             $sformatf("%s high moved %0d half steps", line == 0 ? "up" : "dn",
                                       (top.filter.integrator - start) / (ONE >>> 1)));
@@ -645,6 +657,8 @@ module loop_filter_tb;
         write_register(0, 0);
         tick();
         expect_true(top_restart && top_m == 5'd12 && top_fine == 7'd50, "restart or preset not applied");
+        tick();
+        expect_true(top_m == 5'd12, "m passed before the boundary flop held the dividers");
         tick();
         expect_true(top_m == 5'd13, "m not passed under restart");
         end_case("");

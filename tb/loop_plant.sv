@@ -42,7 +42,11 @@ module loop_plant (
     bit   running      = 1'b0;
     bit   up_state     = 1'b0;
     bit   dn_state     = 1'b0;
+    logic held         = 1'b1;
     event retime;
+
+    // retime restart on the reference, as the kit flop at the boundary does
+    always @(posedge reference) held <= restart;
 
     // output frequency of a code, geometric bands with a scaled fine span
     // The scale turns the fine span about code 64, so band centres stay put.
@@ -82,11 +86,11 @@ module loop_plant (
         -> retime;
     endtask
 
-    // follow the codes, the restart and the settings
-    always @(band or fine or restart or dead or divider_stuck) begin
+    // follow the codes, the retimed restart and the settings
+    always @(band or fine or held or dead or divider_stuck) begin
         advance();
         frequency_hz = dead ? 0.0 : code_hz(band, fine);
-        if (restart) begin
+        if (held) begin
             running = 1'b0;
             phase   = 0.0;
         end else if (!running) begin
@@ -122,8 +126,8 @@ module loop_plant (
         tdc_sign <= #(SETTLE_PS) reference_led;
     endtask
 
-    // clear the detector while restart is high
-    always @(posedge restart) begin
+    // clear the detector while the retimed restart is high
+    always @(posedge held) begin
         up_state = 1'b0;
         dn_state = 1'b0;
         tdc_up   <= 1'b0;
@@ -133,10 +137,11 @@ module loop_plant (
     end
 
     // reference edge at the detector
-    // The detector sees restart before the logic's edge moves it, as the
-    // buffered restart does on the chip.
+    // The detector sees the retimed restart before this edge moves it, as the
+    // boundary flop's output does on the chip. The sign sampler reads dn on
+    // the up edge, so a reference edge that comes first sets the sign at once.
     always @(posedge reference) begin
-        if (restart) begin
+        if (held) begin
             up_state = 1'b0;
             dn_state = 1'b0;
             tdc_up   <= 1'b0;
@@ -148,6 +153,7 @@ module loop_plant (
         end else if (!up_state) begin
             up_state     = 1'b1;
             tdc_up       <= 1'b1;
+            tdc_sign     <= #(SETTLE_PS) 1'b1;
             reference_ps = $realtime;
         end
     end
@@ -163,7 +169,7 @@ module loop_plant (
                 @(retime);
             end else if (phase >= ratio - 1.0e-4) begin
                 phase -= ratio;
-                if (!restart) begin
+                if (!held) begin
                     if (up_state) begin
                         compare(reference_ps, $realtime, 1'b1);
                     end else if (!dn_state) begin
