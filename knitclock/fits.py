@@ -29,7 +29,8 @@ KEYS = ("corner", "band_low_hz", "band_high_hz", "tdc_step_s", "tdc_slope_sign",
         "top_ghz", "cpu_s")
 
 DETECTOR_KIT = ["BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L"]
-DIVIDER_KIT = ["BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L"]
+DIVIDER_KIT = ["BUFx2_ASAP7_75t_L", "BUFx4_ASAP7_75t_L", "DFFHQNx1_ASAP7_75t_L", "HB1xp67_ASAP7_75t_L",
+               "INVx2_ASAP7_75t_L"]
 
 # Offsets of the TDC deck (divider edge less reference edge), in ps. The spacing of 16.3 ps
 # is incommensurate with any step from 5 to 9 ps, so the sweep meets many phases of the
@@ -552,33 +553,40 @@ def divider_plan(top_hz, counted=TOP_RATIOS):
     """Times of the divider deck: one release at the 8 GHz code, then counts at the top code
     for each counted ratio (none for the release alone).
 
-    Returns the reference edges that capture each restart change and the code and ratio
+    Every change of restart passes two reference edges, as on the chip. The logic's flop takes
+    the request on the first and the boundary flop takes the logic's restart on the second.
+    Returns the reference edges, the logic's edges, the request steps and the code and ratio
     schedules. Every top-code segment lasts three of its divider periods and a margin.
     """
-    edges, requests, codes, ratios = [], [(0.0, 1)], [], []
+    # Load the boundary flop from the held request before the first change
+    edges, logic_edges, requests, codes, ratios = [0.5e-9], [], [(0.0, 1)], [], []
     release = 2e-9
-    edges += [release, release + REF_PERIOD]
-    requests.append((release - 1e-9, 0))
+    requests.append((0.8e-9, 0))
+    logic_edges.append(release - 0.8e-9)
+    edges += [release - 0.8e-9, release, release + REF_PERIOD]
     hold = release + REF_PERIOD + 1.0e-9
     segments = []
     for m in counted:
         requests.append((hold - 0.3e-9, 1))
-        edges.append(hold)
-        change = hold + 0.1e-9
+        logic_edges.append(hold)
+        held = hold + 0.5e-9
+        edges += [hold, held]
+        change = held + 0.1e-9
         codes.append(change)
         ratios.append((change, m))
         start = change + 1.4e-9
-        requests.append((start - 0.5e-9, 0))
-        edges.append(start)
+        requests.append((start - 1.0e-9, 0))
+        logic_edges.append(start - 0.5e-9)
+        edges += [start - 0.5e-9, start]
         length = 3.3 * 2 * m / top_hz + 0.2e-9
         segments.append((m, start, start + length))
         hold = start + length
-    return {"release": release, "edges": edges, "requests": requests, "code_change": codes[0] if codes else None,
-            "ratios": ratios, "segments": segments, "stop": hold}
+    return {"release": release, "edges": edges, "logic_edges": logic_edges, "requests": requests,
+            "code_change": codes[0] if codes else None, "ratios": ratios, "segments": segments, "stop": hold}
 
 
 def divider_deck(vdd, lock_code, plan):
-    """DCO, divider and PFD behind the supply network, restart released on reference edges."""
+    """DCO, divider and PFD load behind the supply network, restart retimed as on the chip."""
     title = "dco and divider release and top-code count" if plan["segments"] else "dco and divider release"
     lines = [title,
              f".include {SPICE / 'dco.sp'}", f".include {SPICE / 'divider.sp'}", loop.supply_lines()]
@@ -593,17 +601,22 @@ def divider_deck(vdd, lock_code, plan):
     lines.append("Xref1 0 vdd ref ref_mid BUFx2_ASAP7_75t_L")
     lines.append("Xref2 0 vdd ref_mid ref_buf BUFx4_ASAP7_75t_L")
 
-    # Release restart from a flop on the buffered reference, with the loop's bridge delays
+    # Drive restart from the logic's flop with the loop's bridge delays
     lines.append(f"Vrequest request 0 {steps_pwl(plan['requests'], vdd, 10e-12)}")
     lines.append("Asense [ref_buf request] [d_ref d_request] sense")
     lines.append(".model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p")
-    lines.append("Aflop d_request d_ref NULL NULL d_restart NULL release_flop")
-    lines.append(".model release_flop d_dff clk_delay=1p set_delay=1p reset_delay=1p ic=1 "
+    lines.append("Aflop d_request d_ref NULL NULL d_restart NULL logic_flop")
+    lines.append(".model logic_flop d_dff clk_delay=1p set_delay=1p reset_delay=1p ic=1 "
                  "rise_delay=1p fall_delay=1p")
     lines.append("Adrive [d_restart] [restart] drive")
     lines.append(".model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f "
                  "t_rise=1p t_fall=1p")
-    lines.append("Xbufrestart 0 vdd restart restart_a BUFx2_ASAP7_75t_L")
+
+    # Retime restart on the buffered reference as the top level does
+    lines.append("Xbufrestart 0 vdd restart restart_logic BUFx2_ASAP7_75t_L")
+    lines.append("Xholdrestart 0 vdd restart_logic restart_d HB1xp67_ASAP7_75t_L")
+    lines.append("Xrestartflop 0 vdd ref_buf restart_d restart_retimed_n DFFHQNx1_ASAP7_75t_L")
+    lines.append("Xrestartdrive 0 vdd restart_retimed_n restart_a INVx2_ASAP7_75t_L")
 
     # Codes, ratio and enable, one kit buffer each
     names = bus("band", 4) + bus("fine", 7)
@@ -628,12 +641,32 @@ def divider_deck(vdd, lock_code, plan):
 
     # Take the loop decks' 2 ps largest step. At tt the restart offset moved by 0.2 ps and the
     # run took 50 s of CPU in place of 98 s, and it ran through at ff.
-    saved = "v(clk_out) v(div) v(restart_a) v(ref_buf)"
+    saved = "v(clk_out) v(div) v(restart_a) v(restart_d) v(ref_buf)"
     lines.append(deck.UIC_OPTIONS)
     lines.append(f".save {saved}")
     lines.append(f".tran 1p {plan['stop']:.4e} 0 {loop.MAX_STEP:.3e} uic")
     lines.append(f".control\nset filetype=binary\nrun\nwrite divider.raw {saved}\n.endc\n.end")
     return "\n".join(lines) + "\n"
+
+
+def hold_clearance(ref_edges, data_edges, logic_edges):
+    """Least time from a logic edge at ref_buf to the change it makes at the boundary flop's D.
+
+    The boundary flop sees that edge too and must still take the old level.
+    """
+    refs = np.asarray(ref_edges)
+    data = np.asarray(data_edges)
+    least = None
+    for planned in logic_edges:
+        near = refs[np.abs(refs - planned) < 0.1e-9]
+        if len(near) == 0:
+            raise FitError(f"no reference edge near the logic edge at {planned * 1e9:.3f} ns")
+        after = data[(data > near[0] - 0.1e-9) & (data < near[0] + 0.5e-9)]
+        if len(after) == 0:
+            raise FitError(f"restart did not change after the logic edge at {planned * 1e9:.3f} ns")
+        clearance = float(after[0] - near[0])
+        least = clearance if least is None else min(least, clearance)
+    return least
 
 
 def release_figures(release, ref_edges, div_edges, clk_edges, n):
@@ -706,12 +739,22 @@ def measure_divider(params, folder, lock_code, top_hz=None):
     div = measure.crossings(t, raw["v(div)"], vdd / 2, "rise")
     ref = measure.crossings(t, raw["v(ref_buf)"], vdd / 2, "rise")
     falls = measure.crossings(t, raw["v(restart_a)"], vdd / 2, "fall")
+    early = falls[(falls > plan["logic_edges"][0]) & (falls < plan["release"])]
+    if len(early) != 0:
+        raise FitError(f"restart_a fell at {early[0] * 1e9:.4f} ns, on the logic's own edge: the boundary "
+                       f"flop took the new level")
     falls = falls[falls > plan["release"]]
     if len(falls) == 0:
         raise FitError("restart was never released")
+    changes = np.sort(np.concatenate([measure.crossings(t, raw["v(restart_d)"], vdd / 2, "fall"),
+                                      measure.crossings(t, raw["v(restart_d)"], vdd / 2, "rise")]))
+    clearance = hold_clearance(ref, changes, plan["logic_edges"])
+    print(f"fits: the boundary flop's D changed at least {clearance * 1e12:.1f} ps after the reference "
+          f"edge that made the change", flush=True)
 
     # Release at the 8 GHz code
     result = release_figures(falls[0], ref, div, clk, 2 * M_LOCK)
+    result["hold_clearance_s"] = clearance
     print(f"fits: release at {falls[0] * 1e9:.4f} ns, {result['release_delay_s'] * 1e12:.1f} ps after the "
           f"reference edge; output period {result['lock_period_s'] * 1e12:.3f} ps; latency "
           f"{result['divider_latency_s'] * 1e12:.1f} ps; first divider edge less next reference edge "

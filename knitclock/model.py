@@ -590,7 +590,8 @@ def gain_value(word):
 
 
 def release_edge(log):
-    """Index of the reference edge on whose capture restart was last seen released, first time."""
+    """Index of the reference edge on whose capture the boundary flop's restart was first seen
+    released."""
     for capture in log["captures"]:
         if capture["restart"] == 0:
             return capture["cycle"]
@@ -715,7 +716,8 @@ def preset_run(fits, band, fine, kp, ki, step_s, cycles, m, transistor_detector,
     transistor detector the errors are taken at the PFD inputs, as on the whole transistor loop.
     """
     operations = manual_operations(band, fine, kp, ki, m)
-    release_cycle = operations[-1][0] + 1
+    # the logic drops restart on the edge after the last write and the boundary flop on the next
+    release_cycle = operations[-1][0] + 2
     # end one period after the last comparison, which leaves its capture half a period inside
     total = release_cycle + cycles + 1
     stop = FIRST_EDGE + total * REF_PERIOD

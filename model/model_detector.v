@@ -34,11 +34,16 @@ module model_detector (
     end
 
     // set up on the reference edge; an edge while up is still high is lost, as in a PFD
+    // The sign sampler reads dn on the up edge, so with the fitted slope positive a reference
+    // edge that comes first reads slow at once, before the divider edge closes the comparison.
     always @(posedge ref_clock) begin
         if (!reset && !up) begin
             up = 1'b1;
             ref_time = $time;
-            if (dn) compare;
+            if (dn)
+                compare;
+            else if (slope > 0)
+                sign <= #(settle_fs) 1'b1;
         end
     end
 

@@ -25,7 +25,7 @@ module model_top (
     integer setup_file, bus_file, log_file, found, cycle;
     reg bus_pending;
 
-    reg rst_n, restart_buffered, write;
+    reg rst_n, restart_boundary, restart_buffered, write;
     reg [3:0] addr, addr_sampled;
     reg [15:0] wdata;
     wire [15:0] rdata, model_word, tdc_word;
@@ -107,14 +107,14 @@ module model_top (
         end
     end
 
-    // delay the release of restart as the buffered restart on the chip
-    initial restart_buffered = 1'b1;
-    always @(restart) begin
-        if (restart)
-            restart_buffered = 1'b1;
-        else
-            restart_buffered <= #(release_delay_fs) 1'b0;
+    // retime restart on the reference as the boundary flop does, and delay it by the flop and
+    // inverter, which the fits give as the reference edge to the release
+    initial begin
+        restart_boundary = 1'b1;
+        restart_buffered = 1'b1;
     end
+    always @(posedge ref_clock) restart_boundary <= restart;
+    always @(restart_boundary) restart_buffered <= #(release_delay_fs) restart_boundary;
 
     model_oscillator oscillator (.band(band), .fine(fine), .clock_edge(clock_edge));
 
@@ -162,7 +162,7 @@ module model_top (
 
     always @(negedge ref_clock) begin
         $fwrite(log_file, "C %0d %h %b %b %b %0d %0d %b %b %0d %h %b %.6f\n", cycle, tdc_word, tdc_sign, tdc_up,
-                tdc_dn, band, fine, restart, lock, addr_sampled, rdata, rst_n, oscillator.phase_now());
+                tdc_dn, band, fine, restart_boundary, lock, addr_sampled, rdata, rst_n, oscillator.phase_now());
         $fflush(log_file);
     end
 endmodule

@@ -35,8 +35,19 @@ Xbufm3 vss vdd m3 m_a3 BUFx2_ASAP7_75t_L
 Xbufm2 vss vdd m2 m_a2 BUFx2_ASAP7_75t_L
 Xbufm1 vss vdd m1 m_a1 BUFx2_ASAP7_75t_L
 Xbufm0 vss vdd m0 m_a0 BUFx2_ASAP7_75t_L
-Xbufrestart vss vdd restart restart_a BUFx2_ASAP7_75t_L
 Xbufenable vss vdd rst_n enable_a BUFx2_ASAP7_75t_L
+
+* retime restart on the buffered reference
+* The routed logic drives restart 0.19 to 0.33 ns after the reference edge, so a kit flop takes
+* it on the next edge, and the resets follow that edge by one flop and one inverter at every
+* corner. The buffer stands for the logic's output buffer. The hold buffer keeps a falling D
+* at least 19 ps behind the clock at ff where d_cosim drives restart 1 ps after the edge, against
+* a hold of at most 9 ps for the flop. The inverter has the drive of a BUFx2 output stage, for
+* the divider, PFD and TDC resets.
+Xbufrestart vss vdd restart restart_logic BUFx2_ASAP7_75t_L
+Xholdrestart vss vdd restart_logic restart_d HB1xp67_ASAP7_75t_L
+Xrestartflop vss vdd ref_buf restart_d restart_retimed_n DFFHQNx1_ASAP7_75t_L
+Xrestartdrive vss vdd restart_retimed_n restart_a INVx2_ASAP7_75t_L
 
 * oscillator, divider, detector
 Xdco band_a3 band_a2 band_a1 band_a0 fine_a6 fine_a5 fine_a4 fine_a3 fine_a2 fine_a1 fine_a0
