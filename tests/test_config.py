@@ -43,6 +43,13 @@ def test_loop_benches_name_every_kit_cell_of_the_loop(name):
     assert not missing, f"{name} bench cell list lacks {sorted(missing)}"
 
 
+@pytest.mark.parametrize("name", ["lock", "model"])
+def test_loop_benches_name_the_kit_cells_of_the_block_fits(name):
+    from knitclock import fits
+    missing = set(fits.DIVIDER_KIT + fits.DETECTOR_KIT) - set(bench(name)["cell"])
+    assert not missing, f"{name} bench cell list lacks {sorted(missing)}"
+
+
 def test_oscillator_bench_names_the_kit_cells_it_uses():
     used = kit_cells([ROOT / "benches" / "oscillator.py", ROOT / "spice" / "dco.sp"])
     missing = used - set(bench("oscillator")["cell"])

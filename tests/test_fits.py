@@ -225,6 +225,47 @@ def test_divider_deck_steps_as_the_loop_decks():
     assert largest_step(text) == pytest.approx(fits.loop.MAX_STEP, rel=1e-6)
 
 
+def test_divider_plan_passes_every_restart_change_through_two_edges():
+    plan = fits.divider_plan(11.7e9)
+    edges = sorted(plan["edges"])
+    assert edges == plan["edges"]
+    assert set(plan["logic_edges"]) <= set(edges)
+    steps = [when for when, _ in plan["requests"][1:]]
+    assert len(steps) == len(plan["logic_edges"]) == 3
+    for when, logic in zip(steps, plan["logic_edges"]):
+        # the logic's flop takes the request on the first edge after it, the boundary flop on the next
+        assert [e for e in edges if e > when][0] == logic
+        boundary = [e for e in edges if e > logic][0]
+        assert not any(logic < other < boundary for other in steps)
+        assert boundary - logic > 0.49 * NS
+    assert [e for e in edges if e > plan["logic_edges"][0]][0] == plan["release"]
+    assert plan["release"] + fits.REF_PERIOD in edges
+
+
+def test_divider_deck_retimes_restart_as_the_top_level():
+    top = (fits.SPICE / "knitclock.sp").read_text().splitlines()
+    chain = [line.replace(" vss vdd ", " 0 vdd ") for line in top
+             if line.split()[:1] and line.split()[0] in ("Xbufrestart", "Xholdrestart", "Xrestartflop",
+                                                        "Xrestartdrive")]
+    assert len(chain) == 4
+    assert any("DFFHQNx1_ASAP7_75t_L" in line and " ref_buf " in line for line in chain)
+    text = fits.divider_deck(VDD, (11, 32), fits.divider_plan(None, counted=()))
+    for line in chain:
+        assert line in text.splitlines()
+    cells = {line.split()[-1] for line in chain}
+    assert cells <= set(fits.DIVIDER_KIT)
+
+
+def test_hold_clearance_is_the_least_delay_to_the_flop_input():
+    refs = [0.5 * NS, 1.2 * NS, 2.0 * NS, 7.0 * NS]
+    data = [1.23 * NS, 7.02 * NS]
+    assert fits.hold_clearance(refs, data, [1.2 * NS, 7.0 * NS]) == pytest.approx(20 * PS)
+    with pytest.raises(fits.FitError):
+        fits.hold_clearance(refs, data, [2.0 * NS])
+    with pytest.raises(fits.FitError):
+        fits.hold_clearance(refs, data, [3.0 * NS])
+
+
 # band scan and the table estimated from it
 
 def geometric_scan(first=3.3e9, ratio=1.085):

@@ -293,6 +293,23 @@ def test_divider_edges_match_a_constant_frequency(fits, run_folder):
 
 
 @needs_tools
+def test_the_boundary_flop_releases_the_dividers_one_edge_after_the_logic(fits, run_folder):
+    band, fine, m = 11, 40, 16
+    operations = model.manual_operations(band, fine, 0, 0, m)
+    last = operations[-1][0]
+    stop = model.FIRST_EDGE + (last + 8) * T
+    log, _ = model.run_model(fits, "boundary", model.reference_edges(last + 10), operations, stop)
+    released = model.release_edge(log)
+    assert released == last + 2
+    # the dividers run from the boundary flop's edge, so the first divider edge comes a
+    # reference period and the latency after it
+    first = log["div"][log["div"] > log["ref"][last + 1]][0]
+    delay = fits["restart_offset_s"] - fits["divider_latency_s"]
+    assert first - log["ref"][released] > T
+    assert first - log["ref"][released + 1] < delay + fits["divider_latency_s"] + 0.2 * T
+
+
+@needs_tools
 def test_phase_step_settles_and_a_swapped_sign_does_not(fits, run_folder):
     band, fine = model.band_for(fits, 8e9)
     errors = np.asarray(model.phase_step(fits, band, fine, 0x0A9E, 0x11E0, 60 * PS, 30))
