@@ -62,7 +62,7 @@ Ports
    * - restart
      - 1
      - out
-     - holds the dividers and resets the detector while asserted
+     - holds the dividers and resets the detector while asserted, through the boundary flop
    * - m
      - 5
      - out
@@ -85,10 +85,17 @@ the oscillator is slow, so the fine code rises. Count 0 therefore reads as +½ o
 step and the loop has no dead zone.
 
 If tdc_up or tdc_dn is still high when the word is captured, the phase detector has
-seen only one of its two edges, and the word is stale. The logic then reads the cycle
-as saturated (16.5 steps). With tdc_up high the divider edge is missing, so the cycle
-reads slow. With tdc_dn high alone it reads fast. A stopped divider clock therefore
-reads as a run of saturated cycles, which drops lock.
+seen only one of its two edges. The two lines are asynchronous to the logic, so they
+are captured with the word, registered once more on the next rising edge and then used
+only for the saturation flag, one cycle after the word they belong to. The lock
+detector, the sequencer and the calibration read that flag. The filter and the band
+search take the word and tdc_sign alone.
+
+The sign sampler reads dn on every up edge, so a divider edge that is still missing at
+the capture reads slow. The word then holds the last closed comparison. During
+acquisition that comparison is itself saturated unless the oscillator is more than
+about 45 % slow. When the divider stops in lock, the word keeps its small count, and
+the saturation flag alone drops lock after 16 cycles.
 
 Register map
 ------------
@@ -240,7 +247,7 @@ Automatic start
 AUTOMATIC is set by reset, so the sequencer runs the whole cold start with no register
 write. To start at another channel, write CHANNEL once the registers take writes. A
 legal channel write in automatic mode restarts the sequence at START, and m follows
-the new channel while restart is held.
+the new channel while the dividers are held.
 
 Each search trial sets the codes, holds restart for 4 cycles, releases it on a rising
 edge and watches 24 detector words. Because restart also resets the phase detector, a
@@ -412,9 +419,14 @@ codes are registered together on the rising edge half a period later. A word mad
 reference edge k changes the fine code at rising edge k + 1, which is one reference
 cycle of latency.
 
-Restart falls on a rising edge. The word captured in the first cycle after the
-release is taken before the first comparison, so the filter, the searches and the lock
-detector start with the word of the second cycle.
+Restart falls on a rising edge. A kit flop clocked by the buffered reference at the
+analog boundary passes it to the dividers, the PFD and the TDC on the next rising
+edge, so the release follows that edge by one flop and one inverter at every corner,
+whatever the routed delay of restart. The logic holds a mirror of that flop. The word
+captured in the first cycle after the release at the boundary is taken before the
+first comparison, so the filter, the searches and the lock detector start with the
+word of the second cycle. m loads only while restart and its mirror are both asserted,
+so it never changes while the dividers run.
 
 Manual operation from a deck
 ----------------------------
@@ -456,15 +468,17 @@ the write of CONTROL = 0 on, the codes behave exactly as without a sequencer.
    * - 6
      - CHANNEL (0x1)
      - M
-     - m follows while restart is asserted
+     - m follows while the dividers are held
    * - 7
      - CONTROL (0x0)
      - 0x0001
-     - restart falls on the next rising edge and the filter starts
+     - restart falls on the next rising edge, the dividers are released on the edge after,
+       and the filter starts
 
 While TRACK is 0, restart is asserted and the band and fine outputs follow the BAND
-and FINE registers. When TRACK is set, restart is released on the next rising edge and
-the filter runs from the preset. ACQUIRE selects KP_ACQUIRE and KI_ACQUIRE in place of
+and FINE registers. When TRACK is set, restart is released on the next rising edge,
+the boundary flop releases the dividers on the edge after, and the filter runs from
+the preset. ACQUIRE selects KP_ACQUIRE and KI_ACQUIRE in place of
 KP and KI. Writing CONTROL with AUTOMATIC set hands the codes back to the sequencer,
 which starts again at START.
 
@@ -473,8 +487,8 @@ Special cases
 
 A write to FINE while tracking by hand loads the integrator with the new code and the
 FRACTION register, and clears the sigma-delta residue, on the next rising edge. A write
-to CHANNEL while tracking by hand is held back, because m changes only while restart is
-asserted. It reaches the divider after you clear TRACK.
+to CHANNEL while tracking by hand is held back, because m changes only while the
+dividers are held. It reaches the divider two rising edges after you clear TRACK.
 
 A gain written in automatic mode is used from the next cycle, until the next
 calibration overwrites KP and KI.

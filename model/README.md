@@ -30,19 +30,22 @@ moved. A lost pair shifts the divider by two output periods and reads as a 250 p
 
 ## Divider and detector
 
-The divider counts N = 2M clk_out edges from the first edge after the buffered restart falls.
+The logic's restart passes a register on the reference edge, as the kit flop at the boundary
+does, and reaches the divider and detector a release delay later. The divider counts N = 2M
+clk_out edges from the first edge after that retimed restart falls.
 The detector pairs each reference edge with one divider edge as a PFD does, counts whole TDC
 steps of the offset from the centre of its zero window, saturates at the range, and gives the
 sign from the fitted slope. Its word and sign change a settle time after the later edge and
-hold until the next pair, and only restart clears them. An edge that does not come leaves up or
-dn high at the capture.
+hold until the next pair, and only restart clears them. With a positive slope the sign also
+turns slow a settle time after a reference edge that comes first, as the sign sampler reads dn on
+the up edge. An edge that does not come leaves up or dn high at the capture.
 
 | Model setting | From the block fits |
 |---|---|
 | band table | band_low_hz, band_high_hz |
 | TDC step, zero window centre, settle, range | tdc_step_s, tdc_zero_offset_s, tdc_settle_s, tdc_range_steps |
 | TDC sign | tdc_slope_sign (-1 swaps it) |
-| release delay, reference edge to buffered restart | restart_offset_s - divider_latency_s |
+| release delay, reference edge to the boundary flop's restart | restart_offset_s - divider_latency_s |
 | divider delay, last counted edge to divider edge | divider_latency_s + 62.5 ps |
 
 The divider delay adds half an 8.0 GHz period because the first clk_out edge after the
