@@ -115,7 +115,7 @@ def open_run(band, fine, m, kp, ki, vdd, cells, kit, offset):
     whole = int(np.clip(np.floor(fine + offset), 0, 126))
     for attempt in range(ATTEMPTS):
         writes = loop.open_writes(band, whole, m, kp, ki)
-        stop = loop.write_time(len(writes) - 1) + loop.REF_PERIOD + OPEN_MARGIN
+        stop = loop.boundary_release_time(writes) + loop.REF_PERIOD + OPEN_MARGIN
         text = loop.loop_deck("knitclock", writes, vdd, stop, saved=SAVED)
         raw, _ = loop.run_loop(deck.assemble(text, cells, kit), f"lock_open_{attempt}")
         release = loop.release_time(raw, vdd)

@@ -311,6 +311,15 @@ def write_time(index, first_cycle=FIRST_WRITE_CYCLE, fast_edges=FAST_EDGES):
     return edge_time(first_cycle + index + 2, fast_edges)
 
 
+def boundary_release_time(writes, first_cycle=FIRST_WRITE_CYCLE, fast_edges=FAST_EDGES):
+    """Rising edge on which the boundary flop releases the dividers after the preset writes.
+
+    The logic drops restart on the edge by which the last write has reached it, and the kit
+    flop at the analog boundary passes that on the next edge.
+    """
+    return edge_time(first_cycle + len(writes) + 2, fast_edges)
+
+
 def top_ports(top, text):
     """Port names of one subcircuit in a netlist text."""
     for line in re.sub(r"\n\+", " ", text).splitlines():

@@ -82,6 +82,14 @@ def test_the_cycle_before_the_release_is_a_whole_reference_period():
     assert loop.edge_time(loop.FAST_EDGES + 5) - release == pytest.approx(4 * PERIOD, abs=1e-6 * PS)
 
 
+def test_the_boundary_flop_releases_one_edge_after_the_logic():
+    writes = loop.preset_writes(9, 40.25, 16, KP_WORD, KI_WORD)
+    logic = loop.write_time(len(writes) - 1)
+    release = loop.boundary_release_time(writes)
+    assert release - logic == pytest.approx(PERIOD, abs=1e-6 * PS)
+    assert release == pytest.approx(loop.edge_time(loop.FAST_EDGES + 2), abs=1e-6 * PS)
+
+
 @pytest.mark.parametrize("shift", [60 * PS, -45 * PS])
 def test_reference_edges_after_shift_after_move_and_none_before(shift):
     points = loop.reference_points(6, VDD, shift=shift, shift_after=10 * NS, fast_edges=0)
