@@ -48,7 +48,8 @@ rwdata0 wdata0_source wdata0 200
 * detector words
 * Eight ones lead from 40 ns to 66 ns (error +8.5), lag to 80 ns (error -8.5),
 * then stop (error -0.5). Up alone is high from 88 ns to 96 ns and dn alone to
-* 104 ns, so those comparisons read as saturated (error +16.5, then -16.5).
+* 104 ns. Those captures set only the saturation flag, so the fine code keeps
+* following the idle word.
 vword word_source 0 pwl(0 0 40n 0 40.03n {vdd} 80n {vdd} 80.03n 0)
 rword word_source word_low 200
 vsign sign_source 0 pwl(0 0 40n 0 40.03n {vdd} 66n {vdd} 66.03n 0)
@@ -146,14 +147,16 @@ end
 
 * check the fine code follows the detector
 * With KP = 1.0 and KI = 0 the code is 23 plus the half-step error, so it
-* dithers between the two codes either side and starts on the lower one.
-meas tran fine_blanked find fine_code at=47n
-meas tran fine_leading find fine_code at=51n
-meas tran fine_leading_next find fine_code at=55n
-meas tran fine_lagging find fine_code at=71n
-meas tran fine_lagging_next find fine_code at=75n
-meas tran fine_idle find fine_code at=87n
-meas tran fine_idle_next find fine_code at=91n
+* dithers between the two codes either side and starts on the lower one. The
+* boundary flop releases the dividers on the edge after restart falls, and the
+* word of the cycle after that release is not used.
+meas tran fine_blanked find fine_code at=51n
+meas tran fine_leading find fine_code at=55n
+meas tran fine_leading_next find fine_code at=59n
+meas tran fine_lagging find fine_code at=75n
+meas tran fine_lagging_next find fine_code at=79n
+meas tran fine_idle find fine_code at=91n
+meas tran fine_idle_next find fine_code at=95n
 if fine_blanked ne 23 or fine_leading ne 31 or fine_leading_next ne 32 or fine_lagging ne 15
 + or fine_lagging_next ne 14 or fine_idle ne 23 or fine_idle_next ne 22
   echo FAIL fine: $&fine_blanked $&fine_leading $&fine_leading_next $&fine_lagging $&fine_lagging_next $&fine_idle $&fine_idle_next where 23 31 32 15 14 23 22 are expected
@@ -162,24 +165,25 @@ else
   echo PASS fine: 23 on the first word then 31 32 leading and 15 14 lagging and 23 22 idle
 end
 
-* check up and dn reach the logic
+* check up and dn leave the fine code to the word
+* The logic bench checks the saturation flag that they set.
 meas tran fine_up find fine_code at=95n
 meas tran fine_up_next find fine_code at=99n
 meas tran fine_dn find fine_code at=103n
 meas tran fine_dn_next find fine_code at=107n
-if fine_up ne 40 or fine_up_next ne 39 or fine_dn ne 7 or fine_dn_next ne 6
-  echo FAIL up and dn: $&fine_up $&fine_up_next $&fine_dn $&fine_dn_next where 40 39 7 6 are expected
+if fine_up ne 22 or fine_up_next ne 23 or fine_dn ne 22 or fine_dn_next ne 23
+  echo FAIL up and dn: $&fine_up $&fine_up_next $&fine_dn $&fine_dn_next where 22 23 22 23 are expected
   let failures = failures + 1
 else
-  echo PASS up and dn: 40 39 saturated leading then 7 6 saturated lagging
+  echo PASS up and dn: 22 23 22 23, the idle dither with either line high
 end
 
 * check the status read
 meas tran status_held find rdata_code at=43n
-meas tran status_leading find rdata_code at=55n
-meas tran status_leading_next find rdata_code at=59n
-meas tran status_lagging find rdata_code at=75n
-meas tran status_lagging_next find rdata_code at=79n
+meas tran status_leading find rdata_code at=59n
+meas tran status_leading_next find rdata_code at=63n
+meas tran status_lagging find rdata_code at=79n
+meas tran status_lagging_next find rdata_code at=83n
 if status_held ne 279 or status_leading ne 31 or status_leading_next ne 32 or status_lagging ne 15
 + or status_lagging_next ne 14
   echo FAIL status: $&status_held $&status_leading $&status_leading_next $&status_lagging $&status_lagging_next where 279 31 32 15 14 are expected
