@@ -27,8 +27,9 @@ module word_decoder (
 
     // take the sign as the sampler left it
     // The sampler reads dn on every up edge, so a divider edge still missing
-    // at the capture already reads slow, and the word then holds the last
-    // closed comparison, which is full unless the divider has just stopped.
+    // at the capture already reads slow. The word then holds the last closed
+    // comparison, which is itself full unless the oscillator is more than
+    // about 45 % slow or the divider has just stopped.
     assign error_sign = sign;
 
     // read a comparison without its second edge as saturated
