@@ -610,7 +610,8 @@ def gain_value(word):
 
 
 def release_edge(log):
-    """Index of the reference edge on whose capture restart was last seen released, first time."""
+    """Index of the reference edge on whose capture the boundary flop's restart was first seen
+    released."""
     for capture in log["captures"]:
         if capture["restart"] == 0:
             return capture["cycle"]
@@ -735,9 +736,10 @@ def preset_run(fits, band, fine, kp, ki, step_s, cycles, m, transistor_detector,
     transistor detector the errors are taken at the PFD inputs, as on the whole transistor loop.
     """
     operations = manual_operations(band, fine, kp, ki, m)
-    # take the writes at PRESET_PERIOD up to the edge that takes the last one
+    # Take the writes at PRESET_PERIOD up to the edge that takes the last one. The logic drops
+    # restart on the edge after it, and the boundary flop on the next.
     fast_edges = operations[-1][0]
-    release_cycle = fast_edges + 1
+    release_cycle = fast_edges + 2
     # end one period after the last comparison, which leaves its capture half a period inside
     total = release_cycle + cycles + 1
     stop = float(edge_time(total, fast_edges))
