@@ -41,8 +41,14 @@ Ports
 -----
 
 The top level (spice/knitclock.sp) has the ports below. The logic (knitclock_logic) sits
-inside it and drives the band, fine, ratio and restart lines of the analog blocks through
-one kit buffer each.
+inside it and drives the band, fine and ratio lines of the analog blocks through one kit
+buffer each. Its restart line is retimed by a kit flop (DFFHQNx1) on the buffered reference
+at the analog boundary, so the dividers, the PFD and the TDC are released one reference cycle
+after the logic drops restart, one kit cell's delay after that edge.
+
+The reference must keep its duty cycle within 45 to 55 %. The logic captures the detector
+word on the falling reference edge and uses it on the next rising edge, and its timing is
+closed for that half period with the duty-cycle range and 20 ps of clock uncertainty.
 
 .. list-table::
    :header-rows: 1
@@ -307,7 +313,7 @@ corners at which its bench runs. The source of each figure is one of these:
 
 .. results: written by python3 -m knitclock.datasheet
 
-The tables of this part are written by ``python3 -m knitclock.datasheet`` from the folder of the sign-off run (``signoff run signoff/knitclock.toml``) of commit 46a6e07. That run ended SIGNOFF PASS. Each figure is the one its bench printed in that run, in the run folder named in the row. The margin is the distance inside the limit at the corner where it is least, positive where the row holds.
+The tables of this part are written by ``python3 -m knitclock.datasheet`` from the folder of the sign-off run (``signoff run signoff/knitclock.toml``) of commit 03013eb. That run ended SIGNOFF PASS. Each figure is the one its bench printed in that run, in the run folder named in the row. The margin is the distance inside the limit at the corner where it is least, positive where the row holds.
 
 .. list-table:: Specification and project rows
    :header-rows: 1
@@ -359,44 +365,44 @@ The tables of this part are written by ``python3 -m knitclock.datasheet`` from t
      - schematic transistors, 30 mismatch seeds
      - spec/mismatch/tt
    * - lock_time_low: cold start to 5.0 GHz, band search and gain calibration included, to 20 ps of detector phase error
-     - 2.26 µs
-     - 2.23 µs
-     - 2.36 µs
+     - 2.30 µs
+     - 2.42 µs
+     - 2.42 µs
      - at most 5 µs
-     - +2.64 µs (ff)
+     - +2.58 µs (ss)
      - met
      - model
      - spec/model/{tt,ss,ff}
    * - lock_time_high: cold start to 8.0 GHz, band search and gain calibration included, to 20 ps of detector phase error
-     - 2.25 µs
-     - 2.37 µs
-     - 2.19 µs
+     - 2.30 µs
+     - 2.42 µs
+     - 2.23 µs
      - at most 5 µs
-     - +2.63 µs (ss)
+     - +2.58 µs (ss)
      - met
      - model
      - spec/model/{tt,ss,ff}
    * - bandwidth_min: least closed-loop bandwidth over the range after calibration
+     - 5.10 MHz
+     - 4.87 MHz
      - 5.05 MHz
-     - 5.25 MHz
-     - 5.27 MHz
      - at least 3.75 MHz
-     - +1.30 MHz (tt)
+     - +1.12 MHz (ss)
      - met
      - model
      - spec/model/{tt,ss,ff}
    * - bandwidth_max: greatest closed-loop bandwidth over the range after calibration
-     - 5.26 MHz
-     - 5.58 MHz
-     - 5.45 MHz
+     - 5.32 MHz
+     - 5.23 MHz
+     - 5.30 MHz
      - at most 6.25 MHz
-     - +0.67 MHz (ss)
+     - +0.93 MHz (tt)
      - met
      - model
      - spec/model/{tt,ss,ff}
    * - peaking: greatest closed-loop peaking over the range after calibration
-     - 0.61 dB
-     - 0.44 dB
+     - 0.58 dB
+     - 0.45 dB
      - 0.68 dB
      - at most 1 dB
      - +0.32 dB (ff)
@@ -405,28 +411,28 @@ The tables of this part are written by ``python3 -m knitclock.datasheet`` from t
      - spec/model/{tt,ss,ff}
    * - jitter: integrated random jitter from 10 kHz to 100 MHz, a model estimate
      - not run
-     - 4.67 ps
+     - 4.70 ps
      - not run
      - at most 5 ps
-     - +0.33 ps (ss)
+     - +0.30 ps (ss)
      - met
      - model estimate
      - spec/model/ss
    * - lock_typical: worst detector phase error over the last 16 reference cycles
-     - 17.5 ps
+     - 15.7 ps
      - not run
      - not run
      - at most 20 ps
-     - +2.5 ps (tt)
+     - +4.3 ps (tt)
      - met
      - schematic transistors at tt, whole loop; at ss and ff the settling run, behavioural oscillator and dividers with the detector on transistors
      - spec/lock/tt
    * - lock_corners: worst detector phase error over the last 16 reference cycles
-     - 17.5 ps
-     - 9.8 ps
-     - 10.0 ps
+     - 15.7 ps
+     - 9.6 ps
+     - 10.6 ps
      - at most 20 ps
-     - +2.5 ps (tt)
+     - +4.3 ps (tt)
      - met
      - schematic transistors at tt, whole loop; at ss and ff the settling run, behavioural oscillator and dividers with the detector on transistors
      - spec/lock/{tt,ss,ff}
@@ -458,29 +464,29 @@ The tables of this part are written by ``python3 -m knitclock.datasheet`` from t
      - schematic transistors, tt whole loop, ss and ff ten-cycle run
      - spec/lock/{tt,ss,ff}
    * - agreement: largest difference of model and transistors on the phase-step response, as a share of the step
-     - 7.3 %
-     - 7.2 %
+     - 5.2 %
+     - 6.9 %
      - 5.8 %
      - at most 20 %
-     - +12.7 % (tt)
+     - +13.1 % (ss)
      - met
      - model against schematic transistors
      - spec/lock/{tt,ss,ff}
    * - reference_spur: output sideband at the reference offset, locked at 8.0 GHz
-     - -67.8 dBc
-     - -61.8 dBc
-     - -57.6 dBc
+     - -60.6 dBc
+     - -56.3 dBc
+     - -51.2 dBc
      - at most -35 dBc
-     - +22.6 dBc (ff)
+     - +16.2 dBc (ff)
      - met
      - schematic transistors, tt whole loop, ss and ff ten-cycle run
      - spec/lock/{tt,ss,ff}
    * - power: analog supply power of the locked run plus the routed logic power
-     - 12.59 mW
+     - 12.29 mW
      - not run
      - not run
      - at most 32 mW
-     - +19.41 mW (tt)
+     - +19.71 mW (tt)
      - met
      - schematic transistors plus routed logic
      - spec/lock/tt
@@ -494,11 +500,11 @@ The tables of this part are written by ``python3 -m knitclock.datasheet`` from t
      - logic RTL in Icarus
      - spec/logic/tt
    * - logic_cases: cases of the logic bench
-     - 56
+     - 58
      - not run
      - not run
      - at least 6
-     - +50 (tt)
+     - +52 (tt)
      - met
      - logic RTL in Icarus
      - spec/logic/tt
@@ -530,38 +536,38 @@ The tables of this part are written by ``python3 -m knitclock.datasheet`` from t
      - routed logic
      - spec/flow/tt
    * - setup_slow: setup slack at the flow's slow corner
-     - 0.035 ns
+     - 0.022 ns
      - not run
      - not run
      - at least 0 ns
-     - +0.035 ns (tt)
+     - +0.022 ns (tt)
      - met
      - routed logic
      - spec/flow/tt
    * - hold_slow: hold slack at the flow's slow corner
-     - 0.034 ns
+     - 0.031 ns
      - not run
      - not run
      - at least 0 ns
-     - +0.034 ns (tt)
+     - +0.031 ns (tt)
      - met
      - routed logic
      - spec/flow/tt
    * - setup_fast: setup slack at the flow's fast corner
-     - 0.942 ns
+     - 0.182 ns
      - not run
      - not run
      - at least 0 ns
-     - +0.942 ns (tt)
+     - +0.182 ns (tt)
      - met
      - routed logic
      - spec/flow/tt
    * - hold_fast: hold slack at the flow's fast corner
-     - 0.016 ns
+     - 0.006 ns
      - not run
      - not run
      - at least 0 ns
-     - +0.016 ns (tt)
+     - +0.006 ns (tt)
      - met
      - routed logic
      - spec/flow/tt
@@ -584,20 +590,20 @@ The tables of this part are written by ``python3 -m knitclock.datasheet`` from t
      - schematic transistors, the model bench's block fits
      - spec/model/{tt,ss,ff}
    * - restart_offset: first divider edge after the release of restart, less the next reference edge, at 8.0 GHz
-     - 42.2 ps
-     - 58.2 ps
-     - -22.0 ps
+     - 41.6 ps
+     - 57.4 ps
+     - -22.4 ps
      - at least -250 and at most 250 ps
-     - +191.8 ps (ss)
+     - +192.6 ps (ss)
      - met
      - schematic transistors, the model bench's block fits
      - spec/model/{tt,ss,ff}
    * - lock_time_high_typical: cold start to 8.0 GHz at typical, band search and gain calibration included, to 20 ps of detector phase error
-     - 2.25 µs
+     - 2.30 µs
      - not run
      - not run
      - at most 5 µs
-     - +2.75 µs (tt)
+     - +2.70 µs (tt)
      - met
      - model
      - spec/model/tt
@@ -664,14 +670,14 @@ Stretch rows gate nothing. They are printed beside the binding rows that share t
      - spec/mismatch/tt
    * - jitter_stretch: stretch goal of jitter
      - not run
-     - 4.67 ps
+     - 4.70 ps
      - not run
      - at most 4 ps
-     - -0.67 ps (ss)
+     - -0.70 ps (ss)
      - model estimate
      - spec/model/ss
    * - logic_area: area of the routed logic
-     - 1457 µm²
+     - 926 µm²
      - not run
      - not run
      - no limit
@@ -701,8 +707,8 @@ Open items of the pending list of that commit, with their reasons:
      - make crossings: at ss with res_scale and cap_scale 0.8 the doubler chain is not rail to rail at the block bench's 700 uA point (21.2 GHz, above the top code's 17.9 GHz there); not mended
    * - ``wire2/lock_typical``
      - with doubled wire loads (wire_scale 2, python3 -m knitclock.sweeps wire2 --wire 2 --benches lock on 8f98a3d, and python3 benches/lock.py at tt with wire_scale 2 on e6aa285) the tt whole transistor loop read a worst error of 20.6 ps over the last 16 comparisons against at most 20 (15.9 ps at 1x), because the TDC zero window widens with the wire load (count 1 first read at 18 to 20 ps at tt 2x against 8 ps at 1x, none up to 24 ps at ss 2x, benches/blocks/tdc_zero.py on 75c9cf7, the circuits of e6aa285) and reads every error inside it as half a step; four resizings (delay pairs of 6 to 8 fins, a 2-fin sampler front end, 4-fin start inverters alone and with that sampler, a BUFx2 stop buffer) did not hold the threshold at both loads; ss and ff hold at 2x (18.0 and 12.7 ps); a start path and sampler matched at every corner whose nodes carry several times the wire estimate is not built
-   * - ``ci/bench_cpu_sum``
-     - the sum of bench CPU time was 11,050 s (184.2 minutes) in the sign-off run of .ci/run on 46a6e07 against at most 180 minutes (203 minutes on 1d2b0d6, 188 on b030dcb, 118 on 3549e48 before the flow and the jitter budget were added): the logic's flow runs twice (flow bench 1,595 s and its planted fault 1,817 s), and in that run the lock bench measured its own block fits at each corner (212, 166 and 194 s) because the fits' digest took in the first line of signoff's netlist, which names the bench; the commit after that run leaves comment lines out of the digest, so that the lock bench reads the model bench's fits, measured by signoff run -j 2 --only spec on a clean clone of 606c9e3 (with the routed logic of the 46a6e07 run copied in, same RTL and flow files): spec 33 of 33 passed, the lock bench read the model bench's fits at every corner, spec benches 7,541 s, which with that run's fault benches (2,690 s) would make 10,231 s (170.5 minutes); no whole .ci/run has measured it
+   * - ``ci/flow_cpu``
+     - make flow took 1,135 s of CPU with 2 cores in the sign-off run of .ci/run on 03013eb (1,297 and 1,301 s in runs of the same logic beside other work; 7,203 routed cells, every flow row met), against at most 8 minutes (480 s); four recorded trials with a smaller logic (1,721, 1,686, 1,452 and 1,297 s, doc/failures.rst "Flow CPU with a smaller logic") and the earlier router settings trials did not reach it, because detailed routing alone takes 884 to 1,034 s (a first pass of about 330 s and a second whole pass) and hardly falls with the cell count; a logic of about a third of this size or a faster detailed router is estimated to be needed and is not built
 
 .. list-table:: Power at 8.0 GHz, tt
    :header-rows: 1
@@ -715,10 +721,10 @@ Open items of the pending list of that commit, with their reasons:
      - 11.51 mW
      - lock bench at tt, schematic transistors
    * - logic power
-     - 1.07 mW
+     - 0.78 mW
      - flow bench, routed logic
    * - total (row power, at most 32 mW)
-     - 12.59 mW
+     - 12.29 mW
      - lock bench at tt, transistors plus routed logic
 
 .. list-table:: Area
@@ -732,10 +738,10 @@ Open items of the pending list of that commit, with their reasons:
      - 3,241 µm²
      - estimate from device counts (knitclock.area on the netlists of this tree)
    * - logic
-     - 1,457 µm²
+     - 926 µm²
      - flow bench, routed logic
    * - in all
-     - 4,698 µm²
+     - 4,167 µm²
      - estimate plus routed logic
 
 .. end of the written results

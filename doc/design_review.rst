@@ -10,8 +10,9 @@ A second reading of the plan, again with no simulation, brought five more
 (DR-9 to DR-13), and the review of the first loop that locked on transistors
 brought DR-14 to DR-18. Each changed the plan, and none eased a limit. The study
 of doubled wire loads brought DR-19, which is still open. The review of the
-self-calibrating loop and of the revised plan brought DR-20 to DR-29. Each has a
-row below, and only DR-29 has work built so far.
+self-calibrating loop and of the revised plan brought DR-20 to DR-29, and each has a row
+below. The review of the first routed design brought DR-30 to DR-40, and the rows below give
+those that have work built (DR-30, DR-33, DR-34, DR-35, DR-38 and DR-39).
 
 For each finding you can see the case that failed, how serious it was, what
 was changed, and which test or run shows that the change holds. A finding is
@@ -381,22 +382,105 @@ Findings
        bandwidths were added.
      - Serious
      - Every addition comes with a cut. Built so far: decks that start from
-       initial conditions solve with KLU, the preset writes run at 1.6 ns,
-       each planted fault is judged on a row of one corner, the flow routes
-       on two threads, ``make check`` runs two jobs, and the benches of one
-       run share the block fits and the band table (in place of the lock
-       bench's fits of the bands next to its target). The other
-       cuts (low tones once a corner, scaled steps at tt,
-       crossing runs outside the sign-off) come with their additions,
-       which are not built.
+       initial conditions solve with KLU, the preset writes run at 1.6 ns in
+       every run that starts from preset codes, each planted fault is judged
+       on a row of one corner, the flow routes on two threads, the logic is
+       smaller, the planted layout fault reruns detailed routing only, and
+       the oscillator deck runs at a 1.5 ps largest step at tt and ss. The
+       sharing of block fits and band tables between benches, and the limit
+       of two sign-off jobs, were removed again (DR-30). The other cuts (low
+       tones once a corner, scaled steps at tt, crossing runs outside the
+       sign-off) come with their additions, which are not built.
      - The sum printed by CI.
-     - Open: 184.2 minutes in the sign-off run of ``.ci/run`` on 46a6e07
-       (203 on 1d2b0d6), with the flow on two threads, two sign-off jobs,
-       and the band table shared by the oscillator and model benches.
-       The lock bench still measured its own block fits there (572 s over
-       three corners), which 606c9e3 mends: its spec benches took 7,541 s
-       in ``signoff run --only spec``, about 170.5 minutes with the faults
-       of 46a6e07, not yet measured by a whole ``.ci/run``.
+     - Closed for the present benches: 168 minutes in the sign-off run of
+       ``.ci/run`` on 03013eb with 8 jobs (184.2 on 46a6e07 with two jobs
+       and shared fits, 203 on 1d2b0d6).
+   * - DR-30
+     - The model bench read the oscillator bench's band table and the lock
+       bench the model bench's block fits, through files keyed by a digest
+       that outlived the run, and ``make check`` ran two sign-off jobs on
+       eight cores to keep the measured CPU sum down.
+     - Serious
+     - Every bench measures what it needs at its own corner: the model
+       bench its band table, TDC sweep and divider release, the lock bench
+       its near-target fits. The digests, file locks and the shared folder
+       are gone, each deck removes its earlier outputs before it runs and
+       fails when ngspice writes none, and ``make check`` runs a sign-off
+       job a core. The routed logic's reports are the one input that
+       crosses from the build into a bench.
+     - A whole ``.ci/run`` with no shared file, its CPU sum and wall time
+       printed.
+     - Closed: the sign-off run of ``.ci/run`` on 03013eb ran 8 jobs with
+       no shared file, summed 10,066 s (168 minutes) of bench CPU and took
+       3,065 s of wall time.
+   * - DR-33
+     - The routed restart leaves the logic 186 to 333 ps after the clock
+       port, while the decks drove it with 1 ps, so restart_offset would
+       read about 390 ps at ss.
+     - Serious
+     - restart is retimed at the analog boundary by a kit flop
+       (DFFHQNx1 on the buffered reference, behind a BUFx2 and an HB1xp67
+       hold buffer, with an INVx2 to the resets) in the top level and in
+       every deck that drives the resets. A register in knitclock_logic
+       mirrors the flop, so the words are used from the first comparison
+       after the release and m loads only while both are high. The SDC
+       gives restart one whole period to the flop.
+     - restart_offset at tt, ss and ff (model bench's block fits).
+     - Closed: 41.6, 57.4 and -22.4 ps at tt, ss and ff in the sign-off
+       run of 03013eb. The flop's D changes at least 19, 25 and 15 ps
+       after its hold time in the divider deck.
+   * - DR-34
+     - up and dn were captured on the falling edge and fanned out to the
+       filter, search, calibration and lock detector unsynchronised, and
+       the half-period paths carried no uncertainty.
+     - Serious
+     - up and dn pass one register stage and set only the saturation flag,
+       which the sequencer, calibration and lock detector read a cycle
+       late; the filter and search take count and sign from the word and
+       the sign sampler. The SDC holds the lines as asynchronous, with
+       20 ps of clock uncertainty on every path and 200 ps more on every
+       half-period path for a reference duty cycle of 45 to 55 %, which the
+       datasheet states.
+     - The flow's slack rows with those constraints, and the logic bench's
+       stopped-divider cases.
+     - Closed: setup and hold slack 22.2 and 30.7 ps at the slow corner,
+       182.5 and 5.9 ps at the fast corner, and 58 logic-bench cases with
+       no failure, in the sign-off run of 03013eb.
+   * - DR-35
+     - The logic's flow took 27 minutes of CPU for 12,111 cells, and the
+       planted derate fault reran the whole flow.
+     - Moderate
+     - The loop filter multiplies the count by the 8-bit mantissas and
+       shifts after, the calibration runs one divider twice and forms its
+       products a bit a cycle, and registers that are always written before
+       use take no reset (7,203 routed cells). The planted layout fault
+       stops the detailed router after its first pass and reruns the flow
+       from detailed routing only, on the copied global route.
+     - The flow's CPU in the sum, and the fault's rerun.
+     - Open for the CPU: the flow took 1,135 s in the sign-off run of
+       03013eb against the plan's 8 minutes (ci/flow_cpu in
+       signoff/pending); the fault's rerun took 412 s and was caught with
+       1,539 violations.
+   * - DR-38
+     - ``make lock`` stopped at once on a fresh clone, because the routed
+       logic's power was missing.
+     - Serious
+     - ``make lock`` builds the routed logic first.
+     - ``make lock`` on a fresh clone with an empty HOME.
+     - Built; a run of ``make lock`` on a fresh clone of 03013eb with an
+       empty HOME had not finished when this row was written.
+   * - DR-39
+     - One more cycle of loop delay would move the bandwidth to 6.2 MHz at
+       nominal gain and 7.1 MHz at the calibration's +10 %.
+     - Serious
+     - The word is still captured on the falling edge and used by the
+       filter on the next rising edge. The new register stage holds only
+       the detector lines, and the half-period path is met by the filter's
+       structure (34-bit sums, one carry-save pair, clamp compares beside
+       the adders).
+     - The bandwidth rows, and the flow's setup slack at the slow corner.
+     - Held: least and greatest bandwidth 4.87 and 5.32 MHz and peaking
+       at most 0.68 dB over tt, ss and ff in the sign-off run of 03013eb.
 
 Measurements behind the runs
 ----------------------------

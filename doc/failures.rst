@@ -284,6 +284,28 @@ Equivalence benches that compared unknown values
    The first equivalence benches never reset the units, so unknown outputs compared equal on
    both sides. They now reset both units and count an unknown output as a mismatch.
 
+Logic boundary
+--------------
+
+Hold of the boundary flop in the decks
+   With only the BUFx2 that stands for the logic's output buffer in front of the restart
+   flop's D, the divider deck read a hold clearance of 15.9 ps at tt and about 3 ps of margin
+   at ff, where the BUFx2 takes 8.8 ps, because d_cosim drives the logic's outputs 1 ps after
+   the clock. An HB1xp67 hold buffer behind the BUFx2 raised the clearance to 23.6 to 37.7 ps
+   over tt, ss and ff, against a hold time of at most 12.5 ps found for the flop by a sweep of
+   a standalone deck.
+
+Logic cases that assumed the release on restart's own edge
+   The loop filter testbench's top-level cases (preset and track, status read, error decode,
+   channel change) failed once the boundary flop moved the release one cycle, because they
+   expected the release and the first word on restart's own edge. They now expect the
+   retimed release.
+
+Open run that stopped before its first comparison
+   The lock bench's open run ended at a time set from a release on the logic's own edge, so
+   with the boundary flop it stopped before the first comparison. It now ends a period after
+   the boundary flop's release (``loop.boundary_release_time``).
+
 Loop model
 ----------
 
@@ -698,3 +720,29 @@ every row, the lock bench read the model bench's fits at every corner, and its b
 7,541 s against 8,360 s for the same benches in the run of 46a6e07. With that run's fault
 benches (2,690 s) the sum would be 10,231 s (170.5 minutes), but no whole ``.ci/run`` has
 measured it, so the item stays open.
+
+Benches that share nothing
+--------------------------
+
+The sharing of block fits and band tables described above made each bench's CPU figure drop
+work that another bench had done, and the two-job limit kept the measured sum down rather than
+the work. Both were removed. The model bench measures its own band table at 2.0 ns segments
+again, and the lock bench its near-target fits, as in 3549e48. With its own table the model
+moved a little (at ss the greatest bandwidth read 5.19 MHz against 5.58 MHz with the
+oscillator bench's 2.5 ns table), and without the shared whole-table fits the ss agreement
+read 10.2 % against 7.2 % in a run of the lock bench alone on 8200ce2, the figure of the
+near-target fits of 1d2b0d6. Every row held. The settling run now takes its register writes
+at the 1.6 ns preset period too, and every deck removes its earlier outputs before it runs, so
+a run that ngspice ends early with exit code 0 can no longer read an earlier run's file.
+
+Run alone beside other work, the benches still summed about 176 minutes by estimate, so more
+work was removed: the flow of the smaller logic and its router fault (above), and a 1.5 ps
+largest step in the oscillator deck at tt and ss, where the bench took 205 s against 267 s
+at tt with every figure within 0.01 %. The fast corner keeps 1 ps. Two cuts were tried and
+not kept: register writes at a 1.2 ns preset period held every row but moved the tt settled
+error from 14.2 to 17.5 ps, and would have needed two unit tests that hold the design's
+timing margins eased. An open run that measures three or four codes was not built. The
+closed run must replay the open run's code history up to the release, so such a run would
+still need a second one whenever its bracket missed, and the first open run already
+bracketed the in-loop code at every corner, so no second open run was spent. The sign-off run of ``.ci/run`` on 03013eb, with 8 jobs on 8 cores, summed
+10,066 s (168 minutes) and took 3,065 s of wall time.

@@ -39,7 +39,7 @@ bits, and how you stop the sequencer and drive the codes by hand.
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of 46a6e07
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of 03013eb
 with an empty HOME, on the ngspice 45 build that CI runs (`signoff run
 signoff/knitclock.toml`). That run ended SIGNOFF PASS. "Transistors" means the schematic netlists
 of every analog block with 0.15 fF of wire load on every net, the kit's LVT standard cells with
@@ -57,73 +57,81 @@ run's folder.
 | Adjacent-period difference at 8.0 GHz, mean plus 3 sigma of 30 seeds (at most 5 ps, stretch 3 ps) | 4.21 ps |  |  | mismatch, transistors |
 | Least fine DAC step at the major transitions, mean less 3 sigma (at least 0.5 LSB) | 0.55 LSB |  |  | mismatch, transistors, DC operating points |
 | Greatest fine DAC step at the major transitions, mean plus 3 sigma (at most 1.5 LSB) | 1.41 LSB |  |  | mismatch, transistors, DC operating points |
-| Lock time from cold start to 5.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.26 µs | 2.23 µs | 2.36 µs | model |
-| Lock time from cold start to 8.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.25 µs | 2.37 µs | 2.19 µs | model |
-| Least bandwidth at 5.0, 6.5 and 8.0 GHz, 30 ps tones (at least 3.75 MHz) | 5.05 MHz | 5.25 MHz | 5.27 MHz | model |
-| Greatest bandwidth at 5.0, 6.5 and 8.0 GHz (at most 6.25 MHz) | 5.26 MHz | 5.58 MHz | 5.45 MHz | model |
-| Greatest peaking (at most 1 dB) | 0.61 dB | 0.44 dB | 0.68 dB | model |
+| Lock time from cold start to 5.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.30 µs | 2.42 µs | 2.42 µs | model |
+| Lock time from cold start to 8.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.30 µs | 2.42 µs | 2.23 µs | model |
+| Least bandwidth at 5.0, 6.5 and 8.0 GHz, 30 ps tones (at least 3.75 MHz) | 5.10 MHz | 4.87 MHz | 5.05 MHz | model |
+| Greatest bandwidth at 5.0, 6.5 and 8.0 GHz (at most 6.25 MHz) | 5.32 MHz | 5.23 MHz | 5.30 MHz | model |
+| Greatest peaking (at most 1 dB) | 0.58 dB | 0.45 dB | 0.68 dB | model |
 | Top code counted by converter and dividers, band 15 fine 127, M = 11 (1 = yes) | 1 | 1 | 1 | model bench's block fits, transistors |
-| First divider edge after restart less the next reference edge, 8.0 GHz (within ±250 ps) | 42.2 ps | 58.2 ps | -22.0 ps | model bench's block fits, transistors |
+| First divider edge after restart less the next reference edge, 8.0 GHz (within ±250 ps) | 41.6 ps | 57.4 ps | -22.4 ps | model bench's block fits, transistors |
 | TDC step | 7.25 ps | 9.19 ps | 5.40 ps | model bench's block fits, transistors |
 | Detector phase error at the start (at least 50 ps) | 59.9 ps | 60.1 ps | 60.1 ps | lock: tt whole transistor loop, ss and ff settling run |
-| Worst detector phase error over the last 16 cycles (at most 20 ps) | 17.5 ps | 9.8 ps | 10.0 ps | lock: tt whole transistor loop, ss and ff settling run |
+| Worst detector phase error over the last 16 cycles (at most 20 ps) | 15.7 ps | 9.6 ps | 10.6 ps | lock: tt whole transistor loop, ss and ff settling run |
 | Every divider period holds N = 32 output periods (1 = yes) | 1 | 1 | 1 | lock: tt whole loop, ss and ff ten-cycle run, transistors |
 | The first corrections reduce the error (1 = yes) | 1 | 1 | 1 | lock: tt whole loop, ss and ff ten-cycle run, transistors |
-| Model against transistors, largest error difference over the step (at most 20 %) | 7.3 % | 7.2 % | 5.8 % | lock: model against the tt whole loop (28 cycles), ss and ff ten-cycle run |
-| Reference spur at 8.0 GHz (at most -35 dBc) | -67.8 dBc | -61.8 dBc | -57.6 dBc | lock, transistors: tt settled cycles 12 to 27, ss and ff the ten cycles |
+| Model against transistors, largest error difference over the step (at most 20 %) | 5.2 % | 6.9 % | 5.8 % | lock: model against the tt whole loop (28 cycles), ss and ff ten-cycle run |
+| Reference spur at 8.0 GHz (at most -35 dBc) | -60.6 dBc | -56.3 dBc | -51.2 dBc | lock, transistors: tt settled cycles 12 to 27, ss and ff the ten cycles |
 | Analog supply power, 8.0 GHz (no limit alone) | 11.51 mW | 11.40 mW | 11.42 mW | lock, transistors |
 | clk_out frequency after the release | 8.002 GHz | 8.007 GHz | 8.008 GHz | lock, transistors |
-| Routed logic power at typical, stated toggle rate | 1.073 mW |  |  | routed logic (make flow), read by the lock bench |
-| Power at 8.0 GHz, analog plus routed logic (at most 32 mW) | 12.59 mW |  |  | lock, transistors, plus routed logic |
-| Integrated random jitter at 8.0 GHz, 10 kHz to 100 MHz (at most 5 ps, stretch 4 ps) |  | 4.67 ps |  | model estimate (impulse sensitivity and .noise), not a simulation of noise |
+| Routed logic power at typical, stated toggle rate | 0.781 mW |  |  | routed logic (make flow), read by the lock bench |
+| Power at 8.0 GHz, analog plus routed logic (at most 32 mW) | 12.29 mW |  |  | lock, transistors, plus routed logic |
+| Integrated random jitter at 8.0 GHz, 10 kHz to 100 MHz (at most 5 ps, stretch 4 ps) |  | 4.70 ps |  | model estimate (impulse sensitivity and .noise), not a simulation of noise |
 | Flow clock period (at most 4.0 ns) | 4.00 ns |  |  | routed logic |
 | Flow derate (at least 5 %) | 5.0 % |  |  | routed logic |
-| Setup slack, slow corner (at least 0) | 0.035 ns |  |  | routed logic |
-| Hold slack, slow corner (at least 0) | 0.034 ns |  |  | routed logic |
-| Setup slack, fast corner (at least 0) | 0.942 ns |  |  | routed logic |
-| Hold slack, fast corner (at least 0) | 0.016 ns |  |  | routed logic |
+| Setup slack, slow corner (at least 0) | 0.022 ns |  |  | routed logic |
+| Hold slack, slow corner (at least 0) | 0.031 ns |  |  | routed logic |
+| Setup slack, fast corner (at least 0) | 0.182 ns |  |  | routed logic |
+| Hold slack, fast corner (at least 0) | 0.006 ns |  |  | routed logic |
 | Routing violations and unrouted nets (none) | 0 |  |  | routed logic |
-| Logic standard-cell area | 1457 µm² |  |  | routed logic |
-| Logic bench: failures, cases, unknown outputs after reset | 0, 56, 0 | | | logic (Icarus, SystemVerilog loop model at tt figures) |
+| Logic standard-cell area | 926 µm² |  |  | routed logic |
+| Logic bench: failures, cases, unknown outputs after reset | 0, 58, 0 | | | logic (Icarus, SystemVerilog loop model at tt figures) |
 
 Bench CPU time in that run, on the ngspice that CI runs:
 
 | Bench and corner | CPU |
 |---|---|
-| faults/flow_derate_cells_only/run/spec/flow/tt | 1,817 s |
-| faults/logic_lock_four_cycles/run/spec/logic/tt | 4 s |
-| faults/ring_probe_load/run/spec/mismatch/tt | 395 s |
-| faults/tdc_sign_swap/run/spec/model/tt | 474 s |
-| spec/flow/tt | 1,595 s |
-| spec/lock/ff | 1,591 s |
-| spec/lock/ss | 1,519 s |
-| spec/lock/tt | 1,747 s |
-| spec/logic/tt | 5 s |
-| spec/mismatch/tt | 341 s |
-| spec/model/ff | 202 s |
-| spec/model/ss | 368 s |
-| spec/model/tt | 204 s |
-| spec/oscillator/ff | 248 s |
-| spec/oscillator/ss | 270 s |
-| spec/oscillator/tt | 271 s |
-| sum | 11,050 s (184 minutes) |
+| faults/flow_router_one_pass/run/spec/flow/tt | 412 s |
+| faults/logic_lock_four_cycles/run/spec/logic/tt | 10 s |
+| faults/ring_probe_load/run/spec/mismatch/tt | 374 s |
+| faults/tdc_sign_swap/run/spec/model/tt | 332 s |
+| spec/flow/tt | 1,135 s |
+| spec/lock/ff | 1,684 s |
+| spec/lock/ss | 1,627 s |
+| spec/lock/tt | 1,921 s |
+| spec/logic/tt | 11 s |
+| spec/mismatch/tt | 410 s |
+| spec/model/ff | 469 s |
+| spec/model/ss | 570 s |
+| spec/model/tt | 398 s |
+| spec/oscillator/ff | 290 s |
+| spec/oscillator/ss | 207 s |
+| spec/oscillator/tt | 216 s |
+| sum | 10,066 s (168 minutes) |
 
 <!-- end of the written results -->
 
-The sum, 184 minutes, is over the 180 minutes that keep a two-core machine within CI's two
-hours, so that figure of the sign-off is not met (ci/bench_cpu_sum in signoff/pending). It was
-203 minutes in the sign-off run of 1d2b0d6. Since then the flow routes on two threads, the
-model and lock benches read the band table that the oscillator bench of the same run
-measured, and `make check` runs at most two sign-off jobs (doc/failures.rst, "Bench CPU sum
-of 203 minutes"). The lock bench was meant to read the model bench's block fits as well, but
-in this run it measured its own at every corner (212, 166 and 194 s), which the commit after
-it mends (below). The logic's flow still runs twice, for the flow bench and its planted fault (1,595 s
-and 1,817 s). Decks ran slower beside each other even with two jobs on this machine's eight
-cores: the lock bench at ss took 1,519 s here against 1,074 s in a run of `python3 benches/lock.py --corner ss` alone, after the oscillator and model benches at ss, on the same circuits and code.
-The run ended SIGNOFF PASS and took 6,241 s of wall time. The four planted faults were caught: the probe load on
-one ring output read a period step of 7.05 ps, the swapped TDC sign a lock time of 6.50 µs at
-8.0 GHz, the lock detector that drops lock after four saturated cycles failed the logic
-bench, and the derate on cell delays alone read a least derate of 0 %.
+The sum, 168 minutes, is under the 180 minutes that keep a two-core machine within CI's two
+hours. `make check` ran 8 sign-off jobs on this machine's 8 cores and took 3,065 s (51
+minutes) of wall time, of which the unit tests and `make flow` took 783 s and the sign-off
+2,282 s. The sum came down from 184 minutes in the sign-off run of 46a6e07, which ran two jobs
+and shared block fits between benches, by work removed: the smaller logic's flow took 1,135 s
+against 1,595 s, its planted fault reran only detailed routing (412 s against 1,817 s), and
+the oscillator deck runs at a 1.5 ps largest step at tt and ss. The four planted faults were
+caught: the probe load on one ring output read a period step of 7.05 ps, the swapped TDC sign
+a lock time of 6.50 µs at 8.0 GHz, the lock detector that drops lock after four saturated
+cycles failed the logic bench, and the detailed router stopped after its first pass left
+1,539 violations.
+
+No bench reads what another bench or an earlier run wrote. The model bench measures its own
+band table (every band at fine 0 and 127), TDC sweep and divider release at its corner, and
+the lock bench its own near-target fits: every band at fine 64 in one scan, the ends of the
+band that holds 8.0 GHz and of its neighbour near a band boundary, and the other bands
+estimated from the scan for the model's cold start, which fails if the cold start or the
+preset ends in an estimated band. Nothing is cached, and every deck removes its earlier
+outputs before it runs and fails when ngspice writes none. The routed logic's reports under
+build/flow are the one input that crosses from the build into a bench (the flow bench, and
+the lock bench's routed logic power), and the lock bench checks them with `make -q flow`
+against every RTL and flow file.
 
 At tt the lock bench runs the whole transistor loop at 8.0 GHz. An open run measures the
 output in the loop at the preset's fine code and one above, and the first error with the
@@ -136,25 +144,30 @@ and the divider edge through divider_m's own output stage, and runs 32 compariso
 60 ps step. It gives the step and the settled error. The ten-cycle run is the whole transistor
 loop made as at tt, from an open run's preset and with the reference moved for the 60 ps step,
 over ten comparisons. It gives the count, the sign and the spur, and the model, started from
-the same first error, gives the agreement.
+the same first error, gives the agreement. Every run that starts from preset codes, the
+settling run included, takes its register writes before the release at a 1.6 ns reference
+period.
 
-The lock bench takes its block fits from the model bench of the same run at the same corner,
-which measures every band at fine 0 and 127, the TDC and the divider release once, and the
-model bench reads that band table from the oscillator bench of the run, which measures it on
-the same deck (`knitclock/fits.py`, `shared_blocks` and `band_table`). Each shared file is
-named by a digest of the corner and of all that its decks read, so a changed netlist, deck or
-fitting code is measured again, and a bench that runs alone measures what it needs itself.
-In the sign-off run of 46a6e07 the lock bench still measured the same fits itself, because the
-digest took in the first line of signoff's netlist, which names the bench. The digest now
-leaves comment lines out. A run of `signoff run -j 2 --only spec` on 606c9e3 passed every row
-with the lock bench reading the model bench's fits (spec benches 7,541 s against 8,361 s
-here), but no whole `.ci/run` has measured the sum with it.
-The model's cold start, whose calibration chooses the gains, runs on that table. With these
-fits in place of the near-target fits of the run of 1d2b0d6 the tt whole loop's settled error
-read 17.5 ps against 14.2 ps there, and the ss and ff figures moved by less than a picosecond.
-The open, closed and ten-cycle runs make their register writes before the release at a
-1.6 ns reference period; the settling run, whose oscillator and dividers are behavioural, keeps
-the 4 ns period throughout.
+The logic's restart reaches the dividers, the PFD and the TDC through a kit flop at the analog
+boundary: a BUFx2 that stands for the logic's output buffer and an HB1xp67 hold buffer feed
+a DFFHQNx1 clocked by the buffered reference, and an INVx2 drives the resets. Its delay is
+therefore one kit cell's at each corner, and every deck that drives the resets carries the
+same cells. The flop releases the dividers one reference cycle after the logic drops restart.
+A register in knitclock_logic mirrors it, so the words are used from the first comparison
+after the release, and the channel (m) loads only while both are high. The SDC gives restart
+one whole period to the flop. In the divider deck the flop's D changes at least 19, 25 and
+15 ps after its hold time at tt, ss and ff.
+
+The detector's `up` and `dn` lines are asynchronous to the logic. Their falling-edge captures
+pass one register stage and set only the saturation flag, which the sequencer, the
+calibration and the lock detector read a cycle late. The filter and the band search take the
+count and the sign from the word and the sign sampler alone. The sign sampler reads `dn` on
+every `up` edge, so a missing or late divider edge already reads slow, and a stopped divider
+drops lock through the flag. The word keeps its one-cycle path: it is captured on the falling
+reference edge and used by the filter on the next rising edge. The SDC holds the detector
+lines as asynchronous, adds 20 ps of clock uncertainty to every path, and adds 200 ps more to
+every half-period path for a reference duty cycle of 45 to 55 %, which the datasheet states as
+a requirement on the reference.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -213,25 +226,34 @@ Its results are written by `python3 -m knitclock.datasheet build/signoff/knitclo
 SHA` from the folder of a sign-off run, its power by block by `make power-split` and its
 analog area estimate by `make area`.
 
-The logic was routed by `make flow` on 46a6e07 in the sign-off run above (the stock
+The logic was routed by `make flow` on 03013eb in the sign-off run above (the stock
 OpenROAD flow on ASAP7 LVT, 2 cores), and the flow bench read these figures from that run's
-reports. Every slack is timed on the routed design with one corner's libraries loaded and the
-5 % derate applied.
+reports. Every slack is timed on the routed design with one corner's libraries loaded, the
+5 % derate, 20 ps of clock uncertainty, and 200 ps more on the half-period paths for the
+reference's duty-cycle range.
 
 | Flow row (limit) | Figure |
 |---|---|
 | Clock period (at most 4.0 ns) | 4.0 ns |
 | Least derate, early and late, on cells and nets (at least 5 %) | 5 % |
-| Setup and hold slack at the slow corner (at least 0) | 35.4 ps, 34.4 ps |
-| Setup and hold slack at the fast corner (at least 0) | 942 ps, 15.6 ps |
+| Setup and hold slack at the slow corner (at least 0) | 22.2 ps, 30.7 ps |
+| Setup and hold slack at the fast corner (at least 0) | 182.5 ps, 5.9 ps |
 | Routing violations and unrouted nets (0) | 0 |
-| Standard-cell area | 1,457 µm² |
-| Logic power at typical, 250 MHz clock, toggle rate 0.2 | 1.07 mW |
-| CPU time of the flow, 2 cores | 1,595 s |
+| Standard-cell area | 926 µm² |
+| Logic power at typical, 250 MHz clock, toggle rate 0.2 | 0.781 mW |
+| CPU time of the flow, 2 cores | 1,135 s |
 
 The setup slack at the slow corner is set by the half period from the falling-edge capture
-of the detector word to the loop filter's registers. doc/routed_logic.png shows the routed
-metals of that run (`make routed-picture`).
+of the detector word to the loop filter's registers. The loop filter multiplies the count's
+odd number by the 8-bit gain mantissas and shifts after, sums in 34 bits, and takes the hold
+offset and the dither residue in one carry-save pair. The calibration runs one divider twice
+and forms Kp and Ki a bit a cycle, and registers that are always written before they are read
+take no reset. Icarus equivalence benches (tests/test_equivalence.py) run the filter, the
+calibration and the band search against their earlier forms. The flow's CPU is still above
+the plan's 8 minutes, because the detailed router alone takes about 900 s and hardly falls
+with the cell count (doc/failures.rst, "Flow CPU with a smaller logic", and ci/flow_cpu in
+signoff/pending). doc/routed_logic.png shows the routed metals of the sign-off run's flow
+(`make routed-picture`).
 
 Known departures from the plan, all measured on the benches named above:
 
@@ -242,10 +264,10 @@ Known departures from the plan, all measured on the benches named above:
 | bias_generator power, tt | 0.3 mW | about 2.7 mW (three 1.27 mA branches and the bias branch in its block bench), and with the tail DAC's widened mirrors 4.8 mW more supply in all (10.05 against 3.26 mA at the oscillator deck's first operating point on 6cfe4f4 and a4aedf1) |
 | Ring differential swing | near 0.35 V | 0.28 V (first cut) |
 | TDC step over corners | 5 to 8 ps | 7.25, 9.19, 5.40 ps at tt, ss and ff in the sign-off run's block fits |
-| Whole transistor loop at tt | under 30 minutes of CPU | 26 minutes for the open run (242 s) and the 28-cycle closed run (1,292 s) in the sign-off run of 46a6e07, with the register writes before the release at a 1.6 ns reference period |
+| Whole transistor loop at tt | under 30 minutes of CPU | 32 minutes for the whole lock bench at tt (1,921 s) in the sign-off run of 03013eb: its near-target fits 216 s, the open run 320 s and the 28-cycle closed run about 1,380 s, with the register writes before the release at a 1.6 ns reference period and one more 4 ns cycle for the boundary flop |
 | TDC stage | one delay inverter | two inverters, so every sampler sees the same edge direction |
 | Loop devices | about 550 | 772 |
-| CPU time of the logic's flow | 8 minutes | 27 minutes (1,595 s with 2 cores in the sign-off run of 46a6e07; 1,883 s with 3 cores in that of 1d2b0d6), most of it in the detailed router, and the planted flow fault runs it once more (1,817 s) |
+| CPU time of the logic's flow | 8 minutes | 19 minutes (1,135 s with 2 cores in the sign-off run of 03013eb, 1,297 to 1,301 s in runs beside other work), most of it in the detailed router; the planted router fault reruns detailed routing only (412 s) |
 | Model oscillator | Verilog-A phase, XSPICE events | the Verilog-A oscillator integrates the phase, and Icarus makes the clk_out edges from the same law, because d_osc lost whole cycles; every run checks the two against each other |
 
 ## Using it
@@ -254,19 +276,20 @@ You need the tools named under Requirements. Two commands cover normal use:
 
 | Command | What it does |
 |---|---|
-| `make lock` | netlists the schematics, builds the logic and the model, runs the lock bench with the whole transistor loop at one corner (CORNER=tt) and writes `doc/lock_transient.png` |
-| `make check` | the unit tests, then `signoff run signoff/knitclock.toml` over every bench and corner (at most two jobs at once, `JOBS`), the pending list and each bench's CPU time with their sum |
+| `make lock` | netlists the schematics, builds the logic and the model, routes the logic (`make flow`), runs the lock bench with the whole transistor loop at one corner (CORNER=tt) and writes `doc/lock_transient.png`. By estimate about 50 minutes on this machine: about 15 minutes of wall time for the flow and 32 minutes of CPU for the lock bench at tt in the sign-off run of 03013eb |
+| `make check` | the unit tests, `make flow`, then `signoff run signoff/knitclock.toml` over every bench and corner (a job a core, `JOBS`), the pending list, each bench's CPU time with their sum, and the wall time |
 
 Three sweeps run outside the sign-off and are recorded in doc/: `make crossings` (each
 block's shortest bench at the crossings of process, supply, temperature and passives),
 `make wire2` (every corner bench at tt, ss and ff with `wire_scale` at 1 and 2) and
 `make tuning-curves` (the tuning curves from the oscillator runs of `make wire2`).
 
-`make check` first routes the logic with `make flow`, which runs the stock OpenROAD flow
-(ORFS under `$FLOW_HOME`, by default /opt/orfs/flow) on knitclock_logic for ASAP7 LVT through
-`flow/run_flow.sh`, with 2 cores (`NUM_CORES`). It reruns only when the RTL or a file under
-flow/ changes, and leaves its reports, the routed logic power and the flow's CPU time in
-build/flow. `make routed-picture` then draws doc/routed_logic.png from the routed GDS.
+`make check` and `make lock` first route the logic with `make flow`, which runs the stock
+OpenROAD flow (ORFS under `$FLOW_HOME`, by default /opt/orfs/flow) on knitclock_logic for
+ASAP7 LVT through `flow/run_flow.sh`, with 2 cores (`NUM_CORES`). It reruns whole when the
+RTL or a file under flow/ changes, and from detailed routing on the global route it left
+(`flow/run_flow.sh route`) when only the detailed router's settings in flow/detail_route.tcl
+changed. It leaves its reports, the routed logic power and the flow's CPU time in build/flow. `make routed-picture` then draws doc/routed_logic.png from the routed GDS.
 
 `make test` runs the unit tests alone. A single bench runs at one corner with
 `python3 benches/oscillator.py --corner ss`, `python3 benches/lock.py --mode model --corner ff`
@@ -291,8 +314,10 @@ the 8.0 GHz lock-time row on which the planted TDC sign fault is judged, so that
 reruns the model bench once. Four planted faults run in every sign-off: a lock detector that
 drops lock after 4 saturated cycles (caught by the logic bench), a swapped TDC sign (caught
 by the model's lock time), a 60 fF probe capacitor left on one ring output (caught by
-the mismatch bench's period step) and a 5 % derate set on cell delays alone in the logic's
-SDC (caught by the flow bench's derate row, which reads the derates that the flow wrote).
+the mismatch bench's period step) and a detailed router stopped after its first pass (caught
+by the flow bench's violations row, from the router's own log and DRC report). The router
+fault reruns the flow from detailed routing only (`flow/run_flow.sh route`), on the global
+route of the build that the sign-off copies.
 
 The flow bench reads the routed logic's reports at one corner a session: setup and hold
 slack at the slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 25 C) libraries with the 5 %
