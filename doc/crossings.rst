@@ -106,6 +106,15 @@ knitclock.sweeps crossings --cases ss_cold,ff_hot_low,ff_slow_passives,ss_fast_p
 that run, and its tt figures are the wire-load run's at 1x (low 3.101 GHz, high 11.34 GHz,
 overlap 34.5 %). The other blocks' rows are from the first run.
 
+After restart was retimed at the analog boundary and the detector lines were registered in
+the logic, the divider and logic co-simulation block benches were run again with ``python3
+-m knitclock.sweeps crossings --blocks divider,logic_cosim -j 2`` on the tree of 03013eb, on
+2026-12-24. All six runs passed: the divider at tt, ss_cold and ff_hot_low (701, 718 and
+639 s of CPU), and the logic co-simulation at the same three points (the passive crossings
+leave both out, as before). The divider block bench drives restart through a kit buffer, not
+through the boundary flop, so the flop's hold margin at the crossings was not measured; the
+divider deck of the block fits measured it at tt, ss and ff only.
+
 .. list-table::
    :header-rows: 1
    :widths: 14 16 8 62
