@@ -112,7 +112,7 @@ the logic, the divider and logic co-simulation block benches were run again with
 2026-12-24. All six runs passed: the divider at tt, ss_cold and ff_hot_low (701, 718 and
 639 s of CPU), and the logic co-simulation at the same three points (the passive crossings
 leave both out, as before). The divider block bench drives restart through a kit buffer, not
-through the boundary flop, so the flop's hold margin at the crossings was not measured; the
+through the boundary flop, so the flop's hold margin at the crossings was not measured. The
 divider deck of the block fits measured it at tt, ss and ff only.
 
 .. list-table::
