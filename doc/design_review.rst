@@ -467,8 +467,8 @@ Findings
      - Serious
      - ``make lock`` builds the routed logic first.
      - ``make lock`` on a fresh clone with an empty HOME.
-     - Built; a run of ``make lock`` on a fresh clone of 03013eb with an
-       empty HOME had not finished when this row was written.
+     - Closed: ``make lock`` on a fresh clone of 03013eb with an empty HOME
+       ran to its plot in 2,409 s of wall time.
    * - DR-39
      - One more cycle of loop delay would move the bandwidth to 6.2 MHz at
        nominal gain and 7.1 MHz at the calibration's +10 %.
