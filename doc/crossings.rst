@@ -112,8 +112,14 @@ the logic, the divider and logic co-simulation block benches were run again with
 2026-12-24. All six runs passed: the divider at tt, ss_cold and ff_hot_low (701, 718 and
 639 s of CPU), and the logic co-simulation at the same three points (the passive crossings
 leave both out, as before). The divider block bench drives restart through a kit buffer, not
-through the boundary flop, so the flop's hold margin at the crossings was not measured. The
-divider deck of the block fits measured it at tt, ss and ff only.
+through the boundary flop, so the flop's hold has a block bench of its own
+(``benches/blocks/boundary_flop.py``). It drives the restart chain of the top level (BUFx2,
+HB1xp67, DFFHQNx1 on the buffered reference, INVx2) with the logic's output moved from 60 ps
+before to 10 ps after the clock edge, finds the earliest move that the flop still ignores, and
+gives the clearance of d_cosim's own move, about 2 ps after the clock, beyond it. ``python3
+-m knitclock.sweeps crossings --blocks boundary_flop -j 5`` on the tree of 03013eb passed at
+every point, with clearances of 19.6 ps at tt, 25.5 ps at ss_cold, 22.0 ps at ff_hot_low,
+16.9 ps at ff_slow_passives and 28.6 ps at ss_fast_passives (about 30 s of CPU each).
 
 .. list-table::
    :header-rows: 1

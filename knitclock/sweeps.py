@@ -186,9 +186,10 @@ def block_deck(name, corner, overrides):
     return deck.assemble(body, cells, kit, corner, overrides or None)
 
 
-def pfd_tdc_module():
-    path = BLOCKS / "pfd_tdc.py"
-    spec = importlib.util.spec_from_file_location("pfd_tdc_bench", path)
+def block_module(name):
+    """A block bench written in Python, loaded from benches/blocks."""
+    path = BLOCKS / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -196,7 +197,7 @@ def pfd_tdc_module():
 
 def run_pfd_tdc(corner, overrides, folder):
     """The detector sweep, measured and judged by its own bench's code."""
-    bench = pfd_tdc_module()
+    bench = block_module("pfd_tdc")
     params = deck.corner_params(corner)
     params.update(overrides)
     body = bench.DECK.read_text().replace("../../../../spice/tdc.sp", str(ROOT / "spice" / "tdc.sp"))
@@ -214,6 +215,8 @@ def run_block(name, case, folder):
     corner, overrides = CASES[case]
     if name == "pfd_tdc":
         return run_pfd_tdc(corner, overrides, folder)
+    if name == "boundary_flop":
+        return block_module("boundary_flop").run(corner, overrides, folder)
     text = block_deck(name, corner, overrides)
     log, cpu = deck.run(text, folder, name)
     values, failures = BENCHES[name][2](log)
@@ -479,7 +482,7 @@ def main(argv=None):
     cross = commands.add_parser("crossings", help="block benches at the crossings")
     cross.add_argument("--cases", default=",".join(CASES))
     cross.add_argument("--blocks", default="ring,doubler,doubler_ring,bias_generator,divider,pfd_tdc,"
-                                           "logic_cosim,oscillator")
+                                           "logic_cosim,boundary_flop,oscillator")
     cross.add_argument("-j", dest="cores", type=int, default=3)
     loads = commands.add_parser("wire2", help="every corner bench at doubled wire loads")
     loads.add_argument("--wire", default="1,2", help="wire scales, with commas")
@@ -493,7 +496,7 @@ def main(argv=None):
         cases = args.cases.split(",")
         blocks = args.blocks.split(",")
         unknown = [c for c in cases if c not in CASES] + [b for b in blocks
-                                                           if b not in BENCHES and b not in ("pfd_tdc", "oscillator")]
+                                                           if b not in BENCHES and b not in ("pfd_tdc", "boundary_flop", "oscillator")]
         if unknown:
             sys.exit(f"unknown case or block: {', '.join(unknown)}")
         results = crossings(cases, blocks, args.cores)

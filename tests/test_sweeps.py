@@ -181,7 +181,7 @@ def test_benches_left_out_of_passive_crossings_hold_no_passives():
             body += "".join((sweeps.deck.NETLISTS / f"{c}.sp").read_text() for c in cells)
             body += "".join((sweeps.ROOT / "spice" / u).read_text() for u in upper)
             assert "res_scale" not in body and "cap_scale" not in body
-    bench = sweeps.pfd_tdc_module()
+    bench = sweeps.block_module("pfd_tdc")
     cells = [(sweeps.deck.NETLISTS / f"{c}.sp").read_text() for c in bench.CELLS]
     for text in cells + [bench.DECK.read_text(), (sweeps.ROOT / "spice" / "tdc.sp").read_text()]:
         assert "res_scale" not in text and "cap_scale" not in text
