@@ -29,35 +29,35 @@ C {ipin.sym} -200 440 0 0 {name=p12 lab=iref}
 C {opin.sym} -160 480 0 0 {name=p13 lab=tail}
 C {iopin.sym} -180 520 0 0 {name=p14 lab=vdd}
 C {iopin.sym} -180 560 0 0 {name=p15 lab=vss}
-C {nmos_lvt.sym} 100 100 0 0 {name=Nref model=nmos_lvt l=40n nfin=20992 spiceprefix=}
+C {nmos_lvt.sym} 100 100 0 0 {name=Nref model=nmos_lvt l=40n nfin=240 spiceprefix=}
 C {lab_pin.sym} 120 70 0 1 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 80 100 0 0 {name=l2 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 120 130 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 130 0 1 {name=l3 sig_type=std_logic lab=sref}
 C {lab_pin.sym} 120 100 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {reference diode for iref, 128 x 164 fins with the bias core} 130 140 0 0 0.15 0.15 {}
-C {nmos_lvt.sym} 500 100 0 0 {name=Ngain model=nmos_lvt l=40n nfin=15744 spiceprefix=}
+T {reference diode, 60 uA at 0.25 uA a fin} 130 140 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 500 100 0 0 {name=Ngain model=nmos_lvt l=40n nfin=240 spiceprefix=}
 C {lab_pin.sym} 520 70 0 1 {name=l5 sig_type=std_logic lab=pgain}
 C {lab_pin.sym} 480 100 0 0 {name=l6 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 520 130 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 130 0 1 {name=l7 sig_type=std_logic lab=sgain}
 C {lab_pin.sym} 520 100 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {x0.75 into the gain diode, keeping the coarse gates off iref} 530 140 0 0 0.15 0.15 {}
-C {res.sym} 900 100 0 0 {name=Rgaindiode m=1 value="\{48.83*res_scale\}"}
+T {1:1 into the gain diode, keeping the coarse gates off iref} 530 140 0 0 0.15 0.15 {}
+C {res.sym} 900 100 0 0 {name=Rgaindiode m=1 value="\{781.3*res_scale\}"}
 C {lab_pin.sym} 900 70 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 900 130 0 1 {name=l10 sig_type=std_logic lab=sgaindiode}
 T {200 kohm x fin} 930 140 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 1300 100 0 0 {name=Ngaindiode model=pmos_lvt l=40n nfin=4096 spiceprefix=}
+C {pmos_lvt.sym} 1300 100 0 0 {name=Ngaindiode model=pmos_lvt l=40n nfin=256 spiceprefix=}
 C {lab_pin.sym} 1320 70 0 1 {name=l11 sig_type=std_logic lab=pgain}
 C {lab_pin.sym} 1280 100 0 0 {name=l12 sig_type=std_logic lab=pgain}
 C {lab_pin.sym} 1320 130 0 1 {name=l13 sig_type=std_logic lab=sgaindiode}
 C {lab_pin.sym} 1320 100 0 1 {name=l14 sig_type=std_logic lab=vdd}
-T {gain diode, 250 nA a fin, 16x wide for low noise} 1330 140 0 0 0.15 0.15 {}
+T {gain diode, 250 nA a fin as in the coarse mirrors} 1330 140 0 0 0.15 0.15 {}
 C {res.sym} 1700 100 0 0 {name=Rfixed0 m=1 value="\{52.09*res_scale\}"}
 C {lab_pin.sym} 1700 70 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 130 0 1 {name=l16 sig_type=std_logic lab=sfixed0}
 T {200 kohm x fin} 1730 140 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 2100 100 0 0 {name=Nfixed0 model=pmos_lvt l=40n nfin=3840 spiceprefix=}
 C {lab_pin.sym} 2120 70 0 1 {name=l17 sig_type=std_logic lab=ncoarse0}
-C {lab_pin.sym} 2080 100 0 0 {name=l18 sig_type=std_logic lab=pgain}
+C {lab_pin.sym} 2080 100 0 0 {name=l18 sig_type=std_logic lab=pfilter}
 C {lab_pin.sym} 2120 130 0 1 {name=l19 sig_type=std_logic lab=sfixed0}
 C {lab_pin.sym} 2120 100 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {band0 mirror, fixed part, x1.875, 8x wide for low noise} 2130 140 0 0 0.15 0.15 {}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 2500 130 0 1 {name=l22 sig_type=std_logic lab=sextra0}
 T {200 kohm x fin} 2530 140 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 2900 100 0 0 {name=Nextra0 model=pmos_lvt l=40n nfin=480 spiceprefix=}
 C {lab_pin.sym} 2920 70 0 1 {name=l23 sig_type=std_logic lab=x0}
-C {lab_pin.sym} 2880 100 0 0 {name=l24 sig_type=std_logic lab=pgain}
+C {lab_pin.sym} 2880 100 0 0 {name=l24 sig_type=std_logic lab=pfilter}
 C {lab_pin.sym} 2920 130 0 1 {name=l25 sig_type=std_logic lab=sextra0}
 C {lab_pin.sym} 2920 100 0 1 {name=l26 sig_type=std_logic lab=vdd}
 T {band0 extra: 1 + 480/3840, trimmed at tt to r = 1.1125} 2930 140 0 0 0.15 0.15 {}
@@ -635,3 +635,19 @@ C {capa.sym} 900 3500 0 0 {name=C1 m=1 value="\{3.2p*cap_scale\}"}
 C {lab_pin.sym} 900 3470 0 1 {name=l525 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 900 3530 0 1 {name=l526 sig_type=std_logic lab=vss}
 T {code-step filter, 32 x 100 fF for the same RC} 930 3540 0 0 0.15 0.15 {}
+C {res.sym} 100 -400 0 0 {name=Rref m=1 value="\{2.5k*res_scale\}"}
+C {lab_pin.sym} 100 -430 0 1 {name=l601 sig_type=std_logic lab=sref}
+C {lab_pin.sym} 100 -370 0 1 {name=l602 sig_type=std_logic lab=vss}
+T {150 mV at 60 uA, so a threshold offset moves the current little} 130 -360 0 0 0.15 0.15 {}
+C {res.sym} 500 -400 0 0 {name=Rgain m=1 value="\{2.5k*res_scale\}"}
+C {lab_pin.sym} 500 -430 0 1 {name=l603 sig_type=std_logic lab=sgain}
+C {lab_pin.sym} 500 -370 0 1 {name=l604 sig_type=std_logic lab=vss}
+T {matches Rref} 530 -360 0 0 0.15 0.15 {}
+C {res.sym} 900 -400 0 0 {name=Rfilter m=1 value="\{20k*res_scale\}"}
+C {lab_pin.sym} 900 -430 0 1 {name=l605 sig_type=std_logic lab=pgain}
+C {lab_pin.sym} 900 -370 0 1 {name=l606 sig_type=std_logic lab=pfilter}
+T {reference filter ahead of every band mirror, so a band change is only a switch move} 930 -360 0 0 0.15 0.15 {}
+C {capa.sym} 1300 -400 0 0 {name=Cfilter m=1 value="\{100p*cap_scale\}"}
+C {lab_pin.sym} 1300 -430 0 1 {name=l607 sig_type=std_logic lab=pfilter}
+C {lab_pin.sym} 1300 -370 0 1 {name=l608 sig_type=std_logic lab=vdd}
+T {80 kHz pole with Rfilter, to vdd so the gate follows the PMOS sources} 1330 -360 0 0 0.15 0.15 {}

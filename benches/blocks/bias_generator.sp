@@ -8,7 +8,8 @@ Xbuffer 0 vdd enable_in enable BUFx2_ASAP7_75t_L
 * generator loaded by the tail_dac reference diode
 Xbias enable iref bias vdd 0 bias_generator
 Vmeter iref iref_load 0
-Nreference iref_load iref_load 0 0 nmos_lvt l=40n nfin=20992
+Nreference iref_load iref_load reference_source 0 nmos_lvt l=40n nfin=240
+Rreference reference_source 0 {2.5k*res_scale}
 
 * sense copy of the bias diode current, as doubler_amp mirrors it
 Vsense vdd sense 0
