@@ -27,7 +27,7 @@ meas tran iref_on avg i(Vmeter) from=30n to=40n
 meas tran bias_v avg v(bias) from=30n to=40n
 meas tran bias_copy avg i(Vsense) from=30n to=40n
 let iref_90 = 0.9 * iref_on
-meas tran iref_rise when i(Vmeter)=iref_90 rise=1
+meas tran iref_rise when i(Vmeter)=iref_90 cross=last
 let start_ns = (iref_rise - 2.03e-9) * 1e9
 let off_na = -off_current * 1e9
 let iref_ua = iref_on * 1e6
