@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -28,8 +29,9 @@ POINTS = {
 LOW_CODE = (0, 0)
 HIGH_CODE = (15, 127)
 CODES = [LOW_CODE, HIGH_CODE]
-# Power-up run whose last state starts each crossing's deck
+# Power-up run whose last state starts each crossing's deck; code bits rise with the supply
 RAMP = 100e-12
+HELD_BIT = re.compile(r"^(V(?:band|fine)\d+ \S+ 0) pwl\(0\.0000e\+00 ([0-9.]+)\)$")
 POWER_UP = 4e-9
 STATE_WINDOW = 0.5e-9
 LOW_LIMIT_GHZ = 5.0
@@ -44,23 +46,26 @@ def point_settings(name):
     return corner, settings
 
 
-def power_up_deck(vdd, max_step):
-    """The oscillator deck at the lowest code, started from 0 V with the supply and enable
-    rising together, ending with every node's state written.
+def power_up_deck(vdd, max_step, code=LOW_CODE):
+    """The oscillator deck at one code, started from 0 V with the supply and enable rising
+    together, ending with every node's state written.
 
     At ss with 0.665 V and -40 C no operating point of the DCO was found (gmin and source
     stepping failed, then the time step fell too small at the initial point in a code
     buffer), so each crossing starts from the state that this power-up reaches.
     """
-    body = oscillator.deck_body(vdd, codes=[CODES[0]], max_step=max_step)
+    body = oscillator.deck_body(vdd, codes=[code], max_step=max_step)
     replaced = {
         "Vsupply vdd 0 {vdd}": f"Vsupply vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})",
         "Venable enable_in 0 {vdd}": f"Venable enable_in 0 pwl(0 0 {RAMP:.3e} {{vdd}})",
     }
     lines = []
     for line in body.splitlines():
+        held = HELD_BIT.match(line)
         if line in replaced:
             line = replaced.pop(line)
+        elif held:
+            line = f"{held.group(1)} pwl(0 0 {RAMP:.3e} {held.group(2)})"
         elif line.startswith((".ic ", ".save ", "wrdata ")):
             continue
         elif line.startswith(".tran "):

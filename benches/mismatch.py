@@ -15,7 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from knitclock import deck, loop, measure, mismatch  # noqa: E402
 
 CELLS = ["ring_stage", "tail_dac", "bias_generator", "doubler_amp", "cml_to_cmos", "output_buffer"]
-NAMES = [f"band{i}" for i in range(3, -1, -1)] + [f"fine{i}" for i in range(6, -1, -1)]
+CODE_BUFFER = "BUFx2_ASAP7_75t_L"
+NAMES = mismatch.CODE_NAMES
 TARGET_HZ = 8.0e9
 LIMIT_PS = 5.0
 STRETCH_PS = 3.0
@@ -40,13 +41,22 @@ FREQUENCY_TOLERANCE = 0.01
 PERIOD_SHIFT = 2e-3
 FIGURE_SHIFT = 0.25e-12
 
+# Ends of the range on the nominal circuit, for the frequency-per-current law of bands 0 and 15
+END_BANDS = (0, 15)
+END_CODES = [(band, fine) for band in END_BANDS for fine in (0, 127)]
+END_START = 1.5e-9
+END_SEGMENT = 1.5e-9
+END_SKIP = 0.5e-9
+
+# Static code bits through the code buffer's output resistance, measured this far from a rail
+OFFSET = 0.01
+
 # Fine DAC transitions whose steps are measured, and the codes the DC run visits
 TRANSITIONS = [(15, 16), (31, 32), (47, 48), (63, 64), (79, 80), (95, 96), (111, 112)]
 DC_FINE = sorted({0, 127} | {code for pair in TRANSITIONS for code in pair})
 
 
-def bits(band, fine):
-    return [(band >> i) & 1 for i in range(3, -1, -1)] + [(fine >> i) & 1 for i in range(6, -1, -1)]
+bits = mismatch.code_bits
 
 
 def leaves():
@@ -59,18 +69,14 @@ def leaves():
 
 
 def kit_cells():
-    """Kit cells that the leaves call, read from the kit when signoff gives no netlist."""
+    """The code buffer and the kit cells that the leaves call, read from the kit when signoff
+    gives no netlist."""
     if "SIGNOFF_NETLIST" in os.environ:
         return []
-    return loop.kit_cells_used([deck.NETLISTS / f"{cell}.sp" for cell in CELLS])
+    return sorted({CODE_BUFFER} | set(loop.kit_cells_used([deck.NETLISTS / f"{cell}.sp" for cell in CELLS])))
 
 
-def dco_definition():
-    path = deck.ROOT / "spice" / "dco.sp"
-    found = mismatch.subcircuits(path.read_text())
-    if "dco" not in found:
-        raise deck.SimulationError(f"no subcircuit dco in {path}")
-    return found["dco"]
+dco_definition = mismatch.dco_definition
 
 
 def bench_top():
@@ -109,29 +115,28 @@ def static_codes(band, fine, vdd):
     return [f"V{name} {name} 0 {bit * vdd:.4f}" for name, bit in zip(NAMES, bits(band, fine))]
 
 
-def scan_deck(cells, vdd):
-    """Nominal DCO stepping through the scanned bands at the mid fine code."""
-    codes = [(band, SCAN_FINE) for band in SCAN_BANDS]
-    text, name, _ = dco_copy(cells, "nominal", None)
-    stop = SCAN_START + (len(codes) - 1) * SCAN_SEGMENT
-    lines = ["mismatch band scan", text, "Vsupply vdd 0 {vdd}", "Venable enable 0 {vdd}"]
-    lines += code_sources(codes, SCAN_SEGMENT, SCAN_START, vdd)
-    lines.append(f"Xbench {' '.join(NAMES)} enable clk_out vdd 0 {name}")
+def scan_deck(cells, vdd, codes, segment, start, name):
+    """Nominal DCO stepping through codes with ideal code sources."""
+    text, top, _ = dco_copy(cells, "nominal", None)
+    stop = start + (len(codes) - 1) * segment
+    lines = [f"mismatch {name}", text, "Vsupply vdd 0 {vdd}", "Venable enable 0 {vdd}"]
+    lines += code_sources(codes, segment, start, vdd)
+    lines.append(f"Xbench {' '.join(NAMES)} enable clk_out vdd 0 {top}")
     lines.append(".ic v(xbench.xdco.ring1p)={vdd} v(xbench.xdco.ring1n)={0.6*vdd}")
     lines.append(deck.OPTIONS)
     lines.append(".save v(clk_out) v(xbench.xdco.cs1) v(xbench.xdco.cs2)")
     lines.append(f".tran 1p {stop:.4e}")
-    lines += [".control", "run", "wrdata scan.txt v(clk_out) v(xbench.xdco.cs1) v(xbench.xdco.cs2)",
+    lines += [".control", "run", f"wrdata {name}.txt v(clk_out) v(xbench.xdco.cs1) v(xbench.xdco.cs2)",
               ".endc", ".end"]
-    return "\n".join(lines) + "\n", codes
+    return "\n".join(lines) + "\n"
 
 
-def scan_frequencies(t, clk, cs, codes, vdd):
-    """Output frequency and mean cs level of each scan segment, None where it does not run."""
+def scan_frequencies(t, clk, cs, codes, vdd, segment=SCAN_SEGMENT, start=SCAN_START, skip=SCAN_SKIP):
+    """Output frequency and mean cs level of each segment, None where it does not run."""
     results = {}
     for step, code in enumerate(codes):
-        begin = SCAN_START + (step - 1) * SCAN_SEGMENT + SCAN_SKIP if step else SCAN_START / 2
-        end = SCAN_START + step * SCAN_SEGMENT
+        begin = start + (step - 1) * segment + skip if step else start / 2
+        end = start + step * segment
         window = (t >= begin) & (t <= end)
         try:
             hz = measure.frequency(t[window], clk[window], vdd / 2)
@@ -141,58 +146,32 @@ def scan_frequencies(t, clk, cs, codes, vdd):
     return results
 
 
-def tail_load(ring):
-    """ring_stage reduced to its tail devices, with only the ports they use."""
-    kept, used = [], set()
-    for line in ring["body"]:
-        if line[:1].upper() in "NM" and mismatch.ring_role(ring["ports"], mismatch.device(line)) == "tail":
-            kept.append(line)
-            used.update(mismatch.device(line)[key] for key in ("drain", "gate", "source", "bulk"))
-    if not kept:
-        raise deck.SimulationError("ring_stage has no tail device")
-    return {"ports": [port for port in ring["ports"] if port in used], "body": kept,
-            "role_ports": ring["ports"]}
+def run_scan_job(job):
+    """Worker: run one nominal scan deck and measure each of its codes."""
+    name, folder, text, codes, vdd, segment, start, skip = job
+    _, cpu = run_deck(text, folder, name)
+    t, (clk, cs1, cs2) = deck.read_wrdata(Path(folder) / f"{name}.txt", 3)
+    t, keep = np.unique(t, return_index=True)
+    return name, cpu, scan_frequencies(t, clk[keep], (cs1[keep] + cs2[keep]) / 2, codes, vdd, segment, start, skip)
 
 
-def dac_top(cells):
-    """Bias generator and tail DAC of the DCO, with the ring stages' tails as the load.
-
-    The tail devices' drains go to port `load`, held at the ring's cs level, so that the
-    current through it is the ring's tail current.
-    """
-    definition = dco_definition()
-    ring = cells["ring_stage"]
-    reduced = tail_load(ring)
-    body = []
-    for line in definition["body"]:
-        if line[:1].upper() != "X":
-            continue
-        cell = mismatch.called_cell(line)
-        words = [word for word in line.split() if "=" not in word]
-        if cell in ("bias_generator", "tail_dac"):
-            body.append(line)
-        elif cell == "ring_stage":
-            nodes = dict(zip(ring["ports"], words[1:1 + len(ring["ports"])]))
-            nodes[ring["ports"][4]] = "load"
-            body.append(f"{words[0]} {' '.join(nodes[port] for port in reduced['ports'])} ring_stage")
-    ports = NAMES + ["enable", "load", "vdd", "vss"]
-    library = dict(cells)
-    library["ring_stage"] = reduced
-    return library, {"ports": ports, "body": body}
+dac_top = mismatch.dac_top
 
 
-def dc_deck(cells, tag, seed, codes, cs_level, vdd):
+def dc_deck(cells, tag, seed, codes, cs_levels, vdd):
     """Operating point of one copy at each code, printing the load's current.
 
     Every copy has its own deck: one deck of all copies found no operating point at the
-    second code, where each copy alone converges.
+    second code, where each copy alone converges. cs_levels gives the ring's cs level at
+    which the load is held, by band.
     """
     library, top = dac_top(cells)
     lines = ["mismatch fine DAC steps", "Vsupply vdd 0 {vdd}", "Venable enable 0 {vdd}"]
     lines += static_codes(*codes[0], vdd)
     text, name = mismatch.Copies(library, "dac_load", seed, tag=tag).text(top)
     lines.append(text)
-    lines.append(f"Vload_{tag} load_{tag} 0 {cs_level:.4f}")
+    level = cs_levels[codes[0][0]]
+    lines.append(f"Vload_{tag} load_{tag} 0 {level:.4f}")
     lines.append(f"X{tag} {' '.join(NAMES)} enable load_{tag} vdd 0 {name}")
     lines += [".options abstol=1e-10", ".control", "set numdgt=12"]
     previous = bits(*codes[0])
@@ -201,6 +180,9 @@ def dc_deck(cells, tag, seed, codes, cs_level, vdd):
             if before != after:
                 lines.append(f"alter v{name} dc={after * vdd:.4f}")
         previous = bits(band, fine)
+        if cs_levels[band] != level:
+            level = cs_levels[band]
+            lines.append(f"alter vload_{tag} dc={level:.4f}")
         lines += ["op", f"echo code {band} {fine}", f"print i(vload_{tag})"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -275,24 +257,54 @@ def current_at(currents, band, fine):
     return float(np.interp(fine, DC_FINE, [currents[(band, code)] for code in DC_FINE]))
 
 
-def seed_deck(cells, items, band, fine, vdd, stop, groups=None):
-    """One transient holding a bench copy for each (tag, seed)."""
-    lines = [f"mismatch seeds {' '.join(tag for tag, _ in items)}", "Vsupply vdd 0 {vdd}",
-             "Venable enable 0 {vdd}"]
-    lines += static_codes(band, fine, vdd)
-    saved, starts, offsets = [], [], {}
-    for tag, seed in items:
-        text, name, offsets[tag] = dco_copy(cells, tag, seed, groups)
-        lines.append(text)
-        lines.append(f"X{tag} {' '.join(NAMES)} enable clk_{tag} vdd 0 {name}")
-        starts.append(f"v(x{tag}.xdco.ring1p)={{vdd}} v(x{tag}.xdco.ring1n)={{0.6*vdd}}")
-        saved.append(f"v(clk_{tag})")
-    lines.append(".ic " + " ".join(starts))
+def buffer_resistance_deck(vdd):
+    """The code buffer driving low and high, each output held OFFSET from its rail."""
+    lines = ["code buffer output resistance", "Vsupply vdd 0 {vdd}",
+             "Vlow_in low_in 0 0", f"Xlow 0 vdd low_in low {CODE_BUFFER}", f"Vlow low 0 {OFFSET:.4f}",
+             "Vhigh_in high_in 0 {vdd}", f"Xhigh 0 vdd high_in high {CODE_BUFFER}",
+             f"Vhigh high 0 {vdd - OFFSET:.4f}",
+             ".options abstol=1e-10", ".control", "set numdgt=8", "op", "print i(vlow) i(vhigh)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def buffer_resistance(log):
+    """Output resistance of the code buffer pulling down and pulling up, from its DC run."""
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0].lower() in ("i(vlow)", "i(vhigh)"):
+            found[words[0].lower()] = abs(float(words[2]))
+    if len(found) != 2 or not all(value > 0 for value in found.values()):
+        raise deck.SimulationError(f"the code buffer's DC run printed {found}")
+    return {0: OFFSET / found["i(vlow)"], 1: OFFSET / found["i(vhigh)"]}
+
+
+def resistive_codes(band, fine, vdd, ohms):
+    """Static code bits and enable, each through the code buffer's measured output resistance.
+
+    A deck with a kit buffer on every bit found no operating point for one seed, so the
+    static bits use the buffer's resistance at its output instead.
+    """
+    lines = ["Venable enable_in 0 {vdd}", f"Renable enable_in enable {ohms[1]:.3f}"]
+    for name, bit in zip(NAMES, bits(band, fine)):
+        lines.append(f"V{name} {name}_in 0 {bit * vdd:.4f}")
+        lines.append(f"R{name} {name}_in {name} {ohms[bit]:.3f}")
+    return lines
+
+
+def seed_deck(cells, tag, seed, code, vdd, stop, ohms, groups=None):
+    """One transient holding the bench copy of one seed at its own code."""
+    lines = [f"mismatch seed {tag}", "Vsupply vdd 0 {vdd}"]
+    lines += resistive_codes(*code, vdd, ohms)
+    text, name, offsets = dco_copy(cells, tag, seed, groups)
+    lines.append(text)
+    lines.append(f"X{tag} {' '.join(NAMES)} enable clk_{tag} vdd 0 {name}")
+    lines.append(f".ic v(x{tag}.xdco.ring1p)={{vdd}} v(x{tag}.xdco.ring1n)={{0.6*vdd}}")
     lines.append(deck.OPTIONS)
-    lines.append(f".save {' '.join(saved)}")
+    lines.append(f".save v(clk_{tag})")
     lines.append(f".tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}")
-    lines += [".control", "run", f"wrdata seeds.txt {' '.join(saved)}", ".endc", ".end"]
-    return "\n".join(lines) + "\n", offsets
+    lines += [".control", "run", f"wrdata seeds.txt v(clk_{tag})", ".endc", ".end"]
+    return "\n".join(lines) + "\n", {tag: offsets}
 
 
 def run_deck(text, folder, name):
@@ -331,34 +343,40 @@ def run_seed_deck(job):
     return name, cpu, results
 
 
-def run_seeds(cells, seeds, band, fine, vdd, workers, label, corner, dc_jobs=(), currents=None,
-              groups=None):
-    """Seed transients over the workers, one deck a copy; results by tag.
+def run_jobs(workers, jobs):
+    """Run (worker function, job) pairs over the workers; their results in order."""
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        waiting = [pool.submit(function, job) for function, job in jobs]
+        return [future.result() for future in waiting]
 
-    Every copy has its own deck: a deck of two DCO copies found no operating point, where
-    each copy alone converges. DC jobs share the same workers, and their currents are added
-    to currents.
-    """
-    items = [("nominal", None)] + [(f"s{seed}", seed) for seed in seeds]
+
+def seed_jobs(cells, codes, vdd, label, corner, ohms, groups=None):
+    """Transient jobs of the seeds, each at its own code (codes by tag), and their offsets."""
     jobs, offsets = [], {}
-    for tag, seed in items:
-        text, found = seed_deck(cells, [(tag, seed)], band, fine, vdd, SETTLE + WINDOW, groups)
+    for tag, code in codes.items():
+        seed = None if tag == "nominal" else int(tag[1:])
+        text, found = seed_deck(cells, tag, seed, code, vdd, SETTLE + WINDOW, ohms, groups)
         offsets.update(found)
         name = f"{label}_{tag}"
-        jobs.append((name, str(deck.workdir(f"mismatch/{name}")), deck.assemble(text, (), kit_cells(), corner),
-                     [tag], vdd))
-    results, cpu = {}, {}
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        waiting = [pool.submit(run_seed_deck, job) for job in jobs]
-        waiting += [pool.submit(run_dc_deck, job) for job in dc_jobs]
-        for index, future in enumerate(waiting):
-            name, seconds, found = future.result()
-            cpu[name] = seconds
-            if index < len(jobs):
-                results.update(found)
-            else:
-                currents.update(found)
-    return results, cpu, offsets
+        jobs.append((run_seed_deck, (name, str(deck.workdir(f"mismatch/{name}")),
+                                     deck.assemble(text, (), kit_cells(), corner), [tag], vdd)))
+    return jobs, offsets
+
+
+def dc_job(cells, tag, seed, codes, cs_levels, vdd, corner, name):
+    text = deck.assemble(dc_deck(cells, tag, seed, codes, cs_levels, vdd), (), kit_cells(), corner)
+    return run_dc_deck, (name, str(deck.workdir(f"mismatch/{name}")), text, tag, codes)
+
+
+def gather(results, cpu, currents=None, periods=None):
+    """Sort worker results into CPU times, DC currents by tag and period figures by tag."""
+    for name, seconds, found in results:
+        cpu[name] = seconds
+        if name.startswith("dc_"):
+            for tag, values in found.items():
+                currents.setdefault(tag, {}).update(values)
+        else:
+            periods.update(found)
 
 
 def seed_figure(results, seeds):
@@ -378,8 +396,25 @@ def print_offsets(offsets):
         print(f"group {group}: {len(entries)} devices, nfin {fins}, sigma {sigmas} mV", flush=True)
 
 
+def by_band(sources):
+    """Mean cs level of each band that the scans ran."""
+    found = {}
+    for source in sources:
+        for (band, _), result in source.items():
+            found.setdefault(band, []).append(result["cs"])
+    return {band: float(np.mean(levels)) for band, levels in found.items()}
+
+
+def print_steps(label, nominal_steps, rows):
+    print(f"fine DAC steps at band {label}, in LSB of each seed's own line from fine 0 to 127", flush=True)
+    for transition, row in rows.items():
+        print(f"band {label} fine {transition[0]:3d} to {transition[1]:3d}: nominal {nominal_steps[transition]:.4f}, "
+              f"mean {row['mean']:.4f}, sigma {row['sigma']:.4f}, 3-sigma {row['low']:.4f} to "
+              f"{row['high']:.4f} LSB", flush=True)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="adjacent-period difference and fine DAC steps under mismatch")
+    parser = argparse.ArgumentParser(description="adjacent-period difference, tail current and fine DAC steps under mismatch")
     parser.add_argument("--corner", default=None, help="tt only (default SIGNOFF_CORNER or tt)")
     parser.add_argument("--seeds", type=int, default=SEEDS)
     parser.add_argument("--workers", type=int, default=2)
@@ -394,99 +429,162 @@ def main(argv=None):
         sys.exit("at least two seeds and one worker are needed")
     vdd = deck.corner_params(corner)["vdd"]
     seeds = list(range(1, args.seeds + 1))
+    tags = [f"s{seed}" for seed in seeds]
     print(f"mismatch bench at {corner}, vdd {vdd} V, seeds {seeds[0]} to {seeds[-1]}, "
           f"delvtrand sigma = {mismatch.SIGMA_TWO_FINS * 1e3:.0f} mV x sqrt(2/nfin) on every "
-          f"transistor of the leaves and the divider input; code bits are ideal sources and kit "
-          f"cells inside a leaf carry no offset", flush=True)
-    cpu = {}
+          f"transistor of the leaves and the divider input; kit cells carry no offset", flush=True)
+    print("period step: each seed's transient at its own code for the nominal circuit's 8.0 GHz tail "
+          "current, found from the seed's DC tail currents, with the code bits through kit buffers", flush=True)
+    print("tail current and range: DC operating points of bias_generator and tail_dac with the ring tails "
+          "held at the nominal cs level of each band, and the range at mean +/- 3 sigma of the tail current "
+          "through the nominal circuit's frequency-per-current law of band 0 and band 15 (fine 0 and 127), "
+          "not a transient of each seed", flush=True)
+    cpu, currents, periods = {}, {}, {}
     try:
         cells = leaves()
 
-        # Scan the bands on the nominal circuit
-        text, codes = scan_deck(cells, vdd)
-        folder = deck.workdir("mismatch/scan")
-        _, cpu["scan"] = run_deck(deck.assemble(text, (), kit_cells(), corner), folder, "scan")
-        t, (clk, cs1, cs2) = deck.read_wrdata(folder / "scan.txt", 3)
-        t, keep = np.unique(t, return_index=True)
-        scan = scan_frequencies(t, clk[keep], (cs1[keep] + cs2[keep]) / 2, codes, vdd)
-        for code in codes:
-            hz = scan[code]["hz"]
-            print(f"scan band {code[0]:2d} fine {code[1]}: "
-                  f"{'none' if hz is None else f'{hz / 1e9:.4f}'} GHz, cs {scan[code]['cs']:.4f} V", flush=True)
-        band, lower, upper = scan_band(scan)
-        cs_level = scan[(band, SCAN_FINE)]["cs"]
+        # Measure the code buffer's output resistance for the static code bits
+        text = deck.assemble(buffer_resistance_deck(vdd), (), kit_cells(), corner)
+        log, cpu["buffer"] = run_deck(text, deck.workdir("mismatch/buffer"), "buffer")
+        ohms = buffer_resistance(log)
+        print(f"code buffer output resistance: {ohms[0]:.1f} ohm pulling down, {ohms[1]:.1f} ohm pulling up, "
+              f"{OFFSET * 1e3:.0f} mV from each rail", flush=True)
 
-        # Solve the nominal DAC's current at each code
-        seed_codes = [(band, fine) for fine in DC_FINE]
-        nominal_codes = sorted({(lower, SCAN_FINE), (upper, SCAN_FINE)}) + seed_codes
-        text = deck.assemble(dc_deck(cells, "nominal", None, nominal_codes, cs_level, vdd), (), kit_cells(), corner)
-        _, cpu["dc_nominal"], currents = run_dc_deck(("dc_nominal", str(deck.workdir("mismatch/dc_nominal")),
-                                                      text, "nominal", nominal_codes))
+        # Scan the bands and the ends of the range on the nominal circuit
+        scan_codes = [(band, SCAN_FINE) for band in SCAN_BANDS]
+        jobs = []
+        for name, codes, segment, start, skip in (("scan", scan_codes, SCAN_SEGMENT, SCAN_START, SCAN_SKIP),
+                                                   ("ends", END_CODES, END_SEGMENT, END_START, END_SKIP)):
+            text = deck.assemble(scan_deck(cells, vdd, codes, segment, start, name), (), kit_cells(), corner)
+            jobs.append((run_scan_job, (name, str(deck.workdir(f"mismatch/{name}")), text, codes, vdd,
+                                        segment, start, skip)))
+        (_, cpu["scan"], scan), (_, cpu["ends"], ends) = run_jobs(args.workers, jobs)
+        for code, result in list(scan.items()) + list(ends.items()):
+            hz = result["hz"]
+            print(f"nominal band {code[0]:2d} fine {code[1]:3d}: "
+                  f"{'none' if hz is None else f'{hz / 1e9:.4f}'} GHz, cs {result['cs']:.4f} V", flush=True)
+        missing = [code for code in END_CODES if ends[code]["hz"] is None]
+        if missing:
+            raise deck.SimulationError(f"the nominal circuit does not run at {missing}")
+        band, lower, upper = scan_band(scan)
+        cs_levels = mismatch.level_by_band(by_band([scan, ends]), range(16))
+
+        # Solve the nominal DAC at every band's ends and at the visited fine codes of three bands
+        step_bands = sorted({END_BANDS[0], band, END_BANDS[1]})
+        step_codes = [(b, fine) for b in step_bands for fine in DC_FINE]
+        every_end = [(b, fine) for b in range(16) for fine in (0, 127)]
+        nominal_codes = sorted(set(step_codes) | set(every_end) | {(lower, SCAN_FINE), (upper, SCAN_FINE)})
+        gather([run_dc_deck(dc_job(cells, "nominal", None, nominal_codes, cs_levels, vdd, corner, "dc_nominal")[1])],
+               cpu, currents, periods)
+        nominal = currents["nominal"]
 
         # Choose the fine code that gives the target on the nominal circuit
-        fine, power, target = fine_for_target(scan, currents["nominal"], band, lower, upper)
+        fine, power, target = fine_for_target(scan, nominal, band, lower, upper)
         print(f"code for {TARGET_HZ / 1e9:.1f} GHz: band {band} fine {fine} (frequency as tail current "
-              f"to the power {power:.3f}, {target * 1e3:.4f} mA, cs held at {cs_level:.4f} V)", flush=True)
+              f"to the power {power:.3f}, {target * 1e3:.4f} mA, cs held at {cs_levels[band]:.4f} V)", flush=True)
 
-        # Correct the fine code by the nominal circuit's own frequency there
-        first, seconds, _ = run_seeds(cells, [], band, fine, vdd, 1, "first", corner)
-        cpu.update(seconds)
-        first_hz = 1.0 / first["nominal"]["mean_period"]
-        target = current_at(currents["nominal"], band, fine) * (TARGET_HZ / first_hz) ** (1.0 / power)
-        fine = fine_for_current(currents["nominal"], band, target)
+        # Run the nominal circuit at that code beside the seeds' DC decks
+        neighbours = [b for b in (band - 1, band + 1) if 0 <= b <= 15]
+        seed_codes = step_codes + [(b, f) for b in neighbours for f in (0, 127) if (b, f) not in step_codes]
+        first, _ = seed_jobs(cells, {"nominal": (band, fine)}, vdd, "first", corner, ohms)
+        dc_jobs = [dc_job(cells, tag, seed, seed_codes, cs_levels, vdd, corner, f"dc_{tag}")
+                   for seed, tag in zip(seeds, tags)]
+        gather(run_jobs(args.workers, first + dc_jobs), cpu, currents, periods)
+
+        # Correct the target current by the nominal circuit's own frequency there
+        first_hz = 1.0 / periods["nominal"]["mean_period"]
+        target = current_at(nominal, band, fine) * (TARGET_HZ / first_hz) ** (1.0 / power)
+        fine = fine_for_current(nominal, band, target)
         print(f"nominal at that code: {first_hz / 1e9:.4f} GHz, so fine {fine} "
               f"({target * 1e3:.4f} mA)", flush=True)
 
-        # Run the seeds' transients and DC decks
-        dc_jobs = []
-        for seed in seeds:
-            name = f"dc_s{seed}"
-            text = deck.assemble(dc_deck(cells, f"s{seed}", seed, seed_codes, cs_level, vdd), (), kit_cells(), corner)
-            dc_jobs.append((name, str(deck.workdir(f"mismatch/{name}")), text, f"s{seed}", seed_codes))
-        results, seconds, offsets = run_seeds(cells, seeds, band, fine, vdd, args.workers, "seeds",
-                                              corner, dc_jobs, currents)
-        cpu.update(seconds)
+        # Solve the band ends near each seed whose neighbouring bands do not hold the target
+        more = []
+        for seed, tag in zip(seeds, tags):
+            own = currents[tag]
+            if mismatch.code_for_current(own, target) is None:
+                ratio = current_at(own, band, fine) / current_at(nominal, band, fine)
+                codes = [(b, f) for b in mismatch.bands_to_try(nominal, ratio, target) for f in (0, 127)
+                         if (b, f) not in own]
+                if codes:
+                    more.append(dc_job(cells, tag, seed, codes, cs_levels, vdd, corner, f"dc_more_{tag}"))
+        if more:
+            print(f"{len(more)} seeds need band ends beyond the neighbouring bands", flush=True)
+            gather(run_jobs(args.workers, more), cpu, currents, periods)
+
+        # Run every seed's transient at its own code
+        codes = {"nominal": (band, fine)}
+        for seed, tag in zip(seeds, tags):
+            code = mismatch.code_for_current(currents[tag], target)
+            if code is None:
+                raise deck.SimulationError(f"no band of seed {seed} gives {target * 1e3:.4f} mA")
+            codes[tag] = code
+        jobs, offsets = seed_jobs(cells, codes, vdd, "seeds", corner, ohms)
+        periods = {}
+        gather(run_jobs(args.workers, jobs), cpu, currents, periods)
     except (deck.SimulationError, ValueError) as error:
         print(f"mismatch bench failed: {error}", flush=True)
         return 1
     print_offsets(offsets["s1"])
 
     # Check the nominal frequency and settling
-    nominal_hz = 1.0 / results["nominal"]["mean_period"]
-    print(f"nominal: {nominal_hz / 1e9:.4f} GHz, adjacent-period difference "
-          f"{results['nominal']['figure'] * 1e12:.4f} ps", flush=True)
+    nominal_hz = 1.0 / periods["nominal"]["mean_period"]
+    print(f"nominal at band {band} fine {fine}: {nominal_hz / 1e9:.4f} GHz, adjacent-period difference "
+          f"{periods['nominal']['figure'] * 1e12:.4f} ps", flush=True)
     failed = False
     if abs(nominal_hz / TARGET_HZ - 1.0) > FREQUENCY_TOLERANCE:
         print(f"nominal frequency is more than {FREQUENCY_TOLERANCE:.0%} from the target", flush=True)
         failed = True
-    for seed in seeds:
-        r = results[f"s{seed}"]
-        print(f"seed {seed:2d}: {1e-9 / r['mean_period']:.4f} GHz, {r['periods']} periods, "
-              f"mean |dT| {r['figure'] * 1e12:.4f} ps, alternating {r['alternating'] * 1e12:.4f} ps, "
-              f"largest {r['largest'] * 1e12:.4f} ps, halves {r['halves'][0] * 1e12:.4f} and "
-              f"{r['halves'][1] * 1e12:.4f} ps{'' if r['settled'] else ', NOT SETTLED'}", flush=True)
+    for seed, tag in zip(seeds, tags):
+        r = periods[tag]
+        print(f"seed {seed:2d} at band {codes[tag][0]:2d} fine {codes[tag][1]:3d}: {1e-9 / r['mean_period']:.4f} GHz, "
+              f"{r['periods']} periods, mean |dT| {r['figure'] * 1e12:.4f} ps, alternating "
+              f"{r['alternating'] * 1e12:.4f} ps, largest {r['largest'] * 1e12:.4f} ps, halves "
+              f"{r['halves'][0] * 1e12:.4f} and {r['halves'][1] * 1e12:.4f} ps"
+              f"{'' if r['settled'] else ', NOT SETTLED'}", flush=True)
         failed |= not r["settled"]
 
-    # Report the fine DAC's steps
-    steps = [mismatch.dac_steps({fine: currents[f"s{seed}"][(band, fine)] for fine in DC_FINE}, TRANSITIONS)
-             for seed in seeds]
-    nominal_steps = mismatch.dac_steps({fine: currents["nominal"][(band, fine)] for fine in DC_FINE},
-                                       TRANSITIONS)
-    rows, lowest, highest = mismatch.step_bounds(steps, TRANSITIONS)
-    print(f"fine DAC steps at band {band}, in LSB of each seed's own line from fine 0 to 127", flush=True)
-    for transition, row in rows.items():
-        print(f"fine {transition[0]:3d} to {transition[1]:3d}: nominal {nominal_steps[transition]:.4f}, "
-              f"mean {row['mean']:.4f}, sigma {row['sigma']:.4f}, 3-sigma {row['low']:.4f} to "
-              f"{row['high']:.4f} LSB", flush=True)
+    # Report the fine DAC's steps at each of the three bands
+    lowest, highest = None, None
+    for step_band in step_bands:
+        steps = [mismatch.dac_steps({f: currents[tag][(step_band, f)] for f in DC_FINE}, TRANSITIONS) for tag in tags]
+        nominal_steps = mismatch.dac_steps({f: currents["nominal"][(step_band, f)] for f in DC_FINE}, TRANSITIONS)
+        rows, low, high = mismatch.step_bounds(steps, TRANSITIONS)
+        print_steps(step_band, nominal_steps, rows)
+        if lowest is None or low[1] < lowest[2]:
+            lowest = (step_band,) + low
+        if highest is None or high[1] > highest[2]:
+            highest = (step_band,) + high
+
+    # Tail current at the 8.0 GHz code and the range at 3 sigma through each end band's law
+    at_code = [current_at(currents[tag], band, fine) for tag in tags]
+    try:
+        tail_sigma = mismatch.sigma_pct(at_code)
+        ranges = {}
+        for code, side in ((END_CODES[0], 1), (END_CODES[-1], -1)):
+            end_band = code[0]
+            law = [(ends[(end_band, f)]["hz"], nominal[(end_band, f)]) for f in (0, 127)]
+            law_power = mismatch.band_power(*law)
+            spread = [currents[tag][code] for tag in tags]
+            current = mismatch.three_sigma(spread, side)
+            reference = law[0] if code[1] == 0 else law[1]
+            ranges[code] = mismatch.frequency_at(current, reference, law_power)
+            print(f"band {end_band} fine {code[1]}: nominal {reference[0] / 1e9:.4f} GHz at {reference[1] * 1e3:.4f} mA, "
+                  f"frequency as tail current to the power {law_power:.3f}, seeds' current mean "
+                  f"{np.mean(spread) * 1e3:.4f} mA, sigma {mismatch.sigma_pct(spread):.2f} %, mean "
+                  f"{'plus' if side > 0 else 'less'} 3 sigma {current * 1e3:.4f} mA, "
+                  f"{ranges[code] / 1e9:.4f} GHz", flush=True)
+    except ValueError as error:
+        print(f"mismatch bench failed: {error}", flush=True)
+        return 1
 
     # Print the figures
-    figure, mean, sigma = seed_figure(results, seeds)
-    hz = np.array([1.0 / results[f"s{seed}"]["mean_period"] for seed in seeds])
-    scaled = [results[f"s{seed}"]["figure"] * value / TARGET_HZ for seed, value in zip(seeds, hz)]
-    print(f"seed frequencies at the nominal code: {hz.min() / 1e9:.3f} to {hz.max() / 1e9:.3f} GHz, "
+    figure, mean, sigma = seed_figure(periods, seeds)
+    hz = np.array([1.0 / periods[tag]["mean_period"] for tag in tags])
+    print(f"seed frequencies at their own codes: {hz.min() / 1e9:.3f} to {hz.max() / 1e9:.3f} GHz, "
           f"sigma {np.std(hz, ddof=1) / np.mean(hz):.2%}", flush=True)
-    print(f"for information, each seed's figure scaled to {TARGET_HZ / 1e9:.1f} GHz as 1/f (first order "
-          f"only): mean + 3 sigma {mismatch.mean_plus_three_sigma(scaled) * 1e12:.4f} ps", flush=True)
+    print(f"tail current at band {band} fine {fine}: mean {np.mean(at_code) * 1e3:.4f} mA, "
+          f"{min(at_code) * 1e3:.4f} to {max(at_code) * 1e3:.4f} mA", flush=True)
     for name, seconds in cpu.items():
         print(f"{name}: CPU {seconds:.1f} s", flush=True)
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -499,22 +597,27 @@ def main(argv=None):
     print(f"period_step_ps = {figure * 1e12:.4f}")
     print(f"period_step against {LIMIT_PS} ps: {'met' if figure * 1e12 <= LIMIT_PS else 'MISSED'}; "
           f"stretch against {STRETCH_PS} ps: {'met' if figure * 1e12 <= STRETCH_PS else 'missed'}")
-    print(f"dac_step_min_lsb = {lowest[1]:.4f}")
-    print(f"dac_step_max_lsb = {highest[1]:.4f}")
-    print(f"least step at fine {lowest[0][0]} to {lowest[0][1]}, greatest at fine {highest[0][0]} to {highest[0][1]}")
+    print(f"dac_step_min_lsb = {lowest[2]:.4f}")
+    print(f"dac_step_max_lsb = {highest[2]:.4f}")
+    print(f"least step at band {lowest[0]} fine {lowest[1][0]} to {lowest[1][1]}, greatest at band "
+          f"{highest[0]} fine {highest[1][0]} to {highest[1][1]}")
+    print(f"tail_current_sigma_pct = {tail_sigma:.3f}")
+    print(f"range_low_ghz = {ranges[END_CODES[0]] / 1e9:.4f}")
+    print(f"range_high_ghz = {ranges[END_CODES[-1]] / 1e9:.4f}")
 
-    # Vary one device group at a time
+    # Vary one device group at a time, each seed at its own code
     if args.groups:
         for group in mismatch.GROUPS:
             try:
-                found, seconds, _ = run_seeds(cells, seeds, band, fine, vdd, args.workers, f"group_{group}",
-                                              corner, groups=[group])
+                jobs, _ = seed_jobs(cells, codes, vdd, f"group_{group}", corner, ohms, groups=[group])
+                found, seconds = {}, {}
+                gather(run_jobs(args.workers, jobs), seconds, currents, found)
             except (deck.SimulationError, ValueError) as error:
                 print(f"group {group}: failed ({error})", flush=True)
                 failed = True
                 continue
             value, mean, sigma = seed_figure(found, seeds)
-            hz = [1e-9 / found[f"s{seed}"]["mean_period"] for seed in seeds]
+            hz = [1e-9 / found[tag]["mean_period"] for tag in tags]
             print(f"group {group}: period step mean {mean * 1e12:.4f} ps, sigma {sigma * 1e12:.4f} ps, "
                   f"mean + 3 sigma {value * 1e12:.4f} ps, frequency {min(hz):.3f} to {max(hz):.3f} GHz, "
                   f"CPU {sum(seconds.values()):.1f} s", flush=True)

@@ -268,3 +268,159 @@ def gmin_warnings_only(log):
         if "gmin stepping completed" not in following and "Source stepping completed" not in following:
             return False
     return "No. of Data Rows" in log
+
+
+def band_power(low, high):
+    """Power of the tail current that the output frequency follows within one band.
+
+    low and high are (frequency, current) pairs of the nominal circuit at two fine codes.
+    """
+    (f_low, i_low), (f_high, i_high) = low, high
+    if not (f_low > 0 and f_high > 0 and i_low > 0 and i_high > 0):
+        raise ValueError("frequencies and currents must be positive")
+    if i_high == i_low:
+        raise ValueError("the two codes give the same current")
+    power = float(np.log(f_high / f_low) / np.log(i_high / i_low))
+    if not power > 0.0:
+        raise ValueError(f"frequency does not rise with tail current (power {power:.3f})")
+    return power
+
+
+def frequency_at(current, reference, power):
+    """Frequency at a tail current through a band's law: reference is (frequency, current)."""
+    f_ref, i_ref = reference
+    if not (current > 0 and i_ref > 0):
+        raise ValueError("currents must be positive")
+    return f_ref * (current / i_ref) ** power
+
+
+def sigma_pct(values):
+    """Sample standard deviation as a percentage of the mean."""
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < 2 or not np.all(np.isfinite(array)):
+        raise ValueError("at least two finite values needed")
+    return float(100.0 * np.std(array, ddof=1) / np.mean(array))
+
+
+def three_sigma(values, side):
+    """Mean plus (side +1) or less (side -1) three sample standard deviations."""
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < 2 or not np.all(np.isfinite(array)):
+        raise ValueError("at least two finite values needed")
+    if side not in (1, -1):
+        raise ValueError("side must be +1 or -1")
+    return float(np.mean(array) + side * 3.0 * np.std(array, ddof=1))
+
+
+def interpolate_fine(currents, band, target):
+    """Fine code of band whose current is target, interpolated on the band's visited codes.
+
+    currents maps (band, fine) to current and must hold the band's fine 0 and 127. Returns
+    None where target lies outside the band's range.
+    """
+    codes = sorted(fine for b, fine in currents if b == band)
+    if 0 not in codes or 127 not in codes:
+        raise ValueError(f"band {band} lacks fine 0 or 127")
+    values = [currents[(band, fine)] for fine in codes]
+    if not values[0] <= target <= values[-1]:
+        return None
+    for low, high, a, b in zip(codes, codes[1:], values, values[1:]):
+        if a <= target <= b and b > a:
+            return int(round(low + (target - a) / (b - a) * (high - low)))
+    return None
+
+
+def code_for_current(currents, target):
+    """(band, fine) whose current is target, in the band that holds it nearest its middle.
+
+    currents maps (band, fine) to current; only bands with fine 0 and 127 are searched.
+    Returns None where no band holds target.
+    """
+    found = []
+    for band in sorted({b for b, _ in currents}):
+        if (band, 0) not in currents or (band, 127) not in currents:
+            continue
+        fine = interpolate_fine(currents, band, target)
+        if fine is not None:
+            found.append((abs(fine - 63.5), band, fine))
+    if not found:
+        return None
+    _, band, fine = min(found)
+    return band, fine
+
+
+def bands_to_try(nominal, ratio, target, count=1):
+    """Bands of the nominal circuit whose range, scaled by ratio, holds target, with count
+    neighbours on each side: where a seed's code lies when its band current is ratio times
+    the nominal one."""
+    bands = sorted(b for b, f in nominal if f == 0 and (b, 127) in nominal)
+    scaled = [b for b in bands if nominal[(b, 0)] * ratio <= target <= nominal[(b, 127)] * ratio]
+    if not scaled:
+        nearest = min(bands, key=lambda b: abs(np.log(nominal[(b, 0)] * ratio / target)))
+        scaled = [nearest]
+    low, high = min(scaled) - count, max(scaled) + count
+    return [b for b in bands if low <= b <= high]
+
+
+def level_by_band(known, bands):
+    """A level for each band, interpolated on the bands whose level is known (band: level)."""
+    if not known:
+        raise ValueError("no band has a known level")
+    order = sorted(known)
+    return {band: float(np.interp(band, order, [known[b] for b in order])) for band in bands}
+
+
+# Code bits of the DCO, most significant first
+CODE_NAMES = [f"band{i}" for i in range(3, -1, -1)] + [f"fine{i}" for i in range(6, -1, -1)]
+
+
+def code_bits(band, fine):
+    return [(band >> i) & 1 for i in range(3, -1, -1)] + [(fine >> i) & 1 for i in range(6, -1, -1)]
+
+
+def dco_definition():
+    path = deck.ROOT / "spice" / "dco.sp"
+    found = subcircuits(path.read_text())
+    if "dco" not in found:
+        raise deck.SimulationError(f"no subcircuit dco in {path}")
+    return found["dco"]
+
+
+def tail_load(ring):
+    """ring_stage reduced to its tail devices, with only the ports they use."""
+    kept, used = [], set()
+    for line in ring["body"]:
+        if line[:1].upper() in "NM" and ring_role(ring["ports"], device(line)) == "tail":
+            kept.append(line)
+            used.update(device(line)[key] for key in ("drain", "gate", "source", "bulk"))
+    if not kept:
+        raise deck.SimulationError("ring_stage has no tail device")
+    return {"ports": [port for port in ring["ports"] if port in used], "body": kept,
+            "role_ports": ring["ports"]}
+
+
+def dac_top(cells):
+    """Bias generator and tail DAC of the DCO, with the ring stages' tails as the load.
+
+    The tail devices' drains go to port `load`, held at the ring's cs level, so that the
+    current through it is the ring's tail current.
+    """
+    definition = dco_definition()
+    ring = cells["ring_stage"]
+    reduced = tail_load(ring)
+    body = []
+    for line in definition["body"]:
+        if line[:1].upper() != "X":
+            continue
+        cell = called_cell(line)
+        words = [word for word in line.split() if "=" not in word]
+        if cell in ("bias_generator", "tail_dac"):
+            body.append(line)
+        elif cell == "ring_stage":
+            nodes = dict(zip(ring["ports"], words[1:1 + len(ring["ports"])]))
+            nodes[ring["ports"][4]] = "load"
+            body.append(f"{words[0]} {' '.join(nodes[port] for port in reduced['ports'])} ring_stage")
+    ports = CODE_NAMES + ["enable", "load", "vdd", "vss"]
+    library = dict(cells)
+    library["ring_stage"] = reduced
+    return library, {"ports": ports, "body": body}
