@@ -96,7 +96,7 @@ WIRE_RUNS := build/sweeps/wire2/spec/oscillator
 
 .PHONY: crossings wire2 tuning-curves
 
-# block benches at the slow-cold, fast-hot-low-supply and passive crossings
+# block benches, the band step among them, at the slow-cold, fast-hot-low-supply and passive crossings
 crossings: netlists model logic-vvp
 	$(PYTHON) -m knitclock.sweeps crossings -j $(CORES)
 
@@ -126,3 +126,9 @@ power-split: netlists
 # analog area from device counts
 area: netlists
 	$(PYTHON) -m knitclock.area --datasheet doc/datasheet.rst
+
+# Frequency at the 8.0 GHz lock code over temperature at tt, ss and ff: runs outside the sign-off
+.PHONY: drift
+
+drift: netlists
+	$(PYTHON) -m knitclock.drift -j $(CORES)

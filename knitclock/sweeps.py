@@ -43,6 +43,10 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # Start of the bias and the ring, from the start-up budget
 BIAS_START_NS = 100.0
 
+# A band step may settle in twice the fine step's time, or in this many ns where that is longer
+BAND_STEP_RATIO = 2.0
+BAND_STEP_FLOOR_NS = 5.0
+
 
 class SweepError(RuntimeError):
     pass
@@ -145,6 +149,21 @@ def judge_bias_generator(text):
     return values, failures
 
 
+def judge_band_step(text):
+    """A band step with the fine code re-centred settles about as fast as a fine step."""
+    values = figures(text)
+    missing = [n for n in ("band_settle_ns", "fine_settle_ns") if n not in values]
+    if missing:
+        return values, [f"no {', '.join(missing)} printed"] + [line for line in text.splitlines()
+                                                               if "failed" in line or "not within" in line]
+    allowed = max(BAND_STEP_RATIO * values["fine_settle_ns"], BAND_STEP_FLOOR_NS)
+    failures = []
+    if not values["band_settle_ns"] <= allowed:
+        failures.append(f"the band step settles in {values['band_settle_ns']:.2f} ns, over {allowed:.2f} ns "
+                        f"(twice the fine step's {values['fine_settle_ns']:.2f} ns or {BAND_STEP_FLOOR_NS:.0f} ns)")
+    return values, failures
+
+
 def judge_logic_cosim(text):
     passed = len(re.findall(r"^PASS ", text, re.MULTILINE))
     failed = [line for line in text.splitlines() if line.startswith("FAIL ")]
@@ -215,8 +234,8 @@ def run_block(name, case, folder):
     corner, overrides = CASES[case]
     if name == "pfd_tdc":
         return run_pfd_tdc(corner, overrides, folder)
-    if name == "boundary_flop":
-        return block_module("boundary_flop").run(corner, overrides, folder)
+    if name in ("boundary_flop", "band_step"):
+        return block_module(name).run(corner, overrides, folder)
     text = block_deck(name, corner, overrides)
     log, cpu = deck.run(text, folder, name)
     values, failures = BENCHES[name][2](log)
@@ -482,7 +501,7 @@ def main(argv=None):
     cross = commands.add_parser("crossings", help="block benches at the crossings")
     cross.add_argument("--cases", default=",".join(CASES))
     cross.add_argument("--blocks", default="ring,doubler,doubler_ring,bias_generator,divider,pfd_tdc,"
-                                           "logic_cosim,boundary_flop,oscillator")
+                                           "logic_cosim,boundary_flop,band_step,oscillator")
     cross.add_argument("-j", dest="cores", type=int, default=3)
     loads = commands.add_parser("wire2", help="every corner bench at doubled wire loads")
     loads.add_argument("--wire", default="1,2", help="wire scales, with commas")
@@ -496,7 +515,7 @@ def main(argv=None):
         cases = args.cases.split(",")
         blocks = args.blocks.split(",")
         unknown = [c for c in cases if c not in CASES] + [b for b in blocks
-                                                           if b not in BENCHES and b not in ("pfd_tdc", "boundary_flop", "oscillator")]
+                                                           if b not in BENCHES and b not in ("pfd_tdc", "boundary_flop", "band_step", "oscillator")]
         if unknown:
             sys.exit(f"unknown case or block: {', '.join(unknown)}")
         results = crossings(cases, blocks, args.cores)

@@ -281,3 +281,67 @@ def test_failed_gmin_stepping_or_other_error_is_refused():
     assert not mismatch.gmin_warnings_only(GMIN_LOG + "Error: timestep too small\n")
     assert not mismatch.gmin_warnings_only(GMIN_LOG.replace("No. of Data Rows : 4408", ""))
     assert not mismatch.gmin_warnings_only("")
+
+
+# tail current and range at three sigma
+
+def test_band_power_and_frequency_at_a_current():
+    power = mismatch.band_power((3.0e9, 1.0e-3), (3.6e9, 1.2e-3))
+    assert power == pytest.approx(1.0)
+    assert mismatch.frequency_at(1.1e-3, (3.0e9, 1.0e-3), power) == pytest.approx(3.3e9)
+    with pytest.raises(ValueError):
+        mismatch.band_power((3.0e9, 1.0e-3), (2.9e9, 1.2e-3))
+    with pytest.raises(ValueError):
+        mismatch.band_power((3.0e9, 1.0e-3), (3.6e9, 1.0e-3))
+
+
+def test_sigma_and_three_sigma():
+    assert mismatch.sigma_pct([1.0, 2.0, 3.0]) == pytest.approx(50.0)
+    assert mismatch.three_sigma([1.0, 2.0, 3.0], 1) == pytest.approx(5.0)
+    assert mismatch.three_sigma([1.0, 2.0, 3.0], -1) == pytest.approx(-1.0)
+    with pytest.raises(ValueError):
+        mismatch.three_sigma([1.0, 2.0], 0)
+    with pytest.raises(ValueError):
+        mismatch.sigma_pct([1.0])
+
+
+def band_currents(bands, base=1e-3, spacing=1.082, span=0.12):
+    """Band ends of a DAC with geometric bands and a fine span of a share of the band current."""
+    found = {}
+    for band in bands:
+        low = base * spacing ** band
+        for fine in (0, 64, 127):
+            found[(band, fine)] = low * (1.0 + span * fine / 127)
+    return found
+
+
+def test_code_for_current_takes_the_band_that_holds_it_nearest_the_middle():
+    currents = band_currents(range(16))
+    target = currents[(10, 64)]
+    assert mismatch.code_for_current(currents, target) == (10, 64)
+    assert mismatch.code_for_current(currents, 1e-6) is None
+    assert mismatch.interpolate_fine(currents, 10, currents[(10, 0)]) == 0
+    assert mismatch.interpolate_fine(currents, 10, 1.0) is None
+
+
+def test_bands_to_try_follow_the_seed_ratio():
+    nominal = band_currents(range(16))
+    target = nominal[(10, 64)]
+    assert 10 in mismatch.bands_to_try(nominal, 1.0, target)
+    shifted = mismatch.bands_to_try(nominal, 1.3, target)
+    assert max(shifted) < 10 and len(shifted) >= 3
+
+
+def test_levels_are_interpolated_by_band():
+    levels = mismatch.level_by_band({0: 0.34, 7: 0.29, 15: 0.23}, range(16))
+    assert levels[0] == pytest.approx(0.34) and levels[15] == pytest.approx(0.23)
+    assert 0.29 < levels[3] < 0.34
+    with pytest.raises(ValueError):
+        mismatch.level_by_band({}, range(4))
+
+
+def test_tail_load_keeps_only_the_tail_device():
+    ring = mismatch.subcircuits(RING)["ring_stage"]
+    reduced = mismatch.tail_load(ring)
+    assert reduced["body"] == ["N7 cs tail vss vss nmos_lvt l=40n nfin=256"]
+    assert reduced["ports"] == ["cs", "tail", "vss"]
