@@ -38,7 +38,7 @@ def test_a_glitch_after_the_step_counts():
 
 
 def test_code_sources_move_only_the_changed_bits():
-    lines = band_step.code_sources((7, 64), (8, 0), 0.7)
+    lines = band_step.code_sources((7, 64), (8, 0), 0.7, {0: 900.0, 1: 1200.0})
     band3 = next(line for line in lines if line.startswith("Vband3 "))
     fine6 = next(line for line in lines if line.startswith("Vfine6 "))
     fine0 = next(line for line in lines if line.startswith("Vfine0 "))

@@ -28,23 +28,28 @@ EDGE = 30e-12
 SHARE = 0.01
 
 
-def code_sources(before, after, vdd):
-    """Code bits through kit buffers, moving from one code to the other at EDGE_AT."""
-    lines = ["Venable enable_in 0 {vdd}", f"Xbuffer_enable 0 vdd enable_in enable {CODE_BUFFER}"]
+def code_sources(before, after, vdd, ohms):
+    """Code bits moving from one code to the other at EDGE_AT, each through the code buffer's
+    measured output resistance for its level.
+
+    A deck with a kit buffer on every bit found no operating point at tt, so the bits are
+    30 ps edges behind the buffer's resistance.
+    """
+    lines = ["Venable enable_in 0 {vdd}", f"Renable enable_in enable {ohms[1]:.3f}"]
     for name, old, new in zip(NAMES, mismatch.code_bits(*before), mismatch.code_bits(*after)):
         points = f"0 {old * vdd:.4f} {EDGE_AT:.4e} {old * vdd:.4f} {EDGE_AT + EDGE:.4e} {new * vdd:.4f}"
         lines.append(f"V{name} {name}_in 0 pwl({points})")
-        lines.append(f"Xbuffer_{name} 0 vdd {name}_in {name} {CODE_BUFFER}")
+        lines.append(f"R{name} {name}_in {name} {ohms[max(old, new)] if old != new else ohms[old]:.3f}")
     return lines
 
 
-def step_deck(cells, before, after, vdd):
+def step_deck(cells, before, after, vdd, ohms):
     """bias_generator and tail_dac loaded by the two ring tails, the code stepping once."""
     library, top = mismatch.dac_top(cells)
     text, name = mismatch.Copies(library, "dac_load", None, tag="nominal").text(top)
     lines = [f"band step from band {before[0]} fine {before[1]} to band {after[0]} fine {after[1]}",
              "Vsupply vdd 0 {vdd}"]
-    lines += code_sources(before, after, vdd)
+    lines += code_sources(before, after, vdd, ohms)
     lines.append(text)
     lines.append(f"Vload load 0 {CS_FRACTION * vdd:.4f}")
     lines.append(f"Xdac {' '.join(NAMES)} enable load vdd 0 {name}")
@@ -105,6 +110,12 @@ def measure(corner, overrides, folder):
     level = {band: CS_FRACTION * vdd for band in range(16)}
     lines = [f"band step at {corner} ({sweeps.describe(overrides or {})}), ring tails held at {level[0]:.3f} V"]
 
+    # Measure the code buffer's output resistance
+    text = deck.assemble(mismatch_bench.buffer_resistance_deck(vdd), (), [CODE_BUFFER], corner, overrides or None)
+    log, _ = mismatch_bench.run_deck(text, folder / "buffer", "buffer")
+    ohms = mismatch_bench.buffer_resistance(log)
+    lines.append(f"code buffer output resistance {ohms[0]:.1f} ohm pulling down, {ohms[1]:.1f} ohm pulling up")
+
     # Solve the currents that size one band's worth of fine codes
     band, fine = START
     codes = [(band, 0), (band, 127), START, (band + 1, fine), (band, fine + FINE_STEP)]
@@ -124,8 +135,8 @@ def measure(corner, overrides, folder):
 
     # Step the band with the fine code re-centred, then the fine code by one unary segment
     for name, target in (("band", handover), ("fine", (band, fine + FINE_STEP))):
-        text = deck.assemble(step_deck(cells, START, target, vdd), (), kit(CELLS), corner, overrides or None)
-        deck.run(text, folder / name, "step")
+        text = deck.assemble(step_deck(cells, START, target, vdd, ohms), (), kit(CELLS), corner, overrides or None)
+        mismatch_bench.run_deck(text, folder / name, "step")
         t, (current,) = deck.read_wrdata(folder / name / "step.txt", 1)
         t, keep = np.unique(t, return_index=True)
         current = -current[keep]
