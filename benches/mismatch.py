@@ -434,7 +434,8 @@ def main(argv=None):
           f"delvtrand sigma = {mismatch.SIGMA_TWO_FINS * 1e3:.0f} mV x sqrt(2/nfin) on every "
           f"transistor of the leaves and the divider input; kit cells carry no offset", flush=True)
     print("period step: each seed's transient at its own code for the nominal circuit's 8.0 GHz tail "
-          "current, found from the seed's DC tail currents, with the code bits through kit buffers", flush=True)
+          "current, found from the seed's DC tail currents, with each static code bit through the code "
+          "buffer's measured output resistance", flush=True)
     print("tail current and range: DC operating points of bias_generator and tail_dac with the ring tails "
           "held at the nominal cs level of each band, and the range at mean +/- 3 sigma of the tail current "
           "through the nominal circuit's frequency-per-current law of band 0 and band 15 (fine 0 and 127), "
