@@ -28,11 +28,16 @@ POINTS = {
 }
 LOW_CODE = (0, 0)
 HIGH_CODE = (15, 127)
-CODES = [LOW_CODE, HIGH_CODE]
+# The high code first: the ring restarts fastest at its largest tail current, and band 0
+# is then reached by a code change, as in the oscillator bench
+CODES = [HIGH_CODE, LOW_CODE]
+# Each code holds 3.5 ns and is measured after 1 ns, so that the early and late halves of
+# the window each hold a whole period of band 0 at the cold crossings (a ring near 1.2 GHz)
+SEGMENT = 3.5e-9
 # Power-up run whose last state starts each crossing's deck; code bits rise with the supply
 RAMP = 100e-12
 HELD_BIT = re.compile(r"^(V(?:band|fine)\d+ \S+ 0) pwl\(0\.0000e\+00 ([0-9.]+)\)$")
-POWER_UP = 4e-9
+POWER_UP = 6e-9
 STATE_WINDOW = 0.5e-9
 LOW_LIMIT_GHZ = 5.0
 HIGH_LIMIT_GHZ = 8.0
@@ -46,7 +51,7 @@ def point_settings(name):
     return corner, settings
 
 
-def power_up_deck(vdd, max_step, code=LOW_CODE):
+def power_up_deck(vdd, max_step, code=HIGH_CODE):
     """The oscillator deck at one code, started from 0 V with the supply and enable rising
     together, ending with every node's state written.
 
@@ -116,7 +121,7 @@ def point_decks(name, state=None):
     if state is None:
         body = power_up_deck(settings["vdd"], max_step)
     else:
-        body = started_deck(oscillator.deck_body(settings["vdd"], codes=CODES, max_step=max_step), state)
+        body = started_deck(oscillator.deck_body(settings["vdd"], codes=CODES, segment=SEGMENT, max_step=max_step), state)
     return deck.assemble(body, oscillator.CELLS, oscillator.kit_cells(), corner, settings)
 
 
@@ -130,7 +135,7 @@ def measure_point(path, vdd):
     current = named["i(vsupply)"][keep]
     results = {}
     for step, code in enumerate(CODES):
-        results[code] = oscillator.measure_code(t, clk, ring, current, step, vdd)
+        results[code] = oscillator.measure_code(t, clk, ring, current, step, vdd, SEGMENT)
     return results
 
 
@@ -139,7 +144,7 @@ def run_point(name, base):
     folder = Path(base) / name
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        # Power up at the lowest code, then start the codes from that state
+        # Power up at the highest code, then start the codes from that state
         deck.run(point_decks(name), folder, "power_up")
         state, (node, move) = read_state(folder / "state.raw")
         print(f"{name}: power-up state of {len(state)} nodes after {POWER_UP * 1e9:.1f} ns, largest move "
@@ -181,7 +186,7 @@ def main(argv=None):
     if unknown or args.workers < 1:
         sys.exit(f"unknown crossing {', '.join(unknown)}" if unknown else "at least one worker is needed")
     print(f"crossings bench: band {LOW_CODE[0]} fine {LOW_CODE[1]} and band {HIGH_CODE[0]} fine "
-          f"{HIGH_CODE[1]} at {len(names)} crossings, {oscillator.SEGMENT * 1e9:.1f} ns a code, "
+          f"{HIGH_CODE[1]} at {len(names)} crossings, {SEGMENT * 1e9:.1f} ns a code, "
           f"on {args.workers} workers", flush=True)
     for name in names:
         corner, settings = point_settings(name)

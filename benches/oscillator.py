@@ -100,9 +100,9 @@ def deck_body(vdd, codes=CODES, segment=SEGMENT, max_step=1e-12):
     return "\n".join(lines) + "\n"
 
 
-def measure_code(t, clk, ring, current, step, vdd):
+def measure_code(t, clk, ring, current, step, vdd, segment=SEGMENT):
     """Output and ring frequency, swing and supply power of the code in one segment."""
-    begin, end = step * SEGMENT + SETTLE, (step + 1) * SEGMENT
+    begin, end = step * segment + SETTLE, (step + 1) * segment
     window = (t >= begin) & (t <= end)
     t, clk, ring, current = t[window], clk[window], ring[window], current[window]
     low, high = measure.swing(t, clk)
