@@ -57,7 +57,7 @@ C {lab_pin.sym} 1700 130 0 1 {name=l16 sig_type=std_logic lab=sfixed0}
 T {200 kohm x fin} 1730 140 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 2100 100 0 0 {name=Nfixed0 model=pmos_lvt l=40n nfin=3840 spiceprefix=}
 C {lab_pin.sym} 2120 70 0 1 {name=l17 sig_type=std_logic lab=ncoarse0}
-C {lab_pin.sym} 2080 100 0 0 {name=l18 sig_type=std_logic lab=pgain}
+C {lab_pin.sym} 2080 100 0 0 {name=l18 sig_type=std_logic lab=pfilter}
 C {lab_pin.sym} 2120 130 0 1 {name=l19 sig_type=std_logic lab=sfixed0}
 C {lab_pin.sym} 2120 100 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {band0 mirror, fixed part, x1.875, 8x wide for low noise} 2130 140 0 0 0.15 0.15 {}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 2500 130 0 1 {name=l22 sig_type=std_logic lab=sextra0}
 T {200 kohm x fin} 2530 140 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 2900 100 0 0 {name=Nextra0 model=pmos_lvt l=40n nfin=480 spiceprefix=}
 C {lab_pin.sym} 2920 70 0 1 {name=l23 sig_type=std_logic lab=x0}
-C {lab_pin.sym} 2880 100 0 0 {name=l24 sig_type=std_logic lab=pgain}
+C {lab_pin.sym} 2880 100 0 0 {name=l24 sig_type=std_logic lab=pfilter}
 C {lab_pin.sym} 2920 130 0 1 {name=l25 sig_type=std_logic lab=sextra0}
 C {lab_pin.sym} 2920 100 0 1 {name=l26 sig_type=std_logic lab=vdd}
 T {band0 extra: 1 + 480/3840, trimmed at tt to r = 1.1125} 2930 140 0 0 0.15 0.15 {}
@@ -643,3 +643,11 @@ C {res.sym} 500 -400 0 0 {name=Rgain m=1 value="\{2.5k*res_scale\}"}
 C {lab_pin.sym} 500 -430 0 1 {name=l603 sig_type=std_logic lab=sgain}
 C {lab_pin.sym} 500 -370 0 1 {name=l604 sig_type=std_logic lab=vss}
 T {matches Rref} 530 -360 0 0 0.15 0.15 {}
+C {res.sym} 900 -400 0 0 {name=Rfilter m=1 value="\{20k*res_scale\}"}
+C {lab_pin.sym} 900 -430 0 1 {name=l605 sig_type=std_logic lab=pgain}
+C {lab_pin.sym} 900 -370 0 1 {name=l606 sig_type=std_logic lab=pfilter}
+T {reference filter ahead of every band mirror, so a band change is only a switch move} 930 -360 0 0 0.15 0.15 {}
+C {capa.sym} 1300 -400 0 0 {name=Cfilter m=1 value="\{100p*cap_scale\}"}
+C {lab_pin.sym} 1300 -430 0 1 {name=l607 sig_type=std_logic lab=pfilter}
+C {lab_pin.sym} 1300 -370 0 1 {name=l608 sig_type=std_logic lab=vdd}
+T {80 kHz pole with Rfilter, to vdd so the gate follows the PMOS sources} 1330 -360 0 0 0.15 0.15 {}
