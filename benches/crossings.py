@@ -57,7 +57,9 @@ def power_up_deck(vdd, max_step, code=HIGH_CODE):
 
     At ss with 0.665 V and -40 C no operating point of the DCO was found (gmin and source
     stepping failed, then the time step fell too small at the initial point in a code
-    buffer), so each crossing starts from the state that this power-up reaches.
+    buffer), so each crossing starts from the state that this power-up reaches. The tail
+    DAC's reference filter capacitor starts charged to vdd less its settled gate voltage, since
+    its 2 us settling is the bias's start, made before the loop leaves reset, and not the ring's.
     """
     body = oscillator.deck_body(vdd, codes=[code], max_step=max_step)
     replaced = {
@@ -74,6 +76,7 @@ def power_up_deck(vdd, max_step, code=HIGH_CODE):
         elif line.startswith((".ic ", ".save ", "wrdata ")):
             continue
         elif line.startswith(".tran "):
+            lines.append(deck.FILTER_START.format(prefix="xdco."))
             line = f".tran 1p {POWER_UP:.4e} {POWER_UP - STATE_WINDOW:.4e} {max_step:.3e} uic"
         elif line == "run":
             line = "set filetype=binary\nrun\nwrite state.raw"

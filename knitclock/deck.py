@@ -1,6 +1,7 @@
 """Deck assembly and ngspice runs"""
 
 import argparse
+import hashlib
 import os
 import re
 import resource
@@ -186,11 +187,56 @@ def netlist_text(cells, kit_cells=()):
     return re.sub(r'^\.include "([^"]+)"$', expand, text, flags=re.MULTILINE)
 
 
+# The tail DAC's reference filter (Rfilter and Cfilter, 20 kOhm and 100 pF) settles in about
+# 2 us. The loop starts from reset with the bias settled (rst_n low for a reset pulse leaves the
+# filter capacitor charged), so a deck that starts by uic holds the capacitor at the voltage
+# that the bias settles it to: FILTER_START names the parameter filter_vsg, the source-to-gate
+# voltage of the first band mirror, and assemble() solves it from an operating point of the
+# bias generator and the tail DAC under the deck's own header. The .ic sets the filter node
+# below the still unset supply, so the capacitor holds vdd less the gate from time zero.
+FILTER_PARAM = "filter_vsg"
+FILTER_START = ".ic v({prefix}xdac.pfilter)={{0-filter_vsg}}"
+_filter_points = {}
+
+
+def filter_vsg(head):
+    """vdd less the settled filter gate of the tail DAC, by an operating point under head."""
+    if head in _filter_points:
+        return _filter_points[head]
+    body = "\n".join([
+        "tail dac reference filter operating point",
+        "Vsupply vdd 0 {vdd}",
+        "Venable enable 0 {vdd}",
+        "Xbias enable iref bias vdd 0 bias_generator",
+        "Xdac 0 0 0 0 0 0 0 0 0 0 0 iref tail vdd 0 tail_dac",
+        "Rtail tail 0 1meg",
+        OPTIONS,
+        ".control", "set numdgt=8", "op", "print v(vdd)-v(xdac.pfilter) v(vdd)-v(xdac.pgain)",
+        ".endc", ".end"])
+    lines = body.splitlines(keepends=True)
+    text = lines[0] + "\n" + head + netlist(["bias_generator", "tail_dac"]) + "".join(lines[1:]) + "\n"
+    digest = hashlib.sha1(head.encode()).hexdigest()[:10]
+    log, _ = run(text, workdir("filter_op") / digest, "filter_op")
+    values = re.findall(r"^v\(vdd\)-v\(xdac\.(pfilter|pgain)\)\s*=\s*(\S+)", log, re.MULTILINE)
+    if len(values) != 2:
+        raise SimulationError("the filter operating point printed no filter and gain gate voltages")
+    vsg = {name: float(value) for name, value in values}
+    if not (0.05 < vsg["pfilter"] < 0.7 and abs(vsg["pfilter"] - vsg["pgain"]) < 1e-3):
+        raise SimulationError(f"the filter gate sits {vsg['pfilter']:.4f} V below vdd and the gain gate "
+                              f"{vsg['pgain']:.4f} V: no settled bias")
+    _filter_points[head] = vsg["pfilter"]
+    return vsg["pfilter"]
+
+
 def assemble(body, cells=(), kit_cells=(), corner=None, overrides=None):
-    """Put header and cells under the title line of a deck body."""
+    """Put header and cells under the title line of a deck body, with filter_vsg where the body
+    names it."""
     lines = body.splitlines(keepends=True)
     title, rest = lines[0], "".join(lines[1:])
-    return title + header(corner, overrides) + netlist(cells, kit_cells) + rest
+    head = header(corner, overrides)
+    if FILTER_PARAM in rest:
+        head += f".param {FILTER_PARAM}={filter_vsg(head):.6f}\n"
+    return title + head + netlist(cells, kit_cells) + rest
 
 
 def workdir(name):

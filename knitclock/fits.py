@@ -549,6 +549,7 @@ def divider_deck(vdd, lock_code, plan):
     lines.append(f"Xdivider clk_out {' '.join(bus('m', 5))} restart_a div vdd 0 divider")
     lines.append(f"Cpin div 0 {{{DIV_PIN}*cap_scale}}")
     lines.append(loop.RING_KICK.format(prefix="xdco."))
+    lines.append(deck.FILTER_START.format(prefix="xdco."))
 
     # Take the loop decks' 2 ps largest step. At tt the restart offset moved by 0.2 ps and the
     # run took 50 s of CPU in place of 98 s, and it ran through at ff.

@@ -365,6 +365,7 @@ def loop_deck(top, writes, vdd, stop, shift=0.0, shift_after=None, saved=(), ext
     lines.append(f"Cload clk_out 0 {{{LOAD}*cap_scale}}")
     if ring_kick:
         lines.append(RING_KICK.format(prefix="xip.xdco."))
+    lines.append(deck.FILTER_START.format(prefix="xip.xdco."))
     lines.append(deck.UIC_OPTIONS)
     vectors = "v(clk_out) " + " ".join(f"v(xip.{name})" for name in saved) + " i(vsupply)"
     lines.append(f".save {vectors}")

@@ -179,6 +179,7 @@ def deck_body(band, fine, vdd):
 
     # start the ring off balance and run as the loop decks do
     lines.append(loop.RING_KICK.format(prefix=""))
+    lines.append(deck.FILTER_START.format(prefix=""))
     lines.append(deck.UIC_OPTIONS)
     saved = ["v(clk_out)", "v(ref_buf)", "v(div)"] + [f"i({source})" for source, _, _ in SUPPLIES]
     lines.append(f".save {' '.join(saved)}")

@@ -41,7 +41,10 @@ def test_power_up_ramps_supply_enable_and_bits_and_writes_the_state():
     assert "Venable enable_in 0 pwl(0 0 1.000e-10 {vdd})" in body
     assert "Vband2 band2_in 0 pwl(0 0 1.000e-10 0.7000)" in body
     assert "Vband3 band3_in 0 pwl(0 0 1.000e-10 0.0000)" in body
-    assert ".ic " not in body and "wrdata" not in body
+    assert "wrdata" not in body and ".ic v(xdco.ring1p)" not in body
+    # the only start condition is the reference filter's charge, held at its settled gate
+    assert [line for line in body.splitlines() if line.startswith(".ic ")] == \
+        [".ic v(xdco.xdac.pfilter)={0-filter_vsg}"]
     assert f".tran 1p {crossings.POWER_UP:.4e} {crossings.POWER_UP - crossings.STATE_WINDOW:.4e} 1.500e-12 uic" in body
     assert "write state.raw" in body
 

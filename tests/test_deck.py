@@ -349,3 +349,31 @@ def test_run_reads_the_output_it_wrote(fake_ngspice):
     (fake_ngspice / "scan.txt").write_text("stale")
     deck.run("title\n* FAKE scan.txt\n.control\nrun\n  wrdata scan.txt v(a)\n.endc\n.end\n", fake_ngspice, "scan")
     assert (fake_ngspice / "scan.txt").read_text() == "fresh\n"
+
+
+def _filter_log(pfilter, pgain):
+    return f"v(vdd)-v(xdac.pfilter) = {pfilter}\nv(vdd)-v(xdac.pgain) = {pgain}\n"
+
+
+def test_assemble_sets_filter_vsg_only_where_the_body_names_it(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(deck, "_filter_points", {})
+    monkeypatch.setattr(deck, "netlist", lambda cells, kit_cells=(): "")
+    monkeypatch.setattr(deck, "header", lambda name=None, overrides=None: "* h\n")
+    monkeypatch.setattr(deck, "run", lambda text, folder, name: (_filter_log(0.2851, 0.2851), 0.1))
+    started = deck.assemble("title\n" + deck.FILTER_START.format(prefix="xdco.") + "\n.end\n")
+    assert ".param filter_vsg=0.285100\n" in started
+    assert ".ic v(xdco.xdac.pfilter)={0-filter_vsg}" in started
+    assert "filter_vsg" not in deck.assemble("title\n.op\n.end\n")
+
+
+def test_filter_vsg_refuses_an_unsettled_bias(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(deck, "_filter_points", {})
+    monkeypatch.setattr(deck, "netlist", lambda cells, kit_cells=(): "")
+    monkeypatch.setattr(deck, "run", lambda text, folder, name: (_filter_log(0.2851, 0.31), 0.1))
+    with pytest.raises(deck.SimulationError):
+        deck.filter_vsg("* h\n")
+    monkeypatch.setattr(deck, "run", lambda text, folder, name: ("no values\n", 0.1))
+    with pytest.raises(deck.SimulationError):
+        deck.filter_vsg("* h\n")
