@@ -760,7 +760,7 @@ the results above.
 
 .. power by block: written by python3 -m knitclock.power_split
 
-These figures are written by ``python3 -m knitclock.power_split`` (commit 85d2d71).
+These figures are written by ``python3 -m knitclock.power_split`` (commit c1f80b0).
 
 .. list-table:: Supply power by block at tt, 8.0 GHz code, schematic transistors
    :header-rows: 1
@@ -772,15 +772,15 @@ These figures are written by ``python3 -m knitclock.power_split`` (commit 85d2d7
      - Group budget
    * - tail_dac and both ring_stage
      - ring and tail DAC
-     - 8,381 µW
+     - 7,647 µW
      - 10.0 mW
    * - doubler_amp
      - doubler_amp
-     - 340 µW
+     - 333 µW
      - 1.5 mW
    * - cml_to_cmos
      - cml_to_cmos and output_buffer
-     - 27.7 µW
+     - 28.3 µW
      - 2.5 mW
    * - output_buffer into 20 fF
      - cml_to_cmos and output_buffer
@@ -796,15 +796,15 @@ These figures are written by ``python3 -m knitclock.power_split`` (commit 85d2d7
      -
    * - pfd
      - pfd and tdc
-     - 3.9 µW
+     - 3.8 µW
      - 0.5 mW
    * - tdc
      - pfd and tdc
-     - 9.0 µW
+     - 10.2 µW
      -
    * - bias_generator
      - bias_generator
-     - 2,671 µW
+     - 220 µW
      - 0.3 mW
    * - reference buffer (BUFx2, BUFx4)
      - kit buffers at the boundary
@@ -816,11 +816,11 @@ These figures are written by ``python3 -m knitclock.power_split`` (commit 85d2d7
      -
    * - sum
      -
-     - 11.56 mW
+     - 8.37 mW
      - 16.3 mW (20.3 mW with the logic)
 
-The code was band 11 fine 77, which gave 8.006 GHz at clk_out. Power is the mean over two reference periods (8 ns), in which the detector compared edges -34 and -37 ps apart.
-The command took 209 s of CPU, with one thread for each ngspice run (AMD EPYC).
+The code was band 11 fine 95, which gave 7.991 GHz at clk_out. Power is the mean over two reference periods (8 ns), in which the detector compared edges -78 and -74 ps apart.
+The command took 301 s of CPU, with one thread for each ngspice run (AMD EPYC).
 
 .. end of the power by block
 

@@ -12,7 +12,7 @@ brought DR-14 to DR-18. Each changed the plan, and none eased a limit. The study
 of doubled wire loads brought DR-19, which is still open. The review of the
 self-calibrating loop and of the revised plan brought DR-20 to DR-29, and each has a row
 below. The review of the first routed design brought DR-30 to DR-40, and the rows below give
-those that have work built (DR-30, DR-33, DR-34, DR-35, DR-38 and DR-39).
+those that have work built (DR-30, DR-31, DR-33, DR-34, DR-35, DR-38, DR-39 and DR-40).
 
 For each finding you can see the case that failed, how serious it was, what
 was changed, and which test or run shows that the change holds. A finding is
@@ -292,24 +292,36 @@ Findings
        band 0 at fine 0 runs at 7.37 GHz, and at ff with 0.735 V, -40 °C
        and passives at 1.2, band 15 at fine 127 reaches 7.12 GHz.
      - Serious
-     - Not built: a reference flat over temperature, and the ring's stage
-       capacitance from devices or a range setting tried before the band
-       bits.
-     - ``make crossings`` (oscillator bench at the four crossings). A
-       crossings bench with range rows of the project's own is not built.
-     - Open: run on 8f98a3d, the cases stand in signoff/pending
-       (crossing/oscillator_range, crossing/doubler_ring_ss_fast_passives).
+     - The ring's stage capacitance comes from the drains of off devices, so
+       ``cap_scale`` no longer moves it (7231833). The reference is Vgs/R
+       of a weak-inversion device, 63 uA at tt, falling about 23 % from 25
+       to 125 °C, because the ring and DAC alone rise with temperature
+       (b7bcbbd, e3ca3db). A reference that falls the 35 % a flat code needs
+       is not built: the tt 8.0 GHz code still moves +0.72 % per 10 K.
+     - The crossings bench (rows crossing_range_low and
+       crossing_range_high, its four crossing points set by itself), and
+       ``make crossings`` and ``make drift``.
+     - Closed for the range: ``signoff sim`` of the crossings bench on
+       bef0e21 read a highest band 0 of 4.511 GHz (ss with fast passives)
+       and a lowest band 15 of 9.379 GHz (ss cold). The drift stands in
+       the README and doc/crossings.rst.
    * - DR-21
      - The tail current's sigma is near 17 % by DC sensitivities at tt, so
        one code runs from 6.5 to 10.5 GHz over 30 seeds of the mismatch
        bench, and at 3 sigma band 15 at fine 127 falls near 6.7 GHz.
      - Serious
-     - Not built: bias mirrors sized for a tail-current sigma of at most
-       3 %.
-     - Mismatch bench, which prints the output spread of its 30 seeds. The
-       tail-current sigma and range rows are not built.
-     - Open: the spread is printed in every sign-off run, and no row
-       judges it yet.
+     - The reference and the DAC's front mirrors are degenerated (150 mV
+       source resistors on the bias generator's PMOS mirrors, 2.5 kOhm and
+       781 ohm on the tail DAC's reference and gain devices) rather than
+       widened, at 0.22 mW for the bias generator. doubler_amp's 2-fin bias
+       mirrors are not resized (cell/doubler_amp_bias_mirror in
+       signoff/pending).
+     - Mismatch bench rows tail_current_sigma, mismatch_range_low and
+       mismatch_range_high (30 seeds at tt, DC operating points through each
+       end band's nominal law).
+     - Closed for the tail: ``signoff sim`` of the mismatch bench on c1f80b0
+       read a tail-current sigma of 1.98 % and 3.254 to 10.605 GHz at 3
+       sigma.
    * - DR-22
      - A true K of 0.25 read as 0.246 and 1.598 read as 1.680 are refused,
        and the reset gains then run the loop at about 18.5 MHz or at
@@ -340,7 +352,9 @@ Findings
        smallest and largest 3 sigma step.
      - Mismatch bench rows dac_step_min and dac_step_max, which still hold
        the wider window of 0.5 to 1.5 LSB.
-     - Open: the lower bands' steps stand in signoff/pending
+     - Open: the mismatch bench on c1f80b0 reads 0.563 to 1.380 LSB at
+       band 11 and prints band 0 (0.365 to 1.648 LSB) and band 15 as
+       figures of their own; the end bands stand in signoff/pending
        (cell/tail_dac_low_band_steps).
    * - DR-25
      - A target beyond the bands ends the search at band 15 fine 127 or
@@ -413,6 +427,26 @@ Findings
      - Closed: the sign-off run of ``.ci/run`` on 03013eb ran 8 jobs with
        no shared file, summed 10,066 s (168 minutes) of bench CPU and took
        3,065 s of wall time.
+   * - DR-31
+     - The tail DAC and bias add 3.02 ps at ss only after 4.8 mW of
+       widening; their mirrors sit at gm/Id of 33 to 37 and nothing filters
+       the reference (118 pA/rtHz at the tail, 22 times its shot noise).
+     - Serious
+     - The widening is undone, and a 20 kOhm, 100 pF low-pass sits between
+       the gain diode and the gates of the first band mirror, ahead of every
+       coarse and fine cell (bef0e21); the bias generator takes 0.220 mW at
+       tt (``make power-split`` on c1f80b0). The cascaded band mirrors after
+       the filter are not filtered, and a coarse DAC whose cells all steer
+       from the filtered gate (DR-32) is not built. Decks that start by uic
+       hold the filter at its settled charge; in the product the tail
+       current settles in about 10 us after enable, and a fast start is not
+       built (cell/bias_filter_start in signoff/pending).
+     - The model bench's noise budget at ss (rows jitter and
+       jitter_stretch).
+     - Open: 4.75 ps at ss on bef0e21 against 5 ps (met) and the 4 ps
+       stretch (missed, stretch/jitter in signoff/pending); the ring
+       devices give 3.47 ps and the tail DAC and bias 3.05 ps against the
+       plan's 1.5 ps.
    * - DR-33
      - The routed restart leaves the logic 186 to 333 ps after the clock
        port, while the decks drove it with 1 ps, so restart_offset would
@@ -481,6 +515,19 @@ Findings
      - The bandwidth rows, and the flow's setup slack at the slow corner.
      - Held: least and greatest bandwidth 4.87 and 5.32 MHz and peaking
        at most 0.68 dB over tt, ss and ff in the sign-off run of 03013eb.
+   * - DR-40
+     - A filter of 2 to 3 us placed after the band selection would make a
+       band trial read the previous code, and a band hand-over while
+       tracking would start 8 % off and slip cycles.
+     - Serious
+     - The filter sits on the common reference gate ahead of every band
+       mirror, so a band change is a switch move and the filter has no
+       bypass.
+     - ``benches/blocks/band_step.py`` in ``make crossings``: the band
+       current's transient at a band change against a fine step.
+     - Closed at tt and the hot crossings by the band step bench (figures
+       in doc/crossings.rst); at ss cold its operating point fails
+       (crossing/band_step_ss_cold in signoff/pending).
 
 Measurements behind the runs
 ----------------------------

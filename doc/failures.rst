@@ -746,3 +746,75 @@ closed run must replay the open run's code history up to the release, so such a 
 still need a second one whenever its bracket missed, and the first open run already
 bracketed the in-loop code at every corner, so no second open run was spent. The sign-off run of ``.ci/run`` on 03013eb, with 8 jobs on 8 cores, summed
 10,066 s (168 minutes) and took 3,065 s of wall time.
+
+Flat, matched and quiet bias
+----------------------------
+
+Ideal stage capacitors that follow the passives
+   Each ring stage held an ideal 80 fF capacitor, so ``cap_scale`` moved the ring by up to
+   20 % and, with the ΔVgs/R reference, the range held only where the two spreads cancelled.
+   MOS capacitors in inversion (NMOS and PMOS, 20 and 40 nm) were tried first, and every one
+   stopped the oscillator deck with singular-matrix warnings on the device's internal nodes
+   during gmin stepping. The stage capacitance now comes from the drains of two off NMOS
+   devices of 14,336 fins (7231833), within 6 % over tt, ss at 125 C and ff at -40 C; a short
+   deck at tt read 3.12, 7.09 and 11.21 GHz at bands 0, 10 and 15 against 3.10, 7.10 and
+   11.32 GHz with the ideal capacitor.
+
+Reference that rises with temperature
+   At a fixed reference current the ring and the tail DAC alone rise with temperature (tt,
+   band 10 fine 32: 7.09 GHz at 25 C and 9.28 GHz at 125 C), so a flat reference is not
+   enough and the ΔVgs/R reference, which rises with temperature, made it worse (-4.5 % per
+   10 K at ss read from the cold side). Summed ΔVgs/R and Vgs/R branches collapsed at -40 C
+   in the short decks tried. The reference is now Vgs/R of a weak-inversion device (N1,
+   128 fins, into 3,619 ohm), 63 uA at tt, falling about 23 % from 25 to 125 C (b7bcbbd), and
+   the drift at the tt 8.0 GHz code fell from +5.1 % to +0.72 % per 10 K from 25 to 125 C.
+   A fall of about 35 % would be needed for a flat code; it is not built.
+
+Slow first start of the new reference
+   The first start-up of the Vgs/R core lifted the loop's inner node too little, and the
+   enabled operating point converged only by source stepping. The start-up now senses the
+   mirror gates by a one-fin PMOS copy into a 500 kohm pull-down and drives node b by a
+   start PMOS (e3ca3db); the bias generator's block bench starts within 2.8 ns at tt and at
+   every crossing, and the disabled current is 52 nA at tt (3.1 uA at ff hot and low).
+
+Reference filter with no start
+   The 20 kohm and 100 pF filter between the gain diode and the first band mirror's gates
+   (c4c8078) made every deck that starts by uic, the divider fit's deck first, start with an
+   empty capacitor and no tail current for microseconds ("no divider edge after the release"
+   in the model bench at ss). The filter was taken out (b4cb245), and the model bench at ss
+   then estimated 10.05 ps of jitter against at most 5 ps, 9.37 ps of it from the tail DAC and
+   bias, because the narrow front end is unfiltered. The filter is back, and each deck that
+   starts by uic holds the capacitor at vdd less the gate voltage that an operating point of
+   the bias generator and tail DAC gives under the deck's own header, the state that the bias
+   settles to before the loop leaves reset (bef0e21). In the product the tail current still
+   settles in about 10 us after enable (time constant 2 us at tt, 2.9 us at ss); a start path
+   that charges the filter quickly and then opens is not built, and the item stands in
+   signoff/pending (cell/bias_filter_start).
+
+Kit code buffers with no cold operating point
+   At ss, 0.665 V, -40 C and passives at 1.2 the oscillator deck found no operating point
+   ("timestep too small" at the initial point in the band3 code buffer), with an ideal
+   reference and with the ring removed as well, and with only the code and enable buffers
+   left ngspice stopped in gmin stepping. The crossings bench therefore starts each crossing
+   from a 6 ns power-up run (supply, enable and code bits ramped with uic) and measures from
+   its final node state. The band step bench and the mismatch bench's seed transients drive
+   their static code bits through the code buffer's measured output resistance (939 ohm
+   down and 1,244 ohm up at tt), since their decks with kit buffers found no operating point.
+
+Band 0 not counted at the cold crossings
+   Started at band 0, the crossings bench's power-up left too few periods of band 0 in its
+   window at ss cold and ff with slow passives, so the low row read "not measured". The bench
+   now powers up at band 15 fine 127 and reaches band 0 by a code change, 3.5 ns a code
+   (ce069b8).
+
+Quiet tail current without power
+   The jitter stretch row (4 ps at ss) has had three recorded attempts. The widened bias
+   core and front mirrors (6cfe4f4) gave 4.67 ps at about 4.8 mW of extra supply. The narrow
+   core with no filter (b4cb245) gave 10.05 ps. The narrow core with the filter ahead of the
+   band mirrors (bef0e21) gave 4.75 ps at ss (model bench at ss in a run of ``signoff sim``
+   of bef0e21), the DCO ring devices 3.47 ps and the tail DAC and bias 3.05 ps. The tail
+   current noise is 95 pA/rtHz at 100 MHz, flat above the filter's corner, and the per-device
+   ``.noise`` of the DAC deck spreads it over the cascaded band0 to band3 mirror devices and
+   their source resistors (2 to 5 % each), which the filter does not reach. A coarse DAC
+   whose cells all steer from the one filtered gate (DR-32) is the fix and is not built; the
+   stretch miss stands in signoff/pending (stretch/jitter).

@@ -191,41 +191,71 @@ def netlist_text(cells, kit_cells=()):
 # 2 us. The loop starts from reset with the bias settled (rst_n low for a reset pulse leaves the
 # filter capacitor charged), so a deck that starts by uic holds the capacitor at the voltage
 # that the bias settles it to: FILTER_START names the parameter filter_vsg, the source-to-gate
-# voltage of the first band mirror, and assemble() solves it from an operating point of the
-# bias generator and the tail DAC under the deck's own header. The .ic sets the filter node
-# below the still unset supply, so the capacitor holds vdd less the gate from time zero.
+# voltage of the first band mirror, and assemble() finds it under the deck's own header. The
+# .ic sets the filter node below the still unset supply, so the capacitor holds vdd less the
+# gate from time zero. The gate is read on the gain diode, ahead of the filter, after 20 ns of
+# the bias generator and the tail DAC from rest: an operating point of the two was not found at
+# tt and -40 C, while the gain diode settles within nanoseconds.
 FILTER_PARAM = "filter_vsg"
 FILTER_START = ".ic v({prefix}xdac.pfilter)={{0-filter_vsg}}"
+FILTER_SETTLE = (15e-9, 20e-9)
+FILTER_RUNS = 5
 _filter_points = {}
 
 
-def filter_vsg(head):
-    """vdd less the settled filter gate of the tail DAC, by an operating point under head."""
-    if head in _filter_points:
-        return _filter_points[head]
-    body = "\n".join([
-        "tail dac reference filter operating point",
+def filter_start_run(head, guess, folder):
+    """Gain diode gate below vdd after a short transient from rest, with the filter capacitor
+    starting at vdd less guess (or empty where guess is None), and its move over the last 5 ns."""
+    early, late = FILTER_SETTLE
+    body = [
+        "tail dac reference filter gate",
         "Vsupply vdd 0 {vdd}",
         "Venable enable 0 {vdd}",
         "Xbias enable iref bias vdd 0 bias_generator",
         "Xdac 0 0 0 0 0 0 0 0 0 0 0 iref tail vdd 0 tail_dac",
         "Rtail tail 0 1meg",
-        OPTIONS,
-        ".control", "set numdgt=8", "op", "print v(vdd)-v(xdac.pfilter) v(vdd)-v(xdac.pgain)",
-        ".endc", ".end"])
-    lines = body.splitlines(keepends=True)
-    text = lines[0] + "\n" + head + netlist(["bias_generator", "tail_dac"]) + "".join(lines[1:]) + "\n"
-    digest = hashlib.sha1(head.encode()).hexdigest()[:10]
-    log, _ = run(text, workdir("filter_op") / digest, "filter_op")
-    values = re.findall(r"^v\(vdd\)-v\(xdac\.(pfilter|pgain)\)\s*=\s*(\S+)", log, re.MULTILINE)
-    if len(values) != 2:
-        raise SimulationError("the filter operating point printed no filter and gain gate voltages")
-    vsg = {name: float(value) for name, value in values}
-    if not (0.05 < vsg["pfilter"] < 0.7 and abs(vsg["pfilter"] - vsg["pgain"]) < 1e-3):
-        raise SimulationError(f"the filter gate sits {vsg['pfilter']:.4f} V below vdd and the gain gate "
-                              f"{vsg['pgain']:.4f} V: no settled bias")
-    _filter_points[head] = vsg["pfilter"]
-    return vsg["pfilter"]
+        OPTIONS]
+    if guess is not None:
+        body.append(f".ic v(xdac.pfilter)={-guess:.6f}")
+    body += [".control", "set numdgt=8", f"tran 10p {late:.3e} 0 20p uic",
+             f"meas tran gate_early find v(xdac.pgain) at={early:.3e}",
+             f"meas tran gate_late find v(xdac.pgain) at={late:.3e}",
+             f"meas tran supply_late find v(vdd) at={late:.3e}",
+             ".endc", ".end"]
+    text = body[0] + "\n" + head + netlist(["bias_generator", "tail_dac"]) + "\n".join(body[1:]) + "\n"
+    log, _ = run(text, folder, "filter_start")
+    values = dict(re.findall(r"^(gate_early|gate_late|supply_late)\s*=\s*(\S+)", log, re.MULTILINE))
+    if len(values) != 3:
+        raise SimulationError("the filter start run measured no gain diode gate")
+    early_v, late_v, supply = (float(values[k]) for k in ("gate_early", "gate_late", "supply_late"))
+    return supply - late_v, late_v - early_v
+
+
+def filter_vsg(head):
+    """vdd less the settled gain diode gate of the tail DAC under head.
+
+    While the filter capacitor charges, its current through Rfilter moves the gain diode, so
+    the run is repeated with the capacitor started at the last reading until two readings
+    agree within 0.2 mV; each repeat cuts the error by about Rfilter over the diode's own
+    resistance.
+    """
+    if head in _filter_points:
+        return _filter_points[head]
+    folder = workdir("filter_start") / hashlib.sha1(head.encode()).hexdigest()[:10]
+    guess, readings = None, []
+    for _ in range(FILTER_RUNS):
+        vsg, move = filter_start_run(head, guess, folder)
+        readings.append(vsg)
+        if guess is not None and abs(vsg - guess) < 2e-4 and abs(move) < 1e-3:
+            break
+        guess = vsg
+    else:
+        raise SimulationError("the gain diode gate did not settle: readings "
+                              + ", ".join(f"{v * 1e3:.2f}" for v in readings) + " mV below vdd")
+    if not 0.05 < vsg < 0.7:
+        raise SimulationError(f"the gain diode gate sits {vsg:.4f} V below vdd: no settled bias")
+    _filter_points[head] = vsg
+    return vsg
 
 
 def assemble(body, cells=(), kit_cells=(), corner=None, overrides=None):

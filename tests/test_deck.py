@@ -351,29 +351,42 @@ def test_run_reads_the_output_it_wrote(fake_ngspice):
     assert (fake_ngspice / "scan.txt").read_text() == "fresh\n"
 
 
-def _filter_log(pfilter, pgain):
-    return f"v(vdd)-v(xdac.pfilter) = {pfilter}\nv(vdd)-v(xdac.pgain) = {pgain}\n"
+def _filter_log(early, late, supply=0.7):
+    return f"gate_early = {early}\ngate_late = {late}\nsupply_late = {supply}\n"
+
+
+def _filter_runs(monkeypatch, tmp_path, logs):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(deck, "_filter_points", {})
+    monkeypatch.setattr(deck, "netlist", lambda cells, kit_cells=(): "")
+    decks = []
+    def run(text, folder, name):
+        decks.append(text)
+        return logs[len(decks) - 1], 0.1
+    monkeypatch.setattr(deck, "run", run)
+    return decks
 
 
 def test_assemble_sets_filter_vsg_only_where_the_body_names_it(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(deck, "_filter_points", {})
-    monkeypatch.setattr(deck, "netlist", lambda cells, kit_cells=(): "")
+    logs = [_filter_log(0.4300, 0.4200), _filter_log(0.41488, 0.41488), _filter_log(0.41487, 0.41487)]
+    decks = _filter_runs(monkeypatch, tmp_path, logs)
     monkeypatch.setattr(deck, "header", lambda name=None, overrides=None: "* h\n")
-    monkeypatch.setattr(deck, "run", lambda text, folder, name: (_filter_log(0.2851, 0.2851), 0.1))
     started = deck.assemble("title\n" + deck.FILTER_START.format(prefix="xdco.") + "\n.end\n")
-    assert ".param filter_vsg=0.285100\n" in started
+    assert ".param filter_vsg=0.285130\n" in started
     assert ".ic v(xdco.xdac.pfilter)={0-filter_vsg}" in started
+    # the first run starts the capacitor empty, each later one at the last reading
+    assert ".ic v(xdac.pfilter)" not in decks[0]
+    assert ".ic v(xdac.pfilter)=-0.280000" in decks[1]
+    assert ".ic v(xdac.pfilter)=-0.285120" in decks[2]
     assert "filter_vsg" not in deck.assemble("title\n.op\n.end\n")
+    assert len(decks) == 3
 
 
-def test_filter_vsg_refuses_an_unsettled_bias(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(deck, "_filter_points", {})
-    monkeypatch.setattr(deck, "netlist", lambda cells, kit_cells=(): "")
-    monkeypatch.setattr(deck, "run", lambda text, folder, name: (_filter_log(0.2851, 0.31), 0.1))
+def test_filter_vsg_refuses_an_unsettled_or_missing_gate(monkeypatch, tmp_path):
+    logs = [_filter_log(0.40 + k * 0.001, 0.41 + k * 0.002) for k in range(deck.FILTER_RUNS)]
+    _filter_runs(monkeypatch, tmp_path, logs)
     with pytest.raises(deck.SimulationError):
         deck.filter_vsg("* h\n")
-    monkeypatch.setattr(deck, "run", lambda text, folder, name: ("no values\n", 0.1))
+    _filter_runs(monkeypatch, tmp_path, ["no values\n"])
     with pytest.raises(deck.SimulationError):
         deck.filter_vsg("* h\n")

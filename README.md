@@ -259,9 +259,9 @@ Known departures from the plan, all measured on the benches named above:
 
 | Item | Plan | Now |
 |---|---|---|
-| Ring and tail DAC power at 8.0 GHz, tt | about 10 mW | 8.38 mW (`make power-split` on 85d2d71, doc/datasheet.rst) |
-| Jitter at 8.0 GHz, ss, model estimate | 1.8 ps, 1.2 ps of it from the DCO | 4.66 ps, 3.35 ps from the ring devices and 3.02 ps from the tail current (6cfe4f4), so the 4 ps stretch row is missed |
-| bias_generator power, tt | 0.3 mW | about 2.7 mW (three 1.27 mA branches and the bias branch in its block bench), and with the tail DAC's widened mirrors 4.8 mW more supply in all (10.05 against 3.26 mA at the oscillator deck's first operating point on 6cfe4f4 and a4aedf1) |
+| Ring and tail DAC power at 8.0 GHz, tt | about 10 mW | 7.65 mW (`make power-split` on c1f80b0, doc/datasheet.rst) |
+| Jitter at 8.0 GHz, ss, model estimate | 1.8 ps, 1.2 ps of it from the DCO | 4.75 ps, 3.47 ps from the ring devices and 3.05 ps from the tail DAC and bias (model bench at ss by `signoff sim` on bef0e21), so the 4 ps stretch row is missed (stretch/jitter in signoff/pending); the plan's 1.5 ps for the tail DAC and bias needs a coarse DAC whose cells all steer from the filtered gate |
+| bias_generator power, tt | 0.3 mW | 0.220 mW (`make power-split` on c1f80b0): a Vgs/R reference of 63 uA with degenerated PMOS mirrors, and a 20 kOhm, 100 pF filter ahead of the band mirrors in place of the widened core of 6cfe4f4 |
 | Ring differential swing | near 0.35 V | 0.28 V (first cut) |
 | TDC step over corners | 5 to 8 ps | 7.25, 9.19, 5.40 ps at tt, ss and ff in the sign-off run's block fits |
 | Whole transistor loop at tt | under 30 minutes of CPU | 32 minutes for the whole lock bench at tt (1,921 s) in the sign-off run of 03013eb: its near-target fits 216 s, the open run 320 s and the 28-cycle closed run about 1,380 s, with the register writes before the release at a 1.6 ns reference period and one more 4 ns cycle for the boundary flop |
