@@ -784,9 +784,14 @@ Reference filter with no start
    in the model bench at ss). The filter was taken out (b4cb245), and the model bench at ss
    then estimated 10.05 ps of jitter against at most 5 ps, 9.37 ps of it from the tail DAC and
    bias, because the narrow front end is unfiltered. The filter is back, and each deck that
-   starts by uic holds the capacitor at vdd less the gate voltage that an operating point of
-   the bias generator and tail DAC gives under the deck's own header, the state that the bias
-   settles to before the loop leaves reset (bef0e21). In the product the tail current still
+   starts by uic holds the capacitor at vdd less the gate voltage that the bias settles to
+   before the loop leaves reset, under the deck's own header (bef0e21). That voltage came
+   first from an operating point of the bias generator and tail DAC, which failed at tt and
+   -40 C in ``make drift``; it now comes from 20 ns of the two from rest, read on the gain
+   diode and repeated with the capacitor started at the last reading until two readings
+   agree within 0.2 mV, since the charging current through Rfilter moved the first reading
+   by 18 mV (c4ef907). The readings equal the operating point's within 0.01 mV at tt, ss and
+   ff. In the product the tail current still
    settles in about 10 us after enable (time constant 2 us at tt, 2.9 us at ss); a start path
    that charges the filter quickly and then opens is not built, and the item stands in
    signoff/pending (cell/bias_filter_start).
