@@ -87,8 +87,106 @@ Judgement
    * - logic_cosim
      - every PASS line and no FAIL line
 
-Results
--------
+
+The crossings bench
+-------------------
+
+The range at the crossings is a sign-off row of the project's own. The command bench
+``crossings`` (benches/crossings.py) runs the oscillator deck at band 15 fine 127 and band 0
+fine 0 at the four crossings and prints crossings.low_ghz (the highest band 0, at most
+5.0 GHz, row crossing_range_low) and crossings.high_ghz (the lowest band 15, at least
+8.0 GHz, row crossing_range_high), each crossing's figure in its log. The deck of ss_cold has
+no operating point in the kit code buffers, so every crossing starts from a 6 ns power-up run
+(supply, enable and code bits ramped from 0 V by uic, the tail DAC's reference filter at its
+settled charge), powers up at band 15 fine 127 and reaches band 0 by a code change, 3.5 ns a
+code, and counts a figure only where clk_out swings rail to rail.
+
+``signoff sim signoff/knitclock.toml crossings --corner tt -j 1`` on bef0e21 (217 s of CPU):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 22 32
+
+   * - Crossing
+     - Band 0 fine 0
+     - Band 15 fine 127
+     - Span, high over low
+   * - ss_cold
+     - 2.428 GHz
+     - 9.379 GHz
+     - 3.86 : 1
+   * - ff_hot_low
+     - 4.258 GHz
+     - 12.66 GHz
+     - 2.97 : 1
+   * - ff_slow_passives
+     - 2.404 GHz
+     - 9.471 GHz
+     - 3.94 : 1
+   * - ss_fast_passives
+     - 4.511 GHz
+     - 13.41 GHz
+     - 2.97 : 1
+
+Both rows are met: crossings.low_ghz 4.511 GHz (ss_fast_passives, 0.489 GHz inside) and
+crossings.high_ghz 9.379 GHz (ss_cold, 1.379 GHz inside). The change from the table below is
+the reference (Vgs/R of a weak-inversion device, falling about 23 % from 25 to 125 C, in
+place of ΔVgs/R, which rose with temperature and fell with the resistors) and the ring's
+stage capacitance from the drains of off devices in place of an ideal 80 fF capacitor that
+followed ``cap_scale``.
+
+Drift over temperature
+----------------------
+
+``make drift`` (``python3 -m knitclock.drift -j 3``) on c4ef907 finds the 8.0 GHz code at
+25 C at each corner, then runs that code and its band's fine 0 and 127 at -40, 0, 25, 85
+and 125 C, each deck from its own power-up (903 s of ngspice CPU). These figures are not
+rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 14 12 12 12 12 12
+
+   * - Corner
+     - Lock code
+     - -40 C
+     - 0 C
+     - 25 C
+     - 85 C
+     - 125 C
+     - Held from 25 C
+   * - tt
+     - band 11 fine 98
+     - 7.870 GHz (-1.59 %)
+     - 7.943 (-0.68 %)
+     - 7.997
+     - 8.269 (+3.40 %)
+     - 8.598 (+7.51 %)
+     - -40 to 118 C
+   * - ss
+     - band 13 fine 77
+     - 7.733 (-3.31 %)
+     - 7.907 (-1.13 %)
+     - 7.998
+     - 8.297 (+3.74 %)
+     - 8.621 (+7.80 %)
+     - -40 to 103 C
+   * - ff
+     - band 9 fine 91
+     - 7.840 (-1.99 %)
+     - 7.924 (-0.93 %)
+     - 7.999
+     - 8.324 (+4.06 %)
+     - 8.710 (+8.89 %)
+     - -40 to 117 C
+
+"Held from 25 C" is the span over which the band's fine range still holds 8.0 GHz after a
+lock at 25 C, read between the five temperatures. The code still rises with temperature,
+about 0.7 % per 10 K above 25 C, so a lock held from -40 to 125 C without a band change
+needs a reference that falls about 35 % from 25 to 125 C; this one falls about 23 %.
+
+Earlier results
+---------------
 
 The crossings were run with ``python3 -m knitclock.sweeps crossings -j 2 --cases
 ss_cold,ff_hot_low,ff_slow_passives,ss_fast_passives`` and the typical block benches with

@@ -175,25 +175,43 @@ The plot is drawn by `knitclock.plots` from the tt lock run of the sign-off run 
 per-cycle table, lock_all/cycles.csv), with the
 model's phase step beside it.
 
-The mismatch bench runs the DCO open-loop at tt at the band and fine code that give
-8.0 GHz, which it finds on the nominal circuit, with a threshold offset on every transistor of
-its leaves (sigma 12 mV × sqrt(2/nfin), seeds 1 to 30, one copy of each leaf per instance). It
-gives the adjacent-period difference of clk_out after the output buffer with its 20 fF load,
-and the fine DAC's step at every major transition from operating points per code with the
-ring tails as the load. The code bits are ideal sources at the rails rather than kit buffers,
-and the offsets move each seed's frequency at the fixed code (6.5 to 10.5 GHz), so the
-figure is judged at the nominal 8.0 GHz code rather than at 8.0 GHz in every seed. The DC
-steps are solved at ngspice's default relative tolerance, which is coarse against a 0.1 %
-step (two runs of the same decks once read one nominal step as 1.00 and 1.17 LSB), and no
-tighter tolerance found an operating point, so the step rows carry that uncertainty.
+The mismatch bench runs the DCO open-loop at tt with a threshold offset on every transistor
+of its leaves (sigma 12 mV × sqrt(2/nfin), seeds 1 to 30, one copy of each leaf per
+instance). Each seed runs at its own 8.0 GHz code, found from its DC tail current, with the
+static code bits through the code buffer's measured output resistance (939 and 1,244 ohm at
+tt), and gives the adjacent-period difference of clk_out after the output buffer with its
+20 fF load. From DC operating points with the ring tails as the load it gives the tail
+current's sigma at the 8.0 GHz code, the range at mean ± 3 sigma of the tail current through
+band 0's and band 15's nominal frequency-per-current law (DC points, not a transient of each
+seed), and the fine DAC's step at every major transition of bands 0 and 15 and of the band
+that holds 8.0 GHz; the step rows judge that band, and the end bands are printed as figures
+of their own. In `signoff sim` of the mismatch bench on c1f80b0 the tail current's sigma was
+1.98 % (row tail_current_sigma, at most 3 %), the range at 3 sigma 3.254 to 10.605 GHz
+(mismatch_range_low and mismatch_range_high), the period step 3.79 ps and the steps at
+band 11 0.563 to 1.380 LSB; band 0 read 0.365 to 1.648 LSB (cell/tail_dac_low_band_steps in
+signoff/pending). The DC steps are solved at ngspice's default relative tolerance, which is
+coarse against a 0.1 % step, and no tighter tolerance found an operating point, so the step
+rows carry that uncertainty.
 
-The crossings (doc/crossings.rst) found the oscillator's range lost at every crossing that
-ran, because the bias generator's reference current follows temperature over resistance.
+The bias generator is a Vgs/R reference of 63 uA at tt with degenerated PMOS mirrors
+(0.220 mW), and the ring's stage capacitance comes from the drains of off devices. The range
+now holds at every crossing: the crossings bench (rows crossing_range_low and
+crossing_range_high) read a highest band 0 of 4.511 GHz and a lowest band 15 of 9.379 GHz on
+bef0e21 (doc/crossings.rst). The frequency at the 8.0 GHz code still rises with temperature,
+about 0.7 % per 10 K above 25 C: from a lock at 25 C the fine range holds 8.0 GHz from -40 to
+118 C at tt, to 103 C at ss and to 117 C at ff (`make drift` on c4ef907):
+
+| Corner, lock code | -40 C | 0 C | 25 C | 85 C | 125 C |
+|---|---|---|---|---|---|
+| tt, band 11 fine 98 | 7.870 GHz | 7.943 GHz | 7.997 GHz | 8.269 GHz | 8.598 GHz |
+| ss, band 13 fine 77 | 7.733 GHz | 7.907 GHz | 7.998 GHz | 8.297 GHz | 8.621 GHz |
+| ff, band 9 fine 91 | 7.840 GHz | 7.924 GHz | 7.999 GHz | 8.324 GHz | 8.710 GHz |
+
 doc/wire_loads.rst gives every row at one and two times the wire load, where the tt whole
 loop missed its settled error by 0.6 ps at 2x because the TDC's zero window widens with the
 wire load (`benches/blocks/tdc_zero.py`, DR-19), and doc/tuning_curves.png the tuning curves
-of the oscillator runs there. These cases stand in signoff/pending. Both were run on the
-circuits before the bias generator was widened (below) and have not been rerun since.
+of the oscillator runs there, on the circuits before this bias; its oscillator and mismatch
+rows on this bias are in its last section. These cases stand in signoff/pending.
 
 ### Jitter estimate
 
@@ -209,13 +227,17 @@ out supply noise, the doubler, converter, buffer, divider, TDC and logic devices
 the TDC's limit cycle (its quantisation is taken as white).
 
 On the first circuits the estimate was 22.0 ps, of which 21.7 ps came from the tail current,
-mirrored about 250 times from an 11.3 µA reference. The bias generator's core and iref
-mirror and tail_dac's first mirrors were widened with their currents (resistors divided by
-the same factor), so every node voltage and the tuning stayed where they were while their
-share of the noise fell. That costs about 4.8 mW at tt (doc/failures.rst, "Start-up and
-disable sizes of the wide bias core"). doc/phase_noise.png shows the phase noise by source
-from `python3 benches/lock.py --mode model --corner ss` on 6cfe4f4 (4.66 ps in all: ring
-devices 3.35, tail DAC and bias 3.02, sigma-delta 0.92, TDC 0.68, reference 0.08).
+mirrored about 250 times from an 11.3 µA reference. Widening the bias core and the DAC's
+first mirrors with their currents brought it to 4.66 ps at about 4.8 mW more supply. That
+widening is undone. A 20 kOhm, 100 pF low-pass now sits between the tail DAC's gain diode and
+the gates of the first band mirror, ahead of every coarse and fine cell, so a band change is
+still a switch move. doc/phase_noise.png shows the phase noise by source from `signoff sim
+signoff/knitclock.toml model --corner ss` on bef0e21: 4.75 ps in all, ring devices 3.47,
+tail DAC and bias 3.05, sigma-delta 0.89, TDC 0.68, reference 0.08. The cascaded band mirrors
+after the filter are still unfiltered, so the 4 ps stretch row is missed (stretch/jitter in
+signoff/pending). Decks that start by uic hold the filter at its settled charge; in the
+product the tail current settles in about 10 µs after enable, and a fast start is not built
+(cell/bias_filter_start).
 
 ![Phase noise by source at ss](doc/phase_noise.png)
 
