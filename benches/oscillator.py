@@ -60,11 +60,13 @@ def code_source(index, vdd, codes=CODES, segment=SEGMENT):
 def largest_step(process):
     """Largest time step of the deck at a process corner.
 
-    The fast corner needs 1 ps: at 2 ps the stock ngspice build stopped there with a time step
-    too small inside a kit buffer. At tt and ss 1.5 ps read every code of the deck within 0.02 %
-    of a 1 ps run, and still gives more than 50 points a cycle of the fastest clk_out there.
+    At 2 ps the stock ngspice build stopped at ff with a time step too small inside a kit
+    buffer. 1.5 ps read every code of the deck within 0.02 % of a 1 ps run at tt and ss, and
+    at ff on c4ef907 read range_low 3.4263 against 3.4259 GHz, range_high 13.018 against
+    13.020 GHz and overlap 33.21 against 33.24 % for 285 s of CPU against 343 s. It gives
+    more than 50 points a cycle of the fastest clk_out at tt and ss and 51 at ff.
     """
-    return 1e-12 if process == "ff" else 1.5e-12
+    return 1.5e-12
 
 
 def deck_body(vdd, codes=CODES, segment=SEGMENT, max_step=1e-12):
