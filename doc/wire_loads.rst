@@ -597,3 +597,108 @@ holds at 2x (18.0 and 12.7 ps), with the least margin at ss.
 The restart offset at ss moves from 95.6 to 134.4 ps against a 250 ps limit. It moves
 within one output period with the oscillator's phase at the release, so it changes with
 any change of the loop's timing and is not a trend of the load.
+
+Oscillator and mismatch rows on the Vgs/R reference
+---------------------------------------------------
+
+The rows above are of the circuits before the bias generator became a Vgs/R reference, the
+widened core was undone, the tail DAC got its reference filter and the ring's stage
+capacitance came from devices. The oscillator and mismatch benches were run again on those
+circuits. 1x: ``signoff sim signoff/knitclock.toml oscillator --corner tt`` (and ``ss``,
+``ff``) on bef0e21 and ``signoff sim signoff/knitclock.toml mismatch --corner tt`` on
+c1f80b0. 2x: ``signoff sim signoff/knitclock.toml oscillator --corner tt,ss,ff --at
+wire_scale=2 -j 3`` and ``signoff sim signoff/knitclock.toml mismatch --corner tt --at
+wire_scale=2 -j 1`` on c4ef907, whose circuits and benches of these rows are those of
+c1f80b0 (the ff oscillator at 1 ps largest step in both).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 16 16 16
+
+   * - Row
+     - Corner
+     - 1x
+     - 2x
+     - Limit
+   * - range_low
+     - tt
+     - 3.078 GHz
+     - 3.077 GHz
+     - at most 5.0 GHz
+   * - range_low
+     - ss
+     - 3.341 GHz
+     - 3.339 GHz
+     - at most 5.0 GHz
+   * - range_low
+     - ff
+     - 3.426 GHz
+     - 3.425 GHz
+     - at most 5.0 GHz
+   * - range_high
+     - tt
+     - 11.074 GHz
+     - 11.071 GHz
+     - at least 8.0 GHz
+   * - range_high
+     - ss
+     - 10.214 GHz
+     - 10.209 GHz
+     - at least 8.0 GHz
+   * - range_high
+     - ff
+     - 13.020 GHz
+     - 13.017 GHz
+     - at least 8.0 GHz
+   * - band_overlap
+     - tt
+     - 34.38 %
+     - 34.37 %
+     - at least 25 %
+   * - band_overlap
+     - ss
+     - 32.64 %
+     - 32.68 %
+     - at least 25 %
+   * - band_overlap
+     - ff
+     - 33.24 %
+     - 33.24 %
+     - at least 25 %
+   * - period_step
+     - tt
+     - 3.786 ps
+     - 3.796 ps
+     - at most 5 ps (stretch 3 ps)
+   * - dac_step_min
+     - tt
+     - 0.563 LSB
+     - 0.701 LSB
+     - at least 0.5 LSB
+   * - dac_step_max
+     - tt
+     - 1.380 LSB
+     - 1.301 LSB
+     - at most 1.5 LSB
+   * - tail_current_sigma
+     - tt
+     - 1.976 %
+     - 1.976 %
+     - at most 3 %
+   * - mismatch_range_low
+     - tt
+     - 3.254 GHz
+     - 3.253 GHz
+     - at most 5.0 GHz
+   * - mismatch_range_high
+     - tt
+     - 10.605 GHz
+     - 10.603 GHz
+     - at least 8.0 GHz
+
+Every row holds at both loads. The DAC step bounds move by 0.14 LSB between the runs, more
+than the wire load explains: the steps are differences of DC operating points solved at
+ngspice's default relative tolerance, which is coarse against a 0.1 % step, and the 1x run
+read one seed's current at band 15 fine 79 about 100 LSB off its neighbours, which the 2x
+run did not (band 15 at 2x: 0.711 to 1.340 LSB). The step rows therefore carry that
+uncertainty.
