@@ -135,6 +135,81 @@ place of ΔVgs/R, which rose with temperature and fell with the resistors) and t
 stage capacitance from the drains of off devices in place of an ideal 80 fF capacitor that
 followed ``cap_scale``.
 
+The block benches on the new circuits
+-------------------------------------
+
+``python3 -m knitclock.sweeps crossings --blocks
+ring,doubler,doubler_ring,bias_generator,band_step,oscillator -j 5`` on f8941c9 (circuits of
+bef0e21; the oscillator at its new 1.5 ps largest step at ff), on 2026-12-24: 20 of 29 runs
+passed. The divider, pfd_tdc, logic_cosim and boundary_flop benches hold none of the
+changed cells and were not run again (a ``make crossings`` started on c1f80b0 was stopped
+after an hour in the two pfd_tdc runs); their rows below are the earlier runs'.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 8 58
+
+   * - Bench
+     - Crossing
+     - Result
+     - Figures
+   * - oscillator
+     - ss_cold, ff_slow_passives
+     - fail
+     - no figure: no transient operating point (gmin stepping failed, then "timestep too
+       small"), as before; the crossings bench, which starts from a power-up, meets both
+       range rows there (above)
+   * - oscillator
+     - ff_hot_low
+     - pass
+     - low 4.259 GHz, high 12.66 GHz, overlap 29.47 %, 16 bands (185 s of CPU)
+   * - oscillator
+     - ss_fast_passives
+     - pass
+     - low 4.519 GHz, high 13.43 GHz, overlap 32.59 %, 16 bands (195 s of CPU)
+   * - ring
+     - all five
+     - pass
+     - 4.22 (tt), 3.99, 4.78, 3.93 and 4.84 GHz, peak 0.219 to 0.341 V
+   * - doubler
+     - all five
+     - pass
+     - clk_out 3.50 to 12.60 GHz at every point
+   * - doubler_ring
+     - tt, ff_hot_low, ff_slow_passives
+     - pass
+     - clk_out at twice the ring rate at all four tail currents
+   * - doubler_ring
+     - ss_cold, ss_fast_passives
+     - fail
+     - the 700 uA point is not rail to rail (0.087 to 0.642 V at 17.20 GHz, and 0.092 to
+       0.631 V at 19.02 GHz), a clock above the top code there
+   * - bias_generator
+     - all five
+     - pass
+     - iref 62.9 uA at tt, 58.5, 58.0, 55.3 and 70.0 uA at the crossings (6.3 to 17.8 uA on
+       the ΔVgs/R reference); start 2.82 ns at tt, 0.82 to 2.12 ns at the crossings;
+       disabled 51.7 nA at tt, 1.1 and 2.5 nA cold, 3,055 and 1,897 nA hot
+   * - band_step
+     - tt, ff_hot_low, ss_fast_passives
+     - fail
+     - the band step (band 7 fine 64 to band 8 fine 0, +1.97 % at tt) ends 0.54 uA from its
+       new operating point after 20 ns (0.72 and 0.57 uA hot), 1.5 to 2.4 % of the step and
+       about 0.2 fine LSB, against 1 %; the fine step settles in 0.96 ns (0.90 and 0.86 ns)
+   * - band_step
+     - ss_cold, ff_slow_passives
+     - fail
+     - no figure: no operating point at -40 C (ss_cold in the DC deck, ff_slow_passives in
+       the step deck)
+
+The band step's residue settles with the reference filter's 2 us: a band change moves the
+drains of the band 0 mirror (ncoarse0, and x0 of the switched device) and their gate-drain
+capacitance puts charge on the filtered gate. The residue is about 0.03 % of the tail
+current, so a band trial reads the new band, but the band step is not as fast as a fine
+step by the bench's 1 % measure. Cells that steer their current rather than switch it
+(DR-32) would keep those drains still; they are not built, and the case stands in
+signoff/pending (cell/band_step_settle).
+
 Drift over temperature
 ----------------------
 

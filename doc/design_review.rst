@@ -525,9 +525,12 @@ Findings
        bypass.
      - ``benches/blocks/band_step.py`` in ``make crossings``: the band
        current's transient at a band change against a fine step.
-     - Closed at tt and the hot crossings by the band step bench (figures
-       in doc/crossings.rst); at ss cold its operating point fails
-       (crossing/band_step_ss_cold in signoff/pending).
+     - Open: on f8941c9 the band step ends 0.54 uA (0.2 LSB, 1.5 % of the
+       step) from its new point after 20 ns at tt, against 1 %, while the
+       fine step settles in 0.96 ns; the residue is charge that the band 0
+       mirror's drains put on the filtered gate (cell/band_step_settle in
+       signoff/pending); at the cold crossings the bench finds no operating
+       point.
 
 Measurements behind the runs
 ----------------------------
