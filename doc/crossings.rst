@@ -435,8 +435,11 @@ initial time point of its first code in the kit buffer of band3, so its range is
 range_low was missed at ff_hot_low (7.37 GHz) and at ss_fast_passives (6.70 GHz), where the
 overlap held at 26.1 %.
 
-Findings
---------
+Findings on the earlier circuits
+--------------------------------
+
+These findings are of the ΔVgs/R reference and the ideal stage capacitors; the sections
+above give the circuits that replaced them.
 
 The oscillator's range follows the bias generator's reference current, which rises with
 temperature and falls with res_scale. The named corners pair ss with 125 C and
