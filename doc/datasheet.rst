@@ -67,7 +67,12 @@ closed for that half period with the duty-cycle range and 20 ps of clock uncerta
      - 1
      - in
      - reset, asserted low. It also disables the bias generator, so the oscillator stops while
-       reset is asserted.
+       reset is asserted. The tail DAC's reference filter (20 kΩ, 100 pF) holds its charge
+       through a reset pulse, but after power-up or a reset of more than about a microsecond
+       the tail current settles for about 10 µs (time constant 2 µs at tt, 2.9 µs at ss) while
+       the sequencer already runs. The lock times below start from a reset pulse with the
+       filter settled; a start from a discharged filter was not simulated, and no fast start
+       of the filter is built.
    * - clk_out
      - 1
      - out
@@ -263,9 +268,12 @@ What is not built
 Nothing analog is drawn, so there is no layout, extracted netlist or GDS of the analog
 blocks, and every wire load is the 0.15 fF estimate. The random jitter is a model estimate,
 because ngspice has no periodic noise analysis and its devices are silent in a transient
-run. The oscillator range holds at the three named corners but not at every crossing of
-process, supply, temperature and resistor spread, because the bias generator's reference
-current follows temperature over resistance (document "Crossings", section "Findings").
+run. The oscillator range holds at the three named corners and, by the crossings bench,
+at the four crossings of process, supply, temperature and resistor spread (document
+"Crossings", section "The crossings bench"); the oscillator bench itself finds no operating
+point at the two cold crossings. At a fixed code the output still rises about 0.7 % per
+10 K above 25 C, so from a lock at 25 C the fine range holds 8.0 GHz from -40 to about
+103 C at ss and 118 C at tt (section "Drift over temperature").
 The settled error of the whole transistor loop at tt exceeds its limit when every wire load
 is doubled (document "Doubled wire loads", section "Findings"). The open items table below
 lists every item that the sign-off run left open, with its reason.
@@ -825,14 +833,14 @@ The command took 301 s of CPU, with one thread for each ngspice run (AMD EPYC).
 .. end of the power by block
 
 In the sign-off run of 46a6e07 the locked run at tt read 11.51 mW of analog supply power
-(``lock.analog_power_mw``), and the blocks above sum to within 0.5 % of it. The two runs
+(``lock.analog_power_mw``) on the widened bias core of that time, and the blocks above
+summed to within 0.5 % of it. The two runs
 differ in ways that nearly cancel. The locked run draws its supply through 0.5 Ω with
 on-chip decoupling, holds a fine code about 9 LSB higher for the same output (the in-loop
 offset that the lock bench records), dithers that code, and averages over its settled
-cycles, while this deck holds one code on ideal supplies for two reference periods. The
-ring and tail DAC take about 72 % of the power and bias_generator about 23 %, because its
-core was widened for a quiet tail current. The sum lies inside the plan's budget, although
-bias_generator alone is well over its own share.
+cycles, while this deck holds one code on ideal supplies for two reference periods. With
+the Vgs/R reference and the filtered tail DAC of c1f80b0 the ring and tail DAC take about
+91 % of the power and bias_generator 2.6 % (0.220 mW, inside its 0.3 mW share).
 
 Area
 ----
