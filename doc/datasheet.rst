@@ -68,8 +68,8 @@ closed for that half period with the duty-cycle range and 20 ps of clock uncerta
      - in
      - reset, asserted low. It also disables the bias generator, so the oscillator stops while
        reset is asserted. The tail DAC's reference filter (20 kΩ, 100 pF) holds its charge
-       through a reset pulse, but after power-up or a reset of more than about a microsecond
-       the tail current settles for about 10 µs (time constant 2 µs at tt, 2.9 µs at ss) while
+       through a short reset pulse (the benches use 0.8 ns), but after power-up, or a reset long
+       enough for it to discharge (not simulated), the tail current settles for about 10 µs (time constant 2 µs at tt, 2.9 µs at ss) while
        the sequencer already runs. The lock times below start from a reset pulse with the
        filter settled; a start from a discharged filter was not simulated, and no fast start
        of the filter is built.
