@@ -823,3 +823,20 @@ Quiet tail current without power
    their source resistors (2 to 5 % each), which the filter does not reach. A coarse DAC
    whose cells all steer from the one filtered gate (DR-32) is the fix and is not built; the
    stretch miss stands in signoff/pending (stretch/jitter).
+
+Bench CPU on the new bias
+   Run beside each other outside the sign-off, the benches took more CPU on the new circuits
+   than in the sign-off run of 03013eb: the lock bench 2,930, 2,462 and 2,671 s at tt, ss and
+   ff (1,921, 1,627 and 1,684 s), the mismatch bench 603 s (410 s, with DAC steps at three
+   bands now), and the new crossings bench 217 s. Part of the lock bench's rise was a second
+   open run at every corner, because its first guess of the in-loop fine code still used the
+   offsets of the widened core (9.28, 10.75 and 7.60 LSB) where the loop now needs 5.70, 4.11
+   and 6.06 LSB; the guess now uses the new offsets (76e058d), which saves one open run of
+   about 330 s a corner. Its ten-cycle run took as many time points as before (36,218
+   against 36,225 at ss) but 1.34 times the CPU, and its behavioural settling run, whose
+   deck holds none of the changed cells, took 1.51 times the CPU of the earlier run for the
+   same time points, so much of the rise is the load of the machine. The oscillator deck
+   takes 1.5 ps as its largest step at ff as well (f8941c9). The mismatch bench's DC decks
+   were tried as one DC sweep of an index with the code bits as piecewise-linear sources,
+   so each code would start from the last: ngspice still took gmin stepping at every point
+   and stopped with a singular matrix, so that was not kept.
