@@ -301,10 +301,11 @@ You need the tools named under Requirements. Two commands cover normal use:
 | `make lock` | netlists the schematics, builds the logic and the model, routes the logic (`make flow`), runs the lock bench with the whole transistor loop at one corner (CORNER=tt) and writes `doc/lock_transient.png`. On a fresh clone of 03013eb with an empty HOME it took 2,409 s (40 minutes) of wall time on this machine: the flow 1,209 s of CPU on two cores, then the lock bench at tt 1,686 s of CPU, with the same settled error (15.7 ps) and agreement (5.2 %) as the sign-off run |
 | `make check` | the unit tests, `make flow`, then `signoff run signoff/knitclock.toml` over every bench and corner (a job a core, `JOBS`), the pending list, each bench's CPU time with their sum, and the wall time |
 
-Three sweeps run outside the sign-off and are recorded in doc/: `make crossings` (each
+Four sweeps run outside the sign-off and are recorded in doc/: `make crossings` (each
 block's shortest bench at the crossings of process, supply, temperature and passives),
-`make wire2` (every corner bench at tt, ss and ff with `wire_scale` at 1 and 2) and
-`make tuning-curves` (the tuning curves from the oscillator runs of `make wire2`).
+`make wire2` (every corner bench at tt, ss and ff with `wire_scale` at 1 and 2),
+`make tuning-curves` (the tuning curves from the oscillator runs of `make wire2`) and
+`make drift` (the 8.0 GHz code at -40 to 125 C at tt, ss and ff).
 
 `make check` and `make lock` first route the logic with `make flow`, which runs the stock
 OpenROAD flow (ORFS under `$FLOW_HOME`, by default /opt/orfs/flow) on knitclock_logic for
@@ -329,11 +330,13 @@ is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 every failing item is listed in signoff/pending with its reason. That list also holds every
 row, cell and planted fault of the specification that is not built yet, and CI prints it.
 
-The configuration adds three rows of the project's own: top_code_count (cml_to_cmos and both
+The configuration adds rows of the project's own: top_code_count (cml_to_cmos and both
 dividers count band 15 at fine 127), restart_offset (the first divider edge after restart
-within 0.25 ns of the next reference edge) and lock_time_high_typical, a typical-only copy of
+within 0.25 ns of the next reference edge), lock_time_high_typical, a typical-only copy of
 the 8.0 GHz lock-time row on which the planted TDC sign fault is judged, so that the fault
-reruns the model bench once. Four planted faults run in every sign-off: a lock detector that
+reruns the model bench once, crossing_range_low and crossing_range_high (the command bench
+`crossings`, which sets its own four crossing points), and tail_current_sigma,
+mismatch_range_low and mismatch_range_high (the mismatch bench). Four planted faults run in every sign-off: a lock detector that
 drops lock after 4 saturated cycles (caught by the logic bench), a swapped TDC sign (caught
 by the model's lock time), a 60 fF probe capacitor left on one ring output (caught by
 the mismatch bench's period step) and a detailed router stopped after its first pass (caught
