@@ -448,8 +448,8 @@ reference current measured by the bias_generator bench is 9.9 uA at tt, 6.3 uA a
 ss_cold, 17.2 uA at ff_hot_low, 6.4 uA at ff_slow_passives and 17.8 uA at
 ss_fast_passives. Across the crossings the range moves by about 2.7:1 (lowest output
 2.69 to 7.37 GHz), far beyond the 3.6:1 span's margin, so no resizing of the bands can
-hold range_low, range_high and band_overlap at every crossing. The reference must be made to track neither temperature
-nor the resistor spread, which is a redesign of bias_generator that was not done.
+hold range_low, range_high and band_overlap at every crossing. The reference had to track
+neither temperature nor the resistor spread; the Vgs/R reference above is that redesign.
 
 At ff_hot_low the TDC reads count 1, not 0, from -12.5 to +12.5 ps of offset, so the
 bench's zero checks fail. With every word read as sign × (count + ½) steps this gives a
@@ -459,5 +459,6 @@ At ss_fast_passives the doubler chain driven by the ring does not swing rail to 
 the 700 uA tail point (0.144 to 0.621 V at 21.2 GHz), a clock above every code that the
 oscillator gives at the named corners.
 
-None of these cases is mended. Each stands in signoff/pending under a ``crossing/`` key
-with its figures.
+Of these cases the range is mended by the Vgs/R reference (sections above). The TDC zero
+and the doubler chain's 700 uA point are not, and stand in signoff/pending under
+``crossing/`` keys with the figures of the new runs.

@@ -69,7 +69,8 @@ closed for that half period with the duty-cycle range and 20 ps of clock uncerta
      - reset, asserted low. It also disables the bias generator, so the oscillator stops while
        reset is asserted. The tail DAC's reference filter (20 kΩ, 100 pF) holds its charge
        through a short reset pulse (the benches use 0.8 ns), but after power-up, or a reset long
-       enough for it to discharge (not simulated), the tail current settles for about 10 µs (time constant 2 µs at tt, 2.9 µs at ss) while
+       enough for it to discharge (not simulated), the tail current settles for about 10 µs at tt and 15 µs at ss (time constant 2 µs and
+       2.9 µs) while
        the sequencer already runs. The lock times below start from a reset pulse with the
        filter settled; a start from a discharged filter was not simulated, and no fast start
        of the filter is built.
@@ -166,7 +167,8 @@ cycle and release it. The sequencer runs the whole start with no register write.
 can be read in STATUS bits 15:12.
 
 #. START. The dividers are held for 25 reference cycles (0.1 µs) while the bias generator
-   and the ring start.
+   and the ring start. The tail DAC's reference filter needs far longer from a discharged
+   state (see rst_n above).
 #. BAND. Five trials at fine code 64 find the band. Each trial restarts the dividers and
    is decided on the sum of its last four detector words.
 #. FINE. Five trials in that band bring the fine code to within about ±5 LSB of the
@@ -273,7 +275,7 @@ at the four crossings of process, supply, temperature and resistor spread (docum
 "Crossings", section "The crossings bench"); the oscillator bench itself finds no operating
 point at the two cold crossings. At a fixed code the output still rises about 0.7 % per
 10 K above 25 C, so from a lock at 25 C the fine range holds 8.0 GHz from -40 to about
-103 C at ss and 118 C at tt (section "Drift over temperature").
+103 C at ss and 118 C at tt (document "Crossings", section "Drift over temperature").
 The settled error of the whole transistor loop at tt exceeds its limit when every wire load
 is doubled (document "Doubled wire loads", section "Findings"). The open items table below
 lists every item that the sign-off run left open, with its reason.
@@ -1017,7 +1019,8 @@ Plots
 
    Tuning curves of every band at fine codes 0 and 127 at tt, ss and ff, and at tt with
    doubled wire loads, drawn by ``make tuning-curves`` from the oscillator runs of ``make
-   wire2`` (document "Doubled wire loads", section "Runs").
+   wire2`` (document "Doubled wire loads", section "Runs") on the circuits before the Vgs/R
+   reference and the device stage capacitance; they have not been drawn again.
 
 .. figure:: lock_transient.png
 
@@ -1027,8 +1030,9 @@ Plots
 
 .. figure:: phase_noise.png
 
-   Phase noise by source at ss, 8.0 GHz, from ``python3 benches/lock.py --mode model --corner
-   ss`` on 6cfe4f4 (4.66 ps from 10 kHz to 100 MHz), drawn by ``make noise``. It is a model
+   Phase noise by source at ss, 8.0 GHz, from ``signoff sim signoff/knitclock.toml model
+   --corner ss`` on bef0e21 (4.75 ps from 10 kHz to 100 MHz), drawn by ``python3 -m
+   knitclock.plots noise``. It is a model
    estimate from simulated sensitivities and device noise, not a simulation of noise.
 
 .. figure:: routed_logic.png

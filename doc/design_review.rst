@@ -45,7 +45,8 @@ Findings
        swings rail to rail.
      - Run at tt, ss and ff on the first cut: lowest output 3.18, 4.01 and
        3.33 GHz, highest 11.75, 12.21 and 13.00 GHz, least overlap 31.8, 28.8
-       and 31.9 %. The crossings are not yet run.
+       and 31.9 %. The crossings were run later; on the Vgs/R reference the
+       crossings bench meets its range rows at all four (DR-20).
    * - DR-2
      - A fine LSB of fixed current made the DCO gain K spread from 0.28 (ss,
        8.0 GHz) to 1.6 (ff, 5.0 GHz), beyond the reach of the calibration and
@@ -216,8 +217,9 @@ Findings
        band read 0.66 to 1.44 LSB over 30 seeds (the rows dac_step_min and
        dac_step_max in the sign-off runs of ``.ci/run`` on b030dcb and on
        3549e48), and the lock bench held every row at tt, ss and ff with it
-       in the same runs. The lower bands' steps are not measured by
-       a bench (signoff/pending).
+       in the same runs. The mismatch bench now prints band 0 and band 15
+       as well, and band 0 reads 0.365 to 1.648 LSB on c1f80b0, outside
+       the window (DR-24, signoff/pending).
    * - DR-14
      - The loop filter multiplied the TDC count by the gain, so inside the
        first step nothing acted and the tt lock run ended drifting to
@@ -287,8 +289,8 @@ Findings
      - Open: run on e6aa285, the case stands in signoff/pending
        (wire2/lock_typical).
    * - DR-20
-     - The reference is ΔVgs/R, so the range holds only where temperature and
-       resistance cancel. At ff with 0.665 V, 125 °C and passives at 0.8,
+     - The reference was ΔVgs/R, so the range held only where temperature
+       and resistance cancelled. At ff with 0.665 V, 125 °C and passives at 0.8,
        band 0 at fine 0 runs at 7.37 GHz, and at ff with 0.735 V, -40 °C
        and passives at 1.2, band 15 at fine 127 reaches 7.12 GHz.
      - Serious

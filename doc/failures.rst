@@ -9,8 +9,9 @@ Oscillator core
 
 Ring of 64-fin devices with no load capacitor
    The ring ran near 50 GHz, because ASAP7 pre-layout device capacitance is tiny. An
-   80 fF differential capacitor between each stage's outputs now sets the frequency with
-   the tail current.
+   80 fF differential capacitor between each stage's outputs then set the frequency with
+   the tail current; the drains of off devices replaced it later (section "Flat, matched
+   and quiet bias").
 
 Loads and cross-coupled pair of equal size
    The two-stage ring settled to its balanced point and did not oscillate. The cross-coupled
@@ -495,9 +496,8 @@ Named corners that hide the bias spread
    The bias generator's reference current rises with temperature and falls with the
    resistors, so at the named corners the two spreads cancel. At the crossings it moved from
    6.3 to 17.8 uA (9.9 uA at tt), and the oscillator's range moved with it: the lowest output
-   rose to 7.56 GHz at ff, 0.665 V and 125 C. This is not mended yet and stands in
-   signoff/pending. The bias needs a reference that tracks neither temperature nor the
-   resistor spread.
+   rose to 7.56 GHz at ff, 0.665 V and 125 C. The Vgs/R reference and the device stage
+   capacitance mend it (section "Flat, matched and quiet bias").
 
 Register writes at the reference rate
    Every transistor run of the lock bench replayed 48 ns of register writes before the
@@ -650,7 +650,8 @@ Start-up and disable sizes of the wide bias core
    at its first code's initial point, as it did before the change. Because neighbouring
    sizes fail at cold corners, the operating point of this circuit is fragile, so any later
    change to the bias generator or tail DAC must be checked on the oscillator bench at tt
-   and ff.
+   and ff. This core was later replaced by the Vgs/R reference (section "Flat, matched and
+   quiet bias").
 
    On 6cfe4f4 the results are these. The oscillator bench (``python3 benches/oscillator.py
    --corner tt``, and ss and ff) gave 3.10, 3.92 and 3.24 GHz at the bottom, 11.32, 11.87
@@ -738,7 +739,8 @@ a run that ngspice ends early with exit code 0 can no longer read an earlier run
 Run alone beside other work, the benches still summed about 176 minutes by estimate, so more
 work was removed: the flow of the smaller logic and its router fault (above), and a 1.5 ps
 largest step in the oscillator deck at tt and ss, where the bench took 205 s against 267 s
-at tt with every figure within 0.01 %. The fast corner keeps 1 ps. Two cuts were tried and
+at tt with every figure within 0.01 %. The fast corner kept 1 ps then (it takes 1.5 ps since
+f8941c9). Two cuts were tried and
 not kept: register writes at a 1.2 ns preset period held every row but moved the tt settled
 error from 14.2 to 17.5 ps, and would have needed two unit tests that hold the design's
 timing margins eased. An open run that measures three or four codes was not built. The
