@@ -25,12 +25,13 @@ SETTLING_CYCLES = 32
 # The open run ends this long after the reference edge that follows the release, which leaves
 # room for the first divider edge within the 0.25 ns restart window.
 OPEN_MARGIN = 0.75e-9
-# The loop needs a higher fine code than the band table for the same output, by 5.70, 4.11
-# and 6.06 LSB at tt, ss and ff in the open runs of the lock bench at 8.0 GHz on bef0e21
-# (100.88 for 95.18, 70.04 for 65.93 and 31.10 for 25.05), with the Vgs/R reference and the
+# The loop needs a higher fine code than the band table for the same output, by 5.70 and
+# 4.11 LSB at tt and ss in the open runs of the lock bench at 8.0 GHz on bef0e21 (100.88 for
+# 95.18 and 70.04 for 65.93), and by 6.46 LSB at ff on 2a589d4, whose band table at ff comes
+# from the oscillator deck at 1.5 ps (31.25 for 24.79), with the Vgs/R reference and the
 # filtered tail DAC; the widened core of 85d2d71 gave 9.28, 10.75 and 7.60 LSB. The cause is
-# not measured. A first try that misses costs a whole open run (about 330 s of CPU at ss).
-IN_LOOP_OFFSET = {"tt": 5.70, "ss": 4.11, "ff": 6.06}
+# not measured. A first try that misses costs a whole open run (about 350 s of CPU).
+IN_LOOP_OFFSET = {"tt": 5.70, "ss": 4.11, "ff": 6.46}
 # open runs that may be spent finding the fine code whose LSB holds the target
 ATTEMPTS = 3
 # Corners whose whole transistor loop passes 30 minutes of CPU take the two-run form
