@@ -842,3 +842,18 @@ Bench CPU on the new bias
    were tried as one DC sweep of an index with the code bits as piecewise-linear sources,
    so each code would start from the last: ngspice still took gmin stepping at every point
    and stopped with a singular matrix, so that was not kept.
+
+Planted probe load no longer caught
+   In the sign-off run of ``.ci/run`` on 2a589d4 the planted 60 fF probe on ring1p moved
+   the mismatch bench's period step from 3.79 to 4.65 ps, under its 5 ps limit, so the fault
+   check failed (SIGNOFF FAIL). On the circuits with the 80 fF differential stage capacitor
+   it read 7.05 to 7.12 ps. The ring outputs now carry their stage capacitance to ground
+   from the drains of off devices, about 242 fF a node by the noise budget's kick estimate at
+   ss against about 108 fF before, so the same probe moves alternate periods about half as
+   much. The planted case is kept as it is and stands as a listed miss in signoff/pending
+   (knitclock:faults:ring_probe_load); a circuit fault that the benches catch on this ring is
+   not built. Every spec row of that run passed (38 of 38). Its bench CPU summed 12,408 s
+   (207 minutes) and ``make check`` took 3,745 s of wall time, over the 180 and 60 minute
+   aims; the lock bench took 2,289, 1,874 and 2,233 s at tt, ss and ff, and at ff its first
+   open run missed the code because the 1.5 ps band table moved the table's code, so the ff
+   offset was taken from that run (0a89e76).
