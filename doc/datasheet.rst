@@ -860,7 +860,7 @@ area is the routed flow's and is given in the results above.
 
 .. analog area: written by python3 -m knitclock.area
 
-This table is written by ``python3 -m knitclock.area`` (from build/netlists and spice/ of commit 85d2d71). Every figure in it is an estimate from device counts, not a layout figure.
+This table is written by ``python3 -m knitclock.area`` (from build/netlists and spice/ of commit ed313ab). Every figure in it is an estimate from device counts, not a layout figure.
 
 .. list-table:: Analog area estimate by subcircuit
    :header-rows: 1
@@ -875,25 +875,25 @@ This table is written by ``python3 -m knitclock.area`` (from build/netlists and 
      - Estimate
    * - tail_dac
      - 1
-     - 110
-     - 136,992
-     - 395.86 µm²
-     - 1,605.16 µm²
-     - 2,792.8 µm²
-   * - bias_generator
-     - 1
-     - 13
-     - 24,880
-     - 72.34 µm²
-     - 20.20 µm²
-     - 237.2 µm²
+     - 114
+     - 96,896
+     - 278.94 µm²
+     - 51,606.49 µm²
+     - 52,443.3 µm²
    * - ring_stage
      - 2
-     - 16
-     - 11,264
-     - 32.85 µm²
-     - 80.00 µm²
-     - 178.5 µm²
+     - 18
+     - 68,608
+     - 200.06 µm²
+     - 0.00 µm²
+     - 600.2 µm²
+   * - bias_generator
+     - 1
+     - 20
+     - 844
+     - 2.41 µm²
+     - 271.38 µm²
+     - 278.6 µm²
    * - cml_to_cmos
      - 1
      - 20
@@ -910,11 +910,11 @@ This table is written by ``python3 -m knitclock.area`` (from build/netlists and 
      - 2.4 µm²
    * - knitclock
      - 1
-     - 20
+     - 23
      - 0
      - 0.00 µm²
      - 0.00 µm²
-     - 1.5 µm²
+     - 1.9 µm²
    * - doubler_amp
      - 1
      - 7
@@ -1001,16 +1001,19 @@ This table is written by ``python3 -m knitclock.area`` (from build/netlists and 
      - 0.0 µm²
    * - analog, in all
      -
-     - 599
-     - 174,288
-     - 502.7 µm²
-     - 1,729.8 µm²
-     - 3,241 µm²
+     - 615
+     - 167,500
+     - 483.1 µm²
+     - 51,902.3 µm²
+     - 53,355 µm²
 
 .. end of the analog area
 
-The tail DAC dominates the estimate, because its segmented fine DAC and cascaded coarse DAC
-are sized for matching.
+The tail DAC dominates the estimate, because its 100 pF reference filter capacitor takes
+about 50,000 µm² as a metal fringe capacitor of 2 fF/µm², the estimate's density. A MOS capacitor would
+take a small part of that; one was not tried for the filter (MOS capacitors in inversion
+stopped the oscillator deck when they were tried for the ring's stage capacitance). The
+ring stages now count their stage capacitance as the fins of their off devices.
 
 Plots
 -----
