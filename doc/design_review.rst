@@ -402,15 +402,17 @@ Findings
        every run that starts from preset codes, each planted fault is judged
        on a row of one corner, the flow routes on two threads, the logic is
        smaller, the planted layout fault reruns detailed routing only, and
-       the oscillator deck runs at a 1.5 ps largest step at tt and ss. The
+       the oscillator deck runs at a 1.5 ps largest step at every corner. The
        sharing of block fits and band tables between benches, and the limit
        of two sign-off jobs, were removed again (DR-30). The other cuts (low
        tones once a corner, scaled steps at tt, crossing runs outside the
        sign-off) come with their additions, which are not built.
      - The sum printed by CI.
-     - Closed for the present benches: 168 minutes in the sign-off run of
-       ``.ci/run`` on 03013eb with 8 jobs (184.2 on 46a6e07 with two jobs
-       and shared fits, 203 on 1d2b0d6).
+     - Open again: 202.8 minutes in the sign-off run of ``.ci/run`` on
+       ed313ab with 8 jobs, after the crossings bench, the mismatch bench's
+       three-band DAC steps and the new bias (ci/bench_cpu_sum in
+       signoff/pending); 168 minutes on 03013eb, 184.2 on 46a6e07 with two
+       jobs and shared fits, 203 on 1d2b0d6.
    * - DR-30
      - The model bench read the oscillator bench's band table and the lock
        bench the model bench's block fits, through files keyed by a digest

@@ -40,9 +40,9 @@ bits, and how you stop the sequencer and drive the codes by hand.
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of 03013eb
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of ed313ab
 with an empty HOME, on the ngspice 45 build that CI runs (`signoff run
-signoff/knitclock.toml`). That run ended SIGNOFF PASS. "Transistors" means the schematic netlists
+signoff/knitclock.toml`). That run ended SIGNOFF OPEN, with every failing item listed in signoff/pending. "Transistors" means the schematic netlists
 of every analog block with 0.15 fF of wire load on every net, the kit's LVT standard cells with
 their parasitics at the digital boundaries, and the logic's RTL through ngspice's d_cosim.
 "Model" means the ngspice loop model (model/README.md), whose block figures come from transistor
@@ -52,31 +52,31 @@ run's folder.
 
 | Row (limit) | tt | ss | ff | Bench, source |
 |---|---|---|---|---|
-| Lowest output, band 0 at fine 0 (at most 5.0 GHz) | 3.10 GHz | 3.92 GHz | 3.24 GHz | oscillator, transistors |
-| Highest output, band 15 at fine 127 (at least 8.0 GHz) | 11.32 GHz | 11.87 GHz | 12.50 GHz | oscillator, transistors |
-| Least overlap of adjacent bands (at least 25 %) | 34.6 % | 31.2 % | 34.2 % | oscillator, transistors |
-| Adjacent-period difference at 8.0 GHz, mean plus 3 sigma of 30 seeds (at most 5 ps, stretch 3 ps) | 4.21 ps |  |  | mismatch, transistors |
-| Least fine DAC step at the major transitions, mean less 3 sigma (at least 0.5 LSB) | 0.55 LSB |  |  | mismatch, transistors, DC operating points |
-| Greatest fine DAC step at the major transitions, mean plus 3 sigma (at most 1.5 LSB) | 1.41 LSB |  |  | mismatch, transistors, DC operating points |
-| Lock time from cold start to 5.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.30 µs | 2.42 µs | 2.42 µs | model |
-| Lock time from cold start to 8.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.30 µs | 2.42 µs | 2.23 µs | model |
-| Least bandwidth at 5.0, 6.5 and 8.0 GHz, 30 ps tones (at least 3.75 MHz) | 5.10 MHz | 4.87 MHz | 5.05 MHz | model |
-| Greatest bandwidth at 5.0, 6.5 and 8.0 GHz (at most 6.25 MHz) | 5.32 MHz | 5.23 MHz | 5.30 MHz | model |
-| Greatest peaking (at most 1 dB) | 0.58 dB | 0.45 dB | 0.68 dB | model |
+| Lowest output, band 0 at fine 0 (at most 5.0 GHz) | 3.08 GHz | 3.34 GHz | 3.43 GHz | oscillator, transistors |
+| Highest output, band 15 at fine 127 (at least 8.0 GHz) | 11.07 GHz | 10.21 GHz | 13.02 GHz | oscillator, transistors |
+| Least overlap of adjacent bands (at least 25 %) | 34.4 % | 32.6 % | 33.2 % | oscillator, transistors |
+| Adjacent-period difference at 8.0 GHz, mean plus 3 sigma of 30 seeds (at most 5 ps, stretch 3 ps) | 3.79 ps |  |  | mismatch, transistors |
+| Least fine DAC step at the major transitions, mean less 3 sigma (at least 0.5 LSB) | 0.56 LSB |  |  | mismatch, transistors, DC operating points |
+| Greatest fine DAC step at the major transitions, mean plus 3 sigma (at most 1.5 LSB) | 1.38 LSB |  |  | mismatch, transistors, DC operating points |
+| Lock time from cold start to 5.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.21 µs | 2.48 µs | 2.35 µs | model |
+| Lock time from cold start to 8.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.41 µs | 2.29 µs | 2.32 µs | model |
+| Least bandwidth at 5.0, 6.5 and 8.0 GHz, 30 ps tones (at least 3.75 MHz) | 5.20 MHz | 4.98 MHz | 5.19 MHz | model |
+| Greatest bandwidth at 5.0, 6.5 and 8.0 GHz (at most 6.25 MHz) | 5.28 MHz | 5.22 MHz | 5.55 MHz | model |
+| Greatest peaking (at most 1 dB) | 0.55 dB | 0.45 dB | 0.66 dB | model |
 | Top code counted by converter and dividers, band 15 fine 127, M = 11 (1 = yes) | 1 | 1 | 1 | model bench's block fits, transistors |
-| First divider edge after restart less the next reference edge, 8.0 GHz (within ±250 ps) | 41.6 ps | 57.4 ps | -22.4 ps | model bench's block fits, transistors |
+| First divider edge after restart less the next reference edge, 8.0 GHz (within ±250 ps) | 28.7 ps | 123.3 ps | 64.3 ps | model bench's block fits, transistors |
 | TDC step | 7.25 ps | 9.19 ps | 5.40 ps | model bench's block fits, transistors |
-| Detector phase error at the start (at least 50 ps) | 59.9 ps | 60.1 ps | 60.1 ps | lock: tt whole transistor loop, ss and ff settling run |
-| Worst detector phase error over the last 16 cycles (at most 20 ps) | 15.7 ps | 9.6 ps | 10.6 ps | lock: tt whole transistor loop, ss and ff settling run |
+| Detector phase error at the start (at least 50 ps) | 60.0 ps | 60.0 ps | 60.1 ps | lock: tt whole transistor loop, ss and ff settling run |
+| Worst detector phase error over the last 16 cycles (at most 20 ps) | 19.9 ps | 7.1 ps | 11.5 ps | lock: tt whole transistor loop, ss and ff settling run |
 | Every divider period holds N = 32 output periods (1 = yes) | 1 | 1 | 1 | lock: tt whole loop, ss and ff ten-cycle run, transistors |
 | The first corrections reduce the error (1 = yes) | 1 | 1 | 1 | lock: tt whole loop, ss and ff ten-cycle run, transistors |
-| Model against transistors, largest error difference over the step (at most 20 %) | 5.2 % | 6.9 % | 5.8 % | lock: model against the tt whole loop (28 cycles), ss and ff ten-cycle run |
-| Reference spur at 8.0 GHz (at most -35 dBc) | -60.6 dBc | -56.3 dBc | -51.2 dBc | lock, transistors: tt settled cycles 12 to 27, ss and ff the ten cycles |
-| Analog supply power, 8.0 GHz (no limit alone) | 11.51 mW | 11.40 mW | 11.42 mW | lock, transistors |
-| clk_out frequency after the release | 8.002 GHz | 8.007 GHz | 8.008 GHz | lock, transistors |
+| Model against transistors, largest error difference over the step (at most 20 %) | 9.0 % | 6.7 % | 8.0 % | lock: model against the tt whole loop (28 cycles), ss and ff ten-cycle run |
+| Reference spur at 8.0 GHz (at most -35 dBc) | -61.9 dBc | -48.1 dBc | -55.7 dBc | lock, transistors: tt settled cycles 12 to 27, ss and ff the ten cycles |
+| Analog supply power, 8.0 GHz (no limit alone) | 8.37 mW | 6.13 mW | 10.26 mW | lock, transistors |
+| clk_out frequency after the release | 8.003 GHz | 8.008 GHz | 8.008 GHz | lock, transistors |
 | Routed logic power at typical, stated toggle rate | 0.781 mW |  |  | routed logic (make flow), read by the lock bench |
-| Power at 8.0 GHz, analog plus routed logic (at most 32 mW) | 12.29 mW |  |  | lock, transistors, plus routed logic |
-| Integrated random jitter at 8.0 GHz, 10 kHz to 100 MHz (at most 5 ps, stretch 4 ps) |  | 4.70 ps |  | model estimate (impulse sensitivity and .noise), not a simulation of noise |
+| Power at 8.0 GHz, analog plus routed logic (at most 32 mW) | 9.15 mW |  |  | lock, transistors, plus routed logic |
+| Integrated random jitter at 8.0 GHz, 10 kHz to 100 MHz (at most 5 ps, stretch 4 ps) |  | 4.75 ps |  | model estimate (impulse sensitivity and .noise), not a simulation of noise |
 | Flow clock period (at most 4.0 ns) | 4.00 ns |  |  | routed logic |
 | Flow derate (at least 5 %) | 5.0 % |  |  | routed logic |
 | Setup slack, slow corner (at least 0) | 0.022 ns |  |  | routed logic |
@@ -91,37 +91,44 @@ Bench CPU time in that run, on the ngspice that CI runs:
 
 | Bench and corner | CPU |
 |---|---|
-| faults/flow_router_one_pass/run/spec/flow/tt | 412 s |
-| faults/logic_lock_four_cycles/run/spec/logic/tt | 10 s |
-| faults/ring_probe_load/run/spec/mismatch/tt | 374 s |
-| faults/tdc_sign_swap/run/spec/model/tt | 332 s |
-| spec/flow/tt | 1,135 s |
-| spec/lock/ff | 1,684 s |
-| spec/lock/ss | 1,627 s |
-| spec/lock/tt | 1,921 s |
-| spec/logic/tt | 11 s |
-| spec/mismatch/tt | 410 s |
-| spec/model/ff | 469 s |
-| spec/model/ss | 570 s |
-| spec/model/tt | 398 s |
-| spec/oscillator/ff | 290 s |
-| spec/oscillator/ss | 207 s |
-| spec/oscillator/tt | 216 s |
-| sum | 10,066 s (168 minutes) |
+| faults/flow_router_one_pass/run/spec/flow/tt | 479 s |
+| faults/logic_lock_four_cycles/run/spec/logic/tt | 13 s |
+| faults/ring_probe_load/run/spec/mismatch/tt | 720 s |
+| faults/tdc_sign_swap/run/spec/model/tt | 437 s |
+| spec/crossings/tt | 152 s |
+| spec/flow/tt | 1,233 s |
+| spec/lock/ff | 2,144 s |
+| spec/lock/ss | 2,013 s |
+| spec/lock/tt | 2,418 s |
+| spec/logic/tt | 9 s |
+| spec/mismatch/tt | 593 s |
+| spec/model/ff | 388 s |
+| spec/model/ss | 562 s |
+| spec/model/tt | 392 s |
+| spec/oscillator/ff | 216 s |
+| spec/oscillator/ss | 196 s |
+| spec/oscillator/tt | 203 s |
+| sum | 12,170 s (203 minutes) |
 
 <!-- end of the written results -->
 
-The sum, 168 minutes, is under the 180 minutes that keep a two-core machine within CI's two
-hours. `make check` ran 8 sign-off jobs on this machine's 8 cores and took 3,065 s (51
-minutes) of wall time, of which the unit tests and `make flow` took 783 s and the sign-off
-2,282 s. The sum came down from 184 minutes in the sign-off run of 46a6e07, which ran two jobs
-and shared block fits between benches, by work removed: the smaller logic's flow took 1,135 s
-against 1,595 s, its planted fault reran only detailed routing (412 s against 1,817 s), and
-the oscillator deck runs at a 1.5 ps largest step at tt and ss. The four planted faults were
-caught: the probe load on one ring output read a period step of 7.05 ps, the swapped TDC sign
-a lock time of 6.50 µs at 8.0 GHz, the lock detector that drops lock after four saturated
-cycles failed the logic bench, and the detailed router stopped after its first pass left
-1,539 violations.
+The sum, 203 minutes, is over the 180 minutes that keep a two-core machine within CI's two
+hours, and `make check` took 3,744 s (62 minutes) of wall time with 8 sign-off jobs on this
+machine's 8 cores, over the 60-minute aim (ci/bench_cpu_sum and ci/wall_time in
+signoff/pending). The sign-off run of 03013eb summed 168 minutes in 51 minutes of wall time.
+The lock bench rose most (2,418, 2,013 and 2,144 s at tt, ss and ff against 1,921, 1,627
+and 1,684 s), with the same time points in its runs (Design failures, section "Bench CPU on
+the new bias"), and the crossings bench (152 s) and the mismatch bench's DAC steps at three
+bands are new. Every spec row passed (38 of 38). Three planted faults were caught: the
+swapped TDC sign (a lock time of 6.50 µs at 8.0 GHz), the lock detector that drops lock
+after four saturated cycles (one failure in the logic bench), and the detailed router stopped
+after its first pass (1,539 violations). The probe load on one ring output read a
+period step of 4.65 ps against the 5 ps limit and was not caught, because the ring nodes now
+carry their stage capacitance to ground from device drains; it stands as a listed miss
+(knitclock:faults:ring_probe_load), so the run ended SIGNOFF OPEN.
+
+The whole transistor loop at tt settled to 19.9 ps against the 20 ps limit, 0.1 ps of
+margin (15.7 ps on the widened core of 03013eb).
 
 No bench reads what another bench or an earlier run wrote. The model bench measures its own
 band table (every band at fine 0 and 127), TDC sweep and divider release at its corner, and
