@@ -857,3 +857,19 @@ Planted probe load no longer caught
    aims; the lock bench took 2,289, 1,874 and 2,233 s at tt, ss and ff, and at ff its first
    open run missed the code because the 1.5 ps band table moved the table's code, so the ff
    offset was taken from that run (0a89e76).
+
+Band step residue on the filtered gate
+   With the filter ahead of the band mirrors, the band step bench in ``make crossings`` on
+   f8941c9 read a band step that ends 0.54 uA (about 0.2 fine LSB, 1.5 % of the step) from its
+   new operating point after 20 ns at tt, against the bench's 1 %, while the fine step settles
+   in 0.96 ns. A band change moves the drains of the band 0 mirror, whose gate-drain
+   capacitance puts charge on the filtered gate, and that charge leaves with the filter's
+   2 us. Cells that steer their current rather than switch it would hold those drains still;
+   they are not built (cell/band_step_settle in signoff/pending).
+
+Doubler chain's 700 uA point at ss cold
+   On the device stage capacitance the doubler_ring block bench at ss, 0.665 V and -40 C ran
+   its 700 uA point at 17.20 GHz and the chain did not swing rail to rail (0.087 to 0.642 V),
+   where the ideal capacitor gave 15.37 GHz and passed. The point lies far above the top
+   code there (9.38 GHz), so no code reaches it; the bench point is not moved, and the case
+   stands in signoff/pending (crossing/doubler_ring_ss_cold).

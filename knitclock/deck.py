@@ -236,8 +236,8 @@ def filter_vsg(head):
 
     While the filter capacitor charges, its current through Rfilter moves the gain diode, so
     the run is repeated with the capacitor started at the last reading until two readings
-    agree within 0.2 mV; each repeat cuts the error by about Rfilter over the diode's own
-    resistance.
+    agree within 0.2 mV; each repeat cuts the error by about the diode's own resistance over
+    Rfilter.
     """
     if head in _filter_points:
         return _filter_points[head]
