@@ -12,9 +12,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from knitclock import deck, loop, measure  # noqa: E402
 
-# Comparisons after the release in the whole transistor loop. A 5 MHz loop is within 20 ps
-# after 10 to 13 cycles, so the last 16 of 28 are settled.
-CLOSED_CYCLES = 28
+# Comparisons after the release in the whole transistor loop. The transistor loop lags the
+# model by one to two comparisons and came within 20 ps only at comparison 12 to 13 at tt, so
+# with 28 comparisons the first of the last 16 was still on its slope (19.9, 18.3 and 20.7 ps
+# at largest steps of 2, 2.5 and 3 ps). It runs 32, as the settling run does.
+CLOSED_CYCLES = 32
 # Comparisons of the closed transistor run of the two-run form
 IN_LOCK_CYCLES = 10
 # Comparisons of the two-run form's settling run. It settles more slowly than the whole
@@ -25,13 +27,14 @@ SETTLING_CYCLES = 32
 # The open run ends this long after the reference edge that follows the release, which leaves
 # room for the first divider edge within the 0.25 ns restart window.
 OPEN_MARGIN = 0.75e-9
-# The loop needs a higher fine code than the band table for the same output, by 5.70 and
-# 4.11 LSB at tt and ss in the open runs of the lock bench at 8.0 GHz on bef0e21 (100.88 for
-# 95.18 and 70.04 for 65.93), and by 6.46 LSB at ff on 2a589d4, whose band table at ff comes
-# from the oscillator deck at 1.5 ps (31.25 for 24.79), with the Vgs/R reference and the
-# filtered tail DAC; the widened core of 85d2d71 gave 9.28, 10.75 and 7.60 LSB. The cause is
-# not measured. A first try that misses costs a whole open run (about 350 s of CPU).
-IN_LOOP_OFFSET = {"tt": 5.70, "ss": 4.11, "ff": 6.46}
+# The loop needs a higher fine code than the band table for the same output, by 5.96, 4.32
+# and 6.55 LSB at tt, ss and ff in the open runs of the lock bench at 8.0 GHz with the loop
+# runs' largest steps (101.14 for 95.18, 70.25 for 65.93 and 31.34 for 24.79); the band table
+# comes from the oscillator deck at 1.5 ps. Going to these steps from 2 ps moved the in-loop
+# code by 0.26, 0.21 and 0.09 LSB, so most of the offset is the loop's own (supply network,
+# loads and code buffers), not measured further. A first try that misses costs a whole open
+# run (about 250 s of CPU).
+IN_LOOP_OFFSET = {"tt": 5.96, "ss": 4.32, "ff": 6.55}
 # open runs that may be spent finding the fine code whose LSB holds the target
 ATTEMPTS = 3
 # Corners whose whole transistor loop passes 30 minutes of CPU take the two-run form

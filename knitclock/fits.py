@@ -496,7 +496,7 @@ def divider_plan(top_hz, counted=TOP_RATIOS):
             "code_change": codes[0] if codes else None, "ratios": ratios, "segments": segments, "stop": hold}
 
 
-def divider_deck(vdd, lock_code, plan):
+def divider_deck(vdd, lock_code, plan, process):
     """DCO, divider and PFD load behind the supply network, restart retimed as on the chip."""
     title = "dco and divider release and top-code count" if plan["segments"] else "dco and divider release"
     lines = [title,
@@ -551,12 +551,12 @@ def divider_deck(vdd, lock_code, plan):
     lines.append(loop.RING_KICK.format(prefix="xdco."))
     lines.append(deck.FILTER_START.format(prefix="xdco."))
 
-    # Take the loop decks' 2 ps largest step. At tt the restart offset moved by 0.2 ps and the
-    # run took 50 s of CPU in place of 98 s, and it ran through at ff.
+    # Take the loop decks' largest step. At 2 ps against 1 ps the restart offset moved by 0.2 ps
+    # at tt and the run took 50 s of CPU in place of 98 s.
     saved = "v(clk_out) v(div) v(restart_a) v(restart_d) v(ref_buf)"
     lines.append(deck.UIC_OPTIONS)
     lines.append(f".save {saved}")
-    lines.append(f".tran 1p {plan['stop']:.4e} 0 {loop.MAX_STEP:.3e} uic")
+    lines.append(f".tran 1p {plan['stop']:.4e} 0 {loop.largest_step(process):.3e} uic")
     lines.append(f".control\nset filetype=binary\nrun\nwrite divider.raw {saved}\n.endc\n.end")
     return "\n".join(lines) + "\n"
 
@@ -643,7 +643,7 @@ def measure_divider(params, folder, lock_code, top_hz=None):
     plan = divider_plan(top_hz) if top_hz is not None else divider_plan(None, counted=())
     cells = loop.leaves_called([SPICE / "dco.sp", SPICE / "divider.sp"])
     kit = kit_cells(cells, ["dco.sp", "divider.sp"], DIVIDER_KIT)
-    text = assemble(divider_deck(vdd, lock_code, plan), cells, kit, params)
+    text = assemble(divider_deck(vdd, lock_code, plan, params["process"]), cells, kit, params)
     _, cpu = deck.run(text, folder, "divider")
     raw = deck.read_raw(Path(folder) / "divider.raw")
     t = raw["time"]

@@ -209,10 +209,20 @@ STEP = 60e-12
 SUPPLY_OHMS = 0.5
 DECOUPLING = "100p"
 LOAD = "20f"
-# Largest time step of the loop runs. At 2 ps the doubled 8 GHz output has 62 points a period;
-# the in-loop frequency moves by 0.09 fine LSB from its 1 ps value, and every run of one bench
-# uses the same step, so the preset and the closed run agree.
-MAX_STEP = 2e-12
+# Largest time step of the loop runs. Nearly every step of a loop run is this largest one (70,470
+# of 71,452 at 2 ps at tt), so the run's CPU goes with it. At 3 ps the doubled 8 GHz output
+# has 42 points a period, and the in-loop frequency moved by 0.26 fine LSB at tt and 0.21 at ss
+# from its 2 ps value (0.09 from 1 to 2 ps). Every run of one bench uses the same step, so the
+# preset and the closed run agree.
+MAX_STEP = 3e-12
+# At ff (0.735 V, -40 C) the open run stopped at 3 ps with a time step too small 4.70 ns into
+# the register writes, so ff takes 2.5 ps, where the in-loop code moved by 0.09 LSB from 2 ps.
+FF_MAX_STEP = 2.5e-12
+
+
+def largest_step(process):
+    """Largest time step of the loop runs at a process corner."""
+    return FF_MAX_STEP if process == "ff" else MAX_STEP
 # start the ring off its balanced point
 RING_KICK = ".ic v({prefix}ring1p)={{vdd}} v({prefix}ring1n)={{0.6*vdd}}"
 
@@ -369,7 +379,8 @@ def loop_deck(top, writes, vdd, stop, shift=0.0, shift_after=None, saved=(), ext
     lines.append(deck.UIC_OPTIONS)
     vectors = "v(clk_out) " + " ".join(f"v(xip.{name})" for name in saved) + " i(vsupply)"
     lines.append(f".save {vectors}")
-    lines.append(f".tran 1p {stop:.4e} 0 {max_step or MAX_STEP:.3e} uic")
+    step = max_step or largest_step(deck.corner_params()["process"])
+    lines.append(f".tran 1p {stop:.4e} 0 {step:.3e} uic")
     lines.append(f".control\nset filetype=binary\nrun\nwrite loop.raw {vectors}\n.endc\n.end")
     return "\n".join(lines) + "\n"
 

@@ -380,7 +380,7 @@ def detector_cells():
     return leaves, sorted(kit)
 
 
-def deck_text(fits, stop, transistor_detector=False, max_step=None):
+def deck_text(fits, stop, transistor_detector=False, max_step=None, process=None):
     """The model deck; the detector is behavioural unless transistor_detector is set."""
     lines = ["knitclock loop model"]
     if transistor_detector:
@@ -395,7 +395,10 @@ def deck_text(fits, stop, transistor_detector=False, max_step=None):
         for name in DETECTOR_NODES:
             lines.append(f"Atie{name} {name} tie_low")
         lines.append(".model tie_low d_pulldown")
-    step = max_step or (2e-12 if transistor_detector else 1e-9)
+    # the transistor detector takes the loop runs' largest step
+    if process is None:
+        process = deck.corner_params()["process"]
+    step = max_step or (loop.largest_step(process) if transistor_detector else 1e-9)
     vectors = "v(phase) v(ref_buf) v(div_buf)" if transistor_detector else "v(phase)"
     lines += [
         deck.UIC_OPTIONS if transistor_detector else ".options method=trap",
@@ -469,7 +472,7 @@ def run_model(fits, name, reference, operations, stop, transistor_detector=False
     (folder / "model_setup.txt").write_text(setup_text(fits, transistor_detector))
     (folder / "reference_source.txt").write_text(reference_source_text(reference))
     (folder / "bus.txt").write_text(bus_text(operations))
-    text = deck_text(fits, stop, transistor_detector, max_step)
+    text = deck_text(fits, stop, transistor_detector, max_step, deck.corner_params(corner)["process"])
     if transistor_detector:
         leaves, kit = detector_cells()
         text = deck.assemble(text, leaves, kit, corner)

@@ -183,7 +183,7 @@ def deck_body(band, fine, vdd):
     lines.append(deck.UIC_OPTIONS)
     saved = ["v(clk_out)", "v(ref_buf)", "v(div)"] + [f"i({source})" for source, _, _ in SUPPLIES]
     lines.append(f".save {' '.join(saved)}")
-    lines.append(f".tran 1p {STOP:.4e} 0 {loop.MAX_STEP:.3e} uic")
+    lines.append(f".tran 1p {STOP:.4e} 0 {loop.largest_step(deck.corner_params()['process']):.3e} uic")
     lines.append(f".control\nset filetype=binary\nrun\nwrite split.raw {' '.join(saved)}\n.endc\n.end")
     return "\n".join(lines) + "\n"
 

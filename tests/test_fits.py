@@ -220,9 +220,11 @@ def test_tdc_deck_steps_at_most_one_and_a_half_picoseconds():
 
 def test_divider_deck_steps_as_the_loop_decks():
     plan = fits.divider_plan(11.7e9)
-    text = fits.divider_deck(VDD, (11, 32), plan)
-    assert largest_step(text) == pytest.approx(2 * PS, rel=1e-6)
+    text = fits.divider_deck(VDD, (11, 32), plan, "tt")
+    assert largest_step(text) == pytest.approx(3 * PS, rel=1e-6)
     assert largest_step(text) == pytest.approx(fits.loop.MAX_STEP, rel=1e-6)
+    text = fits.divider_deck(VDD, (11, 32), plan, "ff")
+    assert largest_step(text) == pytest.approx(fits.loop.FF_MAX_STEP, rel=1e-6)
 
 
 def test_divider_plan_passes_every_restart_change_through_two_edges():
@@ -249,7 +251,7 @@ def test_divider_deck_retimes_restart_as_the_top_level():
                                                         "Xrestartdrive")]
     assert len(chain) == 4
     assert any("DFFHQNx1_ASAP7_75t_L" in line and " ref_buf " in line for line in chain)
-    text = fits.divider_deck(VDD, (11, 32), fits.divider_plan(None, counted=()))
+    text = fits.divider_deck(VDD, (11, 32), fits.divider_plan(None, counted=()), "tt")
     for line in chain:
         assert line in text.splitlines()
     cells = {line.split()[-1] for line in chain}
@@ -398,7 +400,7 @@ def test_release_alone_holds_the_lock_code():
     plan = fits.divider_plan(None, counted=())
     assert plan["segments"] == [] and plan["code_change"] is None
     assert plan["stop"] == pytest.approx(7 * NS)
-    text = fits.divider_deck(VDD, (11, 75), plan)
+    text = fits.divider_deck(VDD, (11, 75), plan, "tt")
     sources = [line for line in text.splitlines() if line.startswith(("Vband", "Vfine", "Vm"))]
     assert len(sources) == 16
     assert all(line.count(" ") == 4 for line in sources)

@@ -367,13 +367,15 @@ def test_deck_takes_the_detector_from_transistors_only_when_asked(fits):
     behavioural = model.deck_text(fits, 1e-6)
     assert "Xtdc" not in behavioural and "d_pulldown" in behavioural
     assert "Aloop [ref_clock word15 word14" in behavioural
-    transistor = model.deck_text(fits, 1e-6, transistor_detector=True)
+    transistor = model.deck_text(fits, 1e-6, transistor_detector=True, process="tt")
     assert "Xpfd ref_buf div_buf restart_a up dn vdd 0 pfd" in transistor
     assert "Xtdc up dn restart_a word15 word14" in transistor
     assert "Aloop [ref_clock d_word15 d_word14" in transistor
     assert "d_word0 d_sign d_up d_dn]" in transistor
     assert "d_pulldown" not in transistor
-    assert ".tran 10p 1.000000e-06 0 2.000e-12 uic" in transistor
+    assert ".tran 10p 1.000000e-06 0 3.000e-12 uic" in transistor
+    fast = model.deck_text(fits, 1e-6, transistor_detector=True, process="ff")
+    assert ".tran 10p 1.000000e-06 0 2.500e-12 uic" in fast
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is missing")
