@@ -33,7 +33,7 @@ PASSIVE_CASES = {"ff_slow_passives": True, "ss_fast_passives": True}
 WITHOUT_PASSIVES = ("divider", "pfd_tdc", "logic_cosim")
 
 # Session CPU seconds of each bench at tt, to start the longest first
-COST = {"pfd_tdc": 1000, "divider": 650, "oscillator": 290, "doubler": 60, "doubler_ring": 60}
+COST = {"pfd_tdc": 1000, "divider": 650, "oscillator": 290, "doubler": 60, "doubler_ring": 46}
 
 ASAP7_CELL = re.compile(r"\b([A-Za-z0-9]+_ASAP7_75t_L)\b")
 RELATIVE_SPICE = re.compile(r"(\.\./)+spice/")
@@ -172,10 +172,12 @@ def judge_logic_cosim(text):
     return {"passed": passed, "failed": len(failed)}, failed
 
 
+# Block benches written in Python, each with its own run(corner, overrides, folder)
+MODULES = ("boundary_flop", "band_step", "doubler_ring")
+
 BENCHES = {
     "ring": (["ring_stage"], [], judge_ring),
     "doubler": (["doubler_amp", "cml_to_cmos", "output_buffer"], [], judge_doubler),
-    "doubler_ring": (["ring_stage", "doubler_amp", "cml_to_cmos", "output_buffer"], [], judge_doubler_ring),
     "bias_generator": (["bias_generator"], [], judge_bias_generator),
     "divider": (None, ["divider.sp"], judge_divider),
     "logic_cosim": ([], ["logic_cosim.sp"], judge_logic_cosim),
@@ -234,7 +236,7 @@ def run_block(name, case, folder):
     corner, overrides = CASES[case]
     if name == "pfd_tdc":
         return run_pfd_tdc(corner, overrides, folder)
-    if name in ("boundary_flop", "band_step"):
+    if name in MODULES:
         return block_module(name).run(corner, overrides, folder)
     text = block_deck(name, corner, overrides)
     log, cpu = deck.run(text, folder, name)
@@ -515,7 +517,7 @@ def main(argv=None):
         cases = args.cases.split(",")
         blocks = args.blocks.split(",")
         unknown = [c for c in cases if c not in CASES] + [b for b in blocks
-                                                           if b not in BENCHES and b not in ("pfd_tdc", "boundary_flop", "band_step", "oscillator")]
+                                                           if b not in BENCHES and b not in MODULES + ("pfd_tdc", "oscillator")]
         if unknown:
             sys.exit(f"unknown case or block: {', '.join(unknown)}")
         results = crossings(cases, blocks, args.cores)
