@@ -75,8 +75,9 @@ Judgement
      - clk_out swings rail to rail at the stimulus frequency at each of the six points
        from 3.5 to 12.6 GHz
    * - doubler_ring
-     - clk_out swings rail to rail at twice the ring rate at each of the four tail
-       currents
+     - clk_out swings rail to rail at twice the ring rate at band 0 fine 0, band 5 fine 64,
+       band 10 fine 64 and band 15 fine 127, with the ring tails driven by the DCO's own
+       bias_generator and tail_dac
    * - bias_generator
      - the reference current is there and reaches 90 % within 100 ns of enable
    * - divider
@@ -178,12 +179,13 @@ after an hour in the two pfd_tdc runs); their rows below are the earlier runs'.
    * - doubler_ring
      - tt, ff_hot_low, ff_slow_passives
      - pass
-     - clk_out at twice the ring rate at all four tail currents
+     - clk_out at twice the ring rate at all four tail currents of the earlier bench
    * - doubler_ring
      - ss_cold, ss_fast_passives
      - fail
-     - the 700 uA point is not rail to rail (0.087 to 0.642 V at 17.20 GHz, and 0.092 to
-       0.631 V at 19.02 GHz), a clock above the top code there
+     - the earlier bench's 700 uA point is not rail to rail (0.087 to 0.642 V at 17.20 GHz,
+       and 0.092 to 0.631 V at 19.02 GHz), a clock above the top code there; the bench now
+       runs the DCO's own codes (below)
    * - bias_generator
      - all five
      - pass
@@ -209,6 +211,72 @@ current, so a band trial reads the new band, but the band step is not as fast as
 step by the bench's 1 % measure. Cells that steer their current rather than switch it
 (DR-32) would keep those drains still; they are not built, and the case stands in
 signoff/pending (cell/band_step_settle).
+
+The doubler chain at the DCO's own codes
+----------------------------------------
+
+The doubler_ring block bench (``benches/blocks/doubler_ring.py``) drives the two ring
+stages from bias_generator and tail_dac, as in the DCO, so its clock spans the DCO's own
+range at the point it runs at. It runs band 0 fine 0, band 5 fine 64, band 10 fine 64 and
+band 15 fine 127, the top code of the band search. The code bits are static, each behind the
+output resistance that the kit code buffer shows at that point, because the kit buffers find
+no operating point at -40 C. Each code starts from rest by uic with the reference filter at
+its settled charge, and is measured over the whole ring periods from 4.5 to 8.5 ns. The tail
+current is the ring's own supply current. The bench takes 46 to 61 s of CPU at each corner or crossing.
+
+``python3 -m knitclock.sweeps crossings --blocks doubler_ring -j 2`` and ``python3
+benches/blocks/doubler_ring.py --corner ss`` (and ``ff``) on c82eafb passed at all seven
+points. Each cell gives clk_out and the ring's tail current, and at the top code the lowest
+and highest clk_out over the window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 20 20 20 22
+
+   * - Point
+     - Band 0 fine 0
+     - Band 5 fine 64
+     - Band 10 fine 64
+     - Band 15 fine 127
+   * - tt
+     - 3.074 GHz, 0.87 mA
+     - 4.878 GHz, 1.53 mA
+     - 7.198 GHz, 2.52 mA
+     - 11.058 GHz, 4.42 mA, -0.008 to 0.710 V
+   * - ss
+     - 3.341 GHz, 0.76 mA
+     - 4.943 GHz, 1.26 mA
+     - 6.961 GHz, 1.99 mA
+     - 10.208 GHz, 3.38 mA, 0.011 to 0.658 V
+   * - ff
+     - 3.418 GHz, 1.14 mA
+     - 5.540 GHz, 2.03 mA
+     - 8.296 GHz, 3.35 mA
+     - 12.988 GHz, 5.94 mA, -0.013 to 0.750 V
+   * - ss_cold
+     - 2.429 GHz, 0.70 mA
+     - 3.997 GHz, 1.25 mA
+     - 6.025 GHz, 2.06 mA
+     - 9.393 GHz, 3.57 mA, -0.006 to 0.673 V
+   * - ff_hot_low
+     - 4.257 GHz, 1.15 mA
+     - 6.232 GHz, 1.86 mA
+     - 8.709 GHz, 2.91 mA
+     - 12.655 GHz, 4.91 mA, -0.008 to 0.676 V
+   * - ff_slow_passives
+     - 2.409 GHz, 0.75 mA
+     - 3.937 GHz, 1.34 mA
+     - 5.961 GHz, 2.22 mA
+     - 9.481 GHz, 3.96 mA, -0.010 to 0.747 V
+   * - ss_fast_passives
+     - 4.512 GHz, 1.11 mA
+     - 6.684 GHz, 1.88 mA
+     - 9.354 GHz, 2.99 mA
+     - 13.416 GHz, 4.99 mA, 0.009 to 0.663 V
+
+The narrowest swing is at the top code at ss with fast passives, 0.009 to 0.663 V against
+the bench's 0.067 and 0.599 V. The duty cycle of clk_out reads 51.3 to 53.6 % at every
+code. Both end codes agree with the crossings bench and the oscillator bench within 0.3 %.
 
 Drift over temperature
 ----------------------
