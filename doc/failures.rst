@@ -871,5 +871,7 @@ Doubler chain's 700 uA point at ss cold
    On the device stage capacitance the doubler_ring block bench at ss, 0.665 V and -40 C ran
    its 700 uA point at 17.20 GHz and the chain did not swing rail to rail (0.087 to 0.642 V),
    where the ideal capacitor gave 15.37 GHz and passed. The point lies far above the top
-   code there (9.38 GHz), so no code reaches it; the bench point is not moved, and the case
-   stands in signoff/pending (crossing/doubler_ring_ss_cold).
+   code there (9.38 GHz), so no code reaches it. The bench now drives the ring tails from the
+   DCO's own bias and tail DAC at band 0 fine 0, two middle codes and band 15 fine 127, and
+   passes at tt, ss, ff and the four crossings (Crossings, section "The doubler chain at the
+   DCO's own codes"), so the case and its twin at ss with fast passives left signoff/pending.
