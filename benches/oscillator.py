@@ -3,6 +3,8 @@
 
 import argparse
 import os
+import re
+import resource
 import sys
 from pathlib import Path
 
@@ -28,6 +30,13 @@ NAMES = [f"band{i}" for i in range(3, -1, -1)] + [f"fine{i}" for i in range(6, -
 SAVED = ["v(clk_out)", "v(xdco.ring1p)", "v(xdco.ring1n)", "i(vsupply)",
          "v(xdco.cs1)", "v(xdco.cs2)", "v(xdco.doubledp)", "v(xdco.doubledn)", "v(xdco.cmos)"]
 CODES = [(band, fine) for band in BANDS for fine in FINE_CODES]
+# Power up from 0 V ahead of the first code. The ring starts fastest at the highest code, within
+# 2.5 ns at the cold crossings, so two segments there leave it at full swing.
+RAMP = 100e-12
+START_CODE = (15, 127)
+START_SEGMENTS = 2
+START = START_SEGMENTS * SEGMENT
+FIRST_LEVEL = re.compile(r"^(V(?:band|fine)\d+ \S+ 0 pwl\()0\.0000e\+00 ")
 
 
 def kit_cells():
@@ -99,6 +108,40 @@ def deck_body(vdd, codes=CODES, segment=SEGMENT, max_step=1e-12):
     lines.append(f"wrdata oscillator.txt {' '.join(SAVED)}")
     lines.append(".endc")
     lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def powered_up_body(vdd, max_step):
+    """The deck of deck_body started by uic from 0 V, with supply, enable and code bits rising
+    together and two segments at START_CODE ahead of the codes; its time is written from the
+    first code on.
+
+    At ss with 0.665 V and -40 C, and at ff with the passives at 1.2, no operating point of
+    the deck was found (gmin stepping failed, then the time step fell too small in a kit code
+    buffer). The tail DAC's reference filter capacitor starts charged to vdd less its settled
+    gate voltage, because its 2 us settling is the bias's start, made before the loop leaves
+    reset, and not the ring's.
+    """
+    body = deck_body(vdd, codes=[START_CODE] * START_SEGMENTS + CODES, max_step=max_step)
+    replaced = {
+        "Vsupply vdd 0 {vdd}": f"Vsupply vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})",
+        "Venable enable_in 0 {vdd}": f"Venable enable_in 0 pwl(0 0 {RAMP:.3e} {{vdd}})",
+        "run": f"run\nlet shifted = time - {START:.4e}\nsetscale shifted",
+    }
+    lines, bits = [], 0
+    for line in body.splitlines():
+        if line in replaced:
+            line = replaced.pop(line)
+        elif FIRST_LEVEL.match(line):
+            line, bits = FIRST_LEVEL.sub(rf"\g<1>0 0 {RAMP:.3e} ", line), bits + 1
+        elif line.startswith(".ic "):
+            continue
+        elif line.startswith(".tran "):
+            lines.append(deck.FILTER_START.format(prefix="xdco."))
+            line += " uic"
+        lines.append(line)
+    if replaced or bits != len(NAMES):
+        raise deck.SimulationError("the oscillator deck has changed: no supply, enable, code bit or run line to start from")
     return "\n".join(lines) + "\n"
 
 
@@ -221,13 +264,13 @@ def main(argv=None):
     print(f"oscillator bench at {corner}, vdd {vdd} V, {len(CODES)} codes of {SEGMENT * 1e9:.1f} ns, "
           f"largest step {max_step * 1e12:.1f} ps", flush=True)
 
-    # Run all codes in one ngspice job
+    # Power up, then run all codes in one ngspice job
     if corner == deck.corner_name():
         folder = deck.workdir("oscillator")
     else:
         folder = deck.ROOT / "build" / "run" / corner / "oscillator"
-    text = deck.assemble(deck_body(vdd, max_step=max_step), CELLS, kit_cells(), corner)
     try:
+        text = deck.assemble(powered_up_body(vdd, max_step), CELLS, kit_cells(), corner)
         _, cpu = deck.run(text, folder, "oscillator")
     except deck.SimulationError as error:
         print(f"simulation failed: {error}", flush=True)
@@ -242,6 +285,15 @@ def main(argv=None):
     t, keep = np.unique(t, return_index=True)
     clk, ring, current = clk[keep], ringp[keep] - ringn[keep], current[keep]
     doubler_signals = [cs1[keep], doubledp[keep], doubledn[keep], cmos[keep], clk]
+
+    # Check that the ring runs at the start code before the first code, on the deck's own time
+    start, running = measure_code(t + START, clk, ring, current, START_SEGMENTS - 1, vdd)
+    start_text = "none" if start["clk_ghz"] is None else f"{start['clk_ghz']:.3f} GHz"
+    print(f"power-up at band {START_CODE[0]} fine {START_CODE[1]}: clk_out {start_text} over the last "
+          f"{(SEGMENT - SETTLE) * 1e9:.1f} ns, swing {start['low_v']:.3f} to {start['high_v']:.3f} V", flush=True)
+    if not running:
+        print("the ring does not swing rail to rail by the end of the power-up, so no code can be measured", flush=True)
+        return 1
     results, counted, doubler = {}, {}, {}
     for step, (band, fine) in enumerate(CODES):
         try:
@@ -274,7 +326,10 @@ def main(argv=None):
     result = figures(results, counted)
     for line in doubler_figures(doubler):
         print(line, flush=True)
-    print(f"cpu_s = {cpu:.1f}")
+    # Count the filter start runs and the bench's own Python with the deck
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)]
+    print(f"ngspice CPU of the deck {cpu:.1f} s", flush=True)
+    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in used):.1f}")
     if result is None:
         print("no band swings rail to rail, so no figure can be given", flush=True)
         return 1

@@ -57,3 +57,53 @@ def test_doubler_figures_take_the_worst_duty_in_both_orders():
         lines = oscillator.doubler_figures(doubler)
         assert "converter_duty_worst_pct = 5.00" in lines
         assert "converter_duty_pct = 55.00" in lines
+
+
+def test_power_up_ramps_supply_enable_and_bits_from_zero():
+    oscillator = bench()
+    body = oscillator.powered_up_body(0.7, 1.5e-12)
+    lines = body.splitlines()
+    print("the powered-up deck's sources and start lines")
+    assert "Vsupply vdd 0 pwl(0 0 1.000e-10 {vdd})" in lines
+    assert "Venable enable_in 0 pwl(0 0 1.000e-10 {vdd})" in lines
+    bits = [line for line in lines if line.startswith(("Vband", "Vfine"))]
+    assert len(bits) == len(oscillator.NAMES)
+    assert all(" pwl(0 0 1.000e-10 0.7000 5.0000e-09 0.7000 5.0300e-09 0.0000" in line for line in bits)
+
+
+def test_power_up_starts_by_uic_with_the_filter_settled_and_no_ring_kick():
+    oscillator = bench()
+    lines = oscillator.powered_up_body(0.7, 1.5e-12).splitlines()
+    assert [line for line in lines if line.startswith(".ic ")] == [".ic v(xdco.xdac.pfilter)={0-filter_vsg}"]
+    stop = (oscillator.START_SEGMENTS + len(oscillator.CODES)) * oscillator.SEGMENT
+    assert f".tran 1p {stop:.4e} 0 1.500e-12 uic" in lines
+    assert oscillator.START == pytest.approx(5e-9)
+
+
+def test_power_up_writes_time_from_the_first_code():
+    oscillator = bench()
+    lines = oscillator.powered_up_body(0.7, 1.5e-12).splitlines()
+    run = lines.index("run")
+    assert lines[run + 1:run + 3] == ["let shifted = time - 5.0000e-09", "setscale shifted"]
+    assert lines[run + 3].startswith("wrdata oscillator.txt ")
+
+
+def test_a_changed_deck_is_refused(monkeypatch):
+    oscillator = bench()
+    monkeypatch.setattr(oscillator, "deck_body", lambda *args, **kwargs: "title\nVsupply vdd 0 0.7\n.tran 1p 5n\n.end\n")
+    with pytest.raises(oscillator.deck.SimulationError):
+        oscillator.powered_up_body(0.7, 1.5e-12)
+
+
+def test_the_power_up_is_measured_in_its_last_segment():
+    oscillator = bench()
+    t = np.arange(-oscillator.START, 0.5e-9, 1e-12)
+    ring = np.sin(2 * np.pi * 4e9 * t)
+    clk = np.where(np.sin(2 * np.pi * 8e9 * t) > 0, 0.7, 0.0)
+    current = np.full_like(t, -5e-3)
+    print("a square at 8 GHz and a ring at 4 GHz before time zero")
+    last = oscillator.START_SEGMENTS - 1
+    result, counted = oscillator.measure_code(t + oscillator.START, clk, ring, current, last, 0.7)
+    assert counted and result["clk_ghz"] == pytest.approx(8.0, rel=1e-3)
+    quiet, counted = oscillator.measure_code(t + oscillator.START, np.zeros_like(t), np.zeros_like(t), current, last, 0.7)
+    assert not counted
