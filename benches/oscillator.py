@@ -30,12 +30,12 @@ NAMES = [f"band{i}" for i in range(3, -1, -1)] + [f"fine{i}" for i in range(6, -
 SAVED = ["v(clk_out)", "v(xdco.ring1p)", "v(xdco.ring1n)", "i(vsupply)",
          "v(xdco.cs1)", "v(xdco.cs2)", "v(xdco.doubledp)", "v(xdco.doubledn)", "v(xdco.cmos)"]
 CODES = [(band, fine) for band in BANDS for fine in FINE_CODES]
-# Power up from 0 V ahead of the first code. The ring starts fastest at the highest code, within
-# 2.5 ns at the cold crossings, so two segments there leave it at full swing.
+# Power up from 0 V ahead of the codes. The ring starts fastest at the highest code, within
+# 2.5 ns at the cold crossings, and then runs one segment at the first code, so that the first
+# code is measured 3.5 ns after its change, as the crossings bench measures band 0.
 RAMP = 100e-12
-START_CODE = (15, 127)
-START_SEGMENTS = 2
-START = START_SEGMENTS * SEGMENT
+START_CODES = [(15, 127)] * 2 + [CODES[0]]
+START = len(START_CODES) * SEGMENT
 FIRST_LEVEL = re.compile(r"^(V(?:band|fine)\d+ \S+ 0 pwl\()0\.0000e\+00 ")
 
 
@@ -113,8 +113,7 @@ def deck_body(vdd, codes=CODES, segment=SEGMENT, max_step=1e-12):
 
 def powered_up_body(vdd, max_step):
     """The deck of deck_body started by uic from 0 V, with supply, enable and code bits rising
-    together and two segments at START_CODE ahead of the codes; its time is written from the
-    first code on.
+    together and START_CODES ahead of the codes; its time is written from the first code on.
 
     At ss with 0.665 V and -40 C, and at ff with the passives at 1.2, no operating point of
     the deck was found (gmin stepping failed, then the time step fell too small in a kit code
@@ -122,7 +121,7 @@ def powered_up_body(vdd, max_step):
     gate voltage, because its 2 us settling is the bias's start, made before the loop leaves
     reset, and not the ring's.
     """
-    body = deck_body(vdd, codes=[START_CODE] * START_SEGMENTS + CODES, max_step=max_step)
+    body = deck_body(vdd, codes=START_CODES + CODES, max_step=max_step)
     replaced = {
         "Vsupply vdd 0 {vdd}": f"Vsupply vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})",
         "Venable enable_in 0 {vdd}": f"Venable enable_in 0 pwl(0 0 {RAMP:.3e} {{vdd}})",
@@ -286,11 +285,12 @@ def main(argv=None):
     clk, ring, current = clk[keep], ringp[keep] - ringn[keep], current[keep]
     doubler_signals = [cs1[keep], doubledp[keep], doubledn[keep], cmos[keep], clk]
 
-    # Check that the ring runs at the start code before the first code, on the deck's own time
-    start, running = measure_code(t + START, clk, ring, current, START_SEGMENTS - 1, vdd)
+    # Check that the ring runs at the end of the power-up, on the deck's own time
+    start, running = measure_code(t + START, clk, ring, current, len(START_CODES) - 1, vdd)
+    band, fine = START_CODES[-1]
     start_text = "none" if start["clk_ghz"] is None else f"{start['clk_ghz']:.3f} GHz"
-    print(f"power-up at band {START_CODE[0]} fine {START_CODE[1]}: clk_out {start_text} over the last "
-          f"{(SEGMENT - SETTLE) * 1e9:.1f} ns, swing {start['low_v']:.3f} to {start['high_v']:.3f} V", flush=True)
+    print(f"power-up ends at band {band} fine {fine}: clk_out {start_text}, swing {start['low_v']:.3f} "
+          f"to {start['high_v']:.3f} V", flush=True)
     if not running:
         print("the ring does not swing rail to rail by the end of the power-up, so no code can be measured", flush=True)
         return 1

@@ -75,16 +75,22 @@ def test_power_up_starts_by_uic_with_the_filter_settled_and_no_ring_kick():
     oscillator = bench()
     lines = oscillator.powered_up_body(0.7, 1.5e-12).splitlines()
     assert [line for line in lines if line.startswith(".ic ")] == [".ic v(xdco.xdac.pfilter)={0-filter_vsg}"]
-    stop = (oscillator.START_SEGMENTS + len(oscillator.CODES)) * oscillator.SEGMENT
+    stop = (len(oscillator.START_CODES) + len(oscillator.CODES)) * oscillator.SEGMENT
     assert f".tran 1p {stop:.4e} 0 1.500e-12 uic" in lines
-    assert oscillator.START == pytest.approx(5e-9)
+    assert oscillator.START == pytest.approx(7.5e-9)
+
+
+def test_power_up_starts_the_ring_at_the_top_code_and_ends_at_the_first_code():
+    oscillator = bench()
+    assert oscillator.START_CODES[0] == (15, 127)
+    assert oscillator.START_CODES[-1] == oscillator.CODES[0]
 
 
 def test_power_up_writes_time_from_the_first_code():
     oscillator = bench()
     lines = oscillator.powered_up_body(0.7, 1.5e-12).splitlines()
     run = lines.index("run")
-    assert lines[run + 1:run + 3] == ["let shifted = time - 5.0000e-09", "setscale shifted"]
+    assert lines[run + 1:run + 3] == ["let shifted = time - 7.5000e-09", "setscale shifted"]
     assert lines[run + 3].startswith("wrdata oscillator.txt ")
 
 
@@ -102,7 +108,7 @@ def test_the_power_up_is_measured_in_its_last_segment():
     clk = np.where(np.sin(2 * np.pi * 8e9 * t) > 0, 0.7, 0.0)
     current = np.full_like(t, -5e-3)
     print("a square at 8 GHz and a ring at 4 GHz before time zero")
-    last = oscillator.START_SEGMENTS - 1
+    last = len(oscillator.START_CODES) - 1
     result, counted = oscillator.measure_code(t + oscillator.START, clk, ring, current, last, 0.7)
     assert counted and result["clk_ghz"] == pytest.approx(8.0, rel=1e-3)
     quiet, counted = oscillator.measure_code(t + oscillator.START, np.zeros_like(t), np.zeros_like(t), current, last, 0.7)
