@@ -34,7 +34,9 @@ CODES = [(band, fine) for band in BANDS for fine in FINE_CODES]
 # 2.5 ns at the cold crossings, and then runs one segment at the first code, so that the first
 # code is measured 3.5 ns after its change, as the crossings bench measures band 0.
 RAMP = 100e-12
-START_CODES = [(15, 127)] * 2 + [CODES[0]]
+START_CODE = (15, 127)
+START_SEGMENTS = 2
+START_CODES = [START_CODE] * START_SEGMENTS + [CODES[0]]
 START = len(START_CODES) * SEGMENT
 FIRST_LEVEL = re.compile(r"^(V(?:band|fine)\d+ \S+ 0 pwl\()0\.0000e\+00 ")
 
@@ -285,14 +287,15 @@ def main(argv=None):
     clk, ring, current = clk[keep], ringp[keep] - ringn[keep], current[keep]
     doubler_signals = [cs1[keep], doubledp[keep], doubledn[keep], cmos[keep], clk]
 
-    # Check that the ring runs at the end of the power-up, on the deck's own time
-    start, running = measure_code(t + START, clk, ring, current, len(START_CODES) - 1, vdd)
-    band, fine = START_CODES[-1]
+    # Check on the deck's own time that the ring runs by the end of the top code. The segment at
+    # the first code is not checked, because at the cold crossings band 0's ring of 1.2 GHz may
+    # cross zero rising only once in a window.
+    start, running = measure_code(t + START, clk, ring, current, START_SEGMENTS - 1, vdd)
     start_text = "none" if start["clk_ghz"] is None else f"{start['clk_ghz']:.3f} GHz"
-    print(f"power-up ends at band {band} fine {fine}: clk_out {start_text}, swing {start['low_v']:.3f} "
-          f"to {start['high_v']:.3f} V", flush=True)
+    print(f"power-up at band {START_CODE[0]} fine {START_CODE[1]}: clk_out {start_text}, swing "
+          f"{start['low_v']:.3f} to {start['high_v']:.3f} V", flush=True)
     if not running:
-        print("the ring does not swing rail to rail by the end of the power-up, so no code can be measured", flush=True)
+        print("the ring does not swing rail to rail by the end of the top code, so no code can be measured", flush=True)
         return 1
     results, counted, doubler = {}, {}, {}
     for step, (band, fine) in enumerate(CODES):

@@ -82,7 +82,7 @@ def test_power_up_starts_by_uic_with_the_filter_settled_and_no_ring_kick():
 
 def test_power_up_starts_the_ring_at_the_top_code_and_ends_at_the_first_code():
     oscillator = bench()
-    assert oscillator.START_CODES[0] == (15, 127)
+    assert oscillator.START_CODES[:oscillator.START_SEGMENTS] == [(15, 127)] * oscillator.START_SEGMENTS
     assert oscillator.START_CODES[-1] == oscillator.CODES[0]
 
 
@@ -101,14 +101,14 @@ def test_a_changed_deck_is_refused(monkeypatch):
         oscillator.powered_up_body(0.7, 1.5e-12)
 
 
-def test_the_power_up_is_measured_in_its_last_segment():
+def test_the_power_up_is_checked_in_its_last_segment_at_the_top_code():
     oscillator = bench()
-    t = np.arange(-oscillator.START, 0.5e-9, 1e-12)
+    t = np.arange(-oscillator.START, -oscillator.SEGMENT, 1e-12)
     ring = np.sin(2 * np.pi * 4e9 * t)
     clk = np.where(np.sin(2 * np.pi * 8e9 * t) > 0, 0.7, 0.0)
     current = np.full_like(t, -5e-3)
-    print("a square at 8 GHz and a ring at 4 GHz before time zero")
-    last = len(oscillator.START_CODES) - 1
+    print("a square at 8 GHz and a ring at 4 GHz before the segment at the first code")
+    last = oscillator.START_SEGMENTS - 1
     result, counted = oscillator.measure_code(t + oscillator.START, clk, ring, current, last, 0.7)
     assert counted and result["clk_ghz"] == pytest.approx(8.0, rel=1e-3)
     quiet, counted = oscillator.measure_code(t + oscillator.START, np.zeros_like(t), np.zeros_like(t), current, last, 0.7)
