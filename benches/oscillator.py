@@ -117,11 +117,12 @@ def powered_up_body(vdd, max_step):
     """The deck of deck_body started by uic from 0 V, with supply, enable and code bits rising
     together and START_CODES ahead of the codes; its time is written from the first code on.
 
-    At ss with 0.665 V and -40 C, and at ff with the passives at 1.2, no operating point of
+    At -40 C, at ss with 0.665 V and at ff with the passives at 1.2, no operating point of
     the deck was found (gmin stepping failed, then the time step fell too small in a kit code
-    buffer). The tail DAC's reference filter capacitor starts charged to vdd less its settled
-    gate voltage, because its 2 us settling is the bias's start, made before the loop leaves
-    reset, and not the ring's.
+    buffer). The ring's own start lines are left out, because a uic start cannot hold a node
+    whose charge sits in the devices. The tail DAC's reference filter capacitor starts charged
+    to vdd less its settled gate voltage, because its 2 us settling is the bias's start, made
+    before the loop leaves reset, and not the ring's.
     """
     body = deck_body(vdd, codes=START_CODES + CODES, max_step=max_step)
     replaced = {

@@ -49,7 +49,8 @@ Running the crossings
 
 ``make crossings`` runs every case with at most three simulations at once (``CORES``).
 The oscillator bench runs through ``signoff sim ... --at``, as the sign-off would run it
-at that point, and the block benches under ``benches/blocks`` run through the project's
+at that point, powered up from 0 V inside its own transient (section "The oscillator bench
+at the crossings"), and the block benches under ``benches/blocks`` run through the project's
 deck runner with the crossing's supply, temperature and scales in their header. Results
 go to ``build/sweeps/crossings.csv``, one line a figure, with every failure.
 
@@ -158,7 +159,8 @@ after an hour in the two pfd_tdc runs); their rows below are the earlier runs'.
      - fail
      - no figure: no transient operating point (gmin stepping failed, then "timestep too
        small"), as before; the crossings bench, which starts from a power-up, meets both
-       range rows there (above)
+       range rows there (above), and so does the oscillator bench since it powers up in its
+       own transient (below)
    * - oscillator
      - ff_hot_low
      - pass
@@ -209,6 +211,64 @@ current, so a band trial reads the new band, but the band step is not as fast as
 step by the bench's 1 % measure. Cells that steer their current rather than switch it
 (DR-32) would keep those drains still; they are not built, and the case stands in
 signoff/pending (cell/band_step_settle).
+
+The oscillator bench at the crossings
+-------------------------------------
+
+The oscillator bench needs no operating point. One transient starts by uic from 0 V, with
+the supply, enable and code bits rising in 100 ps and the tail DAC's reference filter at
+its settled charge. The ring starts at band 15 fine 127, where it starts fastest (full
+swing within 2.5 ns at the cold crossings), runs two segments there and one at band 0
+fine 0, and the 32 codes follow 7.5 ns after the start, each measured as before. The bench
+writes its waveforms with time counted from the first code, and it fails where clk_out does
+not swing rail to rail at the end of band 15 fine 127.
+
+``python3 -m knitclock.sweeps crossings --blocks oscillator -j 2`` on 9a6520e, and
+ff_slow_passives again on 432e083, which moved the start check from band 0 fine 0 to band 15
+fine 127 and leaves the deck unchanged: all four runs pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 12 10 10
+
+   * - Crossing
+     - range_low
+     - range_high
+     - band_overlap
+     - Bands
+     - CPU
+   * - ss_cold
+     - 2.651 GHz (band 1)
+     - 9.393 GHz
+     - 32.44 %
+     - 15
+     - 246 s
+   * - ff_hot_low
+     - 4.257 GHz
+     - 12.65 GHz
+     - 29.46 %
+     - 16
+     - 253 s
+   * - ff_slow_passives
+     - 2.610 GHz (band 1)
+     - 9.481 GHz
+     - 34.32 %
+     - 15
+     - 233 s
+   * - ss_fast_passives
+     - 4.512 GHz
+     - 13.42 GHz
+     - 32.58 %
+     - 16
+     - 254 s
+
+At the two cold crossings band 0 fine 0 runs (2.429 GHz at ss_cold) but is not counted,
+because the bench's 1.5 ns window is short for a ring of about 1.2 GHz. At ff_slow_passives
+the ring crosses zero rising only once in the window, and at ss_cold clk_out rises only once
+in one half of it, so the drift cannot be read. The lowest counted code is then band 1
+fine 0, and range_low still holds, because band 0 fine 0 runs lower. The crossings bench, with
+3.5 ns a code, reads band 0 fine 0 at 2.428 and 2.404 GHz there (section "The crossings
+bench"). The item stands in signoff/pending (crossing/oscillator_band0_window).
 
 Drift over temperature
 ----------------------
