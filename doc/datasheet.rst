@@ -270,16 +270,17 @@ What is not built
 Nothing analog is drawn, so there is no layout, extracted netlist or GDS of the analog
 blocks, and every wire load is the 0.15 fF estimate. The random jitter is a model estimate,
 because ngspice has no periodic noise analysis and its devices are silent in a transient
-run. The oscillator range holds at the three named corners and, by the crossings bench,
-at the four crossings of process, supply, temperature and resistor spread (document
+run. The oscillator range holds at the three named corners and, by the crossings bench, at
+the four crossings of process, supply, temperature and resistor spread (document
 "Crossings", section "The crossings bench"), and by the oscillator bench itself, which
 counts band 0 fine 0 at the two cold crossings only from band 1 because its window there is
-short (document "Crossings", section "The oscillator bench at the crossings"). At a fixed code the output still rises about 0.7 % per
-10 K above 25 C, so from a lock at 25 C the fine range holds 8.0 GHz from -40 to about
-103 C at ss and 118 C at tt (document "Crossings", section "Drift over temperature").
-The settled error of the whole transistor loop at tt exceeds its limit when every wire load
-is doubled (document "Doubled wire loads", section "Findings"). The open items table below
-lists every item that the sign-off run left open, with its reason.
+short (document "Crossings", section "The oscillator bench at the crossings"). At a fixed
+code the output still rises about 0.7 % per 10 K above 25 C, so from a lock at 25 C the fine
+range holds 8.0 GHz from -40 to about 103 C at ss and 118 C at tt (document "Crossings",
+section "Drift over temperature"). The settled error of the whole transistor loop at tt
+exceeds its limit when every wire load is doubled (document "Doubled wire loads", section
+"Findings"). The open items table below lists every item that the sign-off run left open,
+with its reason.
 
 Results
 -------

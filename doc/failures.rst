@@ -809,31 +809,30 @@ Kit code buffers with no cold operating point
    down and 1,244 ohm up at tt), since their decks with kit buffers found no operating point.
 
 Power-up state carried into a uic deck
-   The oscillator bench's first start (not committed) reused the crossings bench's two runs, a 6 ns
-   power-up at band 0 fine 0 and then the bench's deck started by uic from the power-up's
-   last node voltages with the ring's own start lines. At tt band 0 fine 0 read 4.161 GHz
-   with a drift of -42 % across its window and was not counted, so the lowest output fell to
-   band 1 (3.325 GHz), and at ss with -40 C band 0 fine 0 was not counted either. ngspice
-   cannot set the devices' internal nodes ("IC on non-existent node" for the BSIM-CMG drain
-   and thermal nodes), and their charges start from zero, so the first time point drew
-   8.5 A from the supply and left both ring nodes near 0.13 V, with the kick gone. The ring
-   then started again from a 0.3 mV imbalance, which takes more than 1 ns at band 0. The
-   same state given as node sets did not help the operating point at ss cold (gmin
-   stepping, source stepping and the transient operating point failed). The
-   bench now powers up inside its own transient (9a6520e): supply, enable and code bits rise
-   from 0 V in 100 ps with the reference filter at its settled charge, the ring starts at
-   band 15 fine 127 (full swing within 2.5 ns at the cold crossings), runs one segment at band 0
+   The oscillator bench's first start (not committed) reused the crossings bench's two runs,
+   a 6 ns power-up at band 0 fine 0 and then the bench's deck started by uic from the
+   power-up's last node voltages with the ring's own start lines. At tt band 0 fine 0 read
+   4.161 GHz with a drift of -42 % across its window and was not counted, so the lowest
+   output fell to band 1 (3.325 GHz), and at ss with -40 C band 0 fine 0 was not counted
+   either. ngspice cannot set the devices' internal nodes ("IC on non-existent node" for the
+   BSIM-CMG drain and thermal nodes), and their charges start from zero, so the first time
+   point drew 8.5 A from the supply and left both ring nodes near 0.13 V, with the kick
+   gone. The ring then started again from a 0.3 mV imbalance, which takes more than 1 ns at
+   band 0. The same state given as node sets did not help the operating point at ss cold
+   (gmin stepping, source stepping and the transient operating point failed). The bench now
+   powers up inside its own transient (9a6520e): supply, enable and code bits rise from 0 V
+   in 100 ps with the reference filter at its settled charge, the ring starts at band 15
+   fine 127 (full swing within 2.5 ns at the cold crossings), runs one segment at band 0
    fine 0, and the codes follow 7.5 ns after the start, so nothing passes between runs. With
    the power-up at band 15 fine 127 alone (c751d11), band 0 fine 0 followed the largest code
    change straight away and read 0.8 % higher at ss (3.366 against 3.341 GHz) and 0.4 %
    higher at ss cold, with a drift of -1.6 and -1.4 % across its window. A start check on
    band 0 fine 0 (9a6520e) failed at ff with slow passives, where that code's 1.5 ns window
    holds one rising crossing of the ring, so the bench checks the end of band 15 fine 127
-   (432e083).
-   The crossings bench and ``make drift`` still start their decks by uic from a power-up
-   state and lose it in the same way at their first time point. The crossings bench starts
-   at band 15 fine 127 and reads within 0.2 % of the oscillator bench at every code that both
-   count.
+   (432e083). The crossings bench and ``make drift`` still start their decks by uic from a
+   power-up state and lose it in the same way at their first time point. The crossings bench
+   starts at band 15 fine 127 and reads within 0.2 % of the oscillator bench at every code
+   that both count.
 
 Band 0 not counted at the cold crossings
    Started at band 0, the crossings bench's power-up left too few periods of band 0 in its

@@ -202,14 +202,15 @@ coarse against a 0.1 % step, and no tighter tolerance found an operating point, 
 rows carry that uncertainty.
 
 The bias generator is a Vgs/R reference of 63 uA at tt with degenerated PMOS mirrors
-(0.220 mW), and the ring's stage capacitance comes from the drains of off devices. The range
-now holds at every crossing: the crossings bench (rows crossing_range_low and
-crossing_range_high) read a highest band 0 of 4.511 GHz and a lowest band 15 of 9.379 GHz on
-bef0e21 (doc/crossings.rst). The oscillator bench powers up from 0 V inside its own transient,
-since no operating point of its deck was found at the cold crossings, and meets its rows at all
-four crossings on 9a6520e and 432e083, with band 0 fine 0 not counted at the two cold ones. The frequency at the 8.0 GHz code still rises with temperature,
-about 0.7 % per 10 K above 25 C: from a lock at 25 C the fine range holds 8.0 GHz from -40 to
-118 C at tt, to 103 C at ss and to 117 C at ff (`make drift` on c4ef907):
+(0.220 mW), and the ring's stage capacitance comes from the drains of off devices. The range now
+holds at every crossing: the crossings bench (rows crossing_range_low and crossing_range_high)
+read a highest band 0 of 4.511 GHz and a lowest band 15 of 9.379 GHz on bef0e21
+(doc/crossings.rst). The oscillator bench powers up from 0 V inside its own transient, since
+no operating point of its deck was found at the cold crossings, and meets its rows at all four
+crossings on 9a6520e and 432e083, with band 0 fine 0 not counted at the two cold ones. The
+frequency at the 8.0 GHz code still rises with temperature, about 0.7 % per 10 K above 25 C:
+from a lock at 25 C the fine range holds 8.0 GHz from -40 to 118 C at tt, to 103 C at ss and
+to 117 C at ff (`make drift` on c4ef907):
 
 | Corner, lock code | -40 C | 0 C | 25 C | 85 C | 125 C |
 |---|---|---|---|---|---|
