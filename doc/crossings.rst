@@ -223,6 +223,13 @@ fine 0, and the 32 codes follow 7.5 ns after the start, each measured as before.
 writes its waveforms with time counted from the first code, and it fails where clk_out does
 not swing rail to rail at the end of band 15 fine 127.
 
+The power-up adds 9 % to the time points at tt (58,554 against 53,538 for the deck that
+solved an operating point, which took 195 s of ngspice CPU on this machine). At the named
+corners the figures move by at most 0.25 % from the sign-off run of ed313ab: range_low 3.074,
+3.341 and 3.418 GHz, range_high 11.06, 10.21 and 12.99 GHz, and band_overlap 34.31, 32.68 and
+33.21 % at tt, ss and ff (``signoff sim signoff/knitclock.toml oscillator`` on 9a6520e and
+432e083).
+
 ``python3 -m knitclock.sweeps crossings --blocks oscillator -j 2`` on 9a6520e, and
 ff_slow_passives again on 432e083, which moved the start check from band 0 fine 0 to band 15
 fine 127 and leaves the deck unchanged: all four runs pass.
