@@ -34,7 +34,9 @@ EDGE = 30e-12
 SETTLE = 1.0e-9
 WINDOW = 3.4e-9
 LEAST_PERIODS = 20
-MAX_STEP = 1e-12
+# At 1.5 ps the bench read period_step 3.7821 ps against 3.7858 ps at 1 ps on e6b6326, and every
+# other figure alike to four digits
+MAX_STEP = 1.5e-12
 FREQUENCY_TOLERANCE = 0.01
 
 # Settling check between the two halves of the window
