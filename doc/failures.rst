@@ -869,6 +869,32 @@ Bench CPU on the new bias
    so each code would start from the last: ngspice still took gmin stepping at every point
    and stopped with a singular matrix, so that was not kept.
 
+Loop runs bound by their largest step
+   The rise per time point was measured on the first 12 ns of the tt closed-run deck of the
+   sign-off runs of 03013eb and ed313ab, each run alone: 6,125 and 6,126 time points, 19,393
+   and 19,850 Newton iterations, 150 and 146 s of CPU, four fifths of it in loading the
+   devices. The new circuits cost no more a point, so the sign-off run's rise came from the
+   machine's load. Nearly every step of a loop run is the largest one (70,470 of 71,452 in the
+   tt closed run of ed313ab), so the loop runs' CPU goes with that step. At 3 ps the lock
+   bench took 1,406 s at ss against 2,013 s at 2 ps, and every row held (settled error
+   10.3 ps against 7.1, agreement 3.8 % against 6.7 %, the fine code's staircase landing a
+   comparison earlier). At ff (0.735 V, -40 C) the open run stopped at 3 ps with a time step
+   too small 4.70 ns into the register writes (the node was not recorded), so ff runs at
+   2.5 ps: 1,732 s against 2,144 s, settled error 11.6 ps, agreement 6.2 %. The divider
+   release deck of the block fits and the settling run's transistor detector take the same
+   steps. The mismatch bench's seed transients run at 1.5 ps, where the period step read
+   3.7821 against 3.7858 ps at 1 ps and the bench took 555 against 593 s.
+
+Settled window on the settling slope
+   The whole transistor loop at tt took its settled error from the last 16 of 28 comparisons,
+   on the bench's estimate that a 5 MHz loop is within 20 ps after 10 to 13. The transistor
+   loop lags the model by one to two comparisons, and comparison 12, the first of the window,
+   was still on the slope: 19.9, 18.3 and 20.7 ps at largest steps of 2, 2.5 and 3 ps, where
+   the model read 14.4 to 14.6 ps. The figure then followed where the fine code's staircase
+   stepped rather than the settled error. The closed run now runs 32 comparisons, as the
+   settling run of the two-run form does, and read 12.0 ps at 3 ps (1,866 s of CPU for the
+   whole bench). The limit and the 16-comparison window are unchanged.
+
 Planted probe load no longer caught
    In the sign-off run of ``.ci/run`` on 2a589d4 the planted 60 fF probe on ring1p moved
    the mismatch bench's period step from 3.79 to 4.65 ps, under its 5 ps limit, so the fault
