@@ -325,7 +325,7 @@ corners at which its bench runs. The source of each figure is one of these:
 
 .. results: written by python3 -m knitclock.datasheet
 
-The tables of this part are written by ``python3 -m knitclock.datasheet`` from the folder of the sign-off run (``signoff run signoff/knitclock.toml``) of commit ed313ab. That run ended SIGNOFF OPEN, with every failing item listed in signoff/pending. Each figure is the one its bench printed in that run, in the run folder named in the row. The margin is the distance inside the limit at the corner where it is least, positive where the row holds.
+The tables of this part are written by ``python3 -m knitclock.datasheet`` from the folder of the sign-off run (``signoff run signoff/knitclock.toml``) of commit efb4ed3. That run ended SIGNOFF OPEN, with every failing item listed in signoff/pending. Each figure is the one its bench printed in that run, in the run folder named in the row. The margin is the distance inside the limit at the corner where it is least, positive where the row holds.
 
 .. list-table:: Specification and project rows
    :header-rows: 1
@@ -341,83 +341,83 @@ The tables of this part are written by ``python3 -m knitclock.datasheet`` from t
      - Source
      - Run folder
    * - range_low: lowest output frequency, band 0 and fine code 0
-     - 3.08 GHz
+     - 3.07 GHz
      - 3.34 GHz
-     - 3.43 GHz
+     - 3.42 GHz
      - at most 5 GHz
-     - +1.57 GHz (ff)
+     - +1.58 GHz (ff)
      - met
      - schematic transistors
      - spec/oscillator/{tt,ss,ff}
    * - range_high: highest output frequency, band 15 and fine code 127
-     - 11.07 GHz
+     - 11.06 GHz
      - 10.21 GHz
-     - 13.02 GHz
+     - 12.99 GHz
      - at least 8 GHz
      - +2.21 GHz (ss)
      - met
      - schematic transistors
      - spec/oscillator/{tt,ss,ff}
    * - band_overlap: least overlap of adjacent coarse bands, as a share of the narrower band
-     - 34.4 %
-     - 32.6 %
+     - 34.3 %
+     - 32.7 %
      - 33.2 %
      - at least 25 %
-     - +7.6 % (ss)
+     - +7.7 % (ss)
      - met
      - schematic transistors
      - spec/oscillator/{tt,ss,ff}
    * - period_step: mean plus three sigma of the adjacent-period difference of the doubled output
-     - 3.79 ps
+     - 3.78 ps
      - not run
      - not run
      - at most 5 ps
-     - +1.21 ps (tt)
+     - +1.22 ps (tt)
      - met
      - schematic transistors, 30 mismatch seeds
      - spec/mismatch/tt
    * - lock_time_low: cold start to 5.0 GHz, band search and gain calibration included, to 20 ps of detector phase error
-     - 2.21 µs
-     - 2.48 µs
-     - 2.35 µs
+     - 2.23 µs
+     - 2.47 µs
+     - 2.33 µs
      - at most 5 µs
-     - +2.52 µs (ss)
+     - +2.53 µs (ss)
      - met
      - model
      - spec/model/{tt,ss,ff}
    * - lock_time_high: cold start to 8.0 GHz, band search and gain calibration included, to 20 ps of detector phase error
-     - 2.41 µs
+     - 2.42 µs
      - 2.29 µs
-     - 2.32 µs
+     - 2.31 µs
      - at most 5 µs
-     - +2.59 µs (tt)
+     - +2.58 µs (tt)
      - met
      - model
      - spec/model/{tt,ss,ff}
    * - bandwidth_min: least closed-loop bandwidth over the range after calibration
-     - 5.20 MHz
-     - 4.98 MHz
-     - 5.19 MHz
+     - 5.11 MHz
+     - 5.18 MHz
+     - 5.25 MHz
      - at least 3.75 MHz
-     - +1.23 MHz (ss)
+     - +1.36 MHz (tt)
      - met
      - model
      - spec/model/{tt,ss,ff}
    * - bandwidth_max: greatest closed-loop bandwidth over the range after calibration
-     - 5.28 MHz
-     - 5.22 MHz
-     - 5.55 MHz
+     - 5.35 MHz
+     - 5.43 MHz
+     - 5.44 MHz
      - at most 6.25 MHz
-     - +0.70 MHz (ff)
+     - +0.81 MHz (ff)
      - met
      - model
      - spec/model/{tt,ss,ff}
    * - peaking: greatest closed-loop peaking over the range after calibration
-     - 0.55 dB
+     - 0.58 dB
      - 0.45 dB
-     - 0.66 dB
+     - 0.68 dB
      - at most 1 dB
-     - +0.34 dB (ff)
+     - +0.32 dB (ff)
      - met
      - model
      - spec/model/{tt,ss,ff}
@@ -431,29 +431,29 @@ The tables of this part are written by ``python3 -m knitclock.datasheet`` from t
      - model estimate
      - spec/model/ss
    * - lock_typical: worst detector phase error over the last 16 reference cycles
-     - 19.9 ps
+     - 12.0 ps
      - not run
      - not run
      - at most 20 ps
-     - +0.1 ps (tt)
+     - +8.0 ps (tt)
      - met
      - schematic transistors at tt, whole loop; at ss and ff the settling run, behavioural oscillator and dividers with the detector on transistors
      - spec/lock/tt
    * - lock_corners: worst detector phase error over the last 16 reference cycles
-     - 19.9 ps
-     - 7.1 ps
-     - 11.5 ps
+     - 12.0 ps
+     - 10.3 ps
+     - 11.6 ps
      - at most 20 ps
-     - +0.1 ps (tt)
+     - +8.0 ps (tt)
      - met
      - schematic transistors at tt, whole loop; at ss and ff the settling run, behavioural oscillator and dividers with the detector on transistors
      - spec/lock/{tt,ss,ff}
    * - lock_step: detector phase error at the start of the run
+     - 59.8 ps
+     - 59.9 ps
      - 60.0 ps
-     - 60.0 ps
-     - 60.1 ps
      - at least 50 ps
-     - +10.0 ps (tt)
+     - +9.8 ps (tt)
      - met
      - schematic transistors at tt, whole loop; at ss and ff the settling run, behavioural oscillator and dividers with the detector on transistors
      - spec/lock/{tt,ss,ff}
@@ -476,20 +476,20 @@ The tables of this part are written by ``python3 -m knitclock.datasheet`` from t
      - schematic transistors, tt whole loop, ss and ff ten-cycle run
      - spec/lock/{tt,ss,ff}
    * - agreement: largest difference of model and transistors on the phase-step response, as a share of the step
-     - 9.0 %
-     - 6.7 %
-     - 8.0 %
+     - 10.5 %
+     - 3.8 %
+     - 6.2 %
      - at most 20 %
-     - +11.0 % (tt)
+     - +9.5 % (tt)
      - met
      - model against schematic transistors
      - spec/lock/{tt,ss,ff}
    * - reference_spur: output sideband at the reference offset, locked at 8.0 GHz
-     - -61.9 dBc
-     - -48.1 dBc
-     - -55.7 dBc
+     - -56.5 dBc
+     - -44.6 dBc
+     - -60.1 dBc
      - at most -35 dBc
-     - +13.1 dBc (ss)
+     - +9.6 dBc (ss)
      - met
      - schematic transistors, tt whole loop, ss and ff ten-cycle run
      - spec/lock/{tt,ss,ff}
@@ -602,20 +602,20 @@ The tables of this part are written by ``python3 -m knitclock.datasheet`` from t
      - schematic transistors, the model bench's block fits
      - spec/model/{tt,ss,ff}
    * - restart_offset: first divider edge after the release of restart, less the next reference edge, at 8.0 GHz
-     - 28.7 ps
-     - 123.3 ps
-     - 64.3 ps
+     - 29.3 ps
+     - 123.8 ps
+     - 64.1 ps
      - at least -250 and at most 250 ps
-     - +126.7 ps (ss)
+     - +126.2 ps (ss)
      - met
      - schematic transistors, the model bench's block fits
      - spec/model/{tt,ss,ff}
    * - lock_time_high_typical: cold start to 8.0 GHz at typical, band search and gain calibration included, to 20 ps of detector phase error
-     - 2.41 µs
+     - 2.42 µs
      - not run
      - not run
      - at most 5 µs
-     - +2.59 µs (tt)
+     - +2.58 µs (tt)
      - met
      - model
      - spec/model/tt
@@ -723,11 +723,11 @@ Stretch rows gate nothing. They are printed beside the binding rows that share t
      - Source
      - Run folder
    * - period_step_stretch: stretch goal of period_step
-     - 3.79 ps
+     - 3.78 ps
      - not run
      - not run
      - at most 3 ps
-     - -0.79 ps (tt)
+     - -0.78 ps (tt)
      - schematic transistors, 30 mismatch seeds
      - spec/mismatch/tt
    * - jitter_stretch: stretch goal of jitter
@@ -761,28 +761,26 @@ Open items of the pending list of that commit, with their reasons:
      - Reason
    * - ``cell/tail_dac_low_band_steps``
      - the mismatch bench on c1f80b0 (signoff sim mismatch --corner tt, 30 seeds, DC operating points) meets the step rows at the band that holds 8.0 GHz (band 11: 0.563 to 1.380 LSB) and prints the end bands as figures of their own: band 0 reads 0.365 to 1.648 LSB at 3 sigma (sigma 0.17 to 0.21 LSB at each major transition), outside 0.5 to 1.5 (the cause at band 0 is not analysed); band 15 reads 0.794 to 1.210 LSB at every major transition but fine 79 to 80, where seed 30's operating point at fine 79 read 4.443 mA against 4.154 mA at fine 80 (about 100 LSB) with the unary decoder's y7b node at 0.653 V, so that transition's bound (-33.7 to 31.8 LSB) is not a valid figure; the same bench at wire_scale 2 on c4ef907 read band 15 at 0.711 to 1.340 LSB and band 0 at 0.365 to 1.619 LSB, so the outlier is taken as a DC solution of one seed and was not examined further; a DAC whose steps hold at every band (the steered DAC) is not built
-   * - ``crossing/oscillator_range``
-     - the oscillator bench itself at the cold crossings (python3 -m knitclock.sweeps crossings --blocks oscillator on f8941c9) finds no transient operating point at ss with -40 C and at ff with res_scale and cap_scale 1.2 (gmin stepping failed, then timestep too small, the kit code buffers at -40 C), so it gives no figure there; at the hot crossings it passes (ff hot-low 4.259 to 12.66 GHz, ss with fast passives 4.519 to 13.43 GHz); the crossings bench, which starts each crossing from a power-up, meets crossing_range_low and crossing_range_high at all four (4.511 and 9.379 GHz on bef0e21); a start of the oscillator bench itself at the cold crossings is not built
+   * - ``crossing/oscillator_band0_window``
+     - the oscillator bench, powered up from 0 V by uic inside its own transient, meets range_low, range_high and band_overlap at all four crossings (python3 -m knitclock.sweeps crossings --blocks oscillator -j 2 on 9a6520e, ff_slow_passives again on 432e083: ss_cold 2.651 to 9.393 GHz, ff_hot_low 4.257 to 12.65 GHz, ff_slow_passives 2.610 to 9.481 GHz, ss_fast_passives 4.512 to 13.42 GHz); at ss_cold and ff_slow_passives band 0 fine 0 runs but is not counted, because its 1.5 ns window holds one rising ring crossing (ff_slow_passives) or one clk_out rise in one half (ss_cold), so range_low there reads band 1 fine 0 and the overlap leaves out bands 0 and 1 (the crossings bench, 3.5 ns a code, reads band 0 fine 0 at 2.428 and 2.404 GHz); a ring rate from both zero crossings and a drift over whole periods, or longer segments, is not built
    * - ``crossing/tdc_zero_ff_hot_low``
      - make crossings: at ff with 0.665 V and 125 C the TDC reads a count of 1 from -12.5 to +12.5 ps, so the block bench's checks around zero error fail; not mended
-   * - ``crossing/doubler_ring_ss_fast_passives``
-     - make crossings on f8941c9: at ss with res_scale and cap_scale 0.8 the doubler chain is not rail to rail at the block bench's 700 uA point (0.092 to 0.631 V at 19.02 GHz, above the top code's 13.43 GHz there); not mended
    * - ``wire2/lock_typical``
      - with doubled wire loads (wire_scale 2, python3 -m knitclock.sweeps wire2 --wire 2 --benches lock on 8f98a3d, and python3 benches/lock.py at tt with wire_scale 2 on e6aa285) the tt whole transistor loop read a worst error of 20.6 ps over the last 16 comparisons against at most 20 (15.9 ps at 1x), because the TDC zero window widens with the wire load (count 1 first read at 18 to 20 ps at tt 2x against 8 ps at 1x, none up to 24 ps at ss 2x, benches/blocks/tdc_zero.py on 75c9cf7, the circuits of e6aa285) and reads every error inside it as half a step; four resizings (delay pairs of 6 to 8 fins, a 2-fin sampler front end, 4-fin start inverters alone and with that sampler, a BUFx2 stop buffer) did not hold the threshold at both loads; ss and ff hold at 2x (18.0 and 12.7 ps); a start path and sampler matched at every corner whose nodes carry several times the wire estimate is not built
    * - ``ci/flow_cpu``
-     - make flow took 1,135 s of CPU with 2 cores in the sign-off run of .ci/run on 03013eb (1,297 and 1,301 s in runs of the same logic beside other work; 7,203 routed cells, every flow row met), against at most 8 minutes (480 s); four recorded trials with a smaller logic (1,721, 1,686, 1,452 and 1,297 s, doc/failures.rst "Flow CPU with a smaller logic") and the earlier router settings trials did not reach it, because detailed routing alone takes 884 to 1,034 s (a first pass of about 330 s and a second whole pass) and hardly falls with the cell count; a logic of about a third of this size or a faster detailed router is estimated to be needed and is not built
+     - make flow took 1,135 s of CPU with 2 cores in the sign-off run of .ci/run on 03013eb (1,297 and 1,301 s in runs of the same logic beside other work; 7,203 routed cells, every flow row met), against at most 8 minutes (480 s); four recorded trials with a smaller logic (1,721, 1,686, 1,452 and 1,297 s, Design failures, section "Flow CPU with a smaller logic") and the earlier router settings trials did not reach it, because detailed routing alone takes 884 to 1,034 s (a first pass of about 330 s and a second whole pass) and hardly falls with the cell count; a logic of about a third of this size or a faster detailed router is estimated to be needed and is not built
    * - ``cell/bias_filter_start``
      - the tail DAC's reference filter (20 kOhm and 100 pF ahead of the band mirrors) settles in about 10 us at tt and 15 us at ss after enable (time constant 2 us and 2.9 us), and enable is the buffered rst_n, so after a power-down or a long reset the tail current is still settling when the band search starts; the lock benches and the model start the loop from a reset pulse with the filter at its settled charge; a start path that charges the filter quickly and then opens, or a sequencer wait, is not built
    * - ``stretch/jitter``
      - model bench at ss on bef0e21 (signoff sim model --corner ss): 4.75 ps against the 4 ps stretch row (the 5 ps row is met); largest source the DCO ring devices 3.47 ps, then the tail DAC and bias 3.05 ps (95 pA/rtHz of tail current noise at 100 MHz from the cascaded band mirrors after the filter); three recorded attempts (Design failures, section Quiet tail current without power): the widened core 4.67 ps at about 4.8 mW more supply, the narrow core unfiltered 10.05 ps, the narrow core with the filter 4.75 ps; a coarse DAC whose cells all steer from the filtered gate is not built
    * - ``cell/doubler_amp_bias_mirror``
      - doubler_amp's bias mirror is still 2-fin devices (N1 and N2) into a 48-fin tail; it was not resized with the bias generator and tail DAC, and no bench measures its mismatch
-   * - ``crossing/doubler_ring_ss_cold``
-     - make crossings on f8941c9: at ss with 0.665 V and -40 C the doubler chain is not rail to rail at the block bench's 700 uA point (0.087 to 0.642 V at 17.20 GHz, above the top code's 9.38 GHz there); not mended
    * - ``cell/band_step_settle``
      - benches/blocks/band_step.py in make crossings on f8941c9: the band step (band 7 fine 64 to band 8 fine 0) ends 0.54 uA from its new operating point after 20 ns at tt (0.72 uA at ff hot-low, 0.57 uA at ss with fast passives), 1.5 to 2.4 % of the step against 1 % and about 0.2 fine LSB, while the fine step settles in 0.86 to 0.96 ns; the band 0 mirror's moving drains put charge on the filtered gate, which settles with the filter's 2 us; at ss cold and ff with slow passives the bench finds no operating point; cells that steer rather than switch are not built
    * - ``knitclock:faults:ring_probe_load``
      - listed miss of the planted fault: in the sign-off run of .ci/run on 2a589d4 the 60 fF probe on ring1p moved the mismatch bench's period_step from 3.79 to 4.65 ps, under its 5 ps limit, so no item went from pass to fail (it read 7.05 to 7.12 ps on the circuits with the 80 fF differential stage capacitor); with the stage capacitance from the drains of off devices each ring output carries about 242 fF to ground (the noise budget's kick estimate at ss on bef0e21) against about 108 fF before, so the same slip moves alternate periods less; the planted case is kept as it is and a circuit fault that the benches catch on this ring is not built
+   * - ``ci/bench_cpu_sum``
+     - the sign-off run of .ci/run on a clean clone of efb4ed3 summed 11,080 s (184.7 minutes) of bench CPU against at most 180 minutes (12,170 s on ed313ab); the loop runs now take a 3 ps largest step (2.5 ps at ff) and the lock bench took 1,919, 1,486 and 1,781 s at tt, ss and ff against 2,418, 2,013 and 2,144 s on ed313ab (Design failures, section Loop runs bound by their largest step), but the machine ran slower during that run: a fixed 12 ns loop deck took 173.6 s of CPU during that run against 145.6 s two and a half hours before it, and decks that did not change took more than on ed313ab (at tt the lock bench's TDC sweep 141 against 100 s, the model bench's TDC sweep 129 against 109 s and band table 204 against 163 s); the flow took 1,350 s and the probe-load fault copy, a listed miss, 526 s; no further cut that holds every figure is built
 
 .. list-table:: Power at 8.0 GHz, tt
    :header-rows: 1
@@ -809,13 +807,13 @@ Open items of the pending list of that commit, with their reasons:
      - Area
      - Source
    * - analog blocks and kit buffers
-     - 53,355 µm²
+     - 3,241 µm²
      - estimate from device counts (knitclock.area on the netlists of this tree)
    * - logic
      - 926 µm²
      - flow bench, routed logic
    * - in all
-     - 54,281 µm²
+     - 4,167 µm²
      - estimate plus routed logic
 
 .. end of the written results

@@ -401,17 +401,20 @@ Findings
        initial conditions solve with KLU, the preset writes run at 1.6 ns in
        every run that starts from preset codes, each planted fault is judged
        on a row of one corner, the flow routes on two threads, the logic is
-       smaller, the planted layout fault reruns detailed routing only, and
-       the oscillator deck runs at a 1.5 ps largest step at every corner. The
+       smaller, the planted layout fault reruns detailed routing only, the
+       oscillator deck runs at a 1.5 ps largest step at every corner, and
+       the loop runs, whose steps are nearly all their largest, take 3 ps
+       at tt and ss and 2.5 ps at ff in place of 2 ps. The
        sharing of block fits and band tables between benches, and the limit
        of two sign-off jobs, were removed again (DR-30). The other cuts (low
        tones once a corner, scaled steps at tt, crossing runs outside the
        sign-off) come with their additions, which are not built.
      - The sum printed by CI.
-     - Open again: 202.8 minutes in the sign-off run of ``.ci/run`` on
-       ed313ab with 8 jobs, after the crossings bench, the mismatch bench's
-       three-band DAC steps and the new bias (ci/bench_cpu_sum in
-       signoff/pending); 168 minutes on 03013eb, 184.2 on 46a6e07 with two
+     - Open: 184.7 minutes in the sign-off run of ``.ci/run`` on efb4ed3
+       with 8 jobs, after the loop runs' larger steps, on a machine that ran
+       slower during it (ci/bench_cpu_sum in signoff/pending); 202.8 minutes
+       on ed313ab after the crossings bench, the mismatch bench's three-band
+       DAC steps and the new bias, 168 on 03013eb, 184.2 on 46a6e07 with two
        jobs and shared fits, 203 on 1d2b0d6.
    * - DR-30
      - The model bench read the oscillator bench's band table and the lock

@@ -40,7 +40,7 @@ bits, and how you stop the sequencer and drive the codes by hand.
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of ed313ab
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of efb4ed3
 with an empty HOME, on the ngspice 45 build that CI runs (`signoff run
 signoff/knitclock.toml`). That run ended SIGNOFF OPEN, with every failing item listed in signoff/pending. "Transistors" means the schematic netlists
 of every analog block with 0.15 fF of wire load on every net, the kit's LVT standard cells with
@@ -52,28 +52,28 @@ run's folder.
 
 | Row (limit) | tt | ss | ff | Bench, source |
 |---|---|---|---|---|
-| Lowest output, band 0 at fine 0 (at most 5.0 GHz) | 3.08 GHz | 3.34 GHz | 3.43 GHz | oscillator, transistors |
-| Highest output, band 15 at fine 127 (at least 8.0 GHz) | 11.07 GHz | 10.21 GHz | 13.02 GHz | oscillator, transistors |
-| Least overlap of adjacent bands (at least 25 %) | 34.4 % | 32.6 % | 33.2 % | oscillator, transistors |
-| Adjacent-period difference at 8.0 GHz, mean plus 3 sigma of 30 seeds (at most 5 ps, stretch 3 ps) | 3.79 ps |  |  | mismatch, transistors |
+| Lowest output, band 0 at fine 0 (at most 5.0 GHz) | 3.07 GHz | 3.34 GHz | 3.42 GHz | oscillator, transistors |
+| Highest output, band 15 at fine 127 (at least 8.0 GHz) | 11.06 GHz | 10.21 GHz | 12.99 GHz | oscillator, transistors |
+| Least overlap of adjacent bands (at least 25 %) | 34.3 % | 32.7 % | 33.2 % | oscillator, transistors |
+| Adjacent-period difference at 8.0 GHz, mean plus 3 sigma of 30 seeds (at most 5 ps, stretch 3 ps) | 3.78 ps |  |  | mismatch, transistors |
 | Least fine DAC step at the major transitions, mean less 3 sigma (at least 0.5 LSB) | 0.56 LSB |  |  | mismatch, transistors, DC operating points |
 | Greatest fine DAC step at the major transitions, mean plus 3 sigma (at most 1.5 LSB) | 1.38 LSB |  |  | mismatch, transistors, DC operating points |
-| Lock time from cold start to 5.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.21 µs | 2.48 µs | 2.35 µs | model |
-| Lock time from cold start to 8.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.41 µs | 2.29 µs | 2.32 µs | model |
-| Least bandwidth at 5.0, 6.5 and 8.0 GHz, 30 ps tones (at least 3.75 MHz) | 5.20 MHz | 4.98 MHz | 5.19 MHz | model |
-| Greatest bandwidth at 5.0, 6.5 and 8.0 GHz (at most 6.25 MHz) | 5.28 MHz | 5.22 MHz | 5.55 MHz | model |
-| Greatest peaking (at most 1 dB) | 0.55 dB | 0.45 dB | 0.66 dB | model |
+| Lock time from cold start to 5.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.23 µs | 2.47 µs | 2.33 µs | model |
+| Lock time from cold start to 8.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.42 µs | 2.29 µs | 2.31 µs | model |
+| Least bandwidth at 5.0, 6.5 and 8.0 GHz, 30 ps tones (at least 3.75 MHz) | 5.11 MHz | 5.18 MHz | 5.25 MHz | model |
+| Greatest bandwidth at 5.0, 6.5 and 8.0 GHz (at most 6.25 MHz) | 5.35 MHz | 5.43 MHz | 5.44 MHz | model |
+| Greatest peaking (at most 1 dB) | 0.58 dB | 0.45 dB | 0.68 dB | model |
 | Top code counted by converter and dividers, band 15 fine 127, M = 11 (1 = yes) | 1 | 1 | 1 | model bench's block fits, transistors |
-| First divider edge after restart less the next reference edge, 8.0 GHz (within ±250 ps) | 28.7 ps | 123.3 ps | 64.3 ps | model bench's block fits, transistors |
+| First divider edge after restart less the next reference edge, 8.0 GHz (within ±250 ps) | 29.3 ps | 123.8 ps | 64.1 ps | model bench's block fits, transistors |
 | TDC step | 7.25 ps | 9.19 ps | 5.40 ps | model bench's block fits, transistors |
-| Detector phase error at the start (at least 50 ps) | 60.0 ps | 60.0 ps | 60.1 ps | lock: tt whole transistor loop, ss and ff settling run |
-| Worst detector phase error over the last 16 cycles (at most 20 ps) | 19.9 ps | 7.1 ps | 11.5 ps | lock: tt whole transistor loop, ss and ff settling run |
+| Detector phase error at the start (at least 50 ps) | 59.8 ps | 59.9 ps | 60.0 ps | lock: tt whole transistor loop, ss and ff settling run |
+| Worst detector phase error over the last 16 cycles (at most 20 ps) | 12.0 ps | 10.3 ps | 11.6 ps | lock: tt whole transistor loop, ss and ff settling run |
 | Every divider period holds N = 32 output periods (1 = yes) | 1 | 1 | 1 | lock: tt whole loop, ss and ff ten-cycle run, transistors |
 | The first corrections reduce the error (1 = yes) | 1 | 1 | 1 | lock: tt whole loop, ss and ff ten-cycle run, transistors |
-| Model against transistors, largest error difference over the step (at most 20 %) | 9.0 % | 6.7 % | 8.0 % | lock: model against the tt whole loop (28 cycles), ss and ff ten-cycle run |
-| Reference spur at 8.0 GHz (at most -35 dBc) | -61.9 dBc | -48.1 dBc | -55.7 dBc | lock, transistors: tt settled cycles 12 to 27, ss and ff the ten cycles |
+| Model against transistors, largest error difference over the step (at most 20 %) | 10.5 % | 3.8 % | 6.2 % | lock: model against the tt whole loop (32 cycles), ss and ff ten-cycle run |
+| Reference spur at 8.0 GHz (at most -35 dBc) | -56.5 dBc | -44.6 dBc | -60.1 dBc | lock, transistors: tt settled cycles 12 to 31, ss and ff the ten cycles |
 | Analog supply power, 8.0 GHz (no limit alone) | 8.37 mW | 6.13 mW | 10.26 mW | lock, transistors |
-| clk_out frequency after the release | 8.003 GHz | 8.008 GHz | 8.008 GHz | lock, transistors |
+| clk_out frequency after the release | 8.002 GHz | 8.007 GHz | 8.008 GHz | lock, transistors |
 | Routed logic power at typical, stated toggle rate | 0.781 mW |  |  | routed logic (make flow), read by the lock bench |
 | Power at 8.0 GHz, analog plus routed logic (at most 32 mW) | 9.15 mW |  |  | lock, transistors, plus routed logic |
 | Integrated random jitter at 8.0 GHz, 10 kHz to 100 MHz (at most 5 ps, stretch 4 ps) |  | 4.75 ps |  | model estimate (impulse sensitivity and .noise), not a simulation of noise |
@@ -91,44 +91,49 @@ Bench CPU time in that run, on the ngspice that CI runs:
 
 | Bench and corner | CPU |
 |---|---|
-| faults/flow_router_one_pass/run/spec/flow/tt | 479 s |
-| faults/logic_lock_four_cycles/run/spec/logic/tt | 13 s |
-| faults/ring_probe_load/run/spec/mismatch/tt | 720 s |
-| faults/tdc_sign_swap/run/spec/model/tt | 437 s |
-| spec/crossings/tt | 152 s |
-| spec/flow/tt | 1,233 s |
-| spec/lock/ff | 2,144 s |
-| spec/lock/ss | 2,013 s |
-| spec/lock/tt | 2,418 s |
+| faults/flow_router_one_pass/run/spec/flow/tt | 467 s |
+| faults/logic_lock_four_cycles/run/spec/logic/tt | 10 s |
+| faults/ring_probe_load/run/spec/mismatch/tt | 526 s |
+| faults/tdc_sign_swap/run/spec/model/tt | 346 s |
+| spec/crossings/tt | 175 s |
+| spec/flow/tt | 1,350 s |
+| spec/lock/ff | 1,781 s |
+| spec/lock/ss | 1,486 s |
+| spec/lock/tt | 1,919 s |
 | spec/logic/tt | 9 s |
-| spec/mismatch/tt | 593 s |
-| spec/model/ff | 388 s |
-| spec/model/ss | 562 s |
-| spec/model/tt | 392 s |
-| spec/oscillator/ff | 216 s |
-| spec/oscillator/ss | 196 s |
-| spec/oscillator/tt | 203 s |
-| sum | 12,170 s (203 minutes) |
+| spec/mismatch/tt | 604 s |
+| spec/model/ff | 471 s |
+| spec/model/ss | 650 s |
+| spec/model/tt | 454 s |
+| spec/oscillator/ff | 287 s |
+| spec/oscillator/ss | 267 s |
+| spec/oscillator/tt | 277 s |
+| sum | 11,080 s (185 minutes) |
 
 <!-- end of the written results -->
 
-The sum, 203 minutes, is over the 180 minutes that keep a two-core machine within CI's two
-hours, and `make check` took 3,744 s (62 minutes) of wall time with 8 sign-off jobs on this
-machine's 8 cores, over the 60-minute aim (ci/bench_cpu_sum and ci/wall_time in
-signoff/pending). The sign-off run of 03013eb summed 168 minutes in 51 minutes of wall time.
-The lock bench rose most (2,418, 2,013 and 2,144 s at tt, ss and ff against 1,921, 1,627
-and 1,684 s), with the same time points in its runs (Design failures, section "Bench CPU on
-the new bias"), and the crossings bench (152 s) and the mismatch bench's DAC steps at three
-bands are new. Every spec row passed (38 of 38). Three planted faults were caught: the
-swapped TDC sign (a lock time of 6.50 µs at 8.0 GHz), the lock detector that drops lock
-after four saturated cycles (one failure in the logic bench), and the detailed router stopped
-after its first pass (1,539 violations). The probe load on one ring output read a
-period step of 4.65 ps against the 5 ps limit and was not caught, because the ring nodes now
-carry their stage capacitance to ground from device drains; it stands as a listed miss
+The sum, 185 minutes, is still over the 180 minutes that keep a two-core machine within CI's
+two hours (ci/bench_cpu_sum in signoff/pending), and `make check` took 3,380 s (56 minutes) of
+wall time with 8 sign-off jobs on this machine's 8 cores, inside the 60-minute aim. The loop
+runs now take a 3 ps largest step at tt and ss and 2.5 ps at ff, because nearly every step of
+a loop run is its largest, and the lock bench took 1,919, 1,486 and 1,781 s at tt, ss and ff
+against 2,418, 2,013 and 2,144 s in the sign-off run of ed313ab (Design failures, section
+"Loop runs bound by their largest step"). The machine ran slower during this run: a fixed
+12 ns loop deck took 173.6 s of CPU during it against 145.6 s earlier the same day, and decks
+that did not change took more than in the run of ed313ab (the model bench's band table
+204 s against 163 s at tt). Every spec row passed (38 of 38). Three planted faults were
+caught: the swapped TDC sign (a lock time of 6.50 µs at 8.0 GHz), the lock detector that
+drops lock after four saturated cycles (one failure in the logic bench), and the detailed
+router stopped after its first pass (1,539 violations). The probe load on one ring output
+read a period step of 4.65 ps against the 5 ps limit and was not caught, because the ring
+nodes carry their stage capacitance to ground from device drains; it stands as a listed miss
 (knitclock:faults:ring_probe_load), so the run ended SIGNOFF OPEN.
 
-The whole transistor loop at tt settled to 19.9 ps against the 20 ps limit, 0.1 ps of
-margin (15.7 ps on the widened core of 03013eb).
+The whole transistor loop at tt now runs 32 comparisons and settled to 12.0 ps against the
+20 ps limit. With 28 comparisons the first of its last 16 was still on the settling slope
+(19.9 ps at a 2 ps largest step in the run of ed313ab, 20.7 ps at 3 ps), so that figure
+followed the fine code's staircase rather than the settled error (Design failures, section
+"Settled window on the settling slope").
 
 No bench reads what another bench or an earlier run wrote. The model bench measures its own
 band table (every band at fine 0 and 127), TDC sweep and divider release at its corner, and
@@ -297,7 +302,7 @@ Known departures from the plan, all measured on the benches named above:
 | bias_generator power, tt | 0.3 mW | 0.220 mW (`make power-split` on c1f80b0): a Vgs/R reference of 63 uA with degenerated PMOS mirrors, and a 20 kOhm, 100 pF filter ahead of the band mirrors in place of the widened core of 6cfe4f4 |
 | Ring differential swing | near 0.35 V | 0.28 V (first cut) |
 | TDC step over corners | 5 to 8 ps | 7.25, 9.19, 5.40 ps at tt, ss and ff in the sign-off run's block fits |
-| Whole transistor loop at tt | under 30 minutes of CPU | 32 minutes for the whole lock bench at tt (1,921 s) in the sign-off run of 03013eb: its near-target fits 216 s, the open run 320 s and the 28-cycle closed run about 1,380 s, with the register writes before the release at a 1.6 ns reference period and one more 4 ns cycle for the boundary flop |
+| Whole transistor loop at tt | under 30 minutes of CPU | 32 minutes for the whole lock bench at tt (1,919 s) in the sign-off run of efb4ed3: its near-target fits 268 s, the open run 296 s and the 32-cycle closed run 1,354 s, at a 3 ps largest step, with the register writes before the release at a 1.6 ns reference period and one more 4 ns cycle for the boundary flop |
 | TDC stage | one delay inverter | two inverters, so every sampler sees the same edge direction |
 | Loop devices | about 550 | 772 |
 | CPU time of the logic's flow | 8 minutes | 19 minutes (1,135 s with 2 cores in the sign-off run of 03013eb, 1,297 to 1,301 s in runs beside other work), most of it in the detailed router; the planted router fault reruns detailed routing only (412 s) |
