@@ -509,7 +509,8 @@ Findings
      - ``make lock`` builds the routed logic first.
      - ``make lock`` on a fresh clone with an empty HOME.
      - Closed: ``make lock`` on a fresh clone of 03013eb with an empty HOME
-       ran to its plot in 2,409 s of wall time, and on ed313ab in 3,159 s.
+       ran to its plot in 2,409 s of wall time, on ed313ab in 3,159 s, and
+       on efb4ed3 in 2,554 s.
    * - DR-39
      - One more cycle of loop delay would move the bandwidth to 6.2 MHz at
        nominal gain and 7.1 MHz at the calibration's +10 %.
