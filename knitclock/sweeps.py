@@ -5,6 +5,7 @@ import csv
 import importlib.util
 import math
 import re
+import resource
 import subprocess
 import sys
 import tomllib
@@ -214,6 +215,23 @@ def block_module(name):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def logged_run(name, what, measure, judge, folder):
+    """Log lines of a Python block bench, written to NAME.log and judged, with the CPU of its runs."""
+    folder = Path(folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        lines = measure()
+    except (deck.SimulationError, ValueError) as error:
+        lines = [f"{what} bench failed: {error}"]
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = "\n".join(lines) + "\n"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.log").write_text(text + f"cpu_s = {cpu:.1f}\n")
+    values, failures = judge(text)
+    return text, values, failures, cpu
 
 
 def run_pfd_tdc(corner, overrides, folder):

@@ -1,7 +1,6 @@
 """Band step settling"""
 
 import argparse
-import resource
 import sys
 from pathlib import Path
 
@@ -85,19 +84,8 @@ def kit(cells):
 
 def run(corner, overrides, folder):
     """Both steps at a corner with its settings moved: figures, failures and CPU seconds."""
-    folder = Path(folder)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    lines = []
-    try:
-        lines = measure(corner, overrides, folder)
-    except (deck.SimulationError, ValueError) as error:
-        lines.append(f"band step bench failed: {error}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = "\n".join(lines) + "\n"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "band_step.log").write_text(text + f"cpu_s = {cpu:.1f}\n")
-    values, failures = sweeps.judge_band_step(text)
+    _, values, failures, cpu = sweeps.logged_run("band_step", "band step", lambda: measure(corner, overrides, folder),
+                                                 sweeps.judge_band_step, folder)
     return values, failures, cpu
 
 

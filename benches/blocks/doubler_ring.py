@@ -1,7 +1,6 @@
 """Doubler chain driven by the ring"""
 
 import argparse
-import resource
 import sys
 from pathlib import Path
 
@@ -180,20 +179,10 @@ def measure_all(corner, overrides, folder):
 
 def run(corner, overrides, folder):
     """Every code at a corner with its settings moved: figures, failures and CPU seconds."""
-    folder = Path(folder)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    lines = []
-    try:
-        lines = measure_all(corner, overrides, folder)
-    except (deck.SimulationError, ValueError) as error:
-        lines.append(f"doubler chain bench failed: {error}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = "\n".join(lines) + "\n"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "doubler_ring.log").write_text(text + f"cpu_s = {cpu:.1f}\n")
-    values, failures = sweeps.judge_doubler_ring(text)
-    failures += [line for line in lines if line.startswith("code ") and " failed: " in line]
+    text, values, failures, cpu = sweeps.logged_run("doubler_ring", "doubler chain",
+                                                    lambda: measure_all(corner, overrides, folder),
+                                                    sweeps.judge_doubler_ring, folder)
+    failures += [line for line in text.splitlines() if line.startswith("code ") and " failed: " in line]
 
     # Keep each point's tail current and swing beside the judge's figures
     for row in sweeps.points(text):
