@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import re
 import resource
 import sys
 from pathlib import Path
@@ -38,7 +37,6 @@ START_CODE = (15, 127)
 START_SEGMENTS = 2
 START_CODES = [START_CODE] * START_SEGMENTS + [CODES[0]]
 START = len(START_CODES) * SEGMENT
-FIRST_LEVEL = re.compile(r"^(V(?:band|fine)\d+ \S+ 0 pwl\()0\.0000e\+00 ")
 
 
 def kit_cells():
@@ -58,9 +56,11 @@ def bits(band, fine):
     return [(band >> i) & 1 for i in range(3, -1, -1)] + [(fine >> i) & 1 for i in range(6, -1, -1)]
 
 
-def code_source(index, vdd, codes=CODES, segment=SEGMENT):
-    """PWL levels of one code bit over the sequence of codes, with 30 ps edges."""
-    points = [(0.0, bits(*codes[0])[index] * vdd)]
+def code_source(index, vdd, codes=CODES, segment=SEGMENT, ramp=None):
+    """PWL levels of one code bit over the sequence of codes, with 30 ps edges, rising from 0 V
+    over ramp at the start where a ramp is given."""
+    first = bits(*codes[0])[index] * vdd
+    points = [(0.0, first)] if ramp is None else [(0.0, 0.0), (ramp, first)]
     for step in range(1, len(codes)):
         before, after = bits(*codes[step - 1])[index], bits(*codes[step])[index]
         if before != after:
@@ -80,15 +80,20 @@ def largest_step(process):
     return 1.5e-12
 
 
-def deck_body(vdd, codes=CODES, segment=SEGMENT, max_step=1e-12):
-    """One transient that steps through the codes, so the operating point is solved only once."""
+def deck_body(vdd, codes=CODES, segment=SEGMENT, max_step=1e-12, ramp=None, shift=0.0):
+    """One transient that steps through the codes, so the operating point is solved only once.
+
+    With a ramp the deck starts by uic from 0 V, with supply, enable and code bits rising over
+    the ramp, and its time is written less shift.
+    """
     lines = ["oscillator bands and fine codes", f".include {deck.ROOT / 'spice' / 'dco.sp'}", ""]
 
     # Supply, codes and enable, each through a kit buffer
-    lines.append("Vsupply vdd 0 {vdd}")
-    lines.append("Venable enable_in 0 {vdd}")
+    level = "{vdd}" if ramp is None else f"pwl(0 0 {ramp:.3e} {{vdd}})"
+    lines.append(f"Vsupply vdd 0 {level}")
+    lines.append(f"Venable enable_in 0 {level}")
     for index, name in enumerate(NAMES):
-        lines.append(f"V{name} {name}_in 0 pwl({code_source(index, vdd, codes, segment)})")
+        lines.append(f"V{name} {name}_in 0 pwl({code_source(index, vdd, codes, segment, ramp)})")
     for name in NAMES + ["enable"]:
         lines.append(f"Xbuffer_{name} 0 vdd {name}_in {name} {CODE_BUFFER}")
     lines.append(f"Xdco {' '.join(NAMES)} enable clk_out vdd 0 dco")
@@ -98,15 +103,24 @@ def deck_body(vdd, codes=CODES, segment=SEGMENT, max_step=1e-12):
     lines.append("Ndivider_n divider_in clk_out 0 0 nmos_lvt l=20n nfin=3")
     lines.append("Ndivider_p divider_in clk_out vdd vdd pmos_lvt l=20n nfin=3")
 
-    # Start the ring off balance, since the simulator has no noise to do it
-    lines.append(".ic v(xdco.ring1p)={vdd} v(xdco.ring1n)={0.6*vdd}")
+    # Start the ring off balance, since the simulator has no noise to do it. A uic start from
+    # 0 V cannot hold a node whose charge sits in the devices, so it starts the tail DAC's
+    # reference filter at its settled charge instead and lets the ring start by itself.
+    if ramp is None:
+        lines.append(".ic v(xdco.ring1p)={vdd} v(xdco.ring1n)={0.6*vdd}")
 
     # the decks' common options and the corner's largest step
     lines.append(deck.OPTIONS)
     lines.append(f".save {' '.join(SAVED)}")
-    lines.append(f".tran 1p {len(codes) * segment:.4e} 0 {max_step:.3e}")
+    if ramp is not None:
+        lines.append(deck.FILTER_START.format(prefix="xdco."))
+    start = "" if ramp is None else " uic"
+    lines.append(f".tran 1p {len(codes) * segment:.4e} 0 {max_step:.3e}{start}")
     lines.append(".control")
     lines.append("run")
+    if shift:
+        lines.append(f"let shifted = time - {shift:.4e}")
+        lines.append("setscale shifted")
     lines.append(f"wrdata oscillator.txt {' '.join(SAVED)}")
     lines.append(".endc")
     lines.append(".end")
@@ -114,37 +128,16 @@ def deck_body(vdd, codes=CODES, segment=SEGMENT, max_step=1e-12):
 
 
 def powered_up_body(vdd, max_step):
-    """The deck of deck_body started by uic from 0 V, with supply, enable and code bits rising
-    together and START_CODES ahead of the codes; its time is written from the first code on.
+    """The bench's deck: START_CODES ahead of the codes, from 0 V by uic, with its time written
+    from the first code on.
 
     At -40 C, at ss with 0.665 V and at ff with the passives at 1.2, no operating point of
     the deck was found (gmin stepping failed, then the time step fell too small in a kit code
-    buffer). The ring's own start lines are left out, because a uic start cannot hold a node
-    whose charge sits in the devices. The tail DAC's reference filter capacitor starts charged
-    to vdd less its settled gate voltage, because its 2 us settling is the bias's start, made
-    before the loop leaves reset, and not the ring's.
+    buffer). The tail DAC's reference filter capacitor starts charged to vdd less its settled
+    gate voltage, because its 2 us settling is the bias's start, made before the loop leaves
+    reset, and not the ring's.
     """
-    body = deck_body(vdd, codes=START_CODES + CODES, max_step=max_step)
-    replaced = {
-        "Vsupply vdd 0 {vdd}": f"Vsupply vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})",
-        "Venable enable_in 0 {vdd}": f"Venable enable_in 0 pwl(0 0 {RAMP:.3e} {{vdd}})",
-        "run": f"run\nlet shifted = time - {START:.4e}\nsetscale shifted",
-    }
-    lines, bits = [], 0
-    for line in body.splitlines():
-        if line in replaced:
-            line = replaced.pop(line)
-        elif FIRST_LEVEL.match(line):
-            line, bits = FIRST_LEVEL.sub(rf"\g<1>0 0 {RAMP:.3e} ", line), bits + 1
-        elif line.startswith(".ic "):
-            continue
-        elif line.startswith(".tran "):
-            lines.append(deck.FILTER_START.format(prefix="xdco."))
-            line += " uic"
-        lines.append(line)
-    if replaced or bits != len(NAMES):
-        raise deck.SimulationError("the oscillator deck has changed: no supply, enable, code bit or run line to start from")
-    return "\n".join(lines) + "\n"
+    return deck_body(vdd, codes=START_CODES + CODES, max_step=max_step, ramp=RAMP, shift=START)
 
 
 def measure_code(t, clk, ring, current, step, vdd, segment=SEGMENT):

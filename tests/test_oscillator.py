@@ -68,7 +68,8 @@ def test_power_up_ramps_supply_enable_and_bits_from_zero():
     assert "Venable enable_in 0 pwl(0 0 1.000e-10 {vdd})" in lines
     bits = [line for line in lines if line.startswith(("Vband", "Vfine"))]
     assert len(bits) == len(oscillator.NAMES)
-    assert all(" pwl(0 0 1.000e-10 0.7000 5.0000e-09 0.7000 5.0300e-09 0.0000" in line for line in bits)
+    assert all(" pwl(0.0000e+00 0.0000 1.0000e-10 0.7000 5.0000e-09 0.7000 5.0300e-09 0.0000" in line
+               for line in bits)
 
 
 def test_power_up_starts_by_uic_with_the_filter_settled_and_no_ring_kick():
@@ -94,11 +95,15 @@ def test_power_up_writes_time_from_the_first_code():
     assert lines[run + 3].startswith("wrdata oscillator.txt ")
 
 
-def test_a_changed_deck_is_refused(monkeypatch):
+def test_the_plain_deck_keeps_its_operating_point_and_ring_kick():
     oscillator = bench()
-    monkeypatch.setattr(oscillator, "deck_body", lambda *args, **kwargs: "title\nVsupply vdd 0 0.7\n.tran 1p 5n\n.end\n")
-    with pytest.raises(oscillator.deck.SimulationError):
-        oscillator.powered_up_body(0.7, 1.5e-12)
+    lines = oscillator.deck_body(0.7).splitlines()
+    print("the deck without a ramp, as the block fits and the drift runs take it")
+    assert "Vsupply vdd 0 {vdd}" in lines and "Venable enable_in 0 {vdd}" in lines
+    kick = ".ic v(xdco.ring1p)={vdd} v(xdco.ring1n)={0.6*vdd}"
+    assert [line for line in lines if line.startswith(".ic ")] == [kick]
+    assert not any(line.startswith(".tran ") and line.endswith(" uic") for line in lines)
+    assert "setscale shifted" not in lines
 
 
 def test_the_power_up_is_checked_in_its_last_segment_at_the_top_code():
