@@ -325,7 +325,7 @@ corners at which its bench runs. The source of each figure is one of these:
 
 .. results: written by python3 -m knitclock.datasheet
 
-The tables of this part are written by ``python3 -m knitclock.datasheet`` from the folder of the sign-off run (``signoff run signoff/knitclock.toml``) of commit efb4ed3. That run ended SIGNOFF OPEN, with every failing item listed in signoff/pending. Each figure is the one its bench printed in that run, in the run folder named in the row. The margin is the distance inside the limit at the corner where it is least, positive where the row holds.
+The tables of this part are written by ``python3 -m knitclock.datasheet`` from the folder of the sign-off run (``signoff run signoff/knitclock.toml``) of commit 642a35f. That run ended SIGNOFF OPEN, with every failing item listed in signoff/pending. Each figure is the one its bench printed in that run, in the run folder named in the row. The margin is the distance inside the limit at the corner where it is least, positive where the row holds.
 
 .. list-table:: Specification and project rows
    :header-rows: 1
@@ -779,8 +779,6 @@ Open items of the pending list of that commit, with their reasons:
      - benches/blocks/band_step.py in make crossings on f8941c9: the band step (band 7 fine 64 to band 8 fine 0) ends 0.54 uA from its new operating point after 20 ns at tt (0.72 uA at ff hot-low, 0.57 uA at ss with fast passives), 1.5 to 2.4 % of the step against 1 % and about 0.2 fine LSB, while the fine step settles in 0.86 to 0.96 ns; the band 0 mirror's moving drains put charge on the filtered gate, which settles with the filter's 2 us; at ss cold and ff with slow passives the bench finds no operating point; cells that steer rather than switch are not built
    * - ``knitclock:faults:ring_probe_load``
      - listed miss of the planted fault: in the sign-off run of .ci/run on 2a589d4 the 60 fF probe on ring1p moved the mismatch bench's period_step from 3.79 to 4.65 ps, under its 5 ps limit, so no item went from pass to fail (it read 7.05 to 7.12 ps on the circuits with the 80 fF differential stage capacitor); with the stage capacitance from the drains of off devices each ring output carries about 242 fF to ground (the noise budget's kick estimate at ss on bef0e21) against about 108 fF before, so the same slip moves alternate periods less; the planted case is kept as it is and a circuit fault that the benches catch on this ring is not built
-   * - ``ci/bench_cpu_sum``
-     - the sign-off run of .ci/run on a clean clone of efb4ed3 summed 11,080 s (184.7 minutes) of bench CPU against at most 180 minutes (12,170 s on ed313ab); the loop runs now take a 3 ps largest step (2.5 ps at ff) and the lock bench took 1,919, 1,486 and 1,781 s at tt, ss and ff against 2,418, 2,013 and 2,144 s on ed313ab (Design failures, section Loop runs bound by their largest step), but the machine ran slower during that run: a fixed 12 ns loop deck took 173.6 s of CPU during that run against 145.6 s two and a half hours before it, and decks that did not change took more than on ed313ab (at tt the lock bench's TDC sweep 141 against 100 s, the model bench's TDC sweep 129 against 109 s and band table 204 against 163 s); the flow took 1,350 s and the probe-load fault copy, a listed miss, 526 s; no further cut that holds every figure is built
 
 .. list-table:: Power at 8.0 GHz, tt
    :header-rows: 1
@@ -807,13 +805,13 @@ Open items of the pending list of that commit, with their reasons:
      - Area
      - Source
    * - analog blocks and kit buffers
-     - 3,241 µm²
+     - 53,355 µm²
      - estimate from device counts (knitclock.area on the netlists of this tree)
    * - logic
      - 926 µm²
      - flow bench, routed logic
    * - in all
-     - 4,167 µm²
+     - 54,281 µm²
      - estimate plus routed logic
 
 .. end of the written results

@@ -410,9 +410,9 @@ Findings
        tones once a corner, scaled steps at tt, crossing runs outside the
        sign-off) come with their additions, which are not built.
      - The sum printed by CI.
-     - Open: 184.7 minutes in the sign-off run of ``.ci/run`` on efb4ed3
-       with 8 jobs, after the loop runs' larger steps, on a machine that ran
-       slower during it (ci/bench_cpu_sum in signoff/pending); 202.8 minutes
+     - Held: 172.0 minutes in the sign-off run of ``.ci/run`` on 642a35f
+       with 8 jobs, after the loop runs' larger steps (184.7 minutes on
+       efb4ed3, on a machine that ran slower during it); 202.8 minutes
        on ed313ab after the crossings bench, the mismatch bench's three-band
        DAC steps and the new bias, 168 on 03013eb, 184.2 on 46a6e07 with two
        jobs and shared fits, 203 on 1d2b0d6.
