@@ -52,11 +52,16 @@ LOGIC_SOURCES := $(wildcard rtl/*.sv)
 
 .PHONY: logic-vvp
 
-logic-vvp: build/logic/knitclock_logic.vvp
+logic-vvp: build/logic/knitclock_logic.vvp build/logic/knitclock_logic_preset.vvp
 
 build/logic/knitclock_logic.vvp: $(LOGIC_SOURCES)
 	mkdir -p build/logic
 	iverilog -g2012 -s knitclock_logic -o $@ $(LOGIC_SOURCES)
+
+# the same logic without the bias window, for decks that start the filter settled
+build/logic/knitclock_logic_preset.vvp: $(LOGIC_SOURCES)
+	mkdir -p build/logic
+	iverilog -g2012 -s knitclock_logic -P knitclock_logic.BIAS_SETTLED=1 -o $@ $(LOGIC_SOURCES)
 
 # route the logic on ASAP7 with the stock OpenROAD flow
 # The flow reruns whole when the RTL or a flow file changes, and from detailed routing when

@@ -1,7 +1,10 @@
 // knitclock loop logic
 `timescale 1ps/1ps
 
-module knitclock_logic (
+module knitclock_logic #(
+    // 1 only in images for decks that start the bias filter at its settled charge
+    parameter bit BIAS_SETTLED = 1'b0
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [15:0] tdc_word,
@@ -16,7 +19,9 @@ module knitclock_logic (
     output logic        restart,
     output logic [4:0]  m,
     output logic        lock,
-    output logic [15:0] rdata
+    output logic [15:0] rdata,
+    output logic        filter_boost,
+    output logic        filter_bypass
 );
 
     logic               reset_n;
@@ -36,7 +41,7 @@ module knitclock_logic (
 
     logic [3:0]         state;
     logic               sequence_restart_request, search_start, calibration_start, abort;
-    logic               settled, tracking;
+    logic               settled, tracking, bias_ready;
     logic [3:0]         search_band;
     logic [6:0]         search_code;
     logic               search_load, search_restart_request, search_fine_phase, search_busy, search_done;
@@ -158,7 +163,9 @@ module knitclock_logic (
         .level               ()
     );
 
-    startup_sequencer sequencer (
+    startup_sequencer #(
+        .BIAS_SETTLED (BIAS_SETTLED)
+    ) sequencer (
         .clk               (clk),
         .rst_n             (reset_n),
         .automatic_mode    (automatic_mode),
@@ -177,7 +184,10 @@ module knitclock_logic (
         .calibration_start (calibration_start),
         .abort             (abort),
         .settled           (settled),
-        .tracking          (tracking)
+        .tracking          (tracking),
+        .filter_boost      (filter_boost),
+        .filter_bypass     (filter_bypass),
+        .bias_ready        (bias_ready)
     );
 
     band_search search (
@@ -256,6 +266,7 @@ module knitclock_logic (
         .ki_calibrated      (ki_calibrated),
         .calibrated_k       (calibrated_k),
         .calibration_failed (calibration_failed),
+        .bias_ready         (bias_ready),
         .lock               (lock),
         .state              (state),
         .fine               (fine),

@@ -27,6 +27,7 @@ module register_block (
     input  logic [12:0]        ki_calibrated,
     input  logic [15:0]        calibrated_k,
     input  logic               calibration_failed,
+    input  logic               bias_ready,
     input  logic               lock,
     input  logic [3:0]         state,
     input  logic [6:0]         fine,
@@ -130,7 +131,7 @@ module register_block (
             KI:              read_value = {3'd0, ki};
             KP_ACQUIRE:      read_value = {3'd0, kp_acquire};
             KI_ACQUIRE:      read_value = {3'd0, ki_acquire};
-            STATUS:          read_value = {state, 1'b0, refused, calibration_failed, restart, lock, fine};
+            STATUS:          read_value = {state, bias_ready, refused, calibration_failed, restart, lock, fine};
             INTEGRATOR_HIGH: read_value = integrator_high;
             INTEGRATOR_LOW:  read_value = integrator_low;
             FRACTION:        read_value = fraction_preset;

@@ -2,6 +2,9 @@
 `timescale 1ps/1ps
 
 module startup_sequencer #(
+    parameter int BIAS_BOOST_CYCLES = 50,
+    parameter int BIAS_WINDOW_CYCLES = 150,
+    parameter bit BIAS_SETTLED = 1'b0,
     parameter int START_CYCLES   = 25,
     parameter int PULL_IN_LIMIT  = 256,
     parameter int SETTLE_LIMIT   = 1024,
@@ -25,7 +28,10 @@ module startup_sequencer #(
     output logic       calibration_start,
     output logic       abort,
     output logic       settled,
-    output logic       tracking
+    output logic       tracking,
+    output logic       filter_boost,
+    output logic       filter_bypass,
+    output logic       bias_ready
 );
 
     // states, also read through STATUS
@@ -37,9 +43,36 @@ module startup_sequencer #(
     localparam logic [3:0] CALIBRATE   = 4'd5;
     localparam logic [3:0] TRACK       = 4'd6;
 
-    logic [10:0] cycles;
-    logic [4:0]  window_run;
-    logic        sequence_restart;
+    // bias window, none where the filter starts settled
+    localparam int WINDOW = BIAS_SETTLED ? 0 : BIAS_WINDOW_CYCLES;
+    localparam int BOOST  = BIAS_BOOST_CYCLES < WINDOW ? BIAS_BOOST_CYCLES : WINDOW;
+    localparam int BIAS_WIDTH = $clog2(WINDOW + 2);
+
+    logic [10:0]           cycles;
+    logic [4:0]            window_run;
+    logic                  sequence_restart;
+    logic [BIAS_WIDTH-1:0] bias_cycles;
+
+    // count the bias window from reset
+    // rst_n is also the analog bias enable, so only a reset starts the window
+    // again. A channel write, a loss of lock or manual mode leaves it running,
+    // because none of them touches the bias.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            bias_cycles   <= '0;
+            bias_ready    <= WINDOW == 0;
+            filter_boost  <= BOOST > 0;
+            filter_bypass <= WINDOW > 0;
+        end else if (!bias_ready) begin
+            bias_cycles <= bias_cycles + 1'b1;
+            if (bias_cycles == BIAS_WIDTH'(BOOST - 1))
+                filter_boost <= 1'b0;
+            if (bias_cycles == BIAS_WIDTH'(WINDOW - 1)) begin
+                filter_bypass <= 1'b0;
+                bias_ready    <= 1'b1;
+            end
+        end
+    end
 
     // restart on a channel write or a loss of lock
     // A loss before the first lock in tracking also restarts, so a dead
@@ -86,11 +119,16 @@ module startup_sequencer #(
                 abort           <= 1'b1;
             end else begin
                 case (state)
-                    // wait for bias and ring start with the dividers held
-                    START: if (cycles == 11'(START_CYCLES - 1)) begin
-                        restart_request <= 1'b0;
-                        search_start    <= 1'b1;
-                        state           <= BAND;
+                    // wait for the ring and the bias window with the dividers held
+                    // The count holds at its end until the window closes. From reset both
+                    // waits run together, so a cold start takes the longer of the two.
+                    START: if (cycles >= 11'(START_CYCLES - 1)) begin
+                        cycles <= cycles;
+                        if (bias_ready) begin
+                            restart_request <= 1'b0;
+                            search_start    <= 1'b1;
+                            state           <= BAND;
+                        end
                     end
 
                     BAND, FINE: begin

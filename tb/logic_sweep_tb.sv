@@ -19,14 +19,16 @@ module logic_sweep_tb;
     logic        restart, lock;
     logic [4:0]  m;
     logic [15:0] rdata;
+    logic        filter_boost, filter_bypass;
 
     knitclock_logic top (
         .clk, .rst_n, .tdc_word, .tdc_sign, .tdc_up, .tdc_dn, .addr, .wdata, .write,
-        .band, .fine, .restart, .m, .lock, .rdata
+        .band, .fine, .restart, .m, .lock, .rdata, .filter_boost, .filter_bypass
     );
 
     loop_plant plant (
-        .reference(clk), .band, .fine, .restart, .m, .tdc_word, .tdc_sign, .tdc_up, .tdc_dn
+        .reference(clk), .band, .fine, .restart, .m, .filter_boost, .filter_bypass,
+        .tdc_word, .tdc_sign, .tdc_up, .tdc_dn
     );
 
     int passed = 0;
@@ -59,19 +61,21 @@ module logic_sweep_tb;
     endtask
 
     // one cold start, judged as in the closed-loop testbench
+    // The lock time counts from enable, the rise of rst_n.
     task automatic cold_start(input int channel, input real latency);
-        int  cycles, data;
+        int  cycles, data, releases_before;
         real start_ps, lock_us, phase_ps, k_true, k_read, k_error;
         bit  bad, refused;
         plant.latency_ps = latency;
         least_kept_step = 0;
+        releases_before = plant.early_releases;
         #333;
         rst_n = 1'b0;
         #1000;
         rst_n = 1'b1;
+        start_ps = $realtime;
         repeat (2) @(posedge clk);
         register_access(1, channel, 1'b1, data);
-        start_ps = $realtime;
         cycles = 0;
         while (!lock && cycles < 1250) begin
             @(posedge clk);
@@ -99,7 +103,8 @@ module logic_sweep_tb;
         k_error = k_read / k_true - 1.0;
         bad = !lock || lock_us > 5.0 || phase_ps >= 20.0
            || (refused ? k_read >= 0.25 && k_read <= 1.6 : k_error < -0.06 || k_error > 0.06)
-           || least_kept_step < least_step_allowed;
+           || least_kept_step < least_step_allowed
+           || plant.early_releases != releases_before;
 
         runs++;
         bad_runs += bad;
@@ -110,9 +115,9 @@ module logic_sweep_tb;
         if (!refused && (k_error > worst_k_error || -k_error > worst_k_error))
             worst_k_error = k_error < 0.0 ? -k_error : k_error;
         if (bad)
-            $display("  M %0d, latency %.0f ps: lock %b after %.2f us, phase %.1f ps, band %0d fine %0d, K %.3f read %.3f, least D %0d%s",
+            $display("  M %0d, latency %.0f ps: lock %b after %.2f us, phase %.1f ps, band %0d fine %0d, K %.3f read %.3f, least D %0d, %0d early releases%s",
                      channel, latency, lock, lock_us, phase_ps, band, fine, k_true, k_read, least_kept_step,
-                     refused ? " (refused)" : "");
+                     plant.early_releases - releases_before, refused ? " (refused)" : "");
     endtask
 
     task automatic begin_group();
@@ -126,11 +131,11 @@ module logic_sweep_tb;
     task automatic end_group(input string name);
         if (bad_runs == 0) begin
             passed++;
-            $display("PASS %s (%0d cold starts, lock by %.2f us, phase within %.1f ps, K within %.1f %%)",
+            $display("PASS %s (%0d cold starts, lock by %.2f us from enable, phase within %.1f ps, K within %.1f %%)",
                      name, runs, worst_lock_us, worst_phase_ps, 100.0 * worst_k_error);
         end else begin
             failed++;
-            $display("FAIL %s: %0d of %0d cold starts missed lock, phase or K", name, bad_runs, runs);
+            $display("FAIL %s: %0d of %0d cold starts missed lock, phase, K or the bias wait", name, bad_runs, runs);
         end
     endtask
 

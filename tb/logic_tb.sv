@@ -37,14 +37,16 @@ module logic_tb;
     logic        restart, lock;
     logic [4:0]  m;
     logic [15:0] rdata;
+    logic        filter_boost, filter_bypass;
 
     knitclock_logic top (
         .clk, .rst_n, .tdc_word, .tdc_sign, .tdc_up, .tdc_dn, .addr, .wdata, .write,
-        .band, .fine, .restart, .m, .lock, .rdata
+        .band, .fine, .restart, .m, .lock, .rdata, .filter_boost, .filter_bypass
     );
 
     loop_plant plant (
-        .reference(clk), .band, .fine, .restart, .m, .tdc_word, .tdc_sign, .tdc_up, .tdc_dn
+        .reference(clk), .band, .fine, .restart, .m, .filter_boost, .filter_bypass,
+        .tdc_word, .tdc_sign, .tdc_up, .tdc_dn
     );
 
     // case bookkeeping
@@ -82,9 +84,69 @@ module logic_tb;
     always @(posedge clk) begin
         #100;
         if (rst_n && ((^band === 1'bx) || (^fine === 1'bx) || (^restart === 1'bx)
-                      || (^m === 1'bx) || (^lock === 1'bx) || (^rdata === 1'bx)))
+                      || (^m === 1'bx) || (^lock === 1'bx) || (^rdata === 1'bx)
+                      || (^filter_boost === 1'bx) || (^filter_bypass === 1'bx)))
             unknown_cycles++;
     end
+
+    // rising edges since enable, and the edge of each bias window event
+    // Edge 1 is the first rising edge after rst_n rises. The reset synchroniser
+    // releases the logic on edge 2, and the window counts from there.
+    localparam int SYNCHRONISER_EDGES = 2;
+    int  enable_edges = 0;
+    int  boost_edge, bypass_edge, ready_edge, release_edge;
+    real enable_ps = 0.0;
+
+    always @(posedge rst_n) begin
+        enable_ps    = $realtime;
+        enable_edges = 0;
+        boost_edge   = 0;
+        bypass_edge  = 0;
+        ready_edge   = 0;
+    end
+
+    always @(posedge clk) begin
+        #1;
+        enable_edges++;
+        if (rst_n && boost_edge == 0 && !filter_boost)
+            boost_edge = enable_edges;
+        if (rst_n && bypass_edge == 0 && !filter_bypass)
+            bypass_edge = enable_edges;
+        if (rst_n && ready_edge == 0 && top.bias_ready)
+            ready_edge = enable_edges;
+        if (rst_n && release_edge == 0 && !plant.held)
+            release_edge = enable_edges;
+    end
+
+    // wait until a count of edges since enable
+    task automatic wait_edges(input int count);
+        while (enable_edges < count) begin
+            @(posedge clk);
+            #2;
+        end
+    endtask
+
+    // check the window's edges since the last enable, and that no trial came early
+    task automatic check_window(input int releases_before);
+        int boost_expected, window_expected;
+        boost_expected  = SYNCHRONISER_EDGES + top.sequencer.BOOST;
+        window_expected = SYNCHRONISER_EDGES + top.sequencer.WINDOW;
+        expect_true(boost_edge == boost_expected,
+                    $sformatf("filter_boost fell on edge %0d, not %0d", boost_edge, boost_expected));
+        expect_true(bypass_edge == window_expected,
+                    $sformatf("filter_bypass fell on edge %0d, not %0d", bypass_edge, window_expected));
+        expect_true(ready_edge == window_expected,
+                    $sformatf("bias ready on edge %0d, not %0d", ready_edge, window_expected));
+        expect_true(release_edge > bypass_edge && release_edge <= bypass_edge + 4,
+                    $sformatf("first release on edge %0d with filter_bypass low from edge %0d", release_edge, bypass_edge));
+        expect_true(plant.early_releases == releases_before,
+                    $sformatf("%0d divider releases with the start path on", plant.early_releases - releases_before));
+    endtask
+
+    function automatic string window_edges();
+        return $sformatf("filter_boost low on edge %0d, filter_bypass low and bias ready on edge %0d, first release on edge %0d",
+                         boost_edge, bypass_edge, release_edge);
+    endfunction
 
     // count changes of m, and those while the dividers run
     // A change may fall only on an edge before and after which the retimed
@@ -206,7 +268,7 @@ module logic_tb;
         int  cycles;
         real start_ps;
         reset_all(channel, scale, latency);
-        start_ps = $realtime;
+        start_ps = enable_ps;
         start_us = start_ps / 1.0e6;
         wait_lock(1250, cycles);
         lock_us = ($realtime - start_ps) / 1.0e6;
@@ -366,6 +428,7 @@ module logic_tb;
         repeat (2) @(posedge clk);
         #100;
         expect_true(top.state == 4'd1 && restart, $sformatf("sequence not restarted, state %0d", top.state));
+        expect_true(top.bias_ready && !filter_boost && !filter_bypass, "loss of lock started the bias window again");
         plant.divider_stuck = 1'b0;
         wait_lock(1250, data);
         expect_true(lock, "no relock after the divider resumed");
@@ -530,6 +593,85 @@ module logic_tb;
         expect_true(drops > 0, "sequence did not restart from tracking");
         end_case($sformatf("(tracking after %.2f us, then restarted)", cycles * 0.004));
         plant.dead = 1'b0;
+
+        // Hold the first trial for the bias window from reset
+        begin_case("bias window from reset");
+        drops = plant.early_releases;
+        reset_all(16, 1.0, 100.0);
+        wait_edges(SYNCHRONISER_EDGES + top.sequencer.BOOST + 10);
+        read_register(8, data);
+        expect_true(!data[11] && data[15:12] == 4'd1 && !filter_boost && filter_bypass,
+                    $sformatf("STATUS %h, filter_boost %b filter_bypass %b inside the window", data, filter_boost, filter_bypass));
+        wait_lock(1250, cycles);
+        lock_us = ($realtime - enable_ps) / 1.0e6;
+        expect_true(lock && lock_us <= 5.0, $sformatf("lock %b after %.2f us from enable", lock, lock_us));
+        read_register(8, data);
+        expect_true(data[11], $sformatf("STATUS %h after the window", data));
+        check_window(drops);
+        end_case($sformatf("(%s; STATUS bit 11 read 0 then 1; lock %.2f us from enable)", window_edges(), lock_us));
+
+        // Reset in the middle of the bias window
+        begin_case("reset in the bias window starts it again");
+        drops = plant.early_releases;
+        reset_all(16, 1.0, 100.0);
+        wait_edges(SYNCHRONISER_EDGES + top.sequencer.BOOST + 40);
+        expect_true(!filter_boost && filter_bypass && restart, "window not half way before the reset");
+        #1234;
+        rst_n = 1'b0;
+        #10;
+        expect_true(filter_boost === 1'b1 && filter_bypass === 1'b1 && top.bias_ready === 1'b0,
+                    $sformatf("in reset filter_boost %b filter_bypass %b bias ready %b", filter_boost, filter_bypass, top.bias_ready));
+        #1000;
+        rst_n = 1'b1;
+        wait_lock(1250, cycles);
+        lock_us = ($realtime - enable_ps) / 1.0e6;
+        expect_true(lock && lock_us <= 5.0, $sformatf("lock %b after %.2f us from enable", lock, lock_us));
+        check_window(drops);
+        end_case($sformatf("(after the second enable %s; lock %.2f us from it)", window_edges(), lock_us));
+
+        // Write the channel in the middle of the bias window
+        begin_case("channel write in the bias window");
+        drops = plant.early_releases;
+        reset_all(16, 1.0, 100.0);
+        wait_edges(SYNCHRONISER_EDGES + top.sequencer.WINDOW - 20);
+        write_register(1, 12);
+        repeat (2) @(posedge clk);
+        #100;
+        expect_true(top.state == 4'd1 && filter_bypass, $sformatf("state %0d filter_bypass %b after the write", top.state, filter_bypass));
+        wait_lock(1250, cycles);
+        lock_us = ($realtime - enable_ps) / 1.0e6;
+        expect_true(lock && lock_us <= 5.0, $sformatf("lock %b after %.2f us from enable", lock, lock_us));
+        expect_true(m == 5'd12, $sformatf("m %0d after the write", m));
+        worst_error(32, worst);
+        expect_true(worst < 20.0, $sformatf("phase error %.1f ps at M = 12", worst));
+        check_window(drops);
+        end_case($sformatf("(write on edge %0d; %s; lock %.2f us from enable, phase %.1f ps)",
+                           SYNCHRONISER_EDGES + top.sequencer.WINDOW - 19, window_edges(), lock_us, worst));
+
+        // Stop the sequencer in the middle of the bias window
+        begin_case("manual mode in the bias window");
+        drops = plant.early_releases;
+        reset_all(16, 1.0, 100.0);
+        wait_edges(SYNCHRONISER_EDGES + top.sequencer.BOOST - 20);
+        write_register(0, 0);
+        repeat (2) @(posedge clk);
+        #100;
+        expect_true(top.state == 4'd0 && filter_boost && filter_bypass,
+                    $sformatf("state %0d filter_boost %b filter_bypass %b in manual mode", top.state, filter_boost, filter_bypass));
+        wait_edges(SYNCHRONISER_EDGES + top.sequencer.WINDOW + 5);
+        expect_true(top.state == 4'd0 && restart, $sformatf("state %0d restart %b, not held in manual mode", top.state, restart));
+        write_register(0, 4);
+        wait_lock(1250, cycles);
+        expect_true(lock, "no lock after automatic mode was set again");
+        read_register(8, data);
+        expect_true(data[11], $sformatf("STATUS %h after the window", data));
+        expect_true(boost_edge == SYNCHRONISER_EDGES + top.sequencer.BOOST
+                    && bypass_edge == SYNCHRONISER_EDGES + top.sequencer.WINDOW
+                    && ready_edge == bypass_edge,
+                    $sformatf("filter_boost low on edge %0d, filter_bypass on %0d, bias ready on %0d", boost_edge, bypass_edge, ready_edge));
+        expect_true(plant.early_releases == drops, "divider released with the start path on");
+        end_case($sformatf("(manual from edge %0d; filter_boost low on edge %0d, filter_bypass and bias ready on edge %0d; lock %.2f us after automatic mode)",
+                           SYNCHRONISER_EDGES + top.sequencer.BOOST - 19, boost_edge, bypass_edge, cycles * 0.004));
 
         // Check that no output was unknown in any closed-loop run
         begin_case("no unknown output while running");

@@ -60,10 +60,12 @@ module loop_filter_tb;
     logic [4:0]  top_m;
     logic        top_lock;
     logic [15:0] rdata;
+    logic        top_boost, top_bypass;
 
     knitclock_logic top (
         .clk, .rst_n, .tdc_word, .tdc_sign, .tdc_up, .tdc_dn, .addr, .wdata, .write,
-        .band(top_band), .fine(top_fine), .restart(top_restart), .m(top_m), .lock(top_lock), .rdata
+        .band(top_band), .fine(top_fine), .restart(top_restart), .m(top_m), .lock(top_lock), .rdata,
+        .filter_boost(top_boost), .filter_bypass(top_bypass)
     );
 
     // reference model state
@@ -219,7 +221,8 @@ module loop_filter_tb;
     // wider than 32 bits reports unknowns that are not there in Icarus 13.
     function automatic bit top_outputs_known();
         return (^top_band !== 1'bx) && (^top_fine !== 1'bx) && (^top_restart !== 1'bx)
-            && (^top_m !== 1'bx) && (^top_lock !== 1'bx) && (^rdata !== 1'bx);
+            && (^top_m !== 1'bx) && (^top_lock !== 1'bx) && (^rdata !== 1'bx)
+            && (^top_boost !== 1'bx) && (^top_bypass !== 1'bx);
     endfunction
 
     function automatic bit filter_outputs_known();
@@ -596,9 +599,10 @@ module loop_filter_tb;
         read_register(10, data);
         value = value | data;
         expect_true(value == model_integrator, $sformatf("integrator reads %h, model %h", value, model_integrator));
-        value = top_fine;
+        // expect the manual state, bias ready and the fine code
+        value = 16'h0800 | top_fine;
         read_register(8, data);
-        expect_true(data == value, $sformatf("status %h with fine %0d", data, value));
+        expect_true(data == value, $sformatf("status %h with fine %0d", data, top_fine));
         end_case("");
 
         // Decode thermometer words with unit Ki

@@ -7,6 +7,8 @@ module loop_plant (
     input  logic [6:0]  fine,
     input  logic        restart,
     input  logic [4:0]  m,
+    input  logic        filter_boost,
+    input  logic        filter_bypass,
     output logic [15:0] tdc_word,
     output logic        tdc_sign,
     output logic        tdc_up,
@@ -47,6 +49,14 @@ module loop_plant (
 
     // retime restart on the reference, as the kit flop at the boundary does
     always @(posedge reference) held <= restart;
+
+    // count divider releases while the bias start path is on
+    // The tail current is still settling then, so a search trial would be
+    // decided on the wrong frequency.
+    int early_releases = 0;
+    always @(negedge held)
+        if (filter_boost || filter_bypass)
+            early_releases++;
 
     // output frequency of a code, geometric bands with a scaled fine span
     // The scale turns the fine span about code 64, so band centres stay put.

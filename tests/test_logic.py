@@ -59,11 +59,37 @@ def test_testbench_passes(top, extra):
     print(f"{len(passes)} cases passed", flush=True)
 
 
-def test_cosimulation_image_builds():
-    image = BUILD / "knitclock_logic_check.vvp"
-    messages = compile_bench("knitclock_logic", SOURCES, image)
+@pytest.mark.parametrize("name, overrides", [
+    ("knitclock_logic_check", []),
+    ("knitclock_logic_preset_check", ["-P", "knitclock_logic.BIAS_SETTLED=1"]),
+])
+def test_cosimulation_image_builds(name, overrides):
+    image = BUILD / f"{name}.vvp"
+    messages = compile_bench("knitclock_logic", overrides + SOURCES, image)
     assert "warning" not in messages.lower(), messages
     assert image.stat().st_size > 0
+
+
+def test_bias_window_parameters_are_on_lines_of_their_own():
+    text = (ROOT / "rtl" / "startup_sequencer.sv").read_text()
+    found = {}
+    for name in ("BIAS_BOOST_CYCLES", "BIAS_WINDOW_CYCLES"):
+        lines = re.findall(rf"^    parameter int {name} = (\d+),$", text, re.MULTILINE)
+        assert len(lines) == 1, f"{name} is not on one line of its own"
+        found[name] = int(lines[0])
+    print(f"bias window {found}", flush=True)
+    assert 0 < found["BIAS_BOOST_CYCLES"] < found["BIAS_WINDOW_CYCLES"]
+
+
+def test_make_builds_the_preset_image_without_the_window():
+    plan = subprocess.run(["make", "-n", "-B", "--no-print-directory", "build/logic/knitclock_logic_preset.vvp"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert plan.returncode == 0, plan.stderr
+    assert "-P knitclock_logic.BIAS_SETTLED=1" in plan.stdout
+    plan = subprocess.run(["make", "-n", "-B", "--no-print-directory", "build/logic/knitclock_logic.vvp"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert plan.returncode == 0, plan.stderr
+    assert "-P" not in plan.stdout.split()
 
 
 @pytest.mark.parametrize("text", [
