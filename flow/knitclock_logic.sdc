@@ -57,8 +57,8 @@ set_input_delay -clock clk 0 [get_ports rst_n]
 set_max_delay -ignore_clock_latency 1000 -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
-# leave the DAC codes half a period before the next edge
-set dac [get_ports {band[*] fine[*]}]
+# leave the DAC codes and the filter's start controls half a period before the next edge
+set dac [get_ports {band[*] fine[*] filter_boost filter_bypass}]
 set_output_delay {*}$outside -max 2000 $dac
 set_output_delay {*}$outside -min 0 $dac
 set_load 2 $dac

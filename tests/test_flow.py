@@ -2,6 +2,7 @@
 
 import importlib.util
 import os
+import re
 import shutil
 import subprocess
 import time
@@ -207,3 +208,15 @@ def test_sdc_carries_the_uncertainty_duty_range_and_boundary_budgets():
     assert "set_false_path -hold -from $asynchronous" in text
     assert "set_output_delay -clock clk -max $boundary_setup [get_ports restart]" in text
     assert "set_input_delay -clock clk -max 300 $detector" in text
+
+
+def test_sdc_constrains_every_logic_output():
+    rtl = (ROOT / "rtl" / "knitclock_logic.sv").read_text()
+    outputs = re.findall(r"^\s*output\s+logic\s+(?:\[[^\]]+\]\s+)?(\w+)", rtl, re.MULTILINE)
+    assert "filter_boost" in outputs and "filter_bypass" in outputs
+    sdc = (ROOT / "flow" / "knitclock_logic.sdc").read_text()
+    named = set()
+    for braced, single in re.findall(r"get_ports (?:\{([^}]*)\}|(\w+))", sdc):
+        named.update(port.split("[")[0] for port in (braced or single).split())
+    print(f"outputs {outputs}", flush=True)
+    assert [port for port in outputs if port not in named] == []
