@@ -15,6 +15,12 @@ REF_SOURCE_OHMS = 200
 
 UPPER = ["dco.sp", "divider.sp", "tdc.sp", "logic_cosim.sp", "knitclock.sp"]
 
+# Icarus images of the logic
+# Every closed-loop deck starts the filter at its settled charge from preset codes, so it runs
+# the image without the bias window, whose start path would pull the filtered gate away again.
+COLD_IMAGE = "knitclock_logic.vvp"
+PRESET_IMAGE = "knitclock_logic_preset.vvp"
+
 # register addresses
 CONTROL, CHANNEL, BAND, FINE, KP, KI, FRACTION = 0, 1, 2, 3, 4, 5, 11
 TRACK = 1
@@ -354,6 +360,15 @@ def instance_ports(ports):
     return nets
 
 
+def logic_cosim_text(image):
+    """The logic co-simulation subcircuit with its d_cosim model naming one Icarus image."""
+    text = (SPICE / "logic_cosim.sp").read_text()
+    named = f'sim_args=["{COLD_IMAGE}"]'
+    if text.count(named) != 1:
+        raise ValueError(f"logic_cosim.sp does not name {COLD_IMAGE} exactly once")
+    return text.replace(named, f'sim_args=["{image}"]')
+
+
 def loop_deck(top, writes, vdd, stop, shift=0.0, shift_after=None, saved=(), extra="",
               includes=UPPER, ring_kick=True, max_step=None, fast_edges=FAST_EDGES):
     """A closed loop behind the supply network, preset and started through the register port."""
@@ -362,7 +377,10 @@ def loop_deck(top, writes, vdd, stop, shift=0.0, shift_after=None, saved=(), ext
     ports = " ".join(instance_ports(top_ports(top, netlist)))
     lines = [f"knitclock loop, {top}"]
     for name in includes:
-        lines.append(f".include {SPICE / name}")
+        if name == "logic_cosim.sp":
+            lines.append(logic_cosim_text(PRESET_IMAGE))
+        else:
+            lines.append(f".include {SPICE / name}")
     lines.append(extra)
     lines.append(supply_lines())
     lines.append("Vlogic vdd_logic 0 {vdd}")

@@ -30,6 +30,7 @@ module model_top (
     reg [15:0] wdata;
     wire [15:0] rdata, model_word, tdc_word;
     wire restart, div, model_sign, model_up, model_dn, tdc_sign, tdc_up, tdc_dn;
+    wire filter_boost, filter_bypass;
     wire [4:0] m;
     wire clock_edge;
 
@@ -148,7 +149,8 @@ module model_top (
     knitclock_logic logic_core (
         .clk(ref_clock), .rst_n(rst_n), .tdc_word(tdc_word), .tdc_sign(tdc_sign), .tdc_up(tdc_up),
         .tdc_dn(tdc_dn), .addr(addr), .wdata(wdata), .write(write), .band(band), .fine(fine),
-        .restart(restart), .m(m), .lock(lock), .rdata(rdata)
+        .restart(restart), .m(m), .lock(lock), .rdata(rdata), .filter_boost(filter_boost),
+        .filter_bypass(filter_bypass)
     );
 
     // log every edge and every capture

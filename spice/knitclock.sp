@@ -16,7 +16,7 @@ Xlogic ref_buf rst_n word15 word14 word13 word12 word11 word10 word9 word8 word7
 + write band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 restart m4 m3 m2 m1 m0
 + lock rdata15
 + rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8 rdata7 rdata6 rdata5 rdata4 rdata3 rdata2
-+ rdata1 rdata0 vdd_logic vss logic_cosim
++ rdata1 rdata0 filter_boost filter_bypass vdd_logic vss logic_cosim
 
 * one kit buffer per control bit
 Xbufband3 vss vdd band3 band_a3 BUFx2_ASAP7_75t_L
@@ -36,6 +36,8 @@ Xbufm2 vss vdd m2 m_a2 BUFx2_ASAP7_75t_L
 Xbufm1 vss vdd m1 m_a1 BUFx2_ASAP7_75t_L
 Xbufm0 vss vdd m0 m_a0 BUFx2_ASAP7_75t_L
 Xbufenable vss vdd rst_n enable_a BUFx2_ASAP7_75t_L
+Xbufboost vss vdd filter_boost filter_boost_a BUFx2_ASAP7_75t_L
+Xbufbypass vss vdd filter_bypass filter_bypass_a BUFx2_ASAP7_75t_L
 
 * retime restart on the buffered reference
 * The routed logic drives restart 0.19 to 0.33 ns after the reference edge, so a kit flop takes
@@ -51,7 +53,7 @@ Xrestartdrive vss vdd restart_retimed_n restart_a INVx2_ASAP7_75t_L
 
 * oscillator, divider, detector
 Xdco band_a3 band_a2 band_a1 band_a0 fine_a6 fine_a5 fine_a4 fine_a3 fine_a2 fine_a1 fine_a0
-+ enable_a clk_out vdd vss dco
++ filter_boost_a filter_bypass_a enable_a clk_out vdd vss dco
 Xdivider clk_out m_a4 m_a3 m_a2 m_a1 m_a0 restart_a div vdd vss divider
 Xpfd ref_buf div restart_a up dn vdd vss pfd
 Xtdc up dn restart_a word15 word14 word13 word12 word11 word10 word9 word8 word7 word6 word5

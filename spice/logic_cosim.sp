@@ -11,7 +11,7 @@
 + band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 restart
 + m4 m3 m2 m1 m0 lock
 + rdata15 rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8
-+ rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0
++ rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 filter_boost filter_bypass
 + vdd_logic vss
 
 * sense the inputs at half the logic supply
@@ -47,7 +47,8 @@ alogic [d_clk d_rst_n
 + d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_restart
 + d_m4 d_m3 d_m2 d_m1 d_m0 d_lock
 + d_rdata15 d_rdata14 d_rdata13 d_rdata12 d_rdata11 d_rdata10 d_rdata9 d_rdata8
-+ d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0]
++ d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0
++ d_filter_boost d_filter_bypass]
 + knitclock_logic
 .model knitclock_logic d_cosim simulation="ivlng"
 + sim_args=["knitclock_logic.vvp"] delay=1p
@@ -59,7 +60,8 @@ aoutputs [d_band3 d_band2 d_band1 d_band0
 + d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_restart
 + d_m4 d_m3 d_m2 d_m1 d_m0 d_lock
 + d_rdata15 d_rdata14 d_rdata13 d_rdata12 d_rdata11 d_rdata10 d_rdata9 d_rdata8
-+ d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0]
++ d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0
++ d_filter_boost d_filter_bypass]
 + [%vd(band3 vss) %vd(band2 vss) %vd(band1 vss) %vd(band0 vss)
 + %vd(fine6 vss) %vd(fine5 vss) %vd(fine4 vss) %vd(fine3 vss)
 + %vd(fine2 vss) %vd(fine1 vss) %vd(fine0 vss) %vd(restart vss)
@@ -67,7 +69,8 @@ aoutputs [d_band3 d_band2 d_band1 d_band0
 + %vd(rdata15 vss) %vd(rdata14 vss) %vd(rdata13 vss) %vd(rdata12 vss)
 + %vd(rdata11 vss) %vd(rdata10 vss) %vd(rdata9 vss) %vd(rdata8 vss)
 + %vd(rdata7 vss) %vd(rdata6 vss) %vd(rdata5 vss) %vd(rdata4 vss)
-+ %vd(rdata3 vss) %vd(rdata2 vss) %vd(rdata1 vss) %vd(rdata0 vss)]
++ %vd(rdata3 vss) %vd(rdata2 vss) %vd(rdata1 vss) %vd(rdata0 vss)
++ %vd(filter_boost vss) %vd(filter_bypass vss)]
 + logic_output
 .model logic_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1f t_rise=1p t_fall=1p

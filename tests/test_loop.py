@@ -581,6 +581,22 @@ def test_the_loop_deck_follows_the_top_it_includes(tmp_path):
     assert line.split()[-4:] == ["vdd", "vdd_logic", "0", "knitclock_test"]
 
 
+def test_the_loop_decks_run_the_logic_image_without_the_bias_window():
+    text = loop.loop_deck("knitclock", [(0x0, 0)], VDD, 20 * NS)
+    images = re.findall(r'sim_args=\["([^"]+)"\]', text)
+    print(f"images named: {images}", flush=True)
+    assert images == ["knitclock_logic_preset.vvp"]
+    assert not any(line.startswith(".include") and "logic_cosim" in line for line in text.splitlines())
+    assert ".subckt logic_cosim" in text
+
+
+def test_a_cosimulation_file_without_the_image_name_fails(tmp_path, monkeypatch):
+    (tmp_path / "logic_cosim.sp").write_text('.model knitclock_logic d_cosim sim_args=["other.vvp"]\n')
+    monkeypatch.setattr(loop, "SPICE", tmp_path)
+    with pytest.raises(ValueError, match="knitclock_logic.vvp"):
+        loop.logic_cosim_text(loop.PRESET_IMAGE)
+
+
 # agreement of transistors and model
 
 TRANSISTOR = [60.0, 40.0, 22.0, 10.0, 4.0]

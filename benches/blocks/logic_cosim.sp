@@ -66,7 +66,7 @@ xlogic clk rst_n 0 0 0 0 0 0 0 0
 + band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 restart
 + m4 m3 m2 m1 m0 lock
 + rdata15 rdata14 rdata13 rdata12 rdata11 rdata10 rdata9 rdata8
-+ rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0
++ rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 filter_boost filter_bypass
 + vdd_logic 0 logic_cosim
 
 .tran 1p 110n
@@ -83,6 +83,8 @@ let fine_code = 64*(v(fine6) gt half) + 32*(v(fine5) gt half) + 16*(v(fine4) gt 
 let m_code = 16*(v(m4) gt half) + 8*(v(m3) gt half) + 4*(v(m2) gt half) + 2*(v(m1) gt half) + (v(m0) gt half)
 let restart_level = v(restart) gt half
 let lock_level = v(lock) gt half
+let boost_level = v(filter_boost) gt half
+let bypass_level = v(filter_bypass) gt half
 let rdata_code = 32768*(v(rdata15) gt half) + 16384*(v(rdata14) gt half) + 8192*(v(rdata13) gt half)
 + + 4096*(v(rdata12) gt half) + 2048*(v(rdata11) gt half) + 1024*(v(rdata10) gt half)
 + + 512*(v(rdata9) gt half) + 256*(v(rdata8) gt half) + 128*(v(rdata7) gt half)
@@ -97,6 +99,7 @@ foreach result band_reset fine_reset m_reset restart_reset control_reset
 + fine_blanked fine_leading fine_leading_next fine_lagging fine_lagging_next
 + fine_idle fine_idle_next fine_up fine_up_next fine_dn fine_dn_next
 + status_held status_leading status_leading_next status_lagging status_lagging_next lock_peak
++ boost_least bypass_least
   let $result = -1
 end
 
@@ -199,6 +202,18 @@ if lock_peak ne 0
   let failures = failures + 1
 else
   echo PASS lock: low from 3 ns to 110 ns
+end
+
+* check the start path stays on through the run
+* The bias window lasts 150 cycles after the synchroniser's release, well past 110 ns,
+* and STATUS read its bias-ready bit as 0 above.
+meas tran boost_least min boost_level from=3n to=110n
+meas tran bypass_least min bypass_level from=3n to=110n
+if boost_least ne 1 or bypass_least ne 1
+  echo FAIL start path: filter_boost low $&boost_least filter_bypass low $&bypass_least inside the bias window
+  let failures = failures + 1
+else
+  echo PASS start path: filter_boost and filter_bypass high from 3 ns to 110 ns
 end
 
 echo $&failures failed checks
