@@ -166,9 +166,10 @@ Apply both supplies and the reference, then hold rst_n low for at least one refe
 cycle and release it. The sequencer runs the whole start with no register write. Its state
 can be read in STATUS bits 15:12.
 
-#. START. The dividers are held for 25 reference cycles (0.1 µs) while the bias generator
-   and the ring start. The tail DAC's reference filter needs far longer from a discharged
-   state (see rst_n above).
+#. START. The dividers are held while the bias generator and the ring start, until the
+   bias window of 150 reference cycles (0.6 µs) after reset has ended and BIAS_READY
+   (STATUS bit 11) is set. In the window the logic's filter_boost and filter_bypass turn
+   on the tail DAC's start path, which charges its reference filter.
 #. BAND. Five trials at fine code 64 find the band. Each trial restarts the dividers and
    is decided on the sum of its last four detector words.
 #. FINE. Five trials in that band bring the fine code to within about ±5 LSB of the

@@ -10,7 +10,7 @@ sigma-delta dithers the fine LSB, so the mean fine code equals the filter output
 including its fraction.
 
 After reset the logic starts the synthesizer by itself. A start-up sequencer waits for
-the bias and the ring, searches the band and then the fine code, pulls the loop in
+the bias window and the ring, searches the band and then the fine code, pulls the loop in
 with the acquisition gains, measures the fine-code gain and sets the tracking gains
 from it, and then tracks until the lock detector asserts lock. A small register block
 sets the channel and the gains, reports the state, and lets you stop the sequencer
@@ -75,6 +75,15 @@ Ports
      - 16
      - out
      - register read data
+   * - filter_boost
+     - 1
+     - out
+     - connects the tail DAC's boost diode to the filtered gate in the first part of the
+       bias window
+   * - filter_bypass
+     - 1
+     - out
+     - shorts the tail DAC's filter resistor for the whole bias window
 
 Reading the detector
 --------------------
@@ -208,6 +217,9 @@ gain register clears it.
    * - 10
      - WRITE_REFUSED
      - the last checked write (CHANNEL or a gain) was refused
+   * - 11
+     - BIAS_READY
+     - the bias window has ended since the last reset
    * - 15:12
      - STATE
      - sequencer state, from the table below
@@ -224,7 +236,8 @@ gain register clears it.
      - AUTOMATIC is 0, and the codes follow the manual bits
    * - 1
      - START
-     - dividers held for 25 cycles (0.1 µs) while the bias and the ring start
+     - dividers held for at least 25 cycles (0.1 µs) while the ring starts, and until
+       BIAS_READY is set
    * - 2
      - BAND
      - band search
@@ -280,9 +293,63 @@ of the last four words, never by one.
      - The filter runs with KP and KI. Lock asserts after 32 cycles within ±3 steps.
 
 The sequence restarts at START when lock is lost, when a legal channel is written, or
-when tracking has run 1024 cycles without lock. The sequencer bounds every wait by a
+when tracking has run 1024 cycles without lock. None of these runs the bias window
+again, so START then lasts 25 cycles. The sequencer bounds every wait by a
 count, so a dead oscillator runs the sequence again and again, with
 CALIBRATION_FAILED set, and never hangs.
+
+Bias window
+-----------
+
+The tail DAC's reference filter (20 kΩ and 100 pF) starts from a rail when the bias is
+enabled, and on its own it would take several microseconds to settle. rst_n is also the
+analog bias enable, so every reset starts a counted bias window in which the tail DAC's
+start path charges the filter quickly. Both filter_boost and filter_bypass are asserted
+asynchronously with reset and stay high after it. filter_boost falls first, and
+filter_bypass falls when the window ends, on the same edge that sets BIAS_READY. The
+counts run from the rising edge on which the reset synchroniser releases the logic, the
+second rising edge after rst_n rises.
+
+.. list-table:: Bias window at the default parameters
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Event
+     - Parameter
+     - Cycles after the release
+     - Rising edge after rst_n rises
+   * - filter_boost falls
+     - BIAS_BOOST_CYCLES = 50
+     - 50 (0.2 µs)
+     - 52
+   * - filter_bypass falls, BIAS_READY set
+     - BIAS_WINDOW_CYCLES = 150
+     - 150 (0.6 µs)
+     - 152
+   * - restart falls for the first band trial
+     -
+     - 152
+     - 154
+
+START waits for BIAS_READY and for its own 25 cycles at once, so from reset the first
+band trial comes three edges after the window ends and the window adds nothing to the
+ring's start. The boundary flop releases the dividers on edge 155. The lock time counts
+from the rise of rst_n and includes the window.
+
+Only a reset starts the window again. A channel write, a loss of lock and manual mode
+leave it running to its end, because none of them touches the bias. After a channel
+write in the window, the sequence restarts at START and still waits for BIAS_READY.
+
+The window also runs in manual mode. If you drive the codes by hand after a reset, wait
+for BIAS_READY before you set TRACK, because the tail current is still settling until
+then.
+
+Both counts are parameters of startup_sequencer (BIAS_BOOST_CYCLES and
+BIAS_WINDOW_CYCLES), and the tools read their defaults from that file. A window of zero
+cycles sets BIAS_READY in reset and holds both outputs low. knitclock_logic passes its
+own parameter BIAS_SETTLED = 1 down as a window of zero cycles. Only the preset image
+uses it, for decks that start the filter at its settled charge (see Co-simulation in
+ngspice below). STATUS then reads 0x1940 after reset in place of 0x1140.
 
 Gain calibration
 ----------------
@@ -432,7 +499,8 @@ Manual operation from a deck
 ----------------------------
 
 A deck that presets the codes stops the sequencer first. Write CONTROL = 0 once the
-registers take writes, then the presets, one write a reference cycle. Set addr, wdata
+registers take writes, then the presets, one write a reference cycle. Such a deck starts
+the filter at its settled charge and runs the preset image, which has no bias window. Set addr, wdata
 and write at or after a falling edge, and hold them until the next rising edge. From
 the write of CONTROL = 0 on, the codes behave exactly as without a sequencer.
 
@@ -501,13 +569,16 @@ Co-simulation in ngspice
 ------------------------
 
 The subcircuit logic_cosim runs the same RTL in Icarus Verilog through the XSPICE
-d_cosim model. Build its image with ``make logic-vvp``, which writes
-build/logic/knitclock_logic.vvp. The deck runner copies the image into each run
-folder, and the model names it without a path.
+d_cosim model. ``make logic-vvp`` builds two images. build/logic/knitclock_logic.vvp
+has the bias window and is the one that spice/logic_cosim.sp names.
+build/logic/knitclock_logic_preset.vvp is compiled with BIAS_SETTLED = 1, and the
+closed-loop decks of the lock bench name it in place of the first, because they start
+from preset codes with the filter at its settled charge. The deck runner copies the
+image into each run folder, and the model names it without a path.
 
 Its ports are, in order: clk, rst_n, word15 to word0, sign, up, dn, addr3 to addr0,
 wdata15 to wdata0, write, band3 to band0, fine6 to fine0, restart, m4 to m0, lock,
-rdata15 to rdata0, vdd_logic and vss. Icarus passes each vector port to d_cosim with
+rdata15 to rdata0, filter_boost, filter_bypass, vdd_logic and vss. Icarus passes each vector port to d_cosim with
 its most significant bit first, and the subcircuit lists every bus in that order. Each
 input passes an adc_bridge with its threshold at half of vdd, and each output passes a
 dac_bridge that swings from 0 to vdd. The bridges and d_cosim each add 1 ps of delay.
@@ -540,23 +611,30 @@ runs the same testbenches, the bench's log reading and the planted logic fault.
        starting errors of -3 to +3 steps, Ki within 3 % at three fine gains, six
        saturated cycles and a 70 ps phase step, a stopped divider, a channel write,
        refused writes, a reference that stops for three cycles, a reset during
-       calibration and a dead oscillator
+       calibration and a dead oscillator. The bias window's edges after enable, with
+       BIAS_READY read in STATUS, no divider release while filter_boost or
+       filter_bypass is high, and the window after a reset, a channel write and manual
+       mode in its middle
    * - tb/logic_sweep_tb.sv
      - 141 cold starts in the same loop: TDC steps of 5.3, 6.8 and 9.0 ps at every
        channel with divider latencies of 0 to 250 ps, fine gains of 0.25 to 1.6 at
        M = 10, 13 and 16, and a 5.4 ps step with K = 0.73 at M = 10, 13 and 16, where
        every pair kept must ramp by 2 LSB or more. Each start is held to lock within
-       5 µs, 20 ps of phase and K within ±6 %
+       5 µs of enable, 20 ps of phase and K within ±6 %, with no divider release in the
+       bias window
    * - tb/reset_tb.sv
      - random inputs through 20 asynchronous resets, counting every output with an
-       unknown bit
+       unknown bit, and the bias window after each release. The preset logic and a
+       sequencer with a window of zero cycles run beside it, with both start-path
+       outputs low throughout
 
 The loop model in tb/loop_plant.sv takes the band table of the sign-off oscillator run
 at tt (band 0 at fine 0 is 3.18 GHz, band 15 at fine 127 is 11.75 GHz, bands 8.2 %
 apart with a fine span of 1.5 spacings), a 6.8 ps TDC step with ±16 steps, and a
 divider latency of 0 to 250 ps. Its phase detector leaves up high and holds its last
 word when the divider edge never comes, as the transistor detector does. All results
-are from this model, not from transistors. In the run of ``python3 benches/logic.py``
-on this version (56 cases, no failure), every cold start of the sweep locked within
-3.42 µs and most within 2.8 µs, the phase error after lock stayed within 6.2 ps, and
-every accepted calibration was within 4.2 % of the model's K.
+are from this model, not from transistors, and the model's tail current is settled
+from enable. In the run of ``python3 benches/logic.py`` on this version (63 cases, no
+failure), every cold start of the sweep locked within 4.26 µs of enable and every group
+but the fine gain of 0.25 within 3.58 µs, the phase error after lock stayed within
+5.9 ps, and every accepted calibration was within 3.7 % of the model's K.

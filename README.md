@@ -27,10 +27,10 @@ type-II digital loop on the DCO's fine code.
 
 ## How the loop starts
 
-After reset the logic starts the synthesizer by itself. It waits 0.1 µs for the ring (the tail
-DAC's reference filter must already be settled, as the datasheet's rst_n row says),
-searches the band in five trials (binary over the four band bits, then one between the two
-nearest bands) and the fine code in five more, each decided on its last four TDC words, pulls
+After reset the logic starts the synthesizer by itself. It holds its first band trial until a
+counted bias window of 0.6 µs after reset has ended, in which the tail DAC's start path
+charges the reference filter. It then searches the band in five trials (binary over the four
+band bits, then one between the two nearest bands) and the fine code in five more, each decided on its last four TDC words, pulls
 the loop in with the acquisition gains, measures the fine-code gain K with the filter output
 frozen and sets the tracking gains from it, and then tracks until the lock detector asserts
 `lock`. Every TDC word is read as sign × (count + ½) steps, and a comparison whose `up` or `dn`
