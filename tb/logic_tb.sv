@@ -286,7 +286,7 @@ module logic_tb;
     initial begin : run
         real lock_us, worst, k_true, k_read, ki_ratio;
         bit  cal_failed;
-        int  data, cycles, drops;
+        int  data, cycles, drops, releases;
         string detail;
 
         // Cold start and lock at three channels
@@ -596,7 +596,7 @@ module logic_tb;
 
         // Hold the first trial for the bias window from reset
         begin_case("bias window from reset");
-        drops = plant.early_releases;
+        releases = plant.early_releases;
         reset_all(16, 1.0, 100.0);
         wait_edges(SYNCHRONISER_EDGES + top.sequencer.BOOST + 10);
         read_register(8, data);
@@ -607,12 +607,12 @@ module logic_tb;
         expect_true(lock && lock_us <= 5.0, $sformatf("lock %b after %.2f us from enable", lock, lock_us));
         read_register(8, data);
         expect_true(data[11], $sformatf("STATUS %h after the window", data));
-        check_window(drops);
+        check_window(releases);
         end_case($sformatf("(%s; STATUS bit 11 read 0 then 1; lock %.2f us from enable)", window_edges(), lock_us));
 
         // Reset in the middle of the bias window
         begin_case("reset in the bias window starts it again");
-        drops = plant.early_releases;
+        releases = plant.early_releases;
         reset_all(16, 1.0, 100.0);
         wait_edges(SYNCHRONISER_EDGES + top.sequencer.BOOST + 40);
         expect_true(!filter_boost && filter_bypass && restart, "window not half way before the reset");
@@ -626,12 +626,12 @@ module logic_tb;
         wait_lock(1250, cycles);
         lock_us = ($realtime - enable_ps) / 1.0e6;
         expect_true(lock && lock_us <= 5.0, $sformatf("lock %b after %.2f us from enable", lock, lock_us));
-        check_window(drops);
+        check_window(releases);
         end_case($sformatf("(after the second enable %s; lock %.2f us from it)", window_edges(), lock_us));
 
         // Write the channel in the middle of the bias window
         begin_case("channel write in the bias window");
-        drops = plant.early_releases;
+        releases = plant.early_releases;
         reset_all(16, 1.0, 100.0);
         wait_edges(SYNCHRONISER_EDGES + top.sequencer.WINDOW - 20);
         write_register(1, 12);
@@ -644,13 +644,13 @@ module logic_tb;
         expect_true(m == 5'd12, $sformatf("m %0d after the write", m));
         worst_error(32, worst);
         expect_true(worst < 20.0, $sformatf("phase error %.1f ps at M = 12", worst));
-        check_window(drops);
+        check_window(releases);
         end_case($sformatf("(write on edge %0d; %s; lock %.2f us from enable, phase %.1f ps)",
                            SYNCHRONISER_EDGES + top.sequencer.WINDOW - 19, window_edges(), lock_us, worst));
 
         // Stop the sequencer in the middle of the bias window
         begin_case("manual mode in the bias window");
-        drops = plant.early_releases;
+        releases = plant.early_releases;
         reset_all(16, 1.0, 100.0);
         wait_edges(SYNCHRONISER_EDGES + top.sequencer.BOOST - 20);
         write_register(0, 0);
@@ -669,7 +669,7 @@ module logic_tb;
                     && bypass_edge == SYNCHRONISER_EDGES + top.sequencer.WINDOW
                     && ready_edge == bypass_edge,
                     $sformatf("filter_boost low on edge %0d, filter_bypass on %0d, bias ready on %0d", boost_edge, bypass_edge, ready_edge));
-        expect_true(plant.early_releases == drops, "divider released with the start path on");
+        expect_true(plant.early_releases == releases, "divider released with the start path on");
         end_case($sformatf("(manual from edge %0d; filter_boost low on edge %0d, filter_bypass and bias ready on edge %0d; lock %.2f us after automatic mode)",
                            SYNCHRONISER_EDGES + top.sequencer.BOOST - 19, boost_edge, bypass_edge, cycles * 0.004));
 
