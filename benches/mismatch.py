@@ -83,7 +83,7 @@ dco_definition = mismatch.dco_definition
 
 def bench_top():
     """The DCO with the 20 fF load and the divider's clock inverter on clk_out."""
-    body = [f"Xdco {' '.join(NAMES)} enable clk_out vdd vss dco",
+    body = [f"Xdco {' '.join(NAMES)} 0 0 enable clk_out vdd vss dco",
             "Cload clk_out vss {20f*cap_scale}",
             "Ndivider_n divider_in clk_out vss vss nmos_lvt l=20n nfin=3",
             "Ndivider_p divider_in clk_out vdd vdd pmos_lvt l=20n nfin=3"]
@@ -174,7 +174,7 @@ def dc_deck(cells, tag, seed, codes, cs_levels, vdd):
     lines.append(text)
     level = cs_levels[codes[0][0]]
     lines.append(f"Vload_{tag} load_{tag} 0 {level:.4f}")
-    lines.append(f"X{tag} {' '.join(NAMES)} enable load_{tag} vdd 0 {name}")
+    lines.append(f"X{tag} {' '.join(NAMES)} 0 0 enable load_{tag} vdd 0 {name}")
     lines += [".options abstol=1e-10", ".control", "set numdgt=12"]
     previous = bits(*codes[0])
     for band, fine in codes:

@@ -96,7 +96,7 @@ def deck_body(vdd, codes=CODES, segment=SEGMENT, max_step=1e-12, ramp=None, shif
         lines.append(f"V{name} {name}_in 0 pwl({code_source(index, vdd, codes, segment, ramp)})")
     for name in NAMES + ["enable"]:
         lines.append(f"Xbuffer_{name} 0 vdd {name}_in {name} {CODE_BUFFER}")
-    lines.append(f"Xdco {' '.join(NAMES)} enable clk_out vdd 0 dco")
+    lines.append(f"Xdco {' '.join(NAMES)} 0 0 enable clk_out vdd 0 dco")
 
     # Load clk_out with 20 fF and the divider clock input
     lines.append("Cload clk_out 0 {20f*cap_scale}")

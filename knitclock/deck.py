@@ -212,7 +212,7 @@ def filter_start_run(head, guess, folder):
         "Vsupply vdd 0 {vdd}",
         "Venable enable 0 {vdd}",
         "Xbias enable iref bias vdd 0 bias_generator",
-        "Xdac 0 0 0 0 0 0 0 0 0 0 0 iref tail vdd 0 tail_dac",
+        "Xdac 0 0 0 0 0 0 0 0 0 0 0 0 0 iref tail vdd 0 tail_dac",
         "Rtail tail 0 1meg",
         OPTIONS]
     if guess is not None:

@@ -544,7 +544,7 @@ def divider_deck(vdd, lock_code, plan, process):
         lines.append(f"Xbuf{name} 0 vdd {name}_in {name} BUFx2_ASAP7_75t_L")
 
     # Oscillator and dividers
-    lines.append(f"Xdco {' '.join(names)} enable clk_out vdd 0 dco")
+    lines.append(f"Xdco {' '.join(names)} 0 0 enable clk_out vdd 0 dco")
     lines.append(f"Cload clk_out 0 {{{loop.LOAD}*cap_scale}}")
     lines.append(f"Xdivider clk_out {' '.join(bus('m', 5))} restart_a div vdd 0 divider")
     lines.append(f"Cpin div 0 {{{DIV_PIN}*cap_scale}}")

@@ -370,8 +370,9 @@ def level_by_band(known, bands):
     return {band: float(np.interp(band, order, [known[b] for b in order])) for band in bands}
 
 
-# Code bits of the DCO, most significant first
+# Code bits of the DCO, most significant first, and the filter's start path controls after them
 CODE_NAMES = [f"band{i}" for i in range(3, -1, -1)] + [f"fine{i}" for i in range(6, -1, -1)]
+START_NAMES = ["filter_boost", "filter_bypass"]
 
 
 def code_bits(band, fine):
@@ -403,7 +404,8 @@ def dac_top(cells):
     """Bias generator and tail DAC of the DCO, with the ring stages' tails as the load.
 
     The tail devices' drains go to port `load`, held at the ring's cs level, so that the
-    current through it is the ring's tail current.
+    current through it is the ring's tail current. The start path's two controls follow the
+    code bits.
     """
     definition = dco_definition()
     ring = cells["ring_stage"]
@@ -420,7 +422,7 @@ def dac_top(cells):
             nodes = dict(zip(ring["ports"], words[1:1 + len(ring["ports"])]))
             nodes[ring["ports"][4]] = "load"
             body.append(f"{words[0]} {' '.join(nodes[port] for port in reduced['ports'])} ring_stage")
-    ports = CODE_NAMES + ["enable", "load", "vdd", "vss"]
+    ports = CODE_NAMES + START_NAMES + ["enable", "load", "vdd", "vss"]
     library = dict(cells)
     library["ring_stage"] = reduced
     return library, {"ports": ports, "body": body}

@@ -123,7 +123,8 @@ def loop_bandwidth(k, kp, ki, period=REF_PERIOD):
 # kicks
 
 def dco_instances():
-    """Instance lines of the dco subcircuit, at top level with vss on ground."""
+    """Instance lines of the dco subcircuit, at top level with vss on ground and the filter's
+    start path off."""
     text = (SPICE / "dco.sp").read_text()
     found = re.search(r"^\.subckt\s+dco\s+(.*?)\n(.*?)^\.ends", text, re.S | re.M | re.I)
     if not found:
@@ -132,7 +133,8 @@ def dco_instances():
     for line in found.group(2).splitlines():
         words = line.split()
         if words and words[0][0] in "Xx":
-            lines.append(" ".join([words[0]] + ["0" if n == "vss" else n for n in words[1:-1]] + [words[-1]]))
+            nodes = ["0" if n in ("vss", "filter_boost", "filter_bypass") else n for n in words[1:-1]]
+            lines.append(" ".join([words[0]] + nodes + [words[-1]]))
     return lines
 
 

@@ -157,7 +157,7 @@ def deck_body(band, fine, vdd):
     code = " ".join(f"{name}_a" for name in names)
     lines += [
         "Xbias enable_a iref bias vdd_bias 0 bias_generator",
-        f"Xdac {code} iref tail vdd_ring 0 tail_dac",
+        f"Xdac {code} 0 0 iref tail vdd_ring 0 tail_dac",
         "Xstage1 ring1p ring1n ring2p ring2n cs1 tail vdd_ring 0 ring_stage",
         "Xstage2 ring2p ring2n ring1n ring1p cs2 tail vdd_ring 0 ring_stage",
         "Xdoubler cs1 cs2 doubledp doubledn bias vdd_doubler 0 doubler_amp",

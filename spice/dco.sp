@@ -1,12 +1,12 @@
 * dco
 
-.subckt dco band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 enable clk_out vdd vss
+.subckt dco band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filter_boost filter_bypass enable clk_out vdd vss
 
 * references
 Xbias enable iref bias vdd vss bias_generator
 
 * tail current from band and fine codes
-Xdac band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 iref tail vdd vss tail_dac
+Xdac band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 filter_boost filter_bypass iref tail vdd vss tail_dac
 
 * two-stage ring, the second stage crossed back
 Xstage1 ring1p ring1n ring2p ring2n cs1 tail vdd vss ring_stage

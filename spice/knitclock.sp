@@ -51,7 +51,7 @@ Xrestartdrive vss vdd restart_retimed_n restart_a INVx2_ASAP7_75t_L
 
 * oscillator, divider, detector
 Xdco band_a3 band_a2 band_a1 band_a0 fine_a6 fine_a5 fine_a4 fine_a3 fine_a2 fine_a1 fine_a0
-+ enable_a clk_out vdd vss dco
++ vss vss enable_a clk_out vdd vss dco
 Xdivider clk_out m_a4 m_a3 m_a2 m_a1 m_a0 restart_a div vdd vss divider
 Xpfd ref_buf div restart_a up dn vdd vss pfd
 Xtdc up dn restart_a word15 word14 word13 word12 word11 word10 word9 word8 word7 word6 word5

@@ -51,7 +51,7 @@ def step_deck(cells, before, after, vdd, ohms):
     lines += code_sources(before, after, vdd, ohms)
     lines.append(text)
     lines.append(f"Vload load 0 {CS_FRACTION * vdd:.4f}")
-    lines.append(f"Xdac {' '.join(NAMES)} enable load vdd 0 {name}")
+    lines.append(f"Xdac {' '.join(NAMES)} 0 0 enable load vdd 0 {name}")
     lines.append(".options method=trap abstol=1e-10 reltol=1e-4")
     lines.append(".save i(vload)")
     lines.append(f".tran 1p {EDGE_AT + WINDOW:.4e} 0 {MAX_STEP:.3e}")

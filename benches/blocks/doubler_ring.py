@@ -60,7 +60,7 @@ def point_deck(code, ohms, max_step):
 
     # Bias and tail DAC, as in the DCO
     lines.append("Xbias enable iref bias vdd_dac 0 bias_generator")
-    lines.append(f"Xdac {' '.join(NAMES)} iref tail vdd_dac 0 tail_dac")
+    lines.append(f"Xdac {' '.join(NAMES)} 0 0 iref tail vdd_dac 0 tail_dac")
 
     # Two stages, the second one crossed
     lines.append("Xstage1 ring1p ring1n ring2p ring2n cs1 tail vdd_ring 0 ring_stage")

@@ -21,7 +21,7 @@ Venable enable 0 {vdd}
 
 * references, DAC, ring and the doubler as the cs load
 Xbias enable iref bias vdd_bias 0 bias_generator
-Xdac band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 iref tail vdd_ring 0 tail_dac
+Xdac band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 0 0 iref tail vdd_ring 0 tail_dac
 Xstage1 ring1p ring1n ring2p ring2n cs1 tail vdd_ring 0 ring_stage
 Xstage2 ring2p ring2n ring1n ring1p cs2 tail vdd_ring 0 ring_stage
 Xdoubler cs1 cs2 doubledp doubledn bias vdd_doubler 0 doubler_amp
