@@ -176,6 +176,9 @@ def judge_logic_cosim(text):
 # Block benches written in Python, each with its own run(corner, overrides, folder)
 MODULES = ("boundary_flop", "band_step", "doubler_ring")
 
+# Benches of the sign-off configuration that the crossings run through signoff sim
+SIGNOFF_BLOCKS = ("oscillator", "bias_start")
+
 BENCHES = {
     "ring": (["ring_stage"], [], judge_ring),
     "doubler": (["doubler_amp", "cml_to_cmos", "output_buffer"], [], judge_doubler),
@@ -312,6 +315,23 @@ def run_oscillator(case, folder):
     return values, failures, values.get("cpu_s")
 
 
+def run_bias_start(case, folder):
+    """The bias start bench through signoff sim, judged on its rows."""
+    corner, overrides = CASES[case]
+    code, text = run_signoff(["bias_start"], [corner], signoff_at(overrides), folder, 1)
+    logs = sorted(Path(folder).glob("spec/bias_start/*/command.log"))
+    if not logs:
+        return {}, [f"signoff sim wrote no bias start log (exit {code})"], None
+    values = figures(logs[0].read_text(errors="replace"))
+    rows = row_lines(text)
+    failures = [f"row {name} {status}: {rest}" for name, status, rest in rows if not status.startswith("met")]
+    if not rows:
+        failures.append(f"signoff sim judged no row (exit {code})")
+    if code != 0 and not failures:
+        failures.append(f"signoff sim exit {code}")
+    return values, failures, values.get("cpu_s")
+
+
 def describe(overrides):
     if not overrides:
         return "as named"
@@ -354,6 +374,8 @@ def run_job(job):
     try:
         if block == "oscillator":
             values, failures, cpu = run_oscillator(case, folder)
+        elif block == "bias_start":
+            values, failures, cpu = run_bias_start(case, folder)
         else:
             values, failures, cpu = run_block(block, case, folder)
     except (deck.SimulationError, SweepError, OSError, ValueError, KeyError) as error:
@@ -367,12 +389,12 @@ def run_job(job):
 
 def crossings(cases, blocks, cores):
     """Every block bench at every case, at most `cores` runs at once."""
-    # Leave out the oscillator at tt, which the wire-load run already holds, and the passive
+    # Leave out the oscillator and the bias start at tt, which the sign-off runs, and the passive
     # crossings of benches with no ideal resistor or capacitor, whose decks equal the named corner's
     jobs = []
     for case in cases:
         for block in blocks:
-            if (case, block) == ("tt", "oscillator"):
+            if case == "tt" and block in SIGNOFF_BLOCKS:
                 continue
             if PASSIVE_CASES.get(case) and block in WITHOUT_PASSIVES:
                 print(f"{case} {block}: left out, the deck holds no res_scale or cap_scale", flush=True)
@@ -521,7 +543,7 @@ def main(argv=None):
     cross = commands.add_parser("crossings", help="block benches at the crossings")
     cross.add_argument("--cases", default=",".join(CASES))
     cross.add_argument("--blocks", default="ring,doubler,doubler_ring,bias_generator,divider,pfd_tdc,"
-                                           "logic_cosim,boundary_flop,band_step,oscillator")
+                                           "logic_cosim,boundary_flop,band_step,oscillator,bias_start")
     cross.add_argument("-j", dest="cores", type=int, default=3)
     loads = commands.add_parser("wire2", help="every corner bench at doubled wire loads")
     loads.add_argument("--wire", default="1,2", help="wire scales, with commas")
@@ -535,7 +557,7 @@ def main(argv=None):
         cases = args.cases.split(",")
         blocks = args.blocks.split(",")
         unknown = [c for c in cases if c not in CASES] + [b for b in blocks
-                                                           if b not in BENCHES and b not in MODULES + ("pfd_tdc", "oscillator")]
+                                                           if b not in BENCHES and b not in MODULES + ("pfd_tdc",) + SIGNOFF_BLOCKS]
         if unknown:
             sys.exit(f"unknown case or block: {', '.join(unknown)}")
         results = crossings(cases, blocks, args.cores)
