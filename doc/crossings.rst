@@ -570,6 +570,83 @@ initial time point of its first code in the kit buffer of band3, so its range is
 range_low was missed at ff_hot_low (7.37 GHz) and at ss_fast_passives (6.70 GHz), where the
 overlap held at 26.1 %.
 
+The bias start at the crossings
+------------------------------
+
+The bias start bench (``benches/bias_start.py``) powers up bias_generator and tail_dac with
+enable low and the filter capacitor uncharged, raises enable through a kit buffer, and drives
+filter_boost and filter_bypass through a kit buffer each at the window's counts. It runs at
+band 8 fine 64 with the ring tails held at 0.4 of the supply, at reltol 1e-5, and takes 4 to
+9 s of CPU at each point. ``make crossings`` runs it through ``signoff sim ... --at`` at the
+four crossings and judges it on its two rows. The figures below are from a window of 100
+boost cycles in 150 (filter_boost falls 0.408 us and filter_bypass 0.608 us after enable).
+The step is the tail current's distance from its final value when the bypass opens, and
+the gate current is that of the band mirrors on pfilter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 16 16 20
+
+   * - Point
+     - Settled (us)
+     - Step (LSB)
+     - Boost offset (LSB)
+     - Gate current (nA)
+     - Least margin (mV)
+   * - tt
+     - 0.411
+     - 0.077
+     - +0.000
+     - -0.59
+     - -63.7 (N7)
+   * - ss
+     - 0.467
+     - 0.238
+     - -0.253
+     - -0.82
+     - -74.8 (N7)
+   * - ff
+     - 0.437
+     - 0.052
+     - +0.005
+     - -0.35
+     - -36.9 (N7)
+   * - ss_cold
+     - 0.308
+     - 0.034
+     - +0.006
+     - -0.39
+     - -102.9 (N7)
+   * - ff_hot_low
+     - 0.521
+     - 0.223
+     - -0.421
+     - -0.68
+     - -42.5 (N7)
+   * - ff_slow_passives
+     - 0.435
+     - 0.195
+     - +0.004
+     - -0.28
+     - 38.0 (N7)
+   * - ss_fast_passives
+     - 0.430
+     - 0.011
+     - -0.144
+     - -1.20
+     - -142.4 (N7)
+
+Both rows are met at every point. The gate current of the band mirrors across Rfilter
+moves the tail current by at most 0.11 LSB (ss_fast_passives), so the step is set mostly by
+what the start path has not settled and by the switches' charge. The boost offset at the hot
+points comes from the boost sink's leakage through the off pass switch into pgain.
+
+The headroom rule is not met. The least margin beyond saturation is the bias branch N7 of
+bias_generator at every point but ff_slow_passives. At ss_cold the reference's output device
+N6 keeps -43.2 mV, and at band 15 fine 127 the fine cells Nfine2 and Nfine3 keep 24.9 mV of
+Vds, -55.5 mV of margin. At ff_hot_low the band diode Nband reads -31.1 mV against 4kT/q,
+and at ss_fast_passives -12.2 mV. The ring's and the doubler's tails are not in these figures.
+
 Findings on the earlier circuits
 --------------------------------
 
