@@ -13,7 +13,7 @@ Rreference reference_source 0 {2.5k*res_scale}
 
 * sense copy of the bias diode current, as doubler_amp mirrors it
 Vsense vdd sense 0
-Nsense sense_drain bias 0 0 nmos_lvt l=20n nfin=4
+Nsense sense_drain bias 0 0 nmos_lvt l=80n nfin=1024
 Rsense sense sense_drain {100*res_scale}
 
 .options method=trap noopiter abstol=1e-10

@@ -12,7 +12,7 @@ Vbias vdd_bias 0 {vdd}
 
 * bias diode as in bias_generator
 Ibias vdd_bias bias 100u
-Nbias bias bias 0 0 nmos_lvt l=20n nfin=4
+Nbias bias bias 0 0 nmos_lvt l=80n nfin=1024
 
 * cs1 and cs2, 180 degrees apart behind 1 kohm
 Vcs1 source1 0 dc {level} ac 1 sin({level} {amplitude} {fout} 0 0 0)
