@@ -32,13 +32,13 @@ C {lab_pin.sym} 600 100 0 0 {name=l10 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 640 130 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 100 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {tail, 1:4 for 0.4 mA, 0.2 uA a fin for a low Vdssat} 580 150 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 880 100 0 0 {name=N4 model=pmos_lvt l=20n nfin=768 spiceprefix=}
+C {pmos_lvt.sym} 880 100 0 0 {name=N4 model=pmos_lvt l=20n nfin=512 spiceprefix=}
 C {lab_pin.sym} 900 70 0 1 {name=l13 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 860 100 0 0 {name=l14 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 900 130 0 1 {name=l15 sig_type=std_logic lab=common}
 C {lab_pin.sym} 900 100 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {pair, 0.8 uA a fin, wide for a low Vsg} 840 150 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 100 320 0 0 {name=N5 model=pmos_lvt l=20n nfin=768 spiceprefix=}
+T {pair, 0.4 uA a fin: low Vsg for the tail, narrow enough for 12.6 GHz at ss and 125 C} 840 150 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 100 320 0 0 {name=N5 model=pmos_lvt l=20n nfin=512 spiceprefix=}
 C {lab_pin.sym} 120 290 0 1 {name=l17 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 80 320 0 0 {name=l18 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 120 350 0 1 {name=l19 sig_type=std_logic lab=common}
