@@ -53,6 +53,9 @@ END_SKIP = 0.5e-9
 # Static code bits through the code buffer's output resistance, measured this far from a rail
 OFFSET = 0.01
 
+# The doubler's tail drain is held this far below vdd, about its Vds in the DCO at tt
+DOUBLER_TAIL_VDS = 0.25
+
 # Fine DAC transitions whose steps are measured, and the codes the DC run visits
 TRANSITIONS = [(15, 16), (31, 32), (47, 48), (63, 64), (79, 80), (95, 96), (111, 112)]
 DC_FINE = sorted({0, 127} | {code for pair in TRANSITIONS for code in pair})
@@ -188,6 +191,40 @@ def dc_deck(cells, tag, seed, codes, cs_levels, vdd):
         lines += ["op", f"echo code {band} {fine}", f"print i(vload_{tag})"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def doubler_deck(cells, tag, seed, vdd):
+    """Operating point of one copy of the bias generator and the doubler's mirror and tail,
+    printing the tail current into its drain held DOUBLER_TAIL_VDS below vdd."""
+    library, top = mismatch.doubler_top(cells)
+    text, name = mismatch.Copies(library, "doubler_load", seed, tag=tag).text(top)
+    lines = ["mismatch doubler tail", "Vsupply vdd 0 {vdd}", "Venable enable 0 {vdd}", text,
+             f"Vdoubler_{tag} load_{tag} 0 {vdd - DOUBLER_TAIL_VDS:.4f}",
+             f"X{tag} enable load_{tag} vdd 0 {name}",
+             ".options abstol=1e-10", ".control", "set numdgt=12", "op", f"print i(vdoubler_{tag})",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_doubler_deck(job):
+    """Worker: run one copy's doubler tail deck and read its tail current."""
+    name, folder, text, tag = job
+    log, cpu = run_deck(text, folder, name)
+    key = f"i(vdoubler_{tag})"
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0].lower() == key:
+            current = float(words[2])
+            if not current > 0.0:
+                raise deck.SimulationError(f"{name}: the doubler tail gives {current:.4e} A")
+            return name, cpu, current
+    raise deck.SimulationError(f"{name} printed no doubler tail current")
+
+
+def doubler_job(cells, tag, seed, vdd, corner):
+    name = f"doubler_{tag}"
+    text = deck.assemble(doubler_deck(cells, tag, seed, vdd), (), kit_cells(), corner)
+    return run_doubler_deck, (name, str(deck.workdir(f"mismatch/{name}")), text, tag)
 
 
 def run_dc_deck(job):
@@ -438,6 +475,7 @@ def main(argv=None):
     print("period step: each seed's transient at its own code for the nominal circuit's 8.0 GHz tail "
           "current, found from the seed's DC tail currents, with each static code bit through the code "
           "buffer's measured output resistance", flush=True)
+    print("doubler tail: DC operating points of bias_generator and the doubler's mirror and tail", flush=True)
     print("tail current and range: DC operating points of bias_generator and tail_dac with the ring tails "
           "held at the nominal cs level of each band, and the range at mean +/- 3 sigma of the tail current "
           "through the nominal circuit's frequency-per-current law of band 0 and band 15 (fine 0 and 127), "
@@ -493,6 +531,14 @@ def main(argv=None):
         dc_jobs = [dc_job(cells, tag, seed, seed_codes, cs_levels, vdd, corner, f"dc_{tag}")
                    for seed, tag in zip(seeds, tags)]
         gather(run_jobs(args.workers, first + dc_jobs), cpu, currents, periods)
+
+        # Solve the doubler's tail current of each seed
+        doubler_jobs = [doubler_job(cells, tag, seed, vdd, corner)
+                        for seed, tag in [(None, "nominal")] + list(zip(seeds, tags))]
+        doubler = {}
+        for name, seconds, current in run_jobs(args.workers, doubler_jobs):
+            cpu[name] = seconds
+            doubler[name[len("doubler_"):]] = current
 
         # Correct the target current by the nominal circuit's own frequency there
         first_hz = 1.0 / periods["nominal"]["mean_period"]
@@ -581,6 +627,17 @@ def main(argv=None):
         print(f"mismatch bench failed: {error}", flush=True)
         return 1
 
+    # Spread of the doubler's tail current
+    doubler_currents = [doubler[tag] for tag in tags]
+    try:
+        doubler_sigma = mismatch.sigma_pct(doubler_currents)
+    except ValueError as error:
+        print(f"mismatch bench failed: {error}", flush=True)
+        return 1
+    print(f"doubler tail current with its drain {DOUBLER_TAIL_VDS * 1e3:.0f} mV below vdd: nominal "
+          f"{doubler['nominal'] * 1e6:.2f} uA, seeds' mean {np.mean(doubler_currents) * 1e6:.2f} uA, "
+          f"{min(doubler_currents) * 1e6:.2f} to {max(doubler_currents) * 1e6:.2f} uA", flush=True)
+
     # Print the figures
     figure, mean, sigma = seed_figure(periods, seeds)
     hz = np.array([1.0 / periods[tag]["mean_period"] for tag in tags])
@@ -609,6 +666,7 @@ def main(argv=None):
         print(f"dac_step_band{step_band}_min_lsb = {low[1]:.4f}")
         print(f"dac_step_band{step_band}_max_lsb = {high[1]:.4f}")
     print(f"tail_current_sigma_pct = {tail_sigma:.3f}")
+    print(f"doubler_tail_sigma_pct = {doubler_sigma:.3f}")
     print(f"range_low_ghz = {ranges[END_CODES[0]] / 1e9:.4f}")
     print(f"range_high_ghz = {ranges[END_CODES[-1]] / 1e9:.4f}")
 

@@ -424,3 +424,50 @@ def dac_top(cells):
     library = dict(cells)
     library["ring_stage"] = reduced
     return library, {"ports": ports, "body": body}
+
+
+def doubler_tail_load(doubler):
+    """doubler_amp reduced to its bias mirror and tail, the tail's drain brought out as port
+    `load` in place of the pair's common source node."""
+    ports = doubler["ports"]
+    inputs = {ports[0], ports[1]}
+    transistors = [line for line in doubler["body"] if line[:1].upper() in "NM"]
+    pair = [device(line) for line in transistors if device(line)["gate"] in inputs]
+    common = {fields["source"] for fields in pair}
+    if len(pair) != 2 or len(common) != 1:
+        raise deck.SimulationError(f"doubler_amp has no pair on {sorted(inputs)} with one common source")
+    common = common.pop()
+    kept = []
+    for line in transistors:
+        fields = device(line)
+        if fields["gate"] in inputs:
+            continue
+        words = line.split()
+        words[1:5] = ["load" if word == common else word for word in words[1:5]]
+        kept.append(" ".join(words))
+    if not any("load" in line.split()[1:5] for line in kept):
+        raise deck.SimulationError("doubler_amp has no tail on the pair's common source")
+    return {"ports": ["load"] + ports[4:], "body": kept}
+
+
+def doubler_top(cells):
+    """Bias generator of the DCO and the doubler's bias mirror and tail, the tail's drain at
+    port `load`."""
+    definition = dco_definition()
+    doubler = cells["doubler_amp"]
+    body = []
+    for line in definition["body"]:
+        if line[:1].upper() != "X":
+            continue
+        cell = called_cell(line)
+        words = [word for word in line.split() if "=" not in word]
+        if cell == "bias_generator":
+            body.append(line)
+        elif cell == "doubler_amp":
+            nodes = dict(zip(doubler["ports"], words[1:1 + len(doubler["ports"])]))
+            body.append(f"{words[0]} load {' '.join(nodes[port] for port in doubler['ports'][4:])} doubler_amp")
+    if len(body) != 2:
+        raise deck.SimulationError("the DCO has no single bias generator and doubler")
+    library = dict(cells)
+    library["doubler_amp"] = doubler_tail_load(doubler)
+    return library, {"ports": ["enable", "load", "vdd", "vss"], "body": body}

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from knitclock import mismatch
+from knitclock import deck, mismatch
 
 PS = 1e-12
 TRANSITIONS = [(15, 16), (63, 64)]
@@ -345,3 +345,30 @@ def test_tail_load_keeps_only_the_tail_device():
     reduced = mismatch.tail_load(ring)
     assert reduced["body"] == ["N7 cs tail vss vss nmos_lvt l=40n nfin=256"]
     assert reduced["ports"] == ["cs", "tail", "vss"]
+
+
+# doubler tail
+
+DOUBLER = """* doubler
+.subckt doubler_amp inp inn outp outn bias vdd vss
+N1 mirror bias vss vss nmos_lvt l=80n nfin=64
+N2 mirror mirror vdd vdd pmos_lvt l=80n nfin=32
+N3 common mirror vdd vdd pmos_lvt l=80n nfin=128
+N4 outn inp common vdd pmos_lvt l=20n nfin=64
+N5 outp inn common vdd pmos_lvt l=20n nfin=64
+R1 outn vss {750*res_scale}
+.ends
+"""
+
+
+def test_doubler_tail_load_keeps_the_mirror_and_brings_out_the_tail_drain():
+    reduced = mismatch.doubler_tail_load(mismatch.subcircuits(DOUBLER)["doubler_amp"])
+    assert reduced["ports"] == ["load", "bias", "vdd", "vss"]
+    assert [line.split()[0] for line in reduced["body"]] == ["N1", "N2", "N3"]
+    assert reduced["body"][2].split()[1:3] == ["load", "mirror"]
+
+
+def test_doubler_tail_load_refuses_a_cell_without_its_pair():
+    text = DOUBLER.replace("N5 outp inn common", "N5 outp inn other")
+    with pytest.raises(deck.SimulationError):
+        mismatch.doubler_tail_load(mismatch.subcircuits(text)["doubler_amp"])
