@@ -96,6 +96,19 @@ Equal PMOS and NMOS fins in the converter and buffer
    Rise and fall were 23 and 17 ps and the duty cycle 0.47 at ss. A 4:3 ratio evens the
    edges and gives 0.51 to 0.52.
 
+Doubler tail of 48 fins at 20 nm behind 2-fin mirrors
+   The tail ran below saturation at every corner. At ss, 0.665 V and -40 C it kept 66 to
+   124 mV of Vds against a Vdssat of 238 mV, so its current followed the cs level, and the
+   2-fin mirror device N1 was 55 mV short of saturation too. The mirror is now matched by
+   area with no source resistor (1024-fin N8 and N1 at 80 nm, a 512-fin diode into a 2048-fin
+   tail), and the tail runs at 0.2 uA a fin, where its Vdssat is near 4 kT/q.
+
+Doubler pair of 640 and 768 fins
+   A 768-fin pair kept the tail 85 mV beyond saturation at ss cold, but the doubler block
+   bench's 12.6 GHz point failed at ss with fast passives (the doubled swing fell to 53 mV
+   and clk_out stopped toggling), and a 640-fin pair failed there too. A 512-fin pair passes
+   with 71 mV of doubled swing and keeps the tail 59 mV beyond saturation at ss cold.
+
 Divider
 -------
 
@@ -927,3 +940,21 @@ Doubler chain's 700 uA point at ss cold
    DCO's own bias and tail DAC at band 0 fine 0, two middle codes and band 15 fine 127, and
    passes at tt, ss, ff and the four crossings (Crossings, section "The doubler chain at the
    DCO's own codes"), so the case and its twin at ss with fast passives left signoff/pending.
+
+Bias mirrors at 150 mV of source drop
+   The reference's output device N6 kept 53 mV of Vds at ss, 0.665 V and -40 C, after its
+   150 mV source drop and the tail DAC's reference diode with its 2.5 kOhm, against a Vdssat
+   of 96 mV, and iref read 58.5 uA against 61.7 uA in N2. The PMOS mirrors now drop 50 mV
+   with four times the fins, which keeps the ratio's sensitivity to a threshold offset about
+   where it was, and N6 keeps 76 mV beyond saturation with iref at 60.4 uA.
+
+Start sense of one fin at the smaller source drop
+   With the mirror gates 100 mV nearer vdd, the 1-fin start sense N13 no longer lifted
+   ``start`` far enough, and the start-up device N14 fed 2.6 uA into N1 at tt and 18.5 uA at
+   ss, so iref rose 16 % at ss. A 16-fin sense keeps N14 below 0.1 uA at tt, ss, ff and ss
+   cold, and iref reads 62.5, 42.5, 85.5 and 60.4 uA there.
+
+Headroom read inside the bias start
+   The first headroom runs read the DCO's analog core from 5 to 7 ns after the supply, inside
+   the bias generator's start at ss and 125 C (about 7 ns), so the bias currents were read
+   while still rising. The window now runs from 13.5 to 16 ns.
