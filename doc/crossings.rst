@@ -280,6 +280,114 @@ The narrowest swing is at the top code at ss with fast passives, 0.009 to 0.663 
 the bench's 0.067 and 0.599 V. The duty cycle of clk_out reads 51.3 to 53.6 % at every
 code. Both end codes agree with the crossings bench and the oscillator bench within 0.3 %.
 
+Headroom at ss cold
+-------------------
+
+Every mirror and tail must keep at least 50 mV of Vds beyond saturation (Vds less the larger
+of Vdssat and 4 kT/q, 80 mV at -40 C) at ss, 0.665 V and -40 C. ``python3 -m
+knitclock.headroom --corner ss --temp -40`` runs the DCO's analog core (bias_generator,
+tail_dac, both ring stages, doubler_amp and cml_to_cmos) from rest at band 15 fine 127 and at
+band 0 fine 0, and prints each tail's least margin over the last 2.5 ns, Vdssat read from the
+device (about 21 s of CPU). The ``--device`` option adds any device of the core, for example
+``--device xbias.N6``. A device that carries less than 0.1 uA at a code is switched off there
+and is not listed.
+
+The table gives the least margin over both end codes, before this change (the circuits of
+b2d2547) and after it (9ee361b). Diode-connected devices and coarse mirrors that keep more
+than 100 mV are left out. Most figures are at band 15 fine 127. The doubler's tail keeps
+least at band 0 fine 0, where its cs inputs sit highest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 22 22
+
+   * - Device
+     - Role
+     - Before
+     - After
+   * - bias_generator N2
+     - feeds Ra
+     - 130.1 mV
+     - 257.8 mV
+   * - bias_generator N3
+     - feeds the reference device N1
+     - 32.2 mV
+     - 164.2 mV
+   * - bias_generator N4
+     - mirror diode
+     - 212.0 mV
+     - 179.1 mV
+   * - bias_generator N5
+     - loop stage
+     - 55.1 mV
+     - 219.5 mV
+   * - bias_generator N6
+     - reference output (iref)
+     - -43.2 mV
+     - 75.9 mV
+   * - bias_generator N7
+     - doubler bias branch
+     - -102.9 mV
+     - 264.4 mV
+   * - bias_generator N8
+     - doubler bias diode
+     - 304.4 mV
+     - 180.2 mV
+   * - tail_dac Ngain
+     - gain stage
+     - 78.3 mV
+     - 70.3 mV
+   * - tail_dac Nmain
+     - main copy
+     - 96.5 mV
+     - 91.1 mV
+   * - tail_dac Nfine0
+     - fine bit 0
+     - 83.0 mV
+     - 76.9 mV
+   * - tail_dac Nfine3
+     - fine bit 3
+     - -54.5 mV
+     - -62.8 mV
+   * - tail_dac Nunary1 to 7
+     - unary fine cells
+     - 47.5 mV
+     - 37.0 mV
+   * - ring_stage N7
+     - ring tails
+     - -41.5 mV
+     - -44.4 mV
+   * - doubler_amp N1
+     - mirror
+     - -55.0 mV
+     - 289.4 mV
+   * - doubler_amp N3
+     - tail
+     - -173.1 mV
+     - 58.6 mV
+
+The bias generator's PMOS mirrors now drop 50 mV across their source resistors, with four
+times the fins, so the reference output N6 sees the tail DAC's reference diode and its
+2.5 kOhm with 156 mV of Vds. The doubler's bias is matched by area with no source resistor
+(N8 and N1 of 1024 fins at 80 nm, a 512-fin diode into a 2048-fin tail at 0.2 uA a fin),
+and its 512-fin pair keeps the common node low enough for the tail. Two items stay short
+and stand in signoff/pending: the ring tails at band 15 fine 127 (cell/ring_tail_headroom)
+and the tail DAC's fine bit 3 and unary cells there (cell/tail_dac_fine_headroom).
+
+The doubler chain runs had read 13 % less ring current per microampere of iref at ss cold
+than at tt, at both end codes. The headroom runs place the shortfall stage by stage. At
+band 0 fine 0 every mirror of the chain is saturated, and yet each source-degenerated
+mirror of the tail DAC copies 0.8 to 2.9 % less than at tt (the gain stage, the band 0 to
+band 2 mirrors, the band level and the main copy), about 10 % in all. Their measured ratios
+stand 1.6 to 6 % above the fin ratios at tt and less at -40 C, which points to the output
+devices' Vds, higher than their diodes'. The ring tails then copy the DAC's output diode
+3.7 % less. At
+band 15 fine 127 the DAC loses 7.3 % and the ring tails, 44 mV short of saturation, 6.4 %.
+So the shortfall is a ratio fault of the DAC's mirrors at both codes and a headroom fault
+of the ring tails at the top code. Neither cell is changed here. The reference output N6,
+out of saturation before, had cut iref itself from 61.7 uA in N2 to 58.5 uA, and now
+delivers 60.4 uA.
+
 The oscillator bench at the crossings
 -------------------------------------
 

@@ -948,11 +948,15 @@ Bias mirrors at 150 mV of source drop
    with four times the fins, which keeps the ratio's sensitivity to a threshold offset about
    where it was, and N6 keeps 76 mV beyond saturation with iref at 60.4 uA.
 
-Start sense of one fin at the smaller source drop
+Start sense of 1 and 16 fins at the smaller source drop
    With the mirror gates 100 mV nearer vdd, the 1-fin start sense N13 no longer lifted
    ``start`` far enough, and the start-up device N14 fed 2.6 uA into N1 at tt and 18.5 uA at
-   ss, so iref rose 16 % at ss. A 16-fin sense keeps N14 below 0.1 uA at tt, ss, ff and ss
-   cold, and iref reads 62.5, 42.5, 85.5 and 60.4 uA there.
+   ss, so iref rose 16 % at ss. A 16-fin sense leaked enough at 125 C to lift ``start``
+   before the core ran, and the bias started 7.1 ns after enable at ss (2.6 ns before the
+   change), which stopped the oscillator bench's power-up there. A 4-fin sense with an 8-fin
+   N14 starts in 1.7, 2.2 and 1.9 ns at tt, ss and ff, with iref at 62.5, 42.6 and 85.5 uA.
+   A 4-fin sense with the 4-fin N14 found no operating point at ff (a singular matrix at
+   ``start``).
 
 Headroom read inside the bias start
    The first headroom runs read the DCO's analog core from 5 to 7 ns after the supply, inside
