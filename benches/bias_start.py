@@ -2,7 +2,6 @@
 """Bias start bench"""
 
 import argparse
-import importlib.util
 import os
 import resource
 import sys
@@ -12,15 +11,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from knitclock import bias_start, deck  # noqa: E402
+from knitclock import bias_start, deck, headroom  # noqa: E402
 
 
 def dco_margins(head, folder):
-    """Ring and doubler tail margins by device, in volts, where the tree measures them."""
-    if importlib.util.find_spec("knitclock.headroom") is None:
-        return None
-    from knitclock import headroom
-    return headroom.dco_margins(head, folder)
+    """Ring and doubler tail margins in volts by end code and device, and their CPU seconds."""
+    results, seconds = headroom.dco_margins(head, folder)
+    return {f"band {band} fine {fine} {label}": margin
+            for (band, fine), found in results.items() for label, margin in found.items()}, seconds
 
 
 def print_margins(label, rows, thermal):
@@ -92,16 +90,12 @@ def main(argv=None):
 
     # Report the ring's and the doubler's tails
     try:
-        tails = dco_margins(head, deck.workdir("bias_start/tails"))
+        tails, found["cpu"]["tails"] = dco_margins(head, deck.workdir("bias_start/tails"))
     except (deck.SimulationError, ValueError) as error:
         print(f"bias start bench failed: ring and doubler tail margins: {error}", flush=True)
         return 1
-    if tails is None:
-        print("ring and doubler tail margins: knitclock.headroom is not in this tree, so they are not measured here",
-              flush=True)
-    else:
-        for name, margin in sorted(tails.items(), key=lambda item: item[1]):
-            print(f"  tail {name:30s} margin {margin * 1e3:6.1f} mV", flush=True)
+    for name, margin in sorted(tails.items(), key=lambda item: item[1]):
+        print(f"  tail {name:40s} margin {margin * 1e3:6.1f} mV", flush=True)
 
     # Print the figures
     for name, seconds in found["cpu"].items():
@@ -119,8 +113,7 @@ def main(argv=None):
     print(f"gate_current_na = {found['gate_current'] * 1e9:.4f}")
     print(f"lsb_ua = {lsb * 1e6:.4f}")
     print(f"headroom_mv = {least['margin'] * 1e3:.2f}")
-    if tails:
-        print(f"tail_headroom_mv = {min(tails.values()) * 1e3:.2f}")
+    print(f"tail_headroom_mv = {min(tails.values()) * 1e3:.2f}")
     return 0 if settle is not None else 1
 
 
