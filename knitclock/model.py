@@ -56,6 +56,17 @@ REFERENCE_OHMS = 200
 PATH_EDGES = (1e-9, 1.2e-9)
 PATH_STOP = 1.6e-9
 
+# Hold the tail current's relative error within half its value: the band law extrapolated
+# towards zero current means nothing, and near it gives no positive frequency. Only the window's
+# first part, where the logic holds the dividers, comes near this.
+SETTLING_LIMIT = 0.5
+# a point of the settling table parts from the transient by at most this, in fine LSB, plus this
+# share of the error
+SETTLING_TOLERANCE_LSB = 0.05
+SETTLING_TOLERANCE_SHARE = 0.02
+SETTLING_KNOTS = 256
+SETTLING_FILE = "model_settling.txt"
+
 FIT_KEYS = ("band_low_hz", "band_high_hz", "tdc_step_s", "tdc_slope_sign", "tdc_zero_offset_s",
             "tdc_settle_s", "tdc_range_steps", "divider_latency_s", "restart_offset_s", "top_count_ok")
 
@@ -97,10 +108,11 @@ def check_fits(fits):
     return fits
 
 
-def frequency(fits, band, fine):
-    """clk_out of the oscillator law at one band and fine code."""
+def frequency(fits, band, fine, relative=0.0, base_lsb=0.0):
+    """clk_out of the oscillator law at one band and fine code, with the tail current off its
+    settled value by relative (a share of it) and base_lsb fine LSB of tail current at fine 0."""
     low, high = fits["band_low_hz"][band], fits["band_high_hz"][band]
-    return low * (1.0 + fine / 127.0 * (high / low - 1.0))
+    return low * (1.0 + (fine + relative * (base_lsb + fine)) / 127.0 * (high / low - 1.0))
 
 
 def band_for(fits, target):
@@ -143,6 +155,116 @@ def release_delay(fits):
         raise ModelError(f"restart offset less divider latency is {delay * 1e12:.1f} ps, "
                          f"not a release delay of 0 to 1 ns")
     return delay
+
+
+# tail current settling
+
+def reduce_points(time, values, tolerance):
+    """Indices of the fewest points, first and last kept, whose straight segments stay within
+    tolerance (one a point) of every point between them."""
+    keep = {0, len(time) - 1}
+    spans = [(0, len(time) - 1)]
+    while spans:
+        first, last = spans.pop()
+        if last - first < 2:
+            continue
+        inner = np.arange(first + 1, last)
+        line = values[first] + (values[last] - values[first]) * (time[inner] - time[first]) / (time[last] - time[first])
+        excess = np.abs(values[inner] - line) - tolerance[inner]
+        worst_point = int(np.argmax(excess))
+        if excess[worst_point] > 0:
+            split = int(inner[worst_point])
+            keep.add(split)
+            spans += [(first, split), (split, last)]
+    return np.array(sorted(keep))
+
+
+def settling_table(time_s, error_lsb, final_a, lsb_a, fine_code):
+    """The settling table of the model from a tail current transient from enable.
+
+    error_lsb is the tail current less its final value final_a, in fine LSB of lsb_a, at a
+    fine code fine_code. Every coarse and fine cell mirrors the filtered gate, so the error as a
+    share of the tail current holds at every code; the table keeps that share, and base_lsb,
+    the tail current at fine 0 in fine LSB, scales it to any code.
+    """
+    time = np.asarray(time_s, dtype=float)
+    error = np.asarray(error_lsb, dtype=float)
+    if time.ndim != 1 or time.shape != error.shape or time.size < 2:
+        raise ValueError("the settling needs matching lists of at least two times and errors")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(error))):
+        raise ValueError("the settling holds a time or error that is not finite")
+    if time[0] < 0 or np.any(np.diff(time) <= 0):
+        raise ValueError("the settling's times must rise from enable")
+    for name, value in (("final current", final_a), ("LSB current", lsb_a), ("fine code", fine_code)):
+        if not (isinstance(value, (int, float, np.floating, np.integer)) and math.isfinite(value)):
+            raise ValueError(f"the settling's {name} {value!r} is not a number")
+    if not (final_a > 0 and lsb_a > 0 and 0 <= fine_code <= 127):
+        raise ValueError(f"the settling's final current {final_a!r} A, LSB {lsb_a!r} A or fine code "
+                         f"{fine_code!r} is out of range")
+    base_lsb = final_a / lsb_a - fine_code
+    if not 127 <= base_lsb <= 1e5:
+        raise ValueError(f"the settling puts {base_lsb:.1f} fine LSB of tail current at fine 0")
+
+    # keep the points that the tolerance needs
+    limit = SETTLING_LIMIT * final_a / lsb_a
+    clipped = np.clip(error, -limit, limit)
+    tolerance = SETTLING_TOLERANCE_LSB + SETTLING_TOLERANCE_SHARE * np.abs(clipped)
+    chosen = reduce_points(time, clipped, tolerance)
+    if chosen.size > SETTLING_KNOTS:
+        raise ValueError(f"the settling needs {chosen.size} knots, more than {SETTLING_KNOTS}")
+    return {"time_s": time[chosen], "relative": clipped[chosen] * lsb_a / final_a,
+            "error_lsb": clipped[chosen], "base_lsb": base_lsb, "final_a": float(final_a),
+            "lsb_a": float(lsb_a), "fine_code": fine_code, "transient_points": int(time.size)}
+
+
+def settled():
+    """The settling table of a bias that starts at its settled value."""
+    return {"time_s": np.array([0.0]), "relative": np.array([0.0]), "error_lsb": np.array([0.0]),
+            "base_lsb": 0.0}
+
+
+def settling_error(settling, time_from_enable):
+    """Tail current error of the table in fine LSB at the measured code, held beyond its ends."""
+    return float(np.interp(time_from_enable, settling["time_s"], settling["error_lsb"]))
+
+
+def settling_knots(settling):
+    """Knots of the settling table on the model's time: whole fs after the release of rst_n."""
+    knots = np.round((RESET_RELEASE + np.asarray(settling["time_s"])) / FS).astype(np.int64)
+    if np.any(np.diff(knots) <= 0):
+        raise ValueError("two knots of the settling table fall within 1 fs")
+    return knots, np.asarray(settling["relative"], dtype=float)
+
+
+def settling_text(settling):
+    """The settling table as model_oscillator reads it."""
+    knots, relative = settling_knots(settling)
+    lines = [f"base_lsb {settling['base_lsb']:.9e}", f"knots {knots.size}"]
+    lines += [f"{knot} {value:.15e}" for knot, value in zip(knots, relative)]
+    return "\n".join(lines) + "\n"
+
+
+def settling_source(settling):
+    """A PWL source of the same relative error for the oscillator law, continued line by line."""
+    knots, relative = settling_knots(settling)
+    points = [f"{knot}e-15 {value:.15e}" for knot, value in zip(knots, relative)]
+    lines = ["Vsettling settling 0 pwl("]
+    lines += [f"+ {point}" for point in points]
+    lines[-1] += ")"
+    return lines
+
+
+def measure_settling(params):
+    """The tail current's settling from enable, from the start-path transient at this corner."""
+    try:
+        from knitclock import bias_start
+    except ImportError as error:
+        raise ModelError(f"knitclock/bias_start.py cannot be imported ({error})") from error
+    started = cpu_seconds()
+    time_s, error_lsb, final_a, lsb_a = bias_start.tail_settling(deck.header(), deck.workdir("bias_start"))
+    settling = settling_table(time_s, error_lsb, final_a, lsb_a, bias_start.SETTLING_FINE)
+    settling["cpu_s"] = cpu_seconds() - started
+    return settling
 
 
 # run inputs
@@ -247,17 +369,18 @@ DETECTOR_NODES = bus("word", 16) + ["sign", "up", "dn"]
 CODE_NODES = bus("band", 4) + bus("fine", 7)
 
 
-def oscillator_lines(fits):
-    """The oscillator law, which integrates the phase of the codes that the logic drives."""
+def oscillator_lines(fits, settling):
+    """The oscillator law, which integrates the phase of the codes that the logic drives with
+    the tail current's settling."""
     table = " ".join(f"f_low{b}={fits['band_low_hz'][b]:.9e} f_high{b}={fits['band_high_hz'][b]:.9e}"
                      for b in range(16))
     analog = " ".join(f"v{name}" for name in CODE_NODES)
     start = frequency(fits, 0, 0) * 1e-9
-    return [
+    return settling_source(settling) + [
         f"Acodes [{' '.join(CODE_NODES)}] [{analog}] code_level",
         ".model code_level dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1e-12 t_fall=1e-12",
-        f"Nlaw {analog} control phase oscillator",
-        f".model oscillator oscillator_law {table}",
+        f"Nlaw {analog} settling control phase oscillator",
+        f".model oscillator oscillator_law {table} base_lsb={settling['base_lsb']:.9e}",
         f".ic v(control)={start:.9f} v(phase)=0",
     ]
 
@@ -380,12 +503,13 @@ def detector_cells():
     return leaves, sorted(kit)
 
 
-def deck_text(fits, stop, transistor_detector=False, max_step=None, process=None):
-    """The model deck; the detector is behavioural unless transistor_detector is set."""
+def deck_text(fits, stop, transistor_detector=False, max_step=None, process=None, settling=None):
+    """The model deck; the detector is behavioural unless transistor_detector is set, and the
+    bias starts settled unless a settling table is given."""
     lines = ["knitclock loop model"]
     if transistor_detector:
         lines.append(f".include {SPICE / 'tdc.sp'}")
-    lines += oscillator_lines(fits)
+    lines += oscillator_lines(fits, settling or settled())
     if transistor_detector:
         lines += logic_lines([f"d_{name}" for name in DETECTOR_NODES])
         lines += transistor_detector_lines()
@@ -461,8 +585,10 @@ def parse_log(path):
 
 
 def run_model(fits, name, reference, operations, stop, transistor_detector=False, max_step=None,
-              corner=None):
-    """One model run in its own folder; returns the parsed log and the CPU seconds."""
+              corner=None, settling=None):
+    """One model run in its own folder; returns the parsed log and the CPU seconds. The bias
+    starts settled unless a settling table is given."""
+    settling = settling or settled()
     check_fits(fits)
     if not OSDI.exists() or not (deck.MODEL / IMAGE).exists():
         raise ModelError("the model is not built: run make model")
@@ -472,7 +598,8 @@ def run_model(fits, name, reference, operations, stop, transistor_detector=False
     (folder / "model_setup.txt").write_text(setup_text(fits, transistor_detector))
     (folder / "reference_source.txt").write_text(reference_source_text(reference))
     (folder / "bus.txt").write_text(bus_text(operations))
-    text = deck_text(fits, stop, transistor_detector, max_step, deck.corner_params(corner)["process"])
+    (folder / SETTLING_FILE).write_text(settling_text(settling))
+    text = deck_text(fits, stop, transistor_detector, max_step, deck.corner_params(corner)["process"], settling)
     if transistor_detector:
         leaves, kit = detector_cells()
         text = deck.assemble(text, leaves, kit, corner)
@@ -623,17 +750,26 @@ def release_edge(log):
 
 # runs the benches need
 
-def cold_start(fits, m, reference_phase, name=None, stop=COLD_START_STOP, tones=()):
-    """Automatic start from reset at channel m; errors, lock time and calibrated gains."""
+def cold_start(fits, m, reference_phase, settling=None, name=None, stop=COLD_START_STOP, tones=()):
+    """Automatic start from reset at channel m; errors, lock time and calibrated gains.
+
+    The tail current follows the settling table from enable, or starts settled where none is
+    given. The error at the first band trial is taken where the dividers are first released.
+    """
     if not 10 <= m <= 16:
         raise ValueError(f"channel {m} is outside 10 to 16")
     cycles = int((stop - FIRST_EDGE) / REF_PERIOD) + 2
     reference = reference_edges(cycles, reference_phase, tones=tones)
     operations = [(FIRST_WRITE_CYCLE, CHANNEL, m, 1)] + monitor(FIRST_WRITE_CYCLE + 1, cycles - 1)
     name = name or f"cold_m{m}_{int(round(reference_phase * 1e12))}ps"
-    log, cpu = run_model(fits, name, reference, operations, stop)
+    settling = settling or settled()
+    log, cpu = run_model(fits, name, reference, operations, stop, settling=settling)
     ref = log["ref"]
     errors = cycle_errors(ref, log["div"])
+    try:
+        first_trial = ref[release_edge(log)] - RESET_RELEASE
+    except ModelError:
+        first_trial = math.nan
     found = lock_time(ref, errors, RESET_RELEASE)
     registers = register_values(log["captures"])
     last = log["captures"][-1]
@@ -646,6 +782,8 @@ def cold_start(fits, m, reference_phase, name=None, stop=COLD_START_STOP, tones=
         "calibrated_k": registers.get(CAL_K, 0) / 256.0, "kp": registers.get(KP), "ki": registers.get(KI),
         "calibration_failed": bool(status >> 9 & 1), "state": status >> 12,
         "true_k": true_k(fits, last["band"], m), "cpu_s": cpu, "simulated_s": stop, "log": log,
+        "first_trial_s": first_trial,
+        "first_trial_error_lsb": settling_error(settling, first_trial) if math.isfinite(first_trial) else math.nan,
     }
     return result
 
@@ -660,7 +798,8 @@ def describe(result):
             f"band {result['band']}, fine {result['fine']}, calibrated K {result['calibrated_k']:.4f}, "
             f"true K {result['true_k']:.4f}, KP {kp}, KI {ki}, "
             f"calibration {'failed' if result['calibration_failed'] else 'passed'}, "
-            f"state {result['state']}, CPU {result['cpu_s']:.1f} s for {result['simulated_s'] * 1e6:.1f} us "
+            f"state {result['state']}, first band trial released {result['first_trial_s'] * 1e6:.3f} us "
+            f"from enable with the tail current {result['first_trial_error_lsb']:+.3f} LSB off, CPU {result['cpu_s']:.1f} s for {result['simulated_s'] * 1e6:.1f} us "
             f"({result['cpu_s'] / (result['simulated_s'] * 1e6):.2f} s a us)")
 
 
@@ -676,12 +815,12 @@ def tone_plan(start_cycle, periods=TONE_PERIODS, amplitude=TONE_AMPLITUDE):
     return tones, windows, first
 
 
-def bandwidth(fits, m, reference_phase=0.0, periods=TONE_PERIODS, amplitude=TONE_AMPLITUDE):
+def bandwidth(fits, m, settling=None, reference_phase=0.0, periods=TONE_PERIODS, amplitude=TONE_AMPLITUDE):
     """Closed-loop |H| of divider against reference phase after an automatic start at channel m."""
     start_cycle = int((TONE_START - FIRST_EDGE) / REF_PERIOD)
     tones, windows, end_cycle = tone_plan(start_cycle, periods, amplitude)
     stop = FIRST_EDGE + (end_cycle + 2) * REF_PERIOD
-    result = cold_start(fits, m, reference_phase, name=f"bandwidth_m{m}", stop=stop, tones=tones)
+    result = cold_start(fits, m, reference_phase, settling, name=f"bandwidth_m{m}", stop=stop, tones=tones)
     ref = result["ref_edges"]
     errors = result["errors"]
 
@@ -823,6 +962,16 @@ def settling_run(fits, band, fine, kp, ki, step_s, cycles, m=16, max_step=None, 
 
 # the model bench
 
+def describe_settling(settling):
+    """Log lines of the settling table."""
+    print(f"tail settling (transistors): {settling['transient_points']} transient points in a table of "
+          f"{settling['time_s'].size} knots to {settling['time_s'][-1] * 1e6:.3f} us, final current "
+          f"{settling['final_a'] * 1e3:.4f} mA, LSB {settling['lsb_a'] * 1e6:.4f} uA at fine "
+          f"{settling['fine_code']}, {settling['base_lsb']:.1f} LSB at fine 0, CPU {settling['cpu_s']:.1f} s",
+          flush=True)
+    for time_s in (0.0, 0.2e-6, 0.4e-6, 0.6e-6, 0.8e-6, 1.0e-6, 1.5e-6, 2.0e-6, 3.0e-6):
+        print(f"  {time_s * 1e6:.1f} us from enable: {settling_error(settling, time_s):+.3f} LSB", flush=True)
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -843,20 +992,25 @@ def bench_main():
               f"{fits['divider_latency_s'] * 1e12:.1f} ps, restart offset {fits['restart_offset_s'] * 1e12:.1f} ps, "
               f"CPU {fits_cpu:.1f} s", flush=True)
 
+        # measure the tail current's settling from enable
+        settling = measure_settling(params)
+        describe_settling(settling)
+
         # cold starts over the reference phase
         phases = [k * REF_PERIOD / PHASES for k in range(PHASES)]
         lock_figures, cold, measured = {}, {}, {}
         for m, label in ((10, "lock_low_us"), (16, "lock_high_us")):
             results = []
             for phase in phases:
-                result = cold_start(fits, m, phase)
+                result = cold_start(fits, m, phase, settling)
                 print("cold start (model): " + describe(result), flush=True)
                 results.append(result)
             chosen = worst(results, "lock_time_s")
             cold[m] = chosen
             lock_figures[label] = chosen["lock_time_s"] * 1e6
-            print(f"worst cold start at M = {m}: reference phase {chosen['reference_phase_s'] * 1e9:.2f} ns",
-                  flush=True)
+            print(f"worst cold start at M = {m}: reference phase {chosen['reference_phase_s'] * 1e9:.2f} ns, "
+                  f"lock {chosen['lock_time_s'] * 1e6:.3f} us from enable, tail current "
+                  f"{chosen['first_trial_error_lsb']:+.3f} LSB off at the first band trial", flush=True)
 
         # bandwidth and peaking after calibration
         corners, peaks = [], []
@@ -864,8 +1018,11 @@ def bench_main():
               f"from {TONE_START * 1e6:.1f} us, each {TONE_SETTLE} period to settle and {TONE_MEASURE} "
               f"measured, at {', '.join(f'{250 / p:.2f}' for p in TONE_PERIODS)} MHz", flush=True)
         for m in (10, 13, 16):
-            result = bandwidth(fits, m)
+            result = bandwidth(fits, m, settling)
             print("bandwidth run (model): " + describe(result), flush=True)
+            print(f"  at M {m}: lock {result['lock_time_s'] * 1e6:.3f} us from enable, "
+                  f"{(TONE_START - RESET_RELEASE - result['lock_time_s']) * 1e6:.3f} us ahead of the tones",
+                  flush=True)
             for f, g in zip(result["tone_hz"], result["gain"]):
                 print(f"  at M {m}: {f / 1e6:6.2f} MHz |H| {20 * np.log10(abs(g)):6.2f} dB, "
                       f"phase {np.degrees(np.angle(g)):7.1f} deg", flush=True)
@@ -894,8 +1051,9 @@ def bench_main():
         "restart_offset_ps": fits["restart_offset_s"] * 1e12,
         "tdc_step_ps": fits["tdc_step_s"] * 1e12,
     }
-    print("figures: lock times, bandwidth and peaking from the model; top_count_ok, restart_offset_ps "
-          "and tdc_step_ps from the block fits on transistors", flush=True)
+    print("figures: lock times from enable, bandwidth and peaking from the model with the tail current's "
+          "settling on transistors; top_count_ok, restart_offset_ps and tdc_step_ps from the block fits on "
+          "transistors", flush=True)
     if jitter is not None:
         figures["jitter_ps"] = jitter * 1e12
         print("figures: jitter_ps is a model estimate of random jitter from impulse sensitivity and device "

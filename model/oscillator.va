@@ -4,11 +4,11 @@
 `include "disciplines.vams"
 
 module oscillator_law(band3, band2, band1, band0, fine6, fine5, fine4, fine3, fine2, fine1, fine0,
-                      control, phase);
-    input band3, band2, band1, band0, fine6, fine5, fine4, fine3, fine2, fine1, fine0;
+                      settling, control, phase);
+    input band3, band2, band1, band0, fine6, fine5, fine4, fine3, fine2, fine1, fine0, settling;
     output control, phase;
     electrical band3, band2, band1, band0, fine6, fine5, fine4, fine3, fine2, fine1, fine0;
-    electrical control, phase;
+    electrical settling, control, phase;
 
     // clk_out at fine 0 and fine 127 of every band, Hz
     parameter real f_low0 = 3.0e9 from (0:inf);
@@ -44,6 +44,9 @@ module oscillator_law(band3, band2, band1, band0, fine6, fine5, fine4, fine3, fi
     parameter real f_high14 = 3.0e9 from (0:inf);
     parameter real f_high15 = 3.0e9 from (0:inf);
 
+    // tail current at fine 0 in fine LSB, which scales the relative error on settling
+    parameter real base_lsb = 0.0 from [0:inf);
+
     real low, high, freq;
     integer band, fine;
 
@@ -73,8 +76,8 @@ module oscillator_law(band3, band2, band1, band0, fine6, fine5, fine4, fine3, fi
             default: begin low = f_low15; high = f_high15; end
         endcase
 
-        // tune linearly across the band
-        freq = low * (1.0 + fine / 127.0 * (high / low - 1.0));
+        // tune linearly across the band, the tail current's relative error moving the code
+        freq = low * (1.0 + (fine + V(settling) * (base_lsb + fine)) / 127.0 * (high / low - 1.0));
 
         // give the frequency in GHz as a control voltage, and the phase in cycles
         // The phase has no DC solution, so the transient starts with uic.

@@ -302,6 +302,104 @@ def test_register_values_keep_the_last_read():
     assert model.gain_value(0x0A9E) == pytest.approx(158 / 1024)
 
 
+# tail current settling
+
+US = 1e-6
+
+
+def synthetic_settling():
+    """A start path's settling from enable: a fast rise to the window's end at 0.6 us, then a
+    step of +0.4 LSB that decays with 2.5 us. Its tail current is 4 mA with a 5 uA LSB at fine 64."""
+    time = np.linspace(0, 5 * US, 5001)
+    error = np.where(time < 0.6 * US, -20 * np.exp(-time / (0.1 * US)),
+                     0.4 * np.exp(-(time - 0.6 * US) / (2.5 * US)))
+    return time, error, 4e-3, 5e-6, 64
+
+
+def test_settling_table_keeps_the_error_as_a_share_of_the_tail_current():
+    time, error, final, lsb, fine = synthetic_settling()
+    table = model.settling_table(time, error, final, lsb, fine)
+    assert table["base_lsb"] == pytest.approx(800 - 64)
+    assert table["relative"] == pytest.approx(table["error_lsb"] * lsb / final, rel=1e-12)
+    print(f"{table['time_s'].size} knots for {time.size} points")
+    assert 5 <= table["time_s"].size <= 60
+
+    # interpolate within the tolerance everywhere and hold the ends
+    between = np.array([model.settling_error(table, t) for t in time])
+    assert np.all(np.abs(between - error) <= 0.05 + 0.02 * np.abs(error) + 1e-12)
+    assert model.settling_error(table, 0.3 * US) == pytest.approx(-20 * math.exp(-3), abs=0.06)
+    assert model.settling_error(table, 0.602 * US) == pytest.approx(0.4, abs=0.06)
+    assert model.settling_error(table, 2 * US) == pytest.approx(0.4 * math.exp(-1.4 / 2.5), abs=0.06)
+    assert model.settling_error(table, 20 * US) == pytest.approx(error[-1], abs=1e-12)
+    assert model.settling_error(table, -1 * US) == pytest.approx(-20.0, abs=1e-12)
+
+
+def test_settling_law_moves_the_code_by_the_share_of_the_tail_current(fits):
+    # 0.5 LSB at fine 64 of a 736 LSB base is 0.5 (736 + 100) / 800 LSB at fine 100
+    relative = 0.5 * 5e-6 / 4e-3
+    moved = model.frequency(fits, 11, 100, relative, 736)
+    assert moved == pytest.approx(model.frequency(fits, 11, 100 + 0.5 * 836 / 800), rel=1e-12)
+    assert model.frequency(fits, 11, 100, -relative, 736) < model.frequency(fits, 11, 100)
+
+
+def test_settling_table_holds_the_error_within_half_the_current():
+    time, error, final, lsb, fine = synthetic_settling()
+    error = np.where(time < 0.1 * US, -800.0, error)
+    table = model.settling_table(time, error, final, lsb, fine)
+    assert np.min(table["relative"]) == pytest.approx(-model.SETTLING_LIMIT)
+    assert model.settling_error(table, 0.05 * US) == pytest.approx(-400.0)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda s: (s[0][:-1], s[1], s[2], s[3], s[4]),
+    lambda s: (s[0], np.where(s[0] > 1e-6, np.nan, s[1]), s[2], s[3], s[4]),
+    lambda s: (s[0][::-1], s[1], s[2], s[3], s[4]),
+    lambda s: (s[0] - 1e-6, s[1], s[2], s[3], s[4]),
+    lambda s: (s[0][:1], s[1][:1], s[2], s[3], s[4]),
+    lambda s: (s[0], s[1], -s[2], s[3], s[4]),
+    lambda s: (s[0], s[1], s[2], 0.0, s[4]),
+    lambda s: (s[0], s[1], s[2], s[3], 128),
+    lambda s: (s[0], s[1], s[2], "5e-6", s[4]),
+    lambda s: (s[0], s[1], s[2], s[2], s[4]),
+])
+def test_settling_table_refuses_garbled_input(garble):
+    with pytest.raises(ValueError):
+        model.settling_table(*garble(synthetic_settling()))
+
+
+def test_settling_reaches_both_oscillator_models_on_the_same_knots(fits):
+    table = model.settling_table(*synthetic_settling())
+    text = model.settling_text(table).splitlines()
+    assert text[0] == f"base_lsb {736:.9e}"
+    assert text[1] == f"knots {table['time_s'].size}"
+    first = text[2].split()
+    assert int(first[0]) == round(model.RESET_RELEASE / 1e-15)
+    assert float(first[1]) == pytest.approx(-20 * 5e-6 / 4e-3)
+    source = model.settling_source(table)
+    assert source[0] == "Vsettling settling 0 pwl(" and source[-1].endswith(")")
+    assert [line.split()[2].rstrip(")") for line in source[1:]] == [line.split()[1] for line in text[2:]]
+    assert [line.split()[1] for line in source[1:]] == [line.split()[0] + "e-15" for line in text[2:]]
+    deck_text = model.deck_text(fits, 1e-6, settling=table)
+    assert "Nlaw vband3 vband2 vband1 vband0 vfine6" in deck_text
+    assert "vfine0 settling control phase oscillator" in deck_text
+    assert f"base_lsb={736:.9e}" in deck_text
+    assert "Vsettling settling 0 pwl(\n+ 1030000e-15 0.000000000000000e+00)\n" in model.deck_text(fits, 1e-6)
+
+
+def test_measure_settling_fails_on_a_missing_or_garbled_transient(monkeypatch, run_folder):
+    import sys
+    import types
+    monkeypatch.setitem(sys.modules, "knitclock.bias_start", None)
+    with pytest.raises(model.ModelError):
+        model.measure_settling(deck.corner_params("tt"))
+    fake = types.ModuleType("knitclock.bias_start")
+    fake.SETTLING_FINE = 64
+    fake.tail_settling = lambda head, folder: (np.array([0.0, 1e-6]), np.array([0.0]), 4e-3, 5e-6)
+    monkeypatch.setitem(sys.modules, "knitclock.bias_start", fake)
+    with pytest.raises(ValueError):
+        model.measure_settling(deck.corner_params("tt"))
+
+
 # model runs
 
 @needs_tools
@@ -319,6 +417,28 @@ def test_divider_edges_match_a_constant_frequency(fits, run_folder):
     print(f"{divider.size} divider edges, largest departure {np.max(np.abs(drift)) / PS:.4f} ps")
     assert divider.size > 40
     assert np.max(np.abs(drift)) < 0.5 * PS
+
+
+@needs_tools
+def test_divider_edges_follow_the_settling_and_both_oscillator_models_agree(fits, run_folder):
+    band, fine, m = 11, 40, 13
+    fits["divider_latency_s"] = 0.0
+    # 0.2 % low from enable, then a ramp to 0.1 % high at 0.2 us, held after
+    table = model.settling_table(np.array([0.0, 0.1, 0.2, 0.3]) * US, np.array([-2.0, -2.0, 1.0, 1.0]),
+                                 1e-3, 1e-6, 40)
+    operations = model.manual_operations(band, fine, 0, 0, m)
+    stop = model.FIRST_EDGE + 100 * T
+    log, _ = model.run_model(fits, "settling", model.reference_edges(104), operations, stop, settling=table)
+    print(f"edges and law part by at most {log['phase_difference']:.2e} cycles")
+    divider = log["div"][log["div"] > 0.25 * US]
+    period = 2 * m / model.frequency(fits, band, fine, 1e-3, 960)
+    drift = divider - divider[0] - np.arange(divider.size) * period
+    settled_period = 2 * m / model.frequency(fits, band, fine)
+    print(f"{divider.size} divider edges, largest departure {np.max(np.abs(drift)) / PS:.4f} ps, "
+          f"period {period / PS:.3f} ps against {settled_period / PS:.3f} ps settled")
+    assert divider.size > 30
+    assert np.max(np.abs(drift)) < 0.5 * PS
+    assert (settled_period - period) * divider.size > 10 * PS
 
 
 @needs_tools
@@ -378,31 +498,86 @@ def test_deck_takes_the_detector_from_transistors_only_when_asked(fits):
     assert ".tran 10p 1.000000e-06 0 2.500e-12 uic" in fast
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is missing")
-def test_oscillator_edges_follow_the_law_through_code_changes(tmp_path):
+def oscillator_edges(tmp_path, settling_lines):
+    """Edges of model_oscillator under the testbench's code schedule and a settling file."""
     import subprocess
     image = tmp_path / "oscillator.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), str(deck.ROOT / "tests/cases/model_oscillator_tb.v"),
                     str(deck.ROOT / "model/model_oscillator.v")], check=True)
+    if settling_lines is not None:
+        (tmp_path / model.SETTLING_FILE).write_text("\n".join(settling_lines) + "\n")
     subprocess.run(["vvp", "-n", str(image)], cwd=tmp_path, check=True, capture_output=True)
-    edges = np.loadtxt(tmp_path / "oscillator_edges.txt") * 1e-15
-    edges = edges[edges > 0]
+    edges_file = tmp_path / "oscillator_edges.txt"
+    edges = np.loadtxt(edges_file, ndmin=1) * 1e-15 if edges_file.stat().st_size else np.array([])
+    return edges[edges > 0]
 
-    # integrate the law between the code changes of the testbench
-    def law(band, fine):
-        low, high = 4.0e9 + band * 3.0e8, 4.4e9 + band * 3.0e8
-        return low * (1 + fine / 127 * (high / low - 1))
-    changes = [(0.0, law(2, 93)), (10000333e-15, law(2, 92)), (17500333e-15, law(5, 0)),
-               (25000333e-15, law(0, 0)), (30000333e-15, law(2, 127))]
+
+def law_of_testbench(band, fine, relative=0.0, base_lsb=0.0):
+    low, high = 4.0e9 + band * 3.0e8, 4.4e9 + band * 3.0e8
+    return low * (1 + (fine + relative * (base_lsb + fine)) / 127 * (high / low - 1))
+
+
+# code changes of the testbench, unknown codes taken as band 0 fine 0, and its end
+TESTBENCH_CODES = [(0.0, 2, 93), (10000333e-15, 2, 92), (17500333e-15, 5, 0), (25000333e-15, 0, 0),
+                   (30000333e-15, 2, 127)]
+TESTBENCH_END = 40000333e-15
+
+
+def expected_edges(knots=((0.0, 0.0),), base_lsb=0.0):
+    """Whole cycles of the law, integrated exactly where the frequency is linear in time."""
+    def relative(time):
+        return np.interp(time, [k[0] for k in knots], [k[1] for k in knots])
+
+    def codes(time):
+        return [c for c in TESTBENCH_CODES if c[0] <= time][-1][1:]
+    bounds = sorted({c[0] for c in TESTBENCH_CODES} | {k[0] for k in knots} | {TESTBENCH_END})
     expected, phase = [], 0.0
-    for (start, freq), (end, _) in zip(changes, changes[1:] + [(40000333e-15, None)]):
-        whole = np.arange(math.floor(phase) + 1, phase + freq * (end - start))
-        expected += list(start + (whole - phase) / freq)
-        phase += freq * (end - start)
-    expected = np.array(expected)
+    for start, end in zip(bounds, bounds[1:]):
+        band, fine = codes(start)
+        f0 = law_of_testbench(band, fine, relative(start), base_lsb)
+        slope = (law_of_testbench(band, fine, relative(end), base_lsb) - f0) / (end - start)
+        advance = f0 * (end - start) + 0.5 * slope * (end - start) ** 2
+        for whole in np.arange(math.floor(phase) + 1, phase + advance):
+            need = whole - phase
+            expected.append(start + 2 * need / (f0 + math.sqrt(f0 ** 2 + 2 * slope * need)))
+        phase += advance
+    return np.array(expected)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is missing")
+def test_oscillator_edges_follow_the_law_through_code_changes(tmp_path):
+    edges = oscillator_edges(tmp_path, ["base_lsb 0", "knots 1", "0 0"])
+    expected = expected_edges()
     print(f"{edges.size} edges, largest error {np.max(np.abs(edges - expected[:edges.size])) / 1e-15:.2f} fs")
     assert edges.size == expected.size
     assert np.max(np.abs(edges - expected)) <= 1e-15
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is missing")
+def test_oscillator_edges_follow_the_settling_of_the_tail_current(tmp_path):
+    # a tail current 30 % low at the start, recovering through two knots, overshooting and held
+    knots = ((2e-9, -0.3), (5e-9, -0.1), (12e-9, 0.02), (22e-9, 0.0), (35e-9, 0.004))
+    lines = ["base_lsb 743", f"knots {len(knots)}"] + [f"{round(k[0] / 1e-15)} {k[1]}" for k in knots]
+    edges = oscillator_edges(tmp_path, lines)
+    expected = expected_edges(knots, 743)
+    settled_edges = expected_edges()
+    print(f"{edges.size} edges against {expected.size}, largest error "
+          f"{np.max(np.abs(edges - expected[:edges.size])) / 1e-15:.2f} fs, "
+          f"{settled_edges.size - expected.size} cycles fewer than settled")
+    assert edges.size == expected.size
+    assert np.max(np.abs(edges - expected)) <= 2e-15
+    # 30 % less current at band 2 fine 93 is 0.3 (743 + 93) = 251 LSB, most of 1.5 bands
+    assert law_of_testbench(2, 93, -0.3, 743) == pytest.approx(law_of_testbench(2, 93 - 250.8), rel=1e-12)
+    assert settled_edges.size - expected.size >= 2
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is missing")
+@pytest.mark.parametrize("lines", [None, ["base_lsb 743"], ["base_lsb 743", "knots 2", "0 0", "5 0.1 junk"],
+                                   ["base_lsb 743", "knots 2", "9 0", "5 0.1"], ["knots 1", "0 0"]])
+def test_oscillator_refuses_a_missing_or_garbled_settling_file(tmp_path, lines):
+    edges = oscillator_edges(tmp_path, lines)
+    assert edges.size == 0
+    assert (tmp_path / "model_log.txt").read_text().startswith("E ")
 
 
 def test_check_fits_takes_an_unmeasured_top_count_only_when_marked(fits):
