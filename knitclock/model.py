@@ -262,7 +262,7 @@ def measure_settling(params):
         raise ModelError(f"knitclock/bias_start.py cannot be imported ({error})") from error
     started = cpu_seconds()
     time_s, error_lsb, final_a, lsb_a = bias_start.tail_settling(deck.header(), deck.workdir("bias_start"))
-    settling = settling_table(time_s, error_lsb, final_a, lsb_a, bias_start.SETTLING_FINE)
+    settling = settling_table(time_s, error_lsb, final_a, lsb_a, bias_start.CODE[1])
     settling["cpu_s"] = cpu_seconds() - started
     return settling
 

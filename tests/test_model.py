@@ -393,7 +393,7 @@ def test_measure_settling_fails_on_a_missing_or_garbled_transient(monkeypatch, r
     with pytest.raises(model.ModelError):
         model.measure_settling(deck.corner_params("tt"))
     fake = types.ModuleType("knitclock.bias_start")
-    fake.SETTLING_FINE = 64
+    fake.CODE = (8, 64)
     fake.tail_settling = lambda head, folder: (np.array([0.0, 1e-6]), np.array([0.0]), 4e-3, 5e-6)
     monkeypatch.setitem(sys.modules, "knitclock.bias_start", fake)
     with pytest.raises(ValueError):
