@@ -56,9 +56,9 @@ REFERENCE_OHMS = 200
 PATH_EDGES = (1e-9, 1.2e-9)
 PATH_STOP = 1.6e-9
 
-# Hold the tail current's relative error within half its value: the band law extrapolated
-# towards zero current means nothing, and near it gives no positive frequency. Only the window's
-# first part, where the logic holds the dividers, comes near this.
+# Hold the tail current's relative error within +-0.5, because the band law extrapolated towards
+# zero current means nothing and near it gives no positive frequency. Only the first part of the
+# bias window, while the logic holds the dividers, comes near this.
 SETTLING_LIMIT = 0.5
 # a point of the settling table parts from the transient by at most this, in fine LSB, plus this
 # share of the error
@@ -169,7 +169,8 @@ def reduce_points(time, values, tolerance):
         if last - first < 2:
             continue
         inner = np.arange(first + 1, last)
-        line = values[first] + (values[last] - values[first]) * (time[inner] - time[first]) / (time[last] - time[first])
+        share = (time[inner] - time[first]) / (time[last] - time[first])
+        line = values[first] + (values[last] - values[first]) * share
         excess = np.abs(values[inner] - line) - tolerance[inner]
         worst_point = int(np.argmax(excess))
         if excess[worst_point] > 0:
@@ -799,7 +800,8 @@ def describe(result):
             f"true K {result['true_k']:.4f}, KP {kp}, KI {ki}, "
             f"calibration {'failed' if result['calibration_failed'] else 'passed'}, "
             f"state {result['state']}, first band trial released {result['first_trial_s'] * 1e6:.3f} us "
-            f"from enable with the tail current {result['first_trial_error_lsb']:+.3f} LSB off, CPU {result['cpu_s']:.1f} s for {result['simulated_s'] * 1e6:.1f} us "
+            f"from enable with the tail current {result['first_trial_error_lsb']:+.3f} LSB off, "
+            f"CPU {result['cpu_s']:.1f} s for {result['simulated_s'] * 1e6:.1f} us "
             f"({result['cpu_s'] / (result['simulated_s'] * 1e6):.2f} s a us)")
 
 
