@@ -183,7 +183,7 @@ def reduce_points(time, values, tolerance):
 def settling_table(time_s, error_lsb, final_a, lsb_a, fine_code):
     """The settling table of the model from a tail current transient from enable.
 
-    error_lsb is the tail current less its final value final_a, in fine LSB of lsb_a, at a
+    time_s counts from enable, and points before it are left out. error_lsb is the tail current less its final value final_a, in fine LSB of lsb_a, at a
     fine code fine_code. Every coarse and fine cell mirrors the filtered gate, so the error as a
     share of the tail current holds at every code; the table keeps that share, and base_lsb,
     the tail current at fine 0 in fine LSB, scales it to any code.
@@ -194,8 +194,10 @@ def settling_table(time_s, error_lsb, final_a, lsb_a, fine_code):
         raise ValueError("the settling needs matching lists of at least two times and errors")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(error))):
         raise ValueError("the settling holds a time or error that is not finite")
-    if time[0] < 0 or np.any(np.diff(time) <= 0):
-        raise ValueError("the settling's times must rise from enable")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("the settling's times must rise")
+    if time[-1] <= 0:
+        raise ValueError("the settling ends before enable")
     for name, value in (("final current", final_a), ("LSB current", lsb_a), ("fine code", fine_code)):
         if not (isinstance(value, (int, float, np.floating, np.integer)) and math.isfinite(value)):
             raise ValueError(f"the settling's {name} {value!r} is not a number")
@@ -205,6 +207,13 @@ def settling_table(time_s, error_lsb, final_a, lsb_a, fine_code):
     base_lsb = final_a / lsb_a - fine_code
     if not 127 <= base_lsb <= 1e5:
         raise ValueError(f"the settling puts {base_lsb:.1f} fine LSB of tail current at fine 0")
+
+    # start the table at enable
+    if time[0] < 0:
+        at_enable = np.interp(0.0, time, error)
+        after = time > 0
+        time = np.concatenate(([0.0], time[after]))
+        error = np.concatenate(([at_enable], error[after]))
 
     # keep the points that the tolerance needs
     limit = SETTLING_LIMIT * final_a / lsb_a

@@ -334,6 +334,15 @@ def test_settling_table_keeps_the_error_as_a_share_of_the_tail_current():
     assert model.settling_error(table, -1 * US) == pytest.approx(-20.0, abs=1e-12)
 
 
+def test_settling_table_starts_at_enable():
+    time, error, final, lsb, fine = synthetic_settling()
+    early = np.concatenate(([-10e-9, -5e-9], time))
+    table = model.settling_table(early, np.concatenate(([7.0, 7.0], error)), final, lsb, fine)
+    assert table["time_s"][0] == 0.0
+    assert model.settling_error(table, 0.0) == pytest.approx(-20.0)
+    assert model.settling_error(table, 0.3 * US) == pytest.approx(-20 * math.exp(-3), abs=0.06)
+
+
 def test_settling_law_moves_the_code_by_the_share_of_the_tail_current(fits):
     # 0.5 LSB at fine 64 of a 736 LSB base is 0.5 (736 + 100) / 800 LSB at fine 100
     relative = 0.5 * 5e-6 / 4e-3
@@ -354,7 +363,7 @@ def test_settling_table_holds_the_error_within_half_the_current():
     lambda s: (s[0][:-1], s[1], s[2], s[3], s[4]),
     lambda s: (s[0], np.where(s[0] > 1e-6, np.nan, s[1]), s[2], s[3], s[4]),
     lambda s: (s[0][::-1], s[1], s[2], s[3], s[4]),
-    lambda s: (s[0] - 1e-6, s[1], s[2], s[3], s[4]),
+    lambda s: (s[0] - 6e-6, s[1], s[2], s[3], s[4]),
     lambda s: (s[0][:1], s[1][:1], s[2], s[3], s[4]),
     lambda s: (s[0], s[1], -s[2], s[3], s[4]),
     lambda s: (s[0], s[1], s[2], 0.0, s[4]),
