@@ -533,7 +533,7 @@ def deck_text(fits, stop, transistor_detector=False, max_step=None, process=None
     if process is None:
         process = deck.corner_params()["process"]
     step = max_step or (loop.largest_step(process) if transistor_detector else 1e-9)
-    vectors = "v(phase) v(ref_buf) v(div_buf)" if transistor_detector else "v(phase)"
+    vectors = "v(phase) v(control) v(ref_buf) v(div_buf)" if transistor_detector else "v(phase) v(control)"
     lines += [
         deck.UIC_OPTIONS if transistor_detector else ".options method=trap",
         f".save {vectors}",
@@ -633,16 +633,32 @@ def phase_difference(log, raw):
     Increments are compared, not the phases, because the law sees each code 1.5 ps after the
     edges do (bridge delay and half its ramp), which adds up over a band search.
     """
-    if "v(phase)" not in raw:
-        raise ModelError("the oscillator phase was not saved")
+    for key in ("v(phase)", "v(control)"):
+        if key not in raw:
+            raise ModelError(f"the oscillator law's {key} was not saved")
     cycles = [c["cycle"] for c in log["captures"]]
     times = log["ref"][cycles] + high_times(log["ref"])[cycles]
     inside = times <= raw["time"][-1]
-    law = np.interp(times[inside], raw["time"], raw["v(phase)"])
+    law = law_phase(raw, times[inside])
     edges = np.array([c["phase"] for c in log["captures"]])[inside]
     if law.size < 2:
         raise ModelError("no two captures fall inside the analog run")
     return float(np.max(np.abs(np.diff(law) - np.diff(edges))))
+
+
+def law_phase(raw, times):
+    """Phase of the oscillator law at the given times, between the run's time points.
+
+    The frequency (control, in GHz) is linear between time points, as the trapezoidal rule takes
+    it, so the phase is quadratic there. A straight line between phases was up to 0.019 cycles
+    off where the settling moves the frequency by about 1 GHz in 7 ns at 1 ns steps.
+    """
+    time, phase, freq = raw["time"], raw["v(phase)"], raw["v(control)"] * 1e9
+    index = np.clip(np.searchsorted(time, times, side="right") - 1, 0, time.size - 2)
+    step = time[index + 1] - time[index]
+    elapsed = times - time[index]
+    rate = np.where(step > 0, (freq[index + 1] - freq[index]) / np.where(step > 0, step, 1.0), 0.0)
+    return phase[index] + freq[index] * elapsed + 0.5 * rate * elapsed ** 2
 
 
 def cycle_errors(ref_edges, div_edges, period=REF_PERIOD):

@@ -238,7 +238,7 @@ def test_phase_difference_samples_each_capture_at_its_falling_edge():
     ref = model.reference_edges(20, fast_edges=10)
     captures = [{"cycle": int(k), "phase": 8e9 * (ref[k] + model.high_times(ref)[k])} for k in range(20)]
     time = np.linspace(0, ref[-1] + T, 2000)
-    raw = {"time": time, "v(phase)": 8e9 * time}
+    raw = {"time": time, "v(phase)": 8e9 * time, "v(control)": np.full(time.size, 8.0)}
     assert model.phase_difference({"ref": ref, "captures": captures}, raw) < 1e-6
 
 
@@ -483,13 +483,25 @@ def test_phase_difference_compares_the_advance_each_cycle():
     ref = model.FIRST_EDGE + cycles * T
     captures = [{"cycle": int(k), "phase": 8e9 * (ref[k] + T / 2)} for k in cycles]
     time = np.linspace(0, ref[-1] + T, 500)
-    raw = {"time": time, "v(phase)": 8e9 * time + 0.3}
+    raw = {"time": time, "v(phase)": 8e9 * time + 0.3, "v(control)": np.full(time.size, 8.0)}
     log = {"ref": ref, "captures": captures}
     assert model.phase_difference(log, raw) < 1e-6
     raw["v(phase)"] = (8e9 + 8e6) * time
+    raw["v(control)"] = np.full(time.size, 8.008)
     assert model.phase_difference(log, raw) == pytest.approx(8e6 * T, rel=1e-3)
     with pytest.raises(model.ModelError):
-        model.phase_difference(log, {"time": time})
+        model.phase_difference(log, {"time": time, "v(phase)": 8e9 * time})
+
+
+def test_law_phase_is_exact_for_a_frequency_ramp_between_coarse_points():
+    # 1 GHz in 7 ns at 1 ns points, where a straight line between phases is 0.018 cycles off
+    time = np.arange(0, 20e-9, 1e-9)
+    freq = 8e9 + 1e9 / 7e-9 * time
+    raw = {"time": time, "v(phase)": 8e9 * time + 0.5e9 / 7e-9 * time ** 2, "v(control)": freq * 1e-9}
+    between = np.array([2.5e-9, 7.25e-9, 13.9e-9])
+    exact = 8e9 * between + 0.5e9 / 7e-9 * between ** 2
+    assert model.law_phase(raw, between) == pytest.approx(exact, abs=1e-9)
+    assert np.max(np.abs(np.interp(between, time, raw["v(phase)"]) - exact)) > 0.015
 
 
 def test_deck_takes_the_detector_from_transistors_only_when_asked(fits):
