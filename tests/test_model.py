@@ -398,6 +398,8 @@ def test_settling_reaches_both_oscillator_models_on_the_same_knots(fits):
 def test_measure_settling_fails_on_a_missing_or_garbled_transient(monkeypatch, run_folder):
     import sys
     import types
+    import knitclock
+    monkeypatch.delattr(knitclock, "bias_start", raising=False)
     monkeypatch.setitem(sys.modules, "knitclock.bias_start", None)
     with pytest.raises(model.ModelError):
         model.measure_settling(deck.corner_params("tt"))
@@ -405,6 +407,7 @@ def test_measure_settling_fails_on_a_missing_or_garbled_transient(monkeypatch, r
     fake.CODE = (8, 64)
     fake.tail_settling = lambda head, folder: (np.array([0.0, 1e-6]), np.array([0.0]), 4e-3, 5e-6)
     monkeypatch.setitem(sys.modules, "knitclock.bias_start", fake)
+    monkeypatch.setattr(knitclock, "bias_start", fake, raising=False)
     with pytest.raises(ValueError):
         model.measure_settling(deck.corner_params("tt"))
 

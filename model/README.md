@@ -46,7 +46,9 @@ to 1 fs. It reads the table from model_settling.txt and stops the run with an er
 log where that file is missing or garbled. oscillator.va reads ε from a PWL source on the same
 knots. Each run compares the phase advance of the edges with the phase that oscillator.va
 integrates, cycle by cycle, and fails if they part by more than 0.01 cycles (one fine LSB gives
-0.03). This also checks the bit order of the code bridges.
+0.03). This also checks the bit order of the code bridges. Between the deck's time points the
+law's phase is taken as the quadratic that its linear frequency (control) gives, because the
+settling's first segments move the frequency by about 1 GHz in 7 ns at 1 ns steps.
 
 The edges are made in Icarus because XSPICE d_osc, driven by the oscillator law, lost a whole
 cycle (two clk_out edges) one to three times in an 11 us run whenever the fine or band code
