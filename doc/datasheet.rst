@@ -67,13 +67,9 @@ closed for that half period with the duty-cycle range and 20 ps of clock uncerta
      - 1
      - in
      - reset, asserted low. It also disables the bias generator, so the oscillator stops while
-       reset is asserted. The tail DAC's reference filter (20 kΩ, 100 pF) holds its charge
-       through a short reset pulse (the benches use 0.8 ns), but after power-up, or a reset long
-       enough for it to discharge (not simulated), the tail current settles for about 10 µs at tt and 15 µs at ss (time constant 2 µs and
-       2.9 µs) while
-       the sequencer already runs. The lock times below start from a reset pulse with the
-       filter settled; a start from a discharged filter was not simulated, and no fast start
-       of the filter is built.
+       reset is asserted. Every release of rst_n starts the bias window, in which the tail
+       DAC's start path charges its reference filter (20 kΩ, 100 pF) from wherever the reset
+       left it (see Cold start). The lock time counts from the release of rst_n.
    * - clk_out
      - 1
      - out
@@ -168,8 +164,12 @@ can be read in STATUS bits 15:12.
 
 #. START. The dividers are held while the bias generator and the ring start, until the
    bias window of 150 reference cycles (0.6 µs) after reset has ended and BIAS_READY
-   (STATUS bit 11) is set. In the window the logic's filter_boost and filter_bypass turn
-   on the tail DAC's start path, which charges its reference filter.
+   (STATUS bit 11) is set. For the first 100 cycles filter_boost connects a boost branch of
+   ten times the reference diode's current, at the same current density, to the tail DAC's
+   reference gate, and filter_bypass shorts the filter's 20 kΩ. For the last 50 cycles the
+   reference diode alone drives the 100 pF through the bypass, which removes the boost
+   branch's offset. When filter_bypass falls the filter runs as designed. The window ends
+   with the tail current within half a fine LSB of its final value (see Start from enable).
 #. BAND. Five trials at fine code 64 find the band. Each trial restarts the dividers and
    is decided on the sum of its last four detector words.
 #. FINE. Five trials in that band bring the fine code to within about ±5 LSB of the
@@ -184,6 +184,24 @@ can be read in STATUS bits 15:12.
 
 Lock time from cold start, bandwidth and peaking are given in the results table. Every
 wait in the sequence is bounded by a count, so the sequence never hangs.
+
+Start from enable
+~~~~~~~~~~~~~~~~~
+
+The bias start bench (``benches/bias_start.py``) runs bias_generator and tail_dac from
+enable, with the filter capacitor uncharged, the two start pins driven through kit buffers
+at the window's counts, band 8 fine 64 and the ring tails as the load, at a relative
+tolerance of 1e-5. It gives the time after which the tail current stays within half a fine
+LSB of its own final value, and the step of the tail current when the bypass opens. The
+model bench runs the same transient at its own corner and gives the model's oscillator the
+tail current's error from enable, so the lock times in the results table count from enable.
+
+BIAS_TABLE_PLACEHOLDER
+
+A reset inside the window starts a new window at the next release, with the start path on
+from wherever the filter was left. A channel write or a loss of lock inside the window
+leaves it running to its end, and the sequence waits for BIAS_READY as after reset. If you
+drive the codes by hand after a reset, wait for BIAS_READY first.
 
 Changing channel
 ~~~~~~~~~~~~~~~~
@@ -1071,10 +1089,15 @@ This table is written by ``python3 -m knitclock.area`` (from build/netlists and 
 .. end of the analog area
 
 The tail DAC dominates the estimate, because its 100 pF reference filter capacitor takes
-about 50,000 µm² as a metal fringe capacitor of 2 fF/µm², the estimate's density. A MOS capacitor would
-take a small part of that; one was not tried for the filter (MOS capacitors in inversion
-stopped the oscillator deck when they were tried for the ring's stage capacitance). The
-ring stages now count their stage capacitance as the fins of their off devices.
+about 50,000 µm² at the estimate's stated density for a metal fringe capacitor, 2 fF/µm².
+The capacitor stays an ideal capacitor, as the specification has it. A MOS capacitor of the
+kit on this node would leak through its gate (about 1 nA per 10,000 fins for nmos_lvt and
+10 nA for pmos_lvt at 125 °C), and that current across the 20 kΩ would move the gate by
+tens of fine LSB where half an LSB is about 60 µV. The capacitor is not made smaller
+either. For the same time constant a smaller capacitor needs a larger resistor, whose noise
+power grows with R, and the tail DAC and bias already take the second largest share of the
+jitter budget (see the jitter table). The ring stages count their stage capacitance as the
+fins of their off devices.
 
 Plots
 -----

@@ -13,6 +13,9 @@ of doubled wire loads brought DR-19, which is still open. The review of the
 self-calibrating loop and of the revised plan brought DR-20 to DR-29, and each has a row
 below. The review of the first routed design brought DR-30 to DR-40, and the rows below give
 those that have work built (DR-30, DR-31, DR-33, DR-34, DR-35, DR-38, DR-39 and DR-40).
+The reviews of the plan as revised for the flat, matched and quiet bias brought DR-41 to
+DR-55. The rows below give those that the cold start of the DCO has built (DR-44, DR-45,
+DR-47, DR-48 and DR-52 to DR-55).
 
 For each finding you can see the case that failed, how serious it was, what
 was changed, and which test or run shows that the change holds. A finding is
@@ -539,6 +542,85 @@ Findings
        mirror's drains put on the filtered gate (cell/band_step_settle in
        signoff/pending); at the cold crossings the bench finds no operating
        point.
+   * - DR-44
+     - The lock-time rows held only because every deck and the model started with the tail
+       DAC's reference filter at its settled charge. From a discharged filter the tail
+       current settles for about 10 us at tt and 15 us at ss, while the sequencer started
+       its first band trial 0.1 us after reset.
+     - Serious
+     - A start path in tail_dac, driven by the logic's filter_boost and filter_bypass in a
+       counted bias window of 150 reference cycles after every reset. The sequencer holds
+       its first band trial until BIAS_READY (STATUS bit 11). The model bench runs the
+       start transient at its own corner and gives the model's oscillator the tail
+       current's error from enable, so the lock times count from enable.
+     - The bias start bench at tt, ss and ff (row bias_start), the model bench's
+       lock_time_low and lock_time_high at tt, ss and ff, the logic bench's window cases.
+     - DR44_STATUS
+   * - DR-45
+     - The 100 pF filter capacitor is 95 % of the analog area.
+     - Serious
+     - As revised by DR-53, the capacitor stays an ideal capacitor, counted at 2 fF/um2 in
+       the area estimate. It is not made smaller, because for the same time constant the
+       resistor's noise grows and the tail DAC and bias are already the second share of
+       the jitter.
+     - The area table of the datasheet (``make area``).
+     - Closed as revised: the capacitor is stated at its density; no smaller capacitor.
+   * - DR-47
+     - The reference's output device kept about 68 mV of Vds at ss, 0.665 V and -40 C, the
+       doubler's bias was 2-fin devices into a 48-fin tail, and the doubler chain read 13 %
+       less ring current per microampere of reference at ss cold.
+     - Serious
+     - The bias generator's PMOS mirrors drop 50 mV on their source resistors with four
+       times the fins. The doubler's mirror is matched by area with no source resistor
+       (1024-fin N8 and N1, a 512-fin diode into a 2048-fin tail). The 13 % is placed stage
+       by stage: a ratio fault of the tail DAC's degenerated mirrors at both end codes and
+       the ring tails' headroom at the top code (Crossings, section on headroom).
+     - ``python3 -m knitclock.headroom --corner ss --temp -40``, the bias start bench's
+       margins, the mismatch bench's doubler tail sigma.
+     - DR47_STATUS
+   * - DR-48
+     - Only one circuit fault (the TDC sign swap) was caught. The probe load on a ring output
+       is a listed miss.
+     - Serious
+     - A second circuit fault, bias_bypass_inverted: the bypass switch's control inverted in
+       tail_dac, so the filter is bypassed in normal operation and never at start. The
+       probe-load miss is kept as it is.
+     - The fault list of the sign-off run (fault bias_bypass_inverted on row bias_start).
+     - DR48_STATUS
+   * - DR-52
+     - Shorting the filter's resistor alone settles the gate to half an LSB in about
+       1.3 us at tt and 2.1 us at ss.
+     - Serious
+     - A boost branch of ten times the gain branch's current at the same density for the
+       first 100 cycles of the window, then the gain diode alone through the bypass for 50
+       cycles, which removes the boost branch's offset.
+     - The bias start bench's settle_us at tt, ss, ff and the four crossings.
+     - DR52_STATUS
+   * - DR-53
+     - A MOS filter capacitor leaks through its gate, and the gate current of the cells on
+       the filtered node crosses the resistor, so the gate steps when the start path opens.
+     - Serious
+     - The capacitor stays ideal. The gate current of the band mirrors on the node is
+       measured, and the step when the bypass opens is a row (bias_open_step, at most 0.5
+       fine LSB).
+     - The bias start bench at ss (125 C) and at the 125 C crossings.
+     - DR53_STATUS
+   * - DR-54
+     - The headroom rule was checked where it does not bind, and the doubler's tail could not
+       meet it.
+     - Moderate
+     - The bias start bench prints every mirror's margin and the ring's and doubler's tails,
+       and ``make crossings`` runs it at ss_cold. The doubler's pair and bias were resized.
+     - The bias start bench at the ss_cold crossing, ``knitclock.headroom`` at ss cold.
+     - DR54_STATUS
+   * - DR-55
+     - The bias start bench's pass mark (60 uV on the gate) is below ngspice's default
+       tolerance.
+     - Moderate
+     - The bench runs at reltol 1e-5 and judges the settling against its own final value,
+       taken from the end of a 10 us run and checked against its operating point.
+     - The bias start bench's log of its options.
+     - Closed: every bias start run is at reltol 1e-5.
 
 Measurements behind the runs
 ----------------------------
