@@ -137,3 +137,12 @@ area: netlists
 
 drift: netlists
 	$(PYTHON) -m knitclock.drift -j $(CORES)
+
+# The bias start with seeded device mismatch at tt and ss: runs outside the sign-off
+START_CORNERS ?= tt,ss
+START_SEEDS ?= 20
+
+.PHONY: bias-start-mismatch
+
+bias-start-mismatch: netlists
+	$(PYTHON) -m knitclock.start_mismatch --corners $(START_CORNERS) --seeds $(START_SEEDS) -j 2

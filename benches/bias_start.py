@@ -28,9 +28,54 @@ def print_margins(label, rows, thermal):
               f"vdssat {row['vdssat'] * 1e3:6.1f} mV  margin {row['margin'] * 1e3:6.1f} mV", flush=True)
 
 
+def reenable(head, corner, length_us, begin_us):
+    """Start with enable dropped once inside the window, and report the second start."""
+    folder = deck.workdir(f"bias_start_reset/{begin_us:g}us_{length_us:g}us")
+    print(f"bias start at {corner} with a reset: enable falls {begin_us:.3f} us after the first enable for "
+          f"{length_us * 1e3:.0f} ns, with filter_boost and filter_bypass high in reset, then a whole window "
+          f"from the second enable; reltol {bias_start.RELTOL:g}", flush=True)
+
+    # Run the start with the reset
+    try:
+        found = bias_start.start(head, folder, reset=(begin_us * 1e-6, length_us * 1e-6))
+    except (deck.SimulationError, ValueError) as error:
+        print(f"bias start with a reset failed: {error}", flush=True)
+        return 1
+    lsb = found["lsb"]
+    print(f"filter_boost falls {found['boost_off'] * 1e6:.3f} us and filter_bypass {found['bypass_off'] * 1e6:.3f} us "
+          f"after the second enable; fine LSB {lsb * 1e6:.4f} uA, final tail current {found['final'] * 1e3:.6f} mA",
+          flush=True)
+
+    # Report the tail current around the reset and after the second enable
+    length = length_us * 1e-6
+    for moment in (-length - 1e-9, -length / 2, -1e-9, 0.1e-6, 0.2e-6, 0.3e-6, found["boost_off"], 0.5e-6,
+                   found["bypass_off"], 1e-6, 2e-6):
+        error = float(np.interp(moment, found["time"], found["error_lsb"]))
+        print(f"  {moment * 1e6:+7.3f} us from the second enable: {error:+10.3f} LSB", flush=True)
+    settle = found["settle"]
+    if settle is None:
+        print("the tail current ends outside 0.5 LSB of its final value", flush=True)
+    else:
+        print(f"within {bias_start.SETTLE_LSB} LSB of the final value from {settle * 1e6:.3f} us after the second "
+              f"enable", flush=True)
+    print(f"at the opening the tail current is {found['open_error_lsb']:+.4f} LSB from its final value", flush=True)
+
+    # Print the figures
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s = {sum(found['cpu'].values()) + own.ru_utime + own.ru_stime:.1f}")
+    if settle is not None:
+        print(f"reset_settle_us = {settle * 1e6:.4f}")
+    print(f"reset_open_step_lsb = {abs(found['open_error_lsb']):.4f}")
+    return 0 if settle is not None and settle <= found["bypass_off"] else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="bias generator and tail DAC from enable through the filter's start path")
     parser.add_argument("--corner", default=None, help="corner of a local run (default SIGNOFF_CORNER or tt)")
+    parser.add_argument("--reset-us", type=float, default=None,
+                        help="drop enable for this long inside the window and judge the second start instead")
+    parser.add_argument("--reset-at-us", type=float, default=0.3,
+                        help="time from the first enable at which enable drops (default 0.3)")
     args = parser.parse_args(argv)
     if args.corner:
         if "SIGNOFF_CORNER" in os.environ and args.corner != deck.corner_name():
@@ -38,6 +83,8 @@ def main(argv=None):
         deck.select_corner(args.corner)
     corner = deck.corner_name()
     head = deck.header()
+    if args.reset_us is not None:
+        return reenable(head, corner, args.reset_us, args.reset_at_us)
     folder = deck.workdir("bias_start")
     band, fine = bias_start.CODE
     print(f"bias start at {corner}: bias_generator and tail_dac from enable, band {band} fine {fine} (the first "

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 from pathlib import Path
 
 import numpy as np
@@ -46,6 +47,9 @@ CS_FRACTION = 0.4
 # fine LSB
 SETTLE_LSB = 0.5
 EXTRAPOLATION_LSB = 0.1
+
+# Device groups that a seeded run varies
+MISMATCH_GROUPS = ("bias", "dac")
 
 # Length of the bias and DAC mirrors' devices
 MIRROR_LENGTH = "40n"
@@ -105,10 +109,14 @@ def leaves():
     return found
 
 
-def top_text(cells):
-    """Bias generator and tail DAC with the two ring tails as the load: text and name."""
+def top_text(cells, seed=None):
+    """Bias generator and tail DAC with the two ring tails as the load: text and name.
+
+    A seed gives each device of the bias generator and the tail DAC its threshold offset.
+    """
     library, top = mismatch.dac_top(cells)
-    return mismatch.Copies(library, "dac_load", None, tag="start").text(top)
+    tag = "start" if seed is None else f"start_s{seed}"
+    return mismatch.Copies(library, "dac_load", seed, groups=MISMATCH_GROUPS, tag=tag).text(top)
 
 
 def code_lines(code, vdd):
@@ -132,23 +140,51 @@ def top_name(text):
     return re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE)[-1]
 
 
-def rising(at, vdd):
-    return f"pwl(0 0 {at:.4e} 0 {at + EDGE:.4e} {vdd:.4f})"
+def schedule(boost_off, bypass_off, reset=None):
+    """Level changes of enable, filter_boost and filter_bypass, and the time of the last enable.
+
+    Each signal is (level at time zero, [(time, new level), ...]). reset is (start, length)
+    from the first enable: enable falls for that long, and both start pins rise at once, as
+    the logic sets them in reset, and fall again at the window's counts from the second
+    enable.
+    """
+    changes = {"enable": (0, [(ENABLE_AT, 1)]), "boost": (1, []), "bypass": (1, [])}
+    enables = [ENABLE_AT]
+    if reset is not None:
+        begin, length = reset
+        if not (begin > 2 * EDGE and length > 2 * EDGE):
+            raise deck.SimulationError(f"a reset at {begin:.3e} s for {length:.3e} s is too short to draw")
+        changes["enable"][1].extend([(ENABLE_AT + begin, 0), (ENABLE_AT + begin + length, 1)])
+        enables.append(ENABLE_AT + begin + length)
+    for name, off in (("boost", boost_off), ("bypass", bypass_off)):
+        events = changes[name][1]
+        if reset is not None and ENABLE_AT + off < ENABLE_AT + reset[0]:
+            events += [(ENABLE_AT + off, 0), (ENABLE_AT + reset[0], 1)]
+        events.append((enables[-1] + off, 0))
+    return changes, enables[-1]
 
 
-def falling(at, vdd):
-    return f"pwl(0 {vdd:.4f} {at:.4e} {vdd:.4f} {at + EDGE:.4e} 0)"
+def levels(initial, events, vdd):
+    """A PWL source from a level at time zero and its changes, each an EDGE long."""
+    points = [(0.0, initial)]
+    level = initial
+    for at, new in events:
+        if at <= points[-1][0] + EDGE:
+            raise deck.SimulationError(f"level changes at {points[-1][0]:.4e} and {at:.4e} s overlap")
+        points += [(at, level), (at + EDGE, new)]
+        level = new
+    return "pwl(" + " ".join(f"{at:.6e} {value * vdd:.4f}" for at, value in points) + ")"
 
 
-def transient_deck(cells, vdd, boost_off, bypass_off):
+def transient_deck(cells, vdd, changes, stop, seed=None):
     """The start from enable: the disabled circuit at rest, then enable and the window."""
-    top, _ = top_text(cells)
+    top, _ = top_text(cells, seed)
     lines = ["bias start from enable"]
-    lines += common_lines(top, vdd, rising(ENABLE_AT, vdd), falling(ENABLE_AT + boost_off, vdd),
-                          falling(ENABLE_AT + bypass_off, vdd), ramp=True)
+    lines += common_lines(top, vdd, *(levels(*changes[name], vdd) for name in ("enable", "boost", "bypass")),
+                          ramp=True)
     lines.append(".ic v(xdco.xdac.pfilter)=0")
     lines.append(f"{deck.UIC_OPTIONS} reltol={RELTOL:g}")
-    lines.append(f".tran 1n {ENABLE_AT + STOP:.4e} 0 {MAX_STEP:.3e} uic")
+    lines.append(f".tran 1n {stop:.4e} 0 {MAX_STEP:.3e} uic")
     lines += [".control", "set numdgt=12", "set filetype=binary", "run",
               "wrdata start.txt i(vload) v(xdco.xdac.pfilter) v(xdco.xdac.pgain)", f"write {STATE}",
               ".endc", ".end"]
@@ -215,11 +251,11 @@ def probes(cells):
     return found
 
 
-def dc_deck(cells, vdd, state):
+def dc_deck(cells, vdd, state, seed=None):
     """Operating points with the start path off at the code, with the bypass on, with the boost
     on as well, at the LSB's codes and at the top code, printing the load current and each
     device's operating point. The first starts from the end of the start run (state)."""
-    top, _ = top_text(cells)
+    top, _ = top_text(cells, seed)
     lines = ["bias start operating points"]
     lines += common_lines(top, vdd, f"{vdd:.4f}", "0", "0")
     names = sorted(state)
@@ -386,10 +422,33 @@ def read_transient(path):
     return t, -current[keep], pfilter[keep], pgain[keep]
 
 
-def start(head, folder, code=CODE, cycles=None):
+def run_points(text, folder, name="points"):
+    """deck.run of the operating-point run, except that a singular-matrix warning inside an
+    operating-point search that then completes is not taken as a failure.
+
+    The band 8 fine 0 point warned on node a of the bias generator when it started from the
+    end of a start with a 40 ns reset, and completed by gmin stepping.
+    """
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        return deck.run(text, folder, name)
+    except deck.SimulationError:
+        log = (Path(folder) / f"{name}.log").read_text(errors="replace")
+        if not mismatch.gmin_warnings_only(log):
+            raise
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"{name}: ngspice CPU {cpu:.1f} s, singular-matrix warning in an operating-point search, which "
+          f"completed", flush=True)
+    return log, cpu
+
+
+def start(head, folder, code=CODE, cycles=None, reset=None, seed=None, stop=STOP):
     """Run the start from enable and the operating points under head; every figure of the
     bias start bench. cycles gives the boost and the window in reference cycles where they
-    are not the sequencer's own."""
+    are not the sequencer's own. reset (start, length) drops enable once inside the run, and
+    times then count from the second enable. seed varies the bias generator's and the tail
+    DAC's devices. The run ends stop after the last enable."""
     if code != CODE:
         raise deck.SimulationError(f"the bias start runs at band {CODE[0]} fine {CODE[1]}")
     folder = Path(folder)
@@ -401,16 +460,17 @@ def start(head, folder, code=CODE, cycles=None):
     cpu = {}
 
     # Run the start from enable
-    text = transient_deck(cells, vdd, boost_off, bypass_off).splitlines(keepends=True)
+    changes, enable_at = schedule(boost_off, bypass_off, reset)
+    text = transient_deck(cells, vdd, changes, enable_at + stop, seed).splitlines(keepends=True)
     text = text[0] + head + deck.netlist([], kit) + "".join(text[1:])
     _, cpu["start"] = deck.run(text, folder, "start")
     t, current, pfilter, pgain = read_transient(folder / "start.txt")
 
     # Solve the operating points from the end of the start
-    text = dc_deck(cells, vdd, final_state(folder / STATE)).splitlines(keepends=True)
+    text = dc_deck(cells, vdd, final_state(folder / STATE), seed).splitlines(keepends=True)
     text = text[0] + head + deck.netlist([], kit) + "".join(text[1:])
     (folder / POINTS).unlink(missing_ok=True)
-    _, cpu["points"] = deck.run(text, folder, "points")
+    _, cpu["points"] = run_points(text, folder)
     if not (folder / POINTS).exists():
         raise deck.SimulationError(f"the operating-point run wrote no {folder / POINTS}")
     sections = read_sections((folder / POINTS).read_text())
@@ -422,7 +482,7 @@ def start(head, folder, code=CODE, cycles=None):
     final, correction = final_value(t, current)
     if abs(correction) > EXTRAPOLATION_LSB * lsb:
         raise deck.SimulationError(f"the run ends {correction / lsb:.3f} LSB from its extrapolated final value")
-    since = t - ENABLE_AT
+    since = t - enable_at
     error = (current - final) / lsb
     opening = np.interp(bypass_off, since, error)
     final_margins, thermal = margins(sections["final"], found, temp_c)
@@ -437,6 +497,7 @@ def start(head, folder, code=CODE, cycles=None):
         "boost_cycles": boost, "window_cycles": window, "boost_off": boost_off, "bypass_off": bypass_off,
         "margins": {"code": final_margins, "top": top_margins}, "thermal": thermal,
         "pfilter": pfilter, "pgain": pgain, "cpu": cpu, "vdd": vdd, "temp": temp_c,
+        "reset": reset, "seed": seed,
     }
 
 

@@ -156,3 +156,31 @@ def test_margins_fail_without_a_node_voltage():
     found = [device("Nsink", "nmos_lvt", 100, "d1", None)]
     with pytest.raises(deck.SimulationError):
         bias_start.margins({"@n.x.nsink[ids]": 25e-6, "@n.x.nsink[vdssat]": 0.05}, found, 25.0)
+
+
+def test_schedule_without_a_reset_drops_each_pin_once():
+    changes, enable_at = bias_start.schedule(0.408e-6, 0.608e-6)
+    assert enable_at == pytest.approx(bias_start.ENABLE_AT)
+    assert changes["enable"] == (0, [(bias_start.ENABLE_AT, 1)])
+    assert changes["boost"][1] == [(pytest.approx(bias_start.ENABLE_AT + 0.408e-6), 0)]
+    assert changes["bypass"][1] == [(pytest.approx(bias_start.ENABLE_AT + 0.608e-6), 0)]
+
+
+def test_a_reset_raises_both_pins_and_starts_a_whole_window():
+    changes, enable_at = bias_start.schedule(0.408e-6, 0.608e-6, reset=(0.5e-6, 1e-6))
+    first = bias_start.ENABLE_AT
+    assert enable_at == pytest.approx(first + 1.5e-6)
+    assert [level for _, level in changes["enable"][1]] == [1, 0, 1]
+    assert [at for at, _ in changes["boost"][1]] == pytest.approx([first + 0.408e-6, first + 0.5e-6,
+                                                                   enable_at + 0.408e-6])
+    assert [level for _, level in changes["boost"][1]] == [0, 1, 0]
+    assert changes["bypass"][1] == [(pytest.approx(enable_at + 0.608e-6), 0)]
+
+
+def test_levels_draw_every_change_and_refuse_an_overlap():
+    text = bias_start.levels(0, [(1.958e-6, 1)], 0.7)
+    assert text == "pwl(0.000000e+00 0.0000 1.958000e-06 0.0000 1.958030e-06 0.7000)"
+    with pytest.raises(deck.SimulationError, match="overlap"):
+        bias_start.levels(1, [(1e-6, 0), (1e-6 + bias_start.EDGE / 2, 1)], 0.7)
+    with pytest.raises(deck.SimulationError):
+        bias_start.schedule(0.408e-6, 0.608e-6, reset=(0.3e-6, 1e-12))
