@@ -679,7 +679,7 @@ range_low was missed at ff_hot_low (7.37 GHz) and at ss_fast_passives (6.70 GHz)
 overlap held at 26.1 %.
 
 The bias start at the crossings
-------------------------------
+-------------------------------
 
 The bias start bench (``benches/bias_start.py``) powers up bias_generator and tail_dac with
 enable low and the filter capacitor uncharged, raises enable through a kit buffer, and drives
@@ -754,6 +754,117 @@ bias_generator at every point but ff_slow_passives. At ss_cold the reference's o
 N6 keeps -43.2 mV, and at band 15 fine 127 the fine cells Nfine2 and Nfine3 keep 24.9 mV of
 Vds, -55.5 mV of margin. At ff_hot_low the band diode Nband reads -31.1 mV against 4kT/q,
 and at ss_fast_passives -12.2 mV. The ring's and the doubler's tails are not in these figures.
+
+The bias start after a reset and under mismatch
+-----------------------------------------------
+
+rst_n is also the bias enable, so a reset in the middle of the window turns the reference
+off and raises filter_boost and filter_bypass at once, and the logic counts a whole new
+window from the release. You can run that case with ``python3 benches/bias_start.py --corner
+CORNER --reset-us LENGTH --reset-at-us START``, which drops enable for LENGTH microseconds
+from START after the first enable and judges the tail current from the second enable. These
+runs are not rows. The table gives them at 99f3a23 with the sequencer's window of 100 boost
+cycles in 150, beside the single start of the sign-off bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 24 22 22 22
+
+   * - Corner
+     - Reset
+     - Tail current at the second enable (LSB)
+     - Settled from the second enable (us)
+     - Step at the opening (LSB)
+   * - tt
+     - none
+     -
+     - 0.412
+     - 0.079
+   * - tt
+     - 40 ns from 0.3 us
+     - -563
+     - 0.412
+     - 0.079
+   * - tt
+     - 1 us from 0.3 us
+     - -810
+     - 0.412
+     - 0.079
+   * - ss
+     - none
+     -
+     - 0.468
+     - 0.241
+   * - ss
+     - 40 ns from 0.3 us
+     - -391
+     - 0.463
+     - 0.234
+   * - ss
+     - 40 ns from 0.5 us
+     - -406
+     - 0.463
+     - 0.234
+   * - ss
+     - 1 us from 0.3 us
+     - -708
+     - 0.467
+     - 0.238
+
+A reset of 40 ns already drops the filtered gate most of the way to the disabled state, and
+one of 1 us takes the tail current to zero. In every case the boost slews the gate again and
+the second start settles as the first, within 5 ns. A channel write in the middle of the
+window does nothing to the analog side, because the logic's window runs on through it. The
+logic bench's case "channel write in the bias window" writes on reference edge 133, and
+filter_boost still falls on edge 102 of the window and filter_bypass on edge 152, as in the
+case without a write.
+
+The start path's offset under mismatch
+--------------------------------------
+
+The boost diode and its sink are matched to the gain diode and its sink only as well as the
+devices allow, so each die ends the boost with its own offset on the filtered gate, and the
+main diode's phase then shrinks it with the diode's C/gm. ``make bias-start-mismatch``
+(``python3 -m knitclock.start_mismatch --corners tt,ss --seeds 20 -j 2``) runs the bias start
+of 20 seeds at tt and ss, with delvtrand on every device of bias_generator and tail_dac
+(sigma 12 mV x sqrt(2/nfin)). Each seed runs once with the window under test and once with
+the bypass held for 600 cycles, and its error is taken against its own final value. The long
+run gives the error at every shorter window's opening, and from it the fewest window cycles
+whose mean plus three sigma over the seeds is within 0.5 LSB. The command fails where the
+window under test is shorter than that.
+
+The figures are from 99f3a23 (361.5 s of ngspice CPU for both corners). The boost offset is
+the difference of the operating points with the boost on and with the bypass alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22
+
+   * - Figure, over 20 seeds
+     - tt
+     - ss
+   * - Fine LSB
+     - 2.496 uA
+     - 1.921 uA
+   * - Boost offset, mean and sigma
+     - +3.20 and 7.87 LSB
+     - +2.73 and 7.20 LSB
+   * - Error at the opening after 100 boost cycles in 150, mean and sigma
+     - +0.67 and 1.84 LSB
+     - +1.06 and 3.14 LSB
+   * - Mean plus three sigma at that opening
+     - 6.18 LSB
+     - 10.46 LSB
+   * - Fewest window cycles for 0.5 LSB, with 100 boost cycles
+     - 241 (0.972 us)
+     - 345 (1.388 us)
+
+So the 0.5 LSB target holds only for the nominal circuit with the sequencer's window. The 50
+cycles of the main diode cut the offset 4.3 times at tt and 2.3 times at ss. A run of the
+same command with ``--cycles 100,345`` on the same tree reads a mean plus three sigma of
+0.074 LSB at tt and 0.494 LSB at ss at the opening, and 0.088 and 0.423 LSB 0.1 us later.
+Because 345 cycles leave no margin at ss for the spread of a 20-seed sigma, a window of 400
+cycles (0.25 LSB at ss) is the safer count. The window in the logic is not changed here.
 
 Findings on the earlier circuits
 --------------------------------

@@ -128,7 +128,7 @@ def corner_run(corner, seeds, cycles, longest, workers):
 
     # Find the window that the seeds need
     needed, bounds = window_needed(results["long"], boost, longest)
-    for count in (window, 200, 250, 300, 350, 400, 500):
+    for count in sorted({window, 200, 250, 300, 350, 400, 500}):
         if boost < count <= longest:
             print(f"  window of {count} cycles: |mean| + 3 sigma at the opening {bounds[count - boost - 1]:.3f} LSB",
                   flush=True)
