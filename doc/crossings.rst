@@ -763,7 +763,7 @@ off and raises filter_boost and filter_bypass at once, and the logic counts a wh
 window from the release. You can run that case with ``python3 benches/bias_start.py --corner
 CORNER --reset-us LENGTH --reset-at-us START``, which drops enable for LENGTH microseconds
 from START after the first enable and judges the tail current from the second enable. These
-runs are not rows. The table gives them at 99f3a23 with the sequencer's window of 100 boost
+runs are not rows. The table gives them at 0818e72 (5 to 7 s of CPU each) with the sequencer's window of 100 boost
 cycles in 150, beside the single start of the sign-off bench.
 
 .. list-table::
@@ -865,6 +865,11 @@ same command with ``--cycles 100,345`` on the same tree reads a mean plus three 
 0.074 LSB at tt and 0.494 LSB at ss at the opening, and 0.088 and 0.423 LSB 0.1 us later.
 Because 345 cycles leave no margin at ss for the spread of a 20-seed sigma, a window of 400
 cycles (0.25 LSB at ss) is the safer count. The window in the logic is not changed here.
+
+The boost itself settles well before its 100 cycles end, so a shorter boost moves the whole
+window earlier. With ``--cycles 75,150`` on 0818e72 the boost offset at the end of the boost
+is the same at tt and 0.3 LSB smaller in mean at ss, and the fewest window cycles are 216 at
+tt and 319 at ss (1.284 us after enable).
 
 Findings on the earlier circuits
 --------------------------------
