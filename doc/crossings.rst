@@ -374,6 +374,54 @@ and its 512-fin pair keeps the common node low enough for the tail. Two items st
 and stand in signoff/pending: the ring tails at band 15 fine 127 (cell/ring_tail_headroom)
 and the tail DAC's fine bit 3 and unary cells there (cell/tail_dac_fine_headroom).
 
+The tail DAC's fine switches were then sized at one density, 6 fins an LSB (6, 12, 24 and
+48 fins for fine bits 0 to 3 and 96 fins for each unary cell). Fine bits 2 and 3 had run at
+2 fins an LSB and the unary cells at 3, and their NMOS switches, whose gates see only about
+0.33 V above the DAC's output node at the top code, took up to 171 mV. Every fine and unary
+cell now sees the same Vds, so fine bits 2 and 3 no longer deliver 11 % less than their
+share at ss cold. The next table gives the least margin at band 15 fine 127 after that
+change, at ss cold and at each corner's own temperature and supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Device
+     - ss cold
+     - tt
+     - ss
+     - ff
+   * - tail_dac Nfine0 to Nfine3, Nunary1 to 7
+     - 71.1 mV
+     - 128.6 mV
+     - 92.8 mV
+     - 168.0 mV
+   * - tail_dac Nmain
+     - 91.0 mV
+     - 137.9 mV
+     - 102.9 mV
+     - 175.9 mV
+   * - ring_stage N7, least
+     - -44.5 mV
+     - 28.4 mV
+     - 43.4 mV
+     - 36.0 mV
+   * - ring_stage N7, on the cycle mean
+     - 58.3 mV
+     - 111.1 mV
+     - 91.3 mV
+     - 143.1 mV
+
+The ring tails still miss the rule at the top code. Their drain is the cs node, which
+carries the doubled signal (about 0.06 to 0.27 V at ss cold), so the least margin falls at
+the trough of each cs cycle while the margin on the cycle mean, which ``knitclock.headroom``
+prints beside it, meets 50 mV at every corner. The rule is judged at the least margin.
+Raising the cs trough is limited from both sides. A wider pair or wider loads raise cs but
+also lower the doubler tail's margin at band 0 fine 0, because the doubler's PMOS pair puts
+its common node one Vsg above the lower cs input. Wider loads also add capacitance, which
+cuts the top code's frequency, and a wider tail filters the cs signal that the doubler
+needs. The attempts are listed in signoff/pending under cell/ring_tail_headroom.
+
 The doubler chain runs had read 13 % less ring current per microampere of iref at ss cold
 than at tt, at both end codes. The headroom runs place the shortfall stage by stage. At
 band 0 fine 0 every mirror of the chain is saturated, and yet each source-degenerated

@@ -138,16 +138,28 @@ def device_margins(columns, devices, temp_c):
     return {label: reading["margin"] for label, reading in device_readings(columns, devices, temp_c).items()}
 
 
-def worst(reading, t=None):
+def mean_over(values, t=None):
+    """Mean of the samples, over time where t is given."""
+    values = np.asarray(values, dtype=float).reshape(-1)
+    if t is not None and values.size > 1:
+        return float(np.trapezoid(values, t) / (t[-1] - t[0]))
+    return float(np.mean(values))
+
+
+def worst(reading, t=None, temp_c=None):
     """Vds, Vdssat, drain current and margin where the margin is least, and the mean drain
-    current over the samples (over time where t is given)."""
+    current over the samples (over time where t is given).
+
+    Where temp_c is given, mean_margin is the margin of the mean Vds against the mean Vdssat,
+    the figure a tail reads on its cycle mean.
+    """
     index = int(np.argmin(reading["margin"]))
     found = {key: float(np.asarray(values).reshape(-1)[index]) for key, values in reading.items()}
-    ids = np.asarray(reading["ids"], dtype=float).reshape(-1)
-    if t is not None and ids.size > 1:
-        found["mean_ids"] = float(np.trapezoid(ids, t) / (t[-1] - t[0]))
-    else:
-        found["mean_ids"] = float(np.mean(ids))
+    found["mean_ids"] = mean_over(reading["ids"], t)
+    if temp_c is not None:
+        vds = mean_over(np.abs(np.broadcast_to(reading["vds"], np.shape(reading["vdssat"]))), t)
+        vdssat = mean_over(np.abs(reading["vdssat"]), t)
+        found["mean_margin"] = float(margin(vds, vdssat, temp_c))
     return found
 
 
@@ -269,7 +281,7 @@ def dco_readings(head, folder, extra=()):
         t, keep = np.unique(t, return_index=True)
         named = {vector.lower(): column[keep] for vector, column in zip(saved, columns)}
         readings = device_readings(named, devices, temp)
-        results[code] = {label: worst(reading, t) for label, reading in readings.items()}
+        results[code] = {label: worst(reading, t, temp) for label, reading in readings.items()}
     return results, cpu
 
 
@@ -286,17 +298,20 @@ def dco_margins(head, folder, extra=()):
 
 
 def margin_lines(results):
-    """One "margin" line a code and device, in mV, with its verdict; a device that carries
-    less than OFF_CURRENT is off at that code and is left out."""
+    """One "margin" line a code and device, in mV, with its verdict on the least margin and,
+    where read, the margin on the mean; a device that carries less than OFF_CURRENT is off at
+    that code and is left out."""
     lines = []
     for (band, fine), readings in results.items():
         for label, reading in readings.items():
             if abs(reading["mean_ids"]) < OFF_CURRENT:
                 continue
             verdict = "met" if reading["margin"] >= LEAST_MARGIN else "MISSED"
+            mean = f", {reading['mean_margin'] * 1e3:.1f} mV on the mean" if "mean_margin" in reading else ""
             lines.append(f"margin b{band}f{fine} {label.replace(' ', '_')} {reading['margin'] * 1e3:.1f} {verdict} "
                          f"(Vds {abs(reading['vds']) * 1e3:.1f} mV, Vdssat {abs(reading['vdssat']) * 1e3:.1f} mV, "
-                         f"{abs(reading['ids']) * 1e6:.2f} uA there, {abs(reading['mean_ids']) * 1e6:.2f} uA on average)")
+                         f"{abs(reading['ids']) * 1e6:.2f} uA there, {abs(reading['mean_ids']) * 1e6:.2f} uA on average"
+                         f"{mean})")
     return lines
 
 

@@ -94,6 +94,21 @@ def test_readings_give_vds_and_margin_from_node_voltages():
     assert worst["mean_ids"] == pytest.approx(2e-4)
 
 
+def test_worst_gives_the_margin_on_the_mean_beside_the_least():
+    device = headroom.Device("tail", "n.x.n3", "tail", "0")
+    t = np.linspace(0.0, 1.0, 401)
+    columns = {"v(tail)": 0.20 + 0.10 * np.sin(2.0 * np.pi * 4.0 * t),
+               "@n.x.n3[vdssat]": np.full(t.shape, 0.09), "@n.x.n3[ids]": np.full(t.shape, 1e-3)}
+    reading = headroom.device_readings(columns, [device], -40.0)["tail"]
+    worst = headroom.worst(reading, t, -40.0)
+    assert worst["margin"] == pytest.approx(0.10 - 0.09, abs=1e-4)
+    assert worst["mean_margin"] == pytest.approx(0.20 - 0.09, abs=1e-3)
+    assert "mean_margin" not in headroom.worst(reading, t)
+    line = headroom.margin_lines({(15, 127): {"ring tail 1": worst}})[0]
+    assert line.startswith("margin b15f127 ring_tail_1 10.0 MISSED ")
+    assert "110.0 mV on the mean" in line
+
+
 def test_readings_refuse_a_missing_vector():
     device = headroom.Device("tail", "n.x.n3", "tail", "0")
     with pytest.raises(ValueError):
