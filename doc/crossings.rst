@@ -374,48 +374,35 @@ and its 512-fin pair keeps the common node low enough for the tail. Two items st
 and stand in signoff/pending: the ring tails at band 15 fine 127 (cell/ring_tail_headroom)
 and the tail DAC's fine bit 3 and unary cells there (cell/tail_dac_fine_headroom).
 
-The tail DAC's fine switches were then sized at one density, 6 fins an LSB (6, 12, 24 and
-48 fins for fine bits 0 to 3 and 96 fins for each unary cell). Fine bits 2 and 3 had run at
-2 fins an LSB and the unary cells at 3, and their NMOS switches, whose gates see only about
-0.33 V above the DAC's output node at the top code, took up to 171 mV. Every fine and unary
-cell now sees the same Vds, so fine bits 2 and 3 no longer deliver 11 % less than their
-share at ss cold. The next table gives the least margin at band 15 fine 127 after that
-change, at ss cold and at each corner's own temperature and supply.
+``knitclock.headroom`` also prints each device's margin on the cycle mean beside its least
+margin. The ring tails keep the following at band 15 fine 127, at ss cold and at each
+corner's own temperature and supply. The runs at tt, ss and ff had the tail DAC's fine
+switches at 6 fins an LSB, a change that moved the ring tails' margin at ss cold by 0.1 mV
+and was not kept, because it moved the DAC's steps at fine 95 to 96.
 
 .. list-table::
    :header-rows: 1
    :widths: 28 18 18 18 18
 
-   * - Device
+   * - ring_stage N7
      - ss cold
      - tt
      - ss
      - ff
-   * - tail_dac Nfine0 to Nfine3, Nunary1 to 7
-     - 71.1 mV
-     - 128.6 mV
-     - 92.8 mV
-     - 168.0 mV
-   * - tail_dac Nmain
-     - 91.0 mV
-     - 137.9 mV
-     - 102.9 mV
-     - 175.9 mV
-   * - ring_stage N7, least
-     - -44.5 mV
+   * - least
+     - -44.4 mV
      - 28.4 mV
      - 43.4 mV
      - 36.0 mV
-   * - ring_stage N7, on the cycle mean
-     - 58.3 mV
+   * - on the cycle mean
+     - 59.6 mV
      - 111.1 mV
      - 91.3 mV
      - 143.1 mV
 
 The ring tails still miss the rule at the top code. Their drain is the cs node, which
 carries the doubled signal (about 0.06 to 0.27 V at ss cold), so the least margin falls at
-the trough of each cs cycle while the margin on the cycle mean, which ``knitclock.headroom``
-prints beside it, meets 50 mV at every corner. The rule is judged at the least margin.
+the trough of each cs cycle while the margin on the cycle mean meets 50 mV at every corner. The rule is judged at the least margin.
 Raising the cs trough is limited from both sides. A wider pair or wider loads raise cs but
 also lower the doubler tail's margin at band 0 fine 0, because the doubler's PMOS pair puts
 its common node one Vsg above the lower cs input. Wider loads also add capacitance, which
