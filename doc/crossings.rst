@@ -374,6 +374,41 @@ and its 512-fin pair keeps the common node low enough for the tail. Two items st
 and stand in signoff/pending: the ring tails at band 15 fine 127 (cell/ring_tail_headroom)
 and the tail DAC's fine bit 3 and unary cells there (cell/tail_dac_fine_headroom).
 
+``knitclock.headroom`` also prints each device's margin on the cycle mean beside its least
+margin. The ring tails keep the following at band 15 fine 127, at ss cold and at each
+corner's own temperature and supply. The runs at tt, ss and ff had the tail DAC's fine
+switches at 6 fins an LSB, a change that moved the ring tails' margin at ss cold by 0.1 mV
+and was not kept, because it moved the DAC's steps at fine 95 to 96.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - ring_stage N7
+     - ss cold
+     - tt
+     - ss
+     - ff
+   * - least
+     - -44.4 mV
+     - 28.4 mV
+     - 43.4 mV
+     - 36.0 mV
+   * - on the cycle mean
+     - 59.6 mV
+     - 111.1 mV
+     - 91.3 mV
+     - 143.1 mV
+
+The ring tails still miss the rule at the top code. Their drain is the cs node, which
+carries the doubled signal (about 0.06 to 0.27 V at ss cold), so the least margin falls at
+the trough of each cs cycle while the margin on the cycle mean meets 50 mV at every corner. The rule is judged at the least margin.
+Raising the cs trough is limited from both sides. A wider pair or wider loads raise cs but
+also lower the doubler tail's margin at band 0 fine 0, because the doubler's PMOS pair puts
+its common node one Vsg above the lower cs input. Wider loads also add capacitance, which
+cuts the top code's frequency, and a wider tail filters the cs signal that the doubler
+needs. The attempts are listed in signoff/pending under cell/ring_tail_headroom.
+
 The doubler chain runs had read 13 % less ring current per microampere of iref at ss cold
 than at tt, at both end codes. The headroom runs place the shortfall stage by stage. At
 band 0 fine 0 every mirror of the chain is saturated, and yet each source-degenerated
