@@ -962,3 +962,47 @@ Headroom read inside the bias start
    The first headroom runs read the DCO's analog core from 5 to 7 ns after the supply, inside
    the bias generator's start at ss and 125 C (about 7 ns), so the bias currents were read
    while still rising. The window now runs from 13.5 to 16 ns.
+
+Cold start of the DCO
+---------------------
+
+Floating boost pass device
+   A single PMOS pass device between the boost branch and the gain diode's node sat at a
+   Vgs of about 0 V when off and leaked 0.19 uA into pgain at ss and 125 C, a static shift
+   of 2.8 fine LSB that the gain diode then had to remove. The pass is now two PMOS devices
+   in series whose middle node is clamped to vss while the boost is off. The boost joins
+   pgain, and reaches pfilter only through the bypass, so the boost sink's off-state leakage
+   (about 2 uA at ss and 125 C) stays off the filtered gate.
+
+Boost of 50 cycles in a 150-cycle window
+   At ss the boost phase settles with about 36 to 40 ns and the gain diode alone afterwards
+   with about 240 ns, so 50 boost cycles left about 1.1 fine LSB at the opening and the
+   tail current took 3.4 us to come within half an LSB. The boost now runs for 100 cycles
+   of the 150, and ss settles in 0.47 us (bias start bench).
+
+Bias start with no operating point at ff and -40 C
+   The disabled circuit had no operating point at ff and -40 C, and a transient started at
+   the full supply stopped with a time step too small in the enable buffer. The bias start
+   deck ramps the supply over 20 ns by uic with the filter capacitor uncharged and enable
+   low, and its DC points take nodesets from the transient's end state.
+
+Model phase check on a straight line
+   The model's check that the Icarus edges follow the Verilog-A law failed at ff by 0.019
+   cycles in one cold start, because it compared the law's phase by a straight line between
+   1 ns time points while the tail current's settling moved the frequency by about 1 GHz in
+   7 ns. The check now interpolates the phase as the quadratic that the saved frequency
+   gives, and reads 0.002 cycles there.
+
+Wider fine switches and the DAC steps
+   Fine and unary switches at one current density (6 fins a LSB) gave every fine cell 71 mV
+   beyond saturation at ss, 0.665 V and -40 C, where bit 3 had -63 mV, but the mismatch
+   bench's step at band 10 fine 95 to 96 moved to 0.40 to 1.51 LSB, outside 0.5 to 1.5. The
+   cause was not analysed, and the switches went back to their sizes (cell/tail_dac_fine_headroom).
+
+Ring tails at the top code
+   The ring tail's least margin falls at the trough of the cs ripple. A tail of 2048 fins
+   with the output diode widened to keep the ratio read -31 mV at ss cold, a wider pair and
+   loads 7 mV, and a 4096-fin pair with 4096-fin tails 32 mV, while wider loads lost the
+   top code (7.15 GHz) or took the doubler's tail below 50 mV at band 0, because the
+   doubler's common node sits one Vsg above the lower cs input. The ring cells were left as
+   they were (cell/ring_tail_headroom).
