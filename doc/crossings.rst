@@ -388,6 +388,69 @@ of the ring tails at the top code. Neither cell is changed here. The reference o
 out of saturation before, had cut iref itself from 61.7 uA in N2 to 58.5 uA, and now
 delivers 60.4 uA.
 
+The doubler chain after the headroom change
+-------------------------------------------
+
+``python3 -m knitclock.sweeps crossings --blocks doubler,doubler_ring -j 2`` and
+``python3 benches/blocks/doubler_ring.py --corner ss`` (and ``ff``) on 9ee361b passed at all
+seven points, and so did the doubler block bench at every point from 3.5 to 12.6 GHz. The
+doubler_ring bench took 31 to 40 s of CPU at each point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 20 20 20 22
+
+   * - Point
+     - Band 0 fine 0
+     - Band 5 fine 64
+     - Band 10 fine 64
+     - Band 15 fine 127
+   * - tt
+     - 3.352 GHz, 0.86 mA
+     - 5.281 GHz, 1.52 mA
+     - 7.733 GHz, 2.50 mA
+     - 11.739 GHz, 4.39 mA, -0.008 to 0.710 V
+   * - ss
+     - 3.526 GHz, 0.75 mA
+     - 5.226 GHz, 1.25 mA
+     - 7.346 GHz, 1.98 mA
+     - 10.700 GHz, 3.37 mA, 0.015 to 0.653 V
+   * - ff
+     - 3.744 GHz, 1.12 mA
+     - 6.007 GHz, 2.01 mA
+     - 8.916 GHz, 3.31 mA
+     - 13.786 GHz, 5.88 mA, -0.013 to 0.750 V
+   * - ss_cold
+     - 2.750 GHz, 0.71 mA
+     - 4.483 GHz, 1.28 mA
+     - 6.687 GHz, 2.10 mA
+     - 10.201 GHz, 3.63 mA, -0.005 to 0.672 V
+   * - ff_hot_low
+     - 4.469 GHz, 1.14 mA
+     - 6.551 GHz, 1.85 mA
+     - 9.136 GHz, 2.89 mA
+     - 13.198 GHz, 4.88 mA, -0.008 to 0.676 V
+   * - ff_slow_passives
+     - 2.637 GHz, 0.74 mA
+     - 4.267 GHz, 1.32 mA
+     - 6.403 GHz, 2.19 mA
+     - 10.064 GHz, 3.90 mA, -0.010 to 0.747 V
+   * - ss_fast_passives
+     - 4.804 GHz, 1.12 mA
+     - 7.113 GHz, 1.88 mA
+     - 9.912 GHz, 3.00 mA
+     - 14.054 GHz, 4.99 mA, 0.013 to 0.659 V
+
+At the same tail current the ring now runs 6 to 13 % faster than in the earlier table,
+because the doubler's 512-fin pair puts its gate capacitance on cs1 and cs2. The same bench
+with the pair at its old 64 fins and every other change kept read 3.062 and 11.004 GHz at
+tt for band 0 fine 0 and band 15 fine 127, against 3.074 and 11.058 GHz before. The
+crossings bench on 9ee361b (``signoff sim signoff/knitclock.toml crossings --corner tt``)
+meets both rows, crossings.low_ghz at 4.803 GHz (ss_fast_passives, 0.197 GHz inside) and
+crossings.high_ghz at 10.057 GHz (ff_slow_passives). The oscillator bench on 9ee361b meets
+range_low, range_high and band_overlap at tt, ss and ff (3.352, 3.526 and 3.744 GHz, 11.74,
+10.70 and 13.79 GHz, 34.29, 32.71 and 33.12 %).
+
 The oscillator bench at the crossings
 -------------------------------------
 
