@@ -372,3 +372,30 @@ def test_doubler_tail_load_refuses_a_cell_without_its_pair():
     text = DOUBLER.replace("N5 outp inn common", "N5 outp inn other")
     with pytest.raises(deck.SimulationError):
         mismatch.doubler_tail_load(mismatch.subcircuits(text)["doubler_amp"])
+
+
+# doubler tail deck of the bench
+
+def bench_module():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "benches" / "mismatch.py"
+    spec = importlib.util.spec_from_file_location("mismatch_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_doubler_tail_current_is_read_from_its_print(monkeypatch):
+    bench = bench_module()
+    log = "Doing analysis\ni(vdoubler_s3) = 4.312000e-04\n"
+    monkeypatch.setattr(bench, "run_deck", lambda text, folder, name: (log, 0.1))
+    assert bench.run_doubler_deck(("doubler_s3", "x", "", "s3")) == ("doubler_s3", 0.1, pytest.approx(4.312e-4))
+
+
+def test_a_missing_or_reversed_doubler_tail_current_fails(monkeypatch):
+    bench = bench_module()
+    for log in ("Doing analysis\n", "i(vdoubler_s3) = -4.3e-04\n", "i(vdoubler_s4) = 4.3e-04\n"):
+        monkeypatch.setattr(bench, "run_deck", lambda text, folder, name, log=log: (log, 0.1))
+        with pytest.raises(deck.SimulationError):
+            bench.run_doubler_deck(("doubler_s3", "x", "", "s3"))
