@@ -953,12 +953,14 @@ Start sense of 1 and 16 fins at the smaller source drop
    ``start`` far enough, and the start-up device N14 fed 2.6 uA into N1 at tt and 18.5 uA at
    ss, so iref rose 16 % at ss. A 16-fin sense leaked enough at 125 C to lift ``start``
    before the core ran, and the bias started 7.1 ns after enable at ss (2.6 ns before the
-   change), which stopped the oscillator bench's power-up there. A 4-fin sense with a 6-fin
-   N14 starts in 1.9, 2.5 and 1.8 ns at tt, ss and ff and in 1.4 to 2.9 ns at the crossings.
+   change), which stopped the oscillator bench's power-up there. A 4-fin sense left N14 on by
+   0.13 uA at ss and 125 C, and the band step bench's fine step then ended 0.54 uA from its
+   new operating point after 20 ns at ss with fast passives. A 6-fin sense with a 6-fin N14
+   starts in 2.0, 2.9 and 1.9 ns at tt, ss and ff and in 1.6 to 3.1 ns at the crossings.
    The operating point of the bias block bench from a disabled core is ill-conditioned at
    -40 C: with a 4-fin N14 it failed at ff (a singular matrix at ``start``), and with an 8 or
    12-fin N14 gmin stepping met a singular matrix in the enable buffer at ss cold or at tt,
-   so the 6-fin size was chosen from runs at tt, ss, ff and the four crossings.
+   so both sizes were chosen from runs at tt, ss, ff and the four crossings.
 
 Headroom read inside the bias start
    The first headroom runs read the DCO's analog core from 5 to 7 ns after the supply, inside
