@@ -956,7 +956,9 @@ Start sense of 1 and 16 fins at the smaller source drop
    change), which stopped the oscillator bench's power-up there. A 4-fin sense left N14 on by
    0.13 uA at ss and 125 C, and the band step bench's fine step then ended 0.54 uA from its
    new operating point after 20 ns at ss with fast passives. A 6-fin sense with a 6-fin N14
-   starts in 2.0, 2.9 and 1.9 ns at tt, ss and ff and in 1.6 to 3.1 ns at the crossings.
+   started in 2.9 ns at ss, too late for the oscillator bench's power-up check, which
+   begins 3.5 ns into its run. A 6-fin sense with a 10-fin N14 starts in 1.7, 2.2 and 1.9 ns
+   at tt, ss and ff and in 1.4 to 3.2 ns at the crossings.
    The operating point of the bias block bench from a disabled core is ill-conditioned at
    -40 C: with a 4-fin N14 it failed at ff (a singular matrix at ``start``), and with an 8 or
    12-fin N14 gmin stepping met a singular matrix in the enable buffer at ss cold or at tt,
