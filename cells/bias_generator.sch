@@ -96,22 +96,22 @@ C {lab_pin.sym} 880 700 0 0 {name=l56 sig_type=std_logic lab=enable}
 C {lab_pin.sym} 920 730 0 1 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 700 0 1 {name=l58 sig_type=std_logic lab=vdd}
 T {disable: mirror gates to vdd} 930 740 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 1700 700 0 0 {name=N13 model=pmos_lvt l=20n nfin=6 spiceprefix=}
+C {pmos_lvt.sym} 1700 700 0 0 {name=N13 model=pmos_lvt l=20n nfin=4 spiceprefix=}
 C {lab_pin.sym} 1720 670 0 1 {name=l63 sig_type=std_logic lab=start}
 C {lab_pin.sym} 1680 700 0 0 {name=l64 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1720 730 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1720 700 0 1 {name=l66 sig_type=std_logic lab=vdd}
-T {start sense: lifts start once the mirror gates fall; 6 fins because pg sits 50 mV below a mirror diode, and 16 leak enough at 125 C to slow the start} 1730 740 0 0 0.15 0.15 {}
+T {start sense: lifts start once the mirror gates fall; 4 fins because pg sits 50 mV below a mirror diode, and more leak enough at 125 C to slow the start} 1730 740 0 0 0.15 0.15 {}
 C {res.sym} 100 900 0 0 {name=R1 m=1 value="\{500k*res_scale\}"}
 C {lab_pin.sym} 100 870 0 1 {name=l67 sig_type=std_logic lab=start}
 C {lab_pin.sym} 100 930 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {weak pull-down: start is low while the core is off} 130 940 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 500 900 0 0 {name=N14 model=pmos_lvt l=20n nfin=10 spiceprefix=}
+C {pmos_lvt.sym} 500 900 0 0 {name=N14 model=pmos_lvt l=20n nfin=6 spiceprefix=}
 C {lab_pin.sym} 520 870 0 1 {name=l69 sig_type=std_logic lab=b}
 C {lab_pin.sym} 480 900 0 0 {name=l70 sig_type=std_logic lab=start}
 C {lab_pin.sym} 520 930 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 900 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {start-up: lifts b while start is low, 10 fins to charge the wide mirror gates in about 2 ns} 530 940 0 0 0.15 0.15 {}
+T {start-up: lifts b while start is low, 6 fins to charge the wide mirror gates within 3 ns} 530 940 0 0 0.15 0.15 {}
 C {nmos_lvt.sym} 2100 700 0 0 {name=N12 model=nmos_lvt l=20n nfin=16 spiceprefix=}
 C {lab_pin.sym} 2120 670 0 1 {name=l200 sig_type=std_logic lab=se}
 C {lab_pin.sym} 2080 700 0 0 {name=l201 sig_type=std_logic lab=enable}

@@ -293,8 +293,8 @@ device (about 21 s of CPU). The ``--device`` option adds any device of the core,
 and is not listed.
 
 The table gives the least margin over both end codes, before this change (the circuits of
-b2d2547) and after it (9ee361b, and 7516c5d, which changes only the start devices N13 and
-N14 and reads the same figures within 0.1 mV). Diode-connected devices and coarse mirrors that keep more
+b2d2547) and after it (9ee361b, and bd641e3, which changes only the start-up device N14 and
+reads the same figures within 0.1 mV). Diode-connected devices and coarse mirrors that keep more
 than 100 mV are left out. Most figures are at band 15 fine 127. The doubler's tail keeps
 least at band 0 fine 0, where its cs inputs sit highest.
 
@@ -453,14 +453,12 @@ range_low, range_high and band_overlap at tt, ss and ff (3.352, 3.526 and 3.744 
 10.70 and 13.79 GHz, 34.29, 32.71 and 33.12 %).
 
 The bias generator's start devices were resized after those runs (Design failures, section
-"Start sense of 1 and 16 fins at the smaller source drop"). On 7516c5d the oscillator bench
-meets its three rows at tt, ss and ff (range_low 3.352, 3.525 and 3.744 GHz, range_high
-11.74, 10.70 and 13.79 GHz, band_overlap 34.25, 32.48 and 33.14 %, 173 to 179 s of CPU). The
-bias generator block bench passes at tt and the four crossings, with iref at 62.45 uA at tt,
-60.35 uA at ss_cold, 57.54, 54.60 and 70.14 uA at the other crossings, and a start of 1.4 to
-3.2 ns. The band step bench's fine step settles in 0.96 ns at tt and 0.86 ns at
-ss_fast_passives, and its band step keeps the residue of cell/band_step_settle (0.54 and
-0.57 uA).
+"Start sense of 1 and 16 fins at the smaller source drop"). On bd641e3 the oscillator bench
+meets its three rows at ss again (3.525 GHz, 10.70 GHz, 32.77 %), the mismatch bench meets
+every row it met before, and the bias generator block bench passes at tt and the four
+crossings, with iref at 62.45 uA at tt and 60.35 uA at ss_cold and a start of 1.4 to 2.9 ns.
+The band step bench's fine step settles in 0.96 ns at tt and 0.90 ns at ff_hot_low, but at
+ss_fast_passives it ends 0.54 uA from its new operating point after 20 ns.
 
 The oscillator bench at the crossings
 -------------------------------------

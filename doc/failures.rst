@@ -953,16 +953,21 @@ Start sense of 1 and 16 fins at the smaller source drop
    ``start`` far enough, and the start-up device N14 fed 2.6 uA into N1 at tt and 18.5 uA at
    ss, so iref rose 16 % at ss. A 16-fin sense leaked enough at 125 C to lift ``start``
    before the core ran, and the bias started 7.1 ns after enable at ss (2.6 ns before the
-   change), which stopped the oscillator bench's power-up there. A 4-fin sense left N14 on by
-   0.13 uA at ss and 125 C, and the band step bench's fine step then ended 0.54 uA from its
-   new operating point after 20 ns at ss with fast passives. A 6-fin sense with a 6-fin N14
-   started in 2.9 ns at ss, too late for the oscillator bench's power-up check, which
-   begins 3.5 ns into its run. A 6-fin sense with a 10-fin N14 starts in 1.7, 2.2 and 1.9 ns
-   at tt, ss and ff and in 1.4 to 3.2 ns at the crossings.
+   change), which stopped the oscillator bench's power-up there, whose check begins 3.5 ns
+   into the run. A 4-fin sense with a 6-fin N14 starts in 1.9, 2.5 and 1.8 ns at tt, ss and
+   ff and in 1.4 to 2.9 ns at the crossings, and is kept.
+
    The operating point of the bias block bench from a disabled core is ill-conditioned at
    -40 C: with a 4-fin N14 it failed at ff (a singular matrix at ``start``), and with an 8 or
-   12-fin N14 gmin stepping met a singular matrix in the enable buffer at ss cold or at tt,
-   so both sizes were chosen from runs at tt, ss, ff and the four crossings.
+   12-fin N14 gmin stepping met a singular matrix in the enable buffer at ss cold or at tt.
+   The kept sizes leave N14 0.13 uA on at ss and 125 C (iref 0.1 % high), and the band step
+   bench's fine step then ends 0.54 uA from its new operating point after 20 ns at ss with
+   fast passives. A 6-fin sense with a 10-fin N14 removes that and starts in 2.2 ns at ss,
+   but the mismatch bench then read dac_step_min at 0.471 LSB, because seed 30's tail DAC
+   at band 10 fine 16 solved to 2.31251 mA against 2.31436 mA with the kept sizes, with the
+   same bias node voltages, so that its fine 15 to 16 step read 0.24 LSB instead of 0.86 LSB.
+   The DAC's operating point there has two nearby solutions, and the bias start devices
+   only decide which one the solver finds.
 
 Headroom read inside the bias start
    The first headroom runs read the DCO's analog core from 5 to 7 ns after the supply, inside
