@@ -454,7 +454,9 @@ range_low, range_high and band_overlap at tt, ss and ff (3.352, 3.526 and 3.744 
 
 The bias generator's start devices were resized after those runs (Design failures, section
 "Start sense of 1 and 16 fins at the smaller source drop"). On bd641e3 the oscillator bench
-meets its three rows at ss again (3.525 GHz, 10.70 GHz, 32.77 %), the mismatch bench meets
+meets its three rows at tt, ss and ff again (range_low 3.352, 3.525 and 3.744 GHz,
+range_high 11.74, 10.70 and 13.79 GHz, band_overlap 34.30, 32.77 and 33.16 %), the mismatch
+bench meets
 every row it met before, and the bias generator block bench passes at tt and the four
 crossings, with iref at 62.45 uA at tt and 60.35 uA at ss_cold and a start of 1.4 to 2.9 ns.
 The band step bench's fine step settles in 0.96 ns at tt and 0.90 ns at ff_hot_low, but at
