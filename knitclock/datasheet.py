@@ -25,6 +25,7 @@ SOURCES = {
     "model": "model",
     "lock": "schematic transistors, tt whole loop, ss and ff ten-cycle run",
     "logic": "logic RTL in Icarus",
+    "bias_start": "schematic transistors, from enable",
     "flow": "routed logic",
 }
 # sources of single figures where they differ from their bench's
