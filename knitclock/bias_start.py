@@ -123,9 +123,21 @@ def code_lines(code, vdd):
     return [f"V{name} {name} 0 {bit * vdd:.4f}" for name, bit in zip(NAMES, mismatch.code_bits(*code))]
 
 
+# Draw the supply ramp in 0.5 ns segments, so that ngspice takes a breakpoint at each. With
+# a single segment and the 20 ns largest step, the run at ff with res_scale and cap_scale 1.2
+# stopped 4.7 ns into the ramp with a time step too small in the enable buffer.
+RAMP_SEGMENTS = 40
+
+
+def ramp_source(vdd):
+    """The supply from 0 V to vdd over RAMP."""
+    points = [(RAMP * index / RAMP_SEGMENTS, vdd * index / RAMP_SEGMENTS) for index in range(RAMP_SEGMENTS + 1)]
+    return "pwl(" + " ".join(f"{at:.4e} {value:.4f}" for at, value in points) + ")"
+
+
 def common_lines(top, vdd, enable, boost, bypass, ramp=False):
     """Supply, buffered enable and start path, the code and the held ring tails."""
-    source = f"pwl(0 0 {RAMP:.4e} {vdd:.4f})" if ramp else f"{vdd:.4f}"
+    source = ramp_source(vdd) if ramp else f"{vdd:.4f}"
     lines = [top, f"Vsupply vdd 0 {source}", f"Venable_in enable_in 0 {enable}",
              f"Xenable_buffer 0 vdd enable_in enable {BUFFER}",
              f"Vboost_in boost_in 0 {boost}", f"Xboost_buffer 0 vdd boost_in filter_boost {BUFFER}",

@@ -184,3 +184,14 @@ def test_levels_draw_every_change_and_refuse_an_overlap():
         bias_start.levels(1, [(1e-6, 0), (1e-6 + bias_start.EDGE / 2, 1)], 0.7)
     with pytest.raises(deck.SimulationError):
         bias_start.schedule(0.408e-6, 0.608e-6, reset=(0.3e-6, 1e-12))
+
+
+def test_supply_ramp_is_linear_in_short_segments():
+    words = bias_start.ramp_source(0.7)[len("pwl("):-1].split()
+    times = [float(word) for word in words[0::2]]
+    values = [float(word) for word in words[1::2]]
+    assert len(times) == bias_start.RAMP_SEGMENTS + 1
+    assert times[0] == 0.0 and values[0] == 0.0
+    assert times[-1] == pytest.approx(bias_start.RAMP) and values[-1] == pytest.approx(0.7)
+    assert max(np.diff(times)) <= 0.5e-9 * 1.001
+    assert values[20] == pytest.approx(0.35, abs=1e-4)
