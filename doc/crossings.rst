@@ -833,43 +833,130 @@ run gives the error at every shorter window's opening, and from it the fewest wi
 whose mean plus three sigma over the seeds is within 0.5 LSB. The command fails where the
 window under test is shorter than that.
 
-The figures are from 99f3a23 (361.5 s of ngspice CPU for both corners). The boost offset is
-the difference of the operating points with the boost on and with the bypass alone.
+The table gives the figures before and after the gain branch (Ngain, Ngaindiode and their
+source resistors) was made four times as wide at the same current density and source drop.
+Before is the circuit of 99f3a23 (361.5 s of ngspice CPU for both corners), after is 3dd10a1
+(390.5 s). The boost offset is the difference of the operating points with the boost on and
+with the bypass alone.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22
+   :widths: 32 17 17 17 17
 
    * - Figure, over 20 seeds
-     - tt
-     - ss
+     - tt, before
+     - tt, after
+     - ss, before
+     - ss, after
    * - Fine LSB
      - 2.496 uA
+     - 2.4990 uA
      - 1.921 uA
+     - 1.9235 uA
    * - Boost offset, mean and sigma
      - +3.20 and 7.87 LSB
+     - +1.59 and 3.10 LSB
      - +2.73 and 7.20 LSB
+     - +1.31 and 2.89 LSB
    * - Error at the opening after 100 boost cycles in 150, mean and sigma
      - +0.67 and 1.84 LSB
+     - +0.062 and 0.013 LSB
      - +1.06 and 3.14 LSB
+     - +0.134 and 0.134 LSB
    * - Mean plus three sigma at that opening
      - 6.18 LSB
+     - 0.100 LSB
      - 10.46 LSB
+     - 0.535 LSB
+   * - Mean plus three sigma 0.1 us after that opening
+     -
+     - 0.117 LSB
+     -
+     - 0.474 LSB
    * - Fewest window cycles for 0.5 LSB, with 100 boost cycles
      - 241 (0.972 us)
+     - 129 (0.524 us)
      - 345 (1.388 us)
+     - 152 (0.616 us)
 
-So the 0.5 LSB target holds only for the nominal circuit with the sequencer's window. The 50
-cycles of the main diode cut the offset 4.3 times at tt and 2.3 times at ss. A run of the
-same command with ``--cycles 100,345`` on the same tree reads a mean plus three sigma of
-0.074 LSB at tt and 0.494 LSB at ss at the opening, and 0.088 and 0.423 LSB 0.1 us later.
-Because 345 cycles leave no margin at ss for the spread of a 20-seed sigma, a window of 400
-cycles (0.25 LSB at ss) is the safer count. The window in the logic is not changed here.
+The wider branch helps twice. Its diode now carries a larger share of the boosted gate
+(240 of 840 uA at tt, where it was 60 of 660 uA) and its own mismatch is halved, so the boost
+offset's sigma falls about 2.5 times. Its impedance is about a quarter of the old one, so the
+50 cycles of the main diode cut the offset more than 100 times at tt and about 20 times at
+ss, where they cut it 4.3 and 2.3 times before.
+With the sequencer's 100 boost cycles in 150 the mean plus three sigma still misses 0.5 LSB
+at ss by 0.035 LSB at the opening.
 
-The boost itself settles well before its 100 cycles end, so a shorter boost moves the whole
-window earlier. With ``--cycles 75,150`` on 0818e72 the boost offset at the end of the boost
-is the same at tt and 0.3 LSB smaller in mean at ss, and the fewest window cycles are 216 at
-tt and 319 at ss (1.284 us after enable).
+The boost itself settles within 75 cycles, so the better split of the same window gives the
+main diode more of it. ``python3 -m knitclock.start_mismatch --corners tt,ss --seeds 20
+--cycles 75,150 -j 2`` on 3dd10a1 (455.1 s of ngspice CPU) reads the same error at the end of
+the boost as with 100 cycles (mean plus three sigma 10.94 LSB at tt and 10.04 LSB at ss). At the opening
+after 150 cycles the mean plus three sigma is then 0.061 LSB at tt and 0.187 LSB at ss, and
+0.084 and 0.142 LSB 0.1 us later. The fewest window cycles with 75 boost cycles are 104 at tt
+and 127 at ss (0.516 us after enable).
+A boost of 75 cycles in the window of 150 therefore meets 0.5 LSB at both corners with
+margin. The counts in the logic are not changed here.
+
+A gain branch eight times the old width (Ngain 1920 fins with 312.5 ohm, Ngaindiode 2048 fins
+with 97.66 ohm) also meets 0.5 LSB with the 100-cycle boost. ``python3 -m
+knitclock.start_mismatch --corners ss --seeds 20 -j 2`` on that variant of 3dd10a1, which is
+not kept, reads a boost offset of +0.77 and 1.70 LSB in mean and sigma and a mean plus three
+sigma of 0.115 LSB at the opening (196.5 s of ngspice CPU). It costs about 0.30 mW at tt
+against 0.13 mW for four times, so the shorter boost is the cheaper remedy.
+
+The wider branch draws about three times the reference current more from vdd, about 0.19 mA
+or 0.13 mW at tt (an estimate from the reference current, not a run). Its own headroom is
+unchanged, because the current density and the source drop are the same. ``python3 -m
+knitclock.headroom --corner ss --temp -40 --device xdac.Ngain --device xdac.Ngaindiode`` on
+5bc8d49 reads 70.3 mV beyond saturation for Ngain (Vds 150.7 mV) and 197.9 mV for Ngaindiode.
+Because the branch's mismatch is halved, ``signoff sim signoff/knitclock.toml mismatch --corner
+tt`` reads a tail_current_sigma of 1.952 % on 5bc8d49 against 2.122 % on 5a5e741, and DAC
+steps of 0.679 to 1.316 LSB against 0.609 to 1.387 LSB (434 and 489 s of CPU).
+
+The single start of the sign-off bench on 3dd10a1 (``signoff sim signoff/knitclock.toml
+bias_start --corner CORNER``, and ``python3 -m knitclock.sweeps crossings --blocks bias_start``
+for the crossings) gives these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Case
+     - Within 0.5 LSB from enable
+     - Step at the opening
+     - CPU
+   * - tt
+     - 0.140 us
+     - 0.056 LSB
+     - 28.2 s
+   * - ss
+     - 0.235 us
+     - 0.067 LSB
+     - 28.6 s
+   * - ff
+     - 0.412 us
+     - 0.007 LSB
+     - 33.1 s
+   * - ss_cold
+     - 0.223 us
+     - 0.067 LSB
+     - 27.8 s
+   * - ff_hot_low
+     - 0.433 us
+     - 0.010 LSB
+     - 26.4 s
+   * - ff_slow_passives
+     - 0.167 us
+     - 0.019 LSB
+     - 30.3 s
+   * - ss_fast_passives
+     - 0.124 us
+     - 0.109 LSB
+     - 28.3 s
+
+At ff and ff_hot_low the tail current is within 0.3 LSB of its final value from 0.2 us after
+enable, and its last excursion beyond 0.5 LSB is the transient when the boost is switched off
+at 0.408 us.
 
 Findings on the earlier circuits
 --------------------------------

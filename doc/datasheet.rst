@@ -167,8 +167,8 @@ can be read in STATUS bits 15:12.
    (STATUS bit 11) is set. For the first 100 cycles filter_boost connects a boost branch of
    ten times the reference diode's current, at the same current density, to the tail DAC's
    reference gate, and filter_bypass shorts the filter's 20 kΩ. For the last 50 cycles the
-   reference diode alone drives the 100 pF through the bypass, which removes the boost
-   branch's offset. When filter_bypass falls the filter runs as designed. The window ends
+   gain diode (four times the reference current) alone drives the 100 pF through the
+   bypass, which removes the boost branch's offset. When filter_bypass falls the filter runs as designed. The window ends
    with the tail current within half a fine LSB of its final value (see Start from enable).
 #. BAND. Five trials at fine code 64 find the band. Each trial restarts the dividers and
    is decided on the sum of its last four detector words.

@@ -591,9 +591,10 @@ Findings
      - Shorting the filter's resistor alone settles the gate to half an LSB in about
        1.3 us at tt and 2.1 us at ss.
      - Serious
-     - A boost branch of ten times the gain branch's current at the same density for the
-       first 100 cycles of the window, then the gain diode alone through the bypass for 50
-       cycles, which removes the boost branch's offset.
+     - A boost branch of ten times the reference current at the gain branch's density for
+       the first 100 cycles of the window, then the gain diode, four times the reference
+       current, alone through the bypass for 50 cycles, which removes the boost branch's
+       offset.
      - The bias start bench's settle_us at tt, ss, ff and the four crossings.
      - DR52_STATUS
    * - DR-53
