@@ -1004,7 +1004,7 @@ after 150 cycles the mean plus three sigma is then 0.061 LSB at tt and 0.187 LSB
 0.084 and 0.142 LSB 0.1 us later. The fewest window cycles with 75 boost cycles are 104 at tt
 and 127 at ss (0.516 us after enable).
 A boost of 75 cycles in the window of 150 therefore meets 0.5 LSB at both corners with
-margin. The counts in the logic are not changed here.
+margin, and the logic's BIAS_BOOST_CYCLES is 75.
 
 A gain branch eight times the old width (Ngain 1920 fins with 312.5 ohm, Ngaindiode 2048 fins
 with 97.66 ohm) also meets 0.5 LSB with the 100-cycle boost. ``python3 -m

@@ -164,12 +164,12 @@ can be read in STATUS bits 15:12.
 
 #. START. The dividers are held while the bias generator and the ring start, until the
    bias window of 150 reference cycles (0.6 µs) after reset has ended and BIAS_READY
-   (STATUS bit 11) is set. For the first 100 cycles filter_boost connects a boost branch of
+   (STATUS bit 11) is set. For the first 75 cycles filter_boost connects a boost branch of
    ten times the reference diode's current, at the same current density, to the tail DAC's
-   reference gate, and filter_bypass shorts the filter's 20 kΩ. For the last 50 cycles the
+   reference gate, and filter_bypass shorts the filter's 20 kΩ. For the last 75 cycles the
    gain diode (four times the reference current) alone drives the 100 pF through the
-   bypass, which removes the boost branch's offset. When filter_bypass falls the filter runs as designed. The window ends
-   with the tail current within half a fine LSB of its final value (see Start from enable).
+   bypass, which removes the boost branch's offset. When filter_bypass falls the filter
+   runs as designed. The window ends with the tail current within half a fine LSB of its final value (see Start from enable).
 #. BAND. Five trials at fine code 64 find the band. Each trial restarts the dividers and
    is decided on the sum of its last four detector words.
 #. FINE. Five trials in that band bring the fine code to within about ±5 LSB of the

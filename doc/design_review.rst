@@ -592,8 +592,8 @@ Findings
        1.3 us at tt and 2.1 us at ss.
      - Serious
      - A boost branch of ten times the reference current at the gain branch's density for
-       the first 100 cycles of the window, then the gain diode, four times the reference
-       current, alone through the bypass for 50 cycles, which removes the boost branch's
+       the first 75 cycles of the window, then the gain diode, four times the reference
+       current, alone through the bypass for 75 cycles, which removes the boost branch's
        offset.
      - The bias start bench's settle_us at tt, ss, ff and the four crossings.
      - DR52_STATUS

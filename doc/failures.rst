@@ -988,8 +988,21 @@ Floating boost pass device
 Boost of 50 cycles in a 150-cycle window
    At ss the boost phase settles with about 36 to 40 ns and the gain diode alone afterwards
    with about 240 ns, so 50 boost cycles left about 1.1 fine LSB at the opening and the
-   tail current took 3.4 us to come within half an LSB. The boost now runs for 100 cycles
-   of the 150, and ss settles in 0.47 us (bias start bench).
+   tail current took 3.4 us to come within half an LSB. 100 boost cycles of the 150 met
+   half an LSB at ss for the nominal circuit (0.47 us), but under mismatch the gain diode
+   alone needed 345 cycles at ss to remove the boost offset (see the next note).
+
+Boost offset under mismatch
+   With 20 seeds of threshold offset on bias_generator and tail_dac the boost branch put
+   the filtered gate 7 to 8 fine LSB sigma from the gain diode's own point, and the gain
+   diode alone, behind its 781 Ohm source resistor, removed only a quarter of that at tt
+   and less than half at ss in its 50 cycles, so mean plus three sigma read 6.2 and 10.5
+   LSB at the opening. A longer window would have pushed the worst cold start of the logic
+   bench's sweep past 5 us. The gain branch is now four times wider at the same density and
+   source drop (Ngain 960 fins with 625 Ohm, Ngaindiode 1024 fins with 195.3 Ohm, about
+   0.13 mW more at tt), and the boost runs for 75 of the 150 cycles: mean plus three sigma
+   at the opening reads 0.06 LSB at tt and 0.19 LSB at ss (Crossings, section on the start
+   path under mismatch).
 
 Bias start with no operating point at ff and -40 C
    The disabled circuit had no operating point at ff and -40 C, and a transient started at

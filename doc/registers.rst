@@ -319,9 +319,9 @@ second rising edge after rst_n rises.
      - Cycles after the release
      - Rising edge after rst_n rises
    * - filter_boost falls
-     - BIAS_BOOST_CYCLES = 100
-     - 100 (0.4 µs)
-     - 102
+     - BIAS_BOOST_CYCLES = 75
+     - 75 (0.3 µs)
+     - 77
    * - filter_bypass falls, BIAS_READY set
      - BIAS_WINDOW_CYCLES = 150
      - 150 (0.6 µs)

@@ -2,7 +2,7 @@
 `timescale 1ps/1ps
 
 module startup_sequencer #(
-    parameter int BIAS_BOOST_CYCLES = 100,
+    parameter int BIAS_BOOST_CYCLES = 75,
     parameter int BIAS_WINDOW_CYCLES = 150,
     parameter bit BIAS_SETTLED = 1'b0,
     parameter int START_CYCLES   = 25,
