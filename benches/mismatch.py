@@ -66,11 +66,7 @@ bits = mismatch.code_bits
 
 def leaves():
     """Leaf subcircuits, as signoff gives them or from build/netlists."""
-    found = mismatch.subcircuits(deck.netlist_text(CELLS))
-    missing = [cell for cell in CELLS if cell not in found]
-    if missing:
-        raise deck.SimulationError(f"leaf netlist lacks {missing}")
-    return found
+    return mismatch.leaf_subcircuits(CELLS)
 
 
 def kit_cells():

@@ -102,11 +102,7 @@ def temperature(head):
 
 
 def leaves():
-    found = mismatch.subcircuits(deck.netlist_text(CELLS))
-    missing = [cell for cell in CELLS if cell not in found]
-    if missing:
-        raise deck.SimulationError(f"leaf netlist lacks {missing}")
-    return found
+    return mismatch.leaf_subcircuits(CELLS)
 
 
 def top_text(cells, seed=None):

@@ -193,11 +193,7 @@ def operating_margins(text, devices, temp_c, folder, name="margins"):
 
 def leaves():
     """Subcircuits of the core's leaves, as signoff gives them or from build/netlists."""
-    found = mismatch.subcircuits(deck.netlist_text(CORE_CELLS))
-    missing = [cell for cell in CORE_CELLS if cell not in found]
-    if missing:
-        raise deck.SimulationError(f"leaf netlist lacks {missing}")
-    return found
+    return mismatch.leaf_subcircuits(CORE_CELLS)
 
 
 def dac_connections(cells):

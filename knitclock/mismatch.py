@@ -61,6 +61,15 @@ def subcircuits(text):
     return found
 
 
+def leaf_subcircuits(cells):
+    """Subcircuits of the named leaves, as signoff gives them or from build/netlists."""
+    found = subcircuits(deck.netlist_text(cells))
+    missing = [cell for cell in cells if cell not in found]
+    if missing:
+        raise deck.SimulationError(f"leaf netlist lacks {missing}")
+    return found
+
+
 def device(line):
     """Name, drain, gate, source, bulk, model and nfin of a transistor line."""
     words = line.split()
