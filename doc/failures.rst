@@ -922,6 +922,12 @@ Planted probe load no longer caught
    aims; the lock bench took 2,289, 1,874 and 2,233 s at tt, ss and ff, and at ff its first
    open run missed the code because the 1.5 ps band table moved the table's code, so the ff
    offset was taken from that run (0a89e76).
+   With the wider doubler pair of the cold start, whose gate capacitance sits on the cs
+   nodes, the nominal period step rose from 3.79 to 4.04 ps, and the same planted probe
+   read 5.013 ps on a patched copy at tt (``signoff sim signoff/knitclock.toml mismatch
+   --corner tt``), just over the limit, so the fault is caught again and its listed miss left
+   signoff/pending. The margin is 0.013 ps, so a later change to the ring or the doubler can
+   turn it back into a miss.
 
 Band step residue on the filtered gate
    With the filter ahead of the band mirrors, the band step bench in ``make crossings`` on
