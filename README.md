@@ -27,10 +27,14 @@ type-II digital loop on the DCO's fine code.
 
 ## How the loop starts
 
-After reset the logic starts the synthesizer by itself. It holds its first band trial until a
-counted bias window of 0.6 µs after reset has ended, in which the tail DAC's start path
-charges the reference filter. It then searches the band in five trials (binary over the four
-band bits, then one between the two nearest bands) and the fine code in five more, each decided on its last four TDC words, pulls
+After reset the logic starts the synthesizer by itself. rst_n also enables the bias, so
+every release of rst_n starts a counted bias window of 150 reference cycles (0.6 µs). For its
+first 75 cycles the logic's filter_boost connects a boost branch to the tail DAC's reference
+gate, and for all 150 its filter_bypass shorts the reference filter's 20 kΩ, so the filter's
+100 pF charges in a fraction of its own 2 to 3 µs time constant. The logic holds its first band
+trial until the window ends and BIAS_READY (STATUS bit 11) is set. It then searches the band
+in five trials (binary over the four band bits, then one between the two nearest bands) and
+the fine code in five more, each decided on its last four TDC words, pulls
 the loop in with the acquisition gains, measures the fine-code gain K with the filter output
 frozen and sets the tracking gains from it, and then tracks until the lock detector asserts
 `lock`. Every TDC word is read as sign × (count + ½) steps, and a comparison whose `up` or `dn`
@@ -317,11 +321,14 @@ You need the tools named under Requirements. Two commands cover normal use:
 | `make lock` | netlists the schematics, builds the logic and the model, routes the logic (`make flow`), runs the lock bench with the whole transistor loop at one corner (CORNER=tt) and writes `doc/lock_transient.png`. On a fresh clone of efb4ed3 with an empty HOME it took 2,554 s (43 minutes) of wall time on this machine: the flow 1,366 s of CPU on two cores, then the lock bench at tt 1,726 s of CPU, with the same settled error (12.0 ps) and agreement (10.5 %) as the sign-off run |
 | `make check` | the unit tests, `make flow`, then `signoff run signoff/knitclock.toml` over every bench and corner (a job a core, `JOBS`), the pending list, each bench's CPU time with their sum, and the wall time |
 
-Four sweeps run outside the sign-off and are recorded in doc/: `make crossings` (each
-block's shortest bench at the crossings of process, supply, temperature and passives),
+Five sweeps run outside the sign-off and are recorded in doc/: `make crossings` (each
+block's shortest bench at the crossings of process, supply, temperature and passives, the
+bias start bench among them),
 `make wire2` (every corner bench at tt, ss and ff with `wire_scale` at 1 and 2),
 `make tuning-curves` (the tuning curves from the oscillator runs of `make wire2`) and
-`make drift` (the 8.0 GHz code at -40 to 125 C at tt, ss and ff).
+`make drift` (the 8.0 GHz code at -40 to 125 C at tt, ss and ff) and `make
+bias-start-mismatch` (the tail DAC's start path with 20 seeds of threshold offset at tt and
+ss, and the window that mean plus three sigma needs).
 
 `make check` and `make lock` first route the logic with `make flow`, which runs the stock
 OpenROAD flow (ORFS under `$FLOW_HOME`, by default /opt/orfs/flow) on knitclock_logic for
@@ -331,7 +338,9 @@ RTL or a file under flow/ changes, and from detailed routing on the global route
 changed. It leaves its reports, the routed logic power and the flow's CPU time in build/flow. `make routed-picture` then draws doc/routed_logic.png from the routed GDS.
 
 `make test` runs the unit tests alone. A single bench runs at one corner with
-`python3 benches/oscillator.py --corner ss`, `python3 benches/lock.py --mode model --corner ff`
+`python3 benches/oscillator.py --corner ss`, `python3 benches/bias_start.py --corner ss`
+(the bias start bench, which also takes `--reset-us` for a reset inside the window),
+`python3 benches/lock.py --mode model --corner ff`
 (the model bench), `python3 benches/lock.py --corner ff` (the lock bench, which also takes
 `--m 10` to `16`, `--step` in ps and `--form whole` or `two-run`), `python3 benches/mismatch.py`
 (the mismatch bench, at tt, with `--workers` and `--groups`), `python3 benches/logic.py` or
