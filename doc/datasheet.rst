@@ -939,7 +939,7 @@ area is the routed flow's and is given in the results above.
 
 .. analog area: written by python3 -m knitclock.area
 
-This table is written by ``python3 -m knitclock.area`` (from build/netlists and spice/ of commit ed313ab). Every figure in it is an estimate from device counts, not a layout figure.
+This table is written by ``python3 -m knitclock.area`` (from build/netlists and spice/ of commit 3286e59). Every figure in it is an estimate from device counts, not a layout figure.
 
 .. list-table:: Analog area estimate by subcircuit
    :header-rows: 1
@@ -954,11 +954,11 @@ This table is written by ``python3 -m knitclock.area`` (from build/netlists and 
      - Estimate
    * - tail_dac
      - 1
-     - 114
-     - 96,896
-     - 278.94 µm²
-     - 51,606.49 µm²
-     - 52,443.3 µm²
+     - 129
+     - 104,656
+     - 299.66 µm²
+     - 51,606.60 µm²
+     - 52,505.6 µm²
    * - ring_stage
      - 2
      - 18
@@ -969,10 +969,17 @@ This table is written by ``python3 -m knitclock.area`` (from build/netlists and 
    * - bias_generator
      - 1
      - 20
-     - 844
-     - 2.41 µm²
-     - 271.38 µm²
-     - 278.6 µm²
+     - 3,823
+     - 14.08 µm²
+     - 271.02 µm²
+     - 313.3 µm²
+   * - doubler_amp
+     - 1
+     - 7
+     - 4,608
+     - 22.39 µm²
+     - 0.26 µm²
+     - 67.4 µm²
    * - cml_to_cmos
      - 1
      - 20
@@ -989,18 +996,11 @@ This table is written by ``python3 -m knitclock.area`` (from build/netlists and 
      - 2.4 µm²
    * - knitclock
      - 1
-     - 23
+     - 25
      - 0
      - 0.00 µm²
      - 0.00 µm²
-     - 1.9 µm²
-   * - doubler_amp
-     - 1
-     - 7
-     - 180
-     - 0.26 µm²
-     - 0.26 µm²
-     - 1.0 µm²
+     - 2.0 µm²
    * - pfd
      - 1
      - 6
@@ -1080,11 +1080,11 @@ This table is written by ``python3 -m knitclock.area`` (from build/netlists and 
      - 0.0 µm²
    * - analog, in all
      -
-     - 615
-     - 167,500
-     - 483.1 µm²
-     - 51,902.3 µm²
-     - 53,355 µm²
+     - 632
+     - 182,667
+     - 537.6 µm²
+     - 51,902.1 µm²
+     - 53,518 µm²
 
 .. end of the analog area
 
