@@ -792,77 +792,93 @@ The bias start at the crossings
 
 The bias start bench (``benches/bias_start.py``) powers up bias_generator and tail_dac with
 enable low and the filter capacitor uncharged, raises enable through a kit buffer, and drives
-filter_boost and filter_bypass through a kit buffer each at the window's counts. It runs at
-band 8 fine 64 with the ring tails held at 0.4 of the supply, at reltol 1e-5, and takes 4 to
-9 s of CPU at each point. ``make crossings`` runs it through ``signoff sim ... --at`` at the
-four crossings and judges it on its two rows. The figures below are from a window of 100
-boost cycles in 150 (filter_boost falls 0.408 us and filter_bypass 0.608 us after enable).
-The step is the tail current's distance from its final value when the bypass opens, and
-the gate current is that of the band mirrors on pfilter.
+filter_boost and filter_bypass through a kit buffer each at the window's counts (75 boost
+cycles in 150, so filter_boost falls 0.308 us and filter_bypass 0.608 us after enable). It
+runs at band 8 fine 64 with the ring tails held at 0.4 of the supply, at reltol 1e-5, and
+reads the ring's and the doubler's tails from a 16 ns run of the analog core at band 15 fine
+127 and band 0 fine 0 (``knitclock.headroom``). It takes about 30 s of CPU at each point.
+``make crossings`` runs it through ``signoff sim ... --at`` at the four crossings and judges
+it on its two rows. The figures below are from ``signoff sim signoff/knitclock.toml
+bias_start`` at tt, ss and ff on 9c3c36a, and from ``python3 -m knitclock.sweeps crossings
+--blocks bias_start -j 1`` on 4331049 (the same circuits), where all four crossings pass. The
+step is the tail current's distance from its final value when the bypass opens, and the gate
+current is that of the band mirrors on pfilter. The margins are Vds less the larger of
+Vdssat and 4 kT/q, the least over the bias and DAC mirrors (diodes included) and over the
+ring and doubler tails.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 14 14 16 16 20
+   :widths: 18 12 12 14 14 16 14
 
    * - Point
      - Settled (us)
      - Step (LSB)
      - Boost offset (LSB)
      - Gate current (nA)
-     - Least margin (mV)
+     - Mirrors (mV)
+     - Tails (mV)
    * - tt
-     - 0.411
-     - 0.077
-     - +0.000
+     - 0.142
+     - 0.057
+     - +0.028
      - -0.59
-     - -63.7 (N7)
+     - 84.5
+     - 28.4
    * - ss
-     - 0.467
-     - 0.238
-     - -0.253
+     - 0.311
+     - 0.088
+     - -0.154
      - -0.82
-     - -74.8 (N7)
+     - -29.1 (Nband)
+     - 17.7
    * - ff
-     - 0.437
-     - 0.052
-     - +0.005
+     - 0.312
+     - 0.007
+     - +0.037
      - -0.35
-     - -36.9 (N7)
+     - 150.5
+     - 36.0
    * - ss_cold
-     - 0.308
-     - 0.034
-     - +0.006
-     - -0.39
-     - -102.9 (N7)
-   * - ff_hot_low
-     - 0.521
      - 0.223
-     - -0.421
-     - -0.68
-     - -42.5 (N7)
-   * - ff_slow_passives
-     - 0.435
-     - 0.195
-     - +0.004
-     - -0.28
-     - 38.0 (N7)
-   * - ss_fast_passives
-     - 0.430
+     - 0.070
+     - +0.034
+     - -0.40
+     - -63.3 (Nfine3)
+     - -44.4
+   * - ff_hot_low
+     - 0.333
      - 0.011
-     - -0.144
+     - -0.274
+     - -0.67
+     - -31.3 (Nband)
+     - 10.6
+   * - ff_slow_passives
+     - 0.167
+     - 0.014
+     - +0.039
+     - -0.28
+     - 146.0
+     - 55.8
+   * - ss_fast_passives
+     - 0.124
+     - 0.109
+     - -0.091
      - -1.20
-     - -142.4 (N7)
+     - -12.1 (Nband)
+     - -16.9
 
 Both rows are met at every point. The gate current of the band mirrors across Rfilter
 moves the tail current by at most 0.11 LSB (ss_fast_passives), so the step is set mostly by
-what the start path has not settled and by the switches' charge. The boost offset at the hot
-points comes from the boost sink's leakage through the off pass switch into pgain.
+that current and by the switches' charge. The boost offset at the hot points comes from the
+boost sink's leakage through the off pass devices into pgain, and the gain diode removes it
+before the window ends.
 
-The headroom rule is not met. The least margin beyond saturation is the bias branch N7 of
-bias_generator at every point but ff_slow_passives. At ss_cold the reference's output device
-N6 keeps -43.2 mV, and at band 15 fine 127 the fine cells Nfine2 and Nfine3 keep 24.9 mV of
-Vds, -55.5 mV of margin. At ff_hot_low the band diode Nband reads -31.1 mV against 4kT/q,
-and at ss_fast_passives -12.2 mV. The ring's and the doubler's tails are not in these figures.
+The headroom rule binds at ss, 0.665 V and -40 C (ss_cold), and there two groups miss it,
+both in signoff/pending: the tail DAC's fine bits 2 and 3 (-63.3 mV) and unary cells
+(cell/tail_dac_fine_headroom) and the ring tails at band 15 fine 127 (-44.4 mV at the trough
+of the cs cycle, cell/ring_tail_headroom). The negative figures at the 125 C points are the
+band diode Nband and the bias generator's mirror diode N4, which are diode-connected and so
+saturated by construction, judged against 4 kT/q (137 mV at 125 C).
 
 The bias start after a reset and under mismatch
 -----------------------------------------------
