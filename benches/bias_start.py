@@ -14,8 +14,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from knitclock import bias_start, deck, headroom  # noqa: E402
 
 
-def dco_margins(head, folder):
-    """Ring and doubler tail margins in volts by end code and device, and their CPU seconds."""
+def dco_margins(head, folder, filter_vsg):
+    """Ring and doubler tail margins in volts by end code and device, and their CPU seconds,
+    with the filter capacitor starting at vdd less filter_vsg, this start's own settled gate."""
+    head += f".param {deck.FILTER_PARAM}={filter_vsg:.6f}\n"
     results, seconds = headroom.dco_margins(head, folder)
     return {f"band {band} fine {fine} {label}": margin
             for (band, fine), found in results.items() for label, margin in found.items()}, seconds
@@ -135,9 +137,12 @@ def main(argv=None):
     print(f"least margin of the bias and DAC mirrors: {least['cell']} {least['name']}, {least['margin'] * 1e3:.1f} mV",
           flush=True)
 
-    # Report the ring's and the doubler's tails
+    # Report the ring's and the doubler's tails, from the gate this start settled to
+    filter_vsg = found["vdd"] - found["pfilter_final"]
+    print(f"ring and doubler tails with the filter capacitor at this start's final gate, {filter_vsg * 1e3:.2f} mV "
+          f"below vdd", flush=True)
     try:
-        tails, found["cpu"]["tails"] = dco_margins(head, deck.workdir("bias_start/tails"))
+        tails, found["cpu"]["tails"] = dco_margins(head, deck.workdir("bias_start/tails"), filter_vsg)
     except (deck.SimulationError, ValueError) as error:
         print(f"bias start bench failed: ring and doubler tail margins: {error}", flush=True)
         return 1

@@ -502,6 +502,7 @@ def start(head, folder, code=CODE, cycles=None, reset=None, seed=None, stop=STOP
         "dc_final": currents["final"], "dc_bypassed": currents["bypassed"], "dc_boosted": currents["boosted"],
         "gate_current": gate_current(sections["final"], found),
         "gate_step": sections["final"]["v(xdco.xdac.pfilter)"] - sections["final"]["v(xdco.xdac.pgain)"],
+        "pfilter_final": sections["final"]["v(xdco.xdac.pfilter)"],
         "boost_cycles": boost, "window_cycles": window, "boost_off": boost_off, "bypass_off": bypass_off,
         "margins": {"code": final_margins, "top": top_margins}, "thermal": thermal,
         "pfilter": pfilter, "pgain": pgain, "cpu": cpu, "vdd": vdd, "temp": temp_c,
