@@ -25,18 +25,18 @@ C {lab_pin.sym} 480 100 0 0 {name=l6 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 520 130 0 1 {name=l7 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 520 100 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {pair: offset, and cs above 0.2 V at top band} 530 140 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 900 100 0 0 {name=N3 model=pmos_lvt l=40n nfin=512 spiceprefix=}
+C {pmos_lvt.sym} 900 100 0 0 {name=N3 model=pmos_lvt l=40n nfin=480 spiceprefix=}
 C {lab_pin.sym} 920 70 0 1 {name=l9 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 880 100 0 0 {name=l10 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 920 130 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 100 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {diode load: swing and delay track the tail} 930 140 0 0 0.15 0.15 {}
-C {pmos_lvt.sym} 1300 100 0 0 {name=N4 model=pmos_lvt l=40n nfin=512 spiceprefix=}
+T {diode load, 480 fins: swing and delay track the tail; the swing puts 2.38 mA at 8.0 GHz at ss for the jitter row, and 464 fins took the doubler tail below 50 mV at ss cold} 930 140 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1300 100 0 0 {name=N4 model=pmos_lvt l=40n nfin=480 spiceprefix=}
 C {lab_pin.sym} 1320 70 0 1 {name=l13 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1280 100 0 0 {name=l14 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1320 130 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 100 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {diode load: swing and delay track the tail} 1330 140 0 0 0.15 0.15 {}
+T {diode load, matches N3} 1330 140 0 0 0.15 0.15 {}
 C {pmos_lvt.sym} 100 300 0 0 {name=N5 model=pmos_lvt l=40n nfin=768 spiceprefix=}
 C {lab_pin.sym} 120 270 0 1 {name=l17 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 80 300 0 0 {name=l18 sig_type=std_logic lab=outp}
