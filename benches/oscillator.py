@@ -109,8 +109,12 @@ def deck_body(vdd, codes=CODES, segment=SEGMENT, max_step=1e-12, ramp=None, shif
     if ramp is None:
         lines.append(".ic v(xdco.ring1p)={vdd} v(xdco.ring1n)={0.6*vdd}")
 
-    # the decks' common options and the corner's largest step
+    # the decks' common options and the corner's largest step. The operating point of the
+    # whole DCO takes more Newton iterations a gmin step than the default 100: at ff and -40 C
+    # with 480-fin ring loads it found none within them.
     lines.append(deck.OPTIONS)
+    if ramp is None:
+        lines.append(".options itl1=500 itl6=500")
     lines.append(f".save {' '.join(SAVED)}")
     if ramp is not None:
         lines.append(deck.FILTER_START.format(prefix="xdco."))
