@@ -1036,3 +1036,36 @@ Ring tails at the top code
    top code (7.15 GHz) or took the doubler's tail below 50 mV at band 0, because the
    doubler's common node sits one Vsg above the lower cs input. The ring cells were left as
    they were (cell/ring_tail_headroom).
+
+Tail margins under an inverted start path
+   The bias start bench read the ring's and the doubler's tails from a deck whose filter gate
+   came from a separate settling iteration of the gain diode with the start path tied off. On
+   the copy with the bypass switch's control inverted (fault bias_bypass_inverted) that
+   iteration did not settle (readings 55 to 241 mV below vdd), so in the sign-off run of
+   ``.ci/run`` on 2a2b57a the bench printed no figure and the fault was not counted as caught,
+   although its start read 0.934 us to half an LSB and 814 LSB at the opening at tt. The
+   tails now start from the gate that the bench's own start settled to, and the patched copy
+   gives both rows their failing figures (``python3 benches/bias_start.py --corner tt`` on a
+   patched copy of eaaf9d4).
+
+Jitter at ss after the doubler's resizing
+   The sign-off run of ``.ci/run`` on 2a2b57a estimated 5.031 ps at ss against at most 5 ps
+   (DCO ring devices 3.924 ps, tail DAC and bias 2.943 ps), where bef0e21 had 4.75 ps. With
+   the resized doubler on the cs nodes the ring reached 8.0 GHz at ss with 2.185 mA of tail
+   current (band 11 fine 89), and the ring's noise rises as its current falls. Noise budgets
+   at ss on block fits near 8.0 GHz, with the loop's K times KP held at the calibrated 0.101
+   (``python3 -m knitclock.fits --near`` and ``python3 -m knitclock.noise``), read: stage
+   capacitors of 16,384 fins 4.68 ps, but the oscillator bench at ss then stopped at its
+   power-up check of the top code; 18,432 fins 4.45 ps; ring loads of 448 fins 4.16 ps with
+   the doubler's tail 45.8 mV beyond saturation at band 0 fine 0 at ss, 0.665 V and -40 C;
+   464 fins 4.28 ps with 48.4 mV; 480 fins 4.61 ps with 51.3 mV. The loads are 480 fins: a
+   larger swing and a slower ring put 2.376 mA at 8.0 GHz at ss (band 12 fine 73), and the
+   model bench at ss on f3a4911 estimated 4.618 ps (ring devices 3.318 ps, tail DAC and bias
+   3.012 ps).
+
+No operating point at ff and -40 C with the 480-fin loads
+   The lock bench's band scan at ff (0.735 V, -40 C, passives at 0.8) found no operating
+   point on f3a4911: gmin stepping, source stepping and the transient operating point failed
+   at a kit buffer's gate node. The same deck with 500 Newton iterations a gmin step in place
+   of the default 100 converged by dynamic gmin stepping, so every oscillator deck that
+   solves an operating point takes that limit.
