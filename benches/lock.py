@@ -27,14 +27,14 @@ SETTLING_CYCLES = 32
 # The open run ends this long after the reference edge that follows the release, which leaves
 # room for the first divider edge within the 0.25 ns restart window.
 OPEN_MARGIN = 0.75e-9
-# The loop needs a higher fine code than the band table for the same output, by 5.44, 4.13
-# and 5.76 LSB at tt, ss and ff in the open runs of the lock bench at 8.0 GHz on the circuits
-# with the resized doubler and bias (107.68 for 102.24, 93.14 for 89.02 and 36.72 for 30.96);
+# The loop needs a higher fine code than the band table for the same output, by 5.26, 4.16
+# and 6.32 LSB at tt, ss and ff in the open runs of the lock bench at 8.0 GHz on the circuits
+# with the 480-fin ring loads (79.81 for 74.55, 77.06 for 72.91 and 88.09 for 81.77, f3a4911);
 # the band table comes from the oscillator deck at 1.5 ps. Going to the loop runs' largest
 # steps from 2 ps had moved the in-loop code by 0.26, 0.21 and 0.09 LSB, so most of the offset
 # is the loop's own (supply network, loads and code buffers), not measured further. A first
 # try that misses costs a whole open run (about 250 s of CPU).
-IN_LOOP_OFFSET = {"tt": 5.44, "ss": 4.13, "ff": 5.76}
+IN_LOOP_OFFSET = {"tt": 5.26, "ss": 4.16, "ff": 6.32}
 # open runs that may be spent finding the fine code whose LSB holds the target
 ATTEMPTS = 3
 # Corners whose whole transistor loop passes 30 minutes of CPU take the two-run form
