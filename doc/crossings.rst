@@ -1083,6 +1083,45 @@ At ff and ff_hot_low the tail current is within 0.3 LSB of its final value from 
 enable, and its last excursion beyond 0.5 LSB is the transient when the boost is switched off
 at 0.408 us.
 
+Ring loads of 480 fins at the crossings
+---------------------------------------
+
+The ring's diode loads went from 512 to 480 fins (Design failures, section "Jitter at ss
+after the doubler's resizing"). The blocks that hold the ring were run again at tt and the
+four crossings on f3a4911: ``python3 -m knitclock.sweeps crossings --blocks oscillator -j 2``
+(4 of 4 runs pass) and ``python3 -m knitclock.sweeps crossings --blocks ring,doubler_ring
+-j 3`` (10 of 10 runs pass), on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Case
+     - Oscillator bench, lowest and highest output
+     - Least overlap
+     - Doubler chain at band 15 fine 127
+   * - ss_cold
+     - 2.613 to 9.810 GHz
+     - 32.3 %
+     - 9.811 GHz
+   * - ff_hot_low
+     - 4.222 to 12.471 GHz
+     - 29.4 %
+     - 12.473 GHz
+   * - ff_slow_passives
+     - 2.498 to 9.616 GHz
+     - 34.2 %
+     - 9.619 GHz
+   * - ss_fast_passives
+     - 4.539 to 13.296 GHz
+     - 32.6 %
+     - 13.297 GHz
+
+The lowest output at ss_cold and ff_slow_passives is band 1's, as before (crossing/
+oscillator_band0_window in signoff/pending). ``python3 -m knitclock.headroom --corner ss
+--temp -40 --vdd 0.665`` on f3a4911 gives the doubler's tail 51.3 mV beyond saturation at
+band 0 fine 0 and the ring's tail -45.4 mV at band 15 fine 127 (cell/ring_tail_headroom).
+
 Findings on the earlier circuits
 --------------------------------
 
