@@ -196,7 +196,47 @@ LSB of its own final value, and the step of the tail current when the bypass ope
 model bench runs the same transient at its own corner and gives the model's oscillator the
 tail current's error from enable, so the lock times in the results table count from enable.
 
-BIAS_TABLE_PLACEHOLDER
+.. list-table:: Bias start from enable (bias start bench in the sign-off run of bc091e3)
+   :header-rows: 1
+   :widths: 14 18 18 18 16 16
+
+   * - Corner
+     - Within 0.5 LSB from enable
+     - Step at the opening
+     - Gate current on the filtered node
+     - Least mirror margin
+     - Least ring or doubler tail margin
+   * - tt (0.700 V, 25 C)
+     - 0.142 us
+     - 0.057 LSB
+     - -0.587 nA
+     - 84.5 mV
+     - 27.2 mV
+   * - ss (0.665 V, 125 C)
+     - 0.311 us
+     - 0.088 LSB
+     - -0.817 nA
+     - -29.1 mV
+     - 14.3 mV
+   * - ff (0.735 V, -40 C)
+     - 0.312 us
+     - 0.007 LSB
+     - -0.345 nA
+     - 150.5 mV
+     - 35.0 mV
+
+The filter bypass opens 0.608 us after enable, and BIAS_READY rises with it. Each margin is
+Vds less the larger of Vdssat and 4kT/q, so at 125 C a device needs 137 mV of Vds to count
+as saturated. The headroom rule of at least 50 mV is set at ss, 0.665 V and -40 C, where
+``python3 -m knitclock.headroom --corner ss --temp -40 --vdd 0.665`` on f3a4911 gives the
+doubler's tail 51.3 mV and the ring's tails -45.4 mV at band 15 fine 127 (cell/ring_tail_headroom
+in signoff/pending), and the fine DAC's bits 2 and 3 miss it as well (cell/tail_dac_fine_headroom).
+At ss and 125 C the first band mirror Nband keeps -29.1 mV by that measure at band 8 fine 64
+(Vds 108 mV), and the doubler's tail 14.3 mV at band 0 fine 0; no row is set there, and the
+bench prints them. At the crossings (``python3 -m knitclock.sweeps crossings --blocks
+bias_start`` on 4331049, the start circuits of this run) the tail current is within 0.5 LSB
+from 0.223 us at ss_cold, 0.333 us at ff_hot_low, 0.167 us at ff_slow_passives and 0.124 us
+at ss_fast_passives, with steps at the opening of 0.070, 0.011, 0.014 and 0.109 LSB.
 
 A reset inside the window starts a new window at the next release, with the start path on
 from wherever the filter was left. A channel write or a loss of lock inside the window
@@ -344,7 +384,7 @@ corners at which its bench runs. The source of each figure is one of these:
 
 .. results: written by python3 -m knitclock.datasheet
 
-The tables of this part are written by ``python3 -m knitclock.datasheet`` from the folder of the sign-off run (``signoff run signoff/knitclock.toml``) of commit 642a35f. That run ended SIGNOFF OPEN, with every failing item listed in signoff/pending. Each figure is the one its bench printed in that run, in the run folder named in the row. The margin is the distance inside the limit at the corner where it is least, positive where the row holds.
+The tables of this part are written by ``python3 -m knitclock.datasheet`` from the folder of the sign-off run (``signoff run signoff/knitclock.toml``) of commit bc091e3. That run ended SIGNOFF OPEN, with every failing item listed in signoff/pending. Each figure is the one its bench printed in that run, in the run folder named in the row. The margin is the distance inside the limit at the corner where it is least, positive where the row holds.
 
 .. list-table:: Specification and project rows
    :header-rows: 1
@@ -360,119 +400,119 @@ The tables of this part are written by ``python3 -m knitclock.datasheet`` from t
      - Source
      - Run folder
    * - range_low: lowest output frequency, band 0 and fine code 0
-     - 3.07 GHz
-     - 3.34 GHz
-     - 3.42 GHz
+     - 3.18 GHz
+     - 3.33 GHz
+     - 3.55 GHz
      - at most 5 GHz
-     - +1.58 GHz (ff)
+     - +1.45 GHz (ff)
      - met
      - schematic transistors
      - spec/oscillator/{tt,ss,ff}
    * - range_high: highest output frequency, band 15 and fine code 127
-     - 11.06 GHz
-     - 10.21 GHz
-     - 12.99 GHz
+     - 11.17 GHz
+     - 10.11 GHz
+     - 13.16 GHz
      - at least 8 GHz
-     - +2.21 GHz (ss)
+     - +2.11 GHz (ss)
      - met
      - schematic transistors
      - spec/oscillator/{tt,ss,ff}
    * - band_overlap: least overlap of adjacent coarse bands, as a share of the narrower band
-     - 34.3 %
-     - 32.7 %
-     - 33.2 %
+     - 34.4 %
+     - 32.6 %
+     - 33.1 %
      - at least 25 %
-     - +7.7 % (ss)
+     - +7.6 % (ss)
      - met
      - schematic transistors
      - spec/oscillator/{tt,ss,ff}
    * - period_step: mean plus three sigma of the adjacent-period difference of the doubled output
-     - 3.78 ps
+     - 3.87 ps
      - not run
      - not run
      - at most 5 ps
-     - +1.22 ps (tt)
+     - +1.13 ps (tt)
      - met
      - schematic transistors, 30 mismatch seeds
      - spec/mismatch/tt
    * - lock_time_low: cold start to 5.0 GHz, band search and gain calibration included, to 20 ps of detector phase error
-     - 2.23 µs
-     - 2.47 µs
-     - 2.33 µs
+     - 2.85 µs
+     - 2.92 µs
+     - 2.91 µs
      - at most 5 µs
-     - +2.53 µs (ss)
+     - +2.08 µs (ss)
      - met
      - model
      - spec/model/{tt,ss,ff}
    * - lock_time_high: cold start to 8.0 GHz, band search and gain calibration included, to 20 ps of detector phase error
-     - 2.42 µs
-     - 2.29 µs
-     - 2.31 µs
+     - 2.64 µs
+     - 2.92 µs
+     - 2.73 µs
      - at most 5 µs
-     - +2.58 µs (tt)
+     - +2.08 µs (ss)
      - met
      - model
      - spec/model/{tt,ss,ff}
    * - bandwidth_min: least closed-loop bandwidth over the range after calibration
-     - 5.11 MHz
-     - 5.18 MHz
-     - 5.25 MHz
+     - 5.17 MHz
+     - 5.04 MHz
+     - 5.24 MHz
      - at least 3.75 MHz
-     - +1.36 MHz (tt)
+     - +1.29 MHz (ss)
      - met
      - model
      - spec/model/{tt,ss,ff}
    * - bandwidth_max: greatest closed-loop bandwidth over the range after calibration
-     - 5.35 MHz
+     - 5.36 MHz
+     - 5.33 MHz
      - 5.43 MHz
-     - 5.44 MHz
      - at most 6.25 MHz
-     - +0.81 MHz (ff)
+     - +0.82 MHz (ff)
      - met
      - model
      - spec/model/{tt,ss,ff}
    * - peaking: greatest closed-loop peaking over the range after calibration
-     - 0.58 dB
-     - 0.45 dB
-     - 0.68 dB
+     - 0.56 dB
+     - 0.37 dB
+     - 0.67 dB
      - at most 1 dB
-     - +0.32 dB (ff)
+     - +0.33 dB (ff)
      - met
      - model
      - spec/model/{tt,ss,ff}
    * - jitter: integrated random jitter from 10 kHz to 100 MHz, a model estimate
      - not run
-     - 4.75 ps
+     - 4.62 ps
      - not run
      - at most 5 ps
-     - +0.25 ps (ss)
+     - +0.38 ps (ss)
      - met
      - model estimate
      - spec/model/ss
    * - lock_typical: worst detector phase error over the last 16 reference cycles
-     - 12.0 ps
+     - 9.5 ps
      - not run
      - not run
      - at most 20 ps
-     - +8.0 ps (tt)
+     - +10.5 ps (tt)
      - met
      - schematic transistors at tt, whole loop; at ss and ff the settling run, behavioural oscillator and dividers with the detector on transistors
      - spec/lock/tt
    * - lock_corners: worst detector phase error over the last 16 reference cycles
-     - 12.0 ps
-     - 10.3 ps
-     - 11.6 ps
+     - 9.5 ps
+     - 10.0 ps
+     - 9.5 ps
      - at most 20 ps
-     - +8.0 ps (tt)
+     - +10.0 ps (ss)
      - met
      - schematic transistors at tt, whole loop; at ss and ff the settling run, behavioural oscillator and dividers with the detector on transistors
      - spec/lock/{tt,ss,ff}
    * - lock_step: detector phase error at the start of the run
-     - 59.8 ps
+     - 59.7 ps
      - 59.9 ps
-     - 60.0 ps
+     - 60.1 ps
      - at least 50 ps
-     - +9.8 ps (tt)
+     - +9.7 ps (tt)
      - met
      - schematic transistors at tt, whole loop; at ss and ff the settling run, behavioural oscillator and dividers with the detector on transistors
      - spec/lock/{tt,ss,ff}
@@ -495,29 +535,29 @@ The tables of this part are written by ``python3 -m knitclock.datasheet`` from t
      - schematic transistors, tt whole loop, ss and ff ten-cycle run
      - spec/lock/{tt,ss,ff}
    * - agreement: largest difference of model and transistors on the phase-step response, as a share of the step
-     - 10.5 %
-     - 3.8 %
-     - 6.2 %
+     - 10.7 %
+     - 5.3 %
+     - 7.6 %
      - at most 20 %
-     - +9.5 % (tt)
+     - +9.3 % (tt)
      - met
      - model against schematic transistors
      - spec/lock/{tt,ss,ff}
    * - reference_spur: output sideband at the reference offset, locked at 8.0 GHz
-     - -56.5 dBc
-     - -44.6 dBc
-     - -60.1 dBc
+     - -64.3 dBc
+     - -58.0 dBc
+     - -56.3 dBc
      - at most -35 dBc
-     - +9.6 dBc (ss)
+     - +21.3 dBc (ff)
      - met
      - schematic transistors, tt whole loop, ss and ff ten-cycle run
      - spec/lock/{tt,ss,ff}
    * - power: analog supply power of the locked run plus the routed logic power
-     - 9.15 mW
+     - 9.21 mW
      - not run
      - not run
      - at most 32 mW
-     - +22.85 mW (tt)
+     - +22.79 mW (tt)
      - met
      - schematic transistors plus routed logic
      - spec/lock/tt
@@ -531,11 +571,11 @@ The tables of this part are written by ``python3 -m knitclock.datasheet`` from t
      - logic RTL in Icarus
      - spec/logic/tt
    * - logic_cases: cases of the logic bench
-     - 58
+     - 63
      - not run
      - not run
      - at least 6
-     - +52 (tt)
+     - +57 (tt)
      - met
      - logic RTL in Icarus
      - spec/logic/tt
@@ -567,38 +607,38 @@ The tables of this part are written by ``python3 -m knitclock.datasheet`` from t
      - routed logic
      - spec/flow/tt
    * - setup_slow: setup slack at the flow's slow corner
-     - 0.022 ns
+     - 0.010 ns
      - not run
      - not run
      - at least 0 ns
-     - +0.022 ns (tt)
+     - +0.010 ns (tt)
      - met
      - routed logic
      - spec/flow/tt
    * - hold_slow: hold slack at the flow's slow corner
-     - 0.031 ns
+     - 0.038 ns
      - not run
      - not run
      - at least 0 ns
-     - +0.031 ns (tt)
+     - +0.038 ns (tt)
      - met
      - routed logic
      - spec/flow/tt
    * - setup_fast: setup slack at the flow's fast corner
-     - 0.182 ns
+     - 0.183 ns
      - not run
      - not run
      - at least 0 ns
-     - +0.182 ns (tt)
+     - +0.183 ns (tt)
      - met
      - routed logic
      - spec/flow/tt
    * - hold_fast: hold slack at the flow's fast corner
-     - 0.006 ns
+     - 0.007 ns
      - not run
      - not run
      - at least 0 ns
-     - +0.006 ns (tt)
+     - +0.007 ns (tt)
      - met
      - routed logic
      - spec/flow/tt
@@ -621,86 +661,104 @@ The tables of this part are written by ``python3 -m knitclock.datasheet`` from t
      - schematic transistors, the model bench's block fits
      - spec/model/{tt,ss,ff}
    * - restart_offset: first divider edge after the release of restart, less the next reference edge, at 8.0 GHz
-     - 29.3 ps
-     - 123.8 ps
-     - 64.1 ps
+     - 72.0 ps
+     - 148.7 ps
+     - 77.6 ps
      - at least -250 and at most 250 ps
-     - +126.2 ps (ss)
+     - +101.3 ps (ss)
      - met
      - schematic transistors, the model bench's block fits
      - spec/model/{tt,ss,ff}
    * - lock_time_high_typical: cold start to 8.0 GHz at typical, band search and gain calibration included, to 20 ps of detector phase error
-     - 2.42 µs
+     - 2.64 µs
      - not run
      - not run
      - at most 5 µs
-     - +2.58 µs (tt)
+     - +2.36 µs (tt)
      - met
      - model
      - spec/model/tt
    * - dac_step_min: least fine DAC step at the major transitions, mean less three sigma over the seeds, at the band that holds 8.0 GHz, from DC operating points
-     - 0.56 LSB
+     - 0.63 LSB
      - not run
      - not run
      - at least 0.5 LSB
-     - +0.06 LSB (tt)
+     - +0.13 LSB (tt)
      - met
      - schematic transistors, 30 mismatch seeds
      - spec/mismatch/tt
    * - dac_step_max: greatest fine DAC step at the major transitions, mean plus three sigma over the seeds, at the band that holds 8.0 GHz, from DC operating points
-     - 1.38 LSB
+     - 1.41 LSB
      - not run
      - not run
      - at most 1.5 LSB
-     - +0.12 LSB (tt)
+     - +0.09 LSB (tt)
      - met
      - schematic transistors, 30 mismatch seeds
      - spec/mismatch/tt
    * - crossing_range_low: highest output frequency of band 0 at fine 0 over the four crossings, counted only where clk_out swings rail to rail
-     - 4.51 GHz
+     - 4.54 GHz
      - not run
      - not run
      - at most 5 GHz
-     - +0.489 GHz (tt)
+     - +0.46 GHz (tt)
      - met
      - bench of the project
      - spec/crossings/tt
    * - crossing_range_high: lowest output frequency of band 15 at fine 127 over the four crossings, counted only where clk_out swings rail to rail
-     - 9.38 GHz
+     - 9.61 GHz
      - not run
      - not run
      - at least 8 GHz
-     - +1.38 GHz (tt)
+     - +1.61 GHz (tt)
      - met
      - bench of the project
      - spec/crossings/tt
    * - tail_current_sigma: sigma of the ring's tail current over the seeds as a share of its mean, at the nominal circuit's 8.0 GHz code, from DC operating points of bias_generator and tail_dac with the ring tails held at the nominal cs level
-     - 1.98 %
+     - 1.92 %
      - not run
      - not run
      - at most 3 %
-     - +1.02 % (tt)
+     - +1.08 % (tt)
      - met
      - schematic transistors, 30 mismatch seeds
      - spec/mismatch/tt
    * - mismatch_range_low: band 0 at fine 0 at the mean plus three sigma of its tail current, from DC operating points per seed through the nominal circuit's frequency-per-current law of band 0, not a transient of each seed
-     - 3.25 GHz
+     - 3.35 GHz
      - not run
      - not run
      - at most 5 GHz
-     - +1.75 GHz (tt)
+     - +1.65 GHz (tt)
      - met
      - schematic transistors, 30 mismatch seeds
      - spec/mismatch/tt
    * - mismatch_range_high: band 15 at fine 127 at the mean less three sigma of its tail current, from DC operating points per seed through the nominal circuit's frequency-per-current law of band 15, not a transient of each seed
-     - 10.6 GHz
+     - 10.7 GHz
      - not run
      - not run
      - at least 8 GHz
-     - +2.6 GHz (tt)
+     - +2.73 GHz (tt)
      - met
      - schematic transistors, 30 mismatch seeds
      - spec/mismatch/tt
+   * - bias_start: time from enable after which the tail current stays within 0.5 fine LSB of the deck's own final value, at band 8 fine 64, against the sequencer's bias window
+     - 0.142 µs
+     - 0.311 µs
+     - 0.312 µs
+     - at most 0.6 µs
+     - +0.288 µs (ff)
+     - met
+     - schematic transistors, from enable
+     - spec/bias_start/{tt,ss,ff}
+   * - bias_open_step: distance of the tail current from its final value when the bypass opens, in fine LSB either way: the gate current across Rfilter, the switches' charge and what the start path has not settled
+     - 0.057 LSB
+     - 0.088 LSB
+     - 0.007 LSB
+     - at most 0.5 LSB
+     - +0.412 LSB (ss)
+     - met
+     - schematic transistors, from enable
+     - spec/bias_start/{tt,ss,ff}
 
 Cells marked not run or not printed:
 
@@ -742,23 +800,23 @@ Stretch rows gate nothing. They are printed beside the binding rows that share t
      - Source
      - Run folder
    * - period_step_stretch: stretch goal of period_step
-     - 3.78 ps
+     - 3.87 ps
      - not run
      - not run
      - at most 3 ps
-     - -0.78 ps (tt)
+     - -0.87 ps (tt)
      - schematic transistors, 30 mismatch seeds
      - spec/mismatch/tt
    * - jitter_stretch: stretch goal of jitter
      - not run
-     - 4.75 ps
+     - 4.62 ps
      - not run
      - at most 4 ps
-     - -0.75 ps (ss)
+     - -0.62 ps (ss)
      - model estimate
      - spec/model/ss
    * - logic_area: area of the routed logic
-     - 926 µm²
+     - 971 µm²
      - not run
      - not run
      - no limit
@@ -788,16 +846,16 @@ Open items of the pending list of that commit, with their reasons:
      - with doubled wire loads (wire_scale 2, python3 -m knitclock.sweeps wire2 --wire 2 --benches lock on 8f98a3d, and python3 benches/lock.py at tt with wire_scale 2 on e6aa285) the tt whole transistor loop read a worst error of 20.6 ps over the last 16 comparisons against at most 20 (15.9 ps at 1x), because the TDC zero window widens with the wire load (count 1 first read at 18 to 20 ps at tt 2x against 8 ps at 1x, none up to 24 ps at ss 2x, benches/blocks/tdc_zero.py on 75c9cf7, the circuits of e6aa285) and reads every error inside it as half a step; four resizings (delay pairs of 6 to 8 fins, a 2-fin sampler front end, 4-fin start inverters alone and with that sampler, a BUFx2 stop buffer) did not hold the threshold at both loads; ss and ff hold at 2x (18.0 and 12.7 ps); a start path and sampler matched at every corner whose nodes carry several times the wire estimate is not built
    * - ``ci/flow_cpu``
      - make flow took 1,135 s of CPU with 2 cores in the sign-off run of .ci/run on 03013eb (1,297 and 1,301 s in runs of the same logic beside other work; 7,203 routed cells, every flow row met), against at most 8 minutes (480 s); four recorded trials with a smaller logic (1,721, 1,686, 1,452 and 1,297 s, Design failures, section "Flow CPU with a smaller logic") and the earlier router settings trials did not reach it, because detailed routing alone takes 884 to 1,034 s (a first pass of about 330 s and a second whole pass) and hardly falls with the cell count; a logic of about a third of this size or a faster detailed router is estimated to be needed and is not built
-   * - ``cell/bias_filter_start``
-     - the tail DAC's reference filter (20 kOhm and 100 pF ahead of the band mirrors) settles in about 10 us at tt and 15 us at ss after enable (time constant 2 us and 2.9 us), and enable is the buffered rst_n, so after a power-down or a long reset the tail current is still settling when the band search starts; the lock benches and the model start the loop from a reset pulse with the filter at its settled charge; a start path that charges the filter quickly and then opens, or a sequencer wait, is not built
    * - ``stretch/jitter``
      - model bench at ss on bef0e21 (signoff sim model --corner ss): 4.75 ps against the 4 ps stretch row (the 5 ps row is met); largest source the DCO ring devices 3.47 ps, then the tail DAC and bias 3.05 ps (95 pA/rtHz of tail current noise at 100 MHz from the cascaded band mirrors after the filter); three recorded attempts (Design failures, section Quiet tail current without power): the widened core 4.67 ps at about 4.8 mW more supply, the narrow core unfiltered 10.05 ps, the narrow core with the filter 4.75 ps; a coarse DAC whose cells all steer from the filtered gate is not built
-   * - ``cell/doubler_amp_bias_mirror``
-     - doubler_amp's bias mirror is still 2-fin devices (N1 and N2) into a 48-fin tail; it was not resized with the bias generator and tail DAC, and no bench measures its mismatch
    * - ``cell/band_step_settle``
      - benches/blocks/band_step.py in make crossings on f8941c9: the band step (band 7 fine 64 to band 8 fine 0) ends 0.54 uA from its new operating point after 20 ns at tt (0.72 uA at ff hot-low, 0.57 uA at ss with fast passives), 1.5 to 2.4 % of the step against 1 % and about 0.2 fine LSB, while the fine step settles in 0.86 to 0.96 ns; the band 0 mirror's moving drains put charge on the filtered gate, which settles with the filter's 2 us; at ss cold and ff with slow passives the bench finds no operating point; cells that steer rather than switch are not built
+   * - ``cell/ring_tail_headroom``
+     - python3 -m knitclock.headroom --corner ss --temp -40 (0.665 V, res_scale 1.2): the ring_stage tail N7 keeps -45.4 mV beyond saturation at band 15 fine 127 at the trough of the cs cycle (Vds 60 mV against a Vdssat of 106 mV) and 63.0 mV on the cycle mean with the ring loads at 480 fins on f3a4911 (-44.4 mV with 512 fins), against at least 50 mV at the least; at each corner's own temperature (with the fine switches at 6 fins an LSB) it keeps 28.4 mV (tt), 43.4 mV (ss) and 36.0 mV (ff) at the least and 91 to 143 mV on the mean; attempts, run with the fine switches at 6 fins an LSB and each with the DAC's output diode Ndiode widened with the tails to keep the ratio: (1) tail 2048 fins, -31.3 mV; (2) pair 2048 fins and loads 1024 and 1536 fins besides, 7.4 mV, with the doubler tail at band 0 fine 0 down to 39.5 mV; (3) pair 4096 fins, loads 1024 and 1536 fins, tail 4096 fins, 32.0 mV (115.3 mV on the mean), doubler tail 58.1 mV, top code 9.26 GHz against 10.21 GHz in the same deck, the best figure; wider loads reach 43.5 mV (1536 and 2304 fins, top code 8.03 GHz, doubler tail 40.5 mV) and 50.7 mV (2048 and 3072 fins, top code 7.15 GHz, doubler tail 26.5 mV), and a tail of 8192 fins with the widest loads, 48.7 mV, stopped the doubling (oscillator bench at ss: clk_out 9.09 GHz on a ring of 5.23 GHz); the cs trough rises only with a wider pair or wider loads, which raise the doubler's common node at band 0 and cut the top frequency; none of the attempts is kept, and a doubler whose tail tolerates a higher cs (for example a wider PMOS pair) or a ring on a lower supply stack is not built
+   * - ``cell/tail_dac_fine_headroom``
+     - python3 -m knitclock.headroom --corner ss --temp -40: at band 15 fine 127 fine bits 2 and 3 (2 fins of switch an LSB) keep -62.8 mV beyond saturation and the unary cells (3 fins an LSB) 37.0 mV, against at least 50 mV; every switch at 6 fins an LSB (6, 12, 24, 48 and 96 fins) gave every fine and unary cell 71.1 mV at ss cold (128.6, 92.8 and 168.0 mV at tt, ss and ff) and range_low 3.351, range_high 11.74 GHz and band_overlap 34.3 % at tt, but the mismatch bench at tt (signoff sim mismatch --corner tt) then read the band that holds 8.0 GHz (band 10) at 0.4022 to 1.5119 LSB, both at fine 95 to 96 (sigma 0.185 LSB there against 0.10 before), against 0.609 to 1.387 LSB on the same bench without the change, so the change is not kept; the cause at fine 95 to 96 is not analysed
    * - ``knitclock:faults:ring_probe_load``
-     - listed miss of the planted fault: in the sign-off run of .ci/run on 2a589d4 the 60 fF probe on ring1p moved the mismatch bench's period_step from 3.79 to 4.65 ps, under its 5 ps limit, so no item went from pass to fail (it read 7.05 to 7.12 ps on the circuits with the 80 fF differential stage capacitor); with the stage capacitance from the drains of off devices each ring output carries about 242 fF to ground (the noise budget's kick estimate at ss on bef0e21) against about 108 fF before, so the same slip moves alternate periods less; the planted case is kept as it is and a circuit fault that the benches catch on this ring is not built
+     - listed miss of the planted fault: the 60 fF probe on ring1p moved the mismatch bench's period_step from 3.87 to 4.10 ps at tt with the 480-fin ring loads (python3 benches/mismatch.py --corner tt on f3a4911 and on a copy patched with the fault), under its 5 ps limit, so no item goes from pass to fail; with the 512-fin loads of bec744a it read 5.013 ps and was caught by 0.013 ps, and in the sign-off run of .ci/run on 2a589d4 it read 4.65 ps (7.05 to 7.12 ps on the circuits with the 80 fF differential stage capacitor); each ring output carries about 243 fF to ground (the noise budget's kick estimate at ss), so the same slip moves alternate periods little; the planted case is kept as it is, and the second circuit fault that is caught is bias_bypass_inverted
 
 .. list-table:: Power at 8.0 GHz, tt
    :header-rows: 1
@@ -807,13 +865,13 @@ Open items of the pending list of that commit, with their reasons:
      - Value
      - Source
    * - analog supply power, locked run
-     - 8.37 mW
+     - 8.40 mW
      - lock bench at tt, schematic transistors
    * - logic power
-     - 0.78 mW
+     - 0.81 mW
      - flow bench, routed logic
    * - total (row power, at most 32 mW)
-     - 9.15 mW
+     - 9.21 mW
      - lock bench at tt, transistors plus routed logic
 
 .. list-table:: Area
@@ -824,13 +882,13 @@ Open items of the pending list of that commit, with their reasons:
      - Area
      - Source
    * - analog blocks and kit buffers
-     - 53,355 µm²
+     - 53,518 µm²
      - estimate from device counts (knitclock.area on the netlists of this tree)
    * - logic
-     - 926 µm²
+     - 971 µm²
      - flow bench, routed logic
    * - in all
-     - 54,281 µm²
+     - 54,490 µm²
      - estimate plus routed logic
 
 .. end of the written results

@@ -555,7 +555,7 @@ Findings
        current's error from enable, so the lock times count from enable.
      - The bias start bench at tt, ss and ff (row bias_start), the model bench's
        lock_time_low and lock_time_high at tt, ss and ff, the logic bench's window cases.
-     - DR44_STATUS
+     - Closed in the sign-off run of ``.ci/run`` on bc091e3: bias_start 0.142, 0.311 and 0.312 us at tt, ss and ff against the 0.6 us window; lock_time_low 2.85, 2.92 and 2.91 us and lock_time_high 2.64, 2.92 and 2.73 us from enable, the first band trial released 0.619 us after enable with the tail current 0.09, 0.05 and 0.10 LSB off.
    * - DR-45
      - The 100 pF filter capacitor is 95 % of the analog area.
      - Serious
@@ -577,7 +577,7 @@ Findings
        the ring tails' headroom at the top code (Crossings, section on headroom).
      - ``python3 -m knitclock.headroom --corner ss --temp -40``, the bias start bench's
        margins, the mismatch bench's doubler tail sigma.
-     - DR47_STATUS
+     - Open in part: the doubler's tail keeps 51.3 mV at ss, 0.665 V and -40 C (``knitclock.headroom`` on f3a4911) and its sigma is 4.62 % (mismatch bench, bc091e3); the ring's tails (-45.4 mV) and fine bits 2 and 3 (-62.8 mV) miss the rule there (cell/ring_tail_headroom, cell/tail_dac_fine_headroom in signoff/pending); the tail DAC's ratio fault is placed, not mended.
    * - DR-48
      - Only one circuit fault (the TDC sign swap) was caught. The probe load on a ring output
        is a listed miss.
@@ -586,7 +586,7 @@ Findings
        tail_dac, so the filter is bypassed in normal operation and never at start. The
        probe-load miss is kept as it is.
      - The fault list of the sign-off run (fault bias_bypass_inverted on row bias_start).
-     - DR48_STATUS
+     - Closed in the sign-off run of ``.ci/run`` on bc091e3: bias_bypass_inverted and tdc_sign_swap caught; the probe load on ring1p reads 4.10 ps of period step with the 480-fin ring loads and stays a listed miss (knitclock:faults:ring_probe_load).
    * - DR-52
      - Shorting the filter's resistor alone settles the gate to half an LSB in about
        1.3 us at tt and 2.1 us at ss.
@@ -596,7 +596,7 @@ Findings
        current, alone through the bypass for 75 cycles, which removes the boost branch's
        offset.
      - The bias start bench's settle_us at tt, ss, ff and the four crossings.
-     - DR52_STATUS
+     - Closed: settle_us 0.142, 0.311 and 0.312 us at tt, ss and ff (sign-off run on bc091e3) and 0.124 to 0.333 us at the four crossings (``knitclock.sweeps crossings --blocks bias_start`` on 4331049).
    * - DR-53
      - A MOS filter capacitor leaks through its gate, and the gate current of the cells on
        the filtered node crosses the resistor, so the gate steps when the start path opens.
@@ -605,7 +605,7 @@ Findings
        measured, and the step when the bypass opens is a row (bias_open_step, at most 0.5
        fine LSB).
      - The bias start bench at ss (125 C) and at the 125 C crossings.
-     - DR53_STATUS
+     - Closed: bias_open_step 0.057, 0.088 and 0.007 LSB at tt, ss (125 C) and ff in the sign-off run on bc091e3, 0.011 LSB at ff_hot_low (125 C) on 4331049; the gate current on the filtered node reads -0.82 nA at ss.
    * - DR-54
      - The headroom rule was checked where it does not bind, and the doubler's tail could not
        meet it.
@@ -613,7 +613,7 @@ Findings
      - The bias start bench prints every mirror's margin and the ring's and doubler's tails,
        and ``make crossings`` runs it at ss_cold. The doubler's pair and bias were resized.
      - The bias start bench at the ss_cold crossing, ``knitclock.headroom`` at ss cold.
-     - DR54_STATUS
+     - Open in part: the margins are printed at every corner (sign-off run on bc091e3) and at ss_cold; the doubler was resized and meets 50 mV there, while the ring's tails and the fine bits 2 and 3 do not (signoff/pending).
    * - DR-55
      - The bias start bench's pass mark (60 uV on the gate) is below ngspice's default
        tolerance.

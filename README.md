@@ -44,7 +44,7 @@ bits, and how you stop the sequencer and drive the codes by hand.
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of 642a35f
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of bc091e3
 with an empty HOME, on the ngspice 45 build that CI runs (`signoff run
 signoff/knitclock.toml`). That run ended SIGNOFF OPEN, with every failing item listed in signoff/pending. "Transistors" means the schematic netlists
 of every analog block with 0.15 fF of wire load on every net, the kit's LVT standard cells with
@@ -56,63 +56,74 @@ run's folder.
 
 | Row (limit) | tt | ss | ff | Bench, source |
 |---|---|---|---|---|
-| Lowest output, band 0 at fine 0 (at most 5.0 GHz) | 3.07 GHz | 3.34 GHz | 3.42 GHz | oscillator, transistors |
-| Highest output, band 15 at fine 127 (at least 8.0 GHz) | 11.06 GHz | 10.21 GHz | 12.99 GHz | oscillator, transistors |
-| Least overlap of adjacent bands (at least 25 %) | 34.3 % | 32.7 % | 33.2 % | oscillator, transistors |
-| Adjacent-period difference at 8.0 GHz, mean plus 3 sigma of 30 seeds (at most 5 ps, stretch 3 ps) | 3.78 ps |  |  | mismatch, transistors |
-| Least fine DAC step at the major transitions, mean less 3 sigma (at least 0.5 LSB) | 0.56 LSB |  |  | mismatch, transistors, DC operating points |
-| Greatest fine DAC step at the major transitions, mean plus 3 sigma (at most 1.5 LSB) | 1.38 LSB |  |  | mismatch, transistors, DC operating points |
-| Lock time from cold start to 5.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.23 µs | 2.47 µs | 2.33 µs | model |
-| Lock time from cold start to 8.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.42 µs | 2.29 µs | 2.31 µs | model |
-| Least bandwidth at 5.0, 6.5 and 8.0 GHz, 30 ps tones (at least 3.75 MHz) | 5.11 MHz | 5.18 MHz | 5.25 MHz | model |
-| Greatest bandwidth at 5.0, 6.5 and 8.0 GHz (at most 6.25 MHz) | 5.35 MHz | 5.43 MHz | 5.44 MHz | model |
-| Greatest peaking (at most 1 dB) | 0.58 dB | 0.45 dB | 0.68 dB | model |
+| Lowest output, band 0 at fine 0 (at most 5.0 GHz) | 3.18 GHz | 3.33 GHz | 3.55 GHz | oscillator, transistors |
+| Highest output, band 15 at fine 127 (at least 8.0 GHz) | 11.17 GHz | 10.11 GHz | 13.16 GHz | oscillator, transistors |
+| Least overlap of adjacent bands (at least 25 %) | 34.4 % | 32.6 % | 33.1 % | oscillator, transistors |
+| Adjacent-period difference at 8.0 GHz, mean plus 3 sigma of 30 seeds (at most 5 ps, stretch 3 ps) | 3.87 ps |  |  | mismatch, transistors |
+| Doubler tail current sigma over 30 seeds | 4.62 % |  |  | mismatch, transistors, DC operating points |
+| Least fine DAC step at the major transitions, mean less 3 sigma (at least 0.5 LSB) | 0.63 LSB |  |  | mismatch, transistors, DC operating points |
+| Greatest fine DAC step at the major transitions, mean plus 3 sigma (at most 1.5 LSB) | 1.41 LSB |  |  | mismatch, transistors, DC operating points |
+| Lock time from cold start to 5.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.85 µs | 2.92 µs | 2.91 µs | model |
+| Lock time from cold start to 8.0 GHz, worst of 8 reference phases (at most 5 µs) | 2.64 µs | 2.92 µs | 2.73 µs | model |
+| Least bandwidth at 5.0, 6.5 and 8.0 GHz, 30 ps tones (at least 3.75 MHz) | 5.17 MHz | 5.04 MHz | 5.24 MHz | model |
+| Greatest bandwidth at 5.0, 6.5 and 8.0 GHz (at most 6.25 MHz) | 5.36 MHz | 5.33 MHz | 5.43 MHz | model |
+| Greatest peaking (at most 1 dB) | 0.56 dB | 0.37 dB | 0.67 dB | model |
 | Top code counted by converter and dividers, band 15 fine 127, M = 11 (1 = yes) | 1 | 1 | 1 | model bench's block fits, transistors |
-| First divider edge after restart less the next reference edge, 8.0 GHz (within ±250 ps) | 29.3 ps | 123.8 ps | 64.1 ps | model bench's block fits, transistors |
+| First divider edge after restart less the next reference edge, 8.0 GHz (within ±250 ps) | 72.0 ps | 148.7 ps | 77.6 ps | model bench's block fits, transistors |
 | TDC step | 7.25 ps | 9.19 ps | 5.40 ps | model bench's block fits, transistors |
-| Detector phase error at the start (at least 50 ps) | 59.8 ps | 59.9 ps | 60.0 ps | lock: tt whole transistor loop, ss and ff settling run |
-| Worst detector phase error over the last 16 cycles (at most 20 ps) | 12.0 ps | 10.3 ps | 11.6 ps | lock: tt whole transistor loop, ss and ff settling run |
+| Tail current within 0.5 fine LSB of its final value, from enable (at most 0.6 µs, the bias window) | 0.142 µs | 0.311 µs | 0.312 µs | bias start, transistors |
+| Tail current's step when the filter bypass opens (at most 0.5 LSB) | 0.057 LSB | 0.088 LSB | 0.007 LSB | bias start, transistors |
+| Least margin beyond saturation of the bias and tail DAC mirrors | 84.5 mV | -29.1 mV | 150.5 mV | bias start, transistors, DC operating points |
+| Least margin beyond saturation of the ring and doubler tails, end codes | 27.2 mV | 14.3 mV | 35.0 mV | bias start, transistors, worst over the last cycles |
+| Detector phase error at the start (at least 50 ps) | 59.7 ps | 59.9 ps | 60.1 ps | lock: tt whole transistor loop, ss and ff settling run |
+| Worst detector phase error over the last 16 cycles (at most 20 ps) | 9.5 ps | 10.0 ps | 9.5 ps | lock: tt whole transistor loop, ss and ff settling run |
 | Every divider period holds N = 32 output periods (1 = yes) | 1 | 1 | 1 | lock: tt whole loop, ss and ff ten-cycle run, transistors |
 | The first corrections reduce the error (1 = yes) | 1 | 1 | 1 | lock: tt whole loop, ss and ff ten-cycle run, transistors |
-| Model against transistors, largest error difference over the step (at most 20 %) | 10.5 % | 3.8 % | 6.2 % | lock: model against the tt whole loop (32 cycles), ss and ff ten-cycle run |
-| Reference spur at 8.0 GHz (at most -35 dBc) | -56.5 dBc | -44.6 dBc | -60.1 dBc | lock, transistors: tt settled cycles 12 to 31, ss and ff the ten cycles |
-| Analog supply power, 8.0 GHz (no limit alone) | 8.37 mW | 6.13 mW | 10.26 mW | lock, transistors |
+| Model against transistors, largest error difference over the step (at most 20 %) | 10.7 % | 5.3 % | 7.6 % | lock: model against the tt whole loop (32 cycles), ss and ff ten-cycle run |
+| Reference spur at 8.0 GHz (at most -35 dBc) | -64.3 dBc | -58.0 dBc | -56.3 dBc | lock, transistors: tt settled cycles 12 to 31, ss and ff the ten cycles |
+| Analog supply power, 8.0 GHz (no limit alone) | 8.40 mW | 6.27 mW | 10.01 mW | lock, transistors |
 | clk_out frequency after the release | 8.002 GHz | 8.007 GHz | 8.008 GHz | lock, transistors |
-| Routed logic power at typical, stated toggle rate | 0.781 mW |  |  | routed logic (make flow), read by the lock bench |
-| Power at 8.0 GHz, analog plus routed logic (at most 32 mW) | 9.15 mW |  |  | lock, transistors, plus routed logic |
-| Integrated random jitter at 8.0 GHz, 10 kHz to 100 MHz (at most 5 ps, stretch 4 ps) |  | 4.75 ps |  | model estimate (impulse sensitivity and .noise), not a simulation of noise |
+| Routed logic power at typical, stated toggle rate | 0.808 mW |  |  | routed logic (make flow), read by the lock bench |
+| Power at 8.0 GHz, analog plus routed logic (at most 32 mW) | 9.21 mW |  |  | lock, transistors, plus routed logic |
+| Integrated random jitter at 8.0 GHz, 10 kHz to 100 MHz (at most 5 ps, stretch 4 ps) |  | 4.62 ps |  | model estimate (impulse sensitivity and .noise), not a simulation of noise |
 | Flow clock period (at most 4.0 ns) | 4.00 ns |  |  | routed logic |
 | Flow derate (at least 5 %) | 5.0 % |  |  | routed logic |
-| Setup slack, slow corner (at least 0) | 0.022 ns |  |  | routed logic |
-| Hold slack, slow corner (at least 0) | 0.031 ns |  |  | routed logic |
-| Setup slack, fast corner (at least 0) | 0.182 ns |  |  | routed logic |
-| Hold slack, fast corner (at least 0) | 0.006 ns |  |  | routed logic |
+| Setup slack, slow corner (at least 0) | 0.010 ns |  |  | routed logic |
+| Hold slack, slow corner (at least 0) | 0.038 ns |  |  | routed logic |
+| Setup slack, fast corner (at least 0) | 0.183 ns |  |  | routed logic |
+| Hold slack, fast corner (at least 0) | 0.007 ns |  |  | routed logic |
 | Routing violations and unrouted nets (none) | 0 |  |  | routed logic |
-| Logic standard-cell area | 926 µm² |  |  | routed logic |
-| Logic bench: failures, cases, unknown outputs after reset | 0, 58, 0 | | | logic (Icarus, SystemVerilog loop model at tt figures) |
+| Logic standard-cell area | 971 µm² |  |  | routed logic |
+| Logic bench: failures, cases, unknown outputs after reset | 0, 63, 0 | | | logic (Icarus, SystemVerilog loop model at tt figures) |
 
 Bench CPU time in that run, on the ngspice that CI runs:
 
 | Bench and corner | CPU |
 |---|---|
-| faults/flow_router_one_pass/run/spec/flow/tt | 475 s |
-| faults/logic_lock_four_cycles/run/spec/logic/tt | 10 s |
-| faults/ring_probe_load/run/spec/mismatch/tt | 574 s |
-| faults/tdc_sign_swap/run/spec/model/tt | 370 s |
-| spec/crossings/tt | 140 s |
-| spec/flow/tt | 1,356 s |
-| spec/lock/ff | 1,620 s |
-| spec/lock/ss | 1,342 s |
-| spec/lock/tt | 1,768 s |
-| spec/logic/tt | 10 s |
-| spec/mismatch/tt | 563 s |
-| spec/model/ff | 409 s |
-| spec/model/ss | 540 s |
-| spec/model/tt | 390 s |
-| spec/oscillator/ff | 260 s |
-| spec/oscillator/ss | 245 s |
-| spec/oscillator/tt | 248 s |
-| sum | 10,323 s (172 minutes) |
+| faults/bias_bypass_inverted/run/spec/bias_start/ff | 35 s |
+| faults/bias_bypass_inverted/run/spec/bias_start/ss | 28 s |
+| faults/bias_bypass_inverted/run/spec/bias_start/tt | 31 s |
+| faults/flow_router_one_pass/run/spec/flow/tt | 350 s |
+| faults/logic_lock_four_cycles/run/spec/logic/tt | 8 s |
+| faults/ring_probe_load/run/spec/mismatch/tt | 461 s |
+| faults/tdc_sign_swap/run/spec/model/tt | 274 s |
+| spec/bias_start/ff | 36 s |
+| spec/bias_start/ss | 30 s |
+| spec/bias_start/tt | 33 s |
+| spec/crossings/tt | 122 s |
+| spec/flow/tt | 1,082 s |
+| spec/lock/ff | 1,202 s |
+| spec/lock/ss | 971 s |
+| spec/lock/tt | 1,304 s |
+| spec/logic/tt | 9 s |
+| spec/mismatch/tt | 484 s |
+| spec/model/ff | 331 s |
+| spec/model/ss | 439 s |
+| spec/model/tt | 311 s |
+| spec/oscillator/ff | 203 s |
+| spec/oscillator/ss | 191 s |
+| spec/oscillator/tt | 194 s |
+| sum | 8,129 s (135 minutes) |
 
 <!-- end of the written results -->
 
