@@ -907,7 +907,7 @@ the results above.
 
 .. power by block: written by python3 -m knitclock.power_split
 
-These figures are written by ``python3 -m knitclock.power_split`` (commit c1f80b0).
+These figures are written by ``python3 -m knitclock.power_split`` (commit d6d9b52).
 
 .. list-table:: Supply power by block at tt, 8.0 GHz code, schematic transistors
    :header-rows: 1
@@ -919,19 +919,19 @@ These figures are written by ``python3 -m knitclock.power_split`` (commit c1f80b
      - Group budget
    * - tail_dac and both ring_stage
      - ring and tail DAC
-     - 7,647 µW
+     - 7,635 µW
      - 10.0 mW
    * - doubler_amp
      - doubler_amp
-     - 333 µW
+     - 376 µW
      - 1.5 mW
    * - cml_to_cmos
      - cml_to_cmos and output_buffer
-     - 28.3 µW
+     - 27.0 µW
      - 2.5 mW
    * - output_buffer into 20 fF
      - cml_to_cmos and output_buffer
-     - 102 µW
+     - 103 µW
      -
    * - tspc_divide2
      - dividers
@@ -943,15 +943,15 @@ These figures are written by ``python3 -m knitclock.power_split`` (commit c1f80b
      -
    * - pfd
      - pfd and tdc
-     - 3.8 µW
+     - 3.9 µW
      - 0.5 mW
    * - tdc
      - pfd and tdc
-     - 10.2 µW
+     - 9.2 µW
      -
    * - bias_generator
      - bias_generator
-     - 220 µW
+     - 226 µW
      - 0.3 mW
    * - reference buffer (BUFx2, BUFx4)
      - kit buffers at the boundary
@@ -963,11 +963,12 @@ These figures are written by ``python3 -m knitclock.power_split`` (commit c1f80b
      -
    * - sum
      -
-     - 8.37 mW
+     - 8.40 mW
      - 16.3 mW (20.3 mW with the logic)
 
-The code was band 11 fine 95, which gave 7.991 GHz at clk_out. Power is the mean over two reference periods (8 ns), in which the detector compared edges -78 and -74 ps apart.
-The command took 301 s of CPU, with one thread for each ngspice run (AMD EPYC).
+The code was band 11 fine 75, which gave 7.998 GHz at clk_out. Power is the mean over two reference periods (8 ns), in which the detector compared edges -41 and -40 ps apart.
+The command took 154 s of CPU, with one thread for each ngspice run (AMD EPYC).
+The locked run's analog supply power at tt is 8.40 mW, so the blocks sum to +0.00 mW (+0.0 %) from it.
 
 .. end of the power by block
 

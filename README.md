@@ -240,9 +240,14 @@ to 117 C at ff (`make drift` on c4ef907):
 
 doc/wire_loads.rst gives every row at one and two times the wire load, where the tt whole
 loop missed its settled error by 0.6 ps at 2x because the TDC's zero window widens with the
-wire load (`benches/blocks/tdc_zero.py`, DR-19), and doc/tuning_curves.png the tuning curves
-of the oscillator runs there, on the circuits before this bias; its oscillator and mismatch
-rows on this bias are in its last section. These cases stand in signoff/pending.
+wire load (`benches/blocks/tdc_zero.py`, DR-19); its oscillator and mismatch rows on this
+bias are in its last section. These cases stand in signoff/pending. doc/tuning_curves.png
+draws the tuning curves of the oscillator bench in the sign-off run above (tt, ss and ff, on
+bc091e3) and of the same bench at tt with the wire load doubled (`signoff sim
+signoff/knitclock.toml oscillator --corner tt --at=wire_scale=2.0` on bc091e3: 3.18 to
+11.16 GHz, 34.3 % overlap).
+
+![Tuning curves](doc/tuning_curves.png)
 
 ### Jitter estimate
 
@@ -262,13 +267,17 @@ mirrored about 250 times from an 11.3 µA reference. Widening the bias core and 
 first mirrors with their currents brought it to 4.66 ps at about 4.8 mW more supply. That
 widening is undone. A 20 kOhm, 100 pF low-pass now sits between the tail DAC's gain diode and
 the gates of the first band mirror, ahead of every coarse and fine cell, so a band change is
-still a switch move. doc/phase_noise.png shows the phase noise by source from `signoff sim
-signoff/knitclock.toml model --corner ss` on bef0e21: 4.75 ps in all, ring devices 3.47,
-tail DAC and bias 3.05, sigma-delta 0.89, TDC 0.68, reference 0.08. The cascaded band mirrors
+still a switch move. doc/phase_noise.png shows the phase noise by source from the model
+bench at ss in the sign-off run above (bc091e3): 4.62 ps in all, ring devices 3.32, tail DAC
+and bias 3.01, sigma-delta 0.87, TDC 0.68, reference 0.08. The resized doubler on the cs
+nodes had let the ring reach 8.0 GHz at ss with 2.19 mA and 5.03 ps (sign-off run on
+2a2b57a); the ring's diode loads of 480 fins in place of 512 raise its swing and put
+2.38 mA there (doc/failures.rst, "Jitter at ss after the doubler's resizing"). The cascaded band mirrors
 after the filter are still unfiltered, so the 4 ps stretch row is missed (stretch/jitter in
-signoff/pending). Decks that start by uic hold the filter at its settled charge; in the
-product the tail current settles in about 10 µs after enable, and a fast start is not built
-(cell/bias_filter_start).
+signoff/pending). Decks that start by uic hold the filter at its settled charge; the start
+from enable, through the filter's start path in the bias window, is the bias start bench's,
+and the model bench's lock times count from enable with the tail current's settling run at
+its own corner.
 
 ![Phase noise by source at ss](doc/phase_noise.png)
 
@@ -312,9 +321,9 @@ Known departures from the plan, all measured on the benches named above:
 
 | Item | Plan | Now |
 |---|---|---|
-| Ring and tail DAC power at 8.0 GHz, tt | about 10 mW | 7.65 mW (`make power-split` on c1f80b0, doc/datasheet.rst) |
-| Jitter at 8.0 GHz, ss, model estimate | 1.8 ps, 1.2 ps of it from the DCO | 4.75 ps, 3.47 ps from the ring devices and 3.05 ps from the tail DAC and bias (model bench at ss by `signoff sim` on bef0e21), so the 4 ps stretch row is missed (stretch/jitter in signoff/pending); the plan's 1.5 ps for the tail DAC and bias needs a coarse DAC whose cells all steer from the filtered gate |
-| bias_generator power, tt | 0.3 mW | 0.220 mW (`make power-split` on c1f80b0): a Vgs/R reference of 63 uA with degenerated PMOS mirrors, and a 20 kOhm, 100 pF filter ahead of the band mirrors in place of the widened core of 6cfe4f4 |
+| Ring and tail DAC power at 8.0 GHz, tt | about 10 mW | 7.64 mW (`make power-split` on d6d9b52, the circuits of bc091e3, doc/datasheet.rst) |
+| Jitter at 8.0 GHz, ss, model estimate | 1.8 ps, 1.2 ps of it from the DCO | 4.62 ps, 3.32 ps from the ring devices and 3.01 ps from the tail DAC and bias (model bench at ss in the sign-off run of bc091e3), so the 4 ps stretch row is missed (stretch/jitter in signoff/pending); the plan's 1.5 ps for the tail DAC and bias needs a coarse DAC whose cells all steer from the filtered gate |
+| bias_generator power, tt | 0.3 mW | 0.226 mW (`make power-split` on d6d9b52): a Vgs/R reference of 63 uA with degenerated PMOS mirrors, and a 20 kOhm, 100 pF filter ahead of the band mirrors in place of the widened core of 6cfe4f4 |
 | Ring differential swing | near 0.35 V | 0.28 V (first cut) |
 | TDC step over corners | 5 to 8 ps | 7.25, 9.19, 5.40 ps at tt, ss and ff in the sign-off run's block fits |
 | Whole transistor loop at tt | under 30 minutes of CPU | 32 minutes for the whole lock bench at tt (1,919 s) in the sign-off run of efb4ed3: its near-target fits 268 s, the open run 296 s and the 32-cycle closed run 1,354 s, at a 3 ps largest step, with the register writes before the release at a 1.6 ns reference period and one more 4 ns cycle for the boundary flop |
