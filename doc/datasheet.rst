@@ -1163,10 +1163,10 @@ Plots
 
 .. figure:: tuning_curves.png
 
-   Tuning curves of every band at fine codes 0 and 127 at tt, ss and ff, and at tt with
-   doubled wire loads, drawn by ``make tuning-curves`` from the oscillator runs of ``make
-   wire2`` (document "Doubled wire loads", section "Runs") on the circuits before the Vgs/R
-   reference and the device stage capacitance; they have not been drawn again.
+   Tuning curves of every band at fine codes 0 and 127 at tt, ss and ff from the oscillator
+   bench of the sign-off run of bc091e3, and at tt with doubled wire loads from ``signoff sim
+   signoff/knitclock.toml oscillator --corner tt --at=wire_scale=2.0`` on bc091e3, drawn by
+   ``python3 -m knitclock.plots tuning``.
 
 .. figure:: lock_transient.png
 
@@ -1176,8 +1176,8 @@ Plots
 
 .. figure:: phase_noise.png
 
-   Phase noise by source at ss, 8.0 GHz, from ``signoff sim signoff/knitclock.toml model
-   --corner ss`` on bef0e21 (4.75 ps from 10 kHz to 100 MHz), drawn by ``python3 -m
+   Phase noise by source at ss, 8.0 GHz, from the model bench at ss in the sign-off run of
+   bc091e3 (4.62 ps from 10 kHz to 100 MHz), drawn by ``python3 -m
    knitclock.plots noise``. It is a model
    estimate from simulated sensitivities and device noise, not a simulation of noise.
 

@@ -127,24 +127,24 @@ Bench CPU time in that run, on the ngspice that CI runs:
 
 <!-- end of the written results -->
 
-The sum, 172 minutes, is under the 180 minutes that keep a two-core machine within CI's two
-hours, and `make check` took 3,195 s (53 minutes) of wall time with 8 sign-off jobs on this
+The sum, 135 minutes, is under the 180 minutes that keep a two-core machine within CI's two
+hours, and `make check` took 2,446 s (41 minutes) of wall time with 8 sign-off jobs on this
 machine's 8 cores, inside the 60-minute aim. The loop runs take a 3 ps largest step at tt and
-ss and 2.5 ps at ff, because nearly every step of a loop run is its largest, and the lock
-bench took 1,768, 1,342 and 1,620 s at tt, ss and ff against 2,418, 2,013 and 2,144 s in the
-sign-off run of ed313ab (Design failures, section "Loop runs bound by their largest step").
-The sign-off run of efb4ed3, with the same decks, summed 185 minutes while the machine ran
-slower (a fixed 12 ns loop deck took 173.6 s of CPU during it against 145.6 s earlier the
-same day), so the sum moves by several minutes with the load of the machine.
-Every spec row passed (38 of 38). Three planted faults were
-caught: the swapped TDC sign (a lock time of 6.50 µs at 8.0 GHz), the lock detector that
-drops lock after four saturated cycles (one failure in the logic bench), and the detailed
-router stopped after its first pass (1,539 violations). The probe load on one ring output
-read a period step of 4.65 ps against the 5 ps limit and was not caught, because the ring
-nodes carry their stage capacitance to ground from device drains; it stands as a listed miss
+ss and 2.5 ps at ff, because nearly every step of a loop run is its largest. The sum moves by
+several minutes with the load of the machine: the sign-off run of efb4ed3, with the same
+decks as the run of ed313ab, summed 185 minutes while a fixed 12 ns loop deck took 173.6 s of
+CPU against 145.6 s earlier the same day.
+Every spec row passed (40 of 40). Four planted faults were caught: the swapped TDC sign (a
+lock time of 6.50 µs at 8.0 GHz), the lock detector that drops lock after four saturated
+cycles (one failure of 63 logic bench cases), the detailed router stopped after its first
+pass (1,669 violations), and the filter bypass's control inverted in tail_dac (the bias start
+within half an LSB only after 0.93, 1.15 and 0.79 µs at tt, ss and ff, and 814, 717 and 818
+LSB from its final value when the bypass opens). The probe load on one ring output read a
+period step of 4.10 ps against the 5 ps limit and was not caught, because the ring nodes
+carry their stage capacitance to ground from device drains; it stands as a listed miss
 (knitclock:faults:ring_probe_load), so the run ended SIGNOFF OPEN.
 
-The whole transistor loop at tt now runs 32 comparisons and settled to 12.0 ps against the
+The whole transistor loop at tt now runs 32 comparisons and settled to 9.5 ps (run of bc091e3) against the
 20 ps limit. With 28 comparisons the first of its last 16 was still on the settling slope
 (19.9 ps at a 2 ps largest step in the run of ed313ab, 20.7 ps at 3 ps), so that figure
 followed the fine code's staircase rather than the settled error (Design failures, section
