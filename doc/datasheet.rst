@@ -847,11 +847,11 @@ Open items of the pending list of that commit, with their reasons:
    * - ``ci/flow_cpu``
      - make flow took 1,135 s of CPU with 2 cores in the sign-off run of .ci/run on 03013eb (1,297 and 1,301 s in runs of the same logic beside other work; 7,203 routed cells, every flow row met), against at most 8 minutes (480 s); four recorded trials with a smaller logic (1,721, 1,686, 1,452 and 1,297 s, Design failures, section "Flow CPU with a smaller logic") and the earlier router settings trials did not reach it, because detailed routing alone takes 884 to 1,034 s (a first pass of about 330 s and a second whole pass) and hardly falls with the cell count; a logic of about a third of this size or a faster detailed router is estimated to be needed and is not built
    * - ``stretch/jitter``
-     - model bench at ss on bef0e21 (signoff sim model --corner ss): 4.75 ps against the 4 ps stretch row (the 5 ps row is met); largest source the DCO ring devices 3.47 ps, then the tail DAC and bias 3.05 ps (95 pA/rtHz of tail current noise at 100 MHz from the cascaded band mirrors after the filter); three recorded attempts (Design failures, section Quiet tail current without power): the widened core 4.67 ps at about 4.8 mW more supply, the narrow core unfiltered 10.05 ps, the narrow core with the filter 4.75 ps; a coarse DAC whose cells all steer from the filtered gate is not built
+     - model bench at ss in the sign-off run of .ci/run on bc091e3: 4.62 ps against the 4 ps stretch row (the 5 ps row is met; 5.03 ps on 2a2b57a before the ring's 480-fin loads, Design failures, section Jitter at ss after the doubler's resizing); largest source the DCO ring devices 3.32 ps, then the tail DAC and bias 3.01 ps (4.75, 3.47 and 3.05 ps on bef0e21; 95 pA/rtHz of tail current noise at 100 MHz from the cascaded band mirrors after the filter); three recorded attempts (Design failures, section Quiet tail current without power): the widened core 4.67 ps at about 4.8 mW more supply, the narrow core unfiltered 10.05 ps, the narrow core with the filter 4.75 ps; a coarse DAC whose cells all steer from the filtered gate is not built
    * - ``cell/band_step_settle``
      - benches/blocks/band_step.py in make crossings on f8941c9: the band step (band 7 fine 64 to band 8 fine 0) ends 0.54 uA from its new operating point after 20 ns at tt (0.72 uA at ff hot-low, 0.57 uA at ss with fast passives), 1.5 to 2.4 % of the step against 1 % and about 0.2 fine LSB, while the fine step settles in 0.86 to 0.96 ns; the band 0 mirror's moving drains put charge on the filtered gate, which settles with the filter's 2 us; at ss cold and ff with slow passives the bench finds no operating point; cells that steer rather than switch are not built
    * - ``cell/ring_tail_headroom``
-     - python3 -m knitclock.headroom --corner ss --temp -40 (0.665 V, res_scale 1.2): the ring_stage tail N7 keeps -45.4 mV beyond saturation at band 15 fine 127 at the trough of the cs cycle (Vds 60 mV against a Vdssat of 106 mV) and 63.0 mV on the cycle mean with the ring loads at 480 fins on f3a4911 (-44.4 mV with 512 fins), against at least 50 mV at the least; at each corner's own temperature (with the fine switches at 6 fins an LSB) it keeps 28.4 mV (tt), 43.4 mV (ss) and 36.0 mV (ff) at the least and 91 to 143 mV on the mean; attempts, run with the fine switches at 6 fins an LSB and each with the DAC's output diode Ndiode widened with the tails to keep the ratio: (1) tail 2048 fins, -31.3 mV; (2) pair 2048 fins and loads 1024 and 1536 fins besides, 7.4 mV, with the doubler tail at band 0 fine 0 down to 39.5 mV; (3) pair 4096 fins, loads 1024 and 1536 fins, tail 4096 fins, 32.0 mV (115.3 mV on the mean), doubler tail 58.1 mV, top code 9.26 GHz against 10.21 GHz in the same deck, the best figure; wider loads reach 43.5 mV (1536 and 2304 fins, top code 8.03 GHz, doubler tail 40.5 mV) and 50.7 mV (2048 and 3072 fins, top code 7.15 GHz, doubler tail 26.5 mV), and a tail of 8192 fins with the widest loads, 48.7 mV, stopped the doubling (oscillator bench at ss: clk_out 9.09 GHz on a ring of 5.23 GHz); the cs trough rises only with a wider pair or wider loads, which raise the doubler's common node at band 0 and cut the top frequency; none of the attempts is kept, and a doubler whose tail tolerates a higher cs (for example a wider PMOS pair) or a ring on a lower supply stack is not built
+     - python3 -m knitclock.headroom --corner ss --temp -40 (0.665 V, res_scale 1.2): the ring_stage tail N7 keeps -45.4 mV beyond saturation at band 15 fine 127 at the trough of the cs cycle (Vds 60 mV against a Vdssat of 106 mV) and 63.0 mV on the cycle mean with the ring loads at 480 fins on f3a4911 (-44.4 mV with 512 fins), against at least 50 mV at the least; at each corner's own temperature the bias start bench in the sign-off run of .ci/run on bc091e3 gives the ring tails 27.2 mV (tt), 41.9 mV (ss, 125 C) and 35.0 mV (ff) at the least, and the doubler's tail at band 0 fine 0 34.1 mV (tt) and 14.3 mV (ss, 125 C), where no row is set (earlier, with the fine switches at 6 fins an LSB: 28.4, 43.4 and 36.0 mV) and 91 to 143 mV on the mean; attempts, run with the fine switches at 6 fins an LSB and each with the DAC's output diode Ndiode widened with the tails to keep the ratio: (1) tail 2048 fins, -31.3 mV; (2) pair 2048 fins and loads 1024 and 1536 fins besides, 7.4 mV, with the doubler tail at band 0 fine 0 down to 39.5 mV; (3) pair 4096 fins, loads 1024 and 1536 fins, tail 4096 fins, 32.0 mV (115.3 mV on the mean), doubler tail 58.1 mV, top code 9.26 GHz against 10.21 GHz in the same deck, the best figure; wider loads reach 43.5 mV (1536 and 2304 fins, top code 8.03 GHz, doubler tail 40.5 mV) and 50.7 mV (2048 and 3072 fins, top code 7.15 GHz, doubler tail 26.5 mV), and a tail of 8192 fins with the widest loads, 48.7 mV, stopped the doubling (oscillator bench at ss: clk_out 9.09 GHz on a ring of 5.23 GHz); the cs trough rises only with a wider pair or wider loads, which raise the doubler's common node at band 0 and cut the top frequency; none of the attempts is kept, and a doubler whose tail tolerates a higher cs (for example a wider PMOS pair) or a ring on a lower supply stack is not built
    * - ``cell/tail_dac_fine_headroom``
      - python3 -m knitclock.headroom --corner ss --temp -40: at band 15 fine 127 fine bits 2 and 3 (2 fins of switch an LSB) keep -62.8 mV beyond saturation and the unary cells (3 fins an LSB) 37.0 mV, against at least 50 mV; every switch at 6 fins an LSB (6, 12, 24, 48 and 96 fins) gave every fine and unary cell 71.1 mV at ss cold (128.6, 92.8 and 168.0 mV at tt, ss and ff) and range_low 3.351, range_high 11.74 GHz and band_overlap 34.3 % at tt, but the mismatch bench at tt (signoff sim mismatch --corner tt) then read the band that holds 8.0 GHz (band 10) at 0.4022 to 1.5119 LSB, both at fine 95 to 96 (sigma 0.185 LSB there against 0.10 before), against 0.609 to 1.387 LSB on the same bench without the change, so the change is not kept; the cause at fine 95 to 96 is not analysed
    * - ``knitclock:faults:ring_probe_load``
@@ -882,13 +882,13 @@ Open items of the pending list of that commit, with their reasons:
      - Area
      - Source
    * - analog blocks and kit buffers
-     - 53,518 µm²
+     - 53,517 µm²
      - estimate from device counts (knitclock.area on the netlists of this tree)
    * - logic
      - 971 µm²
      - flow bench, routed logic
    * - in all
-     - 54,490 µm²
+     - 54,488 µm²
      - estimate plus routed logic
 
 .. end of the written results
