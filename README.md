@@ -338,7 +338,7 @@ You need the tools named under Requirements. Two commands cover normal use:
 
 | Command | What it does |
 |---|---|
-| `make lock` | netlists the schematics, builds the logic and the model, routes the logic (`make flow`), runs the lock bench with the whole transistor loop at one corner (CORNER=tt) and writes `doc/lock_transient.png`. On a fresh clone of efb4ed3 with an empty HOME it took 2,554 s (43 minutes) of wall time on this machine: the flow 1,366 s of CPU on two cores, then the lock bench at tt 1,726 s of CPU, with the same settled error (12.0 ps) and agreement (10.5 %) as the sign-off run |
+| `make lock` | netlists the schematics, builds the logic and the model, routes the logic (`make flow`), runs the lock bench with the whole transistor loop at one corner (CORNER=tt) and writes `doc/lock_transient.png`. On a fresh clone of dd3730d with an empty HOME it took 1,873 s (31 minutes) of wall time on this machine: the flow 1,077 s of CPU on two cores, then the lock bench at tt 1,224 s of CPU, with the same settled error (9.5 ps) and agreement (10.7 %) as the sign-off run of bc091e3 |
 | `make check` | the unit tests, `make flow`, then `signoff run signoff/knitclock.toml` over every bench and corner (a job a core, `JOBS`), the pending list, each bench's CPU time with their sum, and the wall time |
 
 Five sweeps run outside the sign-off and are recorded in doc/: `make crossings` (each
