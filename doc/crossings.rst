@@ -1122,6 +1122,48 @@ oscillator_band0_window in signoff/pending). ``python3 -m knitclock.headroom --c
 --temp -40 --vdd 0.665`` on f3a4911 gives the doubler's tail 51.3 mV beyond saturation at
 band 0 fine 0 and the ring's tail -45.4 mV at band 15 fine 127 (cell/ring_tail_headroom).
 
+Bias start at the crossings on the final circuits
+-------------------------------------------------
+
+``python3 -m knitclock.sweeps crossings --blocks bias_start -j 4`` on 4245cad (the circuits of
+the sign-off run of bc091e3, transistors), on 2026-12-25: 4 of 4 runs pass their rows. The
+margins are Vds less the larger of Vdssat and 4kT/q; the 50 mV rule is set at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Case
+     - Within 0.5 LSB from enable
+     - Step at the opening
+     - Least bias or DAC mirror margin
+     - Least ring or doubler tail margin
+   * - ss_cold
+     - 0.223 us
+     - 0.070 LSB
+     - -63.3 mV (fine bit 3)
+     - -45.4 mV (ring tail, band 15 fine 127)
+   * - ff_hot_low
+     - 0.333 us
+     - 0.011 LSB
+     - -31.3 mV (Nband)
+     - 7.2 mV (doubler tail, band 0 fine 0)
+   * - ff_slow_passives
+     - 0.167 us
+     - 0.014 LSB
+     - 146.0 mV
+     - 48.3 mV
+   * - ss_fast_passives
+     - 0.124 us
+     - 0.109 LSB
+     - -12.1 mV (Nband)
+     - -18.8 mV (ring tail, band 15 fine 127)
+
+At ss_cold the two misses are cell/tail_dac_fine_headroom and cell/ring_tail_headroom in
+signoff/pending, and every other mirror, the doubler's tail among them, keeps 50 mV. At the
+hot and fast-passive crossings no row is set; the first band mirror and the tails read as
+printed above, and they are findings, not mended.
+
 Findings on the earlier circuits
 --------------------------------
 

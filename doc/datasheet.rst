@@ -196,34 +196,9 @@ LSB of its own final value, and the step of the tail current when the bypass ope
 model bench runs the same transient at its own corner and gives the model's oscillator the
 tail current's error from enable, so the lock times in the results table count from enable.
 
-.. list-table:: Bias start from enable (bias start bench in the sign-off run of bc091e3)
-   :header-rows: 1
-   :widths: 14 18 18 18 16 16
-
-   * - Corner
-     - Within 0.5 LSB from enable
-     - Step at the opening
-     - Gate current on the filtered node
-     - Least mirror margin
-     - Least ring or doubler tail margin
-   * - tt (0.700 V, 25 C)
-     - 0.142 us
-     - 0.057 LSB
-     - -0.587 nA
-     - 84.5 mV
-     - 27.2 mV
-   * - ss (0.665 V, 125 C)
-     - 0.311 us
-     - 0.088 LSB
-     - -0.817 nA
-     - -29.1 mV
-     - 14.3 mV
-   * - ff (0.735 V, -40 C)
-     - 0.312 us
-     - 0.007 LSB
-     - -0.345 nA
-     - 150.5 mV
-     - 35.0 mV
+The results table below gives the time to half an LSB, the step at the opening and the least
+margins at tt, ss and ff from the bias start bench of the sign-off run of bc091e3 (transistors);
+the gate current of the devices on the filtered node reads -0.59, -0.82 and -0.35 nA there.
 
 The filter bypass opens 0.608 us after enable, and BIAS_READY rises with it. Each margin is
 Vds less the larger of Vdssat and 4kT/q, so at 125 C a device needs 137 mV of Vds to count
@@ -234,9 +209,11 @@ in signoff/pending), and the fine DAC's bits 2 and 3 miss it as well (cell/tail_
 At ss and 125 C the first band mirror Nband keeps -29.1 mV by that measure at band 8 fine 64
 (Vds 108 mV), and the doubler's tail 14.3 mV at band 0 fine 0; no row is set there, and the
 bench prints them. At the crossings (``python3 -m knitclock.sweeps crossings --blocks
-bias_start`` on 4331049, the start circuits of this run) the tail current is within 0.5 LSB
-from 0.223 us at ss_cold, 0.333 us at ff_hot_low, 0.167 us at ff_slow_passives and 0.124 us
-at ss_fast_passives, with steps at the opening of 0.070, 0.011, 0.014 and 0.109 LSB.
+bias_start`` on 4245cad, transistors) the tail current is within 0.5 LSB from 0.223 us at
+ss_cold, 0.333 us at ff_hot_low, 0.167 us at ff_slow_passives and 0.124 us at
+ss_fast_passives, with steps at the opening of 0.070, 0.011, 0.014 and 0.109 LSB; their
+margins are in the document "Crossings", section "Bias start at the crossings on the final
+circuits".
 
 A reset inside the window starts a new window at the next release, with the start path on
 from wherever the filter was left. A channel write or a loss of lock inside the window
@@ -851,7 +828,7 @@ Open items of the pending list of that commit, with their reasons:
    * - ``cell/band_step_settle``
      - benches/blocks/band_step.py in make crossings on f8941c9: the band step (band 7 fine 64 to band 8 fine 0) ends 0.54 uA from its new operating point after 20 ns at tt (0.72 uA at ff hot-low, 0.57 uA at ss with fast passives), 1.5 to 2.4 % of the step against 1 % and about 0.2 fine LSB, while the fine step settles in 0.86 to 0.96 ns; the band 0 mirror's moving drains put charge on the filtered gate, which settles with the filter's 2 us; at ss cold and ff with slow passives the bench finds no operating point; cells that steer rather than switch are not built
    * - ``cell/ring_tail_headroom``
-     - python3 -m knitclock.headroom --corner ss --temp -40 (0.665 V, res_scale 1.2): the ring_stage tail N7 keeps -45.4 mV beyond saturation at band 15 fine 127 at the trough of the cs cycle (Vds 60 mV against a Vdssat of 106 mV) and 63.0 mV on the cycle mean with the ring loads at 480 fins on f3a4911 (-44.4 mV with 512 fins), against at least 50 mV at the least; at each corner's own temperature the bias start bench in the sign-off run of .ci/run on bc091e3 gives the ring tails 27.2 mV (tt), 41.9 mV (ss, 125 C) and 35.0 mV (ff) at the least, and the doubler's tail at band 0 fine 0 34.1 mV (tt) and 14.3 mV (ss, 125 C), where no row is set (earlier, with the fine switches at 6 fins an LSB: 28.4, 43.4 and 36.0 mV) and 91 to 143 mV on the mean; attempts, run with the fine switches at 6 fins an LSB and each with the DAC's output diode Ndiode widened with the tails to keep the ratio: (1) tail 2048 fins, -31.3 mV; (2) pair 2048 fins and loads 1024 and 1536 fins besides, 7.4 mV, with the doubler tail at band 0 fine 0 down to 39.5 mV; (3) pair 4096 fins, loads 1024 and 1536 fins, tail 4096 fins, 32.0 mV (115.3 mV on the mean), doubler tail 58.1 mV, top code 9.26 GHz against 10.21 GHz in the same deck, the best figure; wider loads reach 43.5 mV (1536 and 2304 fins, top code 8.03 GHz, doubler tail 40.5 mV) and 50.7 mV (2048 and 3072 fins, top code 7.15 GHz, doubler tail 26.5 mV), and a tail of 8192 fins with the widest loads, 48.7 mV, stopped the doubling (oscillator bench at ss: clk_out 9.09 GHz on a ring of 5.23 GHz); the cs trough rises only with a wider pair or wider loads, which raise the doubler's common node at band 0 and cut the top frequency; none of the attempts is kept, and a doubler whose tail tolerates a higher cs (for example a wider PMOS pair) or a ring on a lower supply stack is not built
+     - python3 -m knitclock.headroom --corner ss --temp -40 (0.665 V, res_scale 1.2): the ring_stage tail N7 keeps -45.4 mV beyond saturation at band 15 fine 127 at the trough of the cs cycle (Vds 60 mV against a Vdssat of 106 mV) and 63.0 mV on the cycle mean with the ring loads at 480 fins on f3a4911 (-44.4 mV with 512 fins), against at least 50 mV at the least; at each corner's own temperature the bias start bench in the sign-off run of .ci/run on bc091e3 gives the ring tails 27.2 mV (tt), 41.9 mV (ss, 125 C) and 35.0 mV (ff) at the least, and the doubler's tail at band 0 fine 0 34.1 mV (tt) and 14.3 mV (ss, 125 C), where no row is set (earlier, with the fine switches at 6 fins an LSB: 28.4, 43.4 and 36.0 mV at the least and 91 to 143 mV on the mean); at the crossings ss_fast_passives reads -18.8 mV (python3 -m knitclock.sweeps crossings --blocks bias_start on 4245cad); attempts, run with the fine switches at 6 fins an LSB and each with the DAC's output diode Ndiode widened with the tails to keep the ratio: (1) tail 2048 fins, -31.3 mV; (2) pair 2048 fins and loads 1024 and 1536 fins besides, 7.4 mV, with the doubler tail at band 0 fine 0 down to 39.5 mV; (3) pair 4096 fins, loads 1024 and 1536 fins, tail 4096 fins, 32.0 mV (115.3 mV on the mean), doubler tail 58.1 mV, top code 9.26 GHz against 10.21 GHz in the same deck, the best figure; wider loads reach 43.5 mV (1536 and 2304 fins, top code 8.03 GHz, doubler tail 40.5 mV) and 50.7 mV (2048 and 3072 fins, top code 7.15 GHz, doubler tail 26.5 mV), and a tail of 8192 fins with the widest loads, 48.7 mV, stopped the doubling (oscillator bench at ss: clk_out 9.09 GHz on a ring of 5.23 GHz); the cs trough rises only with a wider pair or wider loads, which raise the doubler's common node at band 0 and cut the top frequency; none of the attempts is kept, and a doubler whose tail tolerates a higher cs (for example a wider PMOS pair) or a ring on a lower supply stack is not built
    * - ``cell/tail_dac_fine_headroom``
      - python3 -m knitclock.headroom --corner ss --temp -40: at band 15 fine 127 fine bits 2 and 3 (2 fins of switch an LSB) keep -62.8 mV beyond saturation and the unary cells (3 fins an LSB) 37.0 mV, against at least 50 mV; every switch at 6 fins an LSB (6, 12, 24, 48 and 96 fins) gave every fine and unary cell 71.1 mV at ss cold (128.6, 92.8 and 168.0 mV at tt, ss and ff) and range_low 3.351, range_high 11.74 GHz and band_overlap 34.3 % at tt, but the mismatch bench at tt (signoff sim mismatch --corner tt) then read the band that holds 8.0 GHz (band 10) at 0.4022 to 1.5119 LSB, both at fine 95 to 96 (sigma 0.185 LSB there against 0.10 before), against 0.609 to 1.387 LSB on the same bench without the change, so the change is not kept; the cause at fine 95 to 96 is not analysed
    * - ``knitclock:faults:ring_probe_load``

@@ -596,7 +596,7 @@ Findings
        current, alone through the bypass for 75 cycles, which removes the boost branch's
        offset.
      - The bias start bench's settle_us at tt, ss, ff and the four crossings.
-     - Closed: settle_us 0.142, 0.311 and 0.312 us at tt, ss and ff (sign-off run on bc091e3) and 0.124 to 0.333 us at the four crossings (``knitclock.sweeps crossings --blocks bias_start`` on 4331049).
+     - Closed: settle_us 0.142, 0.311 and 0.312 us at tt, ss and ff (sign-off run on bc091e3) and 0.124 to 0.333 us at the four crossings (``knitclock.sweeps crossings --blocks bias_start`` on 4245cad).
    * - DR-53
      - A MOS filter capacitor leaks through its gate, and the gate current of the cells on
        the filtered node crosses the resistor, so the gate steps when the start path opens.
@@ -605,7 +605,7 @@ Findings
        measured, and the step when the bypass opens is a row (bias_open_step, at most 0.5
        fine LSB).
      - The bias start bench at ss (125 C) and at the 125 C crossings.
-     - Closed: bias_open_step 0.057, 0.088 and 0.007 LSB at tt, ss (125 C) and ff in the sign-off run on bc091e3, 0.011 LSB at ff_hot_low (125 C) on 4331049; the gate current on the filtered node reads -0.82 nA at ss.
+     - Closed: bias_open_step 0.057, 0.088 and 0.007 LSB at tt, ss (125 C) and ff in the sign-off run on bc091e3, 0.011 LSB at ff_hot_low (125 C) on 4245cad; the gate current on the filtered node reads -0.82 nA at ss.
    * - DR-54
      - The headroom rule was checked where it does not bind, and the doubler's tail could not
        meet it.
